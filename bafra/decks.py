@@ -1,0 +1,145 @@
+"""ngspice decks for the BAFRA benches: includes, stimulus, runs and their checks."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Netlists above the leaf cells, each after the cells it instantiates
+HIERARCHY = ["ring", "pfd", "divider", "oscillator", "bafra"]
+
+# Leaf-cell prefixes of each block, for the development stand-ins
+BLOCK_CELLS = {
+    "receiver": ["receiver"],
+    "pfd": ["pfd_"],
+    "pump": ["pump"],
+    "filter": ["filter"],
+    "ring": ["ring_"],
+    "quadbuf": ["quadbuf"],
+    "tapbuf": ["tapbuf"],
+    "divider": ["div_"],
+    "bias": ["bias"],
+}
+
+DONE = "BAFRA_RUN_DONE"
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|no such (vector|command)")
+
+
+class SimulationError(RuntimeError):
+    """A run that did not finish, or whose log holds an error."""
+
+
+def corners():
+    """Corner name to its settings, from the locked limits file."""
+    limits = tomllib.loads((ROOT / "signoff" / "bafra.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def development_header(corner_name):
+    """A header like the sign-off one, for runs outside signoff."""
+    corner = corners()[corner_name]
+    models = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}[corner["process"]]
+    lines = [f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/{models}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def development_cells(stand_ins=()):
+    """The leaf netlists in build/, less the cells of blocks replaced by stand-ins."""
+    skipped = [prefix for block in stand_ins for prefix in BLOCK_CELLS[block]]
+    cells = sorted((ROOT / "build").glob("*.spice"))
+    return [path for path in cells if not any(path.stem.startswith(prefix) for prefix in skipped)]
+
+
+def includes(header, cells, stand_ins=()):
+    """.include lines for the header, the leaf cells and the hierarchy, with stand-ins where asked."""
+    lines = [f".include {header}"] + [f".include {path}" for path in cells]
+    for name in HIERARCHY:
+        if name in stand_ins:
+            continue
+        lines.append(f".include {ROOT / 'netlist' / (name + '.sp')}")
+    for block in stand_ins:
+        lines.append(f".include {ROOT / 'benches' / 'dev' / 'behavioural' / (block + '.sp')}")
+    return lines
+
+
+def clock_pwl(frequency, stop, vdd, edge=30e-12, delay_at=None, delay=0.0):
+    """PWL points of a CMOS clock; edges after delay_at come late by delay."""
+    period = 1.0 / frequency
+    points = [(0.0, 0.0)]
+    cycle = 0
+    while True:
+        start = cycle * period + period / 4
+        if delay_at is not None and start >= delay_at:
+            start += delay
+        if start + period / 2 + edge > stop:
+            break
+        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
+        cycle += 1
+    points.append((stop, 0.0))
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def run(deck_text, folder, name):
+    """Run one deck in folder; return the CPU seconds it took. Raises SimulationError on any failure."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck}")
+    if match := ERRORS.search(text):
+        raise SimulationError(f"{log}: {match.group(0).strip()}")
+    if DONE not in text:
+        raise SimulationError(f"{log} never reached the end of its run")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def bench_arguments(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--stand-in", default="", help="development only: blocks to replace by behavioural stand-ins")
+    return parser
+
+
+def bench_setup(parser, name):
+    """Run folder, include lines, supply and stand-ins, from signoff's environment or a development corner."""
+    arguments = parser.parse_args()
+    stand_ins = [block for block in arguments.stand_in.split(",") if block]
+    if arguments.corner:
+        folder = Path(arguments.folder or f"build/{name}/{arguments.corner}").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(development_header(arguments.corner))
+        vdd = corners()[arguments.corner]["vdd"]
+        cells = development_cells(stand_ins)
+    else:
+        if stand_ins:
+            parser.error("stand-ins are for development runs only")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, vdd = os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"])
+        cells = [os.environ["SIGNOFF_NETLIST"]]
+    return folder, includes(header, cells, stand_ins), vdd, stand_ins
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,78 @@
+"""Oscillator runs shared by the vco and loop benches: one band at one control voltage."""
+
+from dataclasses import dataclass
+
+from bafra import decks, measure
+
+BANDS = 32
+SETTLE = 3e-9
+STOP = 12e-9
+STEP = 3e-12
+
+# Ring start, one stage high and the next low, so it oscillates at once
+RING_START = {"p1": 1.0, "n1": 0.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0, "p4": 0.0, "n4": 1.0}
+
+
+@dataclass
+class Oscillation:
+    band: int
+    dv: float
+    frequency: float        # Hz at ck0, 0.0 where it does not oscillate
+    oscillates: bool
+    divided: bool           # fb shows exactly N output cycles between its rising edges
+    cpu: float
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def rail(bit):
+    return "vdd" if bit else "0"
+
+
+def ring_start(vdd, swing=0.25, prefix="xosc"):
+    """.ic lines that start the ring with a full CML swing."""
+    return [f".ic v({prefix}.{node})={vdd - swing * (1.0 - level):.4f}" for node, level in RING_START.items()]
+
+
+def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, start=True):
+    vcm = vdd / 2
+    band_nodes = " ".join(rail(bit) for bit in bits(band, 5))
+    divide_nodes = " ".join(rail(bit) for bit in bits(n, 4))
+    lines = ["* BAFRA oscillator at one band and control voltage", *includes,
+             f"Vdd vdd 0 {vdd}",
+             f"Vcp vcp 0 {vcm + dv / 2:.5f}",
+             f"Vcn vcn 0 {vcm - dv / 2:.5f}",
+             "Xbias 0 vcm vbn ibcp ibring vdd 0 bias",
+             "Rpump ibcp 0 30k",
+             f"Xosc vcp vcn {band_nodes} {divide_nodes} ck0 ck90 ck180 ck270 fb ckcnt vbn ibring vdd 0 oscillator",
+             *[f"Cload{index} {node} 0 {{10f*cscale}}" for index, node in enumerate(["ck0", "ck90", "ck180", "ck270"])],
+             "Ccount ckcnt 0 {2f*cscale}",
+             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
+               enumerate(["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vcm", "vbn", "ibcp", "ibring"])],
+             *(ring_start(vdd) if start else []),
+             ".options method=trap",
+             f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata oscillator.txt v(ck0) v(fb)",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_band(includes, folder, vdd, band, dv, n=8, start=True):
+    cpu = decks.run(deck(includes, vdd, band, dv, n, start=start), folder, "oscillator")
+    waves = measure.read_wrdata(folder / "oscillator.txt")
+    time, output, feedback = waves["time"], waves["v(ck0)"], waves["v(fb)"]
+    window = time >= SETTLE
+    swing = output[window].max() - output[window].min()
+    edges = measure.crossings(time[window], output[window], vdd / 2, "rise")
+    oscillates = swing > 0.8 * vdd and len(edges) >= 4
+    frequency = measure.frequency(edges) if oscillates else 0.0
+    divided = False
+    if oscillates:
+        feedback_edges = measure.crossings(time[window], feedback[window], vdd / 2, "rise")
+        if len(feedback_edges) >= 2:
+            between = ((edges > feedback_edges[0]) & (edges <= feedback_edges[1])).sum()
+            divided = between == n
+    return Oscillation(band, dv, frequency, oscillates, divided, cpu)

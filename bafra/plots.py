@@ -1,0 +1,74 @@
+"""Datasheet plots from a named bench run: tuning curves (vco) and the lock transient (loop)."""
+
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from bafra import measure  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def printed_figures(run):
+    """The 'name = value' lines that a command bench printed, from its log in the run folder."""
+    log = Path(run) / "command.log"
+    if not log.exists():
+        raise measure.MeasureError(f"{log} is missing")
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+def tuning(run, output):
+    figures = printed_figures(run)
+    bands = sorted({int(name[1:3]) for name in figures if re.fullmatch(r"b\d\d_low_ghz", name)})
+    if not bands:
+        raise measure.MeasureError(f"no band figures in {run}/command.log")
+    figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
+    for band in bands:
+        low, high = figures[f"b{band:02d}_low_ghz"], figures[f"b{band:02d}_high_ghz"]
+        style = "-" if figures.get(f"b{band:02d}_oscillates") == 1 else ":"
+        axes.plot([-0.25, 0.25], [low, high], style, color=plt.cm.viridis(band / 31), linewidth=1)
+    axes.axhspan(2.4, 4.0, color="0.9", zorder=0)
+    axes.set_xlabel("differential control dV (V)")
+    axes.set_ylabel("output frequency (GHz)")
+    axes.set_title(f"Tuning curves, 32 bands ({Path(run).name}, schematic)", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def lock(run, output):
+    waves = measure.read_wrdata(Path(run) / "loop.txt")
+    time = waves["time"]
+    reference = measure.crossings(time, waves["refd"], 0.0, "rise")
+    feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
+    edges, offsets = measure.phase_offsets(reference, feedback)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), dpi=100, sharex=True)
+    top.plot(time * 1e9, waves["dv"] * 1e3, linewidth=0.6)
+    top.set_ylabel("dV (mV)")
+    top.set_title(f"Lock transient, N = 8 ({Path(run).name}, schematic)", fontsize=9)
+    bottom.plot(edges * 1e9, offsets * 1e12, ".", markersize=2)
+    bottom.set_ylabel("detector offset (ps)")
+    bottom.set_xlabel("time (ns)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("run", help="run folder of the bench")
+    parser.add_argument("output", help="PNG to write")
+    arguments = parser.parse_args()
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    {"tuning": tuning, "lock": lock}[arguments.kind](arguments.run, arguments.output)
+
+
+if __name__ == "__main__":
+    main()
