@@ -123,6 +123,7 @@ def bench_setup(parser, name):
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(development_header(arguments.corner))
+        (folder / ".spiceinit").write_text(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
         vdd = corners()[arguments.corner]["vdd"]
         cells = development_cells(stand_ins)
     else:

@@ -1,0 +1,67 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. Each finding below names the case that fails, the row it would break, what the design does about it and the run that covers it. Rows marked *pending* stand in ``signoff/pending`` until the part that tests them exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A binary band search ends up to one band step below the target while a band reaches only about 9% either side, so at N = 8 the loop can need 0.264 V and rail.
+     - blocks lock, lock_time, logic_bench
+     - The search also counts the next band up and keeps the nearer one, and reachability is decided from the two forced counts extrapolated to 0.25 V. The loop bench's own preset search does the same.
+     - Logic bench sweep across one band step (*pending*, logic not built); model lock time (*pending*).
+   * - R2
+     - A lock rule built on cycle slips alone reads a railed loop that slips once in 250 cycles as locked most of the time.
+     - blocks logic_bench, lock_time
+     - The detector raises a window flag when UP and DN differ for over 25 ps, latched into a reference-clocked flop. Lock needs 32 clear cycles and no slip.
+     - Detector bench ``benches/dev/pfd_tb.sp`` (run at tt); logic bench case beyond reach (*pending*).
+   * - R3
+     - The first quadrature budget failed its own row in 71% of 20-seed sets.
+     - blocks quadrature
+     - Budget of 0.3 degrees systematic and 0.7 degrees sigma, and buffer inputs that do not turn their own offset into edge shift.
+     - quad bench with 20 seeds (*pending*, bench not built).
+   * - R4
+     - A ring stage loaded 5% more than the others moves a spacing by about 1.1 degrees.
+     - risks quadrature
+     - A tap buffer and a quadrature buffer pair hang on every stage, dummies on stages 2 and 4 and on three taps.
+     - vco bench carries the taps and divider; quad bench at zero mismatch (*pending*).
+   * - R5
+     - Bands made by cross-coupled current put band 0 near latching.
+     - blocks band_overlap, range_low
+     - Each band unit adds tail current with a matching load leg, gmx R stays at 0.5 or below, and the ring's current comes from a constant-gm reference.
+     - vco bench at three corners, printing each band's span and whether it oscillates at both ends.
+   * - R6
+     - The ring's steering pair, with its input at 0.33 V at ss, runs out of headroom at -40 C.
+     - risks band_overlap
+     - The pair's flavour is chosen for VGS of at most 0.2 V at ss and -40 C.
+     - DC sweep ``benches/dev/ring_steer_cold.sp`` at the slow-and-cold crossing, run once outside CI (figures below).
+   * - R7
+     - The first filter crossed at 12.1 MHz with 49.6 degrees at ss once the sampling delay was counted.
+     - blocks phase_margin
+     - Filter refitted to 24 kOhm, 3.25 pF and 0.13 pF differential, built as two halves of 12 kOhm, 6.5 pF and 0.26 pF.
+     - Filter cell values; model bench pm_min_deg (*pending*, model not built).
+   * - R8
+     - The bandwidth stack left out the RC spread and used the approximate crossover.
+     - risks bandwidth_high, bandwidth_low
+     - Trim from the exact crossover, 256-cycle gain windows and a 6-bit pump code of 0.625 uA steps.
+     - Pump cell code steps; trim unit test and model bench (*pending*).
+   * - R9
+     - The model agreement figure, as first planned, passes or fails for the wrong reason.
+     - blocks model_agreement
+     - The loop settles 200 ns from .ic states, then the bench's reference is delayed by 50 ps at an edge and the run goes on for 300 ns. The bench prints the measured step.
+     - loop bench ``step_ps``; the comparison and its unit tests come with the model (*pending*).
+   * - R10
+     - wire2x as first planned reran the loop for power.
+     - risks the 30-minute CI aim
+     - wire2x takes power from ten cycles started in lock, and every bench prints its CPU time (``cpu_s``).
+     - CI log of ``cpu_s`` for every bench and corner.
