@@ -124,6 +124,7 @@ def bench_setup(parser, name):
         header = folder / "header.spice"
         header.write_text(development_header(arguments.corner))
         (folder / ".spiceinit").write_text(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+        os.environ["SPICE_USERINIT_DIR"] = str(folder)
         vdd = corners()[arguments.corner]["vdd"]
         cells = development_cells(stand_ins)
     else:

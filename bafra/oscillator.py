@@ -19,7 +19,7 @@ class Oscillation:
     dv: float
     frequency: float        # Hz at ck0, 0.0 where it does not oscillate
     oscillates: bool
-    divided: bool           # fb shows exactly N output cycles between its rising edges
+    divided: bool | None    # fb shows exactly N output cycles between its rising edges; None if too short to tell
     cpu: float
 
 
@@ -60,19 +60,21 @@ def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, start=True):
     return "\n".join(lines) + "\n"
 
 
-def measure_band(includes, folder, vdd, band, dv, n=8, start=True):
-    cpu = decks.run(deck(includes, vdd, band, dv, n, start=start), folder, "oscillator")
+def measure_band(includes, folder, vdd, band, dv, n=8, start=True, settle=SETTLE, stop=STOP):
+    cpu = decks.run(deck(includes, vdd, band, dv, n, stop=stop, start=start), folder, "oscillator")
     waves = measure.read_wrdata(folder / "oscillator.txt")
     time, output, feedback = waves["time"], waves["v(ck0)"], waves["v(fb)"]
-    window = time >= SETTLE
+    window = time >= settle
     swing = output[window].max() - output[window].min()
     edges = measure.crossings(time[window], output[window], vdd / 2, "rise")
     oscillates = swing > 0.8 * vdd and len(edges) >= 4
     frequency = measure.frequency(edges) if oscillates else 0.0
-    divided = False
+    divided = None
     if oscillates:
         feedback_edges = measure.crossings(time[window], feedback[window], vdd / 2, "rise")
         if len(feedback_edges) >= 2:
             between = ((edges > feedback_edges[0]) & (edges <= feedback_edges[1])).sum()
-            divided = between == n
+            divided = bool(between == n)
+        elif (stop - settle) * frequency > 2 * n + 1:
+            divided = False
     return Oscillation(band, dv, frequency, oscillates, divided, cpu)

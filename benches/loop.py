@@ -83,6 +83,7 @@ def loop_deck(includes, vdd, band, code, dv, start):
                enumerate(["ref", "ck0", "ck90", "ck180", "ck270", "ckcnt", "window"])],
              *(oscillator.ring_start(vdd, prefix="xbafra.xosc") if start else []),
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
+             f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
              ".options method=trap",
              f".tran {STEP:.3g} {STOP:.4g} 0 {STEP:.3g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
