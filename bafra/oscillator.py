@@ -20,6 +20,7 @@ class Oscillation:
     frequency: float        # Hz at ck0, 0.0 where it does not oscillate
     oscillates: bool
     divided: bool | None    # fb shows exactly N output cycles between its rising edges; None if too short to tell
+    counted: bool | None    # the same for ckcnt and 4 cycles
     cpu: float
 
 
@@ -55,26 +56,32 @@ def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, start=True):
              ".options method=trap",
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata oscillator.txt v(ck0) v(fb)",
+             "wrdata oscillator.txt v(ck0) v(fb) v(ckcnt)",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def division(output_edges, divided_edges, ratio, span, frequency):
+    """True when exactly ratio output edges fall between two divided edges, None when the run is too short to tell."""
+    if len(divided_edges) >= 2:
+        return bool(((output_edges > divided_edges[0]) & (output_edges <= divided_edges[1])).sum() == ratio)
+    return False if span * frequency > 2 * ratio + 1 else None
 
 
 def measure_band(includes, folder, vdd, band, dv, n=8, start=True, settle=SETTLE, stop=STOP):
     cpu = decks.run(deck(includes, vdd, band, dv, n, stop=stop, start=start), folder, "oscillator")
     waves = measure.read_wrdata(folder / "oscillator.txt")
-    time, output, feedback = waves["time"], waves["v(ck0)"], waves["v(fb)"]
+    time = waves["time"]
     window = time >= settle
-    swing = output[window].max() - output[window].min()
-    edges = measure.crossings(time[window], output[window], vdd / 2, "rise")
+    output = waves["v(ck0)"][window]
+    swing = output.max() - output.min()
+    edges = measure.crossings(time[window], output, vdd / 2, "rise")
     oscillates = swing > 0.8 * vdd and len(edges) >= 4
     frequency = measure.frequency(edges) if oscillates else 0.0
-    divided = None
+    divided = counted = None
     if oscillates:
-        feedback_edges = measure.crossings(time[window], feedback[window], vdd / 2, "rise")
-        if len(feedback_edges) >= 2:
-            between = ((edges > feedback_edges[0]) & (edges <= feedback_edges[1])).sum()
-            divided = bool(between == n)
-        elif (stop - settle) * frequency > 2 * n + 1:
-            divided = False
-    return Oscillation(band, dv, frequency, oscillates, divided, cpu)
+        feedback = measure.crossings(time[window], waves["v(fb)"][window], vdd / 2, "rise")
+        count = measure.crossings(time[window], waves["v(ckcnt)"][window], vdd / 2, "rise")
+        divided = division(edges, feedback, n, stop - settle, frequency)
+        counted = division(edges, count, 4, stop - settle, frequency)
+    return Oscillation(band, dv, frequency, oscillates, divided, counted, cpu)

@@ -34,16 +34,13 @@ def main():
         return {(band, dv): oscillator.measure_band(includes, place, vdd, band, dv, N, start, SHORT_SETTLE, SHORT_STOP)
                 for band, dv in points}
 
-    def divider_check(worker):
-        place = folder / f"worker{worker}"
-        band, dv = [(0, -EDGE_DV), (oscillator.BANDS - 1, EDGE_DV)][worker]
-        return oscillator.measure_band(includes, place, vdd, band, dv, N, start)
-
     with ThreadPoolExecutor(WORKERS) as pool:
         results = {}
         for part in pool.map(sweep, range(WORKERS)):
             results |= part
-        slowest, fastest = pool.map(divider_check, range(2))
+
+    # Both dividers must toggle at the top of the top band
+    fastest = oscillator.measure_band(includes, folder, vdd, oscillator.BANDS - 1, EDGE_DV, N, start)
 
     low = [results[(band, -EDGE_DV)] for band in range(oscillator.BANDS)]
     high = [results[(band, EDGE_DV)] for band in range(oscillator.BANDS)]
@@ -72,8 +69,8 @@ def main():
         figures["fmax_ghz"] = max(highs) / 1e9
     figures["overlap_pct"] = min(overlaps)
     figures["overlap_worst_band"] = overlaps.index(min(overlaps))
-    figures["divider_slowest_ok"] = int(bool(slowest.divided))
-    figures["divider_fastest_ok"] = int(bool(fastest.divided))
+    figures["divider_top_ok"] = int(bool(fastest.divided))
+    figures["count_top_ok"] = int(bool(fastest.counted))
     figures["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(figures)
 
