@@ -1,0 +1,89 @@
+* ring: band 12 frequency at fixed dV from -40 to 125 C and from 0.665 to 0.735 V, tt models
+
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param supply=0.7 dv=0
+.csparam dv_v={dv}
+.param rscale=1 cscale=1 wscale=1
+.options method=trap
+.include /work/main/build/ring_cell.spice
+.include /work/main/build/ring_bias.spice
+.include /work/main/netlist/ring.sp
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {supply}
+Ibring vdd ibring {40u/rscale}
+Cw_ibring ibring 0 {0.15f*cscale*wscale}
+
+* CONTROL
+* Band 12: b3 and b2 high
+Vcp vcp 0 {supply/2+dv/2}
+Vcn vcn 0 {supply/2-dv/2}
+Vb0 bsrc0 0 0
+Vb1 bsrc1 0 0
+Vb2 bsrc2 0 {supply}
+Vb3 bsrc3 0 {supply}
+Vb4 bsrc4 0 0
+Rb0 bsrc0 b0 200
+Rb1 bsrc1 b1 200
+Rb2 bsrc2 b2 200
+Rb3 bsrc3 b3 200
+Rb4 bsrc4 b4 200
+
+* RING
+Xring vcp vcn b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ibring vdd 0 ring
+
+* LOAD
+Cp1 p1 0 {3.15f*cscale*wscale}
+Cn1 n1 0 {3.15f*cscale*wscale}
+Cp2 p2 0 {3.15f*cscale*wscale}
+Cn2 n2 0 {3.15f*cscale*wscale}
+Cp3 p3 0 {3.15f*cscale*wscale}
+Cn3 n3 0 {3.15f*cscale*wscale}
+Cp4 p4 0 {3.15f*cscale*wscale}
+Cn4 n4 0 {3.15f*cscale*wscale}
+
+.ic v(p1)={supply} v(n1)={supply-0.25} v(p2)={supply} v(n2)={supply-0.25}
++ v(p3)={supply-0.25} v(n3)={supply} v(p4)={supply-0.25} v(n4)={supply}
+
+.control
+set nobreak
+let cases = 5
+let case = 0
+while case < cases
+  let supply_v = 0.7
+  let temp_c = 25
+  if case = 0
+    let temp_c = -40
+  end
+  if case = 2
+    let temp_c = 125
+  end
+  if case = 3
+    let supply_v = 0.665
+  end
+  if case = 4
+    let supply_v = 0.735
+  end
+  option temp = $&temp_c
+  let vp = supply_v/2 + dv_v/2
+  let vn = supply_v/2 - dv_v/2
+  alter vdd dc = $&supply_v
+  alter vcp dc = $&vp
+  alter vcn dc = $&vn
+  tran 2p 10n
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(p1)=v(n1) rise=4
+  meas tran tb when v(p1)=v(n1) rise=10
+  let fghz = 0
+  if tb > ta
+    let fghz = 6/(tb - ta)/1e9
+  end
+  echo "temp_c $&temp_c supply_v $&supply_v f_ghz $&fghz"
+  destroy all
+  setplot const
+  let case = case + 1
+end
+.endc
+.end
