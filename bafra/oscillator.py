@@ -32,12 +32,24 @@ def rail(bit):
     return "vdd" if bit else "0"
 
 
-def ring_start(vdd, swing=0.25, prefix="xosc"):
-    """.ic lines that start the ring with a full CML swing."""
-    return [f".ic v({prefix}.{node})={vdd - swing * (1.0 - level):.4f}" for node, level in RING_START.items()]
+# Divider shift register start; without it the operating point of the dynamic stages does not converge
+DIVIDER_START = {"q0": 0, "q1": 0, "q2": 1, "q3": 0}
 
 
-def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, start=True):
+def start(vdd, prefix="xosc", stand_ins=(), swing=0.25):
+    """.ic lines that start the ring with a full CML swing and the divider in a legal state.
+
+    Stand-ins take none: the behavioural ring is a phase integrator and the behavioural divider is digital.
+    """
+    lines = []
+    if "ring" not in stand_ins:
+        lines += [f".ic v({prefix}.{node})={vdd - swing * (1.0 - level):.4f}" for node, level in RING_START.items()]
+    if "divider" not in stand_ins:
+        lines += [f".ic v({prefix}.xdiv.{node})={vdd * level:.4f}" for node, level in DIVIDER_START.items()]
+    return lines
+
+
+def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, stand_ins=()):
     vcm = vdd / 2
     band_nodes = " ".join(rail(bit) for bit in bits(band, 5))
     divide_nodes = " ".join(rail(bit) for bit in bits(n, 4))
@@ -52,7 +64,7 @@ def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, start=True):
              "Ccount ckcnt 0 {2f*cscale}",
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vcm", "vbn", "ibcp", "ibring"])],
-             *(ring_start(vdd) if start else []),
+             *start(vdd, stand_ins=stand_ins),
              ".options method=trap",
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -68,8 +80,8 @@ def division(output_edges, divided_edges, ratio, span, frequency):
     return False if span * frequency > 2 * ratio + 1 else None
 
 
-def measure_band(includes, folder, vdd, band, dv, n=8, start=True, settle=SETTLE, stop=STOP):
-    cpu = decks.run(deck(includes, vdd, band, dv, n, stop=stop, start=start), folder, "oscillator")
+def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), settle=SETTLE, stop=STOP):
+    cpu = decks.run(deck(includes, vdd, band, dv, n, stop=stop, stand_ins=stand_ins), folder, "oscillator")
     waves = measure.read_wrdata(folder / "oscillator.txt")
     time = waves["time"]
     window = time >= settle

@@ -21,13 +21,13 @@ NOMINAL_CODE = 30
 NOMINAL_GAIN = 0.36 * TARGET  # Hz/V that the nominal pump code is set for
 
 
-def search_band(includes, folder, vdd, log, start):
+def search_band(includes, folder, vdd, log, stand_ins):
     """Binary search for the highest band at or below the target at dV = 0, then keep the nearer neighbour."""
     results = {}
 
     def at(band):
         if band not in results:
-            results[band] = oscillator.measure_band(includes, folder, vdd, band, 0.0, N, start)
+            results[band] = oscillator.measure_band(includes, folder, vdd, band, 0.0, N, stand_ins)
             log(f"band {band}: {results[band].frequency / 1e9:.4f} GHz at dV = 0")
         return results[band]
 
@@ -42,10 +42,10 @@ def search_band(includes, folder, vdd, log, start):
     return band, results
 
 
-def preset(includes, folder, vdd, log, start):
-    band, results = search_band(includes, folder, vdd, log, start)
-    low = oscillator.measure_band(includes, folder, vdd, band, -FORCE_DV, N, start)
-    high = oscillator.measure_band(includes, folder, vdd, band, FORCE_DV, N, start)
+def preset(includes, folder, vdd, log, stand_ins):
+    band, results = search_band(includes, folder, vdd, log, stand_ins)
+    low = oscillator.measure_band(includes, folder, vdd, band, -FORCE_DV, N, stand_ins)
+    high = oscillator.measure_band(includes, folder, vdd, band, FORCE_DV, N, stand_ins)
     middle = results[band]
     for point in (low, middle, high):
         if not point.oscillates:
@@ -64,7 +64,7 @@ def preset(includes, folder, vdd, log, start):
     return band, code, dv, gain
 
 
-def loop_deck(includes, vdd, band, code, dv, start):
+def loop_deck(includes, vdd, band, code, dv, stand_ins):
     vcm = vdd / 2
     rails = oscillator.rail
     band_nodes = " ".join(rails(bit) for bit in oscillator.bits(band, 5))
@@ -81,7 +81,7 @@ def loop_deck(includes, vdd, band, code, dv, start):
              "Cwindow window 0 {1f*cscale}",
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ref", "ck0", "ck90", "ck180", "ck270", "ckcnt", "window"])],
-             *(oscillator.ring_start(vdd, prefix="xbafra.xosc") if start else []),
+             *oscillator.start(vdd, "xbafra.xosc", stand_ins),
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
              ".options method=trap",
@@ -126,10 +126,8 @@ def main():
     def log(text):
         print(text, file=notes, flush=True)
 
-    # The stand-in ring is a phase integrator, whose outputs take no .ic
-    start = "ring" not in stand_ins
-    band, code, dv, gain = preset(includes, folder, vdd, log, start)
-    decks.run(loop_deck(includes, vdd, band, code, dv, start), folder, "loop")
+    band, code, dv, gain = preset(includes, folder, vdd, log, stand_ins)
+    decks.run(loop_deck(includes, vdd, band, code, dv, stand_ins), folder, "loop")
     results = figures(folder, vdd, log)
     results |= {"band": band, "pump_code": code, "preset_dv_mv": dv * 1e3, "gain_ghz_per_v": gain / 1e9}
     results["cpu_s"] = decks.cpu_seconds()

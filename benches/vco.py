@@ -24,14 +24,13 @@ def overlap_pct(lower, upper):
 def main():
     parser = decks.bench_arguments(__doc__)
     folder, includes, vdd, stand_ins = decks.bench_setup(parser, "vco")
-    start = "ring" not in stand_ins
 
     # Each worker keeps its own folder, since a run writes fixed file names
     def sweep(worker):
         place = folder / f"worker{worker}"
         place.mkdir(exist_ok=True)
         points = [(band, dv) for band in range(oscillator.BANDS) for dv in (-EDGE_DV, EDGE_DV)][worker::WORKERS]
-        return {(band, dv): oscillator.measure_band(includes, place, vdd, band, dv, N, start, SHORT_SETTLE, SHORT_STOP)
+        return {(band, dv): oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins, SHORT_SETTLE, SHORT_STOP)
                 for band, dv in points}
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -40,7 +39,7 @@ def main():
             results |= part
 
     # Both dividers must toggle at the top of the top band
-    fastest = oscillator.measure_band(includes, folder, vdd, oscillator.BANDS - 1, EDGE_DV, N, start)
+    fastest = oscillator.measure_band(includes, folder, vdd, oscillator.BANDS - 1, EDGE_DV, N, stand_ins)
 
     low = [results[(band, -EDGE_DV)] for band in range(oscillator.BANDS)]
     high = [results[(band, EDGE_DV)] for band in range(oscillator.BANDS)]

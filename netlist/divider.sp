@@ -1,7 +1,7 @@
 .subckt divider clk nd0 nd1 nd2 nd3 fb ckcnt vdd vss
 
 * SHARED FOOT
-* Every stage clocked by clk evaluates through one foot device.
+* Every divider stage evaluates through one foot device.
 Xfoot clk foot vdd vss div_foot
 
 * FEEDBACK DIVIDER
@@ -19,7 +19,9 @@ Xfar fb clk far vdd vss div_latch
 Xodd x4 odd vdd vss div_inv
 
 * COUNTER CLOCK
-Xhalf half clk foot half_x half vdd vss div_tspc
+* The first counter stage has its own foot: sharing the divider's foot made the fb delay alternate at odd N.
+Xhalf_foot clk half_foot vdd vss div_foot
+Xhalf half clk half_foot half_x half vdd vss div_tspc
 Xquarter_foot half quarter_foot vdd vss div_foot
 Xquarter ckcnt half quarter_foot quarter_x ckcnt vdd vss div_tspc
 
@@ -38,4 +40,5 @@ Cw11 half vss {0.15f*cscale*wscale}
 Cw12 half_x vss {0.15f*cscale*wscale}
 Cw13 quarter_foot vss {0.15f*cscale*wscale}
 Cw14 quarter_x vss {0.15f*cscale*wscale}
+Cw15 half_foot vss {0.15f*cscale*wscale}
 .ends divider
