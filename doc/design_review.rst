@@ -44,7 +44,7 @@ First review
      - The ring's steering pair, with its input at 0.33 V at ss, runs out of headroom at -40 C.
      - risks band_overlap
      - The pair's flavour is chosen for VGS of at most 0.2 V at ss and -40 C.
-     - DC sweep ``benches/dev/ring_steer_cold.sp`` at the slow-and-cold crossing, run once outside CI (figures below).
+     - DC sweep ``benches/dev/ring_steer_cold.sp`` at the slow-and-cold crossing (ss models, 0.665 V, -40 C, passives 20% high, band 16), run once outside CI. The shared PMOS steering pair needs VSG of 0.136 to 0.185 V and keeps at least 37 mV of VDS - VDSsat over the sweep. Its two tails leave saturation at the ends (-73 mV at dV = -0.25 V, -52 mV at +0.25 V), yet the cell currents still move monotonically and the band spans 2.376 to 3.024 GHz (-12% and +12%).
    * - R7
      - The first filter crossed at 12.1 MHz with 49.6 degrees at ss once the sampling delay was counted.
      - blocks phase_margin
@@ -65,3 +65,38 @@ First review
      - risks the 30-minute CI aim
      - wire2x takes power from ten cycles started in lock, and every bench prints its CPU time (``cpu_s``).
      - CI log of ``cpu_s`` for every bench and corner.
+
+Second review
+-------------
+
+A second reading of the plan raised four more cases. Each was checked against the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band is chosen once at power-up, so later temperature and supply drift must fit in what is left of the 0.25 V range. The ring's drift bench (``benches/dev/ring_drift.sp``, tt models, band 12, dV fixed) moves +1.18% from 25 to 125 C and -0.65% at 0.665 V, while 0.05 V of control covers about 1.8%. The case holds for a loop that locks near 0.2 V.
+     - risks lock over temperature
+     - Still open. The band search in the logic must pick the band that leaves the measured drift in reserve. It is listed in ``signoff/pending`` under ``logic``.
+     - Logic bench and a drift run on the model (*pending*).
+   * - S2
+     - The loop bench runs matched devices, so the pump and detector mismatch that dominates the static phase error is never drawn.
+     - risks static_phase_error
+     - Still open. Fixed-seed mismatch runs of the receivers, detector and pump, adding the worst seed's offset to the loop's figure, are listed in ``signoff/pending`` as ``mismatch_phase_error``.
+     - (*pending*)
+   * - S3
+     - During preset and force the detector keeps pumping, which pulls the forced lines by about 40 mV and skews the gain measurement.
+     - risks bandwidth_high
+     - Fixed in the detector: a ``hold`` input holds both flip-flops in reset, so the pump is idle and the window flag is cleared. The sequencer must assert it through preset and force (logic, *pending*).
+     - Detector bench ``benches/dev/pfd_tb.sp`` with hold high.
+   * - S4
+     - The window flag had no defined hold time, so the logic could sample a short pulse as zero and miss loss of lock.
+     - blocks logic_bench
+     - Fixed in the detector: the event is latched and moved into a flop on the next reference edge, so ``window`` is a level that holds for the whole following reference cycle.
+     - Detector bench ``benches/dev/pfd_tb.sp`` at tt, both signs of error, trip point near 25 ps.

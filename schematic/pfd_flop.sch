@@ -1,0 +1,147 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=clkp}
+C {ipin.sym} -600 -370 0 0 {name=p2 lab=clkn}
+C {ipin.sym} -600 -340 0 0 {name=p3 lab=reset}
+C {opin.sym} -600 -310 0 0 {name=p4 lab=qp}
+C {opin.sym} -600 -280 0 0 {name=p5 lab=qn}
+C {ipin.sym} -600 -250 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -600 -220 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -600 -190 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -600 -160 0 0 {name=p9 lab=vss}
+T {MASTER, D HIGH} -60 -110 0 0 0.4 0.4 {}
+C {nfet.sym} 0 0 0 0 {name=Nmtail model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mtail}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {4 fins on vbn: 20 uA} -40 50 0 0 0.2 0.2 {}
+C {nfet.sym} 520 0 0 0 {name=Nmarm model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=mn}
+C {lab_pin.sym} 500 0 0 0 {name=l6 lab=clkn}
+C {lab_pin.sym} 540 30 0 1 {name=l7 lab=mtail}
+C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
+T {8 fins rvt: clock low arms the master, off side shut at 0.25 V swing} 480 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 0 0 0 {name=Nmclk model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=mhold}
+C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=clkp}
+C {lab_pin.sym} 1060 30 0 1 {name=l11 lab=mtail}
+C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
+T {8 fins rvt: clock high moves the tail to the hold pair} 1000 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 0 0 0 {name=Nmholdn model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1580 -30 0 1 {name=l13 lab=mn}
+C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=mp}
+C {lab_pin.sym} 1580 30 0 1 {name=l15 lab=mhold}
+C {lab_pin.sym} 1580 0 0 1 {name=l16 lab=vss}
+T {4 fins: hold pair, 5 uA a fin for loop gain above 1} 1520 50 0 0 0.2 0.2 {}
+C {nfet.sym} 0 300 0 0 {name=Nmholdp model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 20 270 0 1 {name=l17 lab=mp}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=mn}
+C {lab_pin.sym} 20 330 0 1 {name=l19 lab=mhold}
+C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
+T {4 fins: mirror of Nmholdn} -40 350 0 0 0.2 0.2 {}
+C {pfet.sym} 520 300 0 0 {name=Nmloadp model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 540 270 0 1 {name=l21 lab=mp}
+C {lab_pin.sym} 500 300 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} 540 330 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 540 300 0 1 {name=l24 lab=vdd}
+T {3 fins on vbp: 0.25 V at 20 uA, the replica size} 480 350 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 300 0 0 {name=Nmloadn model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1060 270 0 1 {name=l25 lab=mn}
+C {lab_pin.sym} 1020 300 0 0 {name=l26 lab=vbp}
+C {lab_pin.sym} 1060 330 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1060 300 0 1 {name=l28 lab=vdd}
+T {3 fins on vbp: mirror of Nmloadp} 1000 350 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 300 0 0 {name=Nmclear model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1580 270 0 1 {name=l29 lab=mp}
+C {lab_pin.sym} 1540 300 0 0 {name=l30 lab=reset}
+C {lab_pin.sym} 1580 330 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1580 300 0 1 {name=l32 lab=vss}
+T {1 fin: 38 uA overrides the 20 uA master} 1520 350 0 0 0.2 0.2 {}
+T {SLAVE} -60 490 0 0 0.4 0.4 {}
+C {nfet.sym} 0 600 0 0 {name=Nstail model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 20 570 0 1 {name=l33 lab=stail}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=vbn}
+C {lab_pin.sym} 20 630 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
+T {8 fins on vbn: 40 uA for the pump gates} -40 650 0 0 0.2 0.2 {}
+C {nfet.sym} 520 600 0 0 {name=Nsclk model=nmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 540 570 0 1 {name=l37 lab=strack}
+C {lab_pin.sym} 500 600 0 0 {name=l38 lab=clkp}
+C {lab_pin.sym} 540 630 0 1 {name=l39 lab=stail}
+C {lab_pin.sym} 540 600 0 1 {name=l40 lab=vss}
+T {16 fins rvt: low drop keeps the data pair out of deep triode} 480 650 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 600 0 0 {name=Nsarm model=nmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 1060 570 0 1 {name=l41 lab=shold}
+C {lab_pin.sym} 1020 600 0 0 {name=l42 lab=clkn}
+C {lab_pin.sym} 1060 630 0 1 {name=l43 lab=stail}
+C {lab_pin.sym} 1060 600 0 1 {name=l44 lab=vss}
+T {16 fins rvt: mirror of Nsclk} 1000 650 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 600 0 0 {name=Nsdatan model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1580 570 0 1 {name=l45 lab=qn}
+C {lab_pin.sym} 1540 600 0 0 {name=l46 lab=mp}
+C {lab_pin.sym} 1580 630 0 1 {name=l47 lab=strack}
+C {lab_pin.sym} 1580 600 0 1 {name=l48 lab=vss}
+T {6 fins: passes the master while the clock is high} 1520 650 0 0 0.2 0.2 {}
+C {nfet.sym} 0 900 0 0 {name=Nsdatap model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 20 870 0 1 {name=l49 lab=qp}
+C {lab_pin.sym} -20 900 0 0 {name=l50 lab=mn}
+C {lab_pin.sym} 20 930 0 1 {name=l51 lab=strack}
+C {lab_pin.sym} 20 900 0 1 {name=l52 lab=vss}
+T {6 fins: mirror of Nsdatan} -40 950 0 0 0.2 0.2 {}
+C {nfet.sym} 520 900 0 0 {name=Nsholdn model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 540 870 0 1 {name=l53 lab=qn}
+C {lab_pin.sym} 500 900 0 0 {name=l54 lab=qp}
+C {lab_pin.sym} 540 930 0 1 {name=l55 lab=shold}
+C {lab_pin.sym} 540 900 0 1 {name=l56 lab=vss}
+T {8 fins: 5 uA a fin keeps the hold loop gain above 1 at ss} 480 950 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 900 0 0 {name=Nsholdp model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1060 870 0 1 {name=l57 lab=qp}
+C {lab_pin.sym} 1020 900 0 0 {name=l58 lab=qn}
+C {lab_pin.sym} 1060 930 0 1 {name=l59 lab=shold}
+C {lab_pin.sym} 1060 900 0 1 {name=l60 lab=vss}
+T {8 fins: mirror of Nsholdn} 1000 950 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 900 0 0 {name=Nsloadp model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1580 870 0 1 {name=l61 lab=qp}
+C {lab_pin.sym} 1540 900 0 0 {name=l62 lab=vbp}
+C {lab_pin.sym} 1580 930 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1580 900 0 1 {name=l64 lab=vdd}
+T {6 fins on vbp: 0.25 V at 40 uA} 1520 950 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1200 0 0 {name=Nsloadn model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=qn}
+C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=vbp}
+C {lab_pin.sym} 20 1230 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
+T {6 fins on vbp: mirror of Nsloadp} -40 1250 0 0 0.2 0.2 {}
+C {nfet.sym} 520 1200 0 0 {name=Nsclear model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 540 1170 0 1 {name=l69 lab=qp}
+C {lab_pin.sym} 500 1200 0 0 {name=l70 lab=reset}
+C {lab_pin.sym} 540 1230 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 540 1200 0 1 {name=l72 lab=vss}
+T {2 fins: 76 uA overrides the 40 uA hold pair} 480 1250 0 0 0.2 0.2 {}
+T {WIRE LOAD} -60 1390 0 0 0.4 0.4 {}
+C {capa.sym} 0 1500 0 0 {name=Cw1 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 0 1470 0 1 {name=l73 lab=mtail}
+C {lab_pin.sym} 0 1530 0 1 {name=l74 lab=vss}
+C {capa.sym} 520 1500 0 0 {name=Cw2 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 520 1470 0 1 {name=l75 lab=mhold}
+C {lab_pin.sym} 520 1530 0 1 {name=l76 lab=vss}
+C {capa.sym} 1040 1500 0 0 {name=Cw3 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 1040 1470 0 1 {name=l77 lab=mp}
+C {lab_pin.sym} 1040 1530 0 1 {name=l78 lab=vss}
+C {capa.sym} 1560 1500 0 0 {name=Cw4 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 1560 1470 0 1 {name=l79 lab=mn}
+C {lab_pin.sym} 1560 1530 0 1 {name=l80 lab=vss}
+C {capa.sym} 0 1800 0 0 {name=Cw5 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 0 1770 0 1 {name=l81 lab=stail}
+C {lab_pin.sym} 0 1830 0 1 {name=l82 lab=vss}
+C {capa.sym} 520 1800 0 0 {name=Cw6 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 520 1770 0 1 {name=l83 lab=strack}
+C {lab_pin.sym} 520 1830 0 1 {name=l84 lab=vss}
+C {capa.sym} 1040 1800 0 0 {name=Cw7 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 1040 1770 0 1 {name=l85 lab=shold}
+C {lab_pin.sym} 1040 1830 0 1 {name=l86 lab=vss}

@@ -1,0 +1,121 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=upp}
+C {ipin.sym} -600 -370 0 0 {name=p2 lab=upn}
+C {ipin.sym} -600 -340 0 0 {name=p3 lab=dnp}
+C {ipin.sym} -600 -310 0 0 {name=p4 lab=dnn}
+C {ipin.sym} -600 -280 0 0 {name=p5 lab=hold}
+C {opin.sym} -600 -250 0 0 {name=p6 lab=reset_n}
+C {opin.sym} -600 -220 0 0 {name=p7 lab=reset}
+C {opin.sym} -600 -190 0 0 {name=p8 lab=busy}
+C {ipin.sym} -600 -160 0 0 {name=p9 lab=vbp}
+C {ipin.sym} -600 -130 0 0 {name=p10 lab=vbn}
+C {iopin.sym} -600 -100 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -600 -70 0 0 {name=p12 lab=vss}
+T {UP AND DN DECODE} -60 -110 0 0 0.4 0.4 {}
+C {nfet.sym} 0 0 0 0 {name=Ntail model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {8 fins on vbn: 40 uA} -40 50 0 0 0.2 0.2 {}
+C {nfet.sym} 520 0 0 0 {name=Nuphigh model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=uphigh}
+C {lab_pin.sym} 500 0 0 0 {name=l6 lab=upp}
+C {lab_pin.sym} 540 30 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
+T {6 fins rvt: steers on UP, off side shut at 0.25 V} 480 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 0 0 0 {name=Nuplow model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=uplow}
+C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=upn}
+C {lab_pin.sym} 1060 30 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
+T {6 fins rvt: mirror of Nuphigh} 1000 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 0 0 0 {name=Nboth model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 1580 -30 0 1 {name=l13 lab=reset_n}
+C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=dnp}
+C {lab_pin.sym} 1580 30 0 1 {name=l15 lab=uphigh}
+C {lab_pin.sym} 1580 0 0 1 {name=l16 lab=vss}
+T {6 fins rvt: UP and DN both set pull reset_n} 1520 50 0 0 0.2 0.2 {}
+C {nfet.sym} 0 300 0 0 {name=Nuponly model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 20 270 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=dnn}
+C {lab_pin.sym} 20 330 0 1 {name=l19 lab=uphigh}
+C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
+T {6 fins rvt: UP alone, current to the rail} -40 350 0 0 0.2 0.2 {}
+C {nfet.sym} 520 300 0 0 {name=Ndnonly model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 540 270 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 500 300 0 0 {name=l22 lab=dnp}
+C {lab_pin.sym} 540 330 0 1 {name=l23 lab=uplow}
+C {lab_pin.sym} 540 300 0 1 {name=l24 lab=vss}
+T {6 fins rvt: DN alone, current to the rail} 480 350 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 300 0 0 {name=Nidle model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 1060 270 0 1 {name=l25 lab=busy}
+C {lab_pin.sym} 1020 300 0 0 {name=l26 lab=dnn}
+C {lab_pin.sym} 1060 330 0 1 {name=l27 lab=uplow}
+C {lab_pin.sym} 1060 300 0 1 {name=l28 lab=vss}
+T {6 fins rvt: neither set holds busy low} 1000 350 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 300 0 0 {name=Nupfirst model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1580 270 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1540 300 0 0 {name=l30 lab=upp}
+C {lab_pin.sym} 1580 330 0 1 {name=l31 lab=uplow}
+C {lab_pin.sym} 1580 300 0 1 {name=l32 lab=vss}
+T {2 fins rvt: UP first lifts uplow from the rail, not from busy} 1520 350 0 0 0.2 0.2 {}
+C {nfet.sym} 0 600 0 0 {name=Nhold model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 570 0 1 {name=l33 lab=reset_n}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=hold}
+C {lab_pin.sym} 20 630 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
+T {1 fin: hold keeps both flops cleared} -40 650 0 0 0.2 0.2 {}
+C {res.sym} 520 600 0 0 {name=Rreset value="\{16k*rscale\}" m=1}
+C {lab_pin.sym} 520 570 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 520 630 0 1 {name=l38 lab=reset_n}
+T {16 kohm: full 40 uA takes reset_n to the stack floor} 480 650 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 600 0 0 {name=Nbusy model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1060 570 0 1 {name=l39 lab=busy}
+C {lab_pin.sym} 1020 600 0 0 {name=l40 lab=vbp}
+C {lab_pin.sym} 1060 630 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1060 600 0 1 {name=l42 lab=vdd}
+T {3 fins on vbp: about 20 uA, a current set by the replica and not by a resistor} 1000 650 0 0 0.2 0.2 {}
+C {capa.sym} 1560 600 0 0 {name=Cbusy value="\{1.3f*cscale\}" m=1}
+C {lab_pin.sym} 1560 570 0 1 {name=l43 lab=busy}
+C {lab_pin.sym} 1560 630 0 1 {name=l44 lab=vss}
+T {with Nbusy, busy crosses the sampler threshold about 25 ps after the first edge} 1520 650 0 0 0.2 0.2 {}
+T {RESET DELAY AND DRIVER} -60 790 0 0 0.4 0.4 {}
+C {res.sym} 0 900 0 0 {name=Rdelay value="\{8k*rscale\}" m=1}
+C {lab_pin.sym} 0 870 0 1 {name=l45 lab=reset_n}
+C {lab_pin.sym} 0 930 0 1 {name=l46 lab=delayed}
+T {8 kohm with Cdelay: holds the reset long enough for a 40 to 60 ps pulse} -40 950 0 0 0.2 0.2 {}
+C {capa.sym} 520 900 0 0 {name=Cdelay value="\{0.5f*cscale\}" m=1}
+C {lab_pin.sym} 520 870 0 1 {name=l47 lab=delayed}
+C {lab_pin.sym} 520 930 0 1 {name=l48 lab=vss}
+T {reset delay} 480 950 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 900 0 0 {name=Ndrivep model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 870 0 1 {name=l49 lab=reset}
+C {lab_pin.sym} 1020 900 0 0 {name=l50 lab=delayed}
+C {lab_pin.sym} 1060 930 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1060 900 0 1 {name=l52 lab=vdd}
+T {2 fins: drives the six clear gates} 1000 950 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 900 0 0 {name=Ndriven model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1580 870 0 1 {name=l53 lab=reset}
+C {lab_pin.sym} 1540 900 0 0 {name=l54 lab=delayed}
+C {lab_pin.sym} 1580 930 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1580 900 0 1 {name=l56 lab=vss}
+T {2 fins rvt: stays off at the 0.35 V floor of reset_n} 1520 950 0 0 0.2 0.2 {}
+T {WIRE LOAD} -60 1090 0 0 0.4 0.4 {}
+C {capa.sym} 0 1200 0 0 {name=Cw1 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 0 1170 0 1 {name=l57 lab=tail}
+C {lab_pin.sym} 0 1230 0 1 {name=l58 lab=vss}
+C {capa.sym} 520 1200 0 0 {name=Cw2 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 520 1170 0 1 {name=l59 lab=uphigh}
+C {lab_pin.sym} 520 1230 0 1 {name=l60 lab=vss}
+C {capa.sym} 1040 1200 0 0 {name=Cw3 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 1040 1170 0 1 {name=l61 lab=uplow}
+C {lab_pin.sym} 1040 1230 0 1 {name=l62 lab=vss}
+C {capa.sym} 1560 1200 0 0 {name=Cw4 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 1560 1170 0 1 {name=l63 lab=delayed}
+C {lab_pin.sym} 1560 1230 0 1 {name=l64 lab=vss}
