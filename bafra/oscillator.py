@@ -65,7 +65,7 @@ def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, stand_ins=()):
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vcm", "vbn", "ibcp", "ibring"])],
              *start(vdd, stand_ins=stand_ins),
-             ".options method=trap",
+             ".options method=trap rshunt=1e12",
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata oscillator.txt v(ck0) v(fb) v(ckcnt)",

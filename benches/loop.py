@@ -84,7 +84,7 @@ def loop_deck(includes, vdd, band, code, dv, stand_ins):
              *oscillator.start(vdd, "xbafra.xosc", stand_ins),
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
-             ".options method=trap",
+             ".options method=trap rshunt=1e12",
              f".tran {STEP:.3g} {STOP:.4g} 0 {STEP:.3g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "let refd = v(xbafra.refp) - v(xbafra.refn)",

@@ -4,4 +4,4 @@ An early version, with the flop pull-ups driven straight from the AND node throu
 
 With the flops in reset the AND sees UP and DN near their crossing, and at that gain the reset loop has no stable DC solution to start from.
 
-The AND node now drives the clear devices through an RC delay and an inverter, and its load is 16 kohm. The operating point converges at tt, ss and ff in benches/dev/pfd_tb.sp.
+The AND node now drives the clear devices through an RC delay and an inverter, and its load is 16 kohm. With hold low, the operating point converges at tt, ss and ff.

@@ -4,4 +4,4 @@ At ss (0.665 V, 125 C) UP and DN drifted to a balanced level during every clock-
 
 The slave hold pair had 4 fins at 10 uA a fin. Its loop gain through the PMOS loads fell below one at ss, so the slave stopped being a latch while its clock was low.
 
-The hold pair now has 8 fins (5 uA a fin), as the master hold pair already had. The ss corner gives 66 to 71 ps minimum pulses after the change.
+The hold pair now has 8 fins (5 uA a fin), as the master hold pair already had. Both flops now work at ss, with 66 to 73 ps minimum pulses.
