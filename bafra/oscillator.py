@@ -36,6 +36,13 @@ def rail(bit):
 DIVIDER_START = {"q0": 0, "q1": 0, "q2": 1, "q3": 0}
 
 
+def bias_hint(vdd, prefix="xbias", stand_ins=()):
+    """.nodeset on the bias core at its running point, so the operating point leaves the zero-current state."""
+    if "bias" in stand_ins:
+        return []
+    return [f".nodeset v({prefix}.vgn)={0.48 * vdd:.4f} v({prefix}.vgp)={0.48 * vdd:.4f} v({prefix}.degen)={0.1 * vdd:.4f}"]
+
+
 def start(vdd, prefix="xosc", stand_ins=(), swing=0.25):
     """.ic lines that start the ring with a full CML swing and the divider in a legal state.
 
@@ -65,6 +72,7 @@ def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, stand_ins=()):
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vcm", "vbn", "ibcp", "ibring"])],
              *start(vdd, stand_ins=stand_ins),
+             *bias_hint(vdd, stand_ins=stand_ins),
              ".options method=trap rshunt=1e12",
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",

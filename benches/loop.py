@@ -82,6 +82,7 @@ def loop_deck(includes, vdd, band, code, dv, stand_ins):
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ref", "ck0", "ck90", "ck180", "ck270", "ckcnt", "window"])],
              *oscillator.start(vdd, "xbafra.xosc", stand_ins),
+             *oscillator.bias_hint(vdd, "xbafra.xbias", stand_ins),
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
              ".options method=trap rshunt=1e12",
