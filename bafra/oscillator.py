@@ -37,10 +37,10 @@ DIVIDER_START = {"q0": 0, "q1": 0, "q2": 1, "q3": 0}
 
 
 def bias_hint(vdd, prefix="xbias", stand_ins=()):
-    """.nodeset on the bias core at its running point, so the operating point leaves the zero-current state."""
+    """.ic on the bias core near its running point, so the operating point never settles in the zero-current state."""
     if "bias" in stand_ins:
         return []
-    return [f".nodeset v({prefix}.vgn)={0.48 * vdd:.4f} v({prefix}.vgp)={0.48 * vdd:.4f} v({prefix}.degen)={0.1 * vdd:.4f}"]
+    return [f".ic v({prefix}.vgn)={0.48 * vdd:.4f} v({prefix}.vgp)={0.48 * vdd:.4f} v({prefix}.degen)={0.1 * vdd:.4f}"]
 
 
 def start(vdd, prefix="xosc", stand_ins=(), swing=0.25):
