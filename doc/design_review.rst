@@ -23,7 +23,7 @@ First review
    * - R2
      - A lock rule built on cycle slips alone reads a railed loop that slips once in 250 cycles as locked most of the time.
      - blocks logic_bench, lock_time
-     - The detector raises a window flag when UP and DN differ for over 25 ps, latched into a reference-clocked flop. Lock needs 32 clear cycles and no slip.
+     - The detector raises a window flag when UP and DN differ for over 25 ps, held in a sampler until the next comparison. Lock needs 32 clear cycles and no slip.
      - Detector bench ``benches/dev/pfd_tb.sp`` (run at tt); logic bench case beyond reach (*pending*).
    * - R3
      - The first quadrature budget failed its own row in 71% of 20-seed sets.
@@ -34,12 +34,12 @@ First review
      - A ring stage loaded 5% more than the others moves a spacing by about 1.1 degrees.
      - risks quadrature
      - A tap buffer and a quadrature buffer pair hang on every stage, dummies on stages 2 and 4 and on three taps.
-     - vco bench carries the taps and divider; quad bench at zero mismatch (*pending*).
+     - vco bench carries the taps and divider, and checks the divider at the top of band 31, where it still miscounts (*pending*); quad bench at zero mismatch (*pending*).
    * - R5
      - Bands made by cross-coupled current put band 0 near latching.
      - blocks band_overlap, range_low
      - Each band unit adds tail current with a matching load leg, gmx R stays at 0.5 or below, and the ring's current comes from a constant-gm reference.
-     - vco bench at three corners, printing each band's span and whether it oscillates at both ends.
+     - vco bench at three corners, printing each band's span and whether it oscillates at both ends. Every band oscillates at both ends at tt and ss. The overlap is 6.6% at tt but 3.8% at ss (bands 30 and 31), so band_overlap is *pending*, and the bench does not yet run at ff.
    * - R6
      - The ring's steering pair, with its input at 0.33 V at ss, runs out of headroom at -40 C.
      - risks band_overlap
@@ -59,7 +59,7 @@ First review
      - The model agreement figure, as first planned, passes or fails for the wrong reason.
      - blocks model_agreement
      - The loop settles 200 ns from .ic states, then the bench's reference is delayed by 50 ps at an edge and the run goes on for 300 ns. The bench prints the measured step.
-     - loop bench ``step_ps``; the comparison and its unit tests come with the model (*pending*).
+     - loop bench ``step_ps``, 50.0 ps at tt and ss; the comparison and its unit tests come with the model (*pending*).
    * - R10
      - wire2x as first planned reran the loop for power.
      - risks the 30-minute CI aim
@@ -98,5 +98,5 @@ A second reading of the plan raised four more cases. Each was checked against th
    * - S4
      - The window flag had no defined hold time, so the logic could sample a short pulse as zero and miss loss of lock.
      - blocks logic_bench
-     - Fixed in the detector: the event is latched and moved into a flop on the next reference edge, so ``window`` is a level that holds for the whole following reference cycle.
-     - Detector bench ``benches/dev/pfd_tb.sp`` at tt, both signs of error, trip point near 25 ps.
+     - Fixed in the detector: a sampler, clocked when both detector flip-flops are set, reads whether the first edge led by more than about 25 ps. ``window`` is a static level that changes once per comparison, 5 to 70 ps after the reference edge near lock, and holds until the next. The logic must sample it with about 20 ps of hold margin after its reference edge.
+     - Detector bench ``benches/dev/pfd_tb.sp``, read in the middle of the next cycle: trip points +24.4 and -23.1 ps at tt, +30.6 and -28.1 ps at ss, +14.4 and -13.1 ps at ff. The spread over corners is wider than wanted and stays open with the logic.
