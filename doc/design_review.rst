@@ -39,7 +39,7 @@ First review
      - Bands made by cross-coupled current put band 0 near latching.
      - blocks band_overlap, range_low
      - Each band unit adds tail current with a matching load leg, gmx R stays at 0.5 or below, and the ring's current comes from a constant-gm reference.
-     - vco bench at three corners, printing each band's span and whether it oscillates at both ends. Every band oscillates at both ends at tt and ss. The overlap is 6.6% at tt but 3.8% at ss (bands 30 and 31), so band_overlap is *pending*, and the bench does not yet run at ff.
+     - vco bench at three corners, printing each band's span and whether it oscillates at both ends. Every band oscillates at both ends at tt and ss. The overlap is 6.6% at tt but 3.5% at ss (bands 30 and 31), so band_overlap is *pending*, and the bench does not yet run at ff.
    * - R6
      - The ring's steering pair, with its input at 0.33 V at ss, runs out of headroom at -40 C.
      - risks band_overlap

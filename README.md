@@ -18,23 +18,23 @@ BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from the sign-off run of `make test` on this commit (`build/signoff/bafra/report.json` and each bench's `command.log`). No figure here comes from a model, which is not built yet. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and 125 C with passives 20% high, ff is 0.735 V and -40 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 3528465, with an empty HOME; `build/signoff/bafra/report.json` and each bench's `command.log`). Later commits change documents only. No figure here comes from a model, which is not built yet. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and 125 C with passives 20% high, ff is 0.735 V and -40 C with passives 20% low.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.29 GHz | 1.09 GHz | no run (operating point) |
 | range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.38 GHz | 4.53 GHz | no run (operating point) |
-| band_overlap (vco.overlap_pct) | at least 5% | 6.6% | 3.8% (unmet) | no run (operating point) |
-| lock_typical, lock (loop.locked) | 1 | 1 | 1 | no run (stops at 0.45 ns) |
-| static_phase_error (loop.phase_error_ps) | at most 15 ps | 0.18 ps | 2.8 ps | no run |
-| reference_spur (loop.spur_dbc) | at most -35 dBc | -100 dBc | -78 dBc | no run |
+| band_overlap (vco.overlap_pct) | at least 5% | 6.6% | 3.5% (unmet) | no run (operating point) |
+| lock_typical, lock (loop.locked) | 1 | 1 | 1 | no run (operating point) |
+| static_phase_error (loop.phase_error_ps) | at most 15 ps | 0.18 ps | 3.5 ps | no run |
+| reference_spur (loop.spur_dbc) | at most -35 dBc | -100 dBc | -77 dBc | no run |
 | power (loop.power_mw) | at most 20 mW | 2.38 mW | | |
 
-The loop bench also prints the measured reference step (`step_ps`, 50.0 ps at tt and ss), the preset it chose (band 11 and pump code 31 at tt, band 19 and code 63 at ss) and its CPU time (`cpu_s`, 26 minutes at tt with the other benches running beside it). Matched devices only: the static phase error has no mismatch in it yet. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
+The loop bench also prints the measured reference step (`step_ps`, 50.0 ps at tt and ss), the preset it chose (band 11 and pump code 31 at tt, band 19 and code 63 at ss) and its CPU time (`cpu_s`, 29 minutes at tt and 27 at ss with the other benches running beside it, 22 minutes alone in the last step of the bring-up in `doc/bringup.md`). The vco bench took 23 minutes of CPU at tt in two worker processes. The sign-off run took 30 minutes on 8 cores. Matched devices only: the static phase error has no mismatch in it yet. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plots are made by `python3 -m bafra.plots` from the vco and loop run folders at tt of the same sign-off run.
+The plots are made by `python3 -m bafra.plots` from the vco and loop run folders at tt of the same sign-off run (`make plots` makes them afresh).
 
 ## Running it
 
