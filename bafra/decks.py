@@ -88,14 +88,12 @@ def clock_pwl(frequency, stop, vdd, edge=30e-12, delay_at=None, delay=0.0):
 
 
 def run(deck_text, folder, name):
-    """Run one deck in folder; return the CPU seconds it took. Raises SimulationError on any failure."""
+    """Run one deck in folder. Raises SimulationError on any failure."""
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}")
@@ -103,7 +101,6 @@ def run(deck_text, folder, name):
         raise SimulationError(f"{log}: {match.group(0).strip()}")
     if DONE not in text:
         raise SimulationError(f"{log} never reached the end of its run")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def bench_arguments(description):

@@ -21,7 +21,6 @@ class Oscillation:
     oscillates: bool
     divided: bool | None    # fb shows exactly N output cycles between its rising edges; None if too short to tell
     counted: bool | None    # the same for ckcnt and 4 cycles
-    cpu: float
 
 
 def bits(value, width):
@@ -89,7 +88,7 @@ def division(output_edges, divided_edges, ratio, span, frequency):
 
 
 def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), settle=SETTLE, stop=STOP):
-    cpu = decks.run(deck(includes, vdd, band, dv, n, stop=stop, stand_ins=stand_ins), folder, "oscillator")
+    decks.run(deck(includes, vdd, band, dv, n, stop=stop, stand_ins=stand_ins), folder, "oscillator")
     waves = measure.read_wrdata(folder / "oscillator.txt")
     time = waves["time"]
     window = time >= settle
@@ -104,4 +103,4 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), settle=SETT
         count = measure.crossings(time[window], waves["v(ckcnt)"][window], vdd / 2, "rise")
         divided = division(edges, feedback, n, stop - settle, frequency)
         counted = division(edges, count, 4, stop - settle, frequency)
-    return Oscillation(band, dv, frequency, oscillates, divided, counted, cpu)
+    return Oscillation(band, dv, frequency, oscillates, divided, counted)
