@@ -18,7 +18,7 @@ BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 3528465, with an empty HOME; `build/signoff/bafra/report.json` and each bench's `command.log`). Later commits change documents only. No figure here comes from a model, which is not built yet. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and 125 C with passives 20% high, ff is 0.735 V and -40 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 3528465, with an empty HOME; `build/signoff/bafra/report.json` and each bench's `command.log`). Later commits change documents, plus one that drops an unread per-run CPU figure from the bench code. No figure here comes from a model, which is not built yet. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and 125 C with passives 20% high, ff is 0.735 V and -40 C with passives 20% low.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
