@@ -76,14 +76,26 @@ def netlist_files(include_lines):
     return files
 
 
-def offsets(names, seed, sigma=SIGMA_V):
+def device_key(name, root=""):
+    """A device's name inside the BAFRA top cell, so a seed draws the same offset in every deck.
+
+    root names the deck's instance of the top cell (xbafra in the loop deck); block decks instantiate
+    the blocks at top level under the top cell's own instance names.
+    """
+    path = name.split(".", 1)[1]
+    if root and path.startswith(root + "."):
+        path = path[len(root) + 1:]
+    return path
+
+
+def offsets(names, seed, sigma=SIGMA_V, root=""):
     """One normal draw for each device; seed 0 is the matched part.
 
-    Each device draws from its own stream of (seed, name), so adding a device moves no other offset.
+    Each device draws from its own stream of (seed, key), so adding a device moves no other offset.
     """
     if seed == 0:
         return {name: 0.0 for name in names}
-    return {name: float(np.random.default_rng([seed, zlib.crc32(name.encode())]).normal(0.0, sigma))
+    return {name: float(np.random.default_rng([seed, zlib.crc32(device_key(name, root).encode())]).normal(0.0, sigma))
             for name in names}
 
 
