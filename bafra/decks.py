@@ -70,13 +70,14 @@ def includes(header, cells, stand_ins=()):
     return lines
 
 
-def clock_pwl(frequency, stop, vdd, edge=30e-12, delay_at=None, delay=0.0):
-    """PWL points of a CMOS clock; edges after delay_at come late by delay."""
+def clock_pwl(frequency, stop, vdd, edge=30e-12, delay_at=None, delay=0.0, first=None):
+    """PWL points of a CMOS clock with its first rising edge at first; edges after delay_at come late by delay."""
     period = 1.0 / frequency
+    first = period / 4 if first is None else first
     points = [(0.0, 0.0)]
     cycle = 0
     while True:
-        start = cycle * period + period / 4
+        start = first + cycle * period
         if delay_at is not None and start >= delay_at:
             start += delay
         if start + period / 2 + edge > stop:
@@ -131,6 +132,14 @@ def bench_setup(parser, name):
         header, vdd = os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"])
         cells = [os.environ["SIGNOFF_NETLIST"]]
     return folder, includes(header, cells, stand_ins), vdd, stand_ins
+
+
+def corner_scales(corner_name=None):
+    """(rscale, cscale) of a development corner, or of signoff's corner from its environment."""
+    if corner_name:
+        params = corners()[corner_name]["params"]
+        return float(params["rscale"]), float(params["cscale"])
+    return float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"])
 
 
 def cpu_seconds():

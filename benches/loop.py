@@ -1,33 +1,36 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor loop at N = 8, preset from its own oscillator runs, with a 50 ps reference step."""
+"""Loop bench: the offset run, then the whole transistor loop at N = 8 with the worst seed's mismatch and a 50 ps reference step."""
 
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import decks, measure, oscillator  # noqa: E402
+from bafra import decks, measure, mismatch, model, offset, oscillator, trim  # noqa: E402
 
 N = 8
 FREF = 400e6
 TARGET = N * FREF
-SETTLE = 200e-9
-STOP = 500e-9
+SETTLE = 150e-9
+STOP = 450e-9
 STEP_DELAY = 50e-12
 STEP = 5e-12
 LOCK_CYCLES = 40
+RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
-NOMINAL_CODE = 30
-NOMINAL_GAIN = 0.36 * TARGET  # Hz/V that the nominal pump code is set for
+SEEDS = range(1, 21)
+TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 0 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
 
 
-def search_band(includes, folder, vdd, log, stand_ins):
+def search_band(includes, folder, vdd, log, stand_ins, alters):
     """Binary search for the highest band at or below the target at dV = 0, then keep the nearer neighbour."""
     results = {}
 
     def at(band):
         if band not in results:
-            results[band] = oscillator.measure_band(includes, folder, vdd, band, 0.0, N, stand_ins)
+            results[band] = oscillator.measure_band(includes, folder, vdd, band, 0.0, N, stand_ins, alters=alters)
             log(f"band {band}: {results[band].frequency / 1e9:.4f} GHz at dV = 0")
         return results[band]
 
@@ -42,10 +45,11 @@ def search_band(includes, folder, vdd, log, stand_ins):
     return band, results
 
 
-def preset(includes, folder, vdd, log, stand_ins):
-    band, results = search_band(includes, folder, vdd, log, stand_ins)
-    low = oscillator.measure_band(includes, folder, vdd, band, -FORCE_DV, N, stand_ins)
-    high = oscillator.measure_band(includes, folder, vdd, band, FORCE_DV, N, stand_ins)
+def preset(includes, folder, vdd, log, stand_ins, alters):
+    """Band, oscillator gain and lock voltage of this part, measured with its own mismatch."""
+    band, results = search_band(includes, folder, vdd, log, stand_ins, alters)
+    low = oscillator.measure_band(includes, folder, vdd, band, -FORCE_DV, N, stand_ins, alters=alters)
+    high = oscillator.measure_band(includes, folder, vdd, band, FORCE_DV, N, stand_ins, alters=alters)
     middle = results[band]
     for point in (low, middle, high):
         if not point.oscillates:
@@ -59,23 +63,31 @@ def preset(includes, folder, vdd, log, stand_ins):
         dv = FORCE_DV * (TARGET - middle.frequency) / (high.frequency - middle.frequency)
     else:
         dv = -FORCE_DV * (middle.frequency - TARGET) / (middle.frequency - low.frequency)
-    code = max(1, min(63, round(NOMINAL_CODE * NOMINAL_GAIN / gain)))
-    log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, pump code {code}")
-    return band, code, dv, gain
+    log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V")
+    return band, dv, gain
 
 
-def loop_deck(includes, vdd, band, code, dv, stand_ins):
+def feedback_phase(includes, folder, vdd, band, dv, stand_ins, alters):
+    """Time of the divider's first rising edge after 2 ns, from a run started as the loop run starts."""
+    start = oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, alters=alters)
+    edges = start.feedback_edges
+    if len(edges) == 0:
+        raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
+    return float(edges[0])
+
+
+def loop_deck(includes, vdd, band, code, dv, first_edge, stand_ins, alters):
     vcm = vdd / 2
     rails = oscillator.rail
-    band_nodes = " ".join(rails(bit) for bit in oscillator.bits(band, 5))
-    code_nodes = " ".join(rails(bit) for bit in oscillator.bits(code, 6))
-    divide_nodes = " ".join(rails(bit) for bit in oscillator.bits(N, 4))
-    reference = decks.clock_pwl(FREF, STOP, vdd, delay_at=SETTLE, delay=STEP_DELAY)
+    top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(band, 5)),
+                     codes=" ".join(rails(bit) for bit in oscillator.bits(code, 6)),
+                     divide=" ".join(rails(bit) for bit in oscillator.bits(N, 4)))
+    reference = decks.clock_pwl(FREF, STOP, vdd, delay_at=SETTLE, delay=STEP_DELAY, first=first_edge)
     lines = ["* BAFRA closed loop at N = 8", *includes,
              f"Vdd vdd 0 {vdd}",
              f"Vref source 0 PWL({reference})",
              "Rref source ref 200",
-             f"Xbafra ref {band_nodes} {code_nodes} {divide_nodes} 0 0 0 0 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra",
+             top,
              *[f"Cload{index} {node} 0 {{10f*cscale}}" for index, node in enumerate(["ck0", "ck90", "ck180", "ck270"])],
              "Ccount ckcnt 0 {2f*cscale}",
              "Cwindow window 0 {1f*cscale}",
@@ -86,8 +98,9 @@ def loop_deck(includes, vdd, band, code, dv, stand_ins):
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
              ".options method=trap rshunt=1e12",
-             f".tran {STEP:.3g} {STOP:.4g} 0 {STEP:.3g}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             ".control", *alters,
+             f"tran {STEP:.3g} {STOP:.4g} 0 {STEP:.3g}",
+             "set wr_singlescale", "set wr_vecnames",
              "let refd = v(xbafra.refp) - v(xbafra.refn)",
              "let fbd = v(xbafra.fbp) - v(xbafra.fbn)",
              "let dv = v(xbafra.vcp) - v(xbafra.vcn)",
@@ -109,28 +122,71 @@ def figures(folder, vdd, log):
     decision = measure.lock_decision(reference, feedback, output, N, FREF, cycles=LOCK_CYCLES)
     start = STOP - LOCK_CYCLES / FREF
     log(f"lock: {decision}")
+
+    # Offset left from the start-up, read just before the step against the settled end
+    times, offsets = measure.phase_offsets(reference, feedback)
+    before = offsets[(times > SETTLE - RESIDUE_SPAN) & (times < SETTLE)]
+    if len(before) == 0:
+        raise measure.MeasureError("no detector offset in the span before the step")
     return {
         "locked": 1 if decision["locked"] else 0,
         "phase_error_ps": measure.static_phase_error(reference, feedback, LOCK_CYCLES) * 1e12,
         "spur_dbc": measure.spur_dbc(output, FREF, start, STOP),
         "power_mw": measure.average_power(time, waves["supply"], vdd, start, STOP) * 1e3,
         "step_ps": measure.reference_step(source, 1 / FREF, SETTLE, SETTLE + 10 / FREF) * 1e12,
+        "prestep_residue_ps": abs(float(np.mean(before)) - decision["mean_offset"]) * 1e12,
         "frequency_error_ppm": decision["frequency_error_ppm"],
     }
 
 
+def seed_bandwidths(runs, code, gain, scales):
+    """Loop bandwidth and phase margin of each seed's pump current at the trim code."""
+    loop_filter = model.Filter.nominal(*scales)
+    results = [model.crossover(run["icp_ua"] * 1e-6 * code / offset.CODE, gain, N, loop_filter) for run in runs]
+    return [unity for unity, _ in results], [margin for _, margin in results]
+
+
 def main():
     parser = decks.bench_arguments(__doc__)
+    corner = parser.parse_args().corner
     folder, includes, vdd, stand_ins = decks.bench_setup(parser, "loop")
     notes = open(folder / "loop_notes.txt", "w")
 
     def log(text):
         print(text, file=notes, flush=True)
 
-    band, code, dv, gain = preset(includes, folder, vdd, log, stand_ins)
-    decks.run(loop_deck(includes, vdd, band, code, dv, stand_ins), folder, "loop")
+    # OFFSET RUN
+    (folder / "offset").mkdir(exist_ok=True)
+    runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS))
+    worst = max(runs, key=lambda run: abs(run["offset_ps"]))
+    for run in runs:
+        log(f"seed {run['seed']}: offset {run['offset_ps']:+.2f} ps, pump {run['icp_ua']:.3f} uA")
+    offsets_ps = np.array([run["offset_ps"] for run in runs])
+
+    # WORST PART
+    cells = mismatch.subcircuits(mismatch.netlist_files(includes)[1:])
+    oscillator_names = mismatch.transistors(cells, ["Xosc oscillator", "Xbias bias"])
+    alters = mismatch.alter_lines(mismatch.offsets(oscillator_names, worst["seed"]))
+    band, dv, gain = preset(includes, folder, vdd, log, stand_ins, alters)
+    code = trim.code(N, gain)
+    fb_edge = feedback_phase(includes, folder, vdd, band, dv, stand_ins, alters)
+
+    # Reference edges placed where this part's feedback will sit in lock, so the run starts near it
+    period = 1 / FREF
+    first_edge = period / 4 + (fb_edge - worst["offset_ps"] * 1e-12 - period / 4) % period
+    loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
+    loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))
+    log(f"trim code {code}, first reference edge {first_edge * 1e12:.1f} ps, {len(loop_alters)} offsets")
+
+    decks.run(loop_deck(includes, vdd, band, code, dv, first_edge, stand_ins, loop_alters), folder, "loop")
     results = figures(folder, vdd, log)
-    results |= {"band": band, "pump_code": code, "preset_dv_mv": dv * 1e3, "gain_ghz_per_v": gain / 1e9}
+
+    bandwidths, margins = seed_bandwidths(runs, code, gain, decks.corner_scales(corner))
+    results |= {"band": band, "pump_code": code, "preset_dv_mv": dv * 1e3, "gain_ghz_per_v": gain / 1e9,
+                "seed": worst["seed"], "offset_mean_ps": float(offsets_ps.mean()),
+                "offset_sigma_ps": float(offsets_ps.std(ddof=1)), "offset_worst_ps": worst["offset_ps"],
+                "seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
+                "seed_pm_min_deg": min(margins)}
     results["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(results)
 
