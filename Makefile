@@ -6,7 +6,7 @@ NETLISTS := $(patsubst schematic/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 SIM := build/signoff/bafra.sim
 
-.PHONY: all setup netlists unit signoff test main plots clean
+.PHONY: all setup netlists unit signoff test main plots clean dev block-corners crossings
 
 all: netlists
 
@@ -46,6 +46,50 @@ plots: setup netlists
 	$(PYTHON) -m bafra.plots tuning $(SIM).vco/spec/vco/tt doc/plots/tuning_tt.png
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m bafra.plots lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png
+
+# BLOCK BENCHES AT ANY CORNER OR CROSSING
+# make dev BENCH=ring_tb CORNER=ss writes and runs build/dev/ring_tb/ss/
+BENCH ?=
+CORNER ?= tt
+dev: $(NETLISTS)
+	@test -n "$(BENCH)" || { echo "usage: make dev BENCH=NAME [CORNER=tt]"; exit 2; }
+	$(PYTHON) -m bafra.devbench run $(BENCH) --corner $(CORNER)
+
+# CROSSINGS
+# Every run records its status and output and never stops make; the summary fails if any run failed.
+CORNER_NAMES := tt ss ff
+CROSSING_NAMES := ss_hot ff_cold ff_hot_low ss_fast_rc ff_slow_rc
+CROSSING_BENCHES := bias_tb divider_tb filter_tb pfd_tb pump_tb quadbuf_tb receiver_tb ring_start
+BLOCK_BENCHES := $(CROSSING_BENCHES) ring_steer_cold ring_drift ring_tb
+DEV_INPUTS := $(NETLISTS) $(wildcard netlist/*.sp) $(wildcard benches/dev/*.sp) bafra/decks.py bafra/devbench.py
+RECORD = $(PYTHON) -m bafra.devbench record --folder $(@D) --label
+
+crossing_runs = $(foreach corner,$(CROSSING_NAMES),$(foreach bench,$(1),build/crossings/$(bench)/$(corner)/status))
+CROSSING_DEV_RUNS := $(call crossing_runs,$(CROSSING_BENCHES))
+CROSSING_STARTUP_RUNS := $(call crossing_runs,startup)
+CROSSING_VCO_RUNS := $(call crossing_runs,vco)
+
+crossings: $(CROSSING_DEV_RUNS) $(CROSSING_STARTUP_RUNS) $(CROSSING_VCO_RUNS)
+	$(PYTHON) -m bafra.devbench summary build/crossings
+
+$(CROSSING_DEV_RUNS): build/crossings/%/status: $(DEV_INPUTS)
+	$(RECORD) "dev $(*D) at $(*F)" -- $(PYTHON) -m bafra.devbench run $(*D) --corner $(*F) --folder $(@D)
+
+# A missing start-up bench is recorded as a failed run
+$(CROSSING_STARTUP_RUNS): build/crossings/startup/%/status: $(NETLISTS) $(wildcard netlist/*.sp) $(wildcard bafra/*.py) $(wildcard benches/startup.py)
+	$(RECORD) "startup at $*" -- $(PYTHON) benches/startup.py --corner $* --folder $(@D)
+
+$(CROSSING_VCO_RUNS): build/crossings/vco/%/status: $(NETLISTS) $(wildcard netlist/*.sp) $(wildcard bafra/*.py) benches/vco.py
+	$(RECORD) "vco at $*" -- $(PYTHON) benches/vco.py --corner $* --folder $(@D)
+
+# Every block bench at every corner and crossing, the oscillator bench left out
+BLOCK_RUNS := $(foreach corner,$(CORNER_NAMES) $(CROSSING_NAMES),$(foreach bench,$(BLOCK_BENCHES),build/block-corners/$(bench)/$(corner)/status))
+
+block-corners: $(BLOCK_RUNS)
+	$(PYTHON) -m bafra.devbench summary build/block-corners
+
+$(BLOCK_RUNS): build/block-corners/%/status: $(DEV_INPUTS)
+	$(RECORD) "dev $(*D) at $(*F)" -- $(PYTHON) -m bafra.devbench run $(*D) --corner $(*F) --folder $(@D)
 
 clean:
 	rm -rf build

@@ -31,6 +31,16 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(
                     r"unable to open|undefined parameter|too (few|many) parameters|no such (vector|command)")
 
 
+# Crossings run once outside CI: process, supply and temperature apart from the locked corners
+CROSSINGS = [
+    {"name": "ss_hot", "process": "ss", "vdd": 0.665, "temp": 125, "params": {"rscale": 1.2, "cscale": 1.2, "wscale": 1.0}},
+    {"name": "ff_cold", "process": "ff", "vdd": 0.735, "temp": -40, "params": {"rscale": 0.8, "cscale": 0.8, "wscale": 1.0}},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 0.665, "temp": 125, "params": {"rscale": 0.8, "cscale": 0.8, "wscale": 1.0}},
+    {"name": "ss_fast_rc", "process": "ss", "vdd": 0.665, "temp": -40, "params": {"rscale": 0.8, "cscale": 0.8, "wscale": 1.0}},
+    {"name": "ff_slow_rc", "process": "ff", "vdd": 0.735, "temp": 125, "params": {"rscale": 1.2, "cscale": 1.2, "wscale": 1.0}},
+]
+
+
 class SimulationError(RuntimeError):
     """A run that did not finish, or whose log holds an error."""
 
@@ -41,9 +51,17 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def corner_settings(name):
+    """Settings of a corner of the limits file or of a crossing."""
+    known = corners() | {crossing["name"]: crossing for crossing in CROSSINGS}
+    if name not in known:
+        raise KeyError(f"unknown corner {name}; known: {', '.join(known)}")
+    return known[name]
+
+
 def development_header(corner_name):
     """A header like the sign-off one, for runs outside signoff."""
-    corner = corners()[corner_name]
+    corner = corner_settings(corner_name)
     models = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}[corner["process"]]
     lines = [f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/{models}",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
@@ -105,7 +123,7 @@ def run(deck_text, folder, name):
 
 def bench_arguments(description):
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file or crossing")
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--stand-in", default="", help="development only: blocks to replace by behavioural stand-ins")
     return parser
@@ -116,13 +134,17 @@ def bench_setup(parser, name):
     arguments = parser.parse_args()
     stand_ins = [block for block in arguments.stand_in.split(",") if block]
     if arguments.corner:
+        try:
+            corner_settings(arguments.corner)
+        except KeyError as error:
+            parser.error(error.args[0])
         folder = Path(arguments.folder or f"build/{name}/{arguments.corner}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(development_header(arguments.corner))
         (folder / ".spiceinit").write_text(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
         os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        vdd = corners()[arguments.corner]["vdd"]
+        vdd = corner_settings(arguments.corner)["vdd"]
         cells = development_cells(stand_ins)
     else:
         if stand_ins:

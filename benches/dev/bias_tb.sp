@@ -1,23 +1,17 @@
 * bias: start-up from a supply ramp, output currents, power-down and restart
 
-* CORNER
-* Set for tt. The ss corner takes 7nm_SS.pm, 125 C, supply=0.665 and rscale=cscale=1.2,
-* and ff takes 7nm_FF.pm, -40 C, supply=0.735 and rscale=cscale=0.8.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param supply=0.7
-.param rscale=1 cscale=1 wscale=1
-.csparam supply_v={supply} rscale_v={rscale}
+.include {header}
+.csparam supply_v={vdd} rscale_v={rscale}
 .options method=trap
-.include /work/main/build/bias.spice
+.include {build}/bias.spice
 
 * SUPPLY
 * 1 us ramp from zero, then a 10 mV step from 2.5 to 2.9 us to show the settling of the loops
-Vdd vdd 0 pwl(0 0 1u {supply} 2.5u {supply} 2.501u {supply+0.01} 2.9u {supply+0.01} 2.901u {supply})
+Vdd vdd 0 pwl(0 0 1u {vdd} 2.5u {vdd} 2.501u {vdd+0.01} 2.9u {vdd+0.01} 2.901u {vdd})
 
 * POWER-DOWN
 * pd low through the ramp, high from 3 to 4 us, low again to check the restart
-Vpd pdsrc 0 pwl(0 0 3u 0 3.00003u {supply} 4u {supply} 4.00003u 0)
+Vpd pdsrc 0 pwl(0 0 3u 0 3.00003u {vdd} 4u {vdd} 4.00003u 0)
 Rpd pdsrc pd 200
 
 * BIAS UNDER TEST
@@ -33,9 +27,9 @@ Ntails1 tails vbn 0 0 nmos_lvt l=20n nfin=30
 Ntails2 tails vbn 0 0 nmos_lvt l=20n nfin=30
 Ntails3 tails vbn 0 0 nmos_lvt l=20n nfin=30
 Ntails4 tails vbn 0 0 nmos_lvt l=20n nfin=30
-Vtails tails 0 {supply/2}
+Vtails tails 0 {vdd/2}
 Ncm_load cmdrain vcm 0 0 nmos_lvt l=20n nfin=8
-Vcmdrain cmdrain 0 {supply}
+Vcmdrain cmdrain 0 {vdd}
 Cwpd pd 0 {0.15f*cscale*wscale}
 Cwvcm vcm 0 {0.15f*cscale*wscale}
 Cwvbn vbn 0 {0.15f*cscale*wscale}
@@ -44,7 +38,7 @@ Cwring ibring 0 {0.15f*cscale*wscale}
 
 * OPERATING POINT
 * A second copy on a steady supply, as a loop deck finds it, must sit in the running state.
-Vdd_steady vdd_steady 0 {supply}
+Vdd_steady vdd_steady 0 {vdd}
 Xbias_steady 0 vcm_steady vbn_steady ibcp_steady ibring_steady vdd_steady 0 bias
 Vmring_steady ibring_steady ringdiode_steady 0
 Nring_load_steady ringdiode_steady ringdiode_steady 0 0 nmos_lvt l=20n nfin=8

@@ -1,36 +1,30 @@
 divider testbench: division ratio, counter clock and clk-to-fb delay for N = 6 to 10
 
-* CORNER
-* Set for tt. The ss corner takes 7nm_SS.pm, 125 C, vsup=0.665 and rscale=cscale=1.2,
-* and ff takes 7nm_FF.pm, -40 C, vsup=0.735 and rscale=cscale=0.8.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vsup=0.7
-.param rscale=1 cscale=1 wscale=1
+.include {header}
 .options method=trap
-.include ../../build/div_foot.spice
-.include ../../build/div_tspc.spice
-.include ../../build/div_tspc_clean.spice
-.include ../../build/div_tspc_feedback.spice
-.include ../../build/div_latch.spice
-.include ../../build/div_inv.spice
-.include ../../netlist/divider.sp
+.include {build}/div_foot.spice
+.include {build}/div_tspc.spice
+.include {build}/div_tspc_clean.spice
+.include {build}/div_tspc_feedback.spice
+.include {build}/div_latch.spice
+.include {build}/div_inv.spice
+.include {netlist}/divider.sp
 
 .param fclk=3.2e9 ndiv=8
 
 * SUPPLIES
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CLOCK, 20 PS EDGES THROUGH 200 OHM
-vclk clksrc 0 pulse(0 {vsup} 50p 20p 20p {0.5/fclk-20p} {1/fclk})
+vclk clksrc 0 pulse(0 {vdd} 50p 20p 20p {0.5/fclk-20p} {1/fclk})
 Rclk clksrc clk 200
 
 * MODULUS, STATIC
-vn0 nd0 0 {vsup*(ndiv-2*floor(ndiv/2))}
-vn1 nd1 0 {vsup*(floor(ndiv/2)-2*floor(ndiv/4))}
-vn2 nd2 0 {vsup*(floor(ndiv/4)-2*floor(ndiv/8))}
-vn3 nd3 0 {vsup*floor(ndiv/8)}
+vn0 nd0 0 {vdd*(ndiv-2*floor(ndiv/2))}
+vn1 nd1 0 {vdd*(floor(ndiv/2)-2*floor(ndiv/4))}
+vn2 nd2 0 {vdd*(floor(ndiv/4)-2*floor(ndiv/8))}
+vn3 nd3 0 {vdd*floor(ndiv/8)}
 
 * DEVICE UNDER TEST
 Xdiv clk nd0 nd1 nd2 nd3 fb ckcnt vdd vss divider
@@ -50,13 +44,13 @@ Cw7 nd3 vss {0.15f*cscale*wscale}
 * START
 * A state of the N = 8 cycle with clk low, so fb rises on the first clock edge.
 * Any other state enters the N cycle within 10 clock edges.
-.ic v(xdiv.q0)=0 v(xdiv.q1)=0 v(xdiv.q2)={vsup} v(xdiv.q3)=0 v(fb)=0
-+ v(xdiv.x1)={vsup} v(xdiv.xstage2.x)={vsup} v(xdiv.near)=0 v(xdiv.x4)={vsup}
-+ v(xdiv.far)={vsup} v(xdiv.odd)=0
-+ v(xdiv.xfeedback.y)={vsup} v(xdiv.xstage1.y)={vsup} v(xdiv.xstage2.y)={vsup}
-+ v(xdiv.xstage3.y)={vsup} v(xdiv.xstage4.y)={vsup}
-+ v(xdiv.half)=0 v(xdiv.half_x)={vsup} v(xdiv.xhalf.y)={vsup}
-+ v(ckcnt)=0 v(xdiv.quarter_x)={vsup} v(xdiv.xquarter.y)={vsup}
+.ic v(xdiv.q0)=0 v(xdiv.q1)=0 v(xdiv.q2)={vdd} v(xdiv.q3)=0 v(fb)=0
++ v(xdiv.x1)={vdd} v(xdiv.xstage2.x)={vdd} v(xdiv.near)=0 v(xdiv.x4)={vdd}
++ v(xdiv.far)={vdd} v(xdiv.odd)=0
++ v(xdiv.xfeedback.y)={vdd} v(xdiv.xstage1.y)={vdd} v(xdiv.xstage2.y)={vdd}
++ v(xdiv.xstage3.y)={vdd} v(xdiv.xstage4.y)={vdd}
++ v(xdiv.half)=0 v(xdiv.half_x)={vdd} v(xdiv.xhalf.y)={vdd}
++ v(ckcnt)=0 v(xdiv.quarter_x)={vdd} v(xdiv.xquarter.y)={vdd}
 
 .control
 set num_threads=1

@@ -1,23 +1,17 @@
 * filter: ladder taps, preset and force settling, hold leakage
 
-* CORNER
-* Set for tt. The ss corner takes 7nm_SS.pm, 125 C, supply=0.665 and rscale=cscale=1.2,
-* and ff takes 7nm_FF.pm, -40 C, supply=0.735 and rscale=cscale=0.8.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param supply=0.7
-.param rscale=1 cscale=1 wscale=1
+.include {header}
 .options method=trap
-.include /work/main/build/filter.spice
+.include {build}/filter.spice
 
 * SUPPLY
-Vdd vdd 0 {supply}
+Vdd vdd 0 {vdd}
 
 * CONTROLS
 * preset 0-400 ns, forcep 401-800 ns, forcen 801-1200 ns, preset 1201-1600 ns, then hold
-Vpreset presetsrc 0 pwl(0 {supply} 400n {supply} 400.03n 0 1201n 0 1201.03n {supply} 1600n {supply} 1600.03n 0)
-Vforcep forcepsrc 0 pwl(0 0 401n 0 401.03n {supply} 800n {supply} 800.03n 0)
-Vforcen forcensrc 0 pwl(0 0 801n 0 801.03n {supply} 1200n {supply} 1200.03n 0)
+Vpreset presetsrc 0 pwl(0 {vdd} 400n {vdd} 400.03n 0 1201n 0 1201.03n {vdd} 1600n {vdd} 1600.03n 0)
+Vforcep forcepsrc 0 pwl(0 0 401n 0 401.03n {vdd} 800n {vdd} 800.03n 0)
+Vforcen forcensrc 0 pwl(0 0 801n 0 801.03n {vdd} 1200n {vdd} 1200.03n 0)
 Rpreset presetsrc preset 200
 Rforcep forcepsrc forcep 200
 Rforcen forcensrc forcen 200
@@ -30,12 +24,12 @@ Cwvcn vcn 0 {0.15f*cscale*wscale}
 * FILTER UNDER TEST
 * The lines start from the end of the range, dV = +0.25 V, as after a lock at the top of a band.
 Xfilter vcp vcn preset forcep forcen vdd 0 filter
-.ic v(vcp)={supply/2+0.125} v(vcn)={supply/2-0.125} v(xfilter.zerop)={supply/2+0.125} v(xfilter.zeron)={supply/2-0.125}
+.ic v(vcp)={vdd/2+0.125} v(vcn)={vdd/2-0.125} v(xfilter.zerop)={vdd/2+0.125} v(xfilter.zeron)={vdd/2-0.125}
 
 * HOLD LEAKAGE
 * Lines held at dV = +0.25 V with every gate off, so the source currents are the leakage
-Vleakp leakp 0 {supply/2+0.125}
-Vleakn leakn 0 {supply/2-0.125}
+Vleakp leakp 0 {vdd/2+0.125}
+Vleakn leakn 0 {vdd/2-0.125}
 Xleak leakp leakn 0 0 0 vdd 0 filter
 
 .control

@@ -1,19 +1,14 @@
 pfd testbench: UP and DN widths, reset pulse and window against the feedback delay
 
-* CORNER
-* Set for tt. The ss corner takes 7nm_SS.pm, 125 C, vsup=0.665 and rscale=cscale=1.2,
-* and ff takes 7nm_FF.pm, -40 C, vsup=0.735 and rscale=cscale=0.8.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vsup=0.7
-.param rscale=1 cscale=1 wscale=1
+.include {header}
+.param vsup={vdd}
 .options method=trap
-.include ../../build/receiver.spice
-.include ../../build/pfd_flop.spice
-.include ../../build/pfd_reset.spice
-.include ../../build/pfd_window.spice
-.include ../../build/pfd_bias.spice
-.include ../../netlist/pfd.sp
+.include {build}/receiver.spice
+.include {build}/pfd_flop.spice
+.include {build}/pfd_reset.spice
+.include {build}/pfd_window.spice
+.include {build}/pfd_bias.spice
+.include {netlist}/pfd.sp
 
 * Hold clears both flops for the first 0.1 ns, so every run starts from the idle state.
 * It rises again at thold, which is 1 s except in the hold run at the end.

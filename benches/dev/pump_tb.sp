@@ -1,16 +1,11 @@
 pump testbench: line currents, charge per pulse, common mode and leakage
 
-* CORNER
-* Set for tt. The ss corner takes 7nm_SS.pm, 125 C, vsup=0.665 and rscale=cscale=1.2,
-* and ff takes 7nm_FF.pm, -40 C, vsup=0.735 and rscale=cscale=0.8.
 * ibcp follows 1/rscale, as the bias block makes it from a resistor of the filter's kind.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vsup=0.7
-.param rscale=1 cscale=1 wscale=1
+.include {header}
+.param vsup={vdd}
 .param hi={vsup} lo={vsup-0.25} mid={vsup/2} iref={10u/rscale}
 .options method=trap
-.include ../../build/pump.spice
+.include {build}/pump.spice
 
 * SUPPLIES, REFERENCE AND CODE
 vdd vdd 0 {vsup}

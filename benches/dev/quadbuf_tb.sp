@@ -1,11 +1,9 @@
 BAFRA quadbuf and tapbuf CML-to-CMOS bench
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../../build/quadbuf.spice
-.include ../../build/tapbuf.spice
-.temp 25
+.include {header}
+.include {build}/quadbuf.spice
+.include {build}/tapbuf.spice
 .options method=trap
-.param rscale=1 cscale=1 wscale=1
-.param vsup=0.7 freq=3.2e9 swing=0.25 vcm={vsup-swing/2}
+.param vsup={vdd} freq=3.2e9 swing=0.25 vcm={vsup-swing/2}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vsup}

@@ -1,15 +1,10 @@
 receiver testbench: delay, edges, levels and current with a detector flop as load
 
-* CORNER
-* Set for tt. The ss corner takes 7nm_SS.pm, 125 C, vsup=0.665 and rscale=cscale=1.2,
-* and ff takes 7nm_FF.pm, -40 C, vsup=0.735 and rscale=cscale=0.8.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vsup=0.7
-.param rscale=1 cscale=1 wscale=1
+.include {header}
+.param vsup={vdd}
 .options method=trap
-.include ../../build/receiver.spice
-.include ../../build/pfd_flop.spice
+.include {build}/receiver.spice
+.include {build}/pfd_flop.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vsup}

@@ -1,15 +1,12 @@
-* ring: steering headroom at the slow-and-cold crossing, band 16, dV from -0.25 to +0.25 V
-* Slow devices at -40 C and 0.665 V, with resistors and capacitors 20% high.
+* ring: steering headroom in band 16, dV from -0.25 to +0.25 V
 
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.temp -40
-.param supply=0.665
-.param rscale=1.2 cscale=1.2 wscale=1
+.include {header}
+.param supply={vdd}
 .csparam vcm={supply/2}
 .options method=trap
-.include /work/main/build/ring_cell.spice
-.include /work/main/build/ring_bias.spice
-.include /work/main/netlist/ring.sp
+.include {build}/ring_cell.spice
+.include {build}/ring_bias.spice
+.include {netlist}/ring.sp
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {supply}

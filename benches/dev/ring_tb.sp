@@ -1,17 +1,13 @@
 * ring: frequency of every band at dV = -0.25, 0 and +0.25 V
-* Corner lines below are for tt. For ss use 7nm_SS.pm, .temp 125, supply=0.665,
-* rscale=cscale=1.2. For ff use 7nm_FF.pm, .temp -40, supply=0.735, rscale=cscale=0.8.
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param supply=0.7
-.param rscale=1 cscale=1 wscale=1
+.include {header}
+.param supply={vdd}
 .csparam vcm={supply/2}
 .csparam supply_v={supply}
 .options method=trap
-.include /work/main/build/ring_cell.spice
-.include /work/main/build/ring_bias.spice
-.include /work/main/netlist/ring.sp
+.include {build}/ring_cell.spice
+.include {build}/ring_bias.spice
+.include {netlist}/ring.sp
 
 * SUPPLY AND BIAS
 * The constant-gm reference uses the load resistor's kind, so ibring goes as 1/R.
