@@ -59,8 +59,8 @@ dev: $(NETLISTS)
 # Every run records its status and output and never stops make; the summary fails if any run failed.
 CORNER_NAMES := tt ss ff
 CROSSING_NAMES := ss_hot ff_cold ff_hot_low ss_fast_rc ff_slow_rc
-CROSSING_BENCHES := bias_tb divider_tb filter_tb pfd_tb pump_tb quadbuf_tb receiver_tb ring_start
-BLOCK_BENCHES := $(CROSSING_BENCHES) ring_steer_cold ring_drift ring_tb
+CROSSING_BENCHES := bias_tb divider_tb filter_tb pfd_tb pump_tb quadbuf_tb receiver_tb ring_steer_cold
+BLOCK_BENCHES := $(CROSSING_BENCHES) ring_start ring_drift ring_tb
 DEV_INPUTS := $(NETLISTS) $(wildcard netlist/*.sp) $(wildcard benches/dev/*.sp) bafra/decks.py bafra/devbench.py
 RECORD = $(PYTHON) -m bafra.devbench record --folder $(@D) --label
 
@@ -70,7 +70,7 @@ CROSSING_STARTUP_RUNS := $(call crossing_runs,startup)
 CROSSING_VCO_RUNS := $(call crossing_runs,vco)
 
 crossings: $(CROSSING_DEV_RUNS) $(CROSSING_STARTUP_RUNS) $(CROSSING_VCO_RUNS)
-	$(PYTHON) -m bafra.devbench summary build/crossings
+	$(PYTHON) -m bafra.devbench summary build/crossings $^
 
 $(CROSSING_DEV_RUNS): build/crossings/%/status: $(DEV_INPUTS)
 	$(RECORD) "dev $(*D) at $(*F)" -- $(PYTHON) -m bafra.devbench run $(*D) --corner $(*F) --folder $(@D)
@@ -86,7 +86,7 @@ $(CROSSING_VCO_RUNS): build/crossings/vco/%/status: $(NETLISTS) $(wildcard netli
 BLOCK_RUNS := $(foreach corner,$(CORNER_NAMES) $(CROSSING_NAMES),$(foreach bench,$(BLOCK_BENCHES),build/block-corners/$(bench)/$(corner)/status))
 
 block-corners: $(BLOCK_RUNS)
-	$(PYTHON) -m bafra.devbench summary build/block-corners
+	$(PYTHON) -m bafra.devbench summary build/block-corners $^
 
 $(BLOCK_RUNS): build/block-corners/%/status: $(DEV_INPUTS)
 	$(RECORD) "dev $(*D) at $(*F)" -- $(PYTHON) -m bafra.devbench run $(*D) --corner $(*F) --folder $(@D)

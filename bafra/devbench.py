@@ -23,14 +23,16 @@ PLACEHOLDER = re.compile(r"\{(\w+)\}")
 INCLUDE = re.compile(r"(?i)^\s*\.(include|inc|lib)\s+(\S+)")
 CORNER_LINE = re.compile(r"(?im)^\s*\.(temp|options?\s+temp)\b|^\s*\.param\s+[^\n]*\b(rscale|cscale|wscale)\s*=")
 
-# Lines a bench reports as failed, besides ngspice's own errors
+# Lines a bench reports as failed, besides ngspice's own errors. A warning that gmin or source stepping
+# failed is left out, because the operating point may still converge; one that never does aborts the run.
 FAILED = re.compile(r"(?im)\bfailed\b|^\s*FAIL\b|^\s*FAILURES\s+[1-9]")
+WARNING = re.compile(r"(?i)^\s*warning:")
 
 # ngspice's progress lines, left out of the results
 CHATTER = re.compile(r"^\s*(\*\*|Note:|Circuit:|Doing analysis at|Using (SPARSE|KLU)|No\. of Data Rows|Batch mode|"
                      r"Comments and warnings|Warning:|Supplies reduced|Trying gmin|gmin stepping|Starting (true )?gmin|"
                      r"Starting source stepping|source stepping|Total (analysis|elapsed|DRAM)|Circuit temperature|"
-                     r"binary raw file|Reference value|Operating point simulation skipped|now using transient initial|\.model\s|unrecognized parameter|" + decks.DONE + ")")
+                     r"binary raw file|Reference value|Reset re-loads circuit|Operating point simulation skipped|now using transient initial|\.model\s|unrecognized parameter|" + decks.DONE + ")")
 
 
 class DeckError(ValueError):
@@ -100,7 +102,7 @@ def problems(text):
         end = text.find("\n", match.end())
         found.append(text[start:end if end >= 0 else len(text)].strip())
     for line in text.splitlines():
-        if FAILED.search(line) and line.strip() not in found:
+        if FAILED.search(line) and not WARNING.match(line) and line.strip() not in found:
             found.append(line.strip())
     if decks.DONE not in text:
         found.append("the run never reached its end")
@@ -164,16 +166,19 @@ def record(folder, label, command):
     return status
 
 
-def summary(top):
-    """Collect every status under top into summary.md. Returns the number of failed or unfinished runs."""
+def summary(top, statuses=()):
+    """Collect the statuses given, or every one under top, into summary.md. Returns the number of failed runs."""
     top = Path(top)
-    runs = sorted(path.parent for path in top.glob("*/*/status"))
+    runs = [Path(path).parent for path in statuses] or sorted(path.parent for path in top.glob("*/*/status"))
     rows, sections, failed = [], [], 0
     for folder in runs:
-        label, status = (folder / "status").read_text().splitlines()[:2]
+        bench, corner = folder.parent.name, folder.name
+        if (folder / "status").exists():
+            label, status = ((folder / "status").read_text().splitlines() + ["", ""])[:2]
+        else:
+            label, status = f"{bench} at {corner}", "failed: no record of the run"
         if status != "passed":
             failed += 1
-        bench, corner = folder.parent.name, folder.name
         rows.append(f"| {bench} | {corner} | {status.replace('|', '/')} |")
         output = (folder / "output.txt").read_text(errors="replace").rstrip() if (folder / "output.txt").exists() else ""
         sections += [f"## {bench} at {corner}", "", f"`{label}`: {status}", "", "```", output or "(no output)", "```", ""]
@@ -196,6 +201,7 @@ def main(arguments=None):
     keep.add_argument("run", nargs=argparse.REMAINDER)
     collect = commands.add_parser("summary", help="write summary.md from the records under a folder")
     collect.add_argument("folder")
+    collect.add_argument("statuses", nargs="*", help="the status files of the runs; every one under folder if none")
     arguments = parser.parse_args(arguments)
 
     if arguments.command == "run":
@@ -220,7 +226,7 @@ def main(arguments=None):
             parser.error("record needs a command after --")
         print(f"{arguments.label}: {record(arguments.folder, arguments.label, command)}")
         return 0
-    failed = summary(arguments.folder)
+    failed = summary(arguments.folder, arguments.statuses)
     print(f"{arguments.folder}/summary.md: {failed} failed")
     return 1 if failed else 0
 

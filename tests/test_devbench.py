@@ -147,6 +147,11 @@ def test_failed_log(change, reason):
     assert found and reason.lower() in found[0].lower()
 
 
+def test_stepping_warning_is_no_failure():
+    log = GOOD_LOG.replace("tin ", "Warning: Dynamic gmin stepping failed\ntin ")
+    assert devbench.problems(log) == []
+
+
 def test_results_drop_progress_lines():
     assert devbench.results(GOOD_LOG) == ["tin                 =  2.815104e-09", "receiver: delay rise 8.11 ps", "FAILURES 0"]
 
@@ -172,6 +177,13 @@ def test_record_of_a_missing_command(tmp_path):
     status = devbench.record(tmp_path / "startup" / "ss_hot", "startup at ss_hot", ["no-such-command-here"])
     assert status.startswith("failed:")
     assert devbench.summary(tmp_path) == 1
+
+
+def test_summary_counts_a_run_with_no_record(tmp_path):
+    devbench.record(tmp_path / "bias_tb" / "ff_cold", "dev bias_tb at ff_cold", [sys.executable, "-c", "pass"])
+    statuses = [tmp_path / "bias_tb" / "ff_cold" / "status", tmp_path / "vco" / "ff_cold" / "status"]
+    assert devbench.summary(tmp_path, statuses) == 1
+    assert "| vco | ff_cold | failed: no record of the run |" in (tmp_path / "summary.md").read_text()
 
 
 def test_summary_of_nothing_fails(tmp_path):
