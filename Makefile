@@ -56,7 +56,7 @@ dev: $(NETLISTS)
 	$(PYTHON) -m bafra.devbench run $(BENCH) --corner $(CORNER)
 
 # CROSSINGS
-# Every run records its status and output and never stops make; the summary fails if any run failed.
+# Every run records its status and output and never stops make. The summary fails if any run failed.
 CORNER_NAMES := tt ss ff
 CROSSING_NAMES := ss_hot ff_cold ff_hot_low ss_fast_rc ff_slow_rc
 CROSSING_BENCHES := bias_tb divider_tb filter_tb pfd_tb pump_tb quadbuf_tb receiver_tb ring_steer_cold
