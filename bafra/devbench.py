@@ -24,7 +24,7 @@ INCLUDE = re.compile(r"(?i)^\s*\.(include|inc|lib)\s+(\S+)")
 CORNER_LINE = re.compile(r"(?im)^\s*\.(temp|options?\s+temp)\b|^\s*\.param\s+[^\n]*\b(rscale|cscale|wscale)\s*=")
 
 # Lines a bench reports as failed, besides ngspice's own errors. A warning that gmin or source stepping
-# failed is left out, because the operating point may still converge; one that never does aborts the run.
+# failed is left out, because the operating point may still converge. One that never converges aborts the run.
 FAILED = re.compile(r"(?im)\bfailed\b|^\s*FAIL\b|^\s*FAILURES\s+[1-9]")
 WARNING = re.compile(r"(?i)^\s*warning:")
 
@@ -32,7 +32,8 @@ WARNING = re.compile(r"(?i)^\s*warning:")
 CHATTER = re.compile(r"^\s*(\*\*|Note:|Circuit:|Doing analysis at|Using (SPARSE|KLU)|No\. of Data Rows|Batch mode|"
                      r"Comments and warnings|Warning:|Supplies reduced|Trying gmin|gmin stepping|Starting (true )?gmin|"
                      r"Starting source stepping|source stepping|Total (analysis|elapsed|DRAM)|Circuit temperature|"
-                     r"binary raw file|Reference value|Reset re-loads circuit|Operating point simulation skipped|now using transient initial|\.model\s|unrecognized parameter|" + decks.DONE + ")")
+                     r"binary raw file|Reference value|Reset re-loads circuit|Operating point simulation skipped|"
+                     r"now using transient initial|\.model\s|unrecognized parameter|" + decks.DONE + ")")
 
 
 class DeckError(ValueError):
