@@ -159,7 +159,7 @@ def bench_setup(parser, name):
 def corner_scales(corner_name=None):
     """(rscale, cscale) of a development corner, or of signoff's corner from its environment."""
     if corner_name:
-        params = corners()[corner_name]["params"]
+        params = corner_settings(corner_name)["params"]
         return float(params["rscale"]), float(params["cscale"])
     return float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"])
 
