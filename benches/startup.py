@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Start-up bench: the supply ramps from 0 V with pd low, and the bias and the ring must start by themselves."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bafra import decks, measure, mismatch, oscillator  # noqa: E402
+
+RAMP = 20e-9
+BIAS_STOP = 400e-9
+BIAS_STEP = 50e-12
+BIAS_AVERAGE = 20e-9
+RING_STOP = 32e-9
+RING_STEP = 3e-12
+RING_WINDOW = 6e-9
+BAND = 11
+N = 8
+SEEDS = range(1, 21)
+
+# Windows around the steady-supply operating point
+CURRENT_WINDOW = 0.02
+VOLTAGE_WINDOW = 5e-3
+
+# Start kick on the first stage only; the rest of the ring starts from zero with the supply
+KICK = {"p1": 0.05, "n1": 0.0}
+
+BIAS_LINE = "Xbias pd vcm vbn ibcp ibring vdd 0 bias"
+
+
+def supply(vdd, ramped):
+    return f"Vdd vdd 0 pwl(0 0 {RAMP:.4g} {vdd})" if ramped else f"Vdd vdd 0 {vdd}"
+
+
+def loads(ring):
+    """Power-down held low through a pin resistance, and the pump's reference input on ibcp.
+
+    ibring ends in the ring's own bias cell, or in the oscillator where the ring runs.
+    """
+    lines = ["Vpd pdsource 0 0", "Rpd pdsource pd 200",
+             BIAS_LINE,
+             "Vcp_meter ibcp cpload 0",
+             "Npump_bias cpload pumpgate 0 0 nmos_lvt l=20n nfin=16",
+             "Npump_lift vdd cpload pumpgate 0 nmos_lvt l=20n nfin=4",
+             "Npump_lift_load pumpgate pumpgate 0 0 nmos_lvt l=20n nfin=1",
+             "Ecp vcp 0 vdd 0 0.5", "Ecn vcn 0 vdd 0 0.5",
+             "Vring_meter ibring ringload 0"]
+    band_nodes = " ".join(oscillator.rail(bit) for bit in oscillator.bits(BAND, 5))
+    if ring:
+        divide_nodes = " ".join(oscillator.rail(bit) for bit in oscillator.bits(N, 4))
+        lines += [f"Xosc vcp vcn {band_nodes} {divide_nodes} ck0 ck90 ck180 ck270 fb ckcnt vbn ringload vdd 0 oscillator",
+                  *[f"Cload{index} {node} 0 {{10f*cscale}}" for index, node in enumerate(["ck0", "ck90", "ck180", "ck270"])],
+                  "Ccount ckcnt 0 {2f*cscale}"]
+    else:
+        lines.append(f"Xring_bias vcp vcn {band_nodes} ringload switch cross bn0 bn1 bn2 bn3 bn4 vdd 0 ring_bias")
+    wires = ["pd", "vcm", "vbn", "ibcp", "ibring", "cpload", "pumpgate", "ringload"]
+    lines += [f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(wires)]
+    return lines
+
+
+# DECKS
+
+def operating_point_deck(includes, vdd, alters=()):
+    lines = ["* BAFRA bias on a steady supply", *includes, supply(vdd, False), *loads(ring=False),
+             ".options rshunt=1e12",
+             ".control", *alters, "op",
+             "print i(vcp_meter) i(vring_meter) v(vcm) v(vbn)",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_ramp_deck(includes, vdd):
+    lines = ["* BAFRA bias started by a supply ramp", *includes, supply(vdd, True), *loads(ring=False),
+             ".options method=trap rshunt=1e12",
+             f".tran {BIAS_STEP:.3g} {BIAS_STOP:.4g} 0 {BIAS_STEP:.3g} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata bias_ramp.txt i(vcp_meter) i(vring_meter) v(vcm) v(vbn)",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_ramp_deck(includes, vdd):
+    lines = ["* BAFRA oscillator started by a supply ramp", *includes, supply(vdd, True), *loads(ring=True),
+             *[f".ic v(xosc.{node})={value}" for node, value in KICK.items()],
+             ".options method=trap rshunt=1e12",
+             f".tran {RING_STEP:.3g} {RING_STOP:.4g} 0 {RING_STEP:.3g} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata ring_ramp.txt v(ck0) i(vring_meter) v(vbn)",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def operating_point(includes, folder, vdd, alters=()):
+    """ibcp, ibring, vcm and vbn of the steady-supply operating point."""
+    decks.run(operating_point_deck(includes, vdd, alters), folder, "bias_op")
+    text = (folder / "bias_op.log").read_text(errors="replace")
+    values = {}
+    for name, key in [("i(vcp_meter)", "ibcp"), ("i(vring_meter)", "ibring"), ("v(vcm)", "vcm"), ("v(vbn)", "vbn")]:
+        found = [line for line in text.splitlines() if line.strip().startswith(name + " =")]
+        if not found:
+            raise decks.SimulationError(f"{folder / 'bias_op.log'} prints no {name}")
+        values[key] = float(found[-1].split("=")[1])
+    return values
+
+
+def bias_after_ramp(includes, folder, vdd):
+    decks.run(bias_ramp_deck(includes, vdd), folder, "bias_ramp")
+    waves = measure.read_wrdata(folder / "bias_ramp.txt")
+    time = waves["time"]
+    if time[-1] < BIAS_STOP * 0.999:
+        raise decks.SimulationError(f"the bias ramp run ended at {time[-1] * 1e9:.1f} ns")
+    window = time >= BIAS_STOP - BIAS_AVERAGE
+    return {key: float(np.mean(waves[name][window])) for name, key in
+            [("i(vcp_meter)", "ibcp"), ("i(vring_meter)", "ibring"), ("v(vcm)", "vcm"), ("v(vbn)", "vbn")]}
+
+
+def ring_after_ramp(includes, folder, vdd):
+    decks.run(ring_ramp_deck(includes, vdd), folder, "ring_ramp")
+    waves = measure.read_wrdata(folder / "ring_ramp.txt")
+    time = waves["time"]
+    if time[-1] < RING_STOP * 0.999:
+        raise decks.SimulationError(f"the ring ramp run ended at {time[-1] * 1e9:.1f} ns")
+    window = time >= RING_STOP - RING_WINDOW
+    output = waves["v(ck0)"][window]
+    edges = measure.crossings(time[window], output, vdd / 2, "rise")
+    started = output.max() - output.min() > 0.8 * vdd and len(edges) >= 4
+    return {"ring_started": int(started),
+            "frequency_ghz": measure.frequency(edges) / 1e9 if started else 0.0,
+            "ring_ibring_ua": float(np.mean(waves["i(vring_meter)"][window])) * 1e6,
+            "ring_vbn_v": float(np.mean(waves["v(vbn)"][window]))}
+
+
+def offsets(includes, folder, vdd):
+    """ibcp and ibring of the steady-supply operating point with each seed's threshold offsets."""
+    cells = mismatch.subcircuits(mismatch.netlist_files(includes))
+    names = mismatch.transistors(cells, [BIAS_LINE])
+    runs = [operating_point(includes, folder, vdd, mismatch.alter_lines(mismatch.offsets(names, seed)))
+            for seed in SEEDS]
+    return {key: np.array([run[key] for run in runs]) for key in ("ibcp", "ibring")}, len(names)
+
+
+def main():
+    parser = decks.bench_arguments(__doc__)
+    folder, includes, vdd, stand_ins = decks.bench_setup(parser, "startup")
+    if stand_ins:
+        parser.error("the start-up bench runs transistors only")
+
+    reference = operating_point(includes, folder, vdd)
+    ramped = bias_after_ramp(includes, folder, vdd)
+    figures = {}
+    within = []
+    for key in ("ibcp", "ibring"):
+        figures[f"{key}_ua"] = ramped[key] * 1e6
+        figures[f"{key}_op_ua"] = reference[key] * 1e6
+        within.append(abs(ramped[key] - reference[key]) <= CURRENT_WINDOW * abs(reference[key]))
+    for key in ("vcm", "vbn"):
+        figures[f"{key}_v"] = ramped[key]
+        figures[f"{key}_op_v"] = reference[key]
+        within.append(abs(ramped[key] - reference[key]) <= VOLTAGE_WINDOW)
+    figures["bias_started"] = int(all(within))
+
+    figures |= ring_after_ramp(includes, folder, vdd)
+
+    spread, devices = offsets(includes, folder, vdd)
+    for key, values in spread.items():
+        figures[f"{key}_seed_mean_ua"] = float(np.mean(values)) * 1e6
+        figures[f"{key}_seed_sigma_pct"] = 100.0 * float(np.std(values, ddof=1) / np.mean(values))
+        figures[f"{key}_seed_worst_pct"] = 100.0 * float(np.max(np.abs(values / np.mean(values) - 1.0)))
+    figures["bias_devices"] = devices
+    figures["cpu_s"] = decks.cpu_seconds()
+    decks.print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()
