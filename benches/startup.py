@@ -25,7 +25,7 @@ SEEDS = range(1, 21)
 CURRENT_WINDOW = 0.02
 VOLTAGE_WINDOW = 5e-3
 
-# Start kick on the first stage only; the rest of the ring starts from zero with the supply
+# Start kick on the first stage alone, because .ic holds only at time zero
 KICK = {"p1": 0.05, "n1": 0.0}
 
 BIAS_LINE = "Xbias pd vcm vbn ibcp ibring vdd 0 bias"
