@@ -7,7 +7,7 @@ E {}
 T {Start-up: Cstart holds startx low through the supply ramp, and the falling pd edge pulls it low again} -400 -620 0 0 0.3 0.3 {}
 T {after a power-down. The kick then stops once the core current charges startx, so it draws nothing.} -400 -580 0 0 0.3 0.3 {}
 T {Nstart_leak keeps the operating point of a loop deck in the running state.} -400 -540 0 0 0.3 0.3 {}
-T {The pump reference is built from one-fin units so their threshold offsets average; the ibcp source has only 0.17 V at ss and -40 C.} -400 -500 0 0 0.3 0.3 {}
+T {The pump reference is built from one-fin units so that their threshold offsets average. Its ibcp source has only 0.17 V at ss and -40 C.} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=pd}
 C {opin.sym} -400 -370 0 0 {name=p2 lab=vcm}
 C {opin.sym} -400 -340 0 0 {name=p3 lab=vbn}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 20 2600 0 1 {name=l150 lab=vss}
 C {res.sym} 420 2600 0 0 {name=Rota_load_diode value="\{20k*rscale\}" m=1}
 C {lab_pin.sym} 420 2570 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 420 2630 0 1 {name=l152 lab=loadp}
-T {20 kohm: 50 mV at 2.5 uA cuts the load offset to 0.4 at the input; more starves the OTA when the core runs high} 510 2560 0 0 0.2 0.2 {}
+T {20 kohm: 50 mV at 2.5 uA brings a load offset to the input at 0.4. More starves the OTA when the core runs high} 510 2560 0 0 0.2 0.2 {}
 C {res.sym} 840 2600 0 0 {name=Rota_load_mirror value="\{20k*rscale\}" m=1}
 C {lab_pin.sym} 840 2570 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 840 2630 0 1 {name=l154 lab=loadn}
