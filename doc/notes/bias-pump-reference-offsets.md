@@ -11,6 +11,8 @@ The bias cell makes the pump's reference current ibcp as vcm across Rcp (34.7 ko
 
 The cell now has 54 transistors where it had 24. The oscillator deck at tt, band 11, dV = 0 took 63.1 s of analysis time against 55.1 s with the old cell, for the same 4008 time points and 15.5k iterations. The vco bench at tt (`signoff sim signoff/bafra.toml vco --corner tt`) with the new cell gives fmin 1.2945 GHz, fmax 6.3818 GHz and 6.62% overlap with all 32 bands working, as before, and printed cpu_s = 1891 with other benches sharing the machine.
 
+The block testbench `benches/dev/bias_tb.sp`, pointed at this cell's netlist and set by hand for each corner, still starts from its 1 µs ramp, powers down and restarts at tt, ss and ff. The units leak more in power-down. At ff (125 C) ibcp carries 83 nA against 22 nA before, and the supply draws 449 nA against 320 nA. The restart of ibcp takes 9.8 ns at tt, 21.7 ns at ss and 3.6 ns at ff.
+
 ## Results over seeds
 
 Seeds 1 to 20 of `bafra/mismatch.py`, a 15 mV sigma offset on every transistor of the bias cell, at the steady-supply operating point with the pump's input devices as the load. Figures are from the schematic, printed by the start-up bench (see the note on start-up from a supply ramp). V/R is vcm over Rcp from the same operating point with no offsets.
