@@ -16,7 +16,7 @@ Every run below is the deck that `oscillator.deck` writes, on the schematic netl
 | As written, with `uic` on the transient | the 4 points left above and band 4 at -0.25 V | 0 |
 
 - In a failed run every node reads NaN, vdd and the supply's branch current included. The node named in the message is only the first node of the deck. With the Xosc line moved above Xbias, the same run names ibcp instead, and with the bias cell replaced by ideal sources it names ibring.
-- The bias cell alone, loaded by the ring's bias cell and a copy of the pump's input devices, converges at tt, ss and ff and at every crossing, without any .ic.
+- The bias cell alone converges without any .ic at tt, ss, ff, ss 125 C and ff -40 C, with ibring into a 16-fin diode and ibcp into a copy of the pump's input devices. The rebuilt cell, with the ring's bias cell as the ibring load, converges the same way in all eight runs of the start-up bench.
 - A failing run prints singular-matrix warnings at an internal node of the output device in divider stage 2 before gmin stepping starts.
 - At ff and -40 C, 1 of 16 points fails with both the divider and bias .ic left out (band 0 at -0.25 V), and it converges with the bias .ic kept.
 
