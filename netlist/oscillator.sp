@@ -7,14 +7,10 @@ Xring vcp vcn b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ibring vdd vss ring
 
 * QUADRATURE BUFFERS
 * Stages 2 and 4 carry the same buffers as dummies, so every stage sees one load.
-Xq1p p1 n1 ck0 vbn vdd vss quadbuf
-Xq1n n1 p1 ck180 vbn vdd vss quadbuf
-Xq3p p3 n3 ck90 vbn vdd vss quadbuf
-Xq3n n3 p3 ck270 vbn vdd vss quadbuf
-Xq2p p2 n2 dummy2p vbn vdd vss quadbuf
-Xq2n n2 p2 dummy2n vbn vdd vss quadbuf
-Xq4p p4 n4 dummy4p vbn vdd vss quadbuf
-Xq4n n4 p4 dummy4n vbn vdd vss quadbuf
+Xq1 p1 n1 ck0 ck180 vbn vdd vss quadbuf
+Xq3 p3 n3 ck90 ck270 vbn vdd vss quadbuf
+Xq2 p2 n2 dummy2p dummy2n vbn vdd vss quadbuf
+Xq4 p4 n4 dummy4p dummy4n vbn vdd vss quadbuf
 Cd2p dummy2p vss {10f*cscale}
 Cd2n dummy2n vss {10f*cscale}
 Cd4p dummy4p vss {10f*cscale}

@@ -26,9 +26,10 @@ Rspt spt inpt {1k*rscale}
 Rsnt snt innt {1k*rscale}
 
 * CELLS AND LOADS
-Xquad inpq innq outq vbn vddq 0 quadbuf
+Xquad inpq innq outq outqb vbn vddq 0 quadbuf
 Xtap inpt innt outt vbn vddt 0 tapbuf
 Cloadq outq 0 {10f*cscale}
+Cloadqb outqb 0 {10f*cscale}
 Cloadt outt 0 {2f*cscale}
 
 .control
@@ -110,15 +111,14 @@ while k < 3
     end
   end
 
-* EDGE SHIFT FROM 15 MV ON EACH DEVICE OF THE INP PATH
+* EDGE SHIFT FROM 15 MV ON ONE UNIT OF EACH GROUP OF THE OUTP PATH
   * A positive delvtrand lowers the threshold magnitude by that amount, nmos and pmos alike.
   if k = 1
-    foreach d nstage1_n nstage1_p nstage2_n nstage2_p
-      alter n.xquad.$d delvtrand=0.015
-      alter n.xtap.$d delvtrand=0.015
+    set units = ( xquad.nfirst_inp_1 xquad.nfirst_inn_1 xquad.nsecond_p_n1 xquad.nsecond_p_p1 xquad.noutput_p_n1 xquad.noutput_p_p1 xtap.nstage1_n xtap.nstage1_p xtap.nstage2_n xtap.nstage2_p )
+    foreach d $units
+      alter n.$d delvtrand=0.015
       tran 1p $&tend 0 2p
-      alter n.xquad.$d delvtrand=0
-      alter n.xtap.$d delvtrand=0
+      alter n.$d delvtrand=0
       foreach c $cells
         let tin = -1
         let tor = -1

@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from bafra.measure import MeasureError
+from bafra.quadrature import OTHER, groups, spacing_error, spacings
+
+PERIOD = 312.5e-12
+
+
+def phases(offsets, cycles=8, start=1e-9):
+    """Rising edges of the four outputs, each at its offset in degrees from ck0."""
+    names = ["ck0", "ck90", "ck180", "ck270"]
+    base = start + PERIOD * np.arange(cycles)
+    return {name: base + PERIOD * offset / 360.0 for name, offset in zip(names, offsets)}
+
+
+# SPACINGS
+
+def test_ideal_quadrature():
+    degrees, cycles = spacings(phases([0, 90, 180, 270]))
+    assert degrees == pytest.approx([90, 90, 90, 90], abs=1e-9)
+    assert cycles == 7
+
+
+def test_late_ck90_moves_two_spacings():
+    degrees, _ = spacings(phases([0, 93, 180, 270]))
+    assert degrees == pytest.approx([93, 87, 90, 90], abs=1e-9)
+    assert spacing_error(degrees) == pytest.approx(3.0)
+
+
+def test_worst_spacing_keeps_its_sign():
+    degrees, _ = spacings(phases([0, 90, 183, 265]))
+    assert degrees == pytest.approx([90, 93, 82, 95], abs=1e-9)
+    assert spacing_error(degrees) == pytest.approx(-8.0)
+    degrees, _ = spacings(phases([0, 90, 177, 275]))
+    assert spacing_error(degrees) == pytest.approx(8.0)
+
+
+def test_spacing_scales_with_the_period():
+    # Degrees follow the measured ck0 period, so a slower ring gives the same answer
+    edges = {name: 2 * value for name, value in phases([0, 100, 180, 270]).items()}
+    degrees, _ = spacings(edges)
+    assert degrees == pytest.approx([100, 80, 90, 90], abs=1e-9)
+
+
+def test_swapped_phases_fail():
+    # ck90 and ck270 swapped never give the four phases in order within one period
+    with pytest.raises(MeasureError):
+        spacings(phases([0, 270, 180, 90]))
+
+
+def test_averages_over_cycles():
+    edges = phases([0, 90, 180, 270])
+    edges["ck90"] = edges["ck90"] + np.where(np.arange(8) % 2 == 0, 1e-12, -1e-12)
+    degrees, _ = spacings(edges)
+    assert degrees[0] == pytest.approx(90, abs=0.2)
+
+
+def test_missing_phase_fails():
+    edges = phases([0, 90, 180, 270])
+    del edges["ck180"]
+    with pytest.raises(MeasureError):
+        spacings(edges)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasureError):
+        spacings(phases([0, 90, 180, 270], cycles=1))
+    edges = phases([0, 90, 180, 270])
+    edges["ck270"] = edges["ck270"][:0]
+    with pytest.raises(MeasureError):
+        spacings(edges)
+
+
+def test_unordered_edges_fail():
+    edges = phases([0, 90, 180, 270])
+    edges["ck90"] = edges["ck90"][::-1]
+    with pytest.raises(MeasureError):
+        spacings(edges)
+
+
+# DEVICE GROUPS
+
+def test_groups():
+    names = ["n.xosc.xring.xcell2.nswitch_p", "n.xosc.xring.xcell4.ncross_n", "n.xosc.xring.xcell1.ntail_switch",
+             "n.xosc.xq3.nfirst_inn_2", "n.xosc.xq1.nsecond_p_n4", "n.xosc.xq2.noutput_n_p1",
+             "n.xosc.xt1.nstage1_p", "n.xosc.xring.xbias.nsteer_p", "n.xbias.ncore_ref"]
+    found = groups(names)
+    assert found["ring_switch"] == [names[0]]
+    assert found["ring_cross"] == [names[1]]
+    assert found["ring_tail"] == [names[2]]
+    assert found["buffer_first"] == [names[3]]
+    assert found["buffer_second"] == [names[4]]
+    assert found["buffer_output"] == [names[5]]
+    assert found[OTHER] == names[6:]
