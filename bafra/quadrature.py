@@ -7,13 +7,17 @@ from bafra import decks, measure, oscillator
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 
 # Device groups, matched on the hierarchical ngspice name; the first match wins
+class Stopped(RuntimeError):
+    """A run that finished, in which an output never swung rail to rail or the phases lost their order."""
+
+
 GROUPS = [
     ("ring_switch", (".xring.xcell", ".nswitch_")),
     ("ring_cross", (".xring.xcell", ".ncross_")),
     ("ring_tail", (".xring.xcell", ".ntail_")),
     ("buffer_first", (".xq", ".nfirst_")),
+    ("buffer_latch", (".xq", ".nlatch_")),
     ("buffer_second", (".xq", ".nsecond_")),
-    ("buffer_output", (".xq", ".noutput_")),
 ]
 OTHER = "other"
 
@@ -106,7 +110,10 @@ def measure_run(includes, folder, vdd, band, dv, settle, stop, step, alters=(), 
     for phase in PHASES:
         trace = waves[f"v({phase})"][window]
         if trace.max() - trace.min() < 0.8 * vdd:
-            raise decks.SimulationError(f"{phase} does not swing rail to rail in {folder / name}.txt")
+            raise Stopped(f"{phase} does not swing rail to rail in {folder / name}.txt")
         edges[phase] = measure.crossings(time[window], trace, vdd / 2, "rise")
-    degrees, cycles = spacings(edges)
+    try:
+        degrees, cycles = spacings(edges)
+    except measure.MeasureError as error:
+        raise Stopped(f"{error} in {folder / name}.txt") from error
     return measure.frequency(edges["ck0"]), degrees, cycles

@@ -16,18 +16,19 @@ SEEDS = range(1, 21)
 WORKERS = 2
 
 # Band search: short runs, frequency only
-SEARCH_SETTLE, SEARCH_STOP, SEARCH_STEP = 1.5e-9, 3.5e-9, 5e-12
+SEARCH_SETTLE, SEARCH_STOP, SEARCH_STEP = 1.0e-9, 2.2e-9, 5e-12
 TRIAL_DV = 0.1
 
-# Spacing runs: a short settle, then eight periods. At 50 steps a period (6.25 ps) trap integration
+# Spacing runs: a short settle, then five periods. At 50 steps a period (6.25 ps) trap integration
 # stopped with "timestep too small" in the bias core at tt, so the step is 64 a period.
-SETTLE = 2.5e-9
-PERIODS = 8
+SETTLE = 2.0e-9
+PERIODS = 5
 STEPS_PER_PERIOD = 64
 
-# The group shares come from runs with one group's offsets alone, on the first seeds only,
-# because a run for every group and every seed would not fit the CPU budget.
-GROUP_SEEDS = range(1, 3)
+# The group shares come from runs with one group's offsets alone, on the first seed only by default,
+# because a run for every group and every seed would not fit the CPU budget. The quad-shares make
+# target runs more seeds outside CI.
+GROUP_SEEDS = 1
 
 
 def search(includes, folder, vdd, log):
@@ -39,9 +40,7 @@ def search(includes, folder, vdd, log):
             try:
                 frequency, _, _ = quadrature.measure_run(includes, folder, vdd, band, dv, SEARCH_SETTLE,
                                                          SEARCH_STOP, SEARCH_STEP, name="search")
-            except decks.SimulationError as error:
-                if "does not swing" not in str(error):
-                    raise
+            except quadrature.Stopped:
                 frequency = 0.0
             found[(band, dv)] = frequency
             log(f"band {band} at dV = {dv:+.3f} V: {frequency / 1e9:.4f} GHz")
@@ -69,7 +68,9 @@ def search(includes, folder, vdd, log):
 
 def main():
     parser = decks.bench_arguments(__doc__)
+    parser.add_argument("--group-seeds", type=int, default=GROUP_SEEDS, help="seeds for the group shares")
     folder, includes, vdd, stand_ins = decks.bench_setup(parser, "quad")
+    group_seeds = range(1, parser.parse_args().group_seeds + 1)
     if stand_ins:
         parser.error("the quad bench needs the transistor ring and buffers")
     notes = open(folder / "quad_notes.txt", "w")
@@ -92,7 +93,7 @@ def main():
     for seed in SEEDS:
         jobs.append((f"seed{seed}", mismatch.offsets(devices, seed)))
     for group, names in members.items():
-        for seed in GROUP_SEEDS:
+        for seed in group_seeds:
             drawn = mismatch.offsets(names, seed)
             jobs.append((f"{group}{seed}", drawn))
 
@@ -101,6 +102,9 @@ def main():
         try:
             result = quadrature.measure_run(includes, folder, vdd, band, dv, SETTLE, stop, step,
                                             mismatch.alter_lines(values), name)
+        except quadrature.Stopped as error:
+            log(f"{name}: {error}")
+            return name, "stopped"
         except decks.SimulationError as error:
             log(f"{name}: {error}")
             return name, None
@@ -112,11 +116,13 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(pool.map(work, jobs))
 
-    matched = results["matched"]
-    if matched is None:
-        raise decks.SimulationError("the matched run failed")
-    seeded = np.array([results[f"seed{seed}"] for seed in SEEDS if results[f"seed{seed}"] is not None])
     failed = [name for name, degrees in results.items() if degrees is None]
+    stopped = [name for name, degrees in results.items() if isinstance(degrees, str)]
+    results = {name: degrees for name, degrees in results.items() if name not in failed + stopped}
+    matched = results.get("matched")
+    if matched is None:
+        raise decks.SimulationError("the matched run gave no spacing")
+    seeded = np.array([results[f"seed{seed}"] for seed in SEEDS if f"seed{seed}" in results])
 
     figures = {"band": band, "dv_mv": dv * 1e3}
     if len(seeded):
@@ -130,19 +136,27 @@ def main():
     figures["zero_mismatch_error_deg"] = abs(quadrature.spacing_error(matched))
 
     # SHARE OF EACH GROUP
-    # Each group's variance is the mean square of its spacing shift from the matched run, over the group seeds.
+    # A group's variance is the mean square of the spacing shift from the matched run when that group
+    # alone carries its offsets, over the group seeds. Its share is that variance over the sum for
+    # every group, which assumes the shifts add. share_sum_over_whole compares that sum with the
+    # whole draw of the same seeds, so a value far from 1 says the shares are rough.
     variance = {}
     for group in members:
-        shifts = [results[f"{group}{seed}"] - matched for seed in GROUP_SEEDS if results[f"{group}{seed}"] is not None]
+        shifts = [results[f"{group}{seed}"] - matched for seed in group_seeds if f"{group}{seed}" in results]
         variance[group] = float(np.mean(np.square(shifts))) if shifts else float("nan")
-    total = sum(variance.values())
+    total = float(np.nansum(list(variance.values())))
     for group, value in variance.items():
         figures[f"share_{group}_pct"] = 100.0 * value / total if total > 0 else float("nan")
         figures[f"sigma_{group}_deg"] = float(np.sqrt(value))
-    whole = [results[f"seed{seed}"] - matched for seed in GROUP_SEEDS if results[f"seed{seed}"] is not None]
+    whole = [results[f"seed{seed}"] - matched for seed in group_seeds if f"seed{seed}" in results]
     if whole and total > 0:
         figures["share_sum_over_whole"] = total / float(np.mean(np.square(whole)))
 
+    # A seed whose outputs stop or lose their order is a part that fails, so it is left out of seeds
+    # and counted here
+    figures["seeds_broken"] = sum(name.startswith("seed") for name in stopped)
+    figures["group_runs_broken"] = sum(not name.startswith("seed") for name in stopped)
+    figures["group_seeds"] = len(group_seeds)
     figures["runs_failed"] = len(failed)
     figures["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(figures)

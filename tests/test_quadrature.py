@@ -83,13 +83,13 @@ def test_unordered_edges_fail():
 
 def test_groups():
     names = ["n.xosc.xring.xcell2.nswitch_p", "n.xosc.xring.xcell4.ncross_n", "n.xosc.xring.xcell1.ntail_switch",
-             "n.xosc.xq3.nfirst_inn_2", "n.xosc.xq1.nsecond_p_n4", "n.xosc.xq2.noutput_n_p1",
+             "n.xosc.xq3.nfirst_n_p2", "n.xosc.xq1.nlatch_p_n1", "n.xosc.xq2.nsecond_n_p3",
              "n.xosc.xt1.nstage1_p", "n.xosc.xring.xbias.nsteer_p", "n.xbias.ncore_ref"]
     found = groups(names)
     assert found["ring_switch"] == [names[0]]
     assert found["ring_cross"] == [names[1]]
     assert found["ring_tail"] == [names[2]]
     assert found["buffer_first"] == [names[3]]
-    assert found["buffer_second"] == [names[4]]
-    assert found["buffer_output"] == [names[5]]
+    assert found["buffer_latch"] == [names[4]]
+    assert found["buffer_second"] == [names[5]]
     assert found[OTHER] == names[6:]

@@ -114,7 +114,7 @@ while k < 3
 * EDGE SHIFT FROM 15 MV ON ONE UNIT OF EACH GROUP OF THE OUTP PATH
   * A positive delvtrand lowers the threshold magnitude by that amount, nmos and pmos alike.
   if k = 1
-    set units = ( xquad.nfirst_inp_1 xquad.nfirst_inn_1 xquad.nsecond_p_n1 xquad.nsecond_p_p1 xquad.noutput_p_n1 xquad.noutput_p_p1 xtap.nstage1_n xtap.nstage1_p xtap.nstage2_n xtap.nstage2_p )
+    set units = ( xquad.nfirst_p_n1 xquad.nfirst_p_p1 xquad.nfirst_n_n1 xquad.nfirst_n_p1 xquad.nlatch_p_n1 xquad.nlatch_p_p1 xquad.nlatch_n_n1 xquad.nlatch_n_p1 xquad.nsecond_p_n1 xquad.nsecond_p_p1 xtap.nstage1_n xtap.nstage1_p xtap.nstage2_n xtap.nstage2_p )
     foreach d $units
       alter n.$d delvtrand=0.015
       tran 1p $&tend 0 2p
