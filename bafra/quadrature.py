@@ -100,9 +100,22 @@ def top_lines(vdd):
     return [line for line in text.splitlines() if line.lower().startswith(("xosc ", "xbias "))]
 
 
+# Trap integration sometimes stops with "timestep too small" at a bias node (ibring, xbias.vgn) at one
+# step and runs at a finer one, so a run that stops that way is repeated at these fractions of its step.
+FINER_STEPS = (1.0, 0.8, 0.64)
+
+
 def measure_run(includes, folder, vdd, band, dv, settle, stop, step, alters=(), name="quad"):
-    """Frequency and the four spacings of one run."""
-    decks.run(deck(includes, vdd, band, dv, settle, stop, step, alters, name), folder, name)
+    """Frequency, the four spacings, the whole cycles behind them and the step that ran."""
+    for fraction in FINER_STEPS:
+        try:
+            decks.run(deck(includes, vdd, band, dv, settle, stop, step * fraction, alters, name), folder, name)
+            step *= fraction
+            break
+        except decks.SimulationError:
+            log = (folder / f"{name}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log or fraction == FINER_STEPS[-1]:
+                raise
     waves = measure.read_wrdata(folder / f"{name}.txt")
     time = waves["time"]
     window = time >= settle
@@ -116,4 +129,4 @@ def measure_run(includes, folder, vdd, band, dv, settle, stop, step, alters=(), 
         degrees, cycles = spacings(edges)
     except measure.MeasureError as error:
         raise Stopped(f"{error} in {folder / name}.txt") from error
-    return measure.frequency(edges["ck0"]), degrees, cycles
+    return measure.frequency(edges["ck0"]), degrees, cycles, step

@@ -19,15 +19,16 @@ WORKERS = 2
 SEARCH_SETTLE, SEARCH_STOP, SEARCH_STEP = 1.0e-9, 2.2e-9, 5e-12
 TRIAL_DV = 0.1
 
-# Spacing runs: a short settle, then five periods. At 50 steps a period (6.25 ps) trap integration
-# stopped with "timestep too small" in the bias core at tt, so the step is 64 a period.
-SETTLE = 2.0e-9
-PERIODS = 5
+# Spacing runs: a short settle, then four periods. At 50 steps a period (6.25 ps) trap integration
+# stopped with "timestep too small" in the bias core at tt, so the step is 64 a period. Once a run
+# has needed a finer step, the later runs start from it.
+SETTLE = 1.8e-9
+PERIODS = 4
 STEPS_PER_PERIOD = 64
 
 # The group shares come from runs with one group's offsets alone, on the first seed only by default,
-# because a run for every group and every seed would not fit the CPU budget. The quad-shares make
-# target runs more seeds outside CI.
+# because a run for every group and every seed would not fit the CPU budget. --group-seeds takes
+# more of them outside CI.
 GROUP_SEEDS = 1
 
 
@@ -38,7 +39,7 @@ def search(includes, folder, vdd, log):
     def at(band, dv=0.0):
         if (band, dv) not in found:
             try:
-                frequency, _, _ = quadrature.measure_run(includes, folder, vdd, band, dv, SEARCH_SETTLE,
+                frequency, _, _, _ = quadrature.measure_run(includes, folder, vdd, band, dv, SEARCH_SETTLE,
                                                          SEARCH_STOP, SEARCH_STEP, name="search")
             except quadrature.Stopped:
                 frequency = 0.0
@@ -97,10 +98,12 @@ def main():
             drawn = mismatch.offsets(names, seed)
             jobs.append((f"{group}{seed}", drawn))
 
+    steps = [step]
+
     def work(job):
         name, values = job
         try:
-            result = quadrature.measure_run(includes, folder, vdd, band, dv, SETTLE, stop, step,
+            result = quadrature.measure_run(includes, folder, vdd, band, dv, SETTLE, stop, min(steps),
                                             mismatch.alter_lines(values), name)
         except quadrature.Stopped as error:
             log(f"{name}: {error}")
@@ -108,8 +111,9 @@ def main():
         except decks.SimulationError as error:
             log(f"{name}: {error}")
             return name, None
-        frequency, degrees, cycles = result
-        log(f"{name}: {frequency / 1e9:.4f} GHz, {cycles} cycles, spacings "
+        frequency, degrees, cycles, used = result
+        steps.append(used)
+        log(f"{name}: {frequency / 1e9:.4f} GHz, {cycles} cycles at {used * 1e12:.2f} ps, spacings "
             + " ".join(f"{value:.3f}" for value in degrees))
         return name, degrees
 

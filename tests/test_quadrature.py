@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bafra import quadrature
 from bafra.measure import MeasureError
 from bafra.quadrature import OTHER, groups, spacing_error, spacings
 
@@ -93,3 +94,69 @@ def test_groups():
     assert found["buffer_latch"] == [names[4]]
     assert found["buffer_second"] == [names[5]]
     assert found[OTHER] == names[6:]
+
+
+# RUNS, WITH THE SIMULATOR REPLACED BY WRITTEN WAVEFORMS
+
+VDD = 0.7
+
+
+def square(time, delay_degrees):
+    phase = (time / PERIOD - delay_degrees / 360.0) % 1.0
+    return np.where(phase < 0.5, VDD, 0.0)
+
+
+def fake_simulator(monkeypatch, offsets, stalls=0, flat=None):
+    """decks.run stand-in: writes the four outputs, after stalling with "timestep too small" stalls times."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(next(line for line in text.splitlines() if line.startswith(".tran")))
+        if len(calls) <= stalls:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+            raise quadrature.decks.SimulationError("ngspice exited 1")
+        time = np.arange(0, 4e-9, 1e-12)
+        columns = [time] + [np.full_like(time, VDD / 2) if phase == flat else square(time, offset)
+                            for phase, offset in zip(quadrature.PHASES, offsets)]
+        header = "time " + " ".join(f"v({phase})" for phase in quadrature.PHASES)
+        np.savetxt(folder / f"{name}.txt", np.column_stack(columns), header=header, comments="")
+
+    monkeypatch.setattr(quadrature.decks, "run", run)
+    return calls
+
+
+def measure(tmp_path):
+    return quadrature.measure_run([], tmp_path, VDD, 11, 0.0, 1e-9, 4e-9, 5e-12)
+
+
+def test_run_gives_the_spacings(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, [0, 92, 180, 270])
+    frequency, degrees, cycles, step = measure(tmp_path)
+    assert step == 5e-12
+    assert frequency == pytest.approx(1 / PERIOD, rel=1e-3)
+    assert degrees == pytest.approx([92, 88, 90, 90], abs=0.5)
+    assert cycles >= 7
+
+
+def test_run_repeats_at_a_finer_step(monkeypatch, tmp_path):
+    calls = fake_simulator(monkeypatch, [0, 90, 180, 270], stalls=2)
+    assert measure(tmp_path)[3] == pytest.approx(3.2e-12)
+    assert calls == [".tran 5e-12 4e-09 1e-09 5e-12", ".tran 4e-12 4e-09 1e-09 4e-12", ".tran 3.2e-12 4e-09 1e-09 3.2e-12"]
+
+
+def test_run_that_keeps_stalling_fails(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, [0, 90, 180, 270], stalls=3)
+    with pytest.raises(quadrature.decks.SimulationError):
+        measure(tmp_path)
+
+
+def test_stopped_output_is_a_broken_part(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, [0, 90, 180, 270], flat="ck180")
+    with pytest.raises(quadrature.Stopped):
+        measure(tmp_path)
+
+
+def test_lost_order_is_a_broken_part(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, [0, 270, 180, 90])
+    with pytest.raises(quadrature.Stopped):
+        measure(tmp_path)

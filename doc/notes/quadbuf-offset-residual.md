@@ -16,3 +16,5 @@ The root sum of squares on the rising edge is 2.2 ps, or 2.5 degrees at 3.2 GHz 
 We tried a regular lvt first stage (2.4 ps for the input nmos alone) and cross-coupling capacitors between the inp and inn paths (the delay grew from 50 to 62 ps and the sensitivity did not fall). The slvt first stage is kept.
 
 This is not fixed in the first cut. Two buffers enter every quadrature spacing, so the buffers alone give about 3.5 degrees sigma against the 0.7 degree budget. The offset term only falls as one over the square root of the instance count of the edge-making devices, which the 8-instance limit per cell does not allow. A trim or a different split of the budget is needed.
+
+The cell has since been replaced by the differential converter in its own note. No limit on instances per cell exists, and the replacement splits its edge-making devices into unit instances.
