@@ -7,6 +7,8 @@ With threshold offsets on every transistor of the oscillator and the bias block,
 | quad bench, CML first-stage buffer | outputs stuck near mid-rail | stuck | stuck | stuck |
 | quad bench, AC-coupled buffer | 2.84 GHz, spacings 148/31/147/33 degrees | 2.52 GHz, error 11.7 degrees | phases out of order | phases out of order |
 
+At ff only seed 7 loses its swing, and it runs at 4.9 GHz with spacings of 145, 48, 129 and 38 degrees.
+
 The AC-coupled buffer still toggles on a small ring swing, so these seeds show up as huge spacing errors or lost phase order rather than as stopped outputs. The bench leaves a seed out of `seeds` and counts it in `seeds_broken` when an output stops or the phases lose their order, and keeps it in `error_deg` otherwise.
 
 We split seed 3's offsets by block and reran it with the CML first-stage buffer (tt, band 11, dV = 0, 5 ns):

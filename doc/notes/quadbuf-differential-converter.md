@@ -31,6 +31,23 @@ Each figure below is the rss over every unit of one output path of the rising-ed
 
 The CML first stage was meant to raise the slope at the converter input and leave its own offset as a DC level for the coupling capacitor to remove. The ring's 0.2 V differential swing drives the pair into limiting, so its offset moves the crossing of a clipped waveform instead, and each of its four units still moved the edge by 0.53 to 0.56 ps. A degenerated pair that stays linear over that swing keeps a gain near 1 at 0.7 V, which is no better than coupling the ring directly. The middle stage was dropped because it costs 16 instances a buffer in every deck that carries the oscillator for an 8% gain.
 
-In the kept version the first-stage units move the edge by 0.02 to 0.17 ps each, the cross-coupled units by 0.03 to 0.18 ps and the second-stage pmos units by 0.26 ps. The second stage's pmos is left large because its input still rises slowly, and a third stage would be the next step if the buffers come to dominate.
+The middle stage was also tried in the whole oscillator (quad bench at tt, four group seeds). The buffer groups gave 1.21 degrees sigma a spacing together against 1.25 without it, and the run took 26% more CPU, so the cell stays without it.
 
-The four buffers draw 0.76 mA at tt (190 µA each from the development deck), 0.53 mW against the 1.2 mW budget. The oscillator with bias and divider draws 2.27 mW at 3.19 GHz (band 11, tt, matched).
+## Block bench
+
+`benches/dev/quadbuf_tb.sp` at tt (0.25 V sine through 1 kΩ, schematic) gives these figures for the kept cell. The first cut gave 2.2 ps on the same bench.
+
+| Figure | Value |
+|---|---|
+| delay at 3.2 GHz, rising and falling | 23.7 ps, 23.5 ps |
+| duty cycle at 3.2 GHz | 49.9% |
+| output edges, 20 to 80% | 24.3 ps rising, 20.4 ps falling |
+| supply at 3.2 GHz | 160 µA |
+| input charge capacitance at 3.2 GHz | 1.44 fF on each input |
+| rising-edge shift for 15 mV on one unit | first stage 0.02 to 0.14 ps, cross-coupled pair 0.03 to 0.14 ps, second stage 0.03 ps nmos and 0.24 ps pmos |
+| rss over every unit that moves outp | 0.72 ps |
+| highest frequency with a rail-to-rail output | 12 GHz |
+
+At 1.7 GHz the coupling leads the input by a little more than the buffer's delay, so the output edge comes 0.05 ps before the input crossing (the bench prints this as a delay of one period, 588 ps). The lead is the same for the four outputs.
+
+The four buffers draw 0.64 mA at tt from that bench, 0.45 mW against the 1.2 mW budget. The oscillator with bias and divider draws 2.27 mW at 3.19 GHz (band 11, tt, matched, from a single oscillator run).
