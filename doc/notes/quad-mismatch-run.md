@@ -18,7 +18,7 @@ Trap integration stops now and then with "timestep too small" at a bias node (ib
 
 ## Results
 
-Both runs are of the schematic with `python3 benches/quad.py --corner CORNER` at commit 4aae864.
+Both runs are of the schematic with `python3 benches/quad.py --corner CORNER` at commit 4aae864. The tt figures were also made through `signoff sim` with a configuration holding the quad bench, with the same result (rows quadrature and quadrature_seeds missed).
 
 | Figure | tt | ff |
 |---|---|---|
@@ -57,6 +57,10 @@ One seed gives only four shifts per group, so these shares are rough. A longer r
 | buffer_latch | 0.37 | 2% |
 
 The other group's part comes from seeds 3 and 4, whose bias offsets weaken the ring. share_sum_over_whole is meaningless in that run (0.016), because seed 3's whole draw has a 43 degree error. The tails carry the most at ff, where band 2 runs them at a low current. With one seed the sum of the group variances is 0.62 of the whole draw's at tt and 1.01 at ff, because at tt the bias offsets of seed 1 move the ring current by 5% and the tails' effect with it.
+
+## Run time
+
+Both corners took about 640 CPU seconds, over the 10 CPU minutes a corner that the specification allows every bench other than the loop and wire2x. The machine ran near a load of 7 on 8 cores at the time. One spacing run costs about 19.5 CPU seconds at tt, of which about 4.6 go to the operating point (ngspice needs gmin stepping) and about 3.3 to the 414 alter lines, before any time step. Ways to close the gap are fewer instances in the dummy buffers, or the group runs moved to a separate target.
 
 ## Attempts
 
