@@ -2,25 +2,65 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from bafra import decks, measure
 
 BANDS = 32
-SETTLE = 3e-9
-STOP = 12e-9
-STEP = 3e-12
+START_PERIODS = 14        # the divider enters its N cycle within 13 clocks of the .ic start
+CLEAN_START_PERIODS = 3   # with the buffers started centred the divider counts from the first clock
+WINDOW_PERIODS = 8        # frequency window, after the start
+STEPS_PER_PERIOD = 50
+STEP_MAX = 5e-12          # longer steps stop the run at the start and at the divider's edges
+FIRST_PERIOD = 300e-12    # estimate used when nothing is known about the band
+ESTIMATE_SPREAD = 0.2     # a period this far from its estimate is run again
+PROBE_SETTLE, PROBE_STOP = 0.5e-9, 4e-9  # first estimate, two cycles or more down to 0.6 GHz
 
 # Ring start, one stage high and the next low, so it oscillates at once
 RING_START = {"p1": 1.0, "n1": 0.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0, "p4": 0.0, "n4": 1.0}
+
+# Buffers on the ring and their coupled inputs (inp, inn), and the share of the swing that reaches a gate.
+# The gates self-bias through 2 Mohm, about 3 ns with the coupling capacitor.
+BUFFER_INPUTS = {
+    "xq1p": ("p1", "n1"), "xq1n": ("n1", "p1"), "xq2p": ("p2", "n2"), "xq2n": ("n2", "p2"),
+    "xq3p": ("p3", "n3"), "xq3n": ("n3", "p3"), "xq4p": ("p4", "n4"), "xq4n": ("n4", "p4"),
+    "xt1": ("p1", "n1"), "xt2": ("p2", "n2"), "xt3": ("p3", "n3"), "xt4": ("p4", "n4"),
+}
+COUPLING = 0.85
+
+# Divider start: every held node of a state in the N = 8 cycle with clk low, the counter
+# and the retiming flop included. Without it the operating point of the dynamic stages
+# does not converge, and a partial set costs the operating point a thousand iterations.
+DIVIDER_START = {
+    "q0": 0, "q1": 0, "q2": 1, "q3": 0, "last": 0, "x1": 1, "xstage2.x": 1, "near": 0, "x4": 1,
+    "far": 1, "odd": 0, "xfeedback.y": 1, "xstage1.y": 1, "xstage2.y": 1, "xstage3.y": 1, "xstage4.y": 1,
+    "half": 0, "half_x": 1, "xhalf.y": 1, "quarter_x": 1, "xquarter.y": 1,
+    "foot": 0, "half_foot": 0, "quarter_foot": 0,
+    "xstage1.upper": 1, "xstage3.upper": 1, "xstage4.upper": 1, "xhalf.upper": 1, "xquarter.upper": 1,
+    "xstage2.upper": 1, "xstage2.branch": 1, "xstage2.pair": 0, "xfar.upper": 1,
+    "xstage1.lower": 0, "xstage2.lower": 0, "xstage3.lower": 0, "xstage4.lower": 0, "xhalf.lower": 0,
+    "xquarter.lower": 0, "xfeedback.lower": 0, "xfeedback.join": 0, "xfeedback.odd_leg": 0,
+    "xfeedback.ten_leg": 0,
+    "xretime.clock_bar": 1, "xretime.clock": 0, "xretime.data_bar": 1, "xretime.master": 1,
+    "xretime.master_bar": 0, "xretime.master_keep_p": 1, "xretime.master_keep_n": 1, "xretime.slave": 0,
+    "xretime.slave_bar": 1, "xretime.slave_keep_p": 1, "xretime.slave_keep_n": 0,
+}
+DIVIDER_OUTPUTS = {"fb": 0, "ckcnt": 0}
+
+# Glitch levels: a dip through any of them adds a crossing and breaks the count
+LEVELS = (0.2, 0.5, 0.8)
 
 
 @dataclass
 class Oscillation:
     band: int
     dv: float
-    frequency: float        # Hz at ck0, 0.0 where it does not oscillate
+    frequency: float        # Hz of the ring, 0.0 where it does not oscillate
     oscillates: bool
-    divided: bool | None    # fb shows exactly N output cycles between its rising edges; None if too short to tell
+    divided: bool | None    # fb rises once every N ring cycles; None if the run cannot tell
     counted: bool | None    # the same for ckcnt and 4 cycles
+    cpu: float = 0.0        # seconds of ngspice time behind this point
+    trip: float | None = None  # buffers' trip point the run started from, V
 
 
 def bits(value, width):
@@ -31,10 +71,6 @@ def rail(bit):
     return "vdd" if bit else "0"
 
 
-# Divider shift register start; without it the operating point of the dynamic stages does not converge
-DIVIDER_START = {"q0": 0, "q1": 0, "q2": 1, "q3": 0}
-
-
 def bias_hint(vdd, prefix="xbias", stand_ins=()):
     """.ic on the bias core near its running point, so the operating point never settles in the zero-current state."""
     if "bias" in stand_ins:
@@ -42,20 +78,44 @@ def bias_hint(vdd, prefix="xbias", stand_ins=()):
     return [f".ic v({prefix}.vgn)={0.48 * vdd:.4f} v({prefix}.vgp)={0.48 * vdd:.4f} v({prefix}.degen)={0.1 * vdd:.4f}"]
 
 
-def start(vdd, prefix="xosc", stand_ins=(), swing=0.25):
+def start(vdd, prefix="xosc", stand_ins=(), swing=0.25, outputs=(), trip=None):
     """.ic lines that start the ring with a full CML swing and the divider in a legal state.
 
     Stand-ins take none: the behavioural ring is a phase integrator and the behavioural divider is digital.
+    outputs names the nets on the divider's fb and ckcnt ports, where the deck knows them. With trip, the
+    self-bias voltage of the buffers' input inverters, each coupled input starts where the ring's start
+    puts it in steady state, rather than at its trip point.
     """
     lines = []
     if "ring" not in stand_ins:
-        lines += [f".ic v({prefix}.{node})={vdd - swing * (1.0 - level):.4f}" for node, level in RING_START.items()]
+        level = {node: vdd - swing * (1.0 - high) for node, high in RING_START.items()}
+        lines += [f".ic v({prefix}.{node})={value:.4f}" for node, value in level.items()]
+        if trip is not None:
+            middle = vdd - swing / 2
+            for buffer, (positive, negative) in BUFFER_INPUTS.items():
+                for gate, node in (("gate_p", positive), ("gate_n", negative)):
+                    lines.append(f".ic v({prefix}.{buffer}.{gate})={trip + COUPLING * (level[node] - middle):.4f}")
     if "divider" not in stand_ins:
         lines += [f".ic v({prefix}.xdiv.{node})={vdd * level:.4f}" for node, level in DIVIDER_START.items()]
+        lines += [f".ic v({net})={vdd * DIVIDER_OUTPUTS[port]:.4f}" for port, net in zip(DIVIDER_OUTPUTS, outputs)]
     return lines
 
 
-def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, stand_ins=()):
+# DECK
+
+def plan(period, clean=False):
+    """Start of the frequency window, stop time and largest step for a band whose period is about period.
+
+    The ring's frequency is right within a few cycles of the .ic start, but with the buffers started at
+    their trip point the divider can take 13 clocks to enter its cycle, so the window opens after that.
+    """
+    window = (CLEAN_START_PERIODS if clean else START_PERIODS) * period
+    return window, window + WINDOW_PERIODS * period, min(period / STEPS_PER_PERIOD, STEP_MAX)
+
+
+def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=None):
+    if stop is None or step is None:
+        _, stop, step = plan(FIRST_PERIOD)
     vcm = vdd / 2
     band_nodes = " ".join(rail(bit) for bit in bits(band, 5))
     divide_nodes = " ".join(rail(bit) for bit in bits(n, 4))
@@ -70,37 +130,132 @@ def deck(includes, vdd, band, dv, n=8, stop=STOP, step=STEP, stand_ins=()):
              "Ccount ckcnt 0 {2f*cscale}",
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vcm", "vbn", "ibcp", "ibring"])],
-             *start(vdd, stand_ins=stand_ins),
+             *start(vdd, stand_ins=stand_ins, outputs=("fb", "ckcnt"), trip=trip),
              *bias_hint(vdd, stand_ins=stand_ins),
              ".options method=trap rshunt=1e12",
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata oscillator.txt v(ck0) v(fb) v(ckcnt)",
+             "wrdata oscillator.txt v(ck0) v(fb) v(ckcnt) v(xosc.p1) v(xosc.n1) v(xosc.xt1.gate_p)",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def division(output_edges, divided_edges, ratio, span, frequency):
-    """True when exactly ratio output edges fall between two divided edges, None when the run is too short to tell."""
-    if len(divided_edges) >= 2:
-        return bool(((output_edges > divided_edges[0]) & (output_edges <= divided_edges[1])).sum() == ratio)
-    return False if span * frequency > 2 * ratio + 1 else None
+# DIVISION
+
+def _increasing(edges, name):
+    edges = np.asarray(edges, dtype=float).ravel()
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"{name} are not finite times in increasing order")
+    return edges
 
 
-def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), settle=SETTLE, stop=STOP):
-    decks.run(deck(includes, vdd, band, dv, n, stop=stop, stand_ins=stand_ins), folder, "oscillator")
+def level_edges(time, value, vdd):
+    """Rising crossings of value at each glitch level."""
+    return [measure.crossings(time, value, level * vdd, "rise") for level in LEVELS]
+
+
+def bad_spans(cycles, trains, ratio, stop):
+    """Spans (from, to) where a divided signal is wrong, and the time from which it is judged.
+
+    The divider may take a few clocks to enter its cycle after the .ic start, so each train is
+    judged from the start of its first interval that holds exactly ratio cycles. After that every
+    interval must hold ratio cycles, and a train that stops rising before stop is wrong from its
+    last edge on. A train that never shows a good interval is wrong over the whole run.
+    """
+    cycles = _increasing(cycles, "ring cycles")
+    spans, judged = [], 0.0
+    for train in trains:
+        train = _increasing(train, "divided edges")
+        counts = [int(((cycles > first) & (cycles <= second)).sum()) for first, second in zip(train[:-1], train[1:])]
+        good = [index for index, count in enumerate(counts) if count == ratio]
+        if not good:
+            spans.append((0.0, stop))
+            continue
+        judged = max(judged, float(train[good[0]]))
+        spans += [(float(train[index]), float(train[index + 1]))
+                  for index in range(good[0], len(counts)) if counts[index] != ratio]
+        if ((cycles > train[-1]) & (cycles <= stop)).sum() > ratio:
+            spans.append((float(train[-1]), stop))
+    return spans, judged
+
+
+def verdict(spans, judged, start, stop):
+    """False when a wrong span touches [start, stop], None when the divider is judged only later."""
+    if any(first < stop and second > start for first, second in spans):
+        return False
+    if judged > stop:
+        return None
+    return True
+
+
+# RUNS
+
+def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None):
+    """One run; a run stopped by a too small time step is tried once more at half the step."""
+    before = decks.cpu_seconds()
+    for attempt in (step, step / 2):
+        try:
+            decks.run(deck(includes, vdd, band, dv, n, stop=stop, step=attempt, stand_ins=stand_ins, trip=trip),
+                      folder, "oscillator")
+            break
+        except decks.SimulationError as error:
+            if "timestep too small" not in str(error) or attempt != step:
+                raise
     waves = measure.read_wrdata(folder / "oscillator.txt")
-    time = waves["time"]
-    window = time >= settle
-    output = waves["v(ck0)"][window]
-    swing = output.max() - output.min()
-    edges = measure.crossings(time[window], output, vdd / 2, "rise")
-    oscillates = swing > 0.8 * vdd and len(edges) >= 4
-    frequency = measure.frequency(edges) if oscillates else 0.0
-    divided = counted = None
-    if oscillates:
-        feedback = measure.crossings(time[window], waves["v(fb)"][window], vdd / 2, "rise")
-        count = measure.crossings(time[window], waves["v(ckcnt)"][window], vdd / 2, "rise")
-        divided = division(edges, feedback, n, stop - settle, frequency)
-        counted = division(edges, count, 4, stop - settle, frequency)
-    return Oscillation(band, dv, frequency, oscillates, divided, counted)
+    if waves["time"][-1] < stop * 0.999:
+        raise decks.SimulationError(f"{folder}: the run ended at {waves['time'][-1]:.4g} s, before {stop:.4g} s")
+    return waves, decks.cpu_seconds() - before
+
+
+def ring_cycles(waves):
+    """Rising zero crossings of the first ring stage, one an output cycle."""
+    return measure.crossings(waves["time"], waves["v(xosc.p1)"] - waves["v(xosc.n1)"], 0.0, "rise")
+
+
+def probe(includes, folder, vdd, band, dv, n=8, stand_ins=()):
+    """A short run for a first estimate of the band's frequency, 0.0 where it does not oscillate.
+
+    It also gives the buffers' trip point, the operating point of a coupled input.
+    """
+    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, PROBE_STOP, STEP_MAX)
+    cycles = ring_cycles(waves)
+    cycles = cycles[cycles >= PROBE_SETTLE]
+    frequency = measure.frequency(cycles) if len(cycles) >= 2 else 0.0
+    return frequency, float(waves["v(xosc.xt1.gate_p)"][0]), cpu
+
+
+def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None, trip=None):
+    """Frequency and division of one band at one control voltage.
+
+    The window and step follow period, an estimate of the band's period, or a short probe run
+    where there is none. A band whose period comes out far from the estimate is run again.
+    With trip, the buffers start centred and the divider's clock is clean from its first edge.
+    """
+    cpu = 0.0
+    if period is None:
+        frequency, found, cpu = probe(includes, folder, vdd, band, dv, n, stand_ins)
+        if frequency <= 0:
+            return Oscillation(band, dv, 0.0, False, None, None, cpu)
+        period = 1 / frequency
+        trip = found if trip is None else trip
+    for _ in range(2):
+        window, stop, step = plan(period, clean=trip is not None)
+        waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip)
+        cpu += used
+        time = waves["time"]
+        cycles = ring_cycles(waves)
+        inside = cycles[cycles >= window]
+        output = waves["v(ck0)"][time >= window]
+        oscillates = bool(len(inside) >= 4 and output.max() - output.min() > 0.8 * vdd)
+        if not oscillates:
+            return Oscillation(band, dv, 0.0, False, None, None, cpu, trip)
+        frequency = measure.frequency(inside)
+        if abs(frequency * period - 1) <= ESTIMATE_SPREAD:
+            break
+        period = 1 / frequency
+
+    # The count is judged from the first whole period of N clocks after the start
+    fb_spans, fb_judged = bad_spans(cycles, level_edges(time, waves["v(fb)"], vdd), n, stop)
+    count_spans, count_judged = bad_spans(cycles, level_edges(time, waves["v(ckcnt)"], vdd), 4, stop)
+    return Oscillation(band, dv, frequency, True, verdict(fb_spans, fb_judged, 0.0, stop),
+                       verdict(count_spans, count_judged, 0.0, stop), cpu, trip)

@@ -7,12 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import decks, oscillator  # noqa: E402
+from bafra import decks, oscillator, trim  # noqa: E402
 
 EDGE_DV = 0.25
 N = 8
 WORKERS = 2
-SHORT_SETTLE, SHORT_STOP = 2e-9, 6e-9
+FIRST_RATIO = 1.05        # band-to-band frequency step assumed before two bands are known
+TRIM_N = range(6, 11)
+NO_BAND_CODES = (-1.0, 99.0)  # printed when some N has no band, so both trim rows fail
 
 
 def overlap_pct(lower, upper):
@@ -21,28 +23,59 @@ def overlap_pct(lower, upper):
     return 100.0 * (lower.frequency - upper.frequency) / meet
 
 
+def sweep(includes, place, vdd, dv, stand_ins):
+    """Every band at one control voltage, one run each, planned from the period of the band below.
+
+    A run of its own for every point costs an operating point each time, but a band or control step
+    inside one run takes 2 to 4 ns to settle and upsets the divider clock. Band 0 starts from a probe
+    run, which also gives the buffers' trip point for every later start.
+    """
+    results, period, ratio, trip = [], None, FIRST_RATIO, None
+    for band in range(oscillator.BANDS):
+        point = oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins,
+                                        period=period / ratio if period else None, trip=trip)
+        trip = point.trip if point.trip is not None else trip
+        if point.oscillates:
+            if results and results[-1].oscillates:
+                ratio = max(1.0, point.frequency / results[-1].frequency)
+            period = 1 / point.frequency
+        results.append(point)
+    return results
+
+
+def first_failure(low, high, field):
+    for band in range(oscillator.BANDS):
+        if getattr(low[band], field) is not True or getattr(high[band], field) is not True:
+            return band
+    return -1
+
+
+def trim_codes(low, high, working):
+    """Band and unrounded pump code at each N, from the bands that trim.band_for would pick."""
+    bands = [(band, low[band].frequency, high[band].frequency) for band in range(oscillator.BANDS) if working[band]]
+    picks = {}
+    for n in TRIM_N:
+        chosen = trim.band_for(n * trim.FREF, bands)
+        if chosen is None:
+            picks[n] = None
+            continue
+        band, f_low, f_high = chosen
+        picks[n] = (band, trim.ideal_code(n, (f_high - f_low) / (2 * EDGE_DV)))
+    return picks
+
+
 def main():
     parser = decks.bench_arguments(__doc__)
     folder, includes, vdd, stand_ins = decks.bench_setup(parser, "vco")
 
     # Each worker keeps its own folder, since a run writes fixed file names
-    def sweep(worker):
-        place = folder / f"worker{worker}"
+    def work(dv):
+        place = folder / f"worker{dv:+.2f}"
         place.mkdir(exist_ok=True)
-        points = [(band, dv) for band in range(oscillator.BANDS) for dv in (-EDGE_DV, EDGE_DV)][worker::WORKERS]
-        return {(band, dv): oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins, SHORT_SETTLE, SHORT_STOP)
-                for band, dv in points}
+        return sweep(includes, place, vdd, dv, stand_ins)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = {}
-        for part in pool.map(sweep, range(WORKERS)):
-            results |= part
-
-    # Both dividers must toggle at the top of the top band
-    fastest = oscillator.measure_band(includes, folder, vdd, oscillator.BANDS - 1, EDGE_DV, N, stand_ins)
-
-    low = [results[(band, -EDGE_DV)] for band in range(oscillator.BANDS)]
-    high = [results[(band, EDGE_DV)] for band in range(oscillator.BANDS)]
+        low, high = pool.map(work, (-EDGE_DV, EDGE_DV))
     working = [low[band].oscillates and high[band].oscillates for band in range(oscillator.BANDS)]
 
     figures = {}
@@ -52,7 +85,10 @@ def main():
         figures[f"b{band:02d}_oscillates"] = int(working[band])
         if working[band]:
             centre = (low[band].frequency + high[band].frequency) / 2
+            gain = (high[band].frequency - low[band].frequency) / (2 * EDGE_DV)
             figures[f"b{band:02d}_span_pct"] = 100.0 * (high[band].frequency - low[band].frequency) / centre
+            figures[f"b{band:02d}_gain_ghz_per_v"] = gain / 1e9
+            figures[f"b{band:02d}_gain_per_v"] = gain / centre
 
     # A band that stops at either end breaks the chain, so it counts as no overlap at all
     overlaps = [overlap_pct(high[band], low[band + 1]) if working[band] and working[band + 1] else -100.0
@@ -68,8 +104,27 @@ def main():
         figures["fmax_ghz"] = max(highs) / 1e9
     figures["overlap_pct"] = min(overlaps)
     figures["overlap_worst_band"] = overlaps.index(min(overlaps))
-    figures["divider_top_ok"] = int(bool(fastest.divided))
-    figures["count_top_ok"] = int(bool(fastest.counted))
+
+    # DIVIDER
+    # A run too short to hold a whole fb or ckcnt period counts as a failure
+    divider_band = first_failure(low, high, "divided")
+    count_band = first_failure(low, high, "counted")
+    figures["divider_ok"] = int(divider_band < 0)
+    figures["divider_fail_band"] = divider_band
+    figures["count_ok"] = int(count_band < 0)
+    figures["count_fail_band"] = count_band
+
+    # TRIM MARGIN
+    picks = trim_codes(low, high, working)
+    for n, pick in picks.items():
+        figures[f"trim_n{n}_band"] = pick[0] if pick else -1
+        figures[f"trim_n{n}_code"] = pick[1] if pick else -1
+    codes = [pick[1] for pick in picks.values() if pick]
+    if len(codes) == len(picks):
+        figures["trim_code_min"], figures["trim_code_max"] = min(codes), max(codes)
+    else:
+        figures["trim_code_min"], figures["trim_code_max"] = NO_BAND_CODES
+
     figures["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(figures)
 

@@ -1,0 +1,150 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bafra import oscillator, trim
+from bafra.measure import MeasureError
+
+PERIOD = 1e-9
+STOP = 60e-9
+CYCLES = np.arange(60) * PERIOD + 0.25e-9
+
+
+def vco_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "vco.py"
+    spec = importlib.util.spec_from_file_location("vco_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def rises(gaps, first=0.5):
+    """Edge times at first and then after each gap, in clock cycles."""
+    return (first + np.concatenate(([0], np.cumsum(gaps)))) * PERIOD
+
+
+# DIVISION
+
+def test_clean_divider_is_right_everywhere():
+    spans, judged = oscillator.bad_spans(CYCLES, [rises([8] * 7)], 8, STOP)
+    assert spans == []
+    assert judged == pytest.approx(0.5e-9)
+    assert oscillator.verdict(spans, judged, 0.0, 10e-9) is True
+    assert oscillator.verdict(spans, judged, 40e-9, 50e-9) is True
+
+
+@pytest.mark.parametrize("gaps", [[1, 1, 6] * 6, [4] * 12, [16] * 3, [7] * 7, [9] * 6])
+def test_wrong_count_fails(gaps):
+    spans, judged = oscillator.bad_spans(CYCLES, [rises(gaps)], 8, STOP)
+    assert spans
+    assert oscillator.verdict(spans, judged, 20e-9, 30e-9) is False
+
+
+def test_start_is_judged_from_the_first_whole_period():
+    spans, judged = oscillator.bad_spans(CYCLES, [rises([6, 8, 8, 8, 8, 8], first=7)], 8, STOP)
+    assert spans == []
+    assert judged == pytest.approx(13e-9)
+    assert oscillator.verdict(spans, judged, 0.0, 10e-9) is None
+    assert oscillator.verdict(spans, judged, 10e-9, 20e-9) is True
+
+
+def test_late_fault_lands_in_its_own_segment():
+    spans, judged = oscillator.bad_spans(CYCLES, [rises([8, 8, 8, 7, 8, 8, 8])], 8, STOP)
+    assert spans == [(pytest.approx(24.5e-9), pytest.approx(31.5e-9))]
+    assert oscillator.verdict(spans, judged, 0.0, 20e-9) is True
+    assert oscillator.verdict(spans, judged, 25e-9, 30e-9) is False
+    assert oscillator.verdict(spans, judged, 35e-9, 45e-9) is True
+
+
+def test_divider_that_stops_fails_after_its_last_edge():
+    spans, judged = oscillator.bad_spans(CYCLES, [rises([8, 8])], 8, STOP)
+    assert oscillator.verdict(spans, judged, 0.0, 16e-9) is True
+    assert oscillator.verdict(spans, judged, 30e-9, 40e-9) is False
+
+
+def test_every_level_must_pass():
+    clean, glitched = rises([8] * 6), rises([1, 1, 6] * 6)
+    for trains in ([clean, glitched], [glitched, clean]):
+        spans, judged = oscillator.bad_spans(CYCLES, trains, 8, STOP)
+        assert oscillator.verdict(spans, judged, 20e-9, 30e-9) is False
+
+
+def test_silent_train_fails_the_whole_run():
+    spans, judged = oscillator.bad_spans(CYCLES, [np.array([3e-9])], 8, STOP)
+    assert spans == [(0.0, STOP)]
+    assert oscillator.verdict(spans, judged, 50e-9, 60e-9) is False
+
+
+@pytest.mark.parametrize("cycles, train", [
+    (CYCLES[::-1], rises([8] * 6)),
+    (CYCLES, rises([8] * 6)[::-1]),
+    (np.append(CYCLES, np.nan), rises([8] * 6)),
+])
+def test_garbled_edges_are_refused(cycles, train):
+    with pytest.raises(MeasureError):
+        oscillator.bad_spans(cycles, [train], 8, STOP)
+
+
+def test_dip_shows_only_at_the_levels_it_crosses():
+    vdd = 0.7
+    time = np.linspace(0.0, 10e-9, 10001)
+    value = np.where((time > 2e-9) & (time < 6e-9), vdd, 0.0)
+    value = np.where((time > 4e-9) & (time < 4.01e-9), 0.45, value)
+    low, middle, high = oscillator.level_edges(time, value, vdd)
+    assert len(low) == 1 and len(middle) == 1
+    assert len(high) == 2
+
+
+def test_level_edges_refuse_a_garbled_waveform():
+    with pytest.raises(MeasureError):
+        oscillator.level_edges(np.array([0.0, 1.0, 1.0]), np.array([0.0, 0.7, 0.0]), 0.7)
+
+
+# PLAN
+
+def test_plan_scales_with_the_period():
+    window, stop, step = oscillator.plan(1e-9)
+    assert window == pytest.approx(oscillator.START_PERIODS * 1e-9)
+    assert stop - window == pytest.approx(oscillator.WINDOW_PERIODS * 1e-9)
+    assert step == pytest.approx(oscillator.STEP_MAX)
+    window, stop, step = oscillator.plan(0.1e-9)
+    assert stop == pytest.approx((oscillator.START_PERIODS + oscillator.WINDOW_PERIODS) * 0.1e-9)
+    assert step == pytest.approx(0.1e-9 / oscillator.STEPS_PER_PERIOD)
+
+
+# BENCH FIGURES
+
+def point(band, frequency, divided=True, counted=True):
+    return oscillator.Oscillation(band, 0.0, frequency, frequency > 0, divided, counted)
+
+
+def test_first_failure_names_the_lowest_band():
+    bench = vco_bench()
+    low = [point(band, 1e9) for band in range(oscillator.BANDS)]
+    high = [point(band, 1.2e9) for band in range(oscillator.BANDS)]
+    assert bench.first_failure(low, high, "divided") == -1
+    high[20] = point(20, 1.2e9, divided=False)
+    low[25] = point(25, 1e9, divided=None)
+    assert bench.first_failure(low, high, "divided") == 20
+    assert bench.first_failure(high, low, "divided") == 20
+    assert bench.first_failure(low, high, "counted") == -1
+
+
+def test_trim_codes_follow_band_for_and_the_gain():
+    bench = vco_bench()
+    low = [point(band, (2.0 + 0.1 * band) * 1e9) for band in range(oscillator.BANDS)]
+    high = [point(band, (2.4 + 0.1 * band) * 1e9) for band in range(oscillator.BANDS)]
+    picks = bench.trim_codes(low, high, [True] * oscillator.BANDS)
+    band, code = picks[8]
+    assert band == 10    # 3.2 GHz is the middle of band 10
+    assert code == pytest.approx(trim.ideal_code(8, 0.4e9 / 0.5))
+    assert picks[6][1] < picks[10][1]
+
+
+def test_trim_codes_mark_an_unreachable_target():
+    bench = vco_bench()
+    low = [point(band, 1e9) for band in range(oscillator.BANDS)]
+    high = [point(band, 1.1e9) for band in range(oscillator.BANDS)]
+    assert all(pick is None for pick in bench.trim_codes(low, high, [True] * oscillator.BANDS).values())
