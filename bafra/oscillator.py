@@ -1,6 +1,7 @@
 """Oscillator runs shared by the vco and loop benches: one band at one control voltage."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -12,6 +13,7 @@ CLEAN_START_PERIODS = 3   # with the buffers started centred the divider counts 
 WINDOW_PERIODS = 8        # frequency window, after the start
 STEPS_PER_PERIOD = 50
 STEP_MAX = 5e-12          # longer steps stop the run at the start and at the divider's edges
+STEP_RETRIES = (1.0, 0.6, 0.36)
 FIRST_PERIOD = 300e-12    # estimate used when nothing is known about the band
 ESTIMATE_SPREAD = 0.2     # a period this far from its estimate is run again
 PROBE_SETTLE, PROBE_STOP = 0.5e-9, 4e-9  # first estimate, two cycles or more down to 0.6 GHz
@@ -191,15 +193,17 @@ def verdict(spans, judged, start, stop):
 # RUNS
 
 def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None):
-    """One run; a run stopped by a too small time step is tried once more at half the step."""
+    """One run. A run stopped by a too small time step is made again at a shorter step, since where
+    it stops depends on where the steps fall (at ff, band 0 stopped at 5 ps and ran at 3 ps)."""
     before = decks.cpu_seconds()
-    for attempt in (step, step / 2):
+    for attempt in STEP_RETRIES:
         try:
-            decks.run(deck(includes, vdd, band, dv, n, stop=stop, step=attempt, stand_ins=stand_ins, trip=trip),
-                      folder, "oscillator")
+            decks.run(deck(includes, vdd, band, dv, n, stop=stop, step=step * attempt, stand_ins=stand_ins,
+                           trip=trip), folder, "oscillator")
             break
-        except decks.SimulationError as error:
-            if "timestep too small" not in str(error) or attempt != step:
+        except decks.SimulationError:
+            log = (Path(folder) / "oscillator.log").read_text(errors="replace")
+            if "timestep too small" not in log.lower() or attempt == STEP_RETRIES[-1]:
                 raise
     waves = measure.read_wrdata(folder / "oscillator.txt")
     if waves["time"][-1] < stop * 0.999:

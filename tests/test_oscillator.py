@@ -148,3 +148,20 @@ def test_trim_codes_mark_an_unreachable_target():
     low = [point(band, 1e9) for band in range(oscillator.BANDS)]
     high = [point(band, 1.1e9) for band in range(oscillator.BANDS)]
     assert all(pick is None for pick in bench.trim_codes(low, high, [True] * oscillator.BANDS).values())
+
+
+# START
+
+def test_buffers_start_centred_on_the_ring_swing():
+    lines = oscillator.start(0.7, trip=0.33)
+    assert ".ic v(xosc.p1)=0.7000" in lines
+    assert ".ic v(xosc.n1)=0.4500" in lines
+    assert ".ic v(xosc.xt1.gate_p)=0.4363" in lines     # 0.33 + 0.85 * (0.700 - 0.575)
+    assert ".ic v(xosc.xt1.gate_n)=0.2238" in lines     # 0.33 + 0.85 * (0.450 - 0.575)
+    assert ".ic v(xosc.xq1n.gate_p)=0.2238" in lines
+
+
+def test_buffers_start_at_their_operating_point_without_a_trip():
+    lines = oscillator.start(0.7)
+    assert not any("gate_" in line for line in lines)
+    assert ".ic v(xosc.xdiv.last)=0.0000" in lines

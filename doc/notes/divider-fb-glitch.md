@@ -19,6 +19,6 @@ The output stage of a TSPC flip-flop pulls q low through the clock device and th
 
 ## Check
 
-A development run at ff, band 31 and dV = +0.25 V (9.89 GHz, 40 clocks at 2 ps) gave fb rising edges every 8 clocks at 0.2, 0.5 and 0.8 of vdd once the divider had entered its cycle, and fb spanned -0.01 to 0.76 V. In the same run `last` crossed 0.5 of vdd twice and 0.8 of vdd three times in every fb period. The first fb period after the .ic start was 6 clocks, which is why the vco bench judges the count only from the first whole period of N clocks.
+A development run at ff, band 31 and dV = +0.25 V (9.89 GHz, 40 clocks at 2 ps) gave fb rising edges every 8 clocks at 0.2, 0.5 and 0.8 of vdd once the divider had entered its cycle, and fb spanned -0.01 to 0.76 V. In the same run `last` crossed 0.5 of vdd twice and 0.8 of vdd three times in every fb period. That run started the buffers' coupled inputs at their trip point, and its first fb period was 6 clocks. The vco bench starts them centred on the ring's swing and judges the count from the first whole period of N clocks (note "Oscillator runs: CPU time of the vco bench").
 
 The vco bench now counts fb and ckcnt at the three levels at both ends of every band (`divider_ok`, `count_ok`). The loop bench was not run with the new divider.
