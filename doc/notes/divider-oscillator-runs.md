@@ -33,7 +33,7 @@ The budget of 10 CPU minutes a corner is not met, and it cannot be met while a l
 
 ## Results
 
-Each column is one run of `signoff sim build/bafra_retime.toml vco --corner CORNER` on the schematic, with a copy of signoff/bafra.toml whose cell lists add div_retime. The ss run was made before a stopped run was retried at a shorter step, which changes nothing in a run that does not stop. The tt run was made twice, before and after that change, with the same figures and 757 and 815 s of CPU.
+Each column is one run of `signoff sim build/bafra_retime.toml vco --corner CORNER` on the schematic, with a copy of signoff/bafra.toml whose cell lists add div_retime. The tt and ss runs were each made twice, before and after a stopped run was retried at shorter steps, with the same figures. The ff run needed that retry for its probe run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -43,6 +43,6 @@ Each column is one run of `signoff sim build/bafra_retime.toml vco --corner CORN
 | divider_ok, first failing band | 1 | 0, band 16 | 1 |
 | count_ok, first failing band | 1 | 0, band 20 | 1 |
 | trim_code_min, trim_code_max | 18.2, 38.9 | 17.0, 28.1 | -1, 99 (no band reaches 2.4 GHz) |
-| cpu_s | 757, 815 | 1223 | 721 |
+| cpu_s | 757, 815 | 1223, 1093 | 721 |
 
 At ss the divider fails because its clock stops. In the upper bands at dV = -0.25 V the ring barely oscillates at -40 C: at band 20 the differential swing of the first stage is ±26 mV, the tap buffer output stays below 13 mV and ck0 spans 0.03 to 0.51 V (development run outside signoff). The same run shows fb with one edge in 10 cycles and ckcnt with periods of 6 and 4 cycles. Both ends of band 16 counted right when started with the ring's measured mean level, and the +0.25 V end of bands 20 and 31 also counted right, so the fault lies in the ring's swing at the low end of the upper bands, not in the divider. The vco bench's test that ck0 swings over 0.8 of vdd in the window can be met by the start transient of a ring this weak, which is why the ss table still counts those bands as oscillating.
