@@ -33,7 +33,7 @@ The budget of 10 CPU minutes a corner is not met, and it cannot be met while a l
 
 ## Results
 
-Each column is one run of `signoff sim build/bafra_retime.toml vco --corner CORNER` on the schematic, with a copy of signoff/bafra.toml whose cell lists add div_retime. The tt and ss runs were each made twice, before and after a stopped run was retried at shorter steps, with the same figures. The ff run needed that retry for its probe run.
+Each column is one run of `signoff sim build/bafra_retime.toml vco --corner CORNER` on the schematic, with a copy of signoff/bafra.toml whose cell lists add div_retime. The tt and ss runs were each made twice, before and after a stopped run was retried at shorter steps, with the same figures. At ff a first run stopped in its band 0 probe at 5 ps; the run in the table was made with the retry.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
