@@ -22,10 +22,9 @@ PROBE_SETTLE, PROBE_STOP = 0.5e-9, 4e-9  # first estimate, two cycles or more do
 RING_START = {"p1": 1.0, "n1": 0.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0, "p4": 0.0, "n4": 1.0}
 
 # Buffers on the ring and their coupled inputs (inp, inn), and the share of the swing that reaches a gate.
-# The gates self-bias through 2 Mohm, about 3 ns with the coupling capacitor.
+# The gates self-bias, the taps through 2 Mohm (about 3 ns) and the quadrature buffers through 200 kohm.
 BUFFER_INPUTS = {
-    "xq1p": ("p1", "n1"), "xq1n": ("n1", "p1"), "xq2p": ("p2", "n2"), "xq2n": ("n2", "p2"),
-    "xq3p": ("p3", "n3"), "xq3n": ("n3", "p3"), "xq4p": ("p4", "n4"), "xq4n": ("n4", "p4"),
+    "xq1": ("p1", "n1"), "xq2": ("p2", "n2"), "xq3": ("p3", "n3"), "xq4": ("p4", "n4"),
     "xt1": ("p1", "n1"), "xt2": ("p2", "n2"), "xt3": ("p3", "n3"), "xt4": ("p4", "n4"),
 }
 COUPLING = 0.85
@@ -63,6 +62,7 @@ class Oscillation:
     counted: bool | None    # the same for ckcnt and 4 cycles
     cpu: float = 0.0        # seconds of ngspice time behind this point
     trip: float | None = None  # buffers' trip point the run started from, V
+    feedback: np.ndarray | None = None  # fb's rising edges at vdd/2, s
 
 
 def bits(value, width):
@@ -115,7 +115,7 @@ def plan(period, clean=False):
     return window, window + WINDOW_PERIODS * period, min(period / STEPS_PER_PERIOD, STEP_MAX)
 
 
-def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=None):
+def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=None, alters=()):
     if stop is None or step is None:
         _, stop, step = plan(FIRST_PERIOD)
     vcm = vdd / 2
@@ -136,7 +136,7 @@ def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=
              *bias_hint(vdd, stand_ins=stand_ins),
              ".options method=trap rshunt=1e12",
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             ".control", "set wr_singlescale", "set wr_vecnames", *alters, "run",
              "wrdata oscillator.txt v(ck0) v(fb) v(ckcnt) v(xosc.p1) v(xosc.n1) v(xosc.xt1.gate_p)",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -192,14 +192,14 @@ def verdict(spans, judged, start, stop):
 
 # RUNS
 
-def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None):
+def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, alters=()):
     """One run. A run stopped by a too small time step is made again at a shorter step, since where
     it stops depends on where the steps fall (at ff, band 0 stopped at 5 ps and ran at 3 ps)."""
     before = decks.cpu_seconds()
     for attempt in STEP_RETRIES:
         try:
             decks.run(deck(includes, vdd, band, dv, n, stop=stop, step=step * attempt, stand_ins=stand_ins,
-                           trip=trip), folder, "oscillator")
+                           trip=trip, alters=alters), folder, "oscillator")
             break
         except decks.SimulationError:
             log = (Path(folder) / "oscillator.log").read_text(errors="replace")
@@ -216,19 +216,19 @@ def ring_cycles(waves):
     return measure.crossings(waves["time"], waves["v(xosc.p1)"] - waves["v(xosc.n1)"], 0.0, "rise")
 
 
-def probe(includes, folder, vdd, band, dv, n=8, stand_ins=()):
+def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=()):
     """A short run for a first estimate of the band's frequency, 0.0 where it does not oscillate.
 
     It also gives the buffers' trip point, the operating point of a coupled input.
     """
-    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, PROBE_STOP, STEP_MAX)
+    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, PROBE_STOP, STEP_MAX, alters=alters)
     cycles = ring_cycles(waves)
     cycles = cycles[cycles >= PROBE_SETTLE]
     frequency = measure.frequency(cycles) if len(cycles) >= 2 else 0.0
     return frequency, float(waves["v(xosc.xt1.gate_p)"][0]), cpu
 
 
-def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None, trip=None):
+def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None, trip=None, alters=()):
     """Frequency and division of one band at one control voltage.
 
     The window and step follow period, an estimate of the band's period, or a short probe run
@@ -237,14 +237,14 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     """
     cpu = 0.0
     if period is None:
-        frequency, found, cpu = probe(includes, folder, vdd, band, dv, n, stand_ins)
+        frequency, found, cpu = probe(includes, folder, vdd, band, dv, n, stand_ins, alters)
         if frequency <= 0:
             return Oscillation(band, dv, 0.0, False, None, None, cpu)
         period = 1 / frequency
         trip = found if trip is None else trip
     for _ in range(2):
         window, stop, step = plan(period, clean=trip is not None)
-        waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip)
+        waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters)
         cpu += used
         time = waves["time"]
         cycles = ring_cycles(waves)
@@ -261,5 +261,6 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     # The count is judged from the first whole period of N clocks after the start
     fb_spans, fb_judged = bad_spans(cycles, level_edges(time, waves["v(fb)"], vdd), n, stop)
     count_spans, count_judged = bad_spans(cycles, level_edges(time, waves["v(ckcnt)"], vdd), 4, stop)
+    feedback = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
     return Oscillation(band, dv, frequency, True, verdict(fb_spans, fb_judged, 0.0, stop),
-                       verdict(count_spans, count_judged, 0.0, stop), cpu, trip)
+                       verdict(count_spans, count_judged, 0.0, stop), cpu, trip, feedback)

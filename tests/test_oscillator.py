@@ -158,7 +158,7 @@ def test_buffers_start_centred_on_the_ring_swing():
     assert ".ic v(xosc.n1)=0.4500" in lines
     assert ".ic v(xosc.xt1.gate_p)=0.4363" in lines     # 0.33 + 0.85 * (0.700 - 0.575)
     assert ".ic v(xosc.xt1.gate_n)=0.2238" in lines     # 0.33 + 0.85 * (0.450 - 0.575)
-    assert ".ic v(xosc.xq1n.gate_p)=0.2238" in lines
+    assert ".ic v(xosc.xq1.gate_n)=0.2238" in lines
 
 
 def test_buffers_start_at_their_operating_point_without_a_trip():
