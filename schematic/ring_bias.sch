@@ -27,13 +27,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibring}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {16 fins: ends the 40 uA ibring at 2.5 uA a fin} 60 40 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=Nbase model=nmos_lvt l=20n nfin=14}
+C {nfet.sym} 300 0 0 0 {name=Nbase model=nmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=mirror}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ibring}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=base_source}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {14 units of 2.5 uA, the band 0 current} 360 40 0 0 0.2 0.2 {}
-C {res.sym} 600 0 0 0 {name=Rbase value="\{48*rscale\}" m=1}
+T {11 units of 2.5 uA, the band 0 current, low enough for band 0 to reach below 2.4 GHz at ff} 360 40 0 0 0.2 0.2 {}
+C {res.sym} 600 0 0 0 {name=Rbase value="\{61*rscale\}" m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=base_source}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=vss}
 T {gives the base the 1.7 mV drop that the enable switches give the units} 660 40 0 0 0.2 0.2 {}
@@ -122,23 +122,23 @@ C {lab_pin.sym} 20 720 0 1 {name=l61 lab=mirror}
 C {lab_pin.sym} -20 750 0 0 {name=l62 lab=mirror}
 C {lab_pin.sym} 20 780 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 20 750 0 1 {name=l64 lab=vdd}
-T {40 fins at 40 nm: 36 to 112 uA of band current from band 0 to 31} 60 790 0 0 0.2 0.2 {}
-C {pfet.sym} 300 750 0 0 {name=Nsource_a model=pmos_lvt l=40n nfin=14}
+T {40 fins at 40 nm: 28 to 105 uA of band current from band 0 to 31} 60 790 0 0 0.2 0.2 {}
+C {pfet.sym} 300 750 0 0 {name=Nsource_a model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 320 720 0 1 {name=l65 lab=source_a}
 C {lab_pin.sym} 280 750 0 0 {name=l66 lab=mirror}
 C {lab_pin.sym} 320 780 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 320 750 0 1 {name=l68 lab=vdd}
-T {0.35 of the band current to the switching side} 360 790 0 0 0.2 0.2 {}
-C {pfet.sym} 600 750 0 0 {name=Nsource_b model=pmos_lvt l=40n nfin=6}
+T {0.05 of the band current, all that the steering can take from the switching side} 360 790 0 0 0.2 0.2 {}
+C {pfet.sym} 600 750 0 0 {name=Nsource_b model=pmos_lvt l=40n nfin=5}
 C {lab_pin.sym} 620 720 0 1 {name=l69 lab=source_b}
 C {lab_pin.sym} 580 750 0 0 {name=l70 lab=mirror}
 C {lab_pin.sym} 620 780 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 620 750 0 1 {name=l72 lab=vdd}
-T {0.15 of the band current to the cross-coupled side, so x = 0.3 at dV = 0} 660 790 0 0 0.2 0.2 {}
-C {res.sym} 900 750 0 0 {name=Rdegeneration value="\{55k*rscale\}" m=1}
+T {0.125 of the band current to the cross-coupled side} 660 790 0 0 0.2 0.2 {}
+C {res.sym} 900 750 0 0 {name=Rdegeneration value="\{110k*rscale\}" m=1}
 C {lab_pin.sym} 900 720 0 1 {name=l73 lab=source_a}
 C {lab_pin.sym} 900 780 0 1 {name=l74 lab=source_b}
-T {sets the steering: band 12 spans about +/-9% over dV = +/-0.25 V} 960 790 0 0 0.2 0.2 {}
+T {band 0 share of the steering conductance; each band bit adds its own leg below} 960 790 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 750 0 0 {name=Nsteer_a model=pmos_slvt l=20n nfin=192}
 C {lab_pin.sym} 1220 720 0 1 {name=l75 lab=bias_switch}
 C {lab_pin.sym} 1180 750 0 0 {name=l76 lab=vcn}
@@ -154,9 +154,9 @@ T {matches Nsteer_a, vcp high takes current from the cross-coupled side} 1560 79
 C {nfet.sym} 0 1000 0 0 {name=Ndiode_switch model=nmos_slvt l=40n nfin=14}
 C {lab_pin.sym} 20 970 0 1 {name=l83 lab=bias_switch}
 C {lab_pin.sym} -20 1000 0 0 {name=l84 lab=bias_switch}
-C {lab_pin.sym} 20 1030 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 20 1030 0 1 {name=l85 lab=diode_source}
 C {lab_pin.sym} 20 1000 0 1 {name=l86 lab=vss}
-T {14 fins to match the cell tails at 18 x} 60 1040 0 0 0.2 0.2 {}
+T {14 fins and 720 ohm, so each 63-fin, 160 ohm cell tail unit carries 4.5 x its current} 60 1040 0 0 0.2 0.2 {}
 C {nfet.sym} 300 1000 0 0 {name=Ndiode_cross model=nmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 320 970 0 1 {name=l87 lab=bias_cross}
 C {lab_pin.sym} 280 1000 0 0 {name=l88 lab=bias_cross}
@@ -183,3 +183,72 @@ C {lab_pin.sym} 0 1280 0 1 {name=l100 lab=vss}
 C {capa.sym} 300 1250 0 0 {name=Cw_source_b value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 300 1220 0 1 {name=l101 lab=source_b}
 C {lab_pin.sym} 300 1280 0 1 {name=l102 lab=vss}
+C {pfet.sym} 0 1500 0 0 {name=Nfixed model=pmos_lvt l=40n nfin=13}
+C {lab_pin.sym} 20 1470 0 1 {name=l200 lab=bias_switch}
+C {lab_pin.sym} -20 1500 0 0 {name=l201 lab=mirror}
+C {lab_pin.sym} 20 1530 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 20 1500 0 1 {name=l203 lab=vdd}
+T {0.325 of the band current straight to the switching side, so a starved Nsteer_a at ss and -40 C cannot stall the ring} 60 1540 0 0 0.2 0.2 {}
+C {res.sym} 300 1500 0 0 {name=Rdiode_switch value="\{720*rscale\}" m=1}
+C {lab_pin.sym} 300 1470 0 1 {name=l204 lab=diode_source}
+C {lab_pin.sym} 300 1530 0 1 {name=l205 lab=vss}
+C {capa.sym} 600 1500 0 0 {name=Cw_diode_source value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 600 1470 0 1 {name=l206 lab=diode_source}
+C {lab_pin.sym} 600 1530 0 1 {name=l207 lab=vss}
+C {res.sym} 0 1750 0 0 {name=Rdeg0 value="\{400k*rscale\}" m=1}
+C {lab_pin.sym} 0 1720 0 1 {name=l208 lab=source_a}
+C {lab_pin.sym} 0 1780 0 1 {name=l209 lab=deg0}
+T {each unit of band current adds 2.5 uS of steering, so every band spans a similar share of its frequency} 60 1790 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1750 0 0 {name=Ndeg0 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 320 1720 0 1 {name=l210 lab=source_b}
+C {lab_pin.sym} 280 1750 0 0 {name=l211 lab=band_n0}
+C {lab_pin.sym} 320 1780 0 1 {name=l212 lab=deg0}
+C {lab_pin.sym} 320 1750 0 1 {name=l213 lab=vdd}
+T {on with its band bit, about 1% of its leg resistance} 360 1790 0 0 0.2 0.2 {}
+C {capa.sym} 600 1750 0 0 {name=Cw_deg0 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 600 1720 0 1 {name=l214 lab=deg0}
+C {lab_pin.sym} 600 1780 0 1 {name=l215 lab=vss}
+C {res.sym} 0 2000 0 0 {name=Rdeg1 value="\{200k*rscale\}" m=1}
+C {lab_pin.sym} 0 1970 0 1 {name=l216 lab=source_a}
+C {lab_pin.sym} 0 2030 0 1 {name=l217 lab=deg1}
+C {pfet.sym} 300 2000 0 0 {name=Ndeg1 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 320 1970 0 1 {name=l218 lab=source_b}
+C {lab_pin.sym} 280 2000 0 0 {name=l219 lab=band_n1}
+C {lab_pin.sym} 320 2030 0 1 {name=l220 lab=deg1}
+C {lab_pin.sym} 320 2000 0 1 {name=l221 lab=vdd}
+C {capa.sym} 600 2000 0 0 {name=Cw_deg1 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 600 1970 0 1 {name=l222 lab=deg1}
+C {lab_pin.sym} 600 2030 0 1 {name=l223 lab=vss}
+C {res.sym} 0 2250 0 0 {name=Rdeg2 value="\{100k*rscale\}" m=1}
+C {lab_pin.sym} 0 2220 0 1 {name=l224 lab=source_a}
+C {lab_pin.sym} 0 2280 0 1 {name=l225 lab=deg2}
+C {pfet.sym} 300 2250 0 0 {name=Ndeg2 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 320 2220 0 1 {name=l226 lab=source_b}
+C {lab_pin.sym} 280 2250 0 0 {name=l227 lab=band_n2}
+C {lab_pin.sym} 320 2280 0 1 {name=l228 lab=deg2}
+C {lab_pin.sym} 320 2250 0 1 {name=l229 lab=vdd}
+C {capa.sym} 600 2250 0 0 {name=Cw_deg2 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 600 2220 0 1 {name=l230 lab=deg2}
+C {lab_pin.sym} 600 2280 0 1 {name=l231 lab=vss}
+C {res.sym} 0 2500 0 0 {name=Rdeg3 value="\{50k*rscale\}" m=1}
+C {lab_pin.sym} 0 2470 0 1 {name=l232 lab=source_a}
+C {lab_pin.sym} 0 2530 0 1 {name=l233 lab=deg3}
+C {pfet.sym} 300 2500 0 0 {name=Ndeg3 model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 320 2470 0 1 {name=l234 lab=source_b}
+C {lab_pin.sym} 280 2500 0 0 {name=l235 lab=band_n3}
+C {lab_pin.sym} 320 2530 0 1 {name=l236 lab=deg3}
+C {lab_pin.sym} 320 2500 0 1 {name=l237 lab=vdd}
+C {capa.sym} 600 2500 0 0 {name=Cw_deg3 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 600 2470 0 1 {name=l238 lab=deg3}
+C {lab_pin.sym} 600 2530 0 1 {name=l239 lab=vss}
+C {res.sym} 0 2750 0 0 {name=Rdeg4 value="\{25k*rscale\}" m=1}
+C {lab_pin.sym} 0 2720 0 1 {name=l240 lab=source_a}
+C {lab_pin.sym} 0 2780 0 1 {name=l241 lab=deg4}
+C {pfet.sym} 300 2750 0 0 {name=Ndeg4 model=pmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 320 2720 0 1 {name=l242 lab=source_b}
+C {lab_pin.sym} 280 2750 0 0 {name=l243 lab=band_n4}
+C {lab_pin.sym} 320 2780 0 1 {name=l244 lab=deg4}
+C {lab_pin.sym} 320 2750 0 1 {name=l245 lab=vdd}
+C {capa.sym} 600 2750 0 0 {name=Cw_deg4 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 600 2720 0 1 {name=l246 lab=deg4}
+C {lab_pin.sym} 600 2780 0 1 {name=l247 lab=vss}

@@ -41,31 +41,25 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=outn}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=tail_cross}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
 T {pairs with Ncross_p} 960 40 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 0 0 0 {name=Ntail_switch model=nmos_slvt l=40n nfin=252}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=tail_switch}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=bias_switch}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-T {18 x the 14-fin diode on bias_switch, 395 uA in band 12 at dV = 0, 40 nm against DIBL} 1260 40 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 0 0 0 {name=Ntail_cross model=nmos_slvt l=40n nfin=108}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=tail_cross}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=bias_cross}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vss}
 T {18 x the 6-fin diode on bias_cross, 175 uA in band 12 at dV = 0} 1560 40 0 0 0.2 0.2 {}
-C {res.sym} 0 250 0 0 {name=Rload_p value="\{889*rscale\}" m=1}
+C {res.sym} 0 250 0 0 {name=Rload_p value="\{1131*rscale\}" m=1}
 C {lab_pin.sym} 0 220 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 0 280 0 1 {name=l26 lab=outp}
-T {base load, 0.28 V at 14 units of 22.5 uA} 60 290 0 0 0.2 0.2 {}
-C {res.sym} 300 250 0 0 {name=Rload_n value="\{889*rscale\}" m=1}
+T {base load, 0.28 V at 11 units of 22.5 uA} 60 290 0 0 0.2 0.2 {}
+C {res.sym} 300 250 0 0 {name=Rload_n value="\{1131*rscale\}" m=1}
 C {lab_pin.sym} 300 220 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 300 280 0 1 {name=l28 lab=outn}
 T {base load} 360 290 0 0 0.2 0.2 {}
-C {capa.sym} 600 250 0 0 {name=Cload_p value="\{76f*cscale\}" m=1}
+C {capa.sym} 600 250 0 0 {name=Cload_p value="\{77f*cscale\}" m=1}
 C {lab_pin.sym} 600 220 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 600 280 0 1 {name=l30 lab=vss}
-T {sets band 12 near 3.2 GHz at 1.7 mW} 660 290 0 0 0.2 0.2 {}
-C {capa.sym} 900 250 0 0 {name=Cload_n value="\{76f*cscale\}" m=1}
+T {puts band 0 at dV = -0.25 V near 2.1 GHz at ff, so 2.4 GHz is reached with margin} 660 290 0 0 0.2 0.2 {}
+C {capa.sym} 900 250 0 0 {name=Cload_n value="\{77f*cscale\}" m=1}
 C {lab_pin.sym} 900 220 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 900 280 0 1 {name=l32 lab=vss}
 T {matches Cload_p} 960 290 0 0 0.2 0.2 {}
@@ -199,3 +193,49 @@ C {lab_pin.sym} 900 1530 0 1 {name=l110 lab=vss}
 C {capa.sym} 1200 1500 0 0 {name=Cw_leg4_n value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 1200 1470 0 1 {name=l111 lab=leg4_n}
 C {lab_pin.sym} 1200 1530 0 1 {name=l112 lab=vss}
+C {nfet.sym} 0 1750 0 0 {name=Ntail_switch0 model=nmos_slvt l=40n nfin=63}
+C {lab_pin.sym} 20 1720 0 1 {name=l200 lab=tail_switch}
+C {lab_pin.sym} -20 1750 0 0 {name=l201 lab=bias_switch}
+C {lab_pin.sym} 20 1780 0 1 {name=l202 lab=tail_source0}
+C {lab_pin.sym} 20 1750 0 1 {name=l203 lab=vss}
+T {four 63-fin units, each with its own offset, for 18 x the 14-fin diode on bias_switch} 60 1790 0 0 0.2 0.2 {}
+C {res.sym} 0 2000 0 0 {name=Rtail_switch0 value="\{160*rscale\}" m=1}
+C {lab_pin.sym} 0 1970 0 1 {name=l204 lab=tail_source0}
+C {lab_pin.sym} 0 2030 0 1 {name=l205 lab=vss}
+T {gm R near 0.45 in band 11 at tt, so one unit's 15 mV moves the stage delay 0.7 x as much; 53 mV at ff in band 31} 60 2040 0 0 0.2 0.2 {}
+C {capa.sym} 0 2250 0 0 {name=Cw_tail_source0 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 0 2220 0 1 {name=l206 lab=tail_source0}
+C {lab_pin.sym} 0 2280 0 1 {name=l207 lab=vss}
+C {nfet.sym} 300 1750 0 0 {name=Ntail_switch1 model=nmos_slvt l=40n nfin=63}
+C {lab_pin.sym} 320 1720 0 1 {name=l208 lab=tail_switch}
+C {lab_pin.sym} 280 1750 0 0 {name=l209 lab=bias_switch}
+C {lab_pin.sym} 320 1780 0 1 {name=l210 lab=tail_source1}
+C {lab_pin.sym} 320 1750 0 1 {name=l211 lab=vss}
+C {res.sym} 300 2000 0 0 {name=Rtail_switch1 value="\{160*rscale\}" m=1}
+C {lab_pin.sym} 300 1970 0 1 {name=l212 lab=tail_source1}
+C {lab_pin.sym} 300 2030 0 1 {name=l213 lab=vss}
+C {capa.sym} 300 2250 0 0 {name=Cw_tail_source1 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 300 2220 0 1 {name=l214 lab=tail_source1}
+C {lab_pin.sym} 300 2280 0 1 {name=l215 lab=vss}
+C {nfet.sym} 600 1750 0 0 {name=Ntail_switch2 model=nmos_slvt l=40n nfin=63}
+C {lab_pin.sym} 620 1720 0 1 {name=l216 lab=tail_switch}
+C {lab_pin.sym} 580 1750 0 0 {name=l217 lab=bias_switch}
+C {lab_pin.sym} 620 1780 0 1 {name=l218 lab=tail_source2}
+C {lab_pin.sym} 620 1750 0 1 {name=l219 lab=vss}
+C {res.sym} 600 2000 0 0 {name=Rtail_switch2 value="\{160*rscale\}" m=1}
+C {lab_pin.sym} 600 1970 0 1 {name=l220 lab=tail_source2}
+C {lab_pin.sym} 600 2030 0 1 {name=l221 lab=vss}
+C {capa.sym} 600 2250 0 0 {name=Cw_tail_source2 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 600 2220 0 1 {name=l222 lab=tail_source2}
+C {lab_pin.sym} 600 2280 0 1 {name=l223 lab=vss}
+C {nfet.sym} 900 1750 0 0 {name=Ntail_switch3 model=nmos_slvt l=40n nfin=63}
+C {lab_pin.sym} 920 1720 0 1 {name=l224 lab=tail_switch}
+C {lab_pin.sym} 880 1750 0 0 {name=l225 lab=bias_switch}
+C {lab_pin.sym} 920 1780 0 1 {name=l226 lab=tail_source3}
+C {lab_pin.sym} 920 1750 0 1 {name=l227 lab=vss}
+C {res.sym} 900 2000 0 0 {name=Rtail_switch3 value="\{160*rscale\}" m=1}
+C {lab_pin.sym} 900 1970 0 1 {name=l228 lab=tail_source3}
+C {lab_pin.sym} 900 2030 0 1 {name=l229 lab=vss}
+C {capa.sym} 900 2250 0 0 {name=Cw_tail_source3 value="\{0.15f*cscale*wscale\}" m=1}
+C {lab_pin.sym} 900 2220 0 1 {name=l230 lab=tail_source3}
+C {lab_pin.sym} 900 2280 0 1 {name=l231 lab=vss}

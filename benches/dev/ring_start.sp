@@ -1,13 +1,13 @@
 * ring: start from the .ic snapshot in band 12, length of each of the first 16 periods
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param supply=0.7 dv=0
 .param rscale=1 cscale=1 wscale=1
 .options method=trap
-.include /work/main/build/ring_cell.spice
-.include /work/main/build/ring_bias.spice
-.include /work/main/netlist/ring.sp
+.include build/ring_cell.spice
+.include build/ring_bias.spice
+.include netlist/ring.sp
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {supply}

@@ -1,19 +1,20 @@
 * ring: steering headroom at the slow-and-cold crossing, band 16, dV from -0.25 to +0.25 V
 * Slow devices at -40 C and 0.665 V, with resistors and capacitors 20% high.
 
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .temp -40
 .param supply=0.665
 .param rscale=1.2 cscale=1.2 wscale=1
 .csparam vcm={supply/2}
 .options method=trap
-.include /work/main/build/ring_cell.spice
-.include /work/main/build/ring_bias.spice
-.include /work/main/netlist/ring.sp
+.include build/ring_cell.spice
+.include build/ring_bias.spice
+.include netlist/ring.sp
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {supply}
-Ibring vdd ibring {40u/rscale}
+* 25 uA is what the bias block's constant-gm core gives at this corner
+Ibring vdd ibring 25u
 Cw_ibring ibring 0 {0.15f*cscale*wscale}
 
 * CONTROL
@@ -52,7 +53,7 @@ set nobreak
 
 * DC SWEEP
 * Margins are VDS - VDSsat in mV at the balanced point (PMOS as VSD - |VDSsat|).
-echo "dv_v vsg_a vsg_b margin_steer_a margin_steer_b margin_source_a margin_source_b margin_tail_switch margin_tail_cross i_switch_ua i_cross_ua"
+echo "dv_v vsg_a vsg_b margin_steer_a margin_steer_b margin_source_a margin_source_b margin_fixed margin_tail_switch margin_tail_cross i_switch_ua i_cross_ua"
 let step = 0
 while step < 11
   let dv = -0.25 + 0.05*step
@@ -67,11 +68,12 @@ while step < 11
   let steer_b = (v(xring.xbias.source_b) - v(xring.bias_cross) - abs(@n.xring.xbias.nsteer_b[vdssat]))*1e3
   let source_a = (v(vdd) - v(xring.xbias.source_a) - abs(@n.xring.xbias.nsource_a[vdssat]))*1e3
   let source_b = (v(vdd) - v(xring.xbias.source_b) - abs(@n.xring.xbias.nsource_b[vdssat]))*1e3
-  let tail_switch = (v(xring.xcell1.tail_switch) - @n.xring.xcell1.ntail_switch[vdssat])*1e3
+  let fixed = (v(vdd) - v(xring.bias_switch) - abs(@n.xring.xbias.nfixed[vdssat]))*1e3
+  let tail_switch = (v(xring.xcell1.tail_switch) - v(xring.xcell1.tail_source0) - @n.xring.xcell1.ntail_switch0[vdssat])*1e3
   let tail_cross = (v(xring.xcell1.tail_cross) - @n.xring.xcell1.ntail_cross[vdssat])*1e3
-  let i_switch = @n.xring.xcell1.ntail_switch[ids]*1e6
+  let i_switch = 4*@n.xring.xcell1.ntail_switch0[ids]*1e6
   let i_cross = @n.xring.xcell1.ntail_cross[ids]*1e6
-  echo "$&dv $&vsg_a $&vsg_b $&steer_a $&steer_b $&source_a $&source_b $&tail_switch $&tail_cross $&i_switch $&i_cross"
+  echo "$&dv $&vsg_a $&vsg_b $&steer_a $&steer_b $&source_a $&source_b $&fixed $&tail_switch $&tail_cross $&i_switch $&i_cross"
   destroy all
   setplot const
   let step = step + 1

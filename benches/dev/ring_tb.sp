@@ -1,27 +1,29 @@
-* ring: frequency of every band at dV = -0.25, 0 and +0.25 V
-* Corner lines below are for tt. For ss use 7nm_SS.pm, .temp 125, supply=0.665,
-* rscale=cscale=1.2. For ff use 7nm_FF.pm, .temp -40, supply=0.735, rscale=cscale=0.8.
-
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param supply=0.7
-.param rscale=1 cscale=1 wscale=1
-.csparam vcm={supply/2}
-.csparam supply_v={supply}
+* ring: every band at dV = -0.25 and +0.25 V, loaded by the oscillator's buffers
+* Run from the top of the tree with the OSDI models loaded, after writing the corner header:
+* python3 -c "from bafra import decks; print(decks.development_header('ff'))" > build/corner.spice
+.include build/corner.spice
+.csparam vcm_v={vdd/2}
+.csparam supply_v={vdd}
 .options method=trap
-.include /work/main/build/ring_cell.spice
-.include /work/main/build/ring_bias.spice
-.include /work/main/netlist/ring.sp
+.include build/ring_cell.spice
+.include build/ring_bias.spice
+.include build/quadbuf.spice
+.include build/tapbuf.spice
+.include netlist/ring.sp
 
 * SUPPLY AND BIAS
-* The constant-gm reference uses the load resistor's kind, so ibring goes as 1/R.
-Vdd vdd 0 {supply}
-Ibring vdd ibring {40u/rscale}
+* ibring and vbn take the bias block's operating point at each corner, since its core does not start here.
+.param iring={rscale > 1.1 ? 25.0u : rscale < 0.9 ? 74.9u : 40.8u}
+.param vbn={rscale > 1.1 ? 0.339 : rscale < 0.9 ? 0.347 : 0.337}
+.csparam fstart={rscale > 1.1 ? 0.6e9 : rscale < 0.9 ? 1.8e9 : 1.1e9}
+Vdd vdd 0 {vdd}
+Ibring vdd ibring {iring}
+Vbn vbn 0 {vbn}
 Cw_ibring ibring 0 {0.15f*cscale*wscale}
 
 * CONTROL
-Vcp vcp 0 {supply/2}
-Vcn vcn 0 {supply/2}
+Vcp vcp 0 {vdd/2}
+Vcn vcn 0 {vdd/2}
 Vb0 bsrc0 0 0
 Vb1 bsrc1 0 0
 Vb2 bsrc2 0 0
@@ -36,24 +38,54 @@ Rb4 bsrc4 b4 200
 * RING
 Xring vcp vcn b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ibring vdd 0 ring
 
+* BUFFERS
+Xq1p p1 n1 ck0 vbn vdd 0 quadbuf
+Xq1n n1 p1 ck180 vbn vdd 0 quadbuf
+Xq3p p3 n3 ck90 vbn vdd 0 quadbuf
+Xq3n n3 p3 ck270 vbn vdd 0 quadbuf
+Xq2p p2 n2 dummy2p vbn vdd 0 quadbuf
+Xq2n n2 p2 dummy2n vbn vdd 0 quadbuf
+Xq4p p4 n4 dummy4p vbn vdd 0 quadbuf
+Xq4n n4 p4 dummy4n vbn vdd 0 quadbuf
+Xt1 p1 n1 tap1 vbn vdd 0 tapbuf
+Xt2 p2 n2 tap2 vbn vdd 0 tapbuf
+Xt3 p3 n3 tap3 vbn vdd 0 tapbuf
+Xt4 p4 n4 tap4 vbn vdd 0 tapbuf
+
 * LOAD
-* Two quadrature-buffer inputs and a tap-buffer input on every output, with the wire load
-Cp1 p1 0 {3.15f*cscale*wscale}
-Cn1 n1 0 {3.15f*cscale*wscale}
-Cp2 p2 0 {3.15f*cscale*wscale}
-Cn2 n2 0 {3.15f*cscale*wscale}
-Cp3 p3 0 {3.15f*cscale*wscale}
-Cn3 n3 0 {3.15f*cscale*wscale}
-Cp4 p4 0 {3.15f*cscale*wscale}
-Cn4 n4 0 {3.15f*cscale*wscale}
+Cck0 ck0 0 {10.15f*cscale*wscale}
+Cck90 ck90 0 {10.15f*cscale*wscale}
+Cck180 ck180 0 {10.15f*cscale*wscale}
+Cck270 ck270 0 {10.15f*cscale*wscale}
+Cd2p dummy2p 0 {10.15f*cscale}
+Cd2n dummy2n 0 {10.15f*cscale}
+Cd4p dummy4p 0 {10.15f*cscale}
+Cd4n dummy4n 0 {10.15f*cscale}
+Ct1 tap1 0 {2.15f*cscale}
+Ct2 tap2 0 {2.15f*cscale}
+Ct3 tap3 0 {2.15f*cscale}
+Ct4 tap4 0 {2.15f*cscale}
+Cp1 p1 0 {0.15f*cscale*wscale}
+Cn1 n1 0 {0.15f*cscale*wscale}
+Cp2 p2 0 {0.15f*cscale*wscale}
+Cn2 n2 0 {0.15f*cscale*wscale}
+Cp3 p3 0 {0.15f*cscale*wscale}
+Cn3 n3 0 {0.15f*cscale*wscale}
+Cp4 p4 0 {0.15f*cscale*wscale}
+Cn4 n4 0 {0.15f*cscale*wscale}
 
 * START
-* One snapshot of the running ring: stages 1 and 2 high, 3 and 4 low
-.ic v(p1)={supply} v(n1)={supply-0.25} v(p2)={supply} v(n2)={supply-0.25}
-+ v(p3)={supply-0.25} v(n3)={supply} v(p4)={supply-0.25} v(n4)={supply}
+.ic v(p1)={vdd} v(n1)={vdd-0.25} v(p2)={vdd} v(n2)={vdd-0.25}
++ v(p3)={vdd-0.25} v(n3)={vdd} v(p4)={vdd-0.25} v(n4)={vdd}
 
 .control
 set nobreak
+
+* SWEEP
+* Each run lasts 13 periods of the last frequency found at that end, at 50 steps a period.
+let guess = vector(2)
+let guess[0] = fstart
+let guess[1] = fstart
 let bands = 32
 let band = 0
 while band < bands
@@ -67,37 +99,65 @@ while band < bands
     let k = k + 1
   end
   let step = 0
-  while step < 3
-    let dv = -0.25 + 0.25*step
-    let vp = vcm + dv/2
-    let vn = vcm - dv/2
+  while step < 2
+    let dv = -0.25 + 0.5*step
+    let vp = vcm_v + dv/2
+    let vn = vcm_v - dv/2
     alter vcp dc = $&vp
     alter vcn dc = $&vn
-    tran 2p 10n
-    * A failed measure keeps its last value, so each result is cleared first.
+    let period = 1/guess[step]
+    let tmax = period/50
+    if tmax > 8e-12
+      let tmax = 8e-12
+    end
+    let tstop = 13*period
+    * A step much coarser than the edges can stop on timestep too small, so such a run is repeated finer.
     let ta = 0
     let tb = 0
-    meas tran ta when v(p1)=v(n1) rise=3
-    meas tran tb when v(p1)=v(n1) rise=7
+    let attempt = 0
+    while attempt < 3
+      tran $&tmax $&tstop 0 $&tmax
+      meas tran ta when v(p1)=v(n1) rise=4
+      meas tran tb when v(p1)=v(n1) rise=12
+      if tb > ta
+        break
+      end
+      destroy all
+      setplot const
+      let tmax = tmax*0.37
+      let attempt = attempt + 1
+    end
     let fghz = 0
+    let swing = 0
+    * Repeat at 50 steps a period when the guess was too low
     if tb > ta
-      let fghz = 4/(tb - ta)/1e9
+      if (tb - ta)/8/50 < tmax*0.8
+        let tmax = (tb - ta)/8/50
+        let tstop = 13*(tb - ta)/8
+        destroy all
+        setplot const
+        tran $&tmax $&tstop 0 $&tmax
+        let ta = 0
+        let tb = 0
+        meas tran ta when v(p1)=v(n1) rise=4
+        meas tran tb when v(p1)=v(n1) rise=12
+      end
+    end
+    if tb > ta
+      let fghz = 8/(tb - ta)/1e9
+      let guess[step] = fghz*1e9
+      let tfrom = ta
+      meas tran high max v(p1) from=$&tfrom
+      meas tran low min v(p1) from=$&tfrom
+      let swing = high - low
     end
     set f{$&step} = "$&fghz"
-    if step = 1
-      meas tran high max v(p1) from=5n to=10n
-      meas tran low min v(p1) from=5n to=10n
-      meas tran supply_current avg i(vdd) from=5n to=10n
-      let power_mw = -supply_current*supply_v*1e3
-      set high = "$&high"
-      set low = "$&low"
-      set power = "$&power_mw"
-    end
+    set s{$&step} = "$&swing"
     destroy all
     setplot const
     let step = step + 1
   end
-  echo "band $&band f_ghz $f0 $f1 $f2 high $high low $low power_mw $power"
+  echo "band $&band f_ghz $f0 $f1 swing $s0 $s1"
   let band = band + 1
 end
 .endc
