@@ -8,6 +8,7 @@ divider testbench: division ratio, counter clock and clk-to-fb delay for N = 6 t
 .include {build}/div_tspc_feedback.spice
 .include {build}/div_latch.spice
 .include {build}/div_inv.spice
+.include {build}/div_retime.spice
 .include {netlist}/divider.sp
 
 .param fclk=3.2e9 ndiv=8
