@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from bafra import offset
+from bafra.measure import MeasureError
+
+VDD = 0.7
+ICP = 18e-6
+SLOPE = 16e-6  # charge per second of lag
+STEP = 0.5e-12
+IDLE = 2e-9  # standing line current, which the offset must carry
+IDLE_SHIFT_PS = IDLE * 2.5e-9 / SLOPE * 1e12
+
+
+# SYNTHETIC RUN
+
+def square(time, rises, high, low=0.0):
+    """A clock that is high for half a period after each rise, with 30 ps edges."""
+    value = np.full_like(time, low)
+    for rise in rises:
+        up = np.clip((time - rise) / offset.EDGE, 0, 1)
+        down = np.clip((time - rise - offset.PERIOD / 2) / offset.EDGE, 0, 1)
+        value += (high - low) * (up - down)
+    return value
+
+
+def synthetic_waves(lags, zero_lag, icp=ICP, skew=0.0):
+    """A run whose pump charge is SLOPE * (lag - zero_lag) in each cycle and icp with UP held.
+
+    skew delays the receiver outputs of the feedback against its pin, so the two offsets differ.
+    """
+    reference, feedback = offset.edge_times(lags)
+    stop = len(lags) * offset.PERIOD
+    time = np.arange(0.0, stop, STEP)
+    current = np.full_like(time, IDLE)
+    pulse = 40e-12
+    for start, lag in zip(reference, lags):
+        if lag is None:
+            continue
+        window = (time >= start + 100e-12) & (time < start + 100e-12 + pulse)
+        current[window] += SLOPE * (lag + skew - zero_lag) / pulse
+    held = lags.index(None)
+    current[(time >= reference[held] + 80e-12) & (time < reference[held + 1])] += icp
+    rises = [rise for rise in feedback if rise is not None]
+    shifted = [rise + skew for rise in rises]
+    return {"time": time,
+            "v(ref)": square(time, reference, VDD),
+            "v(fb)": square(time, rises, VDD),
+            "refd": square(time, [rise + 10e-12 for rise in reference], 0.25, -0.25),
+            "fbd": square(time, [rise + 10e-12 for rise in shifted], 0.25, -0.25),
+            "i(vlines)": current}
+
+
+def test_seed_figures_known_answer():
+    lags = offset.schedule()
+    figures = offset.seed_figures(synthetic_waves(lags, 3e-12), VDD, lags)
+    assert figures["works"] is True
+    assert figures["offset_ps"] == pytest.approx(3.0 - IDLE_SHIFT_PS, abs=0.05)
+    assert figures["pin_offset_ps"] == pytest.approx(3.0 - IDLE_SHIFT_PS, abs=0.05)
+    assert figures["icp_ua"] == pytest.approx(18.0, rel=0.01)
+    assert figures["slope_ua"] == pytest.approx(16.0, rel=0.01)
+
+
+def test_seed_figures_negative_offset_and_receiver_skew():
+    lags = offset.schedule()
+    figures = offset.seed_figures(synthetic_waves(lags, -5e-12, icp=9e-6, skew=2e-12), VDD, lags)
+    assert figures["offset_ps"] == pytest.approx(-5.0 - IDLE_SHIFT_PS, abs=0.05)
+    assert figures["pin_offset_ps"] == pytest.approx(-7.0 - IDLE_SHIFT_PS, abs=0.05)
+    assert figures["icp_ua"] == pytest.approx(9.0, rel=0.01)
+
+
+def test_seed_figures_marks_a_broken_part():
+    lags = offset.schedule()
+    waves = synthetic_waves(lags, 0.0)
+    reference, _ = offset.edge_times(lags)
+    held = lags.index(None)
+    time = waves["time"]
+    for index, lag in zip(range(held - 3, held), offset.STEPS):
+        waves["i(vlines)"][(time >= reference[index] + 100e-12) & (time < reference[index] + 140e-12)] -= 2 * SLOPE * lag / 40e-12
+    figures = offset.seed_figures(waves, VDD, lags)
+    assert figures["works"] is False
+    assert np.isnan(figures["offset_ps"])
+    assert figures["icp_ua"] == pytest.approx(18.0, rel=0.01)
+
+
+def test_seed_figures_far_crossing_is_no_measurement():
+    lags = offset.schedule()
+    figures = offset.seed_figures(synthetic_waves(lags, 300e-12), VDD, lags)
+    assert figures["works"] is False
+    assert figures["offset_ps"] > 200.0
+
+
+def test_seed_figures_after_a_ramp():
+    lags = offset.schedule(ramp=True)
+    assert lags[:offset.RAMP_CYCLES] == [0.0] * offset.RAMP_CYCLES
+    figures = offset.seed_figures(synthetic_waves(lags, 1e-12), VDD, lags)
+    assert figures["offset_ps"] == pytest.approx(1.0 - IDLE_SHIFT_PS, abs=0.05)
+
+
+def test_seed_figures_needs_a_held_cycle():
+    lags = [0.0] * 6
+    with pytest.raises(offset.OffsetError):
+        offset.seed_figures(synthetic_waves(offset.schedule(), 0.0), VDD, lags)
+
+
+# ZERO CROSSING
+
+def test_zero_charge_offset_line():
+    offsets = np.array([-8e-12, 0.0, 8e-12])
+    assert offset.zero_charge_offset(offsets, SLOPE * (offsets - 2.5e-12)) == pytest.approx(2.5e-12, rel=1e-9)
+
+
+def test_zero_charge_offset_either_order():
+    offsets = np.array([-8e-12, 1e-12, 8e-12])
+    charges = SLOPE * (offsets + 4e-12)
+    forward = offset.zero_charge_offset(offsets, charges)
+    backward = offset.zero_charge_offset(offsets[::-1], charges[::-1])
+    assert forward == pytest.approx(-4e-12, rel=1e-9)
+    assert backward == pytest.approx(forward, rel=1e-12)
+
+
+def test_zero_charge_offset_rejects_a_reversed_pump():
+    offsets = np.array([-8e-12, 0.0, 8e-12])
+    with pytest.raises(offset.OffsetError):
+        offset.zero_charge_offset(offsets, -SLOPE * offsets)
+
+
+@pytest.mark.parametrize("offsets, charges", [([1e-12], [1e-16]),
+                                               ([1e-12, 1e-12], [1e-16, 2e-16]),
+                                               ([1e-12, 2e-12], [1e-16]),
+                                               ([1e-12, np.nan], [1e-16, 2e-16])])
+def test_zero_charge_offset_rejects_bad_input(offsets, charges):
+    with pytest.raises(offset.OffsetError):
+        offset.zero_charge_offset(offsets, charges)
+
+
+# CYCLES
+
+def test_cycle_charges_constant_and_pulse():
+    time = np.arange(0.0, 10e-9, STEP)
+    current = np.full_like(time, 2e-6)
+    current[(time >= 3.0e-9) & (time < 3.05e-9)] += 10e-6
+    charges = offset.cycle_charges(time, current, [0.625e-9, 3.125e-9])
+    assert charges[0] == pytest.approx(5e-15, rel=1e-3)
+    assert charges[1] == pytest.approx(5.5e-15, rel=1e-2)
+
+
+def test_cycle_charges_outside_the_run():
+    time = np.arange(0.0, 2e-9, STEP)
+    with pytest.raises(offset.OffsetError):
+        offset.cycle_charges(time, np.zeros_like(time), [1.9e-9])
+
+
+def test_cycle_offsets_sign_and_missing_edge():
+    reference = np.array([0.625e-9, 3.125e-9])
+    feedback = np.array([0.630e-9, 3.120e-9])
+    assert offset.cycle_offsets(reference, feedback, reference) == pytest.approx([5e-12, -5e-12])
+    with pytest.raises(offset.OffsetError):
+        offset.cycle_offsets(reference, feedback[:1], reference)
+
+
+# FILES AND SUMMARY
+
+def test_collect_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        offset.collect(tmp_path, VDD, [1], offset.schedule())
+
+
+def test_collect_missing_column_fails(tmp_path):
+    (tmp_path / "offset_1.txt").write_text(" time v(ref)\n 0 0\n 1e-12 0\n")
+    with pytest.raises(offset.OffsetError):
+        offset.collect(tmp_path, VDD, [1], offset.schedule())
+
+
+def test_worst_seed_either_order():
+    results = [{"seed": 1, "offset_ps": 3.0, "icp_ua": 18.0}, {"seed": 2, "offset_ps": -6.0, "icp_ua": 19.0},
+               {"seed": 3, "offset_ps": 5.0, "icp_ua": 17.0}]
+    assert offset.worst_seed(results)["seed"] == 2
+    assert offset.worst_seed(results[::-1])["seed"] == 2
+    broken = {"seed": 4, "offset_ps": float("nan"), "icp_ua": 5.0, "works": False}
+    assert offset.worst_seed(results + [broken])["seed"] == 4
+    assert offset.worst_seed([broken] + results)["seed"] == 4
+    with pytest.raises(offset.OffsetError):
+        offset.worst_seed([])
+
+
+def test_summary():
+    results = [{"seed": 1, "offset_ps": 2.0, "icp_ua": 18.0}, {"seed": 2, "offset_ps": -4.0, "icp_ua": 20.0}]
+    figures = offset.summary(results + [{"seed": 3, "offset_ps": float("nan"), "icp_ua": 19.0, "works": False}])
+    assert figures["seeds_failing"] == 1
+    assert figures["offset_worst_ps"] == -4.0
+    assert figures["offset_worst_seed"] == 2
+    assert figures["offset_mean_ps"] == pytest.approx(-1.0)
+    assert figures["offset_sigma_ps"] == pytest.approx(np.sqrt(18.0))
+    assert figures["icp_mean_ua"] == pytest.approx(19.0)
+    assert figures["icp_sigma_pct"] == pytest.approx(100 * 1.0 / 19.0)
+
+
+def test_seed_lines_reset_every_device():
+    names = ["n.xpump.nbias", "n.xpfd.xup.nmtail"]
+    matched = offset.seed_lines(names, 0)
+    assert matched == ["alter n.xpump.nbias delvtrand=0", "alter n.xpfd.xup.nmtail delvtrand=0"]
+    drawn = offset.seed_lines(names, 7)
+    assert len(drawn) == 2 and drawn != matched
+    assert drawn == offset.seed_lines(names[::-1], 7)[::-1]
