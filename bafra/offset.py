@@ -184,7 +184,7 @@ def seed_figures(waves, vdd, lags):
     try:
         figures["offset_ps"] = float(zero_charge_offset(inputs, charges)) * 1e12
         figures["pin_offset_ps"] = float(zero_charge_offset(pins, charges)) * 1e12
-        figures["works"] = abs(figures["offset_ps"]) <= FURTHEST * 1e12
+        figures["works"] = abs(figures["offset_ps"]) <= FURTHEST * 1e12 and figures["icp_ua"] > 0
     except OffsetError:
         if np.polyfit(inputs, charges, 1)[0] > 0:
             raise
@@ -223,7 +223,8 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False):
     Returns a list of dict(seed, offset_ps, icp_ua, pin_offset_ps, slope_ua, works) in the order of seeds.
     The offset is read at the receiver outputs, where the loop bench reads its phase error, and
     pin_offset_ps at the receiver inputs. A seed whose pump charge does not rise with the feedback lag
-    has works False and NaN offsets, and one whose zero crossing lies beyond FURTHEST has works False. ramp starts every run from a supply ramp instead of an operating
+    has works False and NaN offsets. So has a seed whose zero crossing lies beyond FURTHEST, or whose
+    pump does not source with UP held. ramp starts every run from a supply ramp instead of an operating
     point. Raises decks.SimulationError or OffsetError on a failed run.
     """
     seeds = list(seeds)
