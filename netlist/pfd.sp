@@ -11,7 +11,7 @@ Xdown fbp fbn reset dnp dnn vbp vbn vdd vss pfd_flop
 
 * RESET AND WINDOW
 * reset_n falls as soon as both flops are set and clocks the window sampler, which reads busy at that
-* instant. Busy rises about 25 ps after the first of the two edges, so a late second edge reads busy high.
+* instant. Busy rises about 28 ps after the first of the two edges at tt, so a late second edge reads busy high.
 Xreset upp upn dnp dnn hold reset_n reset busy vbp vbn vdd vss pfd_reset
 Xwindow busy reset_n hold window vdd vss pfd_window
 

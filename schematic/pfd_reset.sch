@@ -59,12 +59,12 @@ C {lab_pin.sym} 1020 300 0 0 {name=l26 lab=dnn}
 C {lab_pin.sym} 1060 330 0 1 {name=l27 lab=uplow}
 C {lab_pin.sym} 1060 300 0 1 {name=l28 lab=vss}
 T {6 fins rvt: neither set holds busy low} 1000 350 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 300 0 0 {name=Nupfirst model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 1560 300 0 0 {name=Nupfirst model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1580 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1540 300 0 0 {name=l30 lab=upp}
 C {lab_pin.sym} 1580 330 0 1 {name=l31 lab=uplow}
 C {lab_pin.sym} 1580 300 0 1 {name=l32 lab=vss}
-T {2 fins rvt: UP first lifts uplow from the rail, not from busy} 1520 350 0 0 0.2 0.2 {}
+T {4 fins rvt: UP first lifts uplow from the rail, not from busy, so the two signs trip within 2 ps} 1520 350 0 0 0.2 0.2 {}
 C {nfet.sym} 0 600 0 0 {name=Nhold model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=reset_n}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=hold}
@@ -75,16 +75,16 @@ C {res.sym} 520 600 0 0 {name=Rreset value="\{16k*rscale\}" m=1}
 C {lab_pin.sym} 520 570 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 520 630 0 1 {name=l38 lab=reset_n}
 T {16 kohm: full 40 uA takes reset_n to the stack floor} 480 650 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 600 0 0 {name=Nbusy model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1060 570 0 1 {name=l39 lab=busy}
-C {lab_pin.sym} 1020 600 0 0 {name=l40 lab=vbp}
-C {lab_pin.sym} 1060 630 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1060 600 0 1 {name=l42 lab=vdd}
-T {3 fins on vbp: about 20 uA, a current set by the replica and not by a resistor} 1000 650 0 0 0.2 0.2 {}
-C {capa.sym} 1560 600 0 0 {name=Cbusy value="\{1.3f*cscale\}" m=1}
-C {lab_pin.sym} 1560 570 0 1 {name=l43 lab=busy}
-C {lab_pin.sym} 1560 630 0 1 {name=l44 lab=vss}
-T {with Nbusy, busy crosses the sampler threshold about 25 ps after the first edge} 1520 650 0 0 0.2 0.2 {}
+C {res.sym} 1040 600 0 0 {name=Rbusy value="\{23.5k*rscale\}" m=1}
+C {lab_pin.sym} 1040 570 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1040 630 0 1 {name=l41 lab=busy}
+T {23.5 kohm: busy charges as this resistor times a gate capacitance, so the trip follows rscale and not the product of the two passives} 1000 650 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 600 0 0 {name=Nbusycap model=nmos_lvt l=100n nfin=6}
+C {lab_pin.sym} 1580 570 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1540 600 0 0 {name=l44 lab=busy}
+C {lab_pin.sym} 1580 630 0 1 {name=l44b lab=vss}
+C {lab_pin.sym} 1580 600 0 1 {name=l44c lab=vss}
+T {6 fins 100n: the busy capacitance is a gate, not the kit capacitor, so it does not follow cscale} 1520 650 0 0 0.2 0.2 {}
 T {RESET DELAY AND DRIVER} -60 790 0 0 0.4 0.4 {}
 C {res.sym} 0 900 0 0 {name=Rdelay value="\{8k*rscale\}" m=1}
 C {lab_pin.sym} 0 870 0 1 {name=l45 lab=reset_n}
