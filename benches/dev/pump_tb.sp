@@ -115,7 +115,10 @@ Xf2n f2n k2n load_half
 * TRANSIENT: COMMON-MODE STEP AND LOCK-LIKE POWER
 i8 vddi b8 {iref}
 i9 vddl b9 {iref}
-X3 clo chi clo chi f3p f3n icp0 icp1 icp2 icp3 icp4 icp5 vcm b8 vddi vss pump
+* The common mode is corrected only while the sinks switch, so this copy gets a 50 ps overlap every 2.5 ns.
+vcm3p cm3p 0 pulse({lo} {hi} 1n 20p 20p 30p 2.5n)
+vcm3n cm3n 0 pulse({hi} {lo} 1n 20p 20p 30p 2.5n)
+X3 cm3p cm3n cm3p cm3n f3p f3n icp0 icp1 icp2 icp3 icp4 icp5 vcm b8 vddi vss pump
 Xf3p f3p k3p load_half
 Xf3n f3n k3n load_half
 .ic v(f3p)={mid-0.05} v(k3p)={mid-0.05} v(f3n)={mid-0.05} v(k3n)={mid-0.05}

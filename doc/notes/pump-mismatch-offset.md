@@ -1,0 +1,36 @@
+# Pump: static offset and pump current under mismatch
+
+The offset run (`bafra/offset.py`) gives every transistor its own seeded threshold offset of 15 mV sigma and finds, for each seed, the detector input offset at which the pump delivers no net charge in a reference cycle. The pump lines are tied together and held by the filter's capacitors, and the pump runs at code 30. To see the pump's own share we ran it at tt with offsets on the pump's transistors only and every other block matched. Every figure here is from the schematic, seeds 1 to 20.
+
+| Pump | Transistors | Offset sigma | Worst offset | Icp mean | Icp sigma | Seeds with no zero crossing |
+|---|---|---|---|---|---|---|
+| first cut, single 32-fin sources and sinks, CMFB injectors on the lines | 59 | 57 ps | 221 ps | 23.9 µA | 62% | 1 (seed 11) |
+| sources, sinks and their references as 4-fin units with 16 kΩ each | 100 | 48 ps | 156 ps | 19.7 µA | 36% | 1 (seed 11) |
+| the same, with the 16 CMFB devices left matched | 100 (84 drawn) | 54 ps | 214 ps | 19.7 µA | 36% | 1 (seed 11) |
+| the same, with the common mode set through the sinks | 88 | 49 ps | 173 ps | 18.6 µA | 42% | 0 (seed 11 at 5 µA) |
+
+The specification allows 15 ps of static phase error, so the pump alone is still three times over. The last row was run before the decks gave the lines an initial voltage. The new pump sets the line common mode only while it switches, so in that run the lines started wherever leakage put them at the operating point, which may have moved both figures.
+
+## What sets the offset
+
+We split each seed's charge at zero offset into the idle current between pulses and the charge of the pulses themselves.
+
+- The CMFB injectors and fixed sinks are four single weak-inversion devices on the lines, and we expected their mismatch to leave a large steady differential current. Leaving the 16 CMFB devices matched did not lower the spread (third row), so they are not the main cause. The common mode is now set through the sinks anyway (below), which takes every common-mode device off the lines and 12 devices out of the pump.
+- The off line switches still leak. Each switch pair is driven by the shifted CML swing of 0.24 V, so an off switch passes roughly a thousandth of the source current, and its 15 mV offset changes that by half. Idle currents of -45 to +51 nA remain (seeds 20 and 2), worth up to 7 ps. Seed 9 draws -0.53 µA between pulses, and we have not found the device that causes it.
+- The charge of the UP and DN pulses at zero offset differs by up to 0.45 fC (seed 2). By our estimate the level shifters and switch pairs add about 34 mV sigma of offset to each pair against its 0.24 V of drive, which moves the steering point of both edges of a pulse by a few picoseconds. The unit sources reduce the current error of the overlap to about 8% sigma, which is now the smaller part.
+- Icp is set by the code legs, Nbias and the leg switches, which are still single weak-inversion instances and enter Icp in full. Icp spreads from 10 to 33 µA over the seeds, and the offset in picoseconds grows as Icp falls.
+
+## Changes made
+
+- The four sources and sinks, the source reference (NPref) and the sink reference chain (NPmir, Nref) are built from 4-fin and 7- to 8-fin units at the old current density, each with its own degeneration resistor of about 40 mV at code 30. A unit's current error falls from 45% to about 20%, and eight units bring a source or sink to about 7.6%. The references carry the same degeneration, so the mirror ratios hold at every corner.
+- The line injectors, their cascodes, the fixed sinks and the two sensing pairs (16 devices) are replaced by a PMOS pair that compares the line mean, read through two 100 MΩ resistors, with vcm. Its tail is a quarter of Icp from two source units, and the vcm side feeds the sink reference. The sink reference copies seven eighths of Icp, so the pair adds back about an eighth at balance and can move every sink by about ±12%. The common mode is then corrected only while the sinks switch, exactly where the source and sink currents differ. Note that between pulses nothing holds it, so a deck must start the lines near VDD/2 (the loop deck's .ic does), and the filter's preset sets it during calibration. In lock, with a 50 ps overlap in each 2.5 ns cycle, the correction is at most about 45 nA, so a 50 mV common-mode error takes of the order of 15 µs to clear (an estimate, not run).
+
+At tt, code 30, with the lines forced 0.25 V apart, the pump sources 17.7 µA and sinks 17.6 µA (op run of the pump cell with 10 µA into ibcp). At code 63 it gives 33.9 and 34.3 µA at tt and 27.5 and 23.9 µA at ss, against 36.0 and 37.5 µA and 28.7 and 28.5 µA for the first pump, so the degeneration costs 6 to 9% of the top of the range at tt and 16% on the sink side at ss. The 100 MΩ resistors pass 1.25 nA at 0.25 V, which is a systematic offset of about 0.2 ps.
+
+## Still to do
+
+- Drive the line switches with more than the CML swing, with separate shifters for the PMOS and NMOS pairs, so that an off switch passes well under a thousandth.
+- Build the code legs and Nbias from degenerated unit instances. The level shifters, the replica and the lift now share vbr with Nbias, so they need a reference of their own first. We tried degenerating Nbias and the legs together (0.1 V at 0.625 µA a fin), and every other vbr device then carried many times its current and the switch pairs stopped steering.
+- Make the detector's latches survive mismatch (see the note on the detector latches), because the offset run with every device drawn mostly fails there.
+
+Runs: `bafra.offset.offset_run` at tt with the device list cut to the pump (`n.xpump.*`), seeds 1 to 20, once for each row of the table. The op figures come from a one-cell operating-point deck. Nothing here was run at ss or ff with mismatch.
