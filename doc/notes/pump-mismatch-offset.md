@@ -27,6 +27,8 @@ We split each seed's charge at zero offset into the idle current between pulses 
 
 At tt, code 30, with the lines forced 0.25 V apart, the pump sources 17.7 µA and sinks 17.6 µA (op run of the pump cell with 10 µA into ibcp). At code 63 it gives 33.9 and 34.3 µA at tt and 27.5 and 23.9 µA at ss, against 36.0 and 37.5 µA and 28.7 and 28.5 µA for the first pump, so the degeneration costs 6 to 9% of the top of the range at tt and 16% on the sink side at ss. The 100 MΩ resistors pass 1.25 nA at 0.25 V, which is a systematic offset of about 0.2 ps.
 
+The loop bench at tt (matched devices, with this pump and the resistor-charged window) still locks: phase error 0.78 ps, spur -92.8 dBc, 2.37 mW, frequency error 32 ppm, band 11 and code 31. It took 2357 CPU seconds on a shared machine, against 1334 s for the first loop run alone. The loop deck now holds 453 transistors against 424.
+
 ## Still to do
 
 - Drive the line switches with more than the CML swing, with separate shifters for the PMOS and NMOS pairs, so that an off switch passes well under a thousandth.
