@@ -7,18 +7,18 @@ The offset run (`bafra/offset.py`) gives every transistor its own seeded thresho
 | first cut, single 32-fin sources and sinks, CMFB injectors on the lines | 59 | 57 ps | 221 ps | 23.9 µA | 62% | 1 (seed 11) |
 | sources, sinks and their references as 4-fin units with 16 kΩ each | 100 | 48 ps | 156 ps | 19.7 µA | 36% | 1 (seed 11) |
 | the same, with the 16 CMFB devices left matched | 100 (84 drawn) | 54 ps | 214 ps | 19.7 µA | 36% | 1 (seed 11) |
-| the same, with the common mode set through the sinks | 88 | 49 ps | 173 ps | 18.6 µA | 42% | 0 (seed 11 at 5 µA) |
+| the same, with the common mode set through the sinks | 88 | 28 ps | 98 ps | 19.2 µA | 40% | 0 |
 
-The specification allows 15 ps of static phase error, so the pump alone is still three times over. The last row was run before the decks gave the lines an initial voltage. The new pump sets the line common mode only while it switches, so in that run the lines started wherever leakage put them at the operating point, which may have moved both figures.
+The specification allows 15 ps of static phase error, so the pump alone is still far over it (worst seed 9). The last row starts the lines at VDD/2. An earlier run of the same pump without that start gave 49 ps and 173 ps, because this pump sets the line common mode only while it switches, and the lines started wherever leakage put them. The last row took 306 CPU seconds for 20 seeds.
 
 ## What sets the offset
 
 We split each seed's charge at zero offset into the idle current between pulses and the charge of the pulses themselves.
 
 - The CMFB injectors and fixed sinks are four single weak-inversion devices on the lines, and we expected their mismatch to leave a large steady differential current. Leaving the 16 CMFB devices matched did not lower the spread (third row), so they are not the main cause. The common mode is now set through the sinks anyway (below), which takes every common-mode device off the lines and 12 devices out of the pump.
-- The off line switches still leak. Each switch pair is driven by the shifted CML swing of 0.24 V, so an off switch passes roughly a thousandth of the source current, and its 15 mV offset changes that by half. Idle currents of -45 to +51 nA remain (seeds 20 and 2), worth up to 7 ps. Seed 9 draws -0.53 µA between pulses, and we have not found the device that causes it.
-- The charge of the UP and DN pulses at zero offset differs by up to 0.45 fC (seed 2). By our estimate the level shifters and switch pairs add about 34 mV sigma of offset to each pair against its 0.24 V of drive, which moves the steering point of both edges of a pulse by a few picoseconds. The unit sources reduce the current error of the overlap to about 8% sigma, which is now the smaller part.
-- Icp is set by the code legs, Nbias and the leg switches, which are still single weak-inversion instances and enter Icp in full. Icp spreads from 10 to 33 µA over the seeds, and the offset in picoseconds grows as Icp falls.
+- The off line switches still leak. Each switch pair is driven by the shifted CML swing of 0.24 V, so an off switch passes roughly a thousandth of the source current, and its 15 mV offset changes that by half. In the run without the line start, idle currents of -45 to +51 nA remained (seeds 20 and 2), worth up to 7 ps, and seed 9 drew -0.53 µA between pulses. We have not found the device behind seed 9, which is still the worst seed.
+- In the same run the charge of the UP and DN pulses at zero offset differed by up to 0.45 fC (seed 2). By our estimate the level shifters and switch pairs add about 34 mV sigma of offset to each pair against its 0.24 V of drive, which moves the steering point of both edges of a pulse by a few picoseconds. The unit sources reduce the current error of the overlap to about 8% sigma, which is now the smaller part.
+- Icp is set by the code legs, Nbias and the leg switches, which are still single weak-inversion instances and enter Icp in full. Icp spread from 10 to 33 µA over the seeds, and the offset in picoseconds grows as Icp falls.
 
 ## Changes made
 
