@@ -21,6 +21,7 @@ LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
 SEEDS = range(1, 21)
+OFFSET_CODE = 30
 TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 0 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
 
 
@@ -140,9 +141,10 @@ def figures(folder, vdd, log):
 
 
 def seed_bandwidths(runs, code, gain, scales):
-    """Loop bandwidth and phase margin of each seed's pump current at the trim code."""
+    """Loop bandwidth and phase margin of each working seed, its pump current scaled from the offset run's code."""
     loop_filter = model.Filter.nominal(*scales)
-    results = [model.crossover(run["icp_ua"] * 1e-6 * code / offset.CODE, gain, N, loop_filter) for run in runs]
+    results = [model.crossover(run["icp_ua"] * 1e-6 * code / OFFSET_CODE, gain, N, loop_filter)
+               for run in runs if run["works"]]
     return [unity for unity, _ in results], [margin for _, margin in results]
 
 
@@ -156,12 +158,14 @@ def main():
         print(text, file=notes, flush=True)
 
     # OFFSET RUN
+    # A ramped start at every corner, since the cold corner's detector deck has no operating point
     (folder / "offset").mkdir(exist_ok=True)
-    runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS))
-    worst = max(runs, key=lambda run: abs(run["offset_ps"]))
+    runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE, ramp=True)
+    worst = offset.worst_seed(runs)
     for run in runs:
-        log(f"seed {run['seed']}: offset {run['offset_ps']:+.2f} ps, pump {run['icp_ua']:.3f} uA")
-    offsets_ps = np.array([run["offset_ps"] for run in runs])
+        log(f"seed {run['seed']}: works {run['works']}, offset {run['offset_ps']:+.2f} ps, pump {run['icp_ua']:.3f} uA")
+    working = [run for run in runs if run["works"]]
+    expected_offset = worst["offset_ps"] * 1e-12 if worst["works"] else 0.0
 
     # WORST PART
     cells = mismatch.subcircuits(mismatch.netlist_files(includes)[1:])
@@ -173,7 +177,7 @@ def main():
 
     # Reference edges placed where this part's feedback will sit in lock, so the run starts near it
     period = 1 / FREF
-    first_edge = period / 4 + (fb_edge - worst["offset_ps"] * 1e-12 - period / 4) % period
+    first_edge = period / 4 + (fb_edge - expected_offset - period / 4) % period
     loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))
     log(f"trim code {code}, first reference edge {first_edge * 1e12:.1f} ps, {len(loop_alters)} offsets")
@@ -181,12 +185,17 @@ def main():
     decks.run(loop_deck(includes, vdd, band, code, dv, first_edge, stand_ins, loop_alters), folder, "loop")
     results = figures(folder, vdd, log)
 
-    bandwidths, margins = seed_bandwidths(runs, code, gain, decks.corner_scales(corner))
     results |= {"band": band, "pump_code": code, "preset_dv_mv": dv * 1e3, "gain_ghz_per_v": gain / 1e9,
-                "seed": worst["seed"], "offset_mean_ps": float(offsets_ps.mean()),
-                "offset_sigma_ps": float(offsets_ps.std(ddof=1)), "offset_worst_ps": worst["offset_ps"],
-                "seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
-                "seed_pm_min_deg": min(margins)}
+                "seed": worst["seed"], "seed_works": int(worst["works"]), "seeds_failing": len(runs) - len(working)}
+
+    # Spread over the seeds whose detector and pump work; with fewer than two there is none to print
+    if len(working) >= 2:
+        spread = offset.summary(runs)
+        results |= {name: spread[name] for name in ("offset_mean_ps", "offset_sigma_ps", "offset_worst_ps",
+                                                     "icp_mean_ua", "icp_sigma_pct")}
+        bandwidths, margins = seed_bandwidths(runs, code, gain, decks.corner_scales(corner))
+        results |= {"seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
+                    "seed_pm_min_deg": min(margins)}
     results["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(results)
 
