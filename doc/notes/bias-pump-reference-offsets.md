@@ -40,4 +40,4 @@ The target of about 2% sigma is not met. With 0.1 V of degeneration, a 15 mV off
 
 ## The ring reference
 
-ibring has a sigma of 48% at tt and up to 63% at ss. The constant-gm core holds only 71 mV across Rcore at tt, and its loop multiplies an offset at any of its four devices. One 15 mV offset moves ibring by -27% (Ncore_ref), +26% (Ncore_wide), -34% (Ncore_pdiode, which also sets the ring's mirror) and +20% (Ncore_pmirror). The ring's band range then moves with the part, which the matched vco bench does not see. A remedy raises the core's degeneration voltage (larger K and Rcore) and builds the core from units, and it moves the ring's current over temperature that the bands were set against. It is not done yet.
+With the first core, ibring had a sigma of 48% at tt and up to 63% at ss, because Rcore held only 71 mV at tt and the core's loop multiplied an offset at any of its four devices. The core has since been rebuilt from unit banks with more voltage across Rcore, as described in the note on the ring reference's offsets.

@@ -31,3 +31,5 @@ Schematic netlists of commit 680ea78. The three corners were run with `python3 b
 In every run the values after the ramp agree with the steady-supply operating point to within 0.01%, so the bias settles well inside 380 ns of the ramp's end. The CPU time includes the 20 offset seeds.
 
 Not run: a ramp with pd high and then released, a slower ramp than 20 ns, and any band but 11.
+
+The ring reference has since been rebuilt from unit banks. Its supply-ramp runs at tt, ss and ff are in the note on the ring reference's offsets.
