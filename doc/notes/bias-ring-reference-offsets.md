@@ -17,7 +17,7 @@ The current goes as T/R, as the weak-inversion core should, so gm tracks the loa
 
 ## Cost
 
-The cell has 164 transistors where it had 54, and the core and its outputs draw 95 µA at tt where they drew 70 µA, because the reference leg now carries 40 µA. The start-up bench printed cpu_s = 210 at tt against 110 with the first core, with other benches sharing the machine. The oscillator and loop decks carry the same 110 extra instances, and their run time was not measured.
+The cell has 164 transistors where it had 54, and the core and its outputs draw 95 µA at tt where they drew 70 µA, because the reference leg now carries 40 µA. The oscillator deck at tt, band 11, dV = 0 (`oscillator.measure_band`, the vco bench's deck) took 85.0 s of CPU time against 59.5 s with the first core, 43% more, at 3.212 against 3.208 GHz. Every deck that carries the bias cell pays in proportion, so the vco bench and the loop bench will grow by a similar share. The start-up bench printed cpu_s = 210 at tt against 110 with the first core, with other benches sharing the machine.
 
 ## Results
 
@@ -29,7 +29,17 @@ Every figure is from the schematic, printed by `python3 benches/startup.py --cor
 | ss | 24.97 | 26.82 | see below | 4.7% | 10.4% | 4.8% | 1 | 1 | 2.222 |
 | ff | 74.93 | 69.66 | 35.1% | 2.3% | 5.1% | 4.5% | 1 | 1 | 5.158 |
 
-The seed mean of ibring sits 2.5 to 4% above the matched value at every corner, because in weak inversion a bank's current follows the mean of exp(offset) and not the mean offset. ibcp's sigma moved from 6.5% to 5.1% at tt and from 5.1% to 4.5% at ff with no change to the pump reference's sizes, because each seed draws a different offset for each device once the list of instances has changed.
+The crossings were run through the same bench (`python3 benches/startup.py --corner C` with the crossing's name). The first core's matched ibring is from the note on start-up from a supply ramp.
+
+| Crossing | ibring (µA), first core | ibring (µA) | ibring sigma | ibring worst from mean | ibcp sigma | bias_started | ring_started | f at band 11 (GHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss hot (125 C) | 42.51 | 44.27 | 1.9% | 4.1% | 4.8% | 1 | 1 | 2.377 | 142 |
+| ff cold (-40 C) | 43.30 | 41.41 | 4.5% | 9.9% | 5.3% | 1 | 1 | 4.758 | 171 |
+| ff hot at 0.665 V | 66.50 | 66.88 | 1.9% | 4.2% | 4.9% | 1 | 1 | 5.077 | 158 |
+| ss, passives x0.8 | 44.64 | 43.40 | 4.5% | 10.2% | 3.7% | 1 | 1 | 4.941 | 147 |
+| ff, passives x1.2 | 45.80 | 44.64 | 2.5% | 5.3% | 4.7% | 1 | 1 | 2.356 | 168 |
+
+The seed mean of ibring sits 1 to 4% above the matched value at every corner and crossing, because in weak inversion a bank's current follows the mean of exp(offset) and not the mean offset. ibcp's sigma moved from 6.5% to 5.1% at tt and from 5.1% to 4.5% at ff with no change to the pump reference's sizes, because each seed draws a different offset for each device once the list of instances has changed.
 
 The first core at ss gave no usable seed figure. Seeds 12 and 17 found no operating point ("timestep too small" after gmin and source stepping), and seeds 2, 5 and 14 settled with ibring at 0.67, 3.0 and 2.9 µA, nearly off. The other 18 seeds have a sigma of 48.7%. With the new core, the lowest seed at ss is 10.4% below the seed mean.
 
@@ -44,5 +54,6 @@ One 15 mV offset on one unit moves ibring at ss by -0.90% (Ncore_ref), +0.60% (N
 ## Open points
 
 - Nring_source keeps 0.17 V of VSD at ff against the ring's 16-fin diode. At the hot crossings it is thinner, 0.12 V on ff models at 0.665 V and 0.10 V on ss models at 125 C, and the wide devices have 0.085 V there.
-- Matched operating points at the crossings (same deck, no offsets) give ibring of 44.27 µA on ss at 125 C (42.51 with the first core), 41.41 on ff at -40 C (43.30), 66.88 on ff at 125 C and 0.665 V (66.50), 43.40 on ss with fast passives (44.64) and 44.64 on ff with slow passives (45.80).
-- Not run: the vco bench with this cell, the oscillator and loop decks and their run time, the crossings through the start-up bench, and the power-down and restart of the block testbench.
+- The vco bench's own check of the divided output read False in the band 11 deck with either core, so it is not caused by this change.
+- `oscillator.bias_hint` still holds vgn and vgp at 0.48 vdd and degen at 0.1 vdd. The new core sits at about 0.43, 0.47 and 0.22 vdd at tt (vgn 0.30 V, vgp 0.33 V, degen 0.15 V).
+- Not run: the whole vco bench, the quad, loop and model benches with this cell, and the power-down and restart of the block testbench.
