@@ -56,4 +56,5 @@ One 15 mV offset on one unit moves ibring at ss by -0.90% (Ncore_ref), +0.60% (N
 - Nring_source keeps 0.17 V of VSD at ff against the ring's 16-fin diode. At the hot crossings it is thinner, 0.12 V on ff models at 0.665 V and 0.10 V on ss models at 125 C, and the wide devices have 0.085 V there.
 - The vco bench's own check of the divided output read False in the band 11 deck with either core, so it is not caused by this change.
 - `oscillator.bias_hint` still holds vgn and vgp at 0.48 vdd and degen at 0.1 vdd. The new core sits at about 0.43, 0.47 and 0.22 vdd at tt (vgn 0.30 V, vgp 0.33 V, degen 0.15 V).
-- Not run: the whole vco bench, the quad, loop and model benches with this cell, and the power-down and restart of the block testbench.
+- The slvt banks leak in power-down. The block testbench (`benches/dev/bias_tb.sp`, filled in by hand for tt and ff) gives 197 nA on ibring and 524 nA from the supply in power-down at tt, and 4.83 µA on ibring and 12.9 µA from the supply at ff (125 C), against 449 nA from the supply with the first core. Start-up, power-down and restart still work at both corners (restart of ibring in 3.5 ns at tt and 2.2 ns at ff), and the running bias draws 88 µW at tt and 150 µW at ff. A PMOS switch in series with the bank resistors, opened by pdb, would cut the leakage. It was not tried.
+- Not run: the whole vco bench, the quad, loop and model benches with this cell, and the block testbench at ss.
