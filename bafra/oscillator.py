@@ -77,7 +77,7 @@ def bias_hint(vdd, prefix="xbias", stand_ins=()):
     """.ic on the bias core near its running point, so the operating point never settles in the zero-current state."""
     if "bias" in stand_ins:
         return []
-    return [f".ic v({prefix}.vgn)={0.48 * vdd:.4f} v({prefix}.vgp)={0.48 * vdd:.4f} v({prefix}.degen)={0.1 * vdd:.4f}"]
+    return [f".ic v({prefix}.vgn)={0.43 * vdd:.4f} v({prefix}.vgp)={0.47 * vdd:.4f} v({prefix}.degen)={0.22 * vdd:.4f}"]
 
 
 def start(vdd, prefix="xosc", stand_ins=(), swing=0.25, outputs=(), trip=None):
@@ -165,10 +165,16 @@ def bad_spans(cycles, trains, ratio, stop):
     last edge on. A train that never shows a good interval is wrong over the whole run.
     """
     cycles = _increasing(cycles, "ring cycles")
+    if len(cycles) < 2:
+        raise measure.MeasureError("a division check needs at least two ring cycles")
+
+    # Intervals are counted in ring periods, not in crossings between the two edges, because a
+    # retimed fb edge can land within a picosecond of a ring crossing and be read a cycle short.
+    period = float(np.median(np.diff(cycles)))
     spans, judged = [], 0.0
     for train in trains:
         train = _increasing(train, "divided edges")
-        counts = [int(((cycles > first) & (cycles <= second)).sum()) for first, second in zip(train[:-1], train[1:])]
+        counts = [int(round((second - first) / period)) for first, second in zip(train[:-1], train[1:])]
         good = [index for index, count in enumerate(counts) if count == ratio]
         if not good:
             spans.append((0.0, stop))

@@ -100,3 +100,96 @@ A second reading of the plan raised four more cases. Each was checked against th
      - blocks logic_bench
      - Fixed in the detector: a sampler, clocked when both detector flip-flops are set, reads whether the first edge led by more than about 25 ps. ``window`` is a static level that changes once per comparison, 5 to 70 ps after the reference edge near lock, and holds until the next. The logic must sample it with about 20 ps of hold margin after its reference edge.
      - Detector bench ``benches/dev/pfd_tb.sp``, read in the middle of the next cycle: trip points +24.4 and -23.1 ps at tt, +30.6 and -28.1 ps at ss, +14.4 and -13.1 ps at ff. The spread over corners is wider than wanted and stays open with the logic.
+
+Review of the first loop
+------------------------
+
+The first loop was read as built, with its logs. Each case below names the run that now covers it. Figures are from the schematic and from the sign-off run quoted in the README unless a note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No oscillator or loop run at -40 C got past its first time point ("timestep too small", named at xbias.vgn).
+     - blocks every row at ss
+     - The bias core was not the cause. In a failed run every node reads NaN and the node named is only the first of the deck. Newton's iteration fails at -40 C, started by the partial divider .ic, and the BSIM-CMG devices have no step limiting (``doc/notes/bias-cold-operating-point.md``). The oscillator runs now set every held divider node, which converges at ss. The detector and offset runs start from a supply ramp with ``uic`` at every corner.
+     - ``startup`` bench at every corner (a supply ramp from 0 V with pd low, ``bias_started`` and ``ring_started``); vco, quad, detector and loop benches at ss; the crossings run.
+   * - L2
+     - The oscillator gain fell with the band, so the pump trim ran out of range at ss.
+     - blocks bandwidth_low, band_overlap
+     - The steered current now scales with the band units, with a fixed switching leg (``doc/notes/ring-steering-scale.md``). Spans still fall about twofold from band 0 to band 31.
+     - vco bench prints each band's gain and the trim code range over N = 6 to 10, held to 6.3 to 56.7 by the project rows ``trim_code_low`` and ``trim_code_high``.
+   * - L3
+     - The quadrature buffer turned one device's 15 mV into up to 1.8 ps of edge shift.
+     - blocks quadrature
+     - The buffer is an AC-coupled self-biased inverter of eight unit devices a side, joined by a weak cross-coupled pair (``doc/notes/quadbuf-differential-converter.md``), and the ring's switching tail is four degenerated units. The row is still unmet, and the ring tails and switching pairs carry most of the variance (``doc/notes/quad-mismatch-run.md``).
+     - quad bench, 20 fixed seeds at every corner; *pending*.
+   * - L4
+     - The pump's weak-inversion sources and sinks turned 15 mV into about 45% of their current, and the window flag tripped at 14 ps at one corner.
+     - blocks static_phase_error, risks lock
+     - Sources, sinks and references are built from degenerated units (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``).
+     - detector bench, trip points at every corner as the project rows ``window_trip_up`` and ``window_trip_down``; offset run of 20 seeds inside the loop bench, with ``offset_seeds`` as a project row.
+   * - L5
+     - fb dipped at every clock edge inside its high phase.
+     - blocks lock
+     - fb leaves the divider from a static master-slave flip-flop on the falling clock edge (``doc/notes/divider-fb-glitch.md``).
+     - vco bench counts fb and ckcnt at 0.2, 0.5 and 0.8 of VDD at both ends of every band, as the project rows ``divider_count`` and ``counter_count``.
+   * - L6
+     - The vco and loop benches took 18 to 34 CPU minutes a corner.
+     - risks every landing
+     - Oscillator runs scale their window and step to the band's period. A run longer than 5 ps a step stops on "timestep too small", so a band-0 cycle still costs about 1.6 s (``doc/notes/divider-oscillator-runs.md``).
+     - every bench prints ``cpu_s``, listed in the README.
+   * - L7
+     - The block testbenches held absolute paths and hand-edited corners.
+     - risks the crossings run
+     - ``make dev BENCH=NAME CORNER=NAME`` writes the header and relative includes, and ``make crossings`` runs every block at the crossings (``doc/crossings.md``).
+     - the crossings run, recorded in ``doc/crossings.md``.
+   * - L8
+     - With temperature inversion the fastest point of the range lies at ff and 125 C, where band 0 missed 2.4 GHz by 0.8%.
+     - blocks range_low
+     - Band 0 moved down with the steering change, and the corners now put ss at -40 C and ff at 125 C.
+     - vco bench at the new corners and at the crossings.
+   * - L9
+     - The reference step was read on top of the start-up tail.
+     - blocks model_agreement
+     - The loop starts with its reference edges placed where this part's feedback will sit, from a run of the same oscillator start and the offset run's zero-charge offset, and the step comes at 150 ns.
+     - loop bench ``prestep_residue_ps``, a project row of at most 1 ps.
+
+Review of the corners plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A CPU budget of 200 minutes could not close.
+     - risks every landing
+     - The whole ``.ci/run`` is held at 300 CPU minutes, the loop at 30 a corner, every other bench at 10. Oscillator runs scale to the band's period.
+     - ``cpu_s`` of every bench and corner in the README. The vco and loop benches are still over their budgets and are listed in ``signoff/pending``.
+   * - V2
+     - Splitting every device that matters for quadrature multiplies the cost of every deck with the ring.
+     - blocks quadrature, risks the CPU budget
+     - Only the ring's switching tail (four units) and the buffers' edge-making devices were split. The quad bench prints each device group's share of the variance from extra single-group seeds.
+     - quad bench shares; ``cpu_s``.
+   * - V3
+     - The devices that set Icp run at weak-inversion density, so Icp moves by tens of percent a part while the trim measures only the oscillator gain.
+     - blocks model_agreement, risks bandwidth rows
+     - The pump reference's OTA, pass device and source are degenerated unit banks (``doc/notes/bias-pump-reference-offsets.md``). The pump's code legs are still single devices.
+     - offset run prints the pump current of every seed; the project rows ``seed_bandwidth_low``, ``seed_bandwidth_high`` and ``seed_phase_margin``.
+   * - V5
+     - .ic applies only at time zero, so ring and divider states cannot be set after a supply ramp.
+     - risks the start-up fix
+     - The start-up bench ramps the supply with ``uic`` and starts the ring with one .ic kick of 50 mV at time zero.
+     - ``startup`` bench at every corner and crossing.

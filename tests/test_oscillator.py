@@ -50,6 +50,15 @@ def test_start_is_judged_from_the_first_whole_period():
     assert oscillator.verdict(spans, judged, 10e-9, 20e-9) is True
 
 
+def test_edges_beside_a_ring_crossing_still_count_whole_periods():
+    # Retimed edges 1 ps after a crossing, one of them 30 ps early: a crossing count would read 7 there
+    train = rises([8] * 7, first=0.251)
+    train[1] -= 0.03e-9
+    spans, judged = oscillator.bad_spans(CYCLES, [train], 8, STOP)
+    assert spans == []
+    assert oscillator.verdict(spans, judged, 0.0, 50e-9) is True
+
+
 def test_late_fault_lands_in_its_own_segment():
     spans, judged = oscillator.bad_spans(CYCLES, [rises([8, 8, 8, 7, 8, 8, 8])], 8, STOP)
     assert spans == [(pytest.approx(24.5e-9), pytest.approx(31.5e-9))]
