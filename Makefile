@@ -41,11 +41,11 @@ main: setup netlists
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m bafra.plots lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png
 
-plots: setup netlists
-	signoff sim $(CONFIG) vco --corner tt
-	$(PYTHON) -m bafra.plots tuning $(SIM).vco/spec/vco/tt doc/plots/tuning_tt.png
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m bafra.plots lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png
+# Plots from the run folders of the last whole sign-off run (make signoff or make test)
+RUN := build/signoff/bafra/spec
+plots: setup
+	$(PYTHON) -m bafra.plots tuning $(RUN)/vco/tt $(RUN)/vco/ss $(RUN)/vco/ff doc/plots/tuning.png
+	$(PYTHON) -m bafra.plots lock $(RUN)/loop/tt doc/plots/lock_tt.png
 
 # BLOCK BENCHES AT ANY CORNER OR CROSSING
 # make dev BENCH=ring_tb CORNER=ss writes and runs build/dev/ring_tb/ss/

@@ -22,21 +22,24 @@ def printed_figures(run):
     return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
 
 
-def tuning(run, output):
-    figures = printed_figures(run)
-    bands = sorted({int(name[1:3]) for name in figures if re.fullmatch(r"b\d\d_low_ghz", name)})
-    if not bands:
-        raise measure.MeasureError(f"no band figures in {run}/command.log")
-    figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
-    for band in bands:
-        low, high = figures[f"b{band:02d}_low_ghz"], figures[f"b{band:02d}_high_ghz"]
-        style = "-" if figures.get(f"b{band:02d}_oscillates") == 1 else ":"
-        axes.plot([-0.25, 0.25], [low, high], style, color=plt.cm.viridis(band / 31), linewidth=1)
-    axes.axhspan(2.4, 4.0, color="0.9", zorder=0)
-    axes.set_xlabel("differential control dV (V)")
-    axes.set_ylabel("output frequency (GHz)")
-    axes.set_title(f"Tuning curves, 32 bands, corner {Path(run).name} (schematic)", fontsize=9)
-    axes.grid(alpha=0.3)
+def tuning(runs, output):
+    """Tuning curves of every band, a panel for each run folder (one a corner)."""
+    figure, panels = plt.subplots(1, len(runs), figsize=(3.6 * len(runs), 3.8), dpi=100, sharey=True, squeeze=False)
+    for run, axes in zip(runs, panels[0]):
+        figures = printed_figures(run)
+        bands = sorted({int(name[1:3]) for name in figures if re.fullmatch(r"b\d\d_low_ghz", name)})
+        if not bands:
+            raise measure.MeasureError(f"no band figures in {run}/command.log")
+        for band in bands:
+            low, high = figures[f"b{band:02d}_low_ghz"], figures[f"b{band:02d}_high_ghz"]
+            style = "-" if figures.get(f"b{band:02d}_oscillates") == 1 else ":"
+            axes.plot([-0.25, 0.25], [low, high], style, color=plt.cm.viridis(band / 31), linewidth=1)
+        axes.axhspan(2.4, 4.0, color="0.9", zorder=0)
+        axes.set_xlabel("differential control dV (V)")
+        axes.set_title(f"corner {Path(run).name} (schematic)", fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[0][0].set_ylabel("output frequency (GHz)")
+    figure.suptitle("Tuning curves, 32 bands", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -63,11 +66,16 @@ def lock(run, output):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["tuning", "lock"])
-    parser.add_argument("run", help="run folder of the bench")
+    parser.add_argument("runs", nargs="+", help="run folders of the bench (tuning takes one a corner)")
     parser.add_argument("output", help="PNG to write")
     arguments = parser.parse_args()
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    {"tuning": tuning, "lock": lock}[arguments.kind](arguments.run, arguments.output)
+    if arguments.kind == "tuning":
+        tuning(arguments.runs, arguments.output)
+    elif len(arguments.runs) == 1:
+        lock(arguments.runs[0], arguments.output)
+    else:
+        parser.error("the lock plot takes one run folder")
 
 
 if __name__ == "__main__":
