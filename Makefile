@@ -6,7 +6,7 @@ NETLISTS := $(patsubst schematic/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 SIM := build/signoff/bafra.sim
 
-.PHONY: all setup netlists unit signoff test main plots clean dev block-corners crossings
+.PHONY: all setup netlists unit signoff test main plots clean dev block-corners crossings quad-seeds
 
 all: netlists
 
@@ -93,3 +93,7 @@ $(BLOCK_RUNS): build/block-corners/%/status: $(DEV_INPUTS)
 
 clean:
 	rm -rf build
+
+# QUADRATURE OVER 200 SEEDS (outside CI; about 100 CPU minutes at tt)
+quad-seeds: setup netlists
+	$(PYTHON) benches/quad.py --corner tt --seeds 200 --folder build/quad-seeds/tt | tee build/quad-seeds/tt.txt

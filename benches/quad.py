@@ -70,8 +70,10 @@ def search(includes, folder, vdd, log):
 def main():
     parser = decks.bench_arguments(__doc__)
     parser.add_argument("--group-seeds", type=int, default=GROUP_SEEDS, help="seeds for the group shares")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds, from 1")
     folder, includes, vdd, stand_ins = decks.bench_setup(parser, "quad")
     group_seeds = range(1, parser.parse_args().group_seeds + 1)
+    seeds = range(1, parser.parse_args().seeds + 1)
     if stand_ins:
         parser.error("the quad bench needs the transistor ring and buffers")
     notes = open(folder / "quad_notes.txt", "w")
@@ -91,7 +93,7 @@ def main():
     log(f"{len(devices)} transistors: " + ", ".join(f"{group} {len(names)}" for group, names in members.items()))
 
     jobs = [("matched", {})]
-    for seed in SEEDS:
+    for seed in seeds:
         jobs.append((f"seed{seed}", mismatch.offsets(devices, seed)))
     for group, names in members.items():
         for seed in group_seeds:
@@ -126,7 +128,7 @@ def main():
     matched = results.get("matched")
     if matched is None:
         raise decks.SimulationError("the matched run gave no spacing")
-    seeded = np.array([results[f"seed{seed}"] for seed in SEEDS if f"seed{seed}" in results])
+    seeded = np.array([results[f"seed{seed}"] for seed in seeds if f"seed{seed}" in results])
 
     figures = {"band": band, "dv_mv": dv * 1e3}
     if len(seeded):
