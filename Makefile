@@ -97,4 +97,4 @@ clean:
 # QUADRATURE OVER 200 SEEDS (outside CI; about 100 CPU minutes at tt)
 quad-seeds: setup netlists
 	mkdir -p build/quad-seeds
-	$(PYTHON) benches/quad.py --corner tt --seeds 200 --folder build/quad-seeds/tt | tee build/quad-seeds/tt.txt
+	set -o pipefail; $(PYTHON) benches/quad.py --corner tt --seeds 200 --folder build/quad-seeds/tt | tee build/quad-seeds/tt.txt
