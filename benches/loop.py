@@ -14,44 +14,60 @@ N = 8
 FREF = 400e6
 TARGET = N * FREF
 SETTLE = 150e-9
-STOP = 450e-9
+STOP = 400e-9
 STEP_DELAY = 50e-12
 STEP = 5e-12
 LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
 SEEDS = range(1, 21)
+PROBE_BANDS = (8, 24)
+REFERENCE_EDGE = 30e-12
 OFFSET_CODE = 30
 TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 0 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
 
 
 def search_band(includes, folder, vdd, log, stand_ins, alters):
-    """Binary search for the highest band at or below the target at dV = 0, then keep the nearer neighbour."""
+    """The band whose frequency at dV = 0 lies nearest the target, found from a straight line through
+    two probe bands and a walk to the bands either side of the target."""
     results = {}
 
-    def at(band):
+    def at(band, period=None, trip=None):
         if band not in results:
-            results[band] = oscillator.measure_band(includes, folder, vdd, band, 0.0, N, stand_ins, alters=alters)
-            log(f"band {band}: {results[band].frequency / 1e9:.4f} GHz at dV = 0")
+            point = oscillator.measure_band(includes, folder, vdd, band, 0.0, N, stand_ins, period=period,
+                                            trip=trip, alters=alters)
+            if not point.oscillates:
+                raise decks.SimulationError(f"band {band} does not oscillate at dV = 0")
+            results[band] = point
+            log(f"band {band}: {point.frequency / 1e9:.4f} GHz at dV = 0")
         return results[band]
 
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        if at(trial).oscillates and at(trial).frequency <= TARGET:
-            band = trial
-    if band < oscillator.BANDS - 1 and at(band + 1).oscillates:
-        if abs(at(band + 1).frequency - TARGET) < abs(at(band).frequency - TARGET):
-            band += 1
-    return band, results
+    low, high = at(PROBE_BANDS[0]), at(PROBE_BANDS[1])
+    slope = (high.frequency - low.frequency) / (PROBE_BANDS[1] - PROBE_BANDS[0])
+    if slope <= 0:
+        raise decks.SimulationError(f"bands {PROBE_BANDS} do not rise in frequency")
+
+    def estimate(band):
+        return 1.0 / (low.frequency + slope * (band - PROBE_BANDS[0]))
+
+    band = int(np.clip(round(PROBE_BANDS[0] + (TARGET - low.frequency) / slope), 0, oscillator.BANDS - 1))
+    step = 1 if at(band, estimate(band), low.trip).frequency < TARGET else -1
+    while 0 <= band + step < oscillator.BANDS:
+        neighbour = at(band + step, estimate(band + step), low.trip)
+        if (neighbour.frequency - TARGET) * step >= 0:
+            if abs(neighbour.frequency - TARGET) < abs(results[band].frequency - TARGET):
+                band += step
+            break
+        band += step
+    return band, results[band]
 
 
 def preset(includes, folder, vdd, log, stand_ins, alters):
-    """Band, oscillator gain and lock voltage of this part, measured with its own mismatch."""
-    band, results = search_band(includes, folder, vdd, log, stand_ins, alters)
-    low = oscillator.measure_band(includes, folder, vdd, band, -FORCE_DV, N, stand_ins, alters=alters)
-    high = oscillator.measure_band(includes, folder, vdd, band, FORCE_DV, N, stand_ins, alters=alters)
-    middle = results[band]
+    """Band, oscillator gain, lock voltage and divider phase of this part, measured with its own mismatch."""
+    band, middle = search_band(includes, folder, vdd, log, stand_ins, alters)
+    period = 1.0 / middle.frequency
+    low, high = (oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, period=period,
+                                         trip=middle.trip, alters=alters) for dv in (-FORCE_DV, FORCE_DV))
     for point in (low, middle, high):
         if not point.oscillates:
             raise decks.SimulationError(f"band {band} does not oscillate at dV = {point.dv:+.2f} V")
@@ -64,26 +80,25 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
         dv = FORCE_DV * (TARGET - middle.frequency) / (high.frequency - middle.frequency)
     else:
         dv = -FORCE_DV * (middle.frequency - TARGET) / (middle.frequency - low.frequency)
-    log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V")
-    return band, dv, gain
 
-
-def feedback_phase(includes, folder, vdd, band, dv, stand_ins, alters):
-    """Time of the divider's first rising edge after 2 ns, from a run started as the loop run starts."""
-    start = oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, alters=alters)
-    edges = start.feedback_edges
-    if len(edges) == 0:
+    # The divider's first edge from the same start as the loop run, at the lock voltage
+    locked = oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, period=1 / TARGET,
+                                     trip=middle.trip, alters=alters)
+    if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
-    return float(edges[0])
+    log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
+        f"{locked.feedback[0] * 1e12:.1f} ps")
+    return band, dv, gain, float(locked.feedback[0]), middle.trip
 
 
-def loop_deck(includes, vdd, band, code, dv, first_edge, stand_ins, alters):
+def loop_deck(includes, vdd, band, code, dv, first_edge, trip, stand_ins, alters):
     vcm = vdd / 2
     rails = oscillator.rail
     top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(band, 5)),
                      codes=" ".join(rails(bit) for bit in oscillator.bits(code, 6)),
                      divide=" ".join(rails(bit) for bit in oscillator.bits(N, 4)))
-    reference = decks.clock_pwl(FREF, STOP, vdd, delay_at=SETTLE, delay=STEP_DELAY, first=first_edge)
+    reference = decks.clock_pwl(FREF, STOP, vdd, edge=REFERENCE_EDGE, delay_at=SETTLE, delay=STEP_DELAY,
+                                first=first_edge)
     lines = ["* BAFRA closed loop at N = 8", *includes,
              f"Vdd vdd 0 {vdd}",
              f"Vref source 0 PWL({reference})",
@@ -94,7 +109,7 @@ def loop_deck(includes, vdd, band, code, dv, first_edge, stand_ins, alters):
              "Cwindow window 0 {1f*cscale}",
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ref", "ck0", "ck90", "ck180", "ck270", "ckcnt", "window"])],
-             *oscillator.start(vdd, "xbafra.xosc", stand_ins),
+             *oscillator.start(vdd, "xbafra.xosc", stand_ins, outputs=("xbafra.fb", "ckcnt"), trip=trip),
              *oscillator.bias_hint(vdd, "xbafra.xbias", stand_ins),
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
@@ -158,9 +173,13 @@ def main():
         print(text, file=notes, flush=True)
 
     # OFFSET RUN
-    # A ramped start at every corner, since the cold corner's detector deck has no operating point
+    # Where the detector deck finds no operating point (cold), it starts from a supply ramp instead
     (folder / "offset").mkdir(exist_ok=True)
-    runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE, ramp=True)
+    try:
+        runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE)
+    except decks.SimulationError as error:
+        log(f"offset run from the operating point stopped ({error}); started again from a supply ramp")
+        runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE, ramp=True)
     worst = offset.worst_seed(runs)
     for run in runs:
         log(f"seed {run['seed']}: works {run['works']}, offset {run['offset_ps']:+.2f} ps, pump {run['icp_ua']:.3f} uA")
@@ -171,18 +190,17 @@ def main():
     cells = mismatch.subcircuits(mismatch.netlist_files(includes)[1:])
     oscillator_names = mismatch.transistors(cells, ["Xosc oscillator", "Xbias bias"])
     alters = mismatch.alter_lines(mismatch.offsets(oscillator_names, worst["seed"]))
-    band, dv, gain = preset(includes, folder, vdd, log, stand_ins, alters)
+    band, dv, gain, fb_edge, trip = preset(includes, folder, vdd, log, stand_ins, alters)
     code = trim.code(N, gain)
-    fb_edge = feedback_phase(includes, folder, vdd, band, dv, stand_ins, alters)
 
     # Reference edges placed where this part's feedback will sit in lock, so the run starts near it
     period = 1 / FREF
-    first_edge = period / 4 + (fb_edge - expected_offset - period / 4) % period
+    first_edge = period / 4 + (fb_edge - expected_offset - REFERENCE_EDGE / 2 - period / 4) % period
     loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))
     log(f"trim code {code}, first reference edge {first_edge * 1e12:.1f} ps, {len(loop_alters)} offsets")
 
-    decks.run(loop_deck(includes, vdd, band, code, dv, first_edge, stand_ins, loop_alters), folder, "loop")
+    decks.run(loop_deck(includes, vdd, band, code, dv, first_edge, trip, stand_ins, loop_alters), folder, "loop")
     results = figures(folder, vdd, log)
 
     results |= {"band": band, "pump_code": code, "preset_dv_mv": dv * 1e3, "gain_ghz_per_v": gain / 1e9,
