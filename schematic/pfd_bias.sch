@@ -14,17 +14,38 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=replica}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {3 fins on vbp: the master load} -40 50 0 0 0.2 0.2 {}
+T {3 fins on vbp: the master load PMOS} -40 50 0 0 0.2 0.2 {}
 C {res.sym} 520 0 0 0 {name=Rstack value="\{7k*rscale\}" m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=replica}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=rtail}
 T {7 kohm: 0.14 V, puts the tail at the latch tail VDS} 480 50 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 0 0 0 {name=Nrtail model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1040 0 0 0 {name=Nrtail model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 -30 0 1 {name=l7 lab=rtail}
 C {lab_pin.sym} 1020 0 0 0 {name=l8 lab=vbn}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l10 lab=vss}
-T {4 fins on vbn: the 20 uA master tail} 1000 50 0 0 0.2 0.2 {}
+T {1 fin on vbn, one of four units: the 20 uA master tail} 1000 50 0 0 0.2 0.2 {}
+C {res.sym} 1560 0 0 0 {name=Rreplica value="\{16k*rscale\}" m=1}
+C {lab_pin.sym} 1560 -30 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 1560 30 0 1 {name=l201 lab=replica}
+T {16 kohm: the master load resistor} 1520 50 0 0 0.2 0.2 {}
+T {TAIL UNITS} -60 1690 0 0 0.4 0.4 {}
+C {nfet.sym} 0 1800 0 0 {name=Nrtail2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1770 0 1 {name=l210 lab=rtail}
+C {lab_pin.sym} -20 1800 0 0 {name=l211 lab=vbn}
+C {lab_pin.sym} 20 1830 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l213 lab=vss}
+T {1 fin each: split as the master tail} -40 1850 0 0 0.2 0.2 {}
+C {nfet.sym} 520 1800 0 0 {name=Nrtail3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 540 1770 0 1 {name=l214 lab=rtail}
+C {lab_pin.sym} 500 1800 0 0 {name=l215 lab=vbn}
+C {lab_pin.sym} 540 1830 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 540 1800 0 1 {name=l217 lab=vss}
+C {nfet.sym} 1040 1800 0 0 {name=Nrtail4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 1770 0 1 {name=l218 lab=rtail}
+C {lab_pin.sym} 1020 1800 0 0 {name=l219 lab=vbn}
+C {lab_pin.sym} 1060 1830 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 1060 1800 0 1 {name=l221 lab=vss}
 T {TARGET VDD - 0.25 V} -60 190 0 0 0.4 0.4 {}
 C {res.sym} 0 300 0 0 {name=Rtop value="\{25k*rscale\}" m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l11 lab=vdd}
