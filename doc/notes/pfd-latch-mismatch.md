@@ -47,7 +47,9 @@ Summary of the second attempt over its working seeds: mean -33.2 ps, sigma 65.1 
 
 Seed 9 with only the detector's offsets drawn still fails after the second attempt. Its master swings are 0.13 V (UP) and 0.10 V (DN) against 0.245 V for matched devices, while vbp sits at 0.354 V against 0.412 V. The replica loop's own offsets (its tail, PMOS and error amplifier) drive vbp lower, so the PMOS in every flop load carries more of the tail current and the resistor less. The on-side level is set by the difference between the tail current and the PMOS current, and a 20% PMOS share with a replica error of a few microamperes removes half the swing. A replica loop that trims a current source beside the resistor therefore cannot hold the level, whatever the resistor share.
 
-The next step is to remove the vbp loads from the flops and let resistors alone set the swing (about 12.5 kohm in the master and 6.25 kohm in the slave for 0.25 V), so that the level follows only the unit tails. The load bias would then have no use in the flops, and the busy node would need its own check. A second look at the clock pairs (8 and 16 fins each, one instance) is needed once the levels hold, because an offset there shifts the current steering at the crossing.
+The next step is to remove the vbp loads from the flops and let resistors alone set the swing (about 12.5 kohm in the master and 6.25 kohm in the slave for 0.25 V), so that the level follows only the unit tails. The load bias would then have no use in the flops, and the busy node would need its own check. A trial of that step was run on a hand-edited copy of the flop netlist, not in the schematic: the four vbp load PMOS removed, 12.5 kohm master and 6.25 kohm slave resistors, the unit tails kept. Over the ten seeds that failed the second attempt (2, 5, 6, 9, 10, 11, 13, 14, 16, 17) it recovered six, with offsets of 16.2, 0.4, -119.0, -17.1, 14.6 and -7.3 ps (seeds 6, 9, 10, 11, 13, 16). Seeds 2, 5, 14 and 17 still fail. Neither the ten seeds that already worked nor the trip points were run with it, so it is not yet in the schematic.
+
+A second look at the clock pairs (8 and 16 fins each, one instance) is needed once the levels hold, because an offset there shifts the current steering at the crossing.
 
 ## Trip points
 
@@ -65,4 +67,5 @@ The rising trip point at ss is now 1 ps above the 40 ps limit. The reset and win
 
 - Before the change: `bafra.offset.offset_run` at tt, seeds 0 to 20, every device drawn, once with the first pump and once with the unit pump (3 of 20 working). The first pump's deck for seed 9 with the offsets cut to one block at a time, then to the eight master devices of the DN flop, then to Nmloadn alone.
 - First and second attempts: `bafra.offset.offset_run(..., list(range(1, 21)), ramp=True)` at tt with every transistor of receivers, detector, pump and bias drawn, and the detector bench at tt. Seed 9 was re-run with only the detector's offsets drawn, with the flop and bias nodes written out.
+- Trial without the vbp loads: the same offset run at tt over the ten failing seeds, with the edited flop netlist in place of the built one.
 - Not run: the offset run at ss and ff, and the crossings.
