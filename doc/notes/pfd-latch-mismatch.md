@@ -14,7 +14,7 @@ The offset run at tt (seeds 1 to 20, every device drawn, supply ramp) then worke
 
 ## Second attempt: tails built from units
 
-The master tail, the slave tail and the replica tail in the load bias are now four separate instances each (1, 2 and 1 fins), so their offsets average and the tail current spread halves. The flop count rises by six instances and the load bias by three.
+The master tail, the slave tail and the replica tail in the load bias are now four separate instances each (1, 2 and 1 fins), so their offsets average and the tail current spread halves. Each flop gains six instances and the load bias three.
 
 The offset run at tt then worked in 10 of 20 seeds. Seeds 3 and 18 recovered, and no working seed failed. The working seeds still carry offsets out to -164 ps, and the pump current with UP held ranges from 8 to 35 uA over them.
 
@@ -45,7 +45,7 @@ Summary of the second attempt over its working seeds: mean -33.2 ps, sigma 65.1 
 
 ## What still fails
 
-Seed 9 with only the detector's offsets drawn still fails after the second attempt. Its master swings are 0.13 V (UP) and 0.10 V (DN) against 0.245 V for matched devices, while vbp sits at 0.354 V against 0.412 V. The replica loop's own offsets (its tail, PMOS and error amplifier) drive vbp lower, so the PMOS in every flop load carries more of the tail current and the resistor less. The on-side level is set by the difference between the tail current and the PMOS current, and a 20% PMOS share with a replica error of a few microamperes removes half the swing. A replica loop that trims a current source beside the resistor therefore cannot hold the level, whatever the resistor share.
+Seed 9 with only the detector's offsets drawn still fails after the second attempt. Its master swings are 0.13 V (UP) and 0.10 V (DN) against 0.245 V for matched devices, while vbp sits at 0.354 V against 0.412 V. We read this as the replica loop's own offsets (its tail, PMOS and error amplifier) driving vbp lower, so the PMOS in every flop load carries more of the tail current and the resistor less. No run isolated the replica's devices, but the trial below, which has no vbp loads, recovers this seed. The on-side level is set by the difference between the tail current and the PMOS current, and by hand estimate a 20% PMOS share with a replica error of a few microamperes removes half the swing. A replica loop that trims a current source beside the resistor therefore cannot hold the level, whatever the resistor share.
 
 The next step is to remove the vbp loads from the flops and let resistors alone set the swing (about 12.5 kohm in the master and 6.25 kohm in the slave for 0.25 V), so that the level follows only the unit tails. The load bias would then have no use in the flops, and the busy node would need its own check. A trial of that step was run on a hand-edited copy of the flop netlist, not in the schematic: the four vbp load PMOS removed, 12.5 kohm master and 6.25 kohm slave resistors, the unit tails kept. Over the ten seeds that failed the second attempt (2, 5, 6, 9, 10, 11, 13, 14, 16, 17) it recovered six, with offsets of 16.2, 0.4, -119.0, -17.1, 14.6 and -7.3 ps (seeds 6, 9, 10, 11, 13, 16). Seeds 2, 5, 14 and 17 still fail. Neither the ten seeds that already worked nor the trip points were run with it, so it is not yet in the schematic.
 
