@@ -139,19 +139,25 @@ def figures(folder, vdd, log):
     start = STOP - LOCK_CYCLES / FREF
     log(f"lock: {decision}")
 
-    # Offset left from the start-up, read just before the step against the settled end
+    results = {
+        "locked": 1 if decision["locked"] else 0,
+        "power_mw": measure.average_power(time, waves["supply"], vdd, start, STOP) * 1e3,
+        "step_ps": measure.reference_step(source, 1 / FREF, SETTLE, SETTLE + 10 / FREF) * 1e12,
+        "frequency_error_ppm": decision["frequency_error_ppm"],
+        "slips": decision["slips"],
+    }
+
+    # A part that does not lock has no settled offset or spur, so those rows stay unmeasured
+    if not decision["locked"]:
+        return results
     times, offsets = measure.phase_offsets(reference, feedback)
     before = offsets[(times > SETTLE - RESIDUE_SPAN) & (times < SETTLE)]
     if len(before) == 0:
         raise measure.MeasureError("no detector offset in the span before the step")
-    return {
-        "locked": 1 if decision["locked"] else 0,
+    return results | {
         "phase_error_ps": measure.static_phase_error(reference, feedback, LOCK_CYCLES) * 1e12,
         "spur_dbc": measure.spur_dbc(output, FREF, start, STOP),
-        "power_mw": measure.average_power(time, waves["supply"], vdd, start, STOP) * 1e3,
-        "step_ps": measure.reference_step(source, 1 / FREF, SETTLE, SETTLE + 10 / FREF) * 1e12,
         "prestep_residue_ps": abs(float(np.mean(before)) - decision["mean_offset"]) * 1e12,
-        "frequency_error_ppm": decision["frequency_error_ppm"],
     }
 
 
