@@ -8,8 +8,9 @@ The offset run (`bafra/offset.py`) gives every transistor its own seeded thresho
 | sources, sinks and their references as 4-fin units with 16 kΩ each | 100 | 48 ps | 156 ps | 19.7 µA | 36% | 1 (seed 11) |
 | the same, with the 16 CMFB devices left matched | 100 (84 drawn) | 54 ps | 214 ps | 19.7 µA | 36% | 1 (seed 11) |
 | the same, with the common mode set through the sinks | 88 | 28 ps | 98 ps | 19.2 µA | 40% | 0 |
+| code reference and legs as degenerated 1-fin units, shifter tails degenerated alike | 158 | 5.9 ps | 15.9 ps | 18.3 µA | 12% | 0 |
 
-The specification allows 15 ps of static phase error, so the pump alone is still far over it (worst seed 9). The last row starts the lines at VDD/2. An earlier run of the same pump without that start gave 49 ps and 173 ps, because this pump sets the line common mode only while it switches, and the lines started wherever leakage put them. The last row took 306 CPU seconds for 20 seeds.
+The specification allows 15 ps of static phase error. With the unit code legs the pump alone gives a mean of 0.8 ps and a worst seed (seed 4) of 15.9 ps, just over it, where the pump before gave 98 ps (seed 9). The last row starts the lines at VDD/2. An earlier run of the same pump without that start gave 49 ps and 173 ps, because this pump sets the line common mode only while it switches, and the lines started wherever leakage put them. The fourth row took 306 CPU seconds for 20 seeds and the last row 720 s, because the pump holds 70 more transistors.
 
 ## What sets the offset
 
@@ -29,10 +30,26 @@ At tt, code 30, with the lines forced 0.25 V apart, the pump sources 17.7 µA an
 
 The loop bench at tt (matched devices, with this pump and the resistor-charged window) still locks: phase error 0.78 ps, spur -92.8 dBc, 2.37 mW, frequency error 32 ppm, band 11 and code 31. It took 2357 CPU seconds on a shared machine, against 1334 s for the first loop run alone. The loop deck now holds 453 transistors against 424.
 
+## Unit code reference
+
+The code legs, the reference that takes ibcp and the tails of the level shifters and the replica all hang on one gate line, so they must be degenerated together. The reference is now 16 one-fin units in parallel and leg k is 2^k of the same units, each with 160 kΩ to ground (0.1 V at the 0.625 µA unit current). In weak inversion a 15 mV offset then moves a unit by about 11% instead of 45%. At code 30 the legs hold 30 units against 16 in the reference, so the leg ratio should spread by about 3.5%. The five 16-fin tails (Nsb1 to Nsb4, Nsbr) keep one instance each with 10 kΩ, the same 0.1 V at 10 µA, so they stay at 10 µA on the raised gate line. Their own offsets fall to about 11% as well, which also steadies the shifted switch drive.
+
+The lift follower and its bias (Nlift, Nliftb) are removed and the reference units are diode-connected on ibcp. The degeneration raises ibcp to the leg drain level by itself (0.34 V on ibcp against 0.34 V on the largest leg at tt), and ibcp falls from 0.50 to 0.37 V at ss, which leaves the bias block's ibcp source 0.29 V instead of 0.17 V.
+
+| Corner | ibcp | Code 30, source / sink | Code 63, source / sink |
+|---|---|---|---|
+| tt | 0.341 V | 18.6 / 18.5 µA | 37.0 / 37.4 µA |
+| ss | 0.373 V | 15.4 / 15.0 µA | 31.1 / 24.7 µA |
+| ff | 0.296 V | 23.8 / 24.2 µA | 46.2 / 49.1 µA |
+
+These are operating points of the pump cell alone with the lines forced to VDD/2, UP asserted and 10 µA/rscale into ibcp. At ss ibcp is 8.3 µA, so code 63 is nominally 32.8 µA there and 34 µA cannot be reached at ss with this reference. The sink side at ss (24.7 µA) is still short, as it was before (23.9 µA), because the sink reference runs out of headroom at code 63.
+
+With the legs averaged, the offset run gives an Icp spread of 12%, with seed 2 lowest at 11.9 µA. The remaining spread should come mostly from the source and sink mirrors (NPref against NPus, and the NPmir, Nref and Nus chain), whose units drop only 40 mV at code 30 and leave about 20% a unit. Two sums of eight such units differ by about 10%, which is the size of what is left. The seed 9 idle current of the earlier runs no longer shows as a large offset (5.7 ps), which points to one of the single vbr devices (a shifter tail or a leg) as its cause, but we did not isolate the device.
+
 ## Still to do
 
+- Raise the degeneration of the source and sink units and their references, or split them further, to bring Icp from 12% to the 3% asked. The source unit has 0.12 V left at a 0.46 V line at ss, so more degeneration must come with a lower line common mode or more fins per unit.
 - Drive the line switches with more than the CML swing, with separate shifters for the PMOS and NMOS pairs, so that an off switch passes well under a thousandth.
-- Build the code legs and Nbias from degenerated unit instances. The level shifters, the replica and the lift now share vbr with Nbias, so they need a reference of their own first. We tried degenerating Nbias and the legs together (0.1 V at 0.625 µA a fin), and every other vbr device then carried many times its current and the switch pairs stopped steering.
 - Make the detector's latches survive mismatch (see the note on the detector latches), because the offset run with every device drawn mostly fails there.
 
-Runs: `bafra.offset.offset_run` at tt with the device list cut to the pump (`n.xpump.*`), seeds 1 to 20, once for each row of the table. The op figures come from a one-cell operating-point deck. Nothing here was run at ss or ff with mismatch.
+Runs: `bafra.offset.offset_run` at tt with `ramp=True` and the device list cut to the pump (`n.xpump.*`), seeds 1 to 20, once for each row of the first table. The op figures come from a one-cell operating-point deck. Nothing here was run at ss or ff with mismatch, and the loop bench was not rerun with the unit code legs.
