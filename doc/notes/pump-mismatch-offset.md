@@ -44,7 +44,7 @@ The lift follower and its bias (Nlift, Nliftb) are removed and the reference uni
 
 These are operating points of the pump cell alone with the lines forced to VDD/2, UP asserted and 10 µA/rscale into ibcp. At ss ibcp is 8.3 µA, so code 63 is nominally 32.8 µA there and 34 µA cannot be reached at ss with this reference. The sink side at ss (24.7 µA) is still short, as it was before (23.9 µA), because the sink reference runs out of headroom at code 63.
 
-The pump testbench at tt (`make dev BENCH=pump_tb CORNER=tt`, matched devices) gives a code sweep within 1% of code x ibcp/16 up to code 32 and 37.0 / 37.4 µA at code 63. A 50 ps UP pulse at code 30 delivers 0.92 fC differentially, a 50 ps overlap of UP and DN 0.3 aC, and the lock-like power at code 30 is 124 µW. The testbench took over 25 CPU minutes, and its ss and ff runs were not made.
+The pump testbench at tt (`make dev BENCH=pump_tb CORNER=tt`, matched devices) gives a code sweep within 1% of code x ibcp/16 up to code 32 and 37.0 / 37.4 µA at code 63. A 50 ps UP pulse at code 30 delivers 0.92 fC differentially, a 50 ps overlap of UP and DN 0.3 aC, and the lock-like power at code 30 is 124 µW. The common-mode step of the same run moves only from -50 to -48.5 mV in 300 ns, so its 5 mV and 1 mV settling measurements fail and the bench reports a failure. That agrees with the 15 µs estimate above for correction through the overlap alone. We did not rerun the pump before this change on the testbench to confirm it failed the same way. The testbench took over 25 CPU minutes, and its ss and ff runs were not made.
 
 With the legs averaged, the offset run gives an Icp spread of 12%, with seed 2 lowest at 11.9 µA. The remaining spread should come mostly from the source and sink mirrors (NPref against NPus, and the NPmir, Nref and Nus chain), whose units drop only 40 mV at code 30 and leave about 20% a unit. Two sums of eight such units differ by about 10%, which is the size of what is left. The seed 9 idle current of the earlier runs no longer shows as a large offset (5.7 ps), which points to one of the single vbr devices (a shifter tail or a leg) as its cause, but we did not isolate the device.
 
