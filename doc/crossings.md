@@ -50,9 +50,9 @@ Every run is a make target of its own and writes its output, error output and a 
 make -j2 block-corners BLOCK_BENCHES="bias_tb divider_tb filter_tb quadbuf_tb receiver_tb ring_steer_cold ring_start ring_drift"
 ```
 
-## Results
+## First results
 
-Every figure is from the schematic: the leaf cells and netlists of commit 0964278, which this branch leaves unchanged, with wire loads. The runs were made once by `make block-corners` with the bench list above (64 runs, 61 passed), and the three long benches were run at tt alone by the runner that `make dev` calls (`python3 -m bafra.devbench run BENCH --corner tt`). The wall time of each single-threaded run at tt, which is close to its CPU time, is given in the last table.
+Every figure in this section is from the schematic: the leaf cells and netlists of commit 0964278, before the ring, buffer, divider, bias, detector and pump changes that followed it, with wire loads. The runs were made once by `make block-corners` with the bench list above (64 runs, 61 passed), and the three long benches were run at tt alone by the runner that `make dev` calls (`python3 -m bafra.devbench run BENCH --corner tt`). The wall time of each single-threaded run at tt, which is close to its CPU time, is given in the last table.
 
 ### One figure per block
 
@@ -140,6 +140,6 @@ Every figure is from the schematic: the leaf cells and netlists of commit 096427
 
 ## Not run
 
-- The vco bench and `benches/startup.py` were not run at any crossing. The start-up bench is not on this branch yet, so `make crossings` records it as failed until it lands.
+- The vco bench and `benches/startup.py` were not run at any crossing in this first run.
 - `pfd_tb` (8 minutes), `pump_tb` (8.5 minutes) and `ring_tb` (17 minutes) were run at tt alone, being over the 5 CPU minutes allowed for this run. `make crossings` runs `pfd_tb` and `pump_tb` at every crossing.
 - No mismatch was drawn in any of these runs, apart from the single-device offsets that `quadbuf_tb` applies itself.
