@@ -133,7 +133,7 @@ The first loop was read as built, with its logs. Each case below names the run t
    * - L4
      - The pump's weak-inversion sources and sinks turned 15 mV into about 45% of their current, and the window flag tripped at 14 ps at one corner.
      - blocks static_phase_error, risks lock
-     - Sources, sinks and references are built from degenerated units (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``).
+     - Sources, sinks, the code reference and the code legs are built from degenerated units, which brings the pump-only offset to 5.9 ps sigma and 15.9 ps worst over 20 seeds at tt and Icp to 12% sigma (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``). With every device drawn, one detector flop still stays set in 10 of 20 seeds at tt, although resistors beside the flop loads and unit tails raised the working seeds from 3 (``doc/notes/pfd-latch-mismatch.md``). The static phase error and lock rows stay open until the flops clear in every seed.
      - detector bench, trip points at every corner as the project rows ``window_trip_up`` and ``window_trip_down``; offset run of 20 seeds inside the loop bench, with ``offset_seeds`` as a project row.
    * - L5
      - fb dipped at every clock edge inside its high phase.
@@ -186,7 +186,7 @@ Review of the corners plan
    * - V3
      - The devices that set Icp run at weak-inversion density, so Icp moves by tens of percent a part while the trim measures only the oscillator gain.
      - blocks model_agreement, risks bandwidth rows
-     - The pump reference's OTA, pass device and source are degenerated unit banks (``doc/notes/bias-pump-reference-offsets.md``). The pump's code legs are still single devices.
+     - The pump reference's OTA, pass device and source, the ring's constant-gm core and its output sources, and the pump's code reference and legs are degenerated unit banks (``doc/notes/bias-pump-reference-offsets.md``, ``doc/notes/bias-ring-reference-offsets.md``, ``doc/notes/pump-mismatch-offset.md``). Over 20 seeds at tt ibring spreads 3.5% (50% before) and ibcp 5.1%, and the pump's own Icp 12% (40% before). The source and sink mirrors still carry most of the pump's share.
      - offset run prints the pump current of every seed; the project rows ``seed_bandwidth_low``, ``seed_bandwidth_high`` and ``seed_phase_margin``.
    * - V5
      - .ic applies only at time zero, so ring and divider states cannot be set after a supply ramp.
