@@ -126,7 +126,7 @@ Every figure in this section is from the schematic: the leaf cells and netlists 
 | pump_tb | 508 |
 | ring_tb | 1039 |
 
-## Findings
+## Findings of the first run
 
 - Every block that ran keeps working at every corner and crossing. No run lost its operating point, ff_cold included, and the bias current reaches 90% within 0.94 µs of the start of the 1 µs supply ramp everywhere.
 - Icp·R, which the bias block makes as V/R with a resistor of the filter's kind, moves from -8.2% (ss_fast_rc) to +8.6% (ff_slow_rc) about its tt value, and by -6.5% and +6.8% at ss and ff. The bandwidth budget (BAFRA architecture, Budgets) allows 5% for pump and resistor tracking, and only ff_hot_low (-4.9%) stays inside that allowance.
@@ -138,8 +138,26 @@ Every figure in this section is from the schematic: the leaf cells and netlists 
 - The bias block gives ibring = 24.6 µA at ss and 72.5 µA at ff, while the ring benches assume 40 µA/rscale (33.3 and 50 µA). Ring figures from `benches/dev` therefore read high at ss and low at ff against the whole oscillator, which the vco bench measures with the bias block in place.
 - `ring_start` fails at ss, ss_hot and ff_slow_rc because its 6 ns window holds only 13 of its 16 periods at 2.3 GHz. The ring itself runs there. This is a limit of the bench, not of the circuit.
 
-## Not run
+## Not run in the first run
 
 - The vco bench and `benches/startup.py` were not run at any crossing in this first run.
 - `pfd_tb` (8 minutes), `pump_tb` (8.5 minutes) and `ring_tb` (17 minutes) were run at tt alone, being over the 5 CPU minutes allowed for this run. `make crossings` runs `pfd_tb` and `pump_tb` at every crossing.
 - No mismatch was drawn in any of these runs, apart from the single-device offsets that `quadbuf_tb` applies itself.
+
+## Second run, after the corner and mismatch changes
+
+`make -j3 crossings` was started on the netlists of commit ec63add: the ring with band-scaled steering and a split switching tail, the retimed divider, the AC-coupled quadrature buffer, the bias block with unit-bank references, and the first unit pump with the window delay on a resistor. The detector flop loads (877398c) and the pump's unit code legs (a2e3cff) came later and are not in these runs. The run was stopped after the ss_hot, ff_cold and ff_hot_low crossings of the block testbenches, to leave the machine to the sign-off run, so ss_fast_rc, ff_slow_rc, the start-up bench and the vco bench at every crossing were not run by it. The start-up bench was run at all five crossings by hand with the same bias block, and every one started (`doc/notes/bias-ring-reference-offsets.md`).
+
+| Block | Bench | Figure | ss_hot | ff_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| bias | bias_tb | ibring, ibcp after a restart (µA) | 42.7, 7.99 | 41.2, 13.2 | 65.1, 12.0 |
+| divider | divider_tb | right N and ckcnt (of 10) | 10 | 10 | 10 |
+| filter | filter_tb | forced dV (V) | -0.190 | -0.210 | -0.190 |
+| detector | pfd_tb | hold clears UP, DN and window | yes | yes | stopped at 3.3 ns ("timestep too small") |
+| pump | pump_tb | common-mode step settles to 5 mV | no (measure out of window) | not run | no (measure out of window) |
+| quadbuf | quadbuf_tb | failures | 0 | 0 | 0 |
+| receiver | receiver_tb | delay rise, fall (ps) | 10.2, 10.4 | 6.3, 6.5 | 7.1, 7.3 |
+| ring | ring_steer_cold | band 16 at dV -0.25, 0, +0.25 (GHz) | 2.27, 2.40, 2.81 | 5.34, 5.58, 6.95 | 5.41, 5.64, 6.14 |
+
+- The pump testbench's common-mode step from -50 mV does not settle to 5 mV within its 300 ns, at tt too, because the unit pump corrects its common mode only through the UP and DN overlap (`doc/notes/pump-mismatch-offset.md`). It stays open in `signoff/pending`.
+- The detector testbench stopped on "timestep too small" at ff_hot_low. It was not looked into.
