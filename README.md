@@ -18,23 +18,40 @@ BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 3528465, with an empty HOME; `build/signoff/bafra/report.json` and each bench's `command.log`). Later commits change documents, plus one that drops an unread per-run CPU figure from the bench code. No figure here comes from a model, which is not built yet. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and 125 C with passives 20% high, ff is 0.735 V and -40 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit df7f11e with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`). Later commits change documents and `signoff/pending` only. No figure comes from a model except the loop bandwidth over the offset seeds, which the open-loop gain computes from measured pump currents and oscillator gain. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.29 GHz | 1.09 GHz | no run (operating point) |
-| range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.38 GHz | 4.53 GHz | no run (operating point) |
-| band_overlap (vco.overlap_pct) | at least 5% | 6.6% | 3.5% (unmet) | no run (operating point) |
-| lock_typical, lock (loop.locked) | 1 | 1 | 1 | no run (operating point) |
-| static_phase_error (loop.phase_error_ps) | at most 15 ps | 0.18 ps | 3.5 ps | no run |
-| reference_spur (loop.spur_dbc) | at most -35 dBc | -100 dBc | -77 dBc | no run |
-| power (loop.power_mw) | at most 20 mW | 2.38 mW | | |
+| range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.19 GHz | 0.81 GHz | 2.07 GHz |
+| range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.84 GHz | 4.88 GHz | 9.65 GHz |
+| band_overlap (vco.overlap_pct) | at least 5% | 16.3% | 19.0% | 6.7% |
+| divider_count (vco.divider_ok) | 1 | 1 | 1 | 0 (band 0, unmet) |
+| counter_count (vco.count_ok) | 1 | 1 | 1 | 1 |
+| trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.6 | 16.1 to 23.5 | 25.4 to 28.6 |
+| quadrature (quad.error_deg) | at most 3 degrees | 5.5 (unmet) | 33.7 (unmet) | 5.6 (unmet) |
+| quadrature_seeds (quad.seeds) | at least 20 | 20 | 20 | 20 |
+| window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 29.0 ps | 43.0 ps (unmet) | 19.8 ps (unmet) |
+| window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 26.8 ps | 36.8 ps | 21.5 ps |
+| startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | no figure (run stopped) | 1, 1 | 1, 1 |
+LOOPROWS
 
-The loop bench also prints the measured reference step (`step_ps`, 50.0 ps at tt and ss), the preset it chose (band 11 and pump code 31 at tt, band 19 and code 63 at ss) and its CPU time (`cpu_s`, 29 minutes at tt and 27 at ss with the other benches running beside it, 22 minutes alone in the last step of the bring-up in `doc/bringup.md`). The vco bench took 23 minutes of CPU at tt in two worker processes. The sign-off run took 30 minutes on 8 cores. Matched devices only: the static phase error has no mismatch in it yet. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
+The quad bench prints the mean and sigma of each spacing: at tt the sigmas are 1.7 to 2.6 degrees and at ff 2.3 to 2.6, with the buffers' first and output stages carrying 83% of the variance at tt and the ring tails 42% at ff. At ss one seed runs its ring at 2.0 GHz in the chosen band, and the other 19 stay within 8.6 degrees. The matched part is within 0.2 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds: ibring 4.7% at ss and 2.3% at ff, ibcp 4.8% and 4.5%.
 
-![Tuning curves at tt](doc/plots/tuning_tt.png) ![Lock transient at tt](doc/plots/lock_tt.png)
+CPU time of each bench (`cpu_s`, seconds, in the same run with eight benches sharing the 8 cores):
 
-The plots are made by `python3 -m bafra.plots` from the vco and loop run folders at tt of the same sign-off run (`make plots` makes them afresh).
+| Bench | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| vco | 1713 | 2270 | 2026 | 600 |
+| quad | 1142 | 810 | 1006 | 600 |
+| detector | 370 | 375 | 330 | 600 |
+| startup | stopped | 262 | 310 | 600 |
+LOOPCPU
+
+Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
+
+![Tuning curves at the three corners](doc/plots/tuning.png)
+
+The plot is made by `make plots` (`python3 -m bafra.plots`) from the vco run folders of the same sign-off run.
 
 ## Running it
 
