@@ -118,7 +118,7 @@ The first loop was read as built, with its logs. Each case below names the run t
    * - L1
      - No oscillator or loop run at -40 C got past its first time point ("timestep too small", named at xbias.vgn).
      - blocks every row at ss
-     - The bias core was not the cause. In a failed run every node reads NaN and the node named is only the first of the deck. Newton's iteration fails at -40 C, started by the partial divider .ic, and the BSIM-CMG devices have no step limiting (``doc/notes/bias-cold-operating-point.md``). The oscillator runs now set every held divider node, which converges at ss. The detector and offset runs start from a supply ramp with ``uic`` at every corner.
+     - The bias core was not the cause. In a failed run every node reads NaN and the node named is only the first of the deck. Newton's iteration fails at -40 C, started by the partial divider .ic, and the BSIM-CMG devices have no step limiting (``doc/notes/bias-cold-operating-point.md``). The oscillator runs now set every held divider node, which converges at ss on matched devices (vco and quad benches). The detector bench starts from a supply ramp with ``uic``, and the offset run falls back to one where its operating point fails. Still open: with the worst seed's offsets the loop bench's forced oscillator run at ss finds no operating point, and the loop run at ff stops at 0.1 ns at node ref (``signoff/pending``).
      - ``startup`` bench at every corner (a supply ramp from 0 V with pd low, ``bias_started`` and ``ring_started``); vco, quad, detector and loop benches at ss; the crossings run.
    * - L2
      - The oscillator gain fell with the band, so the pump trim ran out of range at ss.
@@ -139,7 +139,7 @@ The first loop was read as built, with its logs. Each case below names the run t
      - fb dipped at every clock edge inside its high phase.
      - blocks lock
      - fb leaves the divider from a static master-slave flip-flop on the falling clock edge (``doc/notes/divider-fb-glitch.md``).
-     - vco bench counts fb and ckcnt at 0.2, 0.5 and 0.8 of VDD at both ends of every band, as the project rows ``divider_count`` and ``counter_count``.
+     - vco bench counts fb and ckcnt at 0.2, 0.5 and 0.8 of VDD at both ends of every band, as the project rows ``divider_count`` and ``counter_count``. Both hold at tt and ss; at ff the one whole fb interval of band 0 at dV = -0.25 V holds 7.07 ring periods, which stays open.
    * - L6
      - The vco and loop benches took 18 to 34 CPU minutes a corner.
      - risks every landing
@@ -159,7 +159,7 @@ The first loop was read as built, with its logs. Each case below names the run t
      - The reference step was read on top of the start-up tail.
      - blocks model_agreement
      - The loop starts with its reference edges placed where this part's feedback will sit, from a run of the same oscillator start and the offset run's zero-charge offset, and the step comes at 150 ns.
-     - loop bench ``prestep_residue_ps``, a project row of at most 1 ps.
+     - loop bench ``prestep_residue_ps``, a project row of at most 1 ps, printed only for a part that locks; open while the worst part does not.
 
 Review of the corners plan
 --------------------------
