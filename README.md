@@ -18,7 +18,7 @@ BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit df7f11e with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`). Later commits change documents and `signoff/pending` only. No figure comes from a model except the loop bandwidth over the offset seeds, which the open-loop gain computes from measured pump currents and oscillator gain. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit df7f11e with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`). Later commits change documents, `signoff/pending` and the loop bench's run limit only. No figure comes from a model except the loop bandwidth over the offset seeds, which the open-loop gain computes from measured pump currents and oscillator gain. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -33,7 +33,8 @@ Figures are from the schematic (leaf cells and netlists as committed, with wire 
 | window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 29.0 ps | 43.0 ps (unmet) | 19.8 ps (unmet) |
 | window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 26.8 ps | 36.8 ps | 21.5 ps |
 | startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | no figure (run stopped) | 1, 1 | 1, 1 |
-LOOPROWS
+| lock_typical, lock (loop.locked) | 1 | no figure (the run hit its 60-minute limit) | no figure (stopped in the preset) | no figure (stopped at 0.1 ns) |
+| static_phase_error, reference_spur, power (loop) | 15 ps, -35 dBc, 20 mW | no figure | no figure | no figure |
 
 The quad bench prints the mean and sigma of each spacing: at tt the sigmas are 1.7 to 2.6 degrees and at ff 2.3 to 2.6, with the buffers' first and output stages carrying 83% of the variance at tt and the ring tails 42% at ff. At ss one seed runs its ring at 2.0 GHz in the chosen band, and the other 19 stay within 8.6 degrees. The matched part is within 0.2 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds: ibring 4.7% at ss and 2.3% at ff, ibcp 4.8% and 4.5%.
 
@@ -45,7 +46,9 @@ CPU time of each bench (`cpu_s`, seconds, in the same run with eight benches sha
 | quad | 1142 | 810 | 1006 | 600 |
 | detector | 370 | 375 | 330 | 600 |
 | startup | stopped | 262 | 310 | 600 |
-LOOPCPU
+| loop | over 3600 (stopped at the run limit) | stopped | stopped | 1800 |
+
+The loop bench ran the offset run at every corner: 9, 11 and 9 of the 20 seeds at tt, ss and ff leave one detector flop set, so the worst part is one that cannot lock (seed 5 at every corner). At tt its whole-loop run was still going when the bench reached its 60-minute run limit, which is now 150 minutes. At ss the preset's forced oscillator run found no operating point with that part's offsets, and at ff the loop run stopped at 0.1 ns on a time step at the reference input (`doc/notes/loop-worst-seed.md`). The last sign-off line of that run was `SIGNOFF FAIL`, because the rows that failed for the first time there (power, startup_bias, startup_ring, divider_count and seed_phase_margin) were listed in `signoff/pending` only after it.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
