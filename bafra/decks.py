@@ -1,6 +1,7 @@
 """ngspice decks for the BAFRA benches: includes, stimulus, runs and their checks."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -104,6 +105,21 @@ def clock_pwl(frequency, stop, vdd, edge=30e-12, delay_at=None, delay=0.0, first
         cycle += 1
     points.append((stop, 0.0))
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def smooth_clock(frequency, vdd, first, delay_at=None, delay=0.0, width=0.03):
+    """B-source expression of a CMOS clock with smooth edges, rising first at first and late by delay after delay_at.
+
+    A PWL edge's corners into the 200 ohm reference input stopped the settling run on 'timestep too small'
+    at steps over 5 ps. The delay is applied in the low half-cycle after delay_at, where the clock is flat.
+    """
+    period = 1.0 / frequency
+    phase = f"{frequency:.9g}*(time-{first:.9g})"
+    if delay_at is not None:
+        cycles = math.ceil((delay_at - first) / period)
+        shift = first + (cycles - 0.25) * period
+        phase += f"-{frequency * delay:.9g}*0.5*(1+tanh((time-{shift:.9g})/{period / 20:.6g}))"
+    return f"{vdd:.6g}*(0.5+0.5*tanh(sin(2*pi*({phase}))/{width:g}))"
 
 
 def run(deck_text, folder, name):

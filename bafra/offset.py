@@ -12,7 +12,7 @@ PERIOD = 1 / FREF
 EDGE = 30e-12
 SETTLE_CYCLES = 2
 RAMP_CYCLES = 6  # after a supply ramp the bias and the line common mode need longer
-STEPS = (-8e-12, 0.0, 8e-12)  # feedback lag, one reference cycle each
+STEPS = (-8e-12, 8e-12)  # feedback lag, one reference cycle each
 STEP = 1e-12
 MAX_STEP = 5e-12
 RAMP = 0.2e-9  # supply ramp where the operating point is not found
@@ -154,39 +154,29 @@ def zero_charge_offset(offsets, charges):
     return -intercept / slope
 
 
-def steady_current(time, current, start, stop):
-    time, current = measure._waveform(time, current)
-    return measure.average_power(time, current, 1.0, start, stop)
-
-
 def seed_figures(waves, vdd, lags):
-    """Zero-charge offset at the detector inputs and at the clock pins, and the pump current, from one run."""
+    """Zero-charge offset at the detector inputs and at the clock pins, and the pump current, from one run.
+
+    The pump current is the slope of each cycle's charge against the lag at the detector inputs, the gain
+    that the loop sees.
+    """
     time = waves["time"]
-    differential = waves["i(vlines)"]
     reference, _ = edge_times(lags)
-    if None not in lags:
-        raise OffsetError("the schedule drops no feedback edge, so UP is never held")
-    held = lags.index(None)
-    starts = [reference[index] for index in range(held - len(STEPS), held)]
-    charges = cycle_charges(time, differential, starts)
+    starts = reference[-len(STEPS):]
+    charges = cycle_charges(time, waves["i(vlines)"], starts)
     inputs = cycle_offsets(measure.crossings(time, waves["refd"]), measure.crossings(time, waves["fbd"]), starts)
     pins = cycle_offsets(measure.crossings(time, waves["v(ref)"], vdd / 2),
                          measure.crossings(time, waves["v(fb)"], vdd / 2), starts)
-
-    # Pump current with UP held through the cycle whose feedback edge is dropped, less the idle
-    # current of the cycle before, read after its pulse
-    span = PERIOD / 2
-    idle = steady_current(time, differential, reference[held - 1] + PERIOD / 5, reference[held - 1] + PERIOD / 5 + span)
-    steady = steady_current(time, differential, reference[held] + PERIOD / 5, reference[held] + PERIOD / 5 + span)
-    figures = {"icp_ua": float(steady - idle) * 1e6, "slope_ua": float(np.polyfit(inputs, charges, 1)[0]) * 1e6}
+    slope = float(np.polyfit(inputs, charges, 1)[0])
+    figures = {"icp_ua": slope * 1e6}
 
     # A part whose charge does not rise with the lag has no zero crossing; it is kept as a failing seed
     try:
         figures["offset_ps"] = float(zero_charge_offset(inputs, charges)) * 1e12
         figures["pin_offset_ps"] = float(zero_charge_offset(pins, charges)) * 1e12
-        figures["works"] = abs(figures["offset_ps"]) <= FURTHEST * 1e12 and figures["icp_ua"] > 0
+        figures["works"] = abs(figures["offset_ps"]) <= FURTHEST * 1e12
     except OffsetError:
-        if np.polyfit(inputs, charges, 1)[0] > 0:
+        if slope > 0:
             raise
         figures |= {"offset_ps": float("nan"), "pin_offset_ps": float("nan"), "works": False}
     return figures
@@ -195,13 +185,13 @@ def seed_figures(waves, vdd, lags):
 # OFFSET RUN
 
 def schedule(ramp=False):
-    """Feedback lag of each reference cycle: settling, the swept lags, a dropped edge that holds UP, and one more."""
-    return [0.0] * (RAMP_CYCLES if ramp else SETTLE_CYCLES) + list(STEPS) + [None, 0.0]
+    """Feedback lag of each reference cycle: settling, then the swept lags."""
+    return [0.0] * (RAMP_CYCLES if ramp else SETTLE_CYCLES) + list(STEPS)
 
 
 def offset_deck(includes, vdd, seeds, code, names, ramp=False):
     lags = schedule(ramp)
-    stop = (len(lags) - 1) * PERIOD + PERIOD / 2
+    stop = len(lags) * PERIOD + PERIOD / 8
     lines = ["* BAFRA offset run: receivers, detector, pump and bias with seeded mismatch",
              *bench_lines(includes, vdd, code, lags, stop, ramp),
              ".options method=trap",
@@ -220,11 +210,10 @@ def offset_deck(includes, vdd, seeds, code, names, ramp=False):
 def offset_run(includes, folder, vdd, seeds, code=30, ramp=False):
     """For each seed: the zero-charge detector input offset (feedback less reference) and the pump current.
 
-    Returns a list of dict(seed, offset_ps, icp_ua, pin_offset_ps, slope_ua, works) in the order of seeds.
+    Returns a list of dict(seed, offset_ps, icp_ua, pin_offset_ps, works) in the order of seeds.
     The offset is read at the receiver outputs, where the loop bench reads its phase error, and
     pin_offset_ps at the receiver inputs. A seed whose pump charge does not rise with the feedback lag
-    has works False and NaN offsets. So has a seed whose zero crossing lies beyond FURTHEST, or whose
-    pump does not source with UP held. ramp starts every run from a supply ramp instead of an operating
+    has works False and NaN offsets. So has a seed whose zero crossing lies beyond FURTHEST. ramp starts every run from a supply ramp instead of an operating
     point. Raises decks.SimulationError or OffsetError on a failed run.
     """
     seeds = list(seeds)

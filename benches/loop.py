@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Loop bench: the offset run, then the whole transistor loop at N = 8 with the worst seed's mismatch and a 50 ps reference step."""
+"""Loop bench: the offset run, the worst seed's preset, the settling run with a fitted behavioural oscillator
+and ten reference cycles of the whole transistor loop, all at N = 8 with that seed's mismatch."""
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import decks, measure, mismatch, model, offset, oscillator, trim  # noqa: E402
+from bafra import behavioural, decks, measure, mismatch, model, offset, oscillator, trim  # noqa: E402
 
 N = 8
 FREF = 400e6
@@ -16,15 +18,29 @@ TARGET = N * FREF
 SETTLE = 150e-9
 STOP = 400e-9
 STEP_DELAY = 50e-12
-STEP = 5e-12
+STEP = 5e-12                # steps of 7 ps or more into a receiver edge stop ngspice, even without the ring
+FIRST_FEEDBACK = 1e-9
+TRANSISTOR_CYCLES = 10
+LAG = 40e-12                # feedback late against lock at the start of the transistor run
+CORRECTION_FLOOR = 10e-12   # a smaller phase error leaves the correction's sign to noise
+HOLD = 0.1e-9               # the detector is held at the start, as the sequencer releases it, so its latches start cleared
 LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
 SEEDS = range(1, 21)
 PROBE_BANDS = (8, 24)
-REFERENCE_EDGE = 30e-12
 OFFSET_CODE = 30
-TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 0 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
+TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 hold 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
+
+
+@dataclass
+class Preset:
+    band: int
+    dv: float
+    gain: float
+    fb_edge: float
+    trip: float
+    tuning: behavioural.Tuning
 
 
 def search_band(includes, folder, vdd, log, stand_ins, alters):
@@ -63,7 +79,7 @@ def search_band(includes, folder, vdd, log, stand_ins, alters):
 
 
 def preset(includes, folder, vdd, log, stand_ins, alters):
-    """Band, oscillator gain, lock voltage and divider phase of this part, measured with its own mismatch."""
+    """Band, tuning, lock voltage and divider phase of this part, measured with its own mismatch."""
     band, middle = search_band(includes, folder, vdd, log, stand_ins, alters)
     period = 1.0 / middle.frequency
     low, high = (oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, period=period,
@@ -74,74 +90,95 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
     gain = (high.frequency - low.frequency) / (2 * FORCE_DV)
     if gain <= 0:
         raise decks.SimulationError(f"band {band} has a gain of {gain:.3g} Hz/V")
+    tuning = behavioural.Tuning.through([-FORCE_DV, 0.0, FORCE_DV],
+                                        [low.frequency, middle.frequency, high.frequency])
 
-    # Lock voltage, piecewise linear through the three points
-    if TARGET >= middle.frequency:
-        dv = FORCE_DV * (TARGET - middle.frequency) / (high.frequency - middle.frequency)
-    else:
-        dv = -FORCE_DV * (middle.frequency - TARGET) / (middle.frequency - low.frequency)
+    # Lock voltage from the same fit that the settling run's oscillator follows
+    dv = tuning.voltage(TARGET)
 
-    # The divider's first edge from the same start as the loop run, at the lock voltage
+    # The divider's first edge from the same start as the transistor run, at the lock voltage
     locked = oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, period=1 / TARGET,
                                      trip=middle.trip, alters=alters)
     if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
     log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
-        f"{locked.feedback[0] * 1e12:.1f} ps")
-    return band, dv, gain, float(locked.feedback[0]), middle.trip
+        f"{locked.feedback[0] * 1e12:.1f} ps, f(dV) coefficients {tuning.coefficients}")
+    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning)
 
 
-def loop_deck(includes, vdd, band, code, dv, first_edge, trip, stand_ins, alters):
-    vcm = vdd / 2
+def reference_start(fb_edge, offset):
+    """First reference edge for a detector offset (feedback less reference) at the feedback edge given."""
+    period = 1 / FREF
+    return period / 4 + (fb_edge - offset - period / 4) % period
+
+
+def loop_deck(title, includes, vdd, part, code, reference, stop, max_step, start, alters, vectors):
+    vcm, dv = vdd / 2, part.dv
     rails = oscillator.rail
-    top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(band, 5)),
+    top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(part.band, 5)),
                      codes=" ".join(rails(bit) for bit in oscillator.bits(code, 6)),
                      divide=" ".join(rails(bit) for bit in oscillator.bits(N, 4)))
-    reference = decks.clock_pwl(FREF, STOP, vdd, edge=REFERENCE_EDGE, delay_at=SETTLE, delay=STEP_DELAY,
-                                first=first_edge)
-    lines = ["* BAFRA closed loop at N = 8", *includes,
+    lines = [f"* BAFRA {title}", *includes,
              f"Vdd vdd 0 {vdd}",
-             f"Vref source 0 PWL({reference})",
+             f"Bref source 0 V={{{reference}}}",
              "Rref source ref 200",
+             f"Vhold hold 0 PWL(0 {vdd} {HOLD:.3g} {vdd} {HOLD + 30e-12:.3g} 0)",
              top,
              *[f"Cload{index} {node} 0 {{10f*cscale}}" for index, node in enumerate(["ck0", "ck90", "ck180", "ck270"])],
              "Ccount ckcnt 0 {2f*cscale}",
              "Cwindow window 0 {1f*cscale}",
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ref", "ck0", "ck90", "ck180", "ck270", "ckcnt", "window"])],
-             *oscillator.start(vdd, "xbafra.xosc", stand_ins, outputs=("xbafra.fb", "ckcnt"), trip=trip),
-             *oscillator.bias_hint(vdd, "xbafra.xbias", stand_ins),
+             *start,
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
              ".options method=trap rshunt=1e12",
              ".control", *alters,
-             f"tran {STEP:.3g} {STOP:.4g} 0 {STEP:.3g}",
+             f"tran {STEP:.3g} {stop:.4g} 0 {max_step:.3g}",
              "set wr_singlescale", "set wr_vecnames",
              "let refd = v(xbafra.refp) - v(xbafra.refn)",
              "let fbd = v(xbafra.fbp) - v(xbafra.fbn)",
              "let dv = v(xbafra.vcp) - v(xbafra.vcn)",
              "let supply = -i(vdd)",
-             "wrdata loop.txt v(ref) refd fbd v(ck0) dv v(window) supply",
+             f"wrdata {title.split()[0]}.txt {vectors}",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def figures(folder, vdd, log):
-    waves = measure.read_wrdata(folder / "loop.txt")
+# SETTLING RUN
+
+def settling_run(includes, folder, vdd, part, code, offset_guess, alters):
+    """The loop with a behavioural oscillator and divider fitted to this part, every other block on transistors."""
+    own = [line for line in includes if not line.rstrip().endswith("oscillator.sp")]
+    if len(own) != len(includes) - 1:
+        raise decks.SimulationError("the includes name no single oscillator netlist to replace")
+    model = behavioural.oscillator(part.tuning, N)
+    start = [*oscillator.bias_hint(vdd, "xbafra.xbias"),
+             f".ic v(xbafra.xosc.theta)={behavioural.start_phase(part.tuning, N, FIRST_FEEDBACK):.9g}"]
+    reference = decks.smooth_clock(FREF, vdd, reference_start(FIRST_FEEDBACK, offset_guess), delay_at=SETTLE,
+                                   delay=STEP_DELAY)
+    kept = [line for line in alters if not line.split()[1].startswith("n.xbafra.xosc.")]
+    deck = loop_deck("settling run, behavioural oscillator and divider", [*own, *model], vdd, part, code,
+                     reference, STOP, STEP, start, kept,
+                     "v(ref) refd fbd v(xbafra.xosc.theta) dv v(window) supply")
+    decks.run(deck, folder, "settling")
+
+
+def settling_figures(folder, vdd, log):
+    waves = measure.read_wrdata(folder / "settling.txt")
     time = waves["time"]
     if time[-1] < STOP * 0.999:
-        raise decks.SimulationError(f"the loop run ended at {time[-1] * 1e9:.1f} ns")
+        raise decks.SimulationError(f"the settling run ended at {time[-1] * 1e9:.1f} ns")
     reference = measure.crossings(time, waves["refd"], 0.0, "rise")
     feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
-    output = measure.crossings(time, waves["v(ck0)"], vdd / 2, "rise")
+    output = behavioural.output_edges(time, waves["v(xbafra.xosc.theta)"], N)
     source = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise")
     decision = measure.lock_decision(reference, feedback, output, N, FREF, cycles=LOCK_CYCLES)
     start = STOP - LOCK_CYCLES / FREF
-    log(f"lock: {decision}")
+    log(f"settling run: {decision}")
 
     results = {
         "locked": 1 if decision["locked"] else 0,
-        "power_mw": measure.average_power(time, waves["supply"], vdd, start, STOP) * 1e3,
         "step_ps": measure.reference_step(source, 1 / FREF, SETTLE, SETTLE + 10 / FREF) * 1e12,
         "frequency_error_ppm": decision["frequency_error_ppm"],
         "slips": decision["slips"],
@@ -149,7 +186,7 @@ def figures(folder, vdd, log):
 
     # A part that does not lock has no settled offset or spur, so those rows stay unmeasured
     if not decision["locked"]:
-        return results
+        return results, None
     times, offsets = measure.phase_offsets(reference, feedback)
     before = offsets[(times > SETTLE - RESIDUE_SPAN) & (times < SETTLE)]
     if len(before) == 0:
@@ -158,6 +195,56 @@ def figures(folder, vdd, log):
         "phase_error_ps": measure.static_phase_error(reference, feedback, LOCK_CYCLES) * 1e12,
         "spur_dbc": measure.spur_dbc(output, FREF, start, STOP),
         "prestep_residue_ps": abs(float(np.mean(before)) - decision["mean_offset"]) * 1e12,
+    }, decision["mean_offset"]
+
+
+# TRANSISTOR RUN
+
+def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins):
+    """Ten reference cycles of the whole transistor loop, started in lock with the feedback LAG late."""
+    first = reference_start(part.fb_edge, settled + LAG)
+    stop = first + (TRANSISTOR_CYCLES + 0.5) / FREF
+    reference = decks.smooth_clock(FREF, vdd, first)
+    start = [*oscillator.start(vdd, "xbafra.xosc", stand_ins, outputs=("xbafra.fb", "ckcnt"), trip=part.trip),
+             *oscillator.bias_hint(vdd, "xbafra.xbias", stand_ins)]
+    deck = loop_deck("transistor run, ten reference cycles", includes, vdd, part, code, reference, stop, STEP,
+                     start, alters, "v(ref) refd fbd v(ck0) dv supply")
+    decks.run(deck, folder, "transistor")
+    return stop
+
+
+def transistor_figures(folder, vdd, stop, settled, log):
+    """Division count, the sign of each cycle's correction, and the supply power, from the transistor run."""
+    waves = measure.read_wrdata(folder / "transistor.txt")
+    time = waves["time"]
+    if time[-1] < stop * 0.999:
+        raise decks.SimulationError(f"the transistor run ended at {time[-1] * 1e9:.1f} ns")
+    period = 1 / FREF
+    reference = measure.crossings(time, waves["refd"], 0.0, "rise")
+    feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
+    output = measure.crossings(time, waves["v(ck0)"], vdd / 2, "rise")
+
+    # Count: N output edges between consecutive feedback edges, the first interval after the start left out
+    counts = [int(np.count_nonzero((output >= first) & (output < second)))
+              for first, second in zip(feedback[1:-1], feedback[2:])]
+
+    # Correction: across each detector pulse the control voltage moves with the sign of the phase error
+    times, offsets = measure.phase_offsets(reference, feedback)
+    signs = []
+    for edge, offset in zip(times, offsets):
+        error = offset - settled
+        if edge - period / 4 < time[0] or edge + period / 4 > time[-1] or abs(error) < CORRECTION_FLOOR:
+            continue
+        change = np.interp(edge + period / 4, time, waves["dv"]) - np.interp(edge - period / 4, time, waves["dv"])
+        signs.append(bool(np.sign(change) == np.sign(error)))
+    log(f"transistor run: counts {counts}, errors {[f'{(o - settled) * 1e12:.1f}' for o in offsets]} ps, "
+        f"right signs {signs}")
+
+    window = (reference[1], reference[-1]) if len(reference) >= 3 else (time[0], time[-1])
+    return {
+        "transistor_count_ok": int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == N for count in counts)),
+        "transistor_correction_ok": int(len(signs) >= TRANSISTOR_CYCLES // 2 and all(signs)),
+        "power_mw": measure.average_power(time, waves["supply"], vdd, *window) * 1e3,
     }
 
 
@@ -193,31 +280,32 @@ def main():
     expected_offset = worst["offset_ps"] * 1e-12 if worst["works"] else 0.0
 
     # WORST PART
-    cells = mismatch.subcircuits(mismatch.netlist_files(includes)[1:])
+    cells = mismatch.subcircuits(mismatch.netlist_files(includes))
     oscillator_names = mismatch.transistors(cells, ["Xosc oscillator", "Xbias bias"])
     alters = mismatch.alter_lines(mismatch.offsets(oscillator_names, worst["seed"]))
-    band, dv, gain, fb_edge, trip = preset(includes, folder, vdd, log, stand_ins, alters)
-    code = trim.code(N, gain)
-
-    # Reference edges placed where this part's feedback will sit in lock, so the run starts near it
-    period = 1 / FREF
-    first_edge = period / 4 + (fb_edge - expected_offset - REFERENCE_EDGE / 2 - period / 4) % period
+    part = preset(includes, folder, vdd, log, stand_ins, alters)
+    code = trim.code(N, part.gain)
     loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))
-    log(f"trim code {code}, first reference edge {first_edge * 1e12:.1f} ps, {len(loop_alters)} offsets")
+    log(f"trim code {code}, {len(loop_alters)} offsets")
 
-    decks.run(loop_deck(includes, vdd, band, code, dv, first_edge, trip, stand_ins, loop_alters), folder, "loop")
-    results = figures(folder, vdd, log)
+    # SETTLING AND TRANSISTOR RUNS
+    settling_run(includes, folder, vdd, part, code, expected_offset, loop_alters)
+    results, settled = settling_figures(folder, vdd, log)
+    settled = expected_offset if settled is None else settled
+    stop = transistor_run(includes, folder, vdd, part, code, settled, loop_alters, stand_ins)
+    results |= transistor_figures(folder, vdd, stop, settled, log)
 
-    results |= {"band": band, "pump_code": code, "preset_dv_mv": dv * 1e3, "gain_ghz_per_v": gain / 1e9,
-                "seed": worst["seed"], "seed_works": int(worst["works"]), "seeds_failing": len(runs) - len(working)}
+    results |= {"band": part.band, "pump_code": code, "preset_dv_mv": part.dv * 1e3,
+                "gain_ghz_per_v": part.gain / 1e9, "seed": worst["seed"], "seed_works": int(worst["works"]),
+                "seeds_failing": len(runs) - len(working)}
 
     # Spread over the seeds whose detector and pump work; with fewer than two there is none to print
     if len(working) >= 2:
         spread = offset.summary(runs)
         results |= {name: spread[name] for name in ("offset_mean_ps", "offset_sigma_ps", "offset_worst_ps",
                                                      "icp_mean_ua", "icp_sigma_pct")}
-        bandwidths, margins = seed_bandwidths(runs, code, gain, decks.corner_scales(corner))
+        bandwidths, margins = seed_bandwidths(runs, code, part.gain, decks.corner_scales(corner))
         results |= {"seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
                     "seed_pm_min_deg": min(margins)}
     results["cpu_s"] = decks.cpu_seconds()

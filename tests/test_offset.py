@@ -5,7 +5,6 @@ from bafra import offset
 from bafra.measure import MeasureError
 
 VDD = 0.7
-ICP = 18e-6
 SLOPE = 16e-6  # charge per second of lag
 STEP = 0.5e-12
 IDLE = 2e-9  # standing line current, which the offset must carry
@@ -24,28 +23,23 @@ def square(time, rises, high, low=0.0):
     return value
 
 
-def synthetic_waves(lags, zero_lag, icp=ICP, skew=0.0):
-    """A run whose pump charge is SLOPE * (lag - zero_lag) in each cycle and icp with UP held.
+def synthetic_waves(lags, zero_lag, slope=SLOPE, skew=0.0):
+    """A run whose pump charge is slope * (lag - zero_lag) in each cycle.
 
     skew delays the receiver outputs of the feedback against its pin, so the two offsets differ.
     """
     reference, feedback = offset.edge_times(lags)
-    stop = len(lags) * offset.PERIOD
+    stop = len(lags) * offset.PERIOD + offset.PERIOD / 8
     time = np.arange(0.0, stop, STEP)
     current = np.full_like(time, IDLE)
     pulse = 40e-12
     for start, lag in zip(reference, lags):
-        if lag is None:
-            continue
         window = (time >= start + 100e-12) & (time < start + 100e-12 + pulse)
-        current[window] += SLOPE * (lag + skew - zero_lag) / pulse
-    held = lags.index(None)
-    current[(time >= reference[held] + 80e-12) & (time < reference[held + 1])] += icp
-    rises = [rise for rise in feedback if rise is not None]
-    shifted = [rise + skew for rise in rises]
+        current[window] += slope * (lag + skew - zero_lag) / pulse
+    shifted = [rise + skew for rise in feedback]
     return {"time": time,
             "v(ref)": square(time, reference, VDD),
-            "v(fb)": square(time, rises, VDD),
+            "v(fb)": square(time, feedback, VDD),
             "refd": square(time, [rise + 10e-12 for rise in reference], 0.25, -0.25),
             "fbd": square(time, [rise + 10e-12 for rise in shifted], 0.25, -0.25),
             "i(vlines)": current}
@@ -57,30 +51,23 @@ def test_seed_figures_known_answer():
     assert figures["works"] is True
     assert figures["offset_ps"] == pytest.approx(3.0 - IDLE_SHIFT_PS, abs=0.05)
     assert figures["pin_offset_ps"] == pytest.approx(3.0 - IDLE_SHIFT_PS, abs=0.05)
-    assert figures["icp_ua"] == pytest.approx(18.0, rel=0.01)
-    assert figures["slope_ua"] == pytest.approx(16.0, rel=0.01)
+    assert figures["icp_ua"] == pytest.approx(16.0, rel=0.01)
 
 
 def test_seed_figures_negative_offset_and_receiver_skew():
     lags = offset.schedule()
-    figures = offset.seed_figures(synthetic_waves(lags, -5e-12, icp=9e-6, skew=2e-12), VDD, lags)
-    assert figures["offset_ps"] == pytest.approx(-5.0 - IDLE_SHIFT_PS, abs=0.05)
-    assert figures["pin_offset_ps"] == pytest.approx(-7.0 - IDLE_SHIFT_PS, abs=0.05)
+    figures = offset.seed_figures(synthetic_waves(lags, -5e-12, slope=9e-6, skew=2e-12), VDD, lags)
+    assert figures["offset_ps"] == pytest.approx(-5.0 - IDLE * 2.5e-9 / 9e-6 * 1e12, abs=0.05)
+    assert figures["pin_offset_ps"] == pytest.approx(-7.0 - IDLE * 2.5e-9 / 9e-6 * 1e12, abs=0.05)
     assert figures["icp_ua"] == pytest.approx(9.0, rel=0.01)
 
 
-def test_seed_figures_marks_a_broken_part():
+def test_seed_figures_marks_a_reversed_part():
     lags = offset.schedule()
-    waves = synthetic_waves(lags, 0.0)
-    reference, _ = offset.edge_times(lags)
-    held = lags.index(None)
-    time = waves["time"]
-    for index, lag in zip(range(held - 3, held), offset.STEPS):
-        waves["i(vlines)"][(time >= reference[index] + 100e-12) & (time < reference[index] + 140e-12)] -= 2 * SLOPE * lag / 40e-12
-    figures = offset.seed_figures(waves, VDD, lags)
+    figures = offset.seed_figures(synthetic_waves(lags, 0.0, slope=-SLOPE), VDD, lags)
     assert figures["works"] is False
     assert np.isnan(figures["offset_ps"])
-    assert figures["icp_ua"] == pytest.approx(18.0, rel=0.01)
+    assert figures["icp_ua"] == pytest.approx(-16.0, rel=0.01)
 
 
 def test_seed_figures_far_crossing_is_no_measurement():
@@ -90,13 +77,6 @@ def test_seed_figures_far_crossing_is_no_measurement():
     assert figures["offset_ps"] > 200.0
 
 
-def test_seed_figures_reversed_pump_current_is_no_part():
-    lags = offset.schedule()
-    figures = offset.seed_figures(synthetic_waves(lags, 2e-12, icp=-9e-6), VDD, lags)
-    assert figures["works"] is False
-    assert figures["icp_ua"] == pytest.approx(-9.0, rel=0.01)
-
-
 def test_seed_figures_after_a_ramp():
     lags = offset.schedule(ramp=True)
     assert lags[:offset.RAMP_CYCLES] == [0.0] * offset.RAMP_CYCLES
@@ -104,10 +84,10 @@ def test_seed_figures_after_a_ramp():
     assert figures["offset_ps"] == pytest.approx(1.0 - IDLE_SHIFT_PS, abs=0.05)
 
 
-def test_seed_figures_needs_a_held_cycle():
-    lags = [0.0] * 6
-    with pytest.raises(offset.OffsetError):
-        offset.seed_figures(synthetic_waves(offset.schedule(), 0.0), VDD, lags)
+def test_schedule_ends_with_the_swept_lags():
+    lags = offset.schedule()
+    assert lags[-len(offset.STEPS):] == list(offset.STEPS)
+    assert lags[:offset.SETTLE_CYCLES] == [0.0] * offset.SETTLE_CYCLES
 
 
 # ZERO CROSSING
