@@ -246,10 +246,10 @@ def worst_seed(results):
 
 
 def summary(results):
-    """Worst, mean and sigma of the working seeds' offsets, mean and sigma of the pump current, and failing seeds."""
+    """Worst, mean and sigma of the working seeds' offsets and pump currents, and the count of failing seeds."""
     working = [result for result in results if result.get("works", True)]
     offsets = np.array([result["offset_ps"] for result in working])
-    currents = np.array([result["icp_ua"] for result in results])
+    currents = np.array([result["icp_ua"] for result in working])
     if len(working) < 2:
         raise OffsetError("a spread needs at least two working seeds")
     worst = worst_seed(working)

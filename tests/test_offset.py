@@ -173,14 +173,14 @@ def test_worst_seed_either_order():
 
 def test_summary():
     results = [{"seed": 1, "offset_ps": 2.0, "icp_ua": 18.0}, {"seed": 2, "offset_ps": -4.0, "icp_ua": 20.0}]
-    figures = offset.summary(results + [{"seed": 3, "offset_ps": float("nan"), "icp_ua": 19.0, "works": False}])
+    figures = offset.summary(results + [{"seed": 3, "offset_ps": float("nan"), "icp_ua": -3.0, "works": False}])
     assert figures["seeds_failing"] == 1
     assert figures["offset_worst_ps"] == -4.0
     assert figures["offset_worst_seed"] == 2
     assert figures["offset_mean_ps"] == pytest.approx(-1.0)
     assert figures["offset_sigma_ps"] == pytest.approx(np.sqrt(18.0))
     assert figures["icp_mean_ua"] == pytest.approx(19.0)
-    assert figures["icp_sigma_pct"] == pytest.approx(100 * 1.0 / 19.0)
+    assert figures["icp_sigma_pct"] == pytest.approx(100 * np.sqrt(2.0) / 19.0)
 
 
 def test_seed_lines_reset_every_device():
