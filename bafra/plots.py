@@ -45,7 +45,7 @@ def tuning(runs, output):
 
 
 def lock(run, output):
-    waves = measure.read_wrdata(Path(run) / "loop.txt")
+    waves = measure.read_wrdata(Path(run) / "settling.txt")
     time = waves["time"]
     reference = measure.crossings(time, waves["refd"], 0.0, "rise")
     feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
@@ -53,7 +53,8 @@ def lock(run, output):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), dpi=100, sharex=True)
     top.plot(time * 1e9, waves["dv"] * 1e3, linewidth=0.6)
     top.set_ylabel("dV (mV)")
-    top.set_title(f"Lock transient, N = 8, corner {Path(run).name} (schematic)", fontsize=9)
+    top.set_title(f"Lock transient, N = 8, corner {Path(run).name}\n(settling run: behavioural oscillator, other blocks schematic)",
+                  fontsize=9)
     bottom.plot(edges * 1e9, offsets * 1e12, ".", markersize=2)
     bottom.set_ylabel("detector offset (ps)")
     bottom.set_xlabel("time (ns)")
