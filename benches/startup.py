@@ -30,12 +30,16 @@ KICK = {"p1": 0.05, "n1": 0.0}
 
 BIAS_LINE = "Xbias pd vcm vbn ibcp ibring vdd 0 bias"
 
+# Vectors of each run, with the bias figures' keys
+BIAS_VECTORS = {"i(vcp_meter)": "ibcp", "i(vring_meter)": "ibring", "v(vcm)": "vcm", "v(vbn)": "vbn"}
+RING_VECTORS = ["v(ck0)", "i(vring_meter)", "v(vbn)"]
+
 
 def supply(vdd, ramped):
     return f"Vdd vdd 0 pwl(0 0 {RAMP:.4g} {vdd})" if ramped else f"Vdd vdd 0 {vdd}"
 
 
-def loads(ring):
+def bench_loads(ring):
     """Power-down held low through a pin resistance, and the pump's reference input on ibcp.
 
     ibring ends in the ring's own bias cell, or in the oscillator where the ring runs.
@@ -63,32 +67,19 @@ def loads(ring):
 
 # DECKS
 
-def operating_point_deck(includes, vdd, alters=()):
-    lines = ["* BAFRA bias on a steady supply", *includes, supply(vdd, False), *loads(ring=False),
-             ".options rshunt=1e12",
-             ".control", *alters, "op",
-             "print i(vcp_meter) i(vring_meter) v(vcm) v(vbn)",
-             f"echo {decks.DONE}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def operating_point_analysis(alters=()):
+    return [".options rshunt=1e12"], [*alters, "op"], "print"
 
 
-def bias_ramp_deck(includes, vdd):
-    lines = ["* BAFRA bias started by a supply ramp", *includes, supply(vdd, True), *loads(ring=False),
-             ".options method=trap rshunt=1e12",
-             f".tran {BIAS_STEP:.3g} {BIAS_STOP:.4g} 0 {BIAS_STEP:.3g} uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata bias_ramp.txt i(vcp_meter) i(vring_meter) v(vcm) v(vbn)",
-             f"echo {decks.DONE}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def transient_analysis(step, stop, waves):
+    return ([".options method=trap rshunt=1e12", f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic"],
+            ["set wr_singlescale", "set wr_vecnames", "run"], f"wrdata {waves}")
 
 
-def ring_ramp_deck(includes, vdd):
-    lines = ["* BAFRA oscillator started by a supply ramp", *includes, supply(vdd, True), *loads(ring=True),
-             *[f".ic v(xosc.{node})={value}" for node, value in KICK.items()],
-             ".options method=trap rshunt=1e12",
-             f".tran {RING_STEP:.3g} {RING_STOP:.4g} 0 {RING_STEP:.3g} uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata ring_ramp.txt v(ck0) i(vring_meter) v(vbn)",
+def deck(title, includes, loads, start, analysis, vectors):
+    options, control, output = analysis
+    lines = [f"* BAFRA {title}", *includes, *loads, *start, *options,
+             ".control", *control, f"{output} {' '.join(vectors)}",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -97,10 +88,11 @@ def ring_ramp_deck(includes, vdd):
 
 def operating_point(includes, folder, vdd, alters=()):
     """ibcp, ibring, vcm and vbn of the steady-supply operating point."""
-    decks.run(operating_point_deck(includes, vdd, alters), folder, "bias_op")
+    decks.run(deck("bias on a steady supply", includes, [supply(vdd, False), *bench_loads(ring=False)], [],
+                   operating_point_analysis(alters), BIAS_VECTORS), folder, "bias_op")
     text = (folder / "bias_op.log").read_text(errors="replace")
     values = {}
-    for name, key in [("i(vcp_meter)", "ibcp"), ("i(vring_meter)", "ibring"), ("v(vcm)", "vcm"), ("v(vbn)", "vbn")]:
+    for name, key in BIAS_VECTORS.items():
         found = [line for line in text.splitlines() if line.strip().startswith(name + " =")]
         if not found:
             raise decks.SimulationError(f"{folder / 'bias_op.log'} prints no {name}")
@@ -109,18 +101,20 @@ def operating_point(includes, folder, vdd, alters=()):
 
 
 def bias_after_ramp(includes, folder, vdd):
-    decks.run(bias_ramp_deck(includes, vdd), folder, "bias_ramp")
+    decks.run(deck("bias started by a supply ramp", includes, [supply(vdd, True), *bench_loads(ring=False)], [],
+                   transient_analysis(BIAS_STEP, BIAS_STOP, "bias_ramp.txt"), BIAS_VECTORS), folder, "bias_ramp")
     waves = measure.read_wrdata(folder / "bias_ramp.txt")
     time = waves["time"]
     if time[-1] < BIAS_STOP * 0.999:
         raise decks.SimulationError(f"the bias ramp run ended at {time[-1] * 1e9:.1f} ns")
     window = time >= BIAS_STOP - BIAS_AVERAGE
-    return {key: float(np.mean(waves[name][window])) for name, key in
-            [("i(vcp_meter)", "ibcp"), ("i(vring_meter)", "ibring"), ("v(vcm)", "vcm"), ("v(vbn)", "vbn")]}
+    return {key: float(np.mean(waves[name][window])) for name, key in BIAS_VECTORS.items()}
 
 
 def ring_after_ramp(includes, folder, vdd):
-    decks.run(ring_ramp_deck(includes, vdd), folder, "ring_ramp")
+    kick = [f".ic v(xosc.{node})={value}" for node, value in KICK.items()]
+    decks.run(deck("oscillator started by a supply ramp", includes, [supply(vdd, True), *bench_loads(ring=True)], kick,
+                   transient_analysis(RING_STEP, RING_STOP, "ring_ramp.txt"), RING_VECTORS), folder, "ring_ramp")
     waves = measure.read_wrdata(folder / "ring_ramp.txt")
     time = waves["time"]
     if time[-1] < RING_STOP * 0.999:
