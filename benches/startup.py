@@ -42,7 +42,8 @@ def supply(vdd, ramped):
 def bench_loads(ring):
     """Power-down held low through a pin resistance, and the pump's reference input on ibcp.
 
-    ibring ends in the ring's own bias cell, or in the oscillator where the ring runs.
+    ibring ends in the ring's own bias cell, or in the oscillator where the ring runs. There fb carries
+    the input of its receiver (0.36 fF at tt), because a bare fb edge can stop the run.
     """
     lines = ["Vpd pdsource 0 0", "Rpd pdsource pd 200",
              BIAS_LINE,
@@ -57,10 +58,13 @@ def bench_loads(ring):
         divide_nodes = " ".join(oscillator.rail(bit) for bit in oscillator.bits(N, 4))
         lines += [f"Xosc vcp vcn {band_nodes} {divide_nodes} ck0 ck90 ck180 ck270 fb ckcnt vbn ringload vdd 0 oscillator",
                   *[f"Cload{index} {node} 0 {{10f*cscale}}" for index, node in enumerate(["ck0", "ck90", "ck180", "ck270"])],
-                  "Ccount ckcnt 0 {2f*cscale}"]
+                  "Ccount ckcnt 0 {2f*cscale}",
+                  "Cfb fb 0 {0.36f*cscale}"]
     else:
         lines.append(f"Xring_bias vcp vcn {band_nodes} ringload switch cross bn0 bn1 bn2 bn3 bn4 vdd 0 ring_bias")
     wires = ["pd", "vcm", "vbn", "ibcp", "ibring", "cpload", "pumpgate", "ringload"]
+    if ring:
+        wires += ["ck0", "ck90", "ck180", "ck270", "fb", "ckcnt"]
     lines += [f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(wires)]
     return lines
 
