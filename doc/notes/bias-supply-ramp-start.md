@@ -6,6 +6,7 @@ The start-up bench (`benches/startup.py`) shows that the bias cell and the ring 
 
 - vdd ramps from 0 V to the corner's supply in 20 ns. pd is held low through a 200 ohm pin resistance for the whole run.
 - ibcp ends in a copy of the pump's reference input (16-fin device, 4-fin lift follower and its one-fin load), through a 0 V meter. ibring ends in the ring's own bias cell, or in the whole oscillator in the ring run. vcp and vcn follow vdd/2 from controlled sources, so the ring sits at dV = 0.
+- In the ring run ck0 to ck270 carry 10 fF, ckcnt 2 fF and fb 0.36 fF for its receiver's input, and each of them also carries the 0.15 fF wire load. Without the fb and wire loads the run stopped at tt on an fb edge (see the note on the start-up ring run's stop at an fb edge).
 - The bias run lasts 400 ns with a 50 ps step and averages its last 20 ns. The ring run (oscillator at band 11, N = 8) lasts 32 ns with a 3 ps step, and its figures come from the last 6 ns.
 - Both transients use `uic`. The only start state is 50 mV on ring node p1 at time zero, which ngspice applies only then. It is the asymmetric kick, and the matched ring would otherwise start only from round-off.
 - The reference is the operating point of the bias run's own deck on a steady supply. bias_started is 1 when ibcp and ibring after the ramp are within 2% of it and vcm and vbn within 5 mV.
