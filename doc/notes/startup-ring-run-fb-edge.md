@@ -46,4 +46,14 @@ Each column is one run of `signoff sim signoff/bafra.toml startup --corner C` on
 | bias_devices | 164 | 164 | 164 |
 | cpu_s | 245 | 190 | 244 |
 
-Not run: the crossings, a step other than 3 ps, and bands other than 11. The vco and quad benches load fb with the wire load alone. Their occasional stops at a bias node may be the same failure, since the node named is only the first node of the deck, but they were not traced.
+The crossings were run with `python3 benches/startup.py --corner C` at the same commit, one run each.
+
+| Crossing | ibcp_ua | ibring_ua | bias_started | ring_started | frequency_ghz | cpu_s |
+|---|---|---|---|---|---|---|
+| ss_hot (ss, 0.665 V, 125 C, x1.2) | 7.927 | 44.267 | 1 | 1 | 2.1418 | 208 |
+| ff_cold (ff, 0.735 V, -40 C, x0.8) | 12.755 | 41.406 | 1 | 1 | 4.3636 | 238 |
+| ff_hot_low (ff, 0.665 V, 125 C, x0.8) | 12.004 | 66.884 | 1 | 1 | 4.5773 | 235 |
+| ss_fast_rc (ss, 0.665 V, -40 C, x0.8) | 10.560 | 43.397 | 1 | 1 | 4.4594 | 226 |
+| ff_slow_rc (ff, 0.735 V, 125 C, x1.2) | 8.935 | 44.643 | 1 | 1 | 2.1765 | 249 |
+
+Not run: bands other than 11. The vco and quad benches load fb with the wire load alone. Their occasional stops at a bias node may be the same failure, since the node named is only the first node of the deck, but they were not traced.
