@@ -13,7 +13,9 @@ Every run below is the ring deck that the bench wrote at tt (band 11, N = 8, 3 p
 | 0.15 fF wire load on ck0, ck90, ck180, ck270, fb and ckcnt | 32 ns | none | 0.39 V | 0.7203 V |
 | The same, and fb into a receiver cell as in the top netlist | 32 ns | none | 0.26 V | 0.7159 V |
 
-- With ngspice's debug output switched on, the failing run reports "non-convergence, node pd is nan" at every retry. The whole solution is not a number, and pd is only the first free node of the deck. With pd tied to its source the run stops at exactly the same time and names ibring instead. The pin resistance and the pd drive are therefore not the cause. pd itself stays within 0.9 mV of ground through the whole start (0.88 mV at 16 ns, from the current of Cstart), and it has no edge in this bench.
+The old deck was also run at other steps. At 3.5 ps it stopped at 27.3693 ns, in the same fb edge, naming ibring, and at 2.5 ps it ran through. The bench's new deck ran through at 2.5, 3 and 3.5 ps (2.9211, 2.9207 and 2.9202 GHz). So the stop depends on where the steps fall in an fb edge. The loads spread each edge over more steps, but three passing steps do not rule out a stop at another step or band, and the bench still fails loudly if one comes.
+
+- With ngspice's debug output switched on, the failing run reports "non-convergence, node pd is nan" at every retry. The whole solution is not a number, and the node named is only one of them. With pd tied to its source the run stops at exactly the same time and names ibring instead, and so does the old deck at 3.5 ps. The pin resistance and the pd drive are therefore not the cause. pd itself stays within 0.9 mV of ground through the whole start (0.88 mV at 16 ns, from the current of Cstart), and it has no edge in this bench.
 - The stop comes in the middle of fb's sixth falling edge, where fb fell from 0.702 V to 0.231 V in one 3 ps step. The five earlier falling edges passed. In the bench fb carried nothing but the drains of the retiming flip-flop's output inverter, so each edge took up to 0.54 V in one step and fb overshot the supply by up to 22 mV.
 - ck0 to ck270 and ckcnt also had no wire load. The bench listed wire loads only for the bias nets.
 - Every one of the 599 transistors, evaluated alone with its four terminals on ideal sources at the last accepted time point, gave a finite result, both at the operating point and in a 3 ps transient. The first NaN therefore comes from an intermediate Newton iterate, not from a state of the circuit. We did not find the device that returns it.
