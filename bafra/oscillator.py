@@ -11,6 +11,9 @@ BANDS = 32
 START_PERIODS = 14        # the divider enters its N cycle within 13 clocks of the .ic start
 CLEAN_START_PERIODS = 3   # with the buffers started centred the divider counts from the first clock
 WINDOW_PERIODS = 8        # frequency window, after the start
+SHORT_START_PERIODS = 2   # the same with an estimate of fb's first edge
+SHORT_WINDOW_PERIODS = 7
+EDGE_MARGIN = 0.6         # periods kept after fb's second edge is due
 STEPS_PER_PERIOD = 50
 STEP_MAX = 5e-12          # longer steps stop the run at the start and at the divider's edges
 STEP_RETRIES = (1.0, 0.6, 0.36)
@@ -18,8 +21,18 @@ FIRST_PERIOD = 300e-12    # estimate used when nothing is known about the band
 ESTIMATE_SPREAD = 0.2     # a period this far from its estimate is run again
 PROBE_SETTLE, PROBE_STOP = 0.5e-9, 4e-9  # first estimate, two cycles or more down to 0.6 GHz
 
-# Ring start, one stage high and the next low, so it oscillates at once
-RING_START = {"p1": 1.0, "n1": 0.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0, "p4": 0.0, "n4": 1.0}
+# Start from a supply ramp, for decks whose operating point is not found. The bias block settles
+# within 6 ns of a 20 ns ramp at every corner, and the time origin of such a run is put there.
+RAMP = 20e-9
+RAMP_SETTLE = 6e-9
+RAMP_KICK = {"p1": 0.05, "n1": 0.0}   # .ic holds at time zero alone, so only the first stage is kicked
+NO_OPERATING_POINT = ("initial timepoint", "transient op failed", "gmin stepping failed",
+                      "source stepping failed")
+
+# Ring start, one stage high and the next low, so it oscillates at once. Stage 1 starts low, so
+# the divider clock starts low as DIVIDER_START assumes. With the clock started high, fb's first
+# interval at ff, band 0 held 7 clocks.
+RING_START = {"p1": 0.0, "n1": 1.0, "p2": 0.0, "n2": 1.0, "p3": 1.0, "n3": 0.0, "p4": 1.0, "n4": 0.0}
 
 # Buffers on the ring and their coupled inputs (inp, inn), and the share of the swing that reaches a gate.
 # The gates self-bias, the taps through 2 Mohm (about 3 ns) and the quadrature buffers through 200 kohm.
@@ -63,6 +76,7 @@ class Oscillation:
     cpu: float = 0.0        # seconds of ngspice time behind this point
     trip: float | None = None  # buffers' trip point the run started from, V
     feedback: np.ndarray | None = None  # fb's rising edges at vdd/2, s
+    ramped: bool = False    # started from a supply ramp, times from RAMP + RAMP_SETTLE
 
 
 def bits(value, width):
@@ -105,41 +119,99 @@ def start(vdd, prefix="xosc", stand_ins=(), swing=0.25, outputs=(), trip=None):
 
 # DECK
 
-def plan(period, clean=False):
+def plan(period, clean=False, first_edge=None, n=8):
     """Start of the frequency window, stop time and largest step for a band whose period is about period.
 
     The ring's frequency is right within a few cycles of the .ic start, but with the buffers started at
     their trip point the divider can take 13 clocks to enter its cycle, so the window opens after that.
+    With a clean start and first_edge, an estimate of fb's first rising edge, the run stops once fb's
+    second edge is due, so it holds one whole fb period and two ckcnt periods.
     """
+    step = min(period / STEPS_PER_PERIOD, STEP_MAX)
+    if clean and first_edge is not None:
+        window = SHORT_START_PERIODS * period
+        return window, max(window + SHORT_WINDOW_PERIODS * period, first_edge + (n + EDGE_MARGIN) * period), step
     window = (CLEAN_START_PERIODS if clean else START_PERIODS) * period
-    return window, window + WINDOW_PERIODS * period, min(period / STEPS_PER_PERIOD, STEP_MAX)
+    return window, window + WINDOW_PERIODS * period, step
 
 
-def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=None, alters=()):
+@dataclass
+class Reference:
+    ring_current: float     # A into ibring
+    vbn: float              # V
+
+
+def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=None, alters=(), reference=None,
+         ramp=False):
+    """The oscillator deck. With reference, bench sources at the bias block's ring current and vbn
+    stand in for the bias block. With ramp, the supply and the control lines rise from 0 V over RAMP
+    and the run starts with uic, from a kick on the first ring stage alone."""
     if stop is None or step is None:
         _, stop, step = plan(FIRST_PERIOD)
     vcm = vdd / 2
     band_nodes = " ".join(rail(bit) for bit in bits(band, 5))
     divide_nodes = " ".join(rail(bit) for bit in bits(n, 4))
+    if reference is None:
+        bias = ["Xbias 0 vcm vbn ibcp ibring vdd 0 bias", "Rpump ibcp 0 30k"]
+        wired = ["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vcm", "vbn", "ibcp", "ibring"]
+        hint = bias_hint(vdd, stand_ins=stand_ins)
+    else:
+        bias = [f"Iring 0 ibring {reference.ring_current:.7g}", f"Vbn vbn 0 {reference.vbn:.7g}"]
+        wired = ["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vbn", "ibring"]
+        hint = []
+    supplies = {"Vdd vdd": vdd, "Vcp vcp": vcm + dv / 2, "Vcn vcn": vcm - dv / 2}
+    if ramp:
+        sources = [f"{name} 0 pwl(0 0 {RAMP:.4g} {value:.5f})" for name, value in supplies.items()]
+        initial = [f".ic v(xosc.{node})={value}" for node, value in RAMP_KICK.items()]
+        hint, uic = [], " uic"
+    else:
+        sources = [f"{name} 0 {value:.5f}" for name, value in supplies.items()]
+        initial = start(vdd, stand_ins=stand_ins, outputs=("fb", "ckcnt"), trip=trip)
+        uic = ""
     lines = ["* BAFRA oscillator at one band and control voltage", *includes,
-             f"Vdd vdd 0 {vdd}",
-             f"Vcp vcp 0 {vcm + dv / 2:.5f}",
-             f"Vcn vcn 0 {vcm - dv / 2:.5f}",
-             "Xbias 0 vcm vbn ibcp ibring vdd 0 bias",
-             "Rpump ibcp 0 30k",
+             *sources,
+             *bias,
              f"Xosc vcp vcn {band_nodes} {divide_nodes} ck0 ck90 ck180 ck270 fb ckcnt vbn ibring vdd 0 oscillator",
              *[f"Cload{index} {node} 0 {{10f*cscale}}" for index, node in enumerate(["ck0", "ck90", "ck180", "ck270"])],
              "Ccount ckcnt 0 {2f*cscale}",
-             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
-               enumerate(["ck0", "ck90", "ck180", "ck270", "ckcnt", "fb", "vcm", "vbn", "ibcp", "ibring"])],
-             *start(vdd, stand_ins=stand_ins, outputs=("fb", "ckcnt"), trip=trip),
-             *bias_hint(vdd, stand_ins=stand_ins),
+             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(wired)],
+             *initial,
+             *hint,
              ".options method=trap rshunt=1e12",
-             f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
+             f".tran {step:.3g} {stop:.4g} 0 {step:.3g}{uic}",
              ".control", "set wr_singlescale", "set wr_vecnames", *alters, "run",
              "wrdata oscillator.txt v(ck0) v(fb) v(ckcnt) v(xosc.p1) v(xosc.n1) v(xosc.xt1.gate_p)",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def reference(includes, folder, vdd):
+    """The bias block's ring current and vbn at this corner, from an operating point.
+
+    The bias block drives the ring's own bias cell through a 0 V meter. The ibring node is set by
+    that cell's reference diode alone and vbn feeds gates alone, so the band and the rest of the
+    oscillator do not change either value.
+    """
+    vcm = vdd / 2
+    lines = ["* BAFRA bias block on the ring's bias cell", *includes,
+             f"Vdd vdd 0 {vdd}", f"Vcp vcp 0 {vcm:.5f}", f"Vcn vcn 0 {vcm:.5f}",
+             "Xbias 0 vcm vbn ibcp ibring_meter vdd 0 bias",
+             "Rpump ibcp 0 30k",
+             "Vmeter ibring_meter ibring 0",
+             "Xring_bias vcp vcn 0 0 0 0 0 ibring switch cross band0 band1 band2 band3 band4 vdd 0 ring_bias",
+             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
+               enumerate(["vcm", "vbn", "ibcp", "ibring", "ibring_meter"])],
+             *bias_hint(vdd),
+             ".options rshunt=1e12",
+             ".control", "op", "print i(vmeter) v(vbn) > reference.txt",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    decks.run("\n".join(lines) + "\n", folder, "reference")
+    values = {}
+    for line in (Path(folder) / "reference.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        if value.strip():
+            values[name.strip()] = float(value)
+    return Reference(values["i(vmeter)"], values["v(vbn)"])
 
 
 # DIVISION
@@ -198,23 +270,56 @@ def verdict(spans, judged, start, stop):
 
 # RUNS
 
-def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, alters=()):
+class NoOperatingPoint(decks.SimulationError):
+    """ngspice found no operating point for the .ic start."""
+
+
+def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, alters=(), reference=None,
+         ramp=False):
     """One run. A run stopped by a too small time step is made again at a shorter step, since where
-    it stops depends on where the steps fall (at ff, band 0 stopped at 5 ps and ran at 3 ps)."""
+    it stops depends on where the steps fall (at ff, band 0 stopped at 5 ps and ran at 3 ps).
+
+    A ramp run lasts RAMP + RAMP_SETTLE longer, and its waves are returned from there on, with that
+    time as their origin.
+    """
     before = decks.cpu_seconds()
+    origin = RAMP + RAMP_SETTLE if ramp else 0.0
     for attempt in STEP_RETRIES:
         try:
-            decks.run(deck(includes, vdd, band, dv, n, stop=stop, step=step * attempt, stand_ins=stand_ins,
-                           trip=trip, alters=alters), folder, "oscillator")
+            decks.run(deck(includes, vdd, band, dv, n, stop=origin + stop, step=step * attempt, stand_ins=stand_ins,
+                           trip=trip, alters=alters, reference=reference, ramp=ramp), folder, "oscillator")
             break
-        except decks.SimulationError:
-            log = (Path(folder) / "oscillator.log").read_text(errors="replace")
-            if "timestep too small" not in log.lower() or attempt == STEP_RETRIES[-1]:
+        except decks.SimulationError as error:
+            log = (Path(folder) / "oscillator.log").read_text(errors="replace").lower()
+            if not ramp and any(text in log for text in NO_OPERATING_POINT):
+                raise NoOperatingPoint(str(error)) from error
+            if "timestep too small" not in log or attempt == STEP_RETRIES[-1]:
                 raise
     waves = measure.read_wrdata(folder / "oscillator.txt")
-    if waves["time"][-1] < stop * 0.999:
-        raise decks.SimulationError(f"{folder}: the run ended at {waves['time'][-1]:.4g} s, before {stop:.4g} s")
+    if waves["time"][-1] < (origin + stop) * 0.999:
+        raise decks.SimulationError(f"{folder}: the run ended at {waves['time'][-1]:.4g} s, "
+                                    f"before {origin + stop:.4g} s")
+    if ramp:
+        kept = waves["time"] >= origin
+        waves = {name: values[kept] for name, values in waves.items()}
+        waves["time"] = waves["time"] - origin
     return waves, decks.cpu_seconds() - before
+
+
+def _started_run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp):
+    """A run from the .ic start, or from a supply ramp where ramp is set or no operating point is found.
+    Returns the waves, the CPU time and whether the run was ramped."""
+    if not ramp:
+        before = decks.cpu_seconds()
+        try:
+            waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference)
+            return waves, cpu, False
+        except NoOperatingPoint:
+            lost = decks.cpu_seconds() - before
+    else:
+        lost = 0.0
+    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp=True)
+    return waves, cpu + lost, True
 
 
 def ring_cycles(waves):
@@ -222,35 +327,45 @@ def ring_cycles(waves):
     return measure.crossings(waves["time"], waves["v(xosc.p1)"] - waves["v(xosc.n1)"], 0.0, "rise")
 
 
-def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=()):
+def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=(), reference=None, ramp=False):
     """A short run for a first estimate of the band's frequency, 0.0 where it does not oscillate.
 
-    It also gives the buffers' trip point, the operating point of a coupled input.
+    It also gives the buffers' trip point, the operating point of a coupled input, or its mean over
+    the run where the run started from a ramp. The last value says whether it did.
     """
-    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, PROBE_STOP, STEP_MAX, alters=alters)
+    waves, cpu, ramped = _started_run(includes, folder, vdd, band, dv, n, stand_ins, PROBE_STOP, STEP_MAX, None,
+                                      alters, reference, ramp)
     cycles = ring_cycles(waves)
     cycles = cycles[cycles >= PROBE_SETTLE]
     frequency = measure.frequency(cycles) if len(cycles) >= 2 else 0.0
-    return frequency, float(waves["v(xosc.xt1.gate_p)"][0]), cpu
+    gate = waves["v(xosc.xt1.gate_p)"]
+    trip = float(np.mean(gate[waves["time"] >= PROBE_SETTLE])) if ramped else float(gate[0])
+    return frequency, trip, cpu, ramped
 
 
-def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None, trip=None, alters=()):
+def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None, trip=None, alters=(),
+                 reference=None, ramp=False, first_edge=None):
     """Frequency and division of one band at one control voltage.
 
     The window and step follow period, an estimate of the band's period, or a short probe run
     where there is none. A band whose period comes out far from the estimate is run again.
     With trip, the buffers start centred and the divider's clock is clean from its first edge.
+    A run whose operating point is not found is made again from a supply ramp, as is every run
+    with ramp. Times in the result then count from RAMP + RAMP_SETTLE. With first_edge the run is
+    shortened to fit fb's first two edges, and a point that fails its count there is run again
+    at full length, so a late edge never reads as a divider fault.
     """
     cpu = 0.0
     if period is None:
-        frequency, found, cpu = probe(includes, folder, vdd, band, dv, n, stand_ins, alters)
+        frequency, found, cpu, ramp = probe(includes, folder, vdd, band, dv, n, stand_ins, alters, reference, ramp)
         if frequency <= 0:
-            return Oscillation(band, dv, 0.0, False, None, None, cpu)
+            return Oscillation(band, dv, 0.0, False, None, None, cpu, ramped=ramp)
         period = 1 / frequency
         trip = found if trip is None else trip
     for _ in range(2):
-        window, stop, step = plan(period, clean=trip is not None)
-        waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters)
+        window, stop, step = plan(period, trip is not None or ramp, first_edge, n)
+        waves, used, ramp = _started_run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters,
+                                         reference, ramp)
         cpu += used
         time = waves["time"]
         cycles = ring_cycles(waves)
@@ -258,7 +373,7 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
         output = waves["v(ck0)"][time >= window]
         oscillates = bool(len(inside) >= 4 and output.max() - output.min() > 0.8 * vdd)
         if not oscillates:
-            return Oscillation(band, dv, 0.0, False, None, None, cpu, trip)
+            return Oscillation(band, dv, 0.0, False, None, None, cpu, trip, ramped=ramp)
         frequency = measure.frequency(inside)
         if abs(frequency * period - 1) <= ESTIMATE_SPREAD:
             break
@@ -268,5 +383,10 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     fb_spans, fb_judged = bad_spans(cycles, level_edges(time, waves["v(fb)"], vdd), n, stop)
     count_spans, count_judged = bad_spans(cycles, level_edges(time, waves["v(ckcnt)"], vdd), 4, stop)
     feedback = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
-    return Oscillation(band, dv, frequency, True, verdict(fb_spans, fb_judged, 0.0, stop),
-                       verdict(count_spans, count_judged, 0.0, stop), cpu, trip, feedback)
+    result = Oscillation(band, dv, frequency, True, verdict(fb_spans, fb_judged, 0.0, stop),
+                         verdict(count_spans, count_judged, 0.0, stop), cpu, trip, feedback, ramp)
+    if first_edge is not None and (result.divided is not True or result.counted is not True):
+        again = measure_band(includes, folder, vdd, band, dv, n, stand_ins, period, trip, alters, reference, ramp)
+        again.cpu += cpu
+        return again
+    return result

@@ -23,18 +23,23 @@ def overlap_pct(lower, upper):
     return 100.0 * (lower.frequency - upper.frequency) / meet
 
 
-def sweep(includes, place, vdd, dv, stand_ins):
+def sweep(includes, place, vdd, dv, stand_ins, reference=None):
     """Every band at one control voltage, one run each, planned from the period of the band below.
 
     A run of its own for every point costs an operating point each time, but a band or control step
     inside one run takes 2 to 4 ns to settle and upsets the divider clock. Band 0 starts from a probe
     run, which also gives the buffers' trip point for every later start.
     """
-    results, period, ratio, trip = [], None, FIRST_RATIO, None
+    results, period, ratio, trip, first_edge = [], None, FIRST_RATIO, None, None
     for band in range(oscillator.BANDS):
         point = oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins,
-                                        period=period / ratio if period else None, trip=trip)
+                                        period=period / ratio if period else None, trip=trip, reference=reference,
+                                        first_edge=first_edge)
         trip = point.trip if point.trip is not None else trip
+
+        # fb's first edge moves earlier as the bands speed up, so the band below gives a safe estimate
+        if point.feedback is not None and len(point.feedback) and not point.ramped:
+            first_edge = float(point.feedback[0])
         if point.oscillates:
             if results and results[-1].oscillates:
                 ratio = max(1.0, point.frequency / results[-1].frequency)
@@ -68,17 +73,24 @@ def main():
     parser = decks.bench_arguments(__doc__)
     folder, includes, vdd, stand_ins = decks.bench_setup(parser, "vco")
 
+    # The bias block is measured once, and bench sources at its ring current and vbn feed every run.
+    # This leaves its 164 transistors out of the 64 transients.
+    reference = None if stand_ins else oscillator.reference(includes, folder, vdd)
+
     # Each worker keeps its own folder, since a run writes fixed file names
     def work(dv):
         place = folder / f"worker{dv:+.2f}"
         place.mkdir(exist_ok=True)
-        return sweep(includes, place, vdd, dv, stand_ins)
+        return sweep(includes, place, vdd, dv, stand_ins, reference)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         low, high = pool.map(work, (-EDGE_DV, EDGE_DV))
     working = [low[band].oscillates and high[band].oscillates for band in range(oscillator.BANDS)]
 
     figures = {}
+    if reference:
+        figures["ring_current_ua"] = reference.ring_current * 1e6
+        figures["vbn_v"] = reference.vbn
     for band in range(oscillator.BANDS):
         figures[f"b{band:02d}_low_ghz"] = low[band].frequency / 1e9
         figures[f"b{band:02d}_high_ghz"] = high[band].frequency / 1e9

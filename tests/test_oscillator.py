@@ -163,14 +163,32 @@ def test_trim_codes_mark_an_unreachable_target():
 
 def test_buffers_start_centred_on_the_ring_swing():
     lines = oscillator.start(0.7, trip=0.33)
-    assert ".ic v(xosc.p1)=0.7000" in lines
-    assert ".ic v(xosc.n1)=0.4500" in lines
-    assert ".ic v(xosc.xt1.gate_p)=0.4363" in lines     # 0.33 + 0.85 * (0.700 - 0.575)
-    assert ".ic v(xosc.xt1.gate_n)=0.2238" in lines     # 0.33 + 0.85 * (0.450 - 0.575)
-    assert ".ic v(xosc.xq1.gate_n)=0.2238" in lines
+    assert ".ic v(xosc.p1)=0.4500" in lines
+    assert ".ic v(xosc.n1)=0.7000" in lines
+    assert ".ic v(xosc.xt1.gate_p)=0.2238" in lines     # 0.33 + 0.85 * (0.450 - 0.575)
+    assert ".ic v(xosc.xt1.gate_n)=0.4363" in lines     # 0.33 + 0.85 * (0.700 - 0.575)
+    assert ".ic v(xosc.xq1.gate_n)=0.4363" in lines
 
 
 def test_buffers_start_at_their_operating_point_without_a_trip():
     lines = oscillator.start(0.7)
     assert not any("gate_" in line for line in lines)
     assert ".ic v(xosc.xdiv.last)=0.0000" in lines
+
+
+# DECK
+
+def test_reference_sources_replace_the_bias_block():
+    text = oscillator.deck([], 0.7, 0, -0.25, reference=oscillator.Reference(41.2e-6, 0.339))
+    assert "Xbias" not in text and ".ic v(xbias." not in text
+    assert "Iring 0 ibring 4.12e-05" in text
+    assert "Vbn vbn 0 0.339" in text
+    assert "Xbias 0 vcm vbn ibcp ibring vdd 0 bias" in oscillator.deck([], 0.7, 0, -0.25)
+
+
+def test_ramp_start_needs_no_operating_point():
+    text = oscillator.deck([], 0.7, 5, 0.2, stop=30e-9, step=5e-12, ramp=True)
+    assert "Vdd vdd 0 pwl(0 0 2e-08 0.70000)" in text
+    assert "Vcp vcp 0 pwl(0 0 2e-08 0.45000)" in text
+    assert text.count(".ic ") == 2
+    assert ".tran 5e-12 3e-08 0 5e-12 uic" in text
