@@ -363,9 +363,19 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
         period = 1 / frequency
         trip = found if trip is None else trip
     for _ in range(2):
-        window, stop, step = plan(period, trip is not None or ramp, first_edge, n)
-        waves, used, ramp = _started_run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters,
-                                         reference, ramp)
+        if not ramp:
+            window, stop, step = plan(period, trip is not None, first_edge, n)
+            before = decks.cpu_seconds()
+            try:
+                waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference)
+            except NoOperatingPoint:
+                cpu += decks.cpu_seconds() - before
+                ramp = True
+        if ramp:
+            # After a ramp fb has no known phase, so the run holds a whole fb period wherever it falls
+            window, stop, step = plan(period)
+            waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
+                               ramp=True)
         cpu += used
         time = waves["time"]
         cycles = ring_cycles(waves)
@@ -385,7 +395,7 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     feedback = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
     result = Oscillation(band, dv, frequency, True, verdict(fb_spans, fb_judged, 0.0, stop),
                          verdict(count_spans, count_judged, 0.0, stop), cpu, trip, feedback, ramp)
-    if first_edge is not None and (result.divided is not True or result.counted is not True):
+    if first_edge is not None and not ramp and (result.divided is not True or result.counted is not True):
         again = measure_band(includes, folder, vdd, band, dv, n, stand_ins, period, trip, alters, reference, ramp)
         again.cpu += cpu
         return again

@@ -192,3 +192,22 @@ def test_ramp_start_needs_no_operating_point():
     assert "Vcp vcp 0 pwl(0 0 2e-08 0.45000)" in text
     assert text.count(".ic ") == 2
     assert ".tran 5e-12 3e-08 0 5e-12 uic" in text
+
+
+def test_missing_operating_point_falls_back_to_a_ramp(tmp_path, monkeypatch):
+    decks_written = []
+
+    def fake_run(text, folder, name):
+        decks_written.append(text)
+        if " uic" not in text:
+            (folder / f"{name}.log").write_text("Timestep too small; initial timepoint: trouble with node xbias.vgn\n")
+            raise oscillator.decks.SimulationError("no operating point")
+        time = np.linspace(0.0, oscillator.RAMP + oscillator.RAMP_SETTLE + 4e-9, 1001)
+        (folder / f"{name}.txt").write_text(" time v(x)\n" + "\n".join(f" {value:.6e} 0.0" for value in time))
+
+    monkeypatch.setattr(oscillator.decks, "run", fake_run)
+    waves, _, ramped = oscillator._started_run([], tmp_path, 0.7, 19, 0.2, 8, (), 4e-9, 5e-12, 0.33, (), None, False)
+    assert ramped
+    assert len(decks_written) == 2 and " uic" in decks_written[1]
+    assert waves["time"][0] == pytest.approx(0.0, abs=1e-11)
+    assert waves["time"][-1] == pytest.approx(4e-9)
