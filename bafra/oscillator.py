@@ -21,8 +21,8 @@ FIRST_PERIOD = 300e-12    # estimate used when nothing is known about the band
 ESTIMATE_SPREAD = 0.2     # a period this far from its estimate is run again
 PROBE_SETTLE, PROBE_STOP = 0.5e-9, 4e-9  # first estimate, two cycles or more down to 0.6 GHz
 
-# Start from a supply ramp, for decks whose operating point is not found. The bias block settles
-# within 6 ns of a 20 ns ramp at every corner, and the time origin of such a run is put there.
+# Start from a supply ramp, for decks whose operating point is not found. The time origin of such
+# a run is put 6 ns after the end of the ramp, where the ring's frequency at ss holds within 0.01%.
 RAMP = 20e-9
 RAMP_SETTLE = 6e-9
 RAMP_KICK = {"p1": 0.05, "n1": 0.0}   # .ic holds at time zero alone, so only the first stage is kicked

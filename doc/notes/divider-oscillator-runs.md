@@ -52,8 +52,8 @@ Each column is one run of `signoff sim signoff/bafra.toml vco --corner CORNER` o
 | count_ok | 1 | 1 | 1 | 1 | 1 | 1 |
 | trim_code_min, trim_code_max | 15.5, 20.6 | 15.48, 20.56 | 16.1, 23.5 | 15.94, 23.31 | 25.4, 28.6 | 25.26, 28.50 |
 | ring_current_ua, vbn_v | | 41.235, 0.33881 | | 26.820, 0.34332 | | 69.664, 0.34145 |
-| cpu_s | 1713 | 907 | 2270 | 1143 | 2026 | 1140 |
+| cpu_s | 1713 | 907, 954 | 2270 | 1143 | 2026 | 1140 |
 
 At ff the sweep costs about 31 ms a time point against 19 ms at tt and ss, if no run were repeated. Runs stopped by "timestep too small" and repeated at 0.6 of their step are the likely cause (band 12 at dV = -0.25 V ran at 2.59 ps against a planned 4.3 ps), but they were not counted. Carrying the shorter step on to the bands above is the next thing to try there.
 
-A first tt run with the bench sources alone, 11 periods a run and the old ring start, gave the same rows (fmax 6.8373 GHz, overlap 16.396%, trim codes 15.48 to 20.56) in 1166 CPU s. The before runs shared the 8 cores with seven other benches and these with other work, so their CPU times are not exactly comparable. At ss, fmax and the trim codes moved by up to 0.5% against the sign-off run. At ss the bias block started from its .ic hint is still moving during a run of a few nanoseconds: at band 19, dV = +0.2 V, the deck with the bias block read 3.5336 GHz with its cycles rising from 3.520 to 3.538 GHz over 9 cycles, while the deck with the bench sources read 3.5453 GHz and was within 0.01% from its fourth cycle (development runs outside signoff). The ss figures with the bench sources are therefore the settled ones, and the quadrature and loop runs, which keep the bias block in their decks, can read low at ss in the same way.
+The tt run was made twice with every figure the same, and its CPU time varied by 5% with the load from other work. A first tt run with the bench sources alone, 11 periods a run and the old ring start, gave the same rows (fmax 6.8373 GHz, overlap 16.396%, trim codes 15.48 to 20.56) in 1166 CPU s. The before runs shared the 8 cores with seven other benches and these with other work, so their CPU times are not exactly comparable. At ss, fmax and the trim codes moved by up to 0.5% against the sign-off run. At ss the bias block started from its .ic hint is still moving during a run of a few nanoseconds: at band 19, dV = +0.2 V, the deck with the bias block read 3.5336 GHz with its cycles rising from 3.520 to 3.538 GHz over 9 cycles, while the deck with the bench sources read 3.5453 GHz and was within 0.01% from its fourth cycle (development runs outside signoff). The ss figures with the bench sources are therefore the settled ones, and the quadrature and loop runs, which keep the bias block in their decks, can read low at ss in the same way.
