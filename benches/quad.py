@@ -15,36 +15,45 @@ TARGET = 3.2e9
 SEEDS = range(1, 21)
 WORKERS = 2
 
+# Steps: 50 a period, never over 5 ps, because longer steps have stopped ngspice in the divider
+STEPS_PER_PERIOD = 50
+STEP_MAX = 5e-12
+
 # Band search: short runs, frequency only
-SEARCH_SETTLE, SEARCH_STOP, SEARCH_STEP = 1.0e-9, 2.2e-9, 5e-12
+SEARCH_SETTLE, SEARCH_STOP = 0.6e-9, 1.6e-9
+SEARCH_START_BAND = 16
 TRIAL_DV = 0.1
 
-# Spacing runs: a short settle, then four periods. At 50 steps a period (6.25 ps) trap integration
-# stopped with "timestep too small" in the bias core at tt, so the step is 64 a period. Once a run
-# has needed a finer step, the later runs start from it.
-SETTLE = 1.8e-9
+# Spacing runs: the buffers start centred on their trip point, and the spacings of a matched run at
+# tt come within 0.1 degree of their final values after 1.4 ns. Four periods are then averaged,
+# because the divider's load on stage 1 moves each cycle's spacings by up to 0.15 degree.
+SETTLE = 1.4e-9
 PERIODS = 4
-STEPS_PER_PERIOD = 64
 
-# The group shares come from runs with one group's offsets alone, on the first seed only by default,
-# because a run for every group and every seed would not fit the CPU budget. --group-seeds takes
-# more of them outside CI.
+# The group shares come from runs with one group's offsets alone, on the first seed only by default.
+# A linear fit of the spacings on the offsets of the 20 seeds cannot stand in for them: even with the
+# parallel units of one position lumped, the groups hold about 50 sensitivities against 60
+# independent spacings. --group-seeds takes more of them outside CI.
 GROUP_SEEDS = 1
 
 
-def search(includes, folder, vdd, log):
-    """Band nearest the target at dV = 0, then dV by linear interpolation from one more run."""
+def search(includes, folder, vdd, bias, steps, log):
+    """Band nearest the target at dV = 0, then dV by linear interpolation from one more run.
+
+    steps holds the step of each run so far; a search run starts from the last and appends its own.
+    """
     found = {}
+    nodeset = quadrature.operating_point(includes, folder, vdd, SEARCH_START_BAND, 0.0, bias)
 
     def at(band, dv=0.0):
         if (band, dv) not in found:
-            try:
-                frequency, _, _, _ = quadrature.measure_run(includes, folder, vdd, band, dv, SEARCH_SETTLE,
-                                                         SEARCH_STOP, SEARCH_STEP, name="search")
-            except quadrature.Stopped:
-                frequency = 0.0
-            found[(band, dv)] = frequency
-            log(f"band {band} at dV = {dv:+.3f} V: {frequency / 1e9:.4f} GHz")
+            run = ("search", [], SEARCH_SETTLE, SEARCH_STOP, steps[-1])
+            result, used = quadrature.session(includes, folder, vdd, band, dv, bias, [run], "search", nodeset)["search"]
+            if isinstance(result, decks.SimulationError):
+                raise result
+            steps.append(used)
+            found[(band, dv)] = 0.0 if isinstance(result, quadrature.Stopped) else result[0]
+            log(f"band {band} at dV = {dv:+.3f} V: {found[(band, dv)] / 1e9:.4f} GHz")
         return found[(band, dv)]
 
     band = 0
@@ -81,56 +90,62 @@ def main():
     def log(text):
         print(text, file=notes, flush=True)
 
-    band, dv = search(includes, folder, vdd, log)
-    period = 1.0 / TARGET
-    step = period / STEPS_PER_PERIOD
-    stop = SETTLE + PERIODS * period
+    # The ring's reference current comes from a bench source set to the matched bias block's ibring
+    bias = quadrature.reference(includes, folder, vdd, SEARCH_START_BAND, 0.0)
+    log(f"bias block: ibring {bias.ibring * 1e6:.3f} uA, vbn {bias.vbn:.4f} V, buffer trip point {bias.trip:.4f} V")
 
-    # Every transistor of the oscillator and the bias block draws its own offset
+    # Once a run has needed a finer step, the later runs start from it
+    period = 1.0 / TARGET
+    steps = [min(period / STEPS_PER_PERIOD, STEP_MAX)]
+    band, dv = search(includes, folder, vdd, bias, steps, log)
+    step = steps[-1]
+    stop = SETTLE + PERIODS * period
+    nodeset = quadrature.operating_point(includes, folder, vdd, band, dv, bias)
+
+    # Every transistor of the ring, the buffers and the divider draws its own offset
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
     devices = mismatch.transistors(cells, quadrature.top_lines(vdd))
     members = quadrature.groups(devices)
     log(f"{len(devices)} transistors: " + ", ".join(f"{group} {len(names)}" for group, names in members.items()))
 
-    jobs = [("matched", {})]
+    def alters(drawn):
+        return [f"alter {name} delvtrand={drawn.get(name, 0.0):.6g}" for name in devices]
+
+    runs = [("matched", alters({}), SETTLE, stop, step)]
     for seed in seeds:
-        jobs.append((f"seed{seed}", mismatch.offsets(devices, seed)))
+        runs.append((f"seed{seed}", alters(mismatch.offsets(devices, seed)), SETTLE, stop, step))
     for group, names in members.items():
         for seed in group_seeds:
-            drawn = mismatch.offsets(names, seed)
-            jobs.append((f"{group}{seed}", drawn))
+            runs.append((f"{group}{seed}", alters(mismatch.offsets(names, seed)), SETTLE, stop, step))
 
-    steps = [step]
-
-    def work(job):
-        name, values = job
-        try:
-            result = quadrature.measure_run(includes, folder, vdd, band, dv, SETTLE, stop, min(steps),
-                                            mismatch.alter_lines(values), name)
-        except quadrature.Stopped as error:
-            log(f"{name}: {error}")
-            return name, "stopped"
-        except decks.SimulationError as error:
-            log(f"{name}: {error}")
-            return name, None
-        frequency, degrees, cycles, used = result
-        steps.append(used)
-        log(f"{name}: {frequency / 1e9:.4f} GHz, {cycles} cycles at {used * 1e12:.2f} ps, spacings "
-            + " ".join(f"{value:.3f}" for value in degrees))
-        return name, degrees
-
+    # Each worker runs its share of the runs in one ngspice session
+    shares = [runs[index::WORKERS] for index in range(WORKERS)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(pool.map(work, jobs))
+        outcomes = {}
+        for found in pool.map(lambda share: quadrature.session(includes, folder, vdd, band, dv, bias, share[1],
+                                                                f"spacing{share[0]}", nodeset), enumerate(shares)):
+            outcomes.update(found)
 
-    failed = [name for name, degrees in results.items() if degrees is None]
-    stopped = [name for name, degrees in results.items() if isinstance(degrees, str)]
-    results = {name: degrees for name, degrees in results.items() if name not in failed + stopped}
+    results, stopped, failed = {}, [], []
+    for name, *_ in runs:
+        result, used = outcomes[name]
+        if isinstance(result, quadrature.Stopped):
+            log(f"{name}: {result}")
+            stopped.append(name)
+        elif isinstance(result, Exception):
+            log(f"{name}: {result}")
+            failed.append(name)
+        else:
+            frequency, degrees, cycles = result
+            log(f"{name}: {frequency / 1e9:.4f} GHz, {cycles} cycles at {used * 1e12:.2f} ps, spacings "
+                + " ".join(f"{value:.3f}" for value in degrees))
+            results[name] = degrees
     matched = results.get("matched")
     if matched is None:
         raise decks.SimulationError("the matched run gave no spacing")
     seeded = np.array([results[f"seed{seed}"] for seed in seeds if f"seed{seed}" in results])
 
-    figures = {"band": band, "dv_mv": dv * 1e3}
+    figures = {"band": band, "dv_mv": dv * 1e3, "ibring_ua": bias.ibring * 1e6}
     if len(seeded):
         figures["error_deg"] = float(np.max(np.abs(seeded - 90.0)))
     figures["seeds"] = len(seeded)

@@ -99,6 +99,7 @@ def test_groups():
 # RUNS, WITH THE SIMULATOR REPLACED BY WRITTEN WAVEFORMS
 
 VDD = 0.7
+BIAS = quadrature.Reference(ibring=40e-6, vbn=0.34, trip=0.33)
 
 
 def square(time, delay_degrees):
@@ -106,57 +107,94 @@ def square(time, delay_degrees):
     return np.where(phase < 0.5, VDD, 0.0)
 
 
-def fake_simulator(monkeypatch, offsets, stalls=0, flat=None):
-    """decks.run stand-in: writes the four outputs, after stalling with "timestep too small" stalls times."""
+def fake_simulator(monkeypatch, offsets, stalls=None, flat=None):
+    """decks.run stand-in: writes the four outputs of each transient in the deck.
+
+    stalls maps a run name to the number of its transients that stop with "timestep too small".
+    """
+    stalls = dict(stalls or {})
     calls = []
 
     def run(text, folder, name):
-        calls.append(next(line for line in text.splitlines() if line.startswith(".tran")))
-        if len(calls) <= stalls:
-            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
-            raise quadrature.decks.SimulationError("ngspice exited 1")
-        time = np.arange(0, 4e-9, 1e-12)
-        columns = [time] + [np.full_like(time, VDD / 2) if phase == flat else square(time, offset)
-                            for phase, offset in zip(quadrature.PHASES, offsets)]
-        header = "time " + " ".join(f"v({phase})" for phase in quadrature.PHASES)
-        np.savetxt(folder / f"{name}.txt", np.column_stack(columns), header=header, comments="")
+        lines = text.splitlines()
+        stalled = False
+        for index, line in enumerate(lines):
+            if not line.startswith("tran "):
+                continue
+            output = lines[index + 1].split()[1]
+            run_name = output.removesuffix(".txt")
+            calls.append((run_name, line))
+            if stalls.get(run_name, 0) > 0:
+                stalls[run_name] -= 1
+                stalled = True
+                continue
+            time = np.arange(0, 4e-9, 1e-12)
+            columns = [time] + [np.full_like(time, VDD / 2) if phase == flat else square(time, offset)
+                                for phase, offset in zip(quadrature.PHASES, offsets)]
+            header = "time " + " ".join(f"v({phase})" for phase in quadrature.PHASES)
+            np.savetxt(folder / output, np.column_stack(columns), header=header, comments="")
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n" if stalled else "")
+        if stalled:
+            raise quadrature.decks.SimulationError("timestep too small")
 
     monkeypatch.setattr(quadrature.decks, "run", run)
     return calls
 
 
-def measure(tmp_path):
-    return quadrature.measure_run([], tmp_path, VDD, 11, 0.0, 1e-9, 4e-9, 5e-12)
+def session(tmp_path, names=("matched",)):
+    runs = [(name, [f"alter n.xosc.xq1.nfirst_p_n1 delvtrand={index * 1e-3}"], 1e-9, 4e-9, 5e-12)
+            for index, name in enumerate(names)]
+    return quadrature.session([], tmp_path, VDD, 11, 0.0, BIAS, runs, "spacing")
 
 
 def test_run_gives_the_spacings(monkeypatch, tmp_path):
     fake_simulator(monkeypatch, [0, 92, 180, 270])
-    frequency, degrees, cycles, step = measure(tmp_path)
+    (frequency, degrees, cycles), step = session(tmp_path)["matched"]
     assert step == 5e-12
     assert frequency == pytest.approx(1 / PERIOD, rel=1e-3)
     assert degrees == pytest.approx([92, 88, 90, 90], abs=0.5)
     assert cycles >= 7
 
 
-def test_run_repeats_at_a_finer_step(monkeypatch, tmp_path):
-    calls = fake_simulator(monkeypatch, [0, 90, 180, 270], stalls=2)
-    assert measure(tmp_path)[3] == pytest.approx(3.2e-12)
-    assert calls == [".tran 5e-12 4e-09 1e-09 5e-12", ".tran 4e-12 4e-09 1e-09 4e-12", ".tran 3.2e-12 4e-09 1e-09 3.2e-12"]
+def test_one_session_holds_every_run(monkeypatch, tmp_path):
+    calls = fake_simulator(monkeypatch, [0, 90, 180, 270])
+    results = session(tmp_path, ["matched", "seed1", "seed2"])
+    assert [name for name, _ in calls] == ["matched", "seed1", "seed2"]
+    assert all(step == 5e-12 for _, step in results.values())
+
+
+def test_stalled_run_is_repeated_at_a_finer_step(monkeypatch, tmp_path):
+    calls = fake_simulator(monkeypatch, [0, 90, 180, 270], stalls={"seed1": 2})
+    results = session(tmp_path, ["matched", "seed1", "seed2"])
+    assert results["seed1"][1] == pytest.approx(3.2e-12)
+    assert results["seed2"][1] == 5e-12
+    assert [name for name, _ in calls] == ["matched", "seed1", "seed2", "seed1", "seed1"]
+    assert calls[-1][1] == "tran 3.2e-12 4e-09 1e-09 3.2e-12"
 
 
 def test_run_that_keeps_stalling_fails(monkeypatch, tmp_path):
-    fake_simulator(monkeypatch, [0, 90, 180, 270], stalls=3)
-    with pytest.raises(quadrature.decks.SimulationError):
-        measure(tmp_path)
+    fake_simulator(monkeypatch, [0, 90, 180, 270], stalls={"seed1": 3})
+    results = session(tmp_path, ["matched", "seed1"])
+    assert isinstance(results["seed1"][0], quadrature.decks.SimulationError)
+    assert not isinstance(results["matched"][0], Exception)
 
 
 def test_stopped_output_is_a_broken_part(monkeypatch, tmp_path):
     fake_simulator(monkeypatch, [0, 90, 180, 270], flat="ck180")
-    with pytest.raises(quadrature.Stopped):
-        measure(tmp_path)
+    assert isinstance(session(tmp_path)["matched"][0], quadrature.Stopped)
 
 
 def test_lost_order_is_a_broken_part(monkeypatch, tmp_path):
     fake_simulator(monkeypatch, [0, 270, 180, 90])
-    with pytest.raises(quadrature.Stopped):
-        measure(tmp_path)
+    assert isinstance(session(tmp_path)["matched"][0], quadrature.Stopped)
+
+
+# DECK
+
+def test_deck_feeds_the_ring_from_a_bench_source():
+    text = quadrature.deck([], VDD, 11, 0.01, BIAS, ["alter n.xosc.xq1.nfirst_p_n1 delvtrand=0.01", "tran 5p 3n 1n 5p"])
+    lines = text.splitlines()
+    assert "Iring vdd ibring 4e-05" in lines
+    assert not any(line.lower().startswith("xbias") for line in lines)
+    assert lines.index("alter n.xosc.xq1.nfirst_p_n1 delvtrand=0.01") < lines.index("tran 5p 3n 1n 5p")
+    assert f".ic v(xosc.xq1.gate_p)={0.33 + 0.85 * 0.125:.4f}" in lines
