@@ -21,18 +21,103 @@ C {opin.sym} -400 -210 0 0 {name=p14 lab=band_n3}
 C {opin.sym} -400 -180 0 0 {name=p15 lab=band_n4}
 C {iopin.sym} -400 -150 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p17 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=Nreference model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibring}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibring}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {16 fins: ends the 40 uA ibring at 2.5 uA a fin} 60 40 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=Nbase model=nmos_lvt l=20n nfin=11}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=mirror}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ibring}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=base_source}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {11 units of 2.5 uA, the band 0 current, low enough for band 0 to reach below 2.4 GHz at ff} 360 40 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 0 0 0 {name=Nreference0 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2420 -30 0 1 {name=l248 lab=ibring}
+C {lab_pin.sym} 2380 0 0 0 {name=l249 lab=ibring}
+C {lab_pin.sym} 2420 30 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=l251 lab=vss}
+C {nfet.sym} 2550 0 0 0 {name=Nreference1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2570 -30 0 1 {name=l252 lab=ibring}
+C {lab_pin.sym} 2530 0 0 0 {name=l253 lab=ibring}
+C {lab_pin.sym} 2570 30 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 2570 0 0 1 {name=l255 lab=vss}
+C {nfet.sym} 2700 0 0 0 {name=Nreference2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2720 -30 0 1 {name=l256 lab=ibring}
+C {lab_pin.sym} 2680 0 0 0 {name=l257 lab=ibring}
+C {lab_pin.sym} 2720 30 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 2720 0 0 1 {name=l259 lab=vss}
+C {nfet.sym} 2850 0 0 0 {name=Nreference3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2870 -30 0 1 {name=l260 lab=ibring}
+C {lab_pin.sym} 2830 0 0 0 {name=l261 lab=ibring}
+C {lab_pin.sym} 2870 30 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 2870 0 0 1 {name=l263 lab=vss}
+C {nfet.sym} 3000 0 0 0 {name=Nreference4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3020 -30 0 1 {name=l264 lab=ibring}
+C {lab_pin.sym} 2980 0 0 0 {name=l265 lab=ibring}
+C {lab_pin.sym} 3020 30 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 3020 0 0 1 {name=l267 lab=vss}
+C {nfet.sym} 3150 0 0 0 {name=Nreference5 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3170 -30 0 1 {name=l268 lab=ibring}
+C {lab_pin.sym} 3130 0 0 0 {name=l269 lab=ibring}
+C {lab_pin.sym} 3170 30 0 1 {name=l270 lab=vss}
+C {lab_pin.sym} 3170 0 0 1 {name=l271 lab=vss}
+C {nfet.sym} 3300 0 0 0 {name=Nreference6 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3320 -30 0 1 {name=l272 lab=ibring}
+C {lab_pin.sym} 3280 0 0 0 {name=l273 lab=ibring}
+C {lab_pin.sym} 3320 30 0 1 {name=l274 lab=vss}
+C {lab_pin.sym} 3320 0 0 1 {name=l275 lab=vss}
+C {nfet.sym} 3450 0 0 0 {name=Nreference7 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3470 -30 0 1 {name=l276 lab=ibring}
+C {lab_pin.sym} 3430 0 0 0 {name=l277 lab=ibring}
+C {lab_pin.sym} 3470 30 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 3470 0 0 1 {name=l279 lab=vss}
+T {16 fins as 8 two-fin units, each with its own offset: ends the 40 uA ibring at 2.5 uA a fin} 2400 40 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 250 0 0 {name=Nbase0 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2420 220 0 1 {name=l280 lab=mirror}
+C {lab_pin.sym} 2380 250 0 0 {name=l281 lab=ibring}
+C {lab_pin.sym} 2420 280 0 1 {name=l282 lab=base_source}
+C {lab_pin.sym} 2420 250 0 1 {name=l283 lab=vss}
+C {nfet.sym} 2550 250 0 0 {name=Nbase1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2570 220 0 1 {name=l284 lab=mirror}
+C {lab_pin.sym} 2530 250 0 0 {name=l285 lab=ibring}
+C {lab_pin.sym} 2570 280 0 1 {name=l286 lab=base_source}
+C {lab_pin.sym} 2570 250 0 1 {name=l287 lab=vss}
+C {nfet.sym} 2700 250 0 0 {name=Nbase2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2720 220 0 1 {name=l288 lab=mirror}
+C {lab_pin.sym} 2680 250 0 0 {name=l289 lab=ibring}
+C {lab_pin.sym} 2720 280 0 1 {name=l290 lab=base_source}
+C {lab_pin.sym} 2720 250 0 1 {name=l291 lab=vss}
+C {nfet.sym} 2850 250 0 0 {name=Nbase3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2870 220 0 1 {name=l292 lab=mirror}
+C {lab_pin.sym} 2830 250 0 0 {name=l293 lab=ibring}
+C {lab_pin.sym} 2870 280 0 1 {name=l294 lab=base_source}
+C {lab_pin.sym} 2870 250 0 1 {name=l295 lab=vss}
+C {nfet.sym} 3000 250 0 0 {name=Nbase4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3020 220 0 1 {name=l296 lab=mirror}
+C {lab_pin.sym} 2980 250 0 0 {name=l297 lab=ibring}
+C {lab_pin.sym} 3020 280 0 1 {name=l298 lab=base_source}
+C {lab_pin.sym} 3020 250 0 1 {name=l299 lab=vss}
+C {nfet.sym} 3150 250 0 0 {name=Nbase5 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3170 220 0 1 {name=l300 lab=mirror}
+C {lab_pin.sym} 3130 250 0 0 {name=l301 lab=ibring}
+C {lab_pin.sym} 3170 280 0 1 {name=l302 lab=base_source}
+C {lab_pin.sym} 3170 250 0 1 {name=l303 lab=vss}
+C {nfet.sym} 3300 250 0 0 {name=Nbase6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3320 220 0 1 {name=l304 lab=mirror}
+C {lab_pin.sym} 3280 250 0 0 {name=l305 lab=ibring}
+C {lab_pin.sym} 3320 280 0 1 {name=l306 lab=base_source}
+C {lab_pin.sym} 3320 250 0 1 {name=l307 lab=vss}
+C {nfet.sym} 3450 250 0 0 {name=Nbase7 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3470 220 0 1 {name=l308 lab=mirror}
+C {lab_pin.sym} 3430 250 0 0 {name=l309 lab=ibring}
+C {lab_pin.sym} 3470 280 0 1 {name=l310 lab=base_source}
+C {lab_pin.sym} 3470 250 0 1 {name=l311 lab=vss}
+C {nfet.sym} 3600 250 0 0 {name=Nbase8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3620 220 0 1 {name=l312 lab=mirror}
+C {lab_pin.sym} 3580 250 0 0 {name=l313 lab=ibring}
+C {lab_pin.sym} 3620 280 0 1 {name=l314 lab=base_source}
+C {lab_pin.sym} 3620 250 0 1 {name=l315 lab=vss}
+C {nfet.sym} 3750 250 0 0 {name=Nbase9 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3770 220 0 1 {name=l316 lab=mirror}
+C {lab_pin.sym} 3730 250 0 0 {name=l317 lab=ibring}
+C {lab_pin.sym} 3770 280 0 1 {name=l318 lab=base_source}
+C {lab_pin.sym} 3770 250 0 1 {name=l319 lab=vss}
+C {nfet.sym} 3900 250 0 0 {name=Nbase10 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3920 220 0 1 {name=l320 lab=mirror}
+C {lab_pin.sym} 3880 250 0 0 {name=l321 lab=ibring}
+C {lab_pin.sym} 3920 280 0 1 {name=l322 lab=base_source}
+C {lab_pin.sym} 3920 250 0 1 {name=l323 lab=vss}
+T {11 one-fin units of 2.5 uA, the band 0 current, low enough for band 0 to reach below 2.4 GHz at ff} 2400 290 0 0 0.2 0.2 {}
 C {res.sym} 600 0 0 0 {name=Rbase value="\{61*rscale\}" m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=base_source}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=vss}
@@ -49,24 +134,79 @@ C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=ibring}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=band_n1}
 C {lab_pin.sym} 1220 0 0 1 {name=l18 lab=vss}
 T {2 units of 2.5 uA, off when band_n1 is high} 1260 40 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 0 0 0 {name=Nunit2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=mirror}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=ibring}
-C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=band_n2}
-C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=vss}
-T {4 units of 2.5 uA, off when band_n2 is high} 1560 40 0 0 0.2 0.2 {}
-C {nfet.sym} 0 250 0 0 {name=Nunit3 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 20 220 0 1 {name=l23 lab=mirror}
-C {lab_pin.sym} -20 250 0 0 {name=l24 lab=ibring}
-C {lab_pin.sym} 20 280 0 1 {name=l25 lab=band_n3}
-C {lab_pin.sym} 20 250 0 1 {name=l26 lab=vss}
-T {8 units of 2.5 uA, off when band_n3 is high} 60 290 0 0 0.2 0.2 {}
-C {nfet.sym} 300 250 0 0 {name=Nunit4 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 320 220 0 1 {name=l27 lab=mirror}
-C {lab_pin.sym} 280 250 0 0 {name=l28 lab=ibring}
-C {lab_pin.sym} 320 280 0 1 {name=l29 lab=band_n4}
-C {lab_pin.sym} 320 250 0 1 {name=l30 lab=vss}
-T {16 units of 2.5 uA, off when band_n4 is high} 360 290 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 500 0 0 {name=Nunit2_0 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2420 470 0 1 {name=l324 lab=mirror}
+C {lab_pin.sym} 2380 500 0 0 {name=l325 lab=ibring}
+C {lab_pin.sym} 2420 530 0 1 {name=l326 lab=band_n2}
+C {lab_pin.sym} 2420 500 0 1 {name=l327 lab=vss}
+C {nfet.sym} 2550 500 0 0 {name=Nunit2_1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2570 470 0 1 {name=l328 lab=mirror}
+C {lab_pin.sym} 2530 500 0 0 {name=l329 lab=ibring}
+C {lab_pin.sym} 2570 530 0 1 {name=l330 lab=band_n2}
+C {lab_pin.sym} 2570 500 0 1 {name=l331 lab=vss}
+T {4 units of 2.5 uA in two instances, off when band_n2 is high} 2400 540 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 750 0 0 {name=Nunit3_0 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2420 720 0 1 {name=l332 lab=mirror}
+C {lab_pin.sym} 2380 750 0 0 {name=l333 lab=ibring}
+C {lab_pin.sym} 2420 780 0 1 {name=l334 lab=band_n3}
+C {lab_pin.sym} 2420 750 0 1 {name=l335 lab=vss}
+C {nfet.sym} 2550 750 0 0 {name=Nunit3_1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2570 720 0 1 {name=l336 lab=mirror}
+C {lab_pin.sym} 2530 750 0 0 {name=l337 lab=ibring}
+C {lab_pin.sym} 2570 780 0 1 {name=l338 lab=band_n3}
+C {lab_pin.sym} 2570 750 0 1 {name=l339 lab=vss}
+C {nfet.sym} 2700 750 0 0 {name=Nunit3_2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2720 720 0 1 {name=l340 lab=mirror}
+C {lab_pin.sym} 2680 750 0 0 {name=l341 lab=ibring}
+C {lab_pin.sym} 2720 780 0 1 {name=l342 lab=band_n3}
+C {lab_pin.sym} 2720 750 0 1 {name=l343 lab=vss}
+C {nfet.sym} 2850 750 0 0 {name=Nunit3_3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2870 720 0 1 {name=l344 lab=mirror}
+C {lab_pin.sym} 2830 750 0 0 {name=l345 lab=ibring}
+C {lab_pin.sym} 2870 780 0 1 {name=l346 lab=band_n3}
+C {lab_pin.sym} 2870 750 0 1 {name=l347 lab=vss}
+T {8 units of 2.5 uA in four instances, off when band_n3 is high} 2400 790 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 1000 0 0 {name=Nunit4_0 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2420 970 0 1 {name=l348 lab=mirror}
+C {lab_pin.sym} 2380 1000 0 0 {name=l349 lab=ibring}
+C {lab_pin.sym} 2420 1030 0 1 {name=l350 lab=band_n4}
+C {lab_pin.sym} 2420 1000 0 1 {name=l351 lab=vss}
+C {nfet.sym} 2550 1000 0 0 {name=Nunit4_1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2570 970 0 1 {name=l352 lab=mirror}
+C {lab_pin.sym} 2530 1000 0 0 {name=l353 lab=ibring}
+C {lab_pin.sym} 2570 1030 0 1 {name=l354 lab=band_n4}
+C {lab_pin.sym} 2570 1000 0 1 {name=l355 lab=vss}
+C {nfet.sym} 2700 1000 0 0 {name=Nunit4_2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2720 970 0 1 {name=l356 lab=mirror}
+C {lab_pin.sym} 2680 1000 0 0 {name=l357 lab=ibring}
+C {lab_pin.sym} 2720 1030 0 1 {name=l358 lab=band_n4}
+C {lab_pin.sym} 2720 1000 0 1 {name=l359 lab=vss}
+C {nfet.sym} 2850 1000 0 0 {name=Nunit4_3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2870 970 0 1 {name=l360 lab=mirror}
+C {lab_pin.sym} 2830 1000 0 0 {name=l361 lab=ibring}
+C {lab_pin.sym} 2870 1030 0 1 {name=l362 lab=band_n4}
+C {lab_pin.sym} 2870 1000 0 1 {name=l363 lab=vss}
+C {nfet.sym} 3000 1000 0 0 {name=Nunit4_4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3020 970 0 1 {name=l364 lab=mirror}
+C {lab_pin.sym} 2980 1000 0 0 {name=l365 lab=ibring}
+C {lab_pin.sym} 3020 1030 0 1 {name=l366 lab=band_n4}
+C {lab_pin.sym} 3020 1000 0 1 {name=l367 lab=vss}
+C {nfet.sym} 3150 1000 0 0 {name=Nunit4_5 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3170 970 0 1 {name=l368 lab=mirror}
+C {lab_pin.sym} 3130 1000 0 0 {name=l369 lab=ibring}
+C {lab_pin.sym} 3170 1030 0 1 {name=l370 lab=band_n4}
+C {lab_pin.sym} 3170 1000 0 1 {name=l371 lab=vss}
+C {nfet.sym} 3300 1000 0 0 {name=Nunit4_6 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3320 970 0 1 {name=l372 lab=mirror}
+C {lab_pin.sym} 3280 1000 0 0 {name=l373 lab=ibring}
+C {lab_pin.sym} 3320 1030 0 1 {name=l374 lab=band_n4}
+C {lab_pin.sym} 3320 1000 0 1 {name=l375 lab=vss}
+C {nfet.sym} 3450 1000 0 0 {name=Nunit4_7 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3470 970 0 1 {name=l376 lab=mirror}
+C {lab_pin.sym} 3430 1000 0 0 {name=l377 lab=ibring}
+C {lab_pin.sym} 3470 1030 0 1 {name=l378 lab=band_n4}
+C {lab_pin.sym} 3470 1000 0 1 {name=l379 lab=vss}
+T {16 units of 2.5 uA in eight instances, off when band_n4 is high} 2400 1040 0 0 0.2 0.2 {}
 C {nfet.sym} 600 250 0 0 {name=Nswitch0 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 620 220 0 1 {name=l31 lab=band_n0}
 C {lab_pin.sym} 580 250 0 0 {name=l32 lab=b0}
@@ -117,12 +257,57 @@ C {res.sym} 1500 500 0 0 {name=Rpull4 value="\{25k*rscale\}" m=1}
 C {lab_pin.sym} 1500 470 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1500 530 0 1 {name=l60 lab=band_n4}
 T {28 uA, 30 x the leakage of Nswitch4 at 125 C, in step with the unit so every bit keeps the same drop} 1560 540 0 0 0.2 0.2 {}
-C {pfet.sym} 0 750 0 0 {name=Nmirror model=pmos_lvt l=40n nfin=40}
-C {lab_pin.sym} 20 720 0 1 {name=l61 lab=mirror}
-C {lab_pin.sym} -20 750 0 0 {name=l62 lab=mirror}
-C {lab_pin.sym} 20 780 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 20 750 0 1 {name=l64 lab=vdd}
-T {40 fins at 40 nm: 28 to 105 uA of band current from band 0 to 31} 60 790 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 1250 0 0 {name=Nmirror0 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2420 1220 0 1 {name=l380 lab=mirror}
+C {lab_pin.sym} 2380 1250 0 0 {name=l381 lab=mirror}
+C {lab_pin.sym} 2420 1280 0 1 {name=l382 lab=vdd}
+C {lab_pin.sym} 2420 1250 0 1 {name=l383 lab=vdd}
+C {pfet.sym} 2550 1250 0 0 {name=Nmirror1 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2570 1220 0 1 {name=l384 lab=mirror}
+C {lab_pin.sym} 2530 1250 0 0 {name=l385 lab=mirror}
+C {lab_pin.sym} 2570 1280 0 1 {name=l386 lab=vdd}
+C {lab_pin.sym} 2570 1250 0 1 {name=l387 lab=vdd}
+C {pfet.sym} 2700 1250 0 0 {name=Nmirror2 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2720 1220 0 1 {name=l388 lab=mirror}
+C {lab_pin.sym} 2680 1250 0 0 {name=l389 lab=mirror}
+C {lab_pin.sym} 2720 1280 0 1 {name=l390 lab=vdd}
+C {lab_pin.sym} 2720 1250 0 1 {name=l391 lab=vdd}
+C {pfet.sym} 2850 1250 0 0 {name=Nmirror3 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2870 1220 0 1 {name=l392 lab=mirror}
+C {lab_pin.sym} 2830 1250 0 0 {name=l393 lab=mirror}
+C {lab_pin.sym} 2870 1280 0 1 {name=l394 lab=vdd}
+C {lab_pin.sym} 2870 1250 0 1 {name=l395 lab=vdd}
+C {pfet.sym} 3000 1250 0 0 {name=Nmirror4 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3020 1220 0 1 {name=l396 lab=mirror}
+C {lab_pin.sym} 2980 1250 0 0 {name=l397 lab=mirror}
+C {lab_pin.sym} 3020 1280 0 1 {name=l398 lab=vdd}
+C {lab_pin.sym} 3020 1250 0 1 {name=l399 lab=vdd}
+C {pfet.sym} 3150 1250 0 0 {name=Nmirror5 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3170 1220 0 1 {name=l400 lab=mirror}
+C {lab_pin.sym} 3130 1250 0 0 {name=l401 lab=mirror}
+C {lab_pin.sym} 3170 1280 0 1 {name=l402 lab=vdd}
+C {lab_pin.sym} 3170 1250 0 1 {name=l403 lab=vdd}
+C {pfet.sym} 3300 1250 0 0 {name=Nmirror6 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3320 1220 0 1 {name=l404 lab=mirror}
+C {lab_pin.sym} 3280 1250 0 0 {name=l405 lab=mirror}
+C {lab_pin.sym} 3320 1280 0 1 {name=l406 lab=vdd}
+C {lab_pin.sym} 3320 1250 0 1 {name=l407 lab=vdd}
+C {pfet.sym} 3450 1250 0 0 {name=Nmirror7 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3470 1220 0 1 {name=l408 lab=mirror}
+C {lab_pin.sym} 3430 1250 0 0 {name=l409 lab=mirror}
+C {lab_pin.sym} 3470 1280 0 1 {name=l410 lab=vdd}
+C {lab_pin.sym} 3470 1250 0 1 {name=l411 lab=vdd}
+C {pfet.sym} 3600 1250 0 0 {name=Nmirror8 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3620 1220 0 1 {name=l412 lab=mirror}
+C {lab_pin.sym} 3580 1250 0 0 {name=l413 lab=mirror}
+C {lab_pin.sym} 3620 1280 0 1 {name=l414 lab=vdd}
+C {lab_pin.sym} 3620 1250 0 1 {name=l415 lab=vdd}
+C {pfet.sym} 3750 1250 0 0 {name=Nmirror9 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3770 1220 0 1 {name=l416 lab=mirror}
+C {lab_pin.sym} 3730 1250 0 0 {name=l417 lab=mirror}
+C {lab_pin.sym} 3770 1280 0 1 {name=l418 lab=vdd}
+C {lab_pin.sym} 3770 1250 0 1 {name=l419 lab=vdd}
+T {40 fins at 40 nm as 10 four-fin units: 28 to 105 uA of band current from band 0 to 31} 2400 1290 0 0 0.2 0.2 {}
 C {pfet.sym} 300 750 0 0 {name=Nsource_a model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 320 720 0 1 {name=l65 lab=source_a}
 C {lab_pin.sym} 280 750 0 0 {name=l66 lab=mirror}
@@ -151,18 +336,58 @@ C {lab_pin.sym} 1480 750 0 0 {name=l80 lab=vcp}
 C {lab_pin.sym} 1520 780 0 1 {name=l81 lab=source_b}
 C {lab_pin.sym} 1520 750 0 1 {name=l82 lab=vdd}
 T {matches Nsteer_a, vcp high takes current from the cross-coupled side} 1560 790 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1000 0 0 {name=Ndiode_switch model=nmos_slvt l=40n nfin=14}
-C {lab_pin.sym} 20 970 0 1 {name=l83 lab=bias_switch}
-C {lab_pin.sym} -20 1000 0 0 {name=l84 lab=bias_switch}
-C {lab_pin.sym} 20 1030 0 1 {name=l85 lab=diode_source}
-C {lab_pin.sym} 20 1000 0 1 {name=l86 lab=vss}
-T {14 fins and 720 ohm, so each 63-fin, 160 ohm cell tail unit carries 4.5 x its current} 60 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 300 1000 0 0 {name=Ndiode_cross model=nmos_slvt l=40n nfin=6}
-C {lab_pin.sym} 320 970 0 1 {name=l87 lab=bias_cross}
-C {lab_pin.sym} 280 1000 0 0 {name=l88 lab=bias_cross}
-C {lab_pin.sym} 320 1030 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 320 1000 0 1 {name=l90 lab=vss}
-T {6 fins to match the cell tails at 18 x} 360 1040 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 1500 0 0 {name=Ndiode_switch0 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2420 1470 0 1 {name=l420 lab=bias_switch}
+C {lab_pin.sym} 2380 1500 0 0 {name=l421 lab=bias_switch}
+C {lab_pin.sym} 2420 1530 0 1 {name=l422 lab=diode_source}
+C {lab_pin.sym} 2420 1500 0 1 {name=l423 lab=vss}
+C {nfet.sym} 2550 1500 0 0 {name=Ndiode_switch1 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2570 1470 0 1 {name=l424 lab=bias_switch}
+C {lab_pin.sym} 2530 1500 0 0 {name=l425 lab=bias_switch}
+C {lab_pin.sym} 2570 1530 0 1 {name=l426 lab=diode_source}
+C {lab_pin.sym} 2570 1500 0 1 {name=l427 lab=vss}
+C {nfet.sym} 2700 1500 0 0 {name=Ndiode_switch2 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2720 1470 0 1 {name=l428 lab=bias_switch}
+C {lab_pin.sym} 2680 1500 0 0 {name=l429 lab=bias_switch}
+C {lab_pin.sym} 2720 1530 0 1 {name=l430 lab=diode_source}
+C {lab_pin.sym} 2720 1500 0 1 {name=l431 lab=vss}
+C {nfet.sym} 2850 1500 0 0 {name=Ndiode_switch3 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2870 1470 0 1 {name=l432 lab=bias_switch}
+C {lab_pin.sym} 2830 1500 0 0 {name=l433 lab=bias_switch}
+C {lab_pin.sym} 2870 1530 0 1 {name=l434 lab=diode_source}
+C {lab_pin.sym} 2870 1500 0 1 {name=l435 lab=vss}
+C {nfet.sym} 3000 1500 0 0 {name=Ndiode_switch4 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 3020 1470 0 1 {name=l436 lab=bias_switch}
+C {lab_pin.sym} 2980 1500 0 0 {name=l437 lab=bias_switch}
+C {lab_pin.sym} 3020 1530 0 1 {name=l438 lab=diode_source}
+C {lab_pin.sym} 3020 1500 0 1 {name=l439 lab=vss}
+C {nfet.sym} 3150 1500 0 0 {name=Ndiode_switch5 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 3170 1470 0 1 {name=l440 lab=bias_switch}
+C {lab_pin.sym} 3130 1500 0 0 {name=l441 lab=bias_switch}
+C {lab_pin.sym} 3170 1530 0 1 {name=l442 lab=diode_source}
+C {lab_pin.sym} 3170 1500 0 1 {name=l443 lab=vss}
+C {nfet.sym} 3300 1500 0 0 {name=Ndiode_switch6 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 3320 1470 0 1 {name=l444 lab=bias_switch}
+C {lab_pin.sym} 3280 1500 0 0 {name=l445 lab=bias_switch}
+C {lab_pin.sym} 3320 1530 0 1 {name=l446 lab=diode_source}
+C {lab_pin.sym} 3320 1500 0 1 {name=l447 lab=vss}
+T {14 fins as 7 two-fin units and 720 ohm, so each 63-fin, 160 ohm cell tail unit carries 4.5 x its current} 2400 1540 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 1750 0 0 {name=Ndiode_cross0 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2420 1720 0 1 {name=l448 lab=bias_cross}
+C {lab_pin.sym} 2380 1750 0 0 {name=l449 lab=bias_cross}
+C {lab_pin.sym} 2420 1780 0 1 {name=l450 lab=vss}
+C {lab_pin.sym} 2420 1750 0 1 {name=l451 lab=vss}
+C {nfet.sym} 2550 1750 0 0 {name=Ndiode_cross1 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2570 1720 0 1 {name=l452 lab=bias_cross}
+C {lab_pin.sym} 2530 1750 0 0 {name=l453 lab=bias_cross}
+C {lab_pin.sym} 2570 1780 0 1 {name=l454 lab=vss}
+C {lab_pin.sym} 2570 1750 0 1 {name=l455 lab=vss}
+C {nfet.sym} 2700 1750 0 0 {name=Ndiode_cross2 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2720 1720 0 1 {name=l456 lab=bias_cross}
+C {lab_pin.sym} 2680 1750 0 0 {name=l457 lab=bias_cross}
+C {lab_pin.sym} 2720 1780 0 1 {name=l458 lab=vss}
+C {lab_pin.sym} 2720 1750 0 1 {name=l459 lab=vss}
+T {6 fins as 3 two-fin units to match the cell tails at 18 x} 2400 1790 0 0 0.2 0.2 {}
 C {capa.sym} 600 1000 0 0 {name=Cline_switch value="\{100f*cscale\}" m=1}
 C {lab_pin.sym} 600 970 0 1 {name=l91 lab=bias_switch}
 C {lab_pin.sym} 600 1030 0 1 {name=l92 lab=vss}
@@ -183,12 +408,72 @@ C {lab_pin.sym} 0 1280 0 1 {name=l100 lab=vss}
 C {capa.sym} 300 1250 0 0 {name=Cw_source_b value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 300 1220 0 1 {name=l101 lab=source_b}
 C {lab_pin.sym} 300 1280 0 1 {name=l102 lab=vss}
-C {pfet.sym} 0 1500 0 0 {name=Nfixed model=pmos_lvt l=40n nfin=13}
-C {lab_pin.sym} 20 1470 0 1 {name=l200 lab=bias_switch}
-C {lab_pin.sym} -20 1500 0 0 {name=l201 lab=mirror}
-C {lab_pin.sym} 20 1530 0 1 {name=l202 lab=vdd}
-C {lab_pin.sym} 20 1500 0 1 {name=l203 lab=vdd}
-T {0.325 of the band current straight to the switching side, so a starved Nsteer_a at ss and -40 C cannot stall the ring} 60 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 2000 0 0 {name=Nfixed0 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2420 1970 0 1 {name=l460 lab=bias_switch}
+C {lab_pin.sym} 2380 2000 0 0 {name=l461 lab=mirror}
+C {lab_pin.sym} 2420 2030 0 1 {name=l462 lab=vdd}
+C {lab_pin.sym} 2420 2000 0 1 {name=l463 lab=vdd}
+C {pfet.sym} 2550 2000 0 0 {name=Nfixed1 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2570 1970 0 1 {name=l464 lab=bias_switch}
+C {lab_pin.sym} 2530 2000 0 0 {name=l465 lab=mirror}
+C {lab_pin.sym} 2570 2030 0 1 {name=l466 lab=vdd}
+C {lab_pin.sym} 2570 2000 0 1 {name=l467 lab=vdd}
+C {pfet.sym} 2700 2000 0 0 {name=Nfixed2 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2720 1970 0 1 {name=l468 lab=bias_switch}
+C {lab_pin.sym} 2680 2000 0 0 {name=l469 lab=mirror}
+C {lab_pin.sym} 2720 2030 0 1 {name=l470 lab=vdd}
+C {lab_pin.sym} 2720 2000 0 1 {name=l471 lab=vdd}
+C {pfet.sym} 2850 2000 0 0 {name=Nfixed3 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2870 1970 0 1 {name=l472 lab=bias_switch}
+C {lab_pin.sym} 2830 2000 0 0 {name=l473 lab=mirror}
+C {lab_pin.sym} 2870 2030 0 1 {name=l474 lab=vdd}
+C {lab_pin.sym} 2870 2000 0 1 {name=l475 lab=vdd}
+C {pfet.sym} 3000 2000 0 0 {name=Nfixed4 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3020 1970 0 1 {name=l476 lab=bias_switch}
+C {lab_pin.sym} 2980 2000 0 0 {name=l477 lab=mirror}
+C {lab_pin.sym} 3020 2030 0 1 {name=l478 lab=vdd}
+C {lab_pin.sym} 3020 2000 0 1 {name=l479 lab=vdd}
+C {pfet.sym} 3150 2000 0 0 {name=Nfixed5 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3170 1970 0 1 {name=l480 lab=bias_switch}
+C {lab_pin.sym} 3130 2000 0 0 {name=l481 lab=mirror}
+C {lab_pin.sym} 3170 2030 0 1 {name=l482 lab=vdd}
+C {lab_pin.sym} 3170 2000 0 1 {name=l483 lab=vdd}
+C {pfet.sym} 3300 2000 0 0 {name=Nfixed6 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3320 1970 0 1 {name=l484 lab=bias_switch}
+C {lab_pin.sym} 3280 2000 0 0 {name=l485 lab=mirror}
+C {lab_pin.sym} 3320 2030 0 1 {name=l486 lab=vdd}
+C {lab_pin.sym} 3320 2000 0 1 {name=l487 lab=vdd}
+C {pfet.sym} 3450 2000 0 0 {name=Nfixed7 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3470 1970 0 1 {name=l488 lab=bias_switch}
+C {lab_pin.sym} 3430 2000 0 0 {name=l489 lab=mirror}
+C {lab_pin.sym} 3470 2030 0 1 {name=l490 lab=vdd}
+C {lab_pin.sym} 3470 2000 0 1 {name=l491 lab=vdd}
+C {pfet.sym} 3600 2000 0 0 {name=Nfixed8 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3620 1970 0 1 {name=l492 lab=bias_switch}
+C {lab_pin.sym} 3580 2000 0 0 {name=l493 lab=mirror}
+C {lab_pin.sym} 3620 2030 0 1 {name=l494 lab=vdd}
+C {lab_pin.sym} 3620 2000 0 1 {name=l495 lab=vdd}
+C {pfet.sym} 3750 2000 0 0 {name=Nfixed9 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3770 1970 0 1 {name=l496 lab=bias_switch}
+C {lab_pin.sym} 3730 2000 0 0 {name=l497 lab=mirror}
+C {lab_pin.sym} 3770 2030 0 1 {name=l498 lab=vdd}
+C {lab_pin.sym} 3770 2000 0 1 {name=l499 lab=vdd}
+C {pfet.sym} 3900 2000 0 0 {name=Nfixed10 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3920 1970 0 1 {name=l500 lab=bias_switch}
+C {lab_pin.sym} 3880 2000 0 0 {name=l501 lab=mirror}
+C {lab_pin.sym} 3920 2030 0 1 {name=l502 lab=vdd}
+C {lab_pin.sym} 3920 2000 0 1 {name=l503 lab=vdd}
+C {pfet.sym} 4050 2000 0 0 {name=Nfixed11 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4070 1970 0 1 {name=l504 lab=bias_switch}
+C {lab_pin.sym} 4030 2000 0 0 {name=l505 lab=mirror}
+C {lab_pin.sym} 4070 2030 0 1 {name=l506 lab=vdd}
+C {lab_pin.sym} 4070 2000 0 1 {name=l507 lab=vdd}
+C {pfet.sym} 4200 2000 0 0 {name=Nfixed12 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 4220 1970 0 1 {name=l508 lab=bias_switch}
+C {lab_pin.sym} 4180 2000 0 0 {name=l509 lab=mirror}
+C {lab_pin.sym} 4220 2030 0 1 {name=l510 lab=vdd}
+C {lab_pin.sym} 4220 2000 0 1 {name=l511 lab=vdd}
+T {13 one-fin units: 0.325 of the band current straight to the switching side, so a starved Nsteer_a at ss and -40 C cannot stall the ring} 2400 2040 0 0 0.2 0.2 {}
 C {res.sym} 300 1500 0 0 {name=Rdiode_switch value="\{720*rscale\}" m=1}
 C {lab_pin.sym} 300 1470 0 1 {name=l204 lab=diode_source}
 C {lab_pin.sym} 300 1530 0 1 {name=l205 lab=vss}
