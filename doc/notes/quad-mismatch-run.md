@@ -1,8 +1,30 @@
 # Quad bench: quadrature over 20 mismatch seeds
 
-The quad bench (`benches/quad.py`) runs the oscillator deck with the ring, the quadrature and tap buffers, the divider and the bias block, all on transistors. It searches the band nearest 3.2 GHz at dV = 0 with short runs, sets dV by linear interpolation from one more run, and then runs the matched part and seeds 1 to 20. Every transistor of the oscillator and the bias block (414 instances) draws its own 15 mV sigma offset through delvtrand. Each run settles for 1.8 ns and then measures four periods at 64 steps a period. The spacings are the intervals between the rising crossings of ck0, ck90, ck180 and ck270 at VDD/2, averaged over the whole cycles in that window and expressed in degrees of the measured ck0 period.
+The quad bench (`benches/quad.py`) runs the ring, the quadrature and tap buffers and the divider on transistors. It searches the band nearest 3.2 GHz at dV = 0 with short runs, sets dV by linear interpolation from one more run, and then runs the matched part and seeds 1 to 20. Every transistor of those blocks (489 instances) draws its own 15 mV sigma offset through delvtrand. The spacings are the intervals between the rising crossings of ck0, ck90, ck180 and ck270 at VDD/2, averaged over the whole cycles in the window and expressed in degrees of the measured ck0 period.
 
-The share of each device group comes from extra runs with that group's offsets alone, on seed 1 only by default (`--group-seeds N` takes seeds 1 to N). A group's variance is the mean square of its four spacing shifts from the matched run, and its share is that variance over the sum for every group. `share_sum_over_whole` compares that sum with the whole draw of the same seeds.
+## Deck
+
+The ring's reference current comes from a bench current source, set to the ibring of the matched bias block at that corner. One operating point of the bias block driving the ring's own bias cell gives ibring, and vbn, which the buffers do not use, is held at the bias block's value. The same operating point gives the trip point of a quadrature buffer, and every coupled buffer input starts there, offset by the ring's start level, so the buffers start centred.
+
+| Corner | ibring | Trip point |
+|---|---|---|
+| tt | 41.2 µA | 332 mV |
+| ss | 26.8 µA | 317 mV |
+| ff | 69.7 µA | 350 mV |
+
+The bias block's own offsets are therefore not in this bench. Their spread of ibring over the seeds is printed by the start-up bench.
+
+Runs settle for 1.4 ns and then measure four periods of 3.2 GHz at 50 steps a period, never over 5 ps. A 5 ns matched run at tt came within 0.15 degree of its final spacings after 1.25 ns, and seeds 1 and 4 within 0.2 degree after 1.0 to 1.3 ns. Each cycle's spacings move by up to 0.15 degree in a pattern of eight cycles, which is the divider's load on stage 1, so four periods are averaged.
+
+Each of the two workers runs its share of the runs in one ngspice session. A run is a set of alter lines for every device (zeros included, since an alter holds for the rest of the session), a transient, its wrdata and `destroy all`. The deck carries .nodeset lines for every node, taken from a one-step run of the matched part, so each operating point converges in a few iterations. Without them ngspice needed gmin stepping, about 3.5 CPU seconds a run.
+
+At ff and 125 C, trap integration stops now and then with "timestep too small" at ibring at 5 ps and runs at 4 ps. ngspice then goes on to the next run of the session, and the bench repeats every unfinished run in a new session at 0.8 and then 0.64 of its step. Once a search run has needed a finer step, the later runs start from it. At ff the first search run stalled and every later run used 4 ps.
+
+## Group shares
+
+The share of each device group comes from extra runs with that group's offsets alone, on seed 1 by default (`--group-seeds N` takes seeds 1 to N). A group's variance is the mean square of its four spacing shifts from the matched run, and its share is that variance over the sum for every group. `share_sum_over_whole` compares that sum with the whole draw of the same seeds.
+
+A linear fit on the 20 seeds already run cannot replace these runs. Even with the parallel units of each position lumped into one offset, the groups hold about 50 sensitivities (six positions in each ring cell, twelve in each of the two buffers that drive outputs, and the rest), against 60 independent spacings from 20 seeds. The seven group runs cost about a quarter of the bench.
 
 | Group | Devices |
 |---|---|
@@ -12,76 +34,51 @@ The share of each device group comes from extra runs with that group's offsets a
 | buffer_first | the AC-coupled unit inverters of the quadrature buffers |
 | buffer_latch | their cross-coupled pairs |
 | buffer_second | their output stages |
-| other | the ring bias, tap buffers, divider and bias block |
-
-Trap integration stops now and then with "timestep too small" at a bias node (ibring, xbias.vgn) at one step and runs at a finer one. The bench repeats such a run at 0.8 and 0.64 of its step, and later runs start from the finer step. At ff most runs needed 3.9 ps.
+| other | the ring bias, tap buffers and divider |
 
 ## Results
 
-Both runs are of the schematic with `python3 benches/quad.py --corner CORNER` at commit 4aae864. The tt figures were also made through `signoff sim` with a configuration holding the quad bench, with the same result (rows quadrature and quadrature_seeds missed).
+The figures come from the schematic at commit 011fbfa. They were made by `signoff sim signoff/bafra.toml quad --corner CORNER` and, with the same figures, by `python3 benches/quad.py --corner CORNER`, whose cpu_s is given (signoff sim printed 406 at ff).
 
-| Figure | tt | ff |
-|---|---|---|
-| band, dV | 11, +5.2 mV | 2, +28.0 mV |
-| error_deg | 43.2 | 55.3 |
-| seeds | 18 (seeds 7 and 18 broken) | 20 |
-| zero_mismatch_error_deg | 0.06 | 0.02 |
-| spacing means | 92.1, 88.7, 91.4, 87.8 | 92.5, 88.6, 91.5, 87.5 |
-| spacing sigmas | 10.5, 10.8, 10.2, 9.8 | 12.9, 10.2, 9.5, 12.2 |
-| worst error of the seeds with a healthy ring | 6.8 degrees (seed 17, 16 seeds) | 8.2 degrees (seed 5, 19 seeds) |
-| spacing sigmas over those seeds | 2.6, 2.5, 3.1, 3.2 | 3.5, 3.4, 3.6, 3.8 |
-| cpu_s | 639 | 641 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, dV | 13, −6.8 mV | 22, +8.8 mV | 4, +57.2 mV |
+| error_deg | 6.06 | 7.00 | 5.31 |
+| seeds | 20 | 20 | 20 |
+| zero_mismatch_error_deg | 0.09 | 0.10 | 0.03 |
+| spacing means | 90.4, 90.2, 89.7, 89.7 | 90.3, 90.3, 89.5, 89.9 | 90.1, 90.6, 89.4, 89.9 |
+| spacing sigmas | 2.8, 2.3, 1.9, 2.0 | 3.2, 2.9, 2.6, 2.6 | 2.8, 2.5, 2.3, 2.3 |
+| ring frequency over the seeds | 2.94 to 3.55 GHz | 2.98 to 3.44 GHz | 2.94 to 3.68 GHz |
+| cpu_s | 363 | 358 | 405 |
 
-At tt, seeds 3, 4, 7 and 18 leave the ring with little swing because of offsets in the bias block and the ring bias, as described in the note on those seeds. At ff only seed 7 does, and it runs at 4.9 GHz with spacings of 145, 48, 129 and 38 degrees. These seeds set error_deg and the means and sigmas over all seeds. ss has no figure, see below.
+| Group, seed 1 | tt share | ss share | ff share |
+|---|---|---|---|
+| buffer_first | 46% | 42% | 21% |
+| buffer_second | 35% | 41% | 16% |
+| ring_cross | 12% | 2.7% | 7.7% |
+| ring_switch | 2.4% | 8.5% | 12% |
+| ring_tail | 1.8% | 3.2% | 41% |
+| buffer_latch | 2.9% | 2.4% | 1.5% |
+| other | 0.6% | 0.1% | 0.4% |
+| share_sum_over_whole | 0.68 | 1.12 | 1.33 |
 
-| Group, seed 1 | tt sigma | tt share | ff sigma | ff share |
-|---|---|---|---|---|
-| ring_tail | 2.99 degrees | 89% | 6.74 degrees | 98% |
-| buffer_first | 0.68 | 4.7% | 0.52 | 0.6% |
-| ring_cross | 0.61 | 3.7% | 0.62 | 0.8% |
-| ring_switch | 0.36 | 1.3% | 0.60 | 0.8% |
-| buffer_latch | 0.27 | 0.7% | 0.25 | 0.1% |
-| buffer_second | 0.20 | 0.4% | 0.16 | 0.1% |
-| other | 0.02 | 0.0% | 0.02 | 0.0% |
-
-One seed gives only four shifts per group, so these shares are rough. A longer run at tt with `--group-seeds 4` (same circuit, 814 CPU seconds) gives sixteen shifts per group:
-
-| Group, seeds 1 to 4, tt | Sigma a spacing | Share |
-|---|---|---|
-| ring_tail | 1.86 degrees | 50% |
-| ring_switch | 1.19 | 20% |
-| buffer_second | 0.86 | 11% |
-| buffer_first | 0.83 | 10% |
-| other | 0.54 | 4% |
-| ring_cross | 0.45 | 3% |
-| buffer_latch | 0.37 | 2% |
-
-The other group's part comes from seeds 3 and 4, whose bias offsets weaken the ring. share_sum_over_whole is meaningless in that run (0.016), because seed 3's whole draw has a 43 degree error. The tails carry the most at ff, where band 2 runs them at a low current. With one seed the sum of the group variances is 0.62 of the whole draw's at tt and 1.01 at ff, because at tt the bias offsets of seed 1 move the ring current by 5% and the tails' effect with it.
+The worst seeds are seed 12 at tt (96.1 degrees from ck0 to ck90), seed 4 at ss (97.0, 84.4, 95.2 and 83.4 degrees) and seed 14 at ff (84.7 degrees from ck180 to ck270). Seed 16 at ss, which ran at 2.0 GHz in the corner sign-off run, is described in the note on ring current seeds.
 
 ## Run time
 
-Both corners took about 640 CPU seconds, over the 10 CPU minutes a corner that the specification allows every bench other than the loop and wire2x. The machine ran near a load of 7 on 8 cores at the time. One spacing run costs about 19.5 CPU seconds at tt, of which about 4.6 go to the operating point (ngspice needs gmin stepping) and about 3.3 to the 414 alter lines, before any time step. Ways to close the gap are fewer instances in the dummy buffers, or the group runs moved to a separate target.
+The corner sign-off run gave 1142, 810 and 1006 CPU seconds at tt, ss and ff. The bench now takes 358 to 405 CPU seconds a corner, measured with a machine load near 5 on 8 cores. CPU seconds on this machine grow with its load, so the margin to 600 is kept for a loaded sign-off run. One spacing run costs 11 to 13 CPU seconds at tt, nearly all of it in the transient.
 
-## Attempts
+The main savings are the bench source in place of the bias block (164 fewer transistors and no gmin stepping in its core), the .nodeset operating point, the shorter settle, and one session for every worker, which removes the start-up and netlist parse of each run.
 
-| Attempt | Buffer | error_deg at tt | Worst of the 16 healthy seeds | Spacing sigma |
-|---|---|---|---|---|
-| first cut | single-ended AC-coupled inverter | not run on this bench | about 12 degrees from the single-device runs of the design review | about 4 degrees from the buffers |
-| 1 | CML first stage, then AC-coupled inverters | 12.4 over 16 seeds (4 stopped) | 12.4 degrees | 4.0 to 5.1 degrees |
-| 2 | AC-coupled unit inverters with a cross-coupled pair (kept) | 43.2 over 18 seeds (2 broken) | 6.8 degrees | 2.5 to 3.2 degrees |
-| 3 | attempt 2 with a middle inverter stage | 46.0 over 18 seeds (2 broken) | 6.2 degrees | 2.4 to 3.0 degrees |
+## Buffer output stage from one-fin units (not kept)
 
-Attempt 1 ran with eight periods after a 2.5 ns settle and shares over seeds 1 and 2: ring_switch 54% (2.9 degrees), ring_tail 17% (1.6), buffer first stage 12% (1.3), ring_cross 10% (1.3), and 4% each for the buffer's inverters and output stage. Its CML stage is DC-coupled to the ring, so it passes on every duty-cycle error of the ring's waveform. An offset in a ring cell's switching pair moves that cell's rising and falling crossings in opposite directions, which is a duty-cycle error, and a DC-coupled converter reads it as a phase error. With seed 2's switching-pair offsets alone the largest spacing shift was 5.8 degrees with attempt 1 and 2.1 with attempt 2.
+The buffers' first and output stages carry 80% of the variance at tt and ss. We built the output stage from six 1-fin units a type in place of three 2-fin units, so one unit's offset moves the edge half as far. The matched circuit is unchanged. The cell grows from 52 to 64 transistors, 48 more in the quad deck.
 
-Attempt 2 couples the ring through capacitors into self-biased inverters. The self-bias centres each input on its own mean, so the converter restores most of the ring's duty-cycle error, and the switching pairs' share falls to 20%. What remains is a real delay difference between ring cells, set above all by their tail currents (1.4 degrees a tail device in the first cut's single-device runs).
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error_deg, 2-fin units (kept) | 6.06 | 7.00 | 5.31 |
+| error_deg, 1-fin units | 4.80 | 6.57 | 5.26 |
+| mean spacing sigma, 2-fin units | 2.25 | 2.82 | 2.47 |
+| mean spacing sigma, 1-fin units | 2.10 | 2.69 | 2.35 |
 
-Attempt 3 added a middle inverter stage of four 1-fin units on each path, so the output stage sees a steeper edge. With four group seeds the buffer groups gave 1.21 degrees sigma a spacing together, against 1.25 for attempt 2, and the run took 1028 CPU seconds against 814. The gain is inside the spread of four seeds, so attempt 2's cell is kept.
-
-The buffers still give about 1.2 degrees sigma a spacing, against 0.7 for the whole part in the specification's budget. The ring's tails and switching pairs give about 2.2 degrees. Meeting 3 degrees over 20 seeds needs near 1 degree sigma a spacing in all, so both must fall. For the buffer the next steps are more first-stage units (twelve or sixteen in place of eight lower that group by 18% or 29%, for 64 or 128 more instances in every deck that carries the oscillator) and a faster edge into the output stage, whose pmos moves the edge by 0.24 ps a unit.
-
-The row is not met after three recorded attempts. The circuit left in the tree (attempt 2) gives 43.2 degrees at tt and 55.3 at ff. Over the 16 seeds at tt whose ring keeps its swing it gives 6.8 degrees, against 12.4 for attempt 1 and 6.2 for attempt 3. The row waits on the ring tails and switching pairs and on the bias block's current spread.
-
-## What was not run
-
-- ss: the search stops in its first run (band 16) because ngspice finds no operating point ("timestep too small, initial timepoint", node xbias.vgn), as in the first loop's review. A trial with a 100 ps supply ramp from 0 V and uic started the bias and the ring, but the bias core's vgn was still falling by 15 to 25 mV every 0.5 ns up to 3.5 ns, too slow to fit the bench's run time, so it was not kept.
-- A 200-seed run and the crossings.
+The same two runs of one session took 25.4 CPU seconds with the kept cell and 27.9 with the split one, 10% more, and the whole bench took 510, 488 and 493 CPU seconds at a similar load. The sigma fell by 5%, within the spread of one set of 20 seeds, and the row needs about 1 degree. The split was not kept, because it spends most of the margin to the 600 CPU seconds for a gain that does not change the row.
