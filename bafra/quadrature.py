@@ -86,6 +86,13 @@ def groups(names):
 
 # REFERENCE
 
+@dataclass
+class Reference:
+    ibring: float  # A, from the bias block into the ring bias
+    vbn: float     # V
+    trip: float    # V, self-bias point of a quadrature buffer's input inverters
+
+
 def reference_deck(includes, vdd, band, dv):
     """Operating point of the bias block into the ring's own bias cell, and of one quadrature buffer."""
     vcm = vdd / 2
@@ -119,13 +126,6 @@ def reference(includes, folder, vdd, band, dv):
     if len(found) != 3:
         raise decks.SimulationError(f"{folder}/reference.log lacks the bias currents")
     return Reference(found["ibring_a"], found["vbn_v"], found["trip_v"])
-
-
-@dataclass
-class Reference:
-    ibring: float
-    vbn: float
-    trip: float
 
 
 # OSCILLATOR DECK

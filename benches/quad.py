@@ -25,14 +25,14 @@ SEARCH_START_BAND = 16
 TRIAL_DV = 0.1
 
 # Spacing runs: the buffers start centred on their trip point, and the spacings of a matched run at
-# tt come within 0.1 degree of their final values after 1.4 ns. Four periods are then averaged,
+# tt come within 0.15 degree of their final values after 1.25 ns. Four periods are then averaged,
 # because the divider's load on stage 1 moves each cycle's spacings by up to 0.15 degree.
 SETTLE = 1.4e-9
 PERIODS = 4
 
 # The group shares come from runs with one group's offsets alone, on the first seed only by default.
-# A linear fit of the spacings on the offsets of the 20 seeds cannot stand in for them: even with the
-# parallel units of one position lumped, the groups hold about 50 sensitivities against 60
+# A linear fit of the spacings on the offsets of the 20 seeds cannot stand in for them, because even
+# with the parallel units of one position lumped the groups hold about 50 sensitivities against 60
 # independent spacings. --group-seeds takes more of them outside CI.
 GROUP_SEEDS = 1
 
