@@ -66,7 +66,7 @@ The worst seeds are seed 12 at tt (96.1 degrees from ck0 to ck90), seed 4 at ss 
 
 ## Run time
 
-The corner sign-off run gave 1142, 810 and 1006 CPU seconds at tt, ss and ff. The bench now takes 358 to 405 CPU seconds a corner, measured with a machine load near 5 on 8 cores. CPU seconds on this machine grow with its load, so the margin to 600 is kept for a loaded sign-off run. One spacing run costs 11 to 13 CPU seconds at tt, nearly all of it in the transient.
+The corner sign-off run gave 1142, 810 and 1006 CPU seconds at tt, ss and ff. The bench now takes 358 to 405 CPU seconds a corner, measured with a machine load near 5 on 8 cores. CPU seconds on this machine grow with its load. The same bench at tt took 486 CPU seconds through `signoff sim` with a load of 9 to 11 (commit edf0f00), so the margin to 600 is kept for a loaded sign-off run. One spacing run costs 11 to 13 CPU seconds at tt, nearly all of it in the transient.
 
 The main savings are the bench source in place of the bias block (164 fewer transistors and no gmin stepping in its core), the .nodeset operating point, the shorter settle, and one session for every worker, which removes the start-up and netlist parse of each run.
 
