@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bafra import quadrature
+from bafra import oscillator, quadrature
 from bafra.measure import MeasureError
 from bafra.quadrature import OTHER, groups, spacing_error, spacings
 
@@ -197,4 +197,5 @@ def test_deck_feeds_the_ring_from_a_bench_source():
     assert "Iring vdd ibring 4e-05" in lines
     assert not any(line.lower().startswith("xbias") for line in lines)
     assert lines.index("alter n.xosc.xq1.nfirst_p_n1 delvtrand=0.01") < lines.index("tran 5p 3n 1n 5p")
-    assert f".ic v(xosc.xq1.gate_p)={0.33 + 0.85 * 0.125:.4f}" in lines
+    first = 0.125 if oscillator.RING_START["p1"] else -0.125
+    assert f".ic v(xosc.xq1.gate_p)={0.33 + 0.85 * first:.4f}" in lines

@@ -65,7 +65,7 @@ while step < 11
   let steer_b = (v(xring.xbias.source_b) - v(xring.bias_cross) - abs(@n.xring.xbias.nsteer_b[vdssat]))*1e3
   let source_a = (v(vdd) - v(xring.xbias.source_a) - abs(@n.xring.xbias.nsource_a[vdssat]))*1e3
   let source_b = (v(vdd) - v(xring.xbias.source_b) - abs(@n.xring.xbias.nsource_b[vdssat]))*1e3
-  let fixed = (v(vdd) - v(xring.bias_switch) - abs(@n.xring.xbias.nfixed[vdssat]))*1e3
+  let fixed = (v(vdd) - v(xring.bias_switch) - abs(@n.xring.xbias.nfixed0[vdssat]))*1e3
   let tail_switch = (v(xring.xcell1.tail_switch) - v(xring.xcell1.tail_source0) - @n.xring.xcell1.ntail_switch0[vdssat])*1e3
   let tail_cross = (v(xring.xcell1.tail_cross) - @n.xring.xcell1.ntail_cross[vdssat])*1e3
   let i_switch = 4*@n.xring.xcell1.ntail_switch0[ids]*1e6
