@@ -138,6 +138,22 @@ def run(deck_text, folder, name):
         raise SimulationError(f"{log} never reached the end of its run")
 
 
+def run_stepped(build, folder, name, step, factors=(1.0, 0.6, 0.36)):
+    """Run the deck that build(step) writes, again at a shorter step where a too small time step stops it.
+
+    Where such a run stops depends on where its steps fall, so a shorter step can run through. Returns
+    the step that ran.
+    """
+    for factor in factors:
+        try:
+            run(build(step * factor), folder, name)
+            return step * factor
+        except SimulationError:
+            log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+            if "timestep too small" not in log.lower() or factor == factors[-1]:
+                raise
+
+
 def bench_arguments(description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file or crossing")

@@ -134,7 +134,7 @@ def loop_deck(title, includes, vdd, part, code, reference, stop, max_step, start
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
              ".options method=trap rshunt=1e12",
              ".control", *alters,
-             f"tran {STEP:.3g} {stop:.4g} 0 {max_step:.3g}",
+             f"tran {max_step:.3g} {stop:.4g} 0 {max_step:.3g}",
              "set wr_singlescale", "set wr_vecnames",
              "let refd = v(xbafra.refp) - v(xbafra.refn)",
              "let fbd = v(xbafra.fbp) - v(xbafra.fbn)",
@@ -158,10 +158,12 @@ def settling_run(includes, folder, vdd, part, code, offset_guess, alters):
     reference = decks.smooth_clock(FREF, vdd, reference_start(FIRST_FEEDBACK, offset_guess), delay_at=SETTLE,
                                    delay=STEP_DELAY)
     kept = [line for line in alters if not line.split()[1].startswith("n.xbafra.xosc.")]
-    deck = loop_deck("settling run, behavioural oscillator and divider", [*own, *model], vdd, part, code,
-                     reference, STOP, STEP, start, kept,
-                     "v(ref) refd fbd v(xbafra.xosc.theta) dv v(window) supply")
-    decks.run(deck, folder, "settling")
+    def deck(step):
+        return loop_deck("settling run, behavioural oscillator and divider", [*own, *model], vdd, part, code,
+                         reference, STOP, step, start, kept,
+                         "v(ref) refd fbd v(xbafra.xosc.theta) dv v(window) supply")
+
+    decks.run_stepped(deck, folder, "settling", STEP)
 
 
 def settling_figures(folder, vdd, log):
@@ -207,9 +209,11 @@ def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins
     reference = decks.smooth_clock(FREF, vdd, first)
     start = [*oscillator.start(vdd, "xbafra.xosc", stand_ins, outputs=("xbafra.fb", "ckcnt"), trip=part.trip),
              *oscillator.bias_hint(vdd, "xbafra.xbias", stand_ins)]
-    deck = loop_deck("transistor run, ten reference cycles", includes, vdd, part, code, reference, stop, STEP,
-                     start, alters, "v(ref) refd fbd v(ck0) dv supply")
-    decks.run(deck, folder, "transistor")
+    def deck(step):
+        return loop_deck("transistor run, ten reference cycles", includes, vdd, part, code, reference, stop, step,
+                         start, alters, "v(ref) refd fbd v(ck0) dv supply")
+
+    decks.run_stepped(deck, folder, "transistor", STEP)
     return stop
 
 
