@@ -4,46 +4,40 @@ K {}
 V {}
 S {}
 E {}
-C {opin.sym} -600 -400 0 0 {name=p1 lab=vbp}
+C {opin.sym} -600 -400 0 0 {name=p1 lab=vtail}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=vss}
 T {REPLICA OF ONE MASTER HALF} -60 -110 0 0 0.4 0.4 {}
-C {pfet.sym} 0 0 0 0 {name=Nreplica model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=replica}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {3 fins on vbp: the master load PMOS} -40 50 0 0 0.2 0.2 {}
 C {res.sym} 520 0 0 0 {name=Rstack value="\{7k*rscale\}" m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=replica}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=rtail}
 T {7 kohm: 0.14 V, puts the tail at the latch tail VDS} 480 50 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 0 0 0 {name=Nrtail model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 -30 0 1 {name=l7 lab=rtail}
-C {lab_pin.sym} 1020 0 0 0 {name=l8 lab=vbn}
+C {lab_pin.sym} 1020 0 0 0 {name=l8 lab=vtail}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l10 lab=vss}
-T {1 fin on vbn, one of four units: the 20 uA master tail} 1000 50 0 0 0.2 0.2 {}
-C {res.sym} 1560 0 0 0 {name=Rreplica value="\{16k*rscale\}" m=1}
+T {1 fin, one of four units: the 20 uA master tail} 1000 50 0 0 0.2 0.2 {}
+C {res.sym} 1560 0 0 0 {name=Rreplica value="\{12.5k*rscale\}" m=1}
 C {lab_pin.sym} 1560 -30 0 1 {name=l200 lab=vdd}
 C {lab_pin.sym} 1560 30 0 1 {name=l201 lab=replica}
-T {16 kohm: the master load resistor} 1520 50 0 0 0.2 0.2 {}
+T {12.5 kohm: the master load resistor} 1520 50 0 0 0.2 0.2 {}
 T {TAIL UNITS} -60 1690 0 0 0.4 0.4 {}
 C {nfet.sym} 0 1800 0 0 {name=Nrtail2 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 1770 0 1 {name=l210 lab=rtail}
-C {lab_pin.sym} -20 1800 0 0 {name=l211 lab=vbn}
+C {lab_pin.sym} -20 1800 0 0 {name=l211 lab=vtail}
 C {lab_pin.sym} 20 1830 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l213 lab=vss}
 T {1 fin each: split as the master tail} -40 1850 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1800 0 0 {name=Nrtail3 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 1770 0 1 {name=l214 lab=rtail}
-C {lab_pin.sym} 500 1800 0 0 {name=l215 lab=vbn}
+C {lab_pin.sym} 500 1800 0 0 {name=l215 lab=vtail}
 C {lab_pin.sym} 540 1830 0 1 {name=l216 lab=vss}
 C {lab_pin.sym} 540 1800 0 1 {name=l217 lab=vss}
 C {nfet.sym} 1040 1800 0 0 {name=Nrtail4 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 1770 0 1 {name=l218 lab=rtail}
-C {lab_pin.sym} 1020 1800 0 0 {name=l219 lab=vbn}
+C {lab_pin.sym} 1020 1800 0 0 {name=l219 lab=vtail}
 C {lab_pin.sym} 1060 1830 0 1 {name=l220 lab=vss}
 C {lab_pin.sym} 1060 1800 0 1 {name=l221 lab=vss}
 T {TARGET VDD - 0.25 V} -60 190 0 0 0.4 0.4 {}
@@ -69,7 +63,7 @@ C {lab_pin.sym} 540 630 0 1 {name=l21 lab=otail}
 C {lab_pin.sym} 540 600 0 1 {name=l22 lab=vss}
 T {2 fins slvt: headroom at a 0.45 V input} 480 650 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 600 0 0 {name=Notarget model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1060 570 0 1 {name=l23 lab=vbp}
+C {lab_pin.sym} 1060 570 0 1 {name=l23 lab=vtail}
 C {lab_pin.sym} 1020 600 0 0 {name=l24 lab=target}
 C {lab_pin.sym} 1060 630 0 1 {name=l25 lab=otail}
 C {lab_pin.sym} 1060 600 0 1 {name=l26 lab=vss}
@@ -81,15 +75,15 @@ C {lab_pin.sym} 1580 630 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1580 600 0 1 {name=l30 lab=vdd}
 T {1 fin: mirror diode} 1520 650 0 0 0.2 0.2 {}
 C {pfet.sym} 0 900 0 0 {name=Noout model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 870 0 1 {name=l31 lab=vbp}
+C {lab_pin.sym} 20 870 0 1 {name=l31 lab=vtail}
 C {lab_pin.sym} -20 900 0 0 {name=l32 lab=mirror}
 C {lab_pin.sym} 20 930 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 900 0 1 {name=l34 lab=vdd}
-T {1 fin: vbp rises when the replica sits high} -40 950 0 0 0.2 0.2 {}
-C {capa.sym} 520 900 0 0 {name=Cvbp value="\{20f*cscale\}" m=1}
-C {lab_pin.sym} 520 870 0 1 {name=l35 lab=vbp}
+T {1 fin: vtail rises when the replica sits high} -40 950 0 0 0.2 0.2 {}
+C {capa.sym} 520 900 0 0 {name=Cvtail value="\{40f*cscale\}" m=1}
+C {lab_pin.sym} 520 870 0 1 {name=l35 lab=vtail}
 C {lab_pin.sym} 520 930 0 1 {name=l36 lab=vss}
-T {dominant pole, and holds vbp against the load gates} 480 950 0 0 0.2 0.2 {}
+T {dominant pole, and holds vtail against the kick of the flop tails} 480 950 0 0 0.2 0.2 {}
 T {WIRE LOAD} -60 1090 0 0 0.4 0.4 {}
 C {capa.sym} 0 1200 0 0 {name=Cw1 value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l37 lab=replica}

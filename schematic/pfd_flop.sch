@@ -9,17 +9,17 @@ C {ipin.sym} -600 -370 0 0 {name=p2 lab=clkn}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=reset}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=qp}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=qn}
-C {ipin.sym} -600 -250 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -600 -250 0 0 {name=p6 lab=vtail}
 C {ipin.sym} -600 -220 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -600 -190 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -600 -160 0 0 {name=p9 lab=vss}
 T {MASTER, D HIGH} -60 -110 0 0 0.4 0.4 {}
 C {nfet.sym} 0 0 0 0 {name=Nmtail model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mtail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vtail}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {1 fin on vbn, one of four units: 20 uA in all} -40 50 0 0 0.2 0.2 {}
+T {1 fin, one of four units: 20 uA in all, set by the replica} -40 50 0 0 0.2 0.2 {}
 C {nfet.sym} 520 0 0 0 {name=Nmarm model=nmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=mn}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=clkn}
@@ -44,18 +44,6 @@ C {lab_pin.sym} -20 300 0 0 {name=l18 lab=mn}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=mhold}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
 T {4 fins: mirror of Nmholdn} -40 350 0 0 0.2 0.2 {}
-C {pfet.sym} 520 300 0 0 {name=Nmloadp model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 540 270 0 1 {name=l21 lab=mp}
-C {lab_pin.sym} 500 300 0 0 {name=l22 lab=vbp}
-C {lab_pin.sym} 540 330 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 540 300 0 1 {name=l24 lab=vdd}
-T {3 fins on vbp: tops up Rmloadp to the replica level} 480 350 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 300 0 0 {name=Nmloadn model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1060 270 0 1 {name=l25 lab=mn}
-C {lab_pin.sym} 1020 300 0 0 {name=l26 lab=vbp}
-C {lab_pin.sym} 1060 330 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1060 300 0 1 {name=l28 lab=vdd}
-T {3 fins on vbp: mirror of Nmloadp} 1000 350 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 300 0 0 {name=Nmclear model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1580 270 0 1 {name=l29 lab=mp}
 C {lab_pin.sym} 1540 300 0 0 {name=l30 lab=reset}
@@ -65,10 +53,10 @@ T {2 fins: wins against the hold pair and the resistor with any offset} 1520 350
 T {SLAVE} -60 490 0 0 0.4 0.4 {}
 C {nfet.sym} 0 600 0 0 {name=Nstail model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=stail}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=vbn}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=vtail}
 C {lab_pin.sym} 20 630 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
-T {2 fins on vbn, one of four units: 40 uA in all for the pump gates} -40 650 0 0 0.2 0.2 {}
+T {2 fins, one of four units: 40 uA in all for the pump gates} -40 650 0 0 0.2 0.2 {}
 C {nfet.sym} 520 600 0 0 {name=Nsclk model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 540 570 0 1 {name=l37 lab=strack}
 C {lab_pin.sym} 500 600 0 0 {name=l38 lab=clkp}
@@ -105,18 +93,6 @@ C {lab_pin.sym} 1020 900 0 0 {name=l58 lab=qn}
 C {lab_pin.sym} 1060 930 0 1 {name=l59 lab=shold}
 C {lab_pin.sym} 1060 900 0 1 {name=l60 lab=vss}
 T {8 fins: mirror of Nsholdn} 1000 950 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 900 0 0 {name=Nsloadp model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1580 870 0 1 {name=l61 lab=qp}
-C {lab_pin.sym} 1540 900 0 0 {name=l62 lab=vbp}
-C {lab_pin.sym} 1580 930 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1580 900 0 1 {name=l64 lab=vdd}
-T {6 fins on vbp: tops up Rsloadp to the replica level} 1520 950 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1200 0 0 {name=Nsloadn model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=qn}
-C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 20 1230 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
-T {6 fins on vbp: mirror of Nsloadp} -40 1250 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1200 0 0 {name=Nsclear model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 540 1170 0 1 {name=l69 lab=qp}
 C {lab_pin.sym} 500 1200 0 0 {name=l70 lab=reset}
@@ -124,53 +100,53 @@ C {lab_pin.sym} 540 1230 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 540 1200 0 1 {name=l72 lab=vss}
 T {3 fins: wins against the hold pair and the resistor with any offset} 480 1250 0 0 0.2 0.2 {}
 T {LOAD RESISTORS} -60 1990 0 0 0.4 0.4 {}
-C {res.sym} 0 2100 0 0 {name=Rmloadp value="\{16k*rscale\}" m=1}
+C {res.sym} 0 2100 0 0 {name=Rmloadp value="\{12.5k*rscale\}" m=1}
 C {lab_pin.sym} 0 2070 0 1 {name=l200 lab=vdd}
 C {lab_pin.sym} 0 2130 0 1 {name=l201 lab=mp}
-T {16 kohm: 16 of the 20 uA, so a PMOS offset moves the level little} -40 2150 0 0 0.2 0.2 {}
-C {res.sym} 520 2100 0 0 {name=Rmloadn value="\{16k*rscale\}" m=1}
+T {12.5 kohm: 0.25 V at the 20 uA tail, no active load to carry an offset} -40 2150 0 0 0.2 0.2 {}
+C {res.sym} 520 2100 0 0 {name=Rmloadn value="\{12.5k*rscale\}" m=1}
 C {lab_pin.sym} 520 2070 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 520 2130 0 1 {name=l203 lab=mn}
-T {16 kohm: mirror of Rmloadp} 480 2150 0 0 0.2 0.2 {}
-C {res.sym} 1040 2100 0 0 {name=Rsloadp value="\{8k*rscale\}" m=1}
+T {12.5 kohm: mirror of Rmloadp} 480 2150 0 0 0.2 0.2 {}
+C {res.sym} 1040 2100 0 0 {name=Rsloadp value="\{6.25k*rscale\}" m=1}
 C {lab_pin.sym} 1040 2070 0 1 {name=l204 lab=vdd}
 C {lab_pin.sym} 1040 2130 0 1 {name=l205 lab=qp}
-T {8 kohm: 32 of the 40 uA} 1000 2150 0 0 0.2 0.2 {}
-C {res.sym} 1560 2100 0 0 {name=Rsloadn value="\{8k*rscale\}" m=1}
+T {6.25 kohm: 0.25 V at the 40 uA tail} 1000 2150 0 0 0.2 0.2 {}
+C {res.sym} 1560 2100 0 0 {name=Rsloadn value="\{6.25k*rscale\}" m=1}
 C {lab_pin.sym} 1560 2070 0 1 {name=l206 lab=vdd}
 C {lab_pin.sym} 1560 2130 0 1 {name=l207 lab=qn}
-T {8 kohm: mirror of Rsloadp} 1520 2150 0 0 0.2 0.2 {}
+T {6.25 kohm: mirror of Rsloadp} 1520 2150 0 0 0.2 0.2 {}
 T {TAIL UNITS} -60 2290 0 0 0.4 0.4 {}
 C {nfet.sym} 0 2400 0 0 {name=Nmtail2 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 2370 0 1 {name=l210 lab=mtail}
-C {lab_pin.sym} -20 2400 0 0 {name=l211 lab=vbn}
+C {lab_pin.sym} -20 2400 0 0 {name=l211 lab=vtail}
 C {lab_pin.sym} 20 2430 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l213 lab=vss}
 T {1 fin each: four units average their offsets} -40 2450 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2400 0 0 {name=Nmtail3 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 2370 0 1 {name=l214 lab=mtail}
-C {lab_pin.sym} 500 2400 0 0 {name=l215 lab=vbn}
+C {lab_pin.sym} 500 2400 0 0 {name=l215 lab=vtail}
 C {lab_pin.sym} 540 2430 0 1 {name=l216 lab=vss}
 C {lab_pin.sym} 540 2400 0 1 {name=l217 lab=vss}
 C {nfet.sym} 1040 2400 0 0 {name=Nmtail4 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 2370 0 1 {name=l218 lab=mtail}
-C {lab_pin.sym} 1020 2400 0 0 {name=l219 lab=vbn}
+C {lab_pin.sym} 1020 2400 0 0 {name=l219 lab=vtail}
 C {lab_pin.sym} 1060 2430 0 1 {name=l220 lab=vss}
 C {lab_pin.sym} 1060 2400 0 1 {name=l221 lab=vss}
 C {nfet.sym} 0 2700 0 0 {name=Nstail2 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 2670 0 1 {name=l222 lab=stail}
-C {lab_pin.sym} -20 2700 0 0 {name=l223 lab=vbn}
+C {lab_pin.sym} -20 2700 0 0 {name=l223 lab=vtail}
 C {lab_pin.sym} 20 2730 0 1 {name=l224 lab=vss}
 C {lab_pin.sym} 20 2700 0 1 {name=l225 lab=vss}
 T {2 fins each: four units average their offsets} -40 2750 0 0 0.2 0.2 {}
 C {nfet.sym} 520 2700 0 0 {name=Nstail3 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 540 2670 0 1 {name=l226 lab=stail}
-C {lab_pin.sym} 500 2700 0 0 {name=l227 lab=vbn}
+C {lab_pin.sym} 500 2700 0 0 {name=l227 lab=vtail}
 C {lab_pin.sym} 540 2730 0 1 {name=l228 lab=vss}
 C {lab_pin.sym} 540 2700 0 1 {name=l229 lab=vss}
 C {nfet.sym} 1040 2700 0 0 {name=Nstail4 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1060 2670 0 1 {name=l230 lab=stail}
-C {lab_pin.sym} 1020 2700 0 0 {name=l231 lab=vbn}
+C {lab_pin.sym} 1020 2700 0 0 {name=l231 lab=vtail}
 C {lab_pin.sym} 1060 2730 0 1 {name=l232 lab=vss}
 C {lab_pin.sym} 1060 2700 0 1 {name=l233 lab=vss}
 T {WIRE LOAD} -60 1390 0 0 0.4 0.4 {}
