@@ -94,12 +94,12 @@ C {capa.sym} 520 900 0 0 {name=Cdelay value="\{0.5f*cscale\}" m=1}
 C {lab_pin.sym} 520 870 0 1 {name=l47 lab=delayed}
 C {lab_pin.sym} 520 930 0 1 {name=l48 lab=vss}
 T {reset delay} 480 950 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 900 0 0 {name=Ndrivep model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1040 900 0 0 {name=Ndrivep model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 1060 870 0 1 {name=l49 lab=reset}
 C {lab_pin.sym} 1020 900 0 0 {name=l50 lab=delayed}
 C {lab_pin.sym} 1060 930 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1060 900 0 1 {name=l52 lab=vdd}
-T {2 fins: drives the six clear gates} 1000 950 0 0 0.2 0.2 {}
+T {3 fins slvt: lifts the clear gates near the rail from the 0.35 to 0.45 V floor of reset_n} 1000 950 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 900 0 0 {name=Ndriven model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1580 870 0 1 {name=l53 lab=reset}
 C {lab_pin.sym} 1540 900 0 0 {name=l54 lab=delayed}

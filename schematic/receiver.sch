@@ -42,14 +42,14 @@ C {lab_pin.sym} 1020 300 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1060 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1060 300 0 1 {name=l20 lab=vss}
 T {10 fins on vbn: 50 uA, 0.25 V across 5 kohm} 1000 350 0 0 0.2 0.2 {}
-C {res.sym} 1560 300 0 0 {name=Rloadp value="\{5k*rscale\}" m=1}
+C {res.sym} 1560 300 0 0 {name=Rloadp value="\{6k*rscale\}" m=1}
 C {lab_pin.sym} 1560 270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1560 330 0 1 {name=l22 lab=outp}
-T {5 kohm: 0.25 V swing, 20 ps edge into about 2 fF} 1520 350 0 0 0.2 0.2 {}
-C {res.sym} 0 600 0 0 {name=Rloadn value="\{5k*rscale\}" m=1}
+T {6 kohm: 0.3 V swing, so a weak tail still shuts the flop arm pairs} 1520 350 0 0 0.2 0.2 {}
+C {res.sym} 0 600 0 0 {name=Rloadn value="\{6k*rscale\}" m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 0 630 0 1 {name=l24 lab=outn}
-T {5 kohm: mirror of Rloadp} -40 650 0 0 0.2 0.2 {}
+T {6 kohm: mirror of Rloadp} -40 650 0 0 0.2 0.2 {}
 T {WIRE LOAD} -60 790 0 0 0.4 0.4 {}
 C {capa.sym} 0 900 0 0 {name=Cw1 value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 0 870 0 1 {name=l25 lab=inb}
