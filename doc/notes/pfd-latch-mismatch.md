@@ -1,71 +1,95 @@
 # Detector: flops stop clearing under mismatch
 
-With a 15 mV sigma threshold offset on every transistor of the receivers, detector, pump and bias, the offset run at tt gives a usable zero crossing of the pump charge in only 3 of seeds 1 to 20 (5, 11 and 18, at -16.2, -46.7 and +8.3 ps). In the other 17 the charge does not rise with the feedback lag, or crosses zero hundreds of picoseconds out, or the pump does not source with UP held. Most of them carry a steady differential current of several microamperes, flat against the lag, so one flop stays set through the whole run. The first pump and the unit pump of the pump mismatch note fail in the same way, so the pump is not the cause. The matched part (seed 0) gives -0.9 ps.
+The offset run draws a 15 mV sigma threshold offset on every transistor of the receivers, detector, pump and bias, and looks for the zero crossing of the pump charge over seeds 1 to 20. A seed works when the charge rises with the feedback lag, crosses zero within 200 ps and the pump sources with UP held.
 
-Seed 9 shows the mechanism. DN never cleared, so the pump sank 17 µA from vcp for the whole cycle and UP pulses only rode on top of it. With the same seed applied to one block at a time, only the DN flop's own offsets broke it, and of those only the master load Nmloadn (-20.3 mV) was needed. With that single device offset the DN flop still sets, but the reset does not flip its master back.
+## Design now
 
-The master is a CML latch whose PMOS loads are biased on vbp by the replica loop, at the same weak-inversion density as the tails. One load's offset changes its current by about 45%, so the two outputs of the latch no longer sit at the same levels and one state is much stronger than the other. The 1-fin clear (38 µA against the 20 µA master) then cannot move the latch far enough in the 50 ps reset for it to regenerate into the cleared state.
+The flop latches are loaded by resistors alone (12.5 kohm in the master, 6.25 kohm in the slave). The load bias is a replica of one master half (the same resistor, a 7 kohm stack resistor and four 1-fin tail units), and its error amplifier drives the gates of every flop tail (vtail) so that the replica sits 0.25 V below VDD. The swing is then the tail current times the resistor, with no active load to carry an offset, and the replica loop holds its level over the corners. The flop tails stay split into four units each.
 
-## First attempt: load resistors and stronger clears
+The reset driver's pull-up is a 3-fin slvt PMOS, so the clear gates are lifted close to the rail from the 0.35 to 0.45 V floor of reset_n. The receiver loads are 6 kohm, which gives a 0.3 V clock swing at the 50 uA tail.
 
-Each PMOS load now has a resistor beside it that carries most of the on-side current (16 kohm in the master, 8 kohm in the slave, and 16 kohm beside the replica PMOS in the load bias). The master clear went from 1 to 2 fins and the slave clear from 2 to 3 fins. With matched devices the detector bench at tt gives trip points of 29.0 and 26.8 ps, the same as before, so the reset and window timing did not move.
+## How the failures were found
 
-The offset run at tt (seeds 1 to 20, every device drawn, supply ramp) then worked in 8 of 20 seeds. The probes of seed 9 with only the detector's offsets drawn showed that a stuck flop was no longer the failure. Both flops still toggled, but the master swings had collapsed to 0.08 V (UP) and 0.17 V (DN) against 0.245 V matched, so the slave outputs never fully switched the pump. With resistor loads the swing follows the tail current, and the master tail was one 4-fin device at 5 uA a fin, whose 15 mV offset moves its current by about 45%. The UP master tail's offset alone (-33 mV) halved that master's swing to 0.125 V, though the part still worked with only that device drawn.
+Failing seeds were re-run with the offsets cut to one block, then to one device, and the flop, reset and clock nodes written out. The mechanisms were:
 
-## Second attempt: tails built from units
+- A load PMOS on vbp with its own offset unbalances the two master levels, and the clear cannot flip the stronger state (seed 9, Nmloadn alone). This is why the vbp loads were removed.
+- With resistor loads the swing follows the tail current. A single 4-fin master tail moves it by about 45% (seed 9, UP master tail alone halved its swing). This is why the tails are units.
+- With the replica setting vtail, the replica's own offsets set a common swing for both flops. In seed 10 both flop swings fell to about 0.18 V, so UP and DN reached a lower level at the decode, the reset pulse peaked at 0.37 V for 30 ps, and the UP master was not cleared. With the replica's offsets alone the part works, so it is the low common swing added to the flops' own offsets that breaks it. The stronger reset pull-up recovers it.
+- In seed 17 the reference receiver swung only 0.19 V, so its low level was 0.52 V. Right after a clear both master outputs are low, the hold pair pulls mhold down, and the clock pair device on mhold falls into triode. The arm device, whose gate is clkn at 0.52 V, then takes the tail current and sets the master again in the same cycle. The 6 kohm receiver loads recover it.
+- In seed 19 the reset settles at a static 0.29 V with reset_n at 0.43 V. Both flops are half cleared, which raises the floor of the decode stack, and the single driver inverter sits at its own threshold. The reset loop is a negative feedback loop with a stable middle point, and nothing in it regenerates.
 
-The master tail, the slave tail and the replica tail in the load bias are now four separate instances each (1, 2 and 1 fins), so their offsets average and the tail current spread halves. Each flop gains six instances and the load bias three.
+## Attempts
 
-The offset run at tt then worked in 10 of 20 seeds. Seeds 3 and 18 recovered, and no working seed failed. The working seeds still carry offsets out to -164 ps, and the pump current with UP held ranges from 8 to 35 uA over them.
+| Change | Seeds working at tt | Worst working offset |
+|---|---|---|
+| Flops with PMOS loads on vbp (before) | 3 | -46.7 ps |
+| Resistors beside the PMOS loads, wider clears | 8 | 47.2 ps |
+| Tails split into units | 10 | -164.4 ps |
+| Resistor loads alone, replica sets vtail | 16 | -19.8 ps |
+| Slvt reset pull-up, 6 kohm receiver loads | 20, seed 19 at -197.2 ps with 0.00 uA | -19.1 ps without seed 19 |
 
-| Seed | Works (1st) | Offset (ps) | Icp (uA) | Works (2nd) | Offset (ps) | Icp (uA) |
-|---|---|---|---|---|---|---|
-| 1 | yes | 47.16 | 19.22 | yes | 37.40 | 21.14 |
-| 2 | no | - | -2.06 | no | - | -0.77 |
-| 3 | no | - | -13.51 | yes | -99.87 | 20.29 |
-| 4 | yes | 11.08 | 14.10 | yes | 11.54 | 14.13 |
-| 5 | no | - | -0.24 | no | - | -0.57 |
-| 6 | no | - | -7.35 | no | - | -0.05 |
-| 7 | yes | -20.24 | 32.89 | yes | -18.29 | 32.48 |
-| 8 | yes | -3.00 | 36.10 | yes | -2.55 | 33.53 |
-| 9 | no | - | 0.03 | no | - | 0.43 |
-| 10 | no | - | 11.85 | no | - | -0.64 |
-| 11 | no | - | -3.01 | no | - | -0.20 |
-| 12 | yes | -40.67 | 5.92 | yes | -100.35 | 8.11 |
-| 13 | no | - | 0.29 | no | - | 0.00 |
-| 14 | no | - | -0.40 | no | - | -0.09 |
-| 15 | yes | -7.43 | 16.43 | yes | -7.12 | 16.37 |
-| 16 | no | - | -0.08 | no | - | -0.07 |
-| 17 | no | - | -0.07 | no | - | -0.08 |
-| 18 | no | - | 2.62 | yes | -164.39 | 11.86 |
-| 19 | yes | -2.96 | 36.28 | yes | -4.18 | 34.54 |
-| 20 | yes | 17.90 | 22.65 | yes | 15.36 | 22.76 |
+The first three rows are the earlier runs of this note. The last two rows were run from a supply ramp, because at tt the run from the operating point stopped with "timestep too small" in one seed. In the fourth row seed 8 stopped with the same error at 4.4 ns on node ref, which ends the whole offset run. In the fifth row all 20 seeds completed.
 
-Summary of the second attempt over its working seeds: mean -33.2 ps, sigma 65.1 ps, worst -164.4 ps (seed 18). Over all 20 seeds the pump current averages 10.7 uA with a 121% sigma, because the failing seeds read near zero.
+## Results
 
-## What still fails
+Offset run of the last row at tt (seeds 1 to 20, every transistor of the receivers, detector, pump and bias drawn, supply ramp):
 
-Seed 9 with only the detector's offsets drawn still fails after the second attempt. Its master swings are 0.13 V (UP) and 0.10 V (DN) against 0.245 V for matched devices, while vbp sits at 0.354 V against 0.412 V. We read this as the replica loop's own offsets (its tail, PMOS and error amplifier) driving vbp lower, so the PMOS in every flop load carries more of the tail current and the resistor less. No run isolated the replica's devices, but the trial below, which has no vbp loads, recovers this seed. The on-side level is set by the difference between the tail current and the PMOS current, and by hand estimate a 20% PMOS share with a replica error of a few microamperes removes half the swing. A replica loop that trims a current source beside the resistor therefore cannot hold the level, whatever the resistor share.
+| Seed | Offset (ps) | Icp (uA) | Seed | Offset (ps) | Icp (uA) |
+|---|---|---|---|---|---|
+| 1 | 6.31 | 21.77 | 11 | 1.33 | 19.45 |
+| 2 | 1.70 | 12.00 | 12 | 2.04 | 16.98 |
+| 3 | -19.07 | 18.85 | 13 | 2.52 | 15.56 |
+| 4 | 9.56 | 19.38 | 14 | -1.66 | 15.78 |
+| 5 | 9.00 | 19.34 | 15 | -3.89 | 21.05 |
+| 6 | 8.80 | 17.20 | 16 | -6.89 | 20.94 |
+| 7 | -6.44 | 20.44 | 17 | 3.21 | 14.32 |
+| 8 | 2.40 | 15.31 | 18 | -4.44 | 14.98 |
+| 9 | 6.95 | 17.00 | 19 | -197.21 | 0.00 |
+| 10 | -12.17 | 15.49 | 20 | 6.82 | 18.23 |
 
-The next step is to remove the vbp loads from the flops and let resistors alone set the swing (about 12.5 kohm in the master and 6.25 kohm in the slave for 0.25 V), so that the level follows only the unit tails. The load bias would then have no use in the flops, and the busy node would need its own check. A trial of that step was run on a hand-edited copy of the flop netlist, not in the schematic: the four vbp load PMOS removed, 12.5 kohm master and 6.25 kohm slave resistors, the unit tails kept. Over the ten seeds that failed the second attempt (2, 5, 6, 9, 10, 11, 13, 14, 16, 17) it recovered six, with offsets of 16.2, 0.4, -119.0, -17.1, 14.6 and -7.3 ps (seeds 6, 9, 10, 11, 13, 16). Seeds 2, 5, 14 and 17 still fail. Neither the ten seeds that already worked nor the trip points were run with it, so it is not yet in the schematic.
+Seed 19 passes the offset run's test only by its margins (an offset inside 200 ps and a pump current of 4 nA, which is above zero). It is the stuck reset described above, and it must be read as a failing part. Without it the 19 seeds give a mean of +0.3 ps and a sigma of 7.6 ps, worst -19.1 ps (seed 3). The offset run took 1117 CPU seconds at tt from the supply ramp.
 
-A second look at the clock pairs (8 and 16 fins each, one instance) is needed once the levels hold, because an offset there shifts the current steering at the crossing.
+The same run at ss (supply ramp, 1099 CPU seconds) is much weaker:
+
+| Seed | Offset (ps) | Icp (uA) | Seed | Offset (ps) | Icp (uA) |
+|---|---|---|---|---|---|
+| 1 | fails | 9.20 | 11 | -0.88 | 14.23 |
+| 2 | -5.91 | 5.79 | 12 | 170.89 | 9.89 |
+| 3 | -12.16 | 5.85 | 13 | -197.24 | 0.06 |
+| 4 | 20.63 | 15.29 | 14 | fails | 25.28 |
+| 5 | 8.74 | 16.00 | 15 | -7.60 | 16.50 |
+| 6 | 9.71 | 12.89 | 16 | fails | 10.28 |
+| 7 | -8.81 | 19.07 | 17 | fails | -0.02 |
+| 8 | 6.01 | 7.52 | 18 | 75.66 | 0.06 |
+| 9 | 13.10 | 12.23 | 19 | 161.09 | 1.78 |
+| 10 | fails | 0.15 | 20 | fails | 2.61 |
+
+Six seeds fail the test (1, 10, 14, 16, 17 and 20), and four more pass it only with a pump current near zero or a charge slope near zero (12, 13, 18 and 19). About half of the parts are therefore sound at ss, against 9 of 20 in the last sign-off run. The failing seeds at ss were not probed. The pump current of the sound seeds also runs from 5.8 to 19.1 uA.
 
 ## Trip points
 
-The window trip points of the second attempt come from `python3 benches/detector.py --corner tt|ss|ff`:
+Window trip points from the detector bench (`python3 benches/detector.py --corner tt|ss|ff`, matched devices, 2 ps steps) with the last row's design:
 
-| Corner | trip_up_ps | trip_down_ps | Before the change |
-|---|---|---|---|
-| tt | 29.0 | 26.8 | 29.0 / 26.8 |
-| ss | 41.0 | 36.8 | 39.0 / 34.9 |
-| ff | 21.5 | 23.0 | 21.5 / 23.0 |
+| Corner | trip_up_ps | trip_down_ps | Before this work | CPU (s) |
+|---|---|---|---|---|
+| tt | 30.6 | 28.9 | 29.0 / 26.8 | 323 |
+| ss | 45.0 | 39.0 | 43.0 / 36.8 | 307 |
+| ff | 21.6 | 23.1 | 19.8 / 21.5 | 387 |
 
-The rising trip point at ss is now 1 ps above the 40 ps limit. The reset and window cells were not changed, so the 2 ps shift comes from the new flop loads. Its path inside the flops was not examined, and the window timing must be re-balanced once the load scheme is final.
+The rising trip point at ss is 5 ps above the 40 ps limit, and every other figure is inside 20 to 40 ps. The up trip point moves by a factor of 2.08 from ff to ss, more than the factor of 2 the window allows, so no value of Rbusy can centre it. The extra spread is on the side where UP is set first, where busy is released only as Nupfirst lifts the decode node uplow, a source follower that is slow at ss. That path must be made faster at ss without moving ff, for example by releasing busy from UP directly as it is from DN. No trial of it was run.
+
+## What still fails
+
+- At ss about half of the seeds fail or nearly fail. They were not probed. The slow corner has less gate drive on every clear and decode device, and the stuck reset of seed 19 is the first suspect.
+- Seed 19 at tt needs a reset that cannot rest at a middle level. We expect a second inverter, or a small latch on the reset that is set by reset_n and cleared once both flops read clear, to remove the middle point. Neither was run.
+- The offset run's test passes a seed whose pump sources 4 nA with UP held. A floor on the pump current would report these parts as failing.
+- The rising trip point at ss (see above).
+- The clock pairs (8 and 16 fins, one instance each) and the clear devices were not split, because no probe pointed at them.
+- At tt the offset run from the operating point stopped on "timestep too small" in one seed, so the loop bench falls back to the supply ramp and pays for both runs. Which seed stops it was not found.
 
 ## Runs
 
-- Before the change: `bafra.offset.offset_run` at tt, seeds 0 to 20, every device drawn, once with the first pump and once with the unit pump (3 of 20 working). The first pump's deck for seed 9 with the offsets cut to one block at a time, then to the eight master devices of the DN flop, then to Nmloadn alone.
-- First and second attempts: `bafra.offset.offset_run(..., list(range(1, 21)), ramp=True)` at tt with every transistor of receivers, detector, pump and bias drawn, and the detector bench at tt. Seed 9 was re-run with only the detector's offsets drawn, with the flop and bias nodes written out.
-- Trial without the vbp loads: the same offset run at tt over the ten failing seeds, with the edited flop netlist in place of the built one.
-- Not run: the offset run at ss and ff, and the crossings.
+- Probes of seeds 8, 10, 17 and 19 at tt with the offsets cut to the detector, to the replica alone, to the receivers, and to the pump and bias block, from a supply ramp.
+- Trials of the reset pull-up and the receiver loads in copies of the built netlists on seeds 1, 3, 8, 10, 17 and 19 at tt, before the change went into the schematics. A trial with the receiver tail split into five units changed nothing in seeds 17 and 19 and was dropped.
+- Offset runs of the last row at tt and ss, and the detector bench at tt, ss and ff.
+- Not run: the crossings, and the whole-loop run of the loop bench.
