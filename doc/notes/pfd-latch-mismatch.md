@@ -4,7 +4,7 @@ The offset run draws a 15 mV sigma threshold offset on every transistor of the r
 
 ## Design now
 
-The flop latches are loaded by resistors alone (12.5 kohm in the master, 6.25 kohm in the slave). The load bias is a replica of one master half (the same resistor, a 7 kohm stack resistor and four 1-fin tail units), and its error amplifier drives the gates of every flop tail (vtail) so that the replica sits 0.25 V below VDD. The swing is then the tail current times the resistor, with no active load to carry an offset, and the replica loop holds its level over the corners. The flop tails stay split into four units each.
+The flop latches are loaded by resistors alone (12.5 kohm in the master, 6.25 kohm in the slave). The load bias is a replica of one master half (the same resistor, a 7 kohm stack resistor and four 1-fin tail units), and its error amplifier drives the gates of every flop tail (vtail) so that the replica sits 0.25 V below VDD. The swing is then the tail current times the resistor, with no active load to carry an offset, and the replica loop holds its level over the corners. The flop tails stay split into four units each. The offset run now draws 405 transistors instead of 414, because the four load PMOS of each flop and the replica PMOS are gone.
 
 The reset driver's pull-up is a 3-fin slvt PMOS, so the clear gates are lifted close to the rail from the 0.35 to 0.45 V floor of reset_n. The receiver loads are 6 kohm, which gives a 0.3 V clock swing at the 50 uA tail.
 
@@ -28,7 +28,7 @@ Failing seeds were re-run with the offsets cut to one block, then to one device,
 | Resistor loads alone, replica sets vtail | 16 | -19.8 ps |
 | Slvt reset pull-up, 6 kohm receiver loads | 20, seed 19 at -197.2 ps with 0.00 uA | -19.1 ps without seed 19 |
 
-The first three rows are the earlier runs of this note. The last two rows were run from a supply ramp, because at tt the run from the operating point stopped with "timestep too small" in one seed. In the fourth row seed 8 stopped with the same error at 4.4 ns on node ref, which ends the whole offset run. In the fifth row all 20 seeds completed.
+The first three rows are the earlier runs of this note. The last two rows were run from a supply ramp, because at tt the fourth row's run from the operating point stopped with "timestep too small" in one seed. In the fourth row seed 8 stopped with the same error at 4.4 ns on node ref, which ends the whole offset run. In the fifth row all 20 seeds completed.
 
 ## Results
 
@@ -66,6 +66,8 @@ The same run at ss (supply ramp, 1099 CPU seconds) is much weaker:
 
 Six seeds fail the test (1, 10, 14, 16, 17 and 20), and four more pass it only with a pump current near zero or a charge slope near zero (12, 13, 18 and 19). About half of the parts are therefore sound at ss, against 9 of 20 in the last sign-off run. The failing seeds at ss were not probed. The pump current of the sound seeds also runs from 5.8 to 19.1 uA.
 
+At ff (supply ramp, 1087 CPU seconds) all 20 seeds work with a real pump current (18.3 to 29.6 uA). Their offsets have a mean of -0.4 ps and a sigma of 9.8 ps, worst -27.8 ps (seed 3), and seed 19 sits at +3.3 ps.
+
 ## Trip points
 
 Window trip points from the detector bench (`python3 benches/detector.py --corner tt|ss|ff`, matched devices, 2 ps steps) with the last row's design:
@@ -91,5 +93,5 @@ The rising trip point at ss is 5 ps above the 40 ps limit, and every other figur
 
 - Probes of seeds 8, 10, 17 and 19 at tt with the offsets cut to the detector, to the replica alone, to the receivers, and to the pump and bias block, from a supply ramp.
 - Trials of the reset pull-up and the receiver loads in copies of the built netlists on seeds 1, 3, 8, 10, 17 and 19 at tt, before the change went into the schematics. A trial with the receiver tail split into five units changed nothing in seeds 17 and 19 and was dropped.
-- Offset runs of the last row at tt and ss, and the detector bench at tt, ss and ff.
+- Offset runs of the last row at tt, ss and ff, and the detector bench at tt, ss and ff.
 - Not run: the crossings, and the whole-loop run of the loop bench.
