@@ -17,6 +17,7 @@ STEP = 1e-12
 MAX_STEP = 5e-12
 RAMP = 0.2e-9  # supply ramp where the operating point is not found
 FURTHEST = 200e-12  # a zero crossing further out is an extrapolation, not a measurement
+WEAKEST = 4e-6      # a pump gain below this is a reset that never fully clears, not a working part
 
 # Blocks under test, as instantiated in every deck here
 BLOCKS = ["Xrxref ref refp refn vbn vdd 0 receiver",
@@ -174,7 +175,7 @@ def seed_figures(waves, vdd, lags):
     try:
         figures["offset_ps"] = float(zero_charge_offset(inputs, charges)) * 1e12
         figures["pin_offset_ps"] = float(zero_charge_offset(pins, charges)) * 1e12
-        figures["works"] = abs(figures["offset_ps"]) <= FURTHEST * 1e12
+        figures["works"] = abs(figures["offset_ps"]) <= FURTHEST * 1e12 and slope >= WEAKEST
     except OffsetError:
         if slope > 0:
             raise
@@ -213,7 +214,8 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False):
     Returns a list of dict(seed, offset_ps, icp_ua, pin_offset_ps, works) in the order of seeds.
     The offset is read at the receiver outputs, where the loop bench reads its phase error, and
     pin_offset_ps at the receiver inputs. A seed whose pump charge does not rise with the feedback lag
-    has works False and NaN offsets. So has a seed whose zero crossing lies beyond FURTHEST. ramp starts every run from a supply ramp instead of an operating
+    has works False and NaN offsets. A seed whose zero crossing lies beyond FURTHEST, or whose pump gain is
+    below WEAKEST, has works False too. ramp starts every run from a supply ramp instead of an operating
     point. Raises decks.SimulationError or OffsetError on a failed run.
     """
     seeds = list(seeds)

@@ -77,6 +77,13 @@ def test_seed_figures_far_crossing_is_no_measurement():
     assert figures["offset_ps"] > 200.0
 
 
+def test_seed_figures_weak_pump_is_no_part():
+    lags = offset.schedule()
+    figures = offset.seed_figures(synthetic_waves(lags, 0.0, slope=1e-6), VDD, lags)
+    assert figures["works"] is False
+    assert figures["icp_ua"] == pytest.approx(1.0, rel=0.01)
+
+
 def test_seed_figures_after_a_ramp():
     lags = offset.schedule(ramp=True)
     assert lags[:offset.RAMP_CYCLES] == [0.0] * offset.RAMP_CYCLES

@@ -19,8 +19,8 @@ Rref refsrc ref 200
 
 * RECEIVER ON ITS OWN SUPPLY, LOADED BY ONE FLOP CLOCK PAIR
 Xrx ref outp outn vbn vddrx vss receiver
-Xload outp outn vss qp qn vbp vbn vdd vss pfd_flop
-vbp vbp 0 {vsup-0.4}
+Xload outp outn vss qp qn vtail vbn vdd vss pfd_flop
+vtail vtail 0 0.34
 Cw1 outp vss {0.15f*cscale*wscale}
 Cw2 outn vss {0.15f*cscale*wscale}
 Cw3 ref vss {0.15f*cscale*wscale}
