@@ -216,13 +216,38 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False):
     pin_offset_ps at the receiver inputs. A seed whose pump charge does not rise with the feedback lag
     has works False and NaN offsets. A seed whose zero crossing lies beyond FURTHEST, or whose pump gain is
     below WEAKEST, has works False too. ramp starts every run from a supply ramp instead of an operating
-    point. Raises decks.SimulationError or OffsetError on a failed run.
+    point. Seeds whose run from the operating point stops are run again from a supply ramp. Raises
+    decks.SimulationError or OffsetError on a failed run.
     """
     seeds = list(seeds)
     names = device_names(includes)
     text, lags = offset_deck(includes, vdd, seeds, code, names, ramp)
-    decks.run(text, folder, "offset")
-    return collect(folder, vdd, seeds, lags)
+    try:
+        decks.run(text, folder, "offset")
+        return collect(folder, vdd, seeds, lags)
+    except decks.SimulationError:
+        if ramp:
+            raise
+
+    # Seeds that stopped, again from a supply ramp
+    finished = [seed for seed in seeds if complete(folder, seed, lags)]
+    stopped = [seed for seed in seeds if seed not in finished]
+    text, ramped = offset_deck(includes, vdd, stopped, code, names, ramp=True)
+    decks.run(text, folder, "offset_ramp")
+    results = collect(folder, vdd, finished, lags) + collect(folder, vdd, stopped, ramped)
+    return sorted(results, key=lambda result: seeds.index(result["seed"]))
+
+
+def complete(folder, seed, lags):
+    """True when the seed's waveform file reaches the end of its run."""
+    path = Path(folder) / f"offset_{seed}.txt"
+    if not path.exists():
+        return False
+    try:
+        time = measure.read_wrdata(path)["time"]
+    except measure.MeasureError:
+        return False
+    return bool(time[-1] >= len(lags) * PERIOD)
 
 
 def collect(folder, vdd, seeds, lags):

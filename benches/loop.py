@@ -270,13 +270,8 @@ def main():
         print(text, file=notes, flush=True)
 
     # OFFSET RUN
-    # Where the detector deck finds no operating point (cold), it starts from a supply ramp instead
     (folder / "offset").mkdir(exist_ok=True)
-    try:
-        runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE)
-    except decks.SimulationError as error:
-        log(f"offset run from the operating point stopped ({error}); started again from a supply ramp")
-        runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE, ramp=True)
+    runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE)
     worst = offset.worst_seed(runs)
     for run in runs:
         log(f"seed {run['seed']}: works {run['works']}, offset {run['offset_ps']:+.2f} ps, pump {run['icp_ua']:.3f} uA")

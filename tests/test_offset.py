@@ -160,6 +160,16 @@ def test_collect_missing_file_fails(tmp_path):
         offset.collect(tmp_path, VDD, [1], offset.schedule())
 
 
+def test_complete_reads_the_end_of_the_run(tmp_path):
+    lags = offset.schedule()
+    end = len(lags) * offset.PERIOD
+    assert not offset.complete(tmp_path, 1, lags)
+    (tmp_path / "offset_1.txt").write_text(f" time v(ref)\n 0 0\n {end / 2:.6e} 0\n")
+    assert not offset.complete(tmp_path, 1, lags)
+    (tmp_path / "offset_2.txt").write_text(f" time v(ref)\n 0 0\n {end * 1.01:.6e} 0\n")
+    assert offset.complete(tmp_path, 2, lags)
+
+
 def test_collect_missing_column_fails(tmp_path):
     (tmp_path / "offset_1.txt").write_text(" time v(ref)\n 0 0\n 1e-12 0\n")
     with pytest.raises(offset.OffsetError):
