@@ -150,6 +150,7 @@ The start-up bench ramps the supply from 0 V in 20 ns with pd low, compares the 
 - Every start-up run started. The ramped bias currents and voltages end within 0.01% of the operating point, and the ring at band 11 runs at 2.14 GHz (ss_hot) to 4.58 GHz (ff_hot_low). Over the 20 offset seeds ibcp moves by 3.7 to 5.3% sigma (worst seed 9.2 to 14.4%), which is beyond the 5% that the bandwidth budget allows for Icp tracking.
 - The bias block draws 7.26 µA in power-down at ss_hot (2.78 µA of it still out of the ibring output) and 12.5 µA at ff_hot_low, against 27 nA at ff_cold. The restart after power-down still reaches the same currents. No specification row covers the power-down current.
 - `pfd_tb` failed at ss_hot on "timestep too small" at 9.5 ns (node `vhold#branch`) in one step of the search for the negative trip point. The bench went on and printed trip points of +39.4 and -38.1 ps, and the hold still clears UP, DN and the window. The earlier run on commit ec63add met the same error at ff_hot_low. - The detector window's trip point spreads widely over the crossings in `pfd_tb`: +39.4 ps at ss_hot, +20.6 ps at ff_cold and +13.1 ps at ff_hot_low. The window trip row (20 to 40 ps) is measured by the detector bench, which was not run here, but the ff_hot_low figure is 6.9 ps below its lower bound and ss_hot is 0.6 ps inside its upper bound.
+- The quadrature buffer's delay at ff_cold reads 5.9/6.7 ps at 3.2 GHz and 554 ps at 1.7 GHz, while the tap buffer reads 17.6/21.0 ps. Such figures point at the bench pairing the wrong input and output edges rather than at the buffer, so they should not be used until the bench is checked. The bench still counts no failure there.
 - The pump testbench's common-mode step does not settle at ss_hot (-47.8 mV left of -50 mV at 300 ns), as at tt, and its up-down mismatch at dV = ±0.25 V is 4.47%.
 - The ring's steering stage leaves saturation inside dV = ±0.2 V at ss_hot (-74 mV) but not at ff_cold (+4 mV). Band 16 at ss_hot spans 2.27, 2.40 and 2.81 GHz at dV = -0.25, 0 and +0.25 V.
 
