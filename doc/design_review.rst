@@ -118,7 +118,7 @@ The first loop was read as built, with its logs. Each case below names the run t
    * - L1
      - No oscillator or loop run at -40 C got past its first time point ("timestep too small", named at xbias.vgn).
      - blocks every row at ss
-     - The bias core was not the cause. In a failed run every node reads NaN and the node named is only the first of the deck. Newton's iteration fails at -40 C, started by the partial divider .ic, and the BSIM-CMG devices have no step limiting (``doc/notes/bias-cold-operating-point.md``). The oscillator runs now set every held divider node, which converges at ss on matched devices (vco and quad benches). The detector bench starts from a supply ramp with ``uic``, and the offset run falls back to one where its operating point fails. Still open: with the worst seed's offsets the loop bench's forced oscillator run at ss finds no operating point, and the loop run at ff stops at 0.1 ns at node ref (``signoff/pending``).
+     - The bias core was not the cause. In a failed run every node reads NaN and the node named is only the first of the deck. Newton's iteration fails at -40 C, started by the partial divider .ic, and the BSIM-CMG devices have no step limiting (``doc/notes/bias-cold-operating-point.md``). The oscillator runs now set every held divider node, which converges at ss on matched devices (vco and quad benches). The detector bench starts from a supply ramp with ``uic``, and the offset run and the oscillator runs fall back to one where the operating point fails (``doc/notes/vco-ramp-start.md``). The loop decks hold the detector for the first 0.1 ns, because an operating point with both CML flops balanced stopped the ff loop run at 0.1 ns (``doc/notes/loop-settling-split.md``). The start-up bench's stop at tt came from an unloaded fb edge, and its outputs now carry their wire and receiver loads (``doc/notes/startup-ring-run-fb-edge.md``).
      - ``startup`` bench at every corner (a supply ramp from 0 V with pd low, ``bias_started`` and ``ring_started``); vco, quad, detector and loop benches at ss; the crossings run.
    * - L2
      - The oscillator gain fell with the band, so the pump trim ran out of range at ss.
@@ -139,11 +139,11 @@ The first loop was read as built, with its logs. Each case below names the run t
      - fb dipped at every clock edge inside its high phase.
      - blocks lock
      - fb leaves the divider from a static master-slave flip-flop on the falling clock edge (``doc/notes/divider-fb-glitch.md``).
-     - vco bench counts fb and ckcnt at 0.2, 0.5 and 0.8 of VDD at both ends of every band, as the project rows ``divider_count`` and ``counter_count``. Both hold at tt and ss; at ff the one whole fb interval of band 0 at dV = -0.25 V holds 7.07 ring periods, which stays open.
+     - vco bench counts fb and ckcnt at 0.2, 0.5 and 0.8 of VDD at both ends of every band, as the project rows ``divider_count`` and ``counter_count``. Both hold at every corner and crossing. The short interval at ff came from a ring start that put the divider clock high against the divider's start state (``doc/notes/divider-start-clock.md``).
    * - L6
      - The vco and loop benches took 18 to 34 CPU minutes a corner.
      - risks every landing
-     - Oscillator runs scale their window and step to the band's period. A run longer than 5 ps a step stops on "timestep too small", so a band-0 cycle still costs about 1.6 s (``doc/notes/divider-oscillator-runs.md``).
+     - Oscillator runs scale their window and step to the band's period and stop once fb's second edge is due, and the vco and quad benches feed the ring from sources at the bias block's own current. The loop bench runs a settling run with a behavioural oscillator and ten transistor cycles (``doc/notes/loop-settling-split.md``). Steps longer than 5 ps stop ngspice on "timestep too small", so low bands still cost up to 167 steps a period, and the vco bench stays over its budget (``doc/notes/divider-oscillator-runs.md``).
      - every bench prints ``cpu_s``, listed in the README.
    * - L7
      - The block testbenches held absolute paths and hand-edited corners.
@@ -181,7 +181,7 @@ Review of the corners plan
    * - V2
      - Splitting every device that matters for quadrature multiplies the cost of every deck with the ring.
      - blocks quadrature, risks the CPU budget
-     - Only the ring's switching tail (four units) and the buffers' edge-making devices were split. The quad bench prints each device group's share of the variance from extra single-group seeds.
+     - Only the ring's switching tail (four units), the ring bias's current-setting devices and the buffers' edge-making devices were split. The quad bench prints each device group's share of the variance from extra single-group seeds.
      - quad bench shares; ``cpu_s``.
    * - V3
      - The devices that set Icp run at weak-inversion density, so Icp moves by tens of percent a part while the trim measures only the oscillator gain.
