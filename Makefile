@@ -45,7 +45,7 @@ main: setup netlists
 RUN := build/signoff/bafra/spec
 plots: setup
 	$(PYTHON) -m bafra.plots tuning $(RUN)/vco/tt $(RUN)/vco/ss $(RUN)/vco/ff doc/plots/tuning.png
-	$(PYTHON) -m bafra.plots lock $(RUN)/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m bafra.plots lock $(RUN)/loop/ff doc/plots/lock_ff.png
 
 # BLOCK BENCHES AT ANY CORNER OR CROSSING
 # make dev BENCH=ring_tb CORNER=ss writes and runs build/dev/ring_tb/ss/

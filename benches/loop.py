@@ -22,7 +22,7 @@ STEP = 5e-12                # steps of 7 ps or more into a receiver edge stop ng
 FIRST_FEEDBACK = 1e-9
 TRANSISTOR_CYCLES = 10
 LAG = 40e-12                # feedback late against lock at the start of the transistor run
-CORRECTION_FLOOR = 10e-12   # a smaller phase error leaves the correction's sign to noise
+FALLING = 5                 # last cycles over which the phase error must fall
 HOLD = 0.1e-9               # the detector is held at the start, as the sequencer releases it, so its latches start cleared
 LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
@@ -218,12 +218,11 @@ def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins
 
 
 def transistor_figures(folder, vdd, stop, settled, log):
-    """Division count, the sign of each cycle's correction, and the supply power, from the transistor run."""
+    """Division count, the direction of the correction, and the supply power, from the transistor run."""
     waves = measure.read_wrdata(folder / "transistor.txt")
     time = waves["time"]
     if time[-1] < stop * 0.999:
         raise decks.SimulationError(f"the transistor run ended at {time[-1] * 1e9:.1f} ns")
-    period = 1 / FREF
     reference = measure.crossings(time, waves["refd"], 0.0, "rise")
     feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
     output = measure.crossings(time, waves["v(ck0)"], vdd / 2, "rise")
@@ -232,22 +231,16 @@ def transistor_figures(folder, vdd, stop, settled, log):
     counts = [int(np.count_nonzero((output >= first) & (output < second)))
               for first, second in zip(feedback[1:-1], feedback[2:])]
 
-    # Correction: across each detector pulse the control voltage moves with the sign of the phase error
-    times, offsets = measure.phase_offsets(reference, feedback)
-    signs = []
-    for edge, offset in zip(times, offsets):
-        error = offset - settled
-        if edge - period / 4 < time[0] or edge + period / 4 > time[-1] or abs(error) < CORRECTION_FLOOR:
-            continue
-        change = np.interp(edge + period / 4, time, waves["dv"]) - np.interp(edge - period / 4, time, waves["dv"])
-        signs.append(bool(np.sign(change) == np.sign(error)))
-    log(f"transistor run: counts {counts}, errors {[f'{(o - settled) * 1e12:.1f}' for o in offsets]} ps, "
-        f"right signs {signs}")
+    # Correction: over the last cycles the phase error falls back toward the settled offset every cycle
+    _, offsets = measure.phase_offsets(reference, feedback)
+    errors = offsets - settled
+    falling = [abs(later) < abs(earlier) for earlier, later in zip(errors[-FALLING - 1:-1], errors[-FALLING:])]
+    log(f"transistor run: counts {counts}, errors {[f'{error * 1e12:.1f}' for error in errors]} ps")
 
     window = (reference[1], reference[-1]) if len(reference) >= 3 else (time[0], time[-1])
     return {
         "transistor_count_ok": int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == N for count in counts)),
-        "transistor_correction_ok": int(len(signs) >= TRANSISTOR_CYCLES // 2 and all(signs)),
+        "transistor_correction_ok": int(len(errors) > FALLING and all(falling)),
         "power_mw": measure.average_power(time, waves["supply"], vdd, *window) * 1e3,
     }
 

@@ -1,17 +1,26 @@
 # Loop bench with the worst offset seed
 
-The loop bench now starts with the offset run over seeds 1 to 20, takes the worst part, measures its band, gain and lock voltage with that part's offsets on the oscillator and bias devices, and runs the whole loop with its offsets on every transistor (864 devices). In the corner sign-off run (commit df7f11e, schematic) it gave no loop figure at any corner.
+The loop bench starts with the offset run over seeds 1 to 20, takes the worst part (the first failing seed, or else the largest zero-charge offset), measures its band, tuning and lock voltage with that part's offsets on the oscillator and bias devices, and then runs the settling run and the ten transistor cycles of `doc/notes/loop-settling-split.md` with its offsets on every transistor (912 devices).
 
-| Corner | Worst part | Where it stopped | Cause |
-|---|---|---|---|
-| tt | seed 5, a detector flop that stays set (zero-charge offset 1071 ps) | the loop run was still going when this note was written | the flop latch of `doc/notes/pfd-latch-mismatch.md` |
-| ss | seed 5 | preset, forced run at band 19 and dV = -0.2 V: "timestep too small, initial timepoint" at xbias.otamirror | the cold operating point of `doc/notes/bias-cold-operating-point.md`, now with offsets drawn |
-| ff | seed 5 | the loop run at 0.1 ns: "timestep too small" at node ref | not found; the first loop's trial at the old ff corner stopped the same way at 0.45 ns |
+## Runs on the merged detector
 
-The offset run itself worked at every corner, with 9, 11 and 9 failing seeds at tt, ss and ff.
+Development runs of `python3 benches/loop.py --corner tt|ss|ff` on commit d9365c6 (schematic, the three corners in parallel with other runs on the machine):
 
-Fixes, in order:
+| Corner | Failing seeds | Worst part | Settling run | Transistor run |
+|---|---|---|---|---|
+| tt | 19 | seed 19, a reset that rests half way | not locked, offset -1.08 ns | error from 41 ps up to 322 ps, then back to 169 ps |
+| ss | 10, 13, 15, 18, 19 | seed 10 | not locked, 33 slips | slips, error wraps |
+| ff | none | seed 3, -28.3 ps | locked, 25.8 ps, spur -49.9 dBc, residue 0.18 ps | error from 53 ps down to 20 ps |
 
-- The detector flops must clear in every seed. The resistor-only flop load of the latch note recovered 6 of 10 failing seeds in a netlist trial.
-- The preset's oscillator runs at ss should start from a supply ramp with `uic`, as the start-up and detector benches do, since the failing point is the operating point and not the circuit.
-- The stop at node ref needs its own look. The node joins the 200 ohm source resistor, a receiver gate and 0.15 fF of wire, so its time constant is about 30 fs, and a step there is the first candidate.
+Every transistor run counted 8 ck0 edges in every feedback period. The bench took 1903, 2045 and 2108 CPU s at tt, ss and ff with nine runs sharing the 8 cores. Over the working seeds the loop bandwidth from the offset run's pump gain spans 7.55 to 13.14 MHz at tt, 5.08 to 12.62 MHz at ss and 9.47 to 15.28 MHz at ff, with at least 58.6 degrees of phase margin.
+
+At ff every seed works, and the worst part locks with a static phase error of 25.8 ps against the 15 ps limit. The spread of the zero-charge offset over the seeds comes from the detector and the pump together, and the detector's share was not separated.
+
+## Earlier runs
+
+In the corner sign-off run of commit df7f11e the loop bench gave no loop figure at any corner. At tt the whole-loop run of 864 transistors did not finish within its 60-minute limit. At ss the preset's forced oscillator run found no operating point with seed 5's offsets, which the oscillator runs' supply-ramp fallback now covers (`doc/notes/vco-ramp-start.md`). At ff the loop run stopped at 0.1 ns at node ref, which was the detector's metastable operating point (`doc/notes/loop-settling-split.md`).
+
+## Next steps
+
+- A reset that regenerates. A trial with two more inverters after the reset driver changed the failing seeds at ss from five to four other ones and left seed 19 failing at tt (`doc/notes/pfd-latch-mismatch.md`).
+- The static phase error of the working seeds, which reaches 25.8 ps at ff, and the gap of about 20 ps between the settled offsets of the settling run and the transistor run at ff, whose cause (the behavioural fb edge into its receiver is the first suspect) was not run down.

@@ -30,6 +30,8 @@ Failing seeds were re-run with the offsets cut to one block, then to one device,
 
 The first three rows are the earlier runs of this note. The last two rows were run from a supply ramp, because at tt the fourth row's run from the operating point stopped with "timestep too small" in one seed. In the fourth row seed 8 stopped with the same error at 4.4 ns on node ref, which ends the whole offset run. In the fifth row all 20 seeds completed.
 
+A trial with two more inverters after the reset driver (1 and 2 fins, lvt), meant to remove the stable middle point of the reset loop, was run on a copy of the built netlist and not kept. In the offset run from the operating point (the loop bench's own, reading the pump current from the charge slope) it left seed 19 failing at tt, changed the failing seeds at ss from 10, 13, 15, 18 and 19 to 12, 13, 17 and 19, and kept every seed working at ff (worst -30.2 ps against -28.3 ps). The detector bench gave trip points of 29.0 and 28.9 ps at tt, 43.0 and 39.0 ps at ss and 21.6 and 23.1 ps at ff, so the reset's extra delay moved the window very little. The ss seeds that it breaks were not probed.
+
 ## Results
 
 Offset run of the last row at tt (seeds 1 to 20, every transistor of the receivers, detector, pump and bias drawn, supply ramp):
