@@ -133,7 +133,7 @@ The first loop was read as built, with its logs. Each case below names the run t
    * - L4
      - The pump's weak-inversion sources and sinks turned 15 mV into about 45% of their current, and the window flag tripped at 14 ps at one corner.
      - blocks static_phase_error, risks lock
-     - Sources, sinks, the code reference and the code legs are built from degenerated units, which brings the pump-only offset to 5.9 ps sigma and 15.9 ps worst over 20 seeds at tt and Icp to 12% sigma (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``). With every device drawn, one detector flop still stays set in 10 of 20 seeds at tt, although resistors beside the flop loads and unit tails raised the working seeds from 3 (``doc/notes/pfd-latch-mismatch.md``). The static phase error and lock rows stay open until the flops clear in every seed.
+     - Sources, sinks, the code reference and the code legs are built from degenerated units, which brings the pump-only offset to 5.9 ps sigma and 15.9 ps worst over 20 seeds at tt and Icp to 12% sigma (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``). The detector flops now have resistor loads alone, with the replica loop setting their unit tails for a 0.25 V swing, a stronger reset pull-up and a wider receiver swing. With every device drawn, 19 of 20 offset-run seeds work at tt, 15 at ss and all 20 at ff (``doc/notes/pfd-latch-mismatch.md``). The failing seeds leave the reset resting half way, so the worst part does not lock at tt and ss, and the static phase error of the worst part at ff is 25.8 ps (``doc/notes/loop-worst-seed.md``).
      - detector bench, trip points at every corner as the project rows ``window_trip_up`` and ``window_trip_down``; offset run of 20 seeds inside the loop bench, with ``offset_seeds`` as a project row.
    * - L5
      - fb dipped at every clock edge inside its high phase.
@@ -159,7 +159,7 @@ The first loop was read as built, with its logs. Each case below names the run t
      - The reference step was read on top of the start-up tail.
      - blocks model_agreement
      - The loop starts with its reference edges placed where this part's feedback will sit, from a run of the same oscillator start and the offset run's zero-charge offset, and the step comes at 150 ns.
-     - loop bench ``prestep_residue_ps``, a project row of at most 1 ps, printed only for a part that locks; open while the worst part does not.
+     - loop bench ``prestep_residue_ps``, a project row of at most 1 ps, printed only for a part that locks: 0.18 ps at ff, where the worst part locks; open at tt and ss.
 
 Review of the corners plan
 --------------------------
@@ -177,7 +177,7 @@ Review of the corners plan
      - A CPU budget of 200 minutes could not close.
      - risks every landing
      - The whole ``.ci/run`` is held at 300 CPU minutes, the loop at 30 a corner, every other bench at 10. Oscillator runs scale to the band's period.
-     - ``cpu_s`` of every bench and corner in the README. The vco and loop benches are still over their budgets and are listed in ``signoff/pending``.
+     - ``cpu_s`` of every bench and corner in the README. The quad, detector and start-up benches are within 10 CPU minutes. The vco bench (16 to 19 minutes) and the loop bench (about 32 to 35 minutes on a full machine) are still over their budgets and are listed in ``signoff/pending``.
    * - V2
      - Splitting every device that matters for quadrature multiplies the cost of every deck with the ring.
      - blocks quadrature, risks the CPU budget

@@ -62,9 +62,9 @@ Every command installs what it needs (Python packages from `requirements.txt`) a
 
 | Command | What it does |
 |---|---|
-| `make main` | The loop bench at the typical corner (`signoff sim signoff/bafra.toml loop --corner tt`) and its lock plot, `doc/plots/lock_tt.png` |
+| `make main` | The loop bench at the typical corner (`signoff sim signoff/bafra.toml loop --corner tt`) and the lock plot of its settling run, `doc/plots/lock_tt.png` |
 | `make test` | The unit tests, then `signoff run signoff/bafra.toml` whole; prints `signoff/pending` and fails on a failed sign-off |
-| `make plots` | The tuning curves of the three corners and the lock transient at tt, from the run folders of the last `make test` |
+| `make plots` | The tuning curves of the three corners and the lock transient at ff, from the run folders of the last `make test` |
 | `make dev BENCH=NAME CORNER=NAME` | One block testbench of `benches/dev` at a corner of the limits file or a crossing (`doc/crossings.md`) |
 | `make -j4 crossings` | Each block's shortest testbench, the start-up bench and the vco bench at every crossing, with a summary in `build/crossings/summary.md` |
 | `make quad-seeds` | The quad bench over 200 seeds at tt, outside CI |
@@ -82,7 +82,7 @@ The project needs these tools on the machine:
 | `schematic/` | xschem leaf cells, with the reason for each size beside the device |
 | `netlist/` | SPICE netlists above the leaf cells: ring, detector, divider, oscillator and top |
 | `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `loop.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first |
-| `bafra/` | Deck writing, seeded mismatch, the offset run, waveform measurements, the loop's open-loop gain, the pump trim and plots |
+| `bafra/` | Deck writing, seeded mismatch, the offset run, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the loop's open-loop gain, the pump trim and plots |
 | `tests/` | Unit tests of the measurement code; `tests/faults/` holds the planted circuit fault |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review findings, bring-up record and design notes |
