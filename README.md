@@ -18,43 +18,54 @@ BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit df7f11e with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`). Later commits change documents, `signoff/pending` and the loop bench's run limit only. No figure comes from a model except the loop bandwidth over the offset seeds, which the open-loop gain computes from measured pump currents and oscillator gain. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 948ca62 with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`). Later commits change documents and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+
+The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur and prestep_residue come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.19 GHz | 0.81 GHz | 2.07 GHz |
-| range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.84 GHz | 4.88 GHz | 9.65 GHz |
-| band_overlap (vco.overlap_pct) | at least 5% | 16.3% | 19.0% | 6.7% |
-| divider_count (vco.divider_ok) | 1 | 1 | 1 | 0 (band 0, unmet) |
-| counter_count (vco.count_ok) | 1 | 1 | 1 | 1 |
-| trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.6 | 16.1 to 23.5 | 25.4 to 28.6 |
-| quadrature (quad.error_deg) | at most 3 degrees | 5.5 (unmet) | 33.7 (unmet) | 5.6 (unmet) |
+| range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.19 GHz | 0.81 GHz | 2.06 GHz |
+| range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.84 GHz | 4.90 GHz | 9.64 GHz |
+| band_overlap (vco.overlap_pct) | at least 5% | 16.4% | 19.1% | 6.9% |
+| divider_count, counter_count (vco.divider_ok, count_ok) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.6 | 15.9 to 23.3 | 25.3 to 28.4 |
+| quadrature (quad.error_deg) | at most 3 degrees | 5.96 (unmet) | 6.95 (unmet) | 5.27 (unmet) |
 | quadrature_seeds (quad.seeds) | at least 20 | 20 | 20 | 20 |
-| window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 29.0 ps | 43.0 ps (unmet) | 19.8 ps (unmet) |
-| window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 26.8 ps | 36.8 ps | 21.5 ps |
-| startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | no figure (run stopped) | 1, 1 | 1, 1 |
-| lock_typical, lock (loop.locked) | 1 | no figure (the run hit its 60-minute limit) | no figure (stopped in the preset) | no figure (stopped at 0.1 ns) |
-| static_phase_error, reference_spur, power (loop) | 15 ps, -35 dBc, 20 mW | no figure | no figure | no figure |
+| window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 30.6 ps | 45.0 ps (unmet) | 21.6 ps |
+| window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 28.9 ps | 39.0 ps | 23.1 ps |
+| startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| offset_seeds (loop.seeds_failing) | 0 | 1 (unmet) | 5 (unmet) | 0 |
+| lock_typical, lock (loop.locked) | 1 | 0 (unmet, seed 19) | 0 (unmet, seed 10) | 1 (seed 3) |
+| static_phase_error (loop.phase_error_ps) | at most 15 ps | no figure | no figure | 25.8 ps (unmet) |
+| reference_spur (loop.spur_dbc) | at most -35 dBc | no figure | no figure | -49.9 dBc |
+| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | no figure | no figure | 0.18 ps |
+| transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
+| transistor_loop_correction (loop.transistor_correction_ok) | 1 | 1 | 0 (unmet) | 1 |
+| power (loop.power_mw) | at most 20 mW at tt | 2.28 mW | 1.84 mW | 3.60 mW |
+| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.55 to 13.14 | 5.08 (unmet) to 12.62 | 9.47 to 15.28 (unmet) |
+| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 60.9 | 58.6 | 60.3 |
 
-The quad bench prints the mean and sigma of each spacing: at tt the sigmas are 1.7 to 2.6 degrees and at ff 2.3 to 2.6, with the buffers' first and output stages carrying 83% of the variance at tt and the ring tails 42% at ff. At ss one seed runs its ring at 2.0 GHz in the chosen band, and the other 19 stay within 8.6 degrees. The matched part is within 0.2 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds: ibring 4.7% at ss and 2.3% at ff, ibcp 4.8% and 4.5%.
+The worst part at tt (seed 19) and at ss (seed 10) is one whose detector reset rests half way, so it has no zero-charge offset and its loop does not lock (`doc/notes/loop-worst-seed.md`, `doc/notes/pfd-latch-mismatch.md`). At ff every seed works and the worst part locks 25.8 ps from zero, against the 15 ps limit. The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds: ibring 3.5%, 4.7% and 2.3% and ibcp 5.1%, 4.8% and 4.5% at tt, ss and ff.
 
 CPU time of each bench (`cpu_s`, seconds, in the same run with eight benches sharing the 8 cores):
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| vco | 1713 | 2270 | 2026 | 600 |
-| quad | 1142 | 810 | 1006 | 600 |
-| detector | 370 | 375 | 330 | 600 |
-| startup | stopped | 262 | 310 | 600 |
-| loop | over 3600 (stopped at the run limit) | stopped | stopped | 1800 |
+| vco | 1128 | 1501 | 1279 | 600 (unmet) |
+| quad | 437 | 437 | 507 | 600 |
+| detector | 309 | 327 | 310 | 600 |
+| startup | 283 | 258 | 325 | 600 |
+| loop | 1553 | 1687 | 1706 | 1800 |
 
-The loop bench ran the offset run at every corner: 9, 11 and 9 of the 20 seeds at tt, ss and ff leave one detector flop set, so the worst part is one that cannot lock (seed 5 at every corner). At tt its whole-loop run was still going when the bench reached its 60-minute run limit, which is now 150 minutes. At ss the preset's forced oscillator run found no operating point with that part's offsets, and at ff the loop run stopped at 0.1 ns on a time step at the reference input (`doc/notes/loop-worst-seed.md`). The last sign-off line of that run was `SIGNOFF FAIL`, because the rows that failed for the first time there (power, startup_bias, startup_ring, divider_count and seed_phase_margin) were listed in `signoff/pending` only after it.
+The fault run (the window delay's capacitor at minimum length, on the detector bench) took 246 s. The run's last sign-off line was `SIGNOFF FAIL`, because the reason of the pending row for transistor_loop_correction was joined to its key, so signoff read the row under another name. The row is now written apart from its reason.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
 ![Tuning curves at the three corners](doc/plots/tuning.png)
 
-The plot is made by `make plots` (`python3 -m bafra.plots`) from the vco run folders of the same sign-off run.
+![Lock transient at ff](doc/plots/lock_ff.png)
+
+Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run folders of the same sign-off run, the lock transient from the settling run at ff.
 
 ## Running it
 
