@@ -57,7 +57,7 @@ CPU time of each bench (`cpu_s`, seconds, in the same run with eight benches sha
 | startup | 283 | 258 | 325 | 600 |
 | loop | 1553 | 1687 | 1706 | 1800 |
 
-The fault run (the window delay's capacitor at minimum length, on the detector bench) took 246 s. The run's last sign-off line was `SIGNOFF FAIL`, because the reason of the pending row for transistor_loop_correction was joined to its key, so signoff read the row under another name. The row is now written apart from its reason.
+The fault run (the window delay's capacitor at minimum length, on the detector bench) took 246 s. The run's last sign-off line was `SIGNOFF FAIL`, because the reason of the pending row for transistor_loop_correction was joined to its key, so signoff read the row under another name. With the row written apart from its reason, a second run of `.ci/run` on commit b1e4fd9 ended `SIGNOFF OPEN` with the same figures. Its CPU times were within 10% of those above: the loop bench took 1657, 1786 and 1778 s and the vco bench 1068, 1462 and 1227 s.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
