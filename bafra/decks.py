@@ -89,24 +89,6 @@ def includes(header, cells, stand_ins=()):
     return lines
 
 
-def clock_pwl(frequency, stop, vdd, edge=30e-12, delay_at=None, delay=0.0, first=None):
-    """PWL points of a CMOS clock with its first rising edge at first; edges after delay_at come late by delay."""
-    period = 1.0 / frequency
-    first = period / 4 if first is None else first
-    points = [(0.0, 0.0)]
-    cycle = 0
-    while True:
-        start = first + cycle * period
-        if delay_at is not None and start >= delay_at:
-            start += delay
-        if start + period / 2 + edge > stop:
-            break
-        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
-        cycle += 1
-    points.append((stop, 0.0))
-    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
-
-
 def smooth_clock(frequency, vdd, first, delay_at=None, delay=0.0, width=0.03):
     """B-source expression of a CMOS clock with smooth edges, rising first at first and late by delay after delay_at.
 
