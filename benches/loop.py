@@ -112,7 +112,7 @@ def reference_start(fb_edge, offset):
     return period / 4 + (fb_edge - offset - period / 4) % period
 
 
-def loop_deck(title, includes, vdd, part, code, reference, stop, max_step, start, alters, vectors):
+def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step, start, alters, vectors):
     vcm, dv = vdd / 2, part.dv
     rails = oscillator.rail
     top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(part.band, 5)),
@@ -140,7 +140,7 @@ def loop_deck(title, includes, vdd, part, code, reference, stop, max_step, start
              "let fbd = v(xbafra.fbp) - v(xbafra.fbn)",
              "let dv = v(xbafra.vcp) - v(xbafra.vcn)",
              "let supply = -i(vdd)",
-             f"wrdata {title.split()[0]}.txt {vectors}",
+             f"wrdata {name}.txt {vectors}",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -158,21 +158,29 @@ def settling_run(includes, folder, vdd, part, code, offset_guess, alters):
     reference = decks.smooth_clock(FREF, vdd, reference_start(FIRST_FEEDBACK, offset_guess), delay_at=SETTLE,
                                    delay=STEP_DELAY)
     kept = [line for line in alters if not line.split()[1].startswith("n.xbafra.xosc.")]
+
     def deck(step):
-        return loop_deck("settling run, behavioural oscillator and divider", [*own, *model], vdd, part, code,
-                         reference, STOP, step, start, kept,
+        return loop_deck("settling", "settling run, behavioural oscillator and divider", [*own, *model], vdd, part,
+                         code, reference, STOP, step, start, kept,
                          "v(ref) refd fbd v(xbafra.xosc.theta) dv v(window) supply")
 
     decks.run_stepped(deck, folder, "settling", STEP)
 
 
-def settling_figures(folder, vdd, log):
-    waves = measure.read_wrdata(folder / "settling.txt")
+def read_run(folder, name, stop):
+    """Waves of a loop run that reached stop, and the rising edges of its detector inputs."""
+    waves = measure.read_wrdata(folder / f"{name}.txt")
     time = waves["time"]
-    if time[-1] < STOP * 0.999:
-        raise decks.SimulationError(f"the settling run ended at {time[-1] * 1e9:.1f} ns")
+    if time[-1] < stop * 0.999:
+        raise decks.SimulationError(f"the {name} run ended at {time[-1] * 1e9:.1f} ns")
     reference = measure.crossings(time, waves["refd"], 0.0, "rise")
     feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
+    return waves, reference, feedback
+
+
+def settling_figures(folder, vdd, log):
+    waves, reference, feedback = read_run(folder, "settling", STOP)
+    time = waves["time"]
     output = behavioural.output_edges(time, waves["v(xbafra.xosc.theta)"], N)
     source = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise")
     decision = measure.lock_decision(reference, feedback, output, N, FREF, cycles=LOCK_CYCLES)
@@ -209,9 +217,10 @@ def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins
     reference = decks.smooth_clock(FREF, vdd, first)
     start = [*oscillator.start(vdd, "xbafra.xosc", stand_ins, outputs=("xbafra.fb", "ckcnt"), trip=part.trip),
              *oscillator.bias_hint(vdd, "xbafra.xbias", stand_ins)]
+
     def deck(step):
-        return loop_deck("transistor run, ten reference cycles", includes, vdd, part, code, reference, stop, step,
-                         start, alters, "v(ref) refd fbd v(ck0) dv supply")
+        return loop_deck("transistor", "transistor run, ten reference cycles", includes, vdd, part, code, reference,
+                         stop, step, start, alters, "v(ref) refd fbd v(ck0) dv supply")
 
     decks.run_stepped(deck, folder, "transistor", STEP)
     return stop
@@ -219,12 +228,8 @@ def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins
 
 def transistor_figures(folder, vdd, stop, settled, log):
     """Division count, the direction of the correction, and the supply power, from the transistor run."""
-    waves = measure.read_wrdata(folder / "transistor.txt")
+    waves, reference, feedback = read_run(folder, "transistor", stop)
     time = waves["time"]
-    if time[-1] < stop * 0.999:
-        raise decks.SimulationError(f"the transistor run ended at {time[-1] * 1e9:.1f} ns")
-    reference = measure.crossings(time, waves["refd"], 0.0, "rise")
-    feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
     output = measure.crossings(time, waves["v(ck0)"], vdd / 2, "rise")
 
     # Count: N output edges between consecutive feedback edges, the first interval after the start left out
