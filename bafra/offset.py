@@ -11,7 +11,7 @@ FREF = 400e6
 PERIOD = 1 / FREF
 EDGE = 30e-12
 SETTLE_CYCLES = 2
-RAMP_CYCLES = 6  # after a supply ramp the bias and the line common mode need longer
+RAMP_CYCLES = 28  # after a fast supply ramp the pump reference takes up to 60 ns to settle at ss and -40 C
 STEPS = (-8e-12, 8e-12)  # feedback lag, one reference cycle each
 STEP = 1e-12
 MAX_STEP = 5e-12
@@ -20,9 +20,9 @@ FURTHEST = 200e-12  # a zero crossing further out is an extrapolation, not a mea
 WEAKEST = 4e-6      # a pump gain below this is a reset that never fully clears, not a working part
 
 # Blocks under test, as instantiated in every deck here
-BLOCKS = ["Xrxref ref refp refn vbn vdd 0 receiver",
-          "Xrxfb fb fbp fbn vbn vdd 0 receiver",
-          "Xpfd refp refn fbp fbn hold upp upn dnp dnn window vbn vdd 0 pfd",
+BLOCKS = ["Xrxref ref refp refn vtail vdd 0 receiver",
+          "Xrxfb fb fbp fbn vtail vdd 0 receiver",
+          "Xpfd refp refn fbp fbn hold upp upn dnp dnn window vtail vbn vdd 0 pfd",
           "Xpump upp upn dnp dnn vcp vcn {code} vcm ibcp vdd 0 pump",
           "Xbias 0 vcm vbn ibcp ibring vdd 0 bias"]
 WIRED = ["hold", "ref", "fb", "refp", "refn", "fbp", "fbn", "upp", "upn", "dnp", "dnn", "window", "vbn", "vcm", "ibcp", "ibring"]

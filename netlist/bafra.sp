@@ -4,12 +4,13 @@
 + ck0 ck90 ck180 ck270 ckcnt window vdd vss
 
 * RECEIVERS
-* One cell for both inputs, so the detector sees the same edge on each.
-Xrxref ref refp refn vbn vdd vss receiver
-Xrxfb fb fbp fbn vbn vdd vss receiver
+* One cell for both inputs, so the detector sees the same edge on each. Their tails take the detector's
+* replica-set bias vtail, so their swing follows the flops' and not the offset of the vbn diode.
+Xrxref ref refp refn vtail vdd vss receiver
+Xrxfb fb fbp fbn vtail vdd vss receiver
 
 * DETECTOR AND PUMP
-Xpfd refp refn fbp fbn hold upp upn dnp dnn window vbn vdd vss pfd
+Xpfd refp refn fbp fbn hold upp upn dnp dnn window vtail vbn vdd vss pfd
 Xpump upp upn dnp dnn vcp vcn icp0 icp1 icp2 icp3 icp4 icp5 vcm ibcp vdd vss pump
 
 * FILTER
@@ -37,4 +38,5 @@ Cw12 vbn vss {0.15f*cscale*wscale}
 Cw13 vcm vss {0.15f*cscale*wscale}
 Cw14 ibcp vss {0.15f*cscale*wscale}
 Cw15 ibring vss {0.15f*cscale*wscale}
+Cw16 vtail vss {0.15f*cscale*wscale}
 .ends bafra

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=clkp}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=clkn}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=reset}
+C {ipin.sym} -600 -325 0 0 {name=presetb lab=resetb}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=qp}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=qn}
 C {ipin.sym} -600 -250 0 0 {name=p6 lab=vtail}
@@ -44,12 +45,12 @@ C {lab_pin.sym} -20 300 0 0 {name=l18 lab=mn}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=mhold}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
 T {4 fins: mirror of Nmholdn} -40 350 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 300 0 0 {name=Nmclear model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1560 300 0 0 {name=Nmclear model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1580 270 0 1 {name=l29 lab=mp}
 C {lab_pin.sym} 1540 300 0 0 {name=l30 lab=reset}
 C {lab_pin.sym} 1580 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1580 300 0 1 {name=l32 lab=vss}
-T {2 fins: wins against the hold pair and the resistor with any offset} 1520 350 0 0 0.2 0.2 {}
+T {4 fins slvt: the master clears at a lower reset level than the slave clear acts, so the clear always goes through the latch and the reset loop has no resting middle} 1520 350 0 0 0.2 0.2 {}
 T {SLAVE} -60 490 0 0 0.4 0.4 {}
 C {nfet.sym} 0 600 0 0 {name=Nstail model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=stail}
@@ -171,3 +172,9 @@ C {lab_pin.sym} 520 1830 0 1 {name=l84 lab=vss}
 C {capa.sym} 1040 1800 0 0 {name=Cw7 value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 1040 1770 0 1 {name=l85 lab=shold}
 C {lab_pin.sym} 1040 1830 0 1 {name=l86 lab=vss}
+C {pfet.sym} 2080 300 0 0 {name=Nmrelease model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2100 270 0 1 {name=l10021 lab=mn}
+C {lab_pin.sym} 2060 300 0 0 {name=l10022 lab=resetb}
+C {lab_pin.sym} 2100 330 0 1 {name=l10023 lab=vdd}
+C {lab_pin.sym} 2100 300 0 1 {name=l10024 lab=vdd}
+T {2 fins slvt on resetb: lifts mn while the clear holds mp, so the master leaves the reset fully cleared and a weak arm current cannot set it again} 2040 350 0 0 0.2 0.2 {}

@@ -11,18 +11,19 @@ C {ipin.sym} -600 -310 0 0 {name=p4 lab=dnn}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=hold}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=reset_n}
 C {opin.sym} -600 -220 0 0 {name=p7 lab=reset}
+C {opin.sym} -600 -205 0 0 {name=pdelayed lab=delayed}
 C {opin.sym} -600 -190 0 0 {name=p8 lab=busy}
-C {ipin.sym} -600 -160 0 0 {name=p9 lab=vbp}
+C {ipin.sym} -600 -160 0 0 {name=p9 lab=vtail}
 C {ipin.sym} -600 -130 0 0 {name=p10 lab=vbn}
 C {iopin.sym} -600 -100 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 -70 0 0 {name=p12 lab=vss}
 T {UP AND DN DECODE} -60 -110 0 0 0.4 0.4 {}
-C {nfet.sym} 0 0 0 0 {name=Ntail model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 0 0 0 {name=Ntail model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vtail}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {8 fins on vbn: 40 uA} -40 50 0 0 0.2 0.2 {}
+T {1 fin, one of eight units on vtail: the replica sets 6 uA a unit at every corner, and eight draws average the offsets} -40 50 0 0 0.2 0.2 {}
 C {nfet.sym} 520 0 0 0 {name=Nuphigh model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=uphigh}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=upp}
@@ -71,14 +72,14 @@ C {lab_pin.sym} -20 600 0 0 {name=l34 lab=hold}
 C {lab_pin.sym} 20 630 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
 T {1 fin: hold keeps both flops cleared} -40 650 0 0 0.2 0.2 {}
-C {res.sym} 520 600 0 0 {name=Rreset value="\{16k*rscale\}" m=1}
+C {res.sym} 520 600 0 0 {name=Rreset value="\{14k*rscale\}" m=1}
 C {lab_pin.sym} 520 570 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 520 630 0 1 {name=l38 lab=reset_n}
-T {16 kohm: full 40 uA takes reset_n to the stack floor} 480 650 0 0 0.2 0.2 {}
-C {res.sym} 1040 600 0 0 {name=Rbusy value="\{23.5k*rscale\}" m=1}
+T {14 kohm: twice the drop that 48 uA needs to reach the stack floor, so reset_n goes fully low with any tail offset} 480 650 0 0 0.2 0.2 {}
+C {res.sym} 1040 600 0 0 {name=Rbusy value="\{21k*rscale\}" m=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1040 630 0 1 {name=l41 lab=busy}
-T {23.5 kohm: busy charges as this resistor times a gate capacitance, so the trip follows rscale and not the product of the two passives} 1000 650 0 0 0.2 0.2 {}
+T {21 kohm: busy charges as this resistor times a gate capacitance, so the trip follows rscale and not the product of the two passives; set for the falling trip point inside 20 to 40 ps at every corner} 1000 650 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 600 0 0 {name=Nbusycap model=nmos_lvt l=100n nfin=6}
 C {lab_pin.sym} 1580 570 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1540 600 0 0 {name=l44 lab=busy}
@@ -119,3 +120,39 @@ C {lab_pin.sym} 1040 1230 0 1 {name=l62 lab=vss}
 C {capa.sym} 1560 1200 0 0 {name=Cw4 value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 1560 1170 0 1 {name=l63 lab=delayed}
 C {lab_pin.sym} 1560 1230 0 1 {name=l64 lab=vss}
+C {nfet.sym} 0 2400 0 0 {name=Ntail2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 2370 0 1 {name=l9641 lab=tail}
+C {lab_pin.sym} -20 2400 0 0 {name=l9642 lab=vtail}
+C {lab_pin.sym} 20 2430 0 1 {name=l9643 lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l9644 lab=vss}
+T {1 fin: unit of the decode tail} -40 2450 0 0 0.2 0.2 {}
+C {nfet.sym} 520 2400 0 0 {name=Ntail3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 540 2370 0 1 {name=l9645 lab=tail}
+C {lab_pin.sym} 500 2400 0 0 {name=l9646 lab=vtail}
+C {lab_pin.sym} 540 2430 0 1 {name=l9647 lab=vss}
+C {lab_pin.sym} 540 2400 0 1 {name=l9648 lab=vss}
+C {nfet.sym} 1040 2400 0 0 {name=Ntail4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 2370 0 1 {name=l9649 lab=tail}
+C {lab_pin.sym} 1020 2400 0 0 {name=l9650 lab=vtail}
+C {lab_pin.sym} 1060 2430 0 1 {name=l9651 lab=vss}
+C {lab_pin.sym} 1060 2400 0 1 {name=l9652 lab=vss}
+C {nfet.sym} 1560 2400 0 0 {name=Ntail5 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1580 2370 0 1 {name=l9653 lab=tail}
+C {lab_pin.sym} 1540 2400 0 0 {name=l9654 lab=vtail}
+C {lab_pin.sym} 1580 2430 0 1 {name=l9655 lab=vss}
+C {lab_pin.sym} 1580 2400 0 1 {name=l9656 lab=vss}
+C {nfet.sym} 0 2700 0 0 {name=Ntail6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 2670 0 1 {name=l9657 lab=tail}
+C {lab_pin.sym} -20 2700 0 0 {name=l9658 lab=vtail}
+C {lab_pin.sym} 20 2730 0 1 {name=l9659 lab=vss}
+C {lab_pin.sym} 20 2700 0 1 {name=l9660 lab=vss}
+C {nfet.sym} 520 2700 0 0 {name=Ntail7 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 540 2670 0 1 {name=l9661 lab=tail}
+C {lab_pin.sym} 500 2700 0 0 {name=l9662 lab=vtail}
+C {lab_pin.sym} 540 2730 0 1 {name=l9663 lab=vss}
+C {lab_pin.sym} 540 2700 0 1 {name=l9664 lab=vss}
+C {nfet.sym} 1040 2700 0 0 {name=Ntail8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 2670 0 1 {name=l9665 lab=tail}
+C {lab_pin.sym} 1020 2700 0 0 {name=l9666 lab=vtail}
+C {lab_pin.sym} 1060 2730 0 1 {name=l9667 lab=vss}
+C {lab_pin.sym} 1060 2700 0 1 {name=l9668 lab=vss}

@@ -29,9 +29,9 @@ Rfb fbsrc fb 200
 vhold hold 0 pwl(0 {vsup} 0.1n {vsup} 0.13n 0 {thold} 0 {thold+30p} {vsup})
 
 * DEVICE UNDER TEST, DETECTOR ON ITS OWN SUPPLY
-Xrxref ref refp refn vbn vdd vss receiver
-Xrxfb fb fbp fbn vbn vdd vss receiver
-Xpfd refp refn fbp fbn hold upp upn dnp dnn window vbn vdddet vss pfd
+Xrxref ref refp refn vtail vdd vss receiver
+Xrxfb fb fbp fbn vtail vdd vss receiver
+Xpfd refp refn fbp fbn hold upp upn dnp dnn window vtail vbn vdddet vss pfd
 
 * PUMP SWITCH GATES AND LOGIC INPUT
 Cup upp vss 1f
