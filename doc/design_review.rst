@@ -88,8 +88,8 @@ A second reading of the plan raised four more cases. Each was checked against th
    * - S2
      - The loop bench runs matched devices, so the pump and detector mismatch that dominates the static phase error is never drawn.
      - risks static_phase_error
-     - Still open. Fixed-seed mismatch runs of the receivers, detector and pump, adding the worst seed's offset to the loop's figure, are listed in ``signoff/pending`` as ``mismatch_phase_error``.
-     - (*pending*)
+     - The loop bench runs the offset run of 20 fixed seeds on the receivers, detector, pump and bias, and then the whole loop with the worst seed's offsets on every device, so its static phase error is that part's (``doc/notes/loop-worst-seed.md``).
+     - loop bench ``phase_error_ps`` and ``seeds_failing`` at every corner.
    * - S3
      - During preset and force the detector keeps pumping, which pulls the forced lines by about 40 mV and skews the gain measurement.
      - risks bandwidth_high
@@ -133,7 +133,7 @@ The first loop was read as built, with its logs. Each case below names the run t
    * - L4
      - The pump's weak-inversion sources and sinks turned 15 mV into about 45% of their current, and the window flag tripped at 14 ps at one corner.
      - blocks static_phase_error, risks lock
-     - Sources, sinks, the code reference and the code legs are built from degenerated units, which brings the pump-only offset to 5.9 ps sigma and 15.9 ps worst over 20 seeds at tt and Icp to 12% sigma (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``). The detector flops now have resistor loads alone, with the replica loop setting their unit tails for a 0.25 V swing, a stronger reset pull-up and a wider receiver swing. With every device drawn, 19 of 20 offset-run seeds work at tt, 15 at ss and all 20 at ff (``doc/notes/pfd-latch-mismatch.md``). The failing seeds leave the reset resting half way, so the worst part does not lock at tt and ss, and the static phase error of the worst part at ff is 25.8 ps (``doc/notes/loop-worst-seed.md``).
+     - Sources, sinks, the code reference and the code legs are built from degenerated units, which brings the pump-only offset to 5.9 ps sigma and 15.9 ps worst over 20 seeds at tt and Icp to 12% sigma (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``). The detector flops have resistor loads alone, and the replica loop sets their unit tails for a 0.3 V swing. The master clear acts before the slave clear and a PMOS lifts the other master half during the reset, so the reset passes through the latch and cannot rest half way. The receivers and the reset decode take the same replica-set bias as unit devices (``doc/notes/pfd-latch-mismatch.md``, ``doc/notes/pfd-reset-through-latch.md``). With every device drawn, all 20 offset-run seeds work at tt, ss and ff, and the worst part (seed 4) locks at every corner with 9.3, 14.6 and 7.5 ps of static phase error (``doc/notes/loop-worst-seed.md``). The rising trip point still spreads more than the window allows from ff to ss (*pending*).
      - detector bench, trip points at every corner as the project rows ``window_trip_up`` and ``window_trip_down``; offset run of 20 seeds inside the loop bench, with ``offset_seeds`` as a project row.
    * - L5
      - fb dipped at every clock edge inside its high phase.

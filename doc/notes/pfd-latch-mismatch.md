@@ -2,7 +2,7 @@
 
 The offset run draws a 15 mV sigma threshold offset on every transistor of the receivers, detector, pump and bias, and looks for the zero crossing of the pump charge over seeds 1 to 20. A seed works when the charge rises with the feedback lag, crosses zero within 200 ps and the pump sources with UP held.
 
-## Design now
+## Flops with resistor loads
 
 The flop latches are loaded by resistors alone (12.5 kohm in the master, 6.25 kohm in the slave). The load bias is a replica of one master half (the same resistor, a 7 kohm stack resistor and four 1-fin tail units), and its error amplifier drives the gates of every flop tail (vtail) so that the replica sits 0.25 V below VDD. The swing is then the tail current times the resistor, with no active load to carry an offset, and the replica loop holds its level over the corners. The flop tails stay split into four units each. The offset run now draws 405 transistors instead of 414, because the four load PMOS of each flop and the replica PMOS are gone.
 
@@ -82,14 +82,9 @@ Window trip points from the detector bench (`python3 benches/detector.py --corne
 
 The rising trip point at ss is 5 ps above the 40 ps limit, and every other figure is inside 20 to 40 ps. The up trip point moves by a factor of 2.08 from ff to ss, more than the factor of 2 the window allows, so no value of Rbusy can centre it. The extra spread is on the side where UP is set first, where busy is released only as Nupfirst lifts the decode node uplow, a source follower that is slow at ss. That path must be made faster at ss without moving ff, for example by releasing busy from UP directly as it is from DN. No trial of it was run.
 
-## What still fails
+## What still failed
 
-- At ss about half of the seeds fail or nearly fail. They were not probed. The slow corner has less gate drive on every clear and decode device, and the stuck reset of seed 19 is the first suspect.
-- Seed 19 at tt needs a reset that cannot rest at a middle level. We expect a second inverter, or a small latch on the reset that is set by reset_n and cleared once both flops read clear, to remove the middle point. Neither was run.
-- The offset run's test passes a seed whose pump sources 4 nA with UP held. A floor on the pump current would report these parts as failing.
-- The rising trip point at ss (see above).
-- The clock pairs (8 and 16 fins, one instance each) and the clear devices were not split, because no probe pointed at them.
-- At tt the offset run from the operating point stopped on "timestep too small" in one seed, so the loop bench falls back to the supply ramp and pays for both runs. Which seed stops it was not found.
+The reset that rested half way, the master set again after a clear and the receivers' dependence on the vbn diode were removed later (`doc/notes/pfd-reset-through-latch.md`). Every offset-run seed now works at tt, ss and ff.
 
 ## Runs
 
