@@ -1,0 +1,73 @@
+import re
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+BANDWIDTH = "bw_n{n}_mhz"
+MARGIN = "pm_n{n}_deg"
+BANDWIDTH_LIMITS = (7.0, 14.0)    # MHz
+MARGIN_LIMIT = 50.0               # degrees
+
+
+def phase_noise(estimate, output, corner=None):
+    """L (dBc/Hz) of each source and of the total, from a model noise estimate."""
+    if not estimate.sources:
+        raise ValueError("the estimate holds no source")
+    title = f"Output phase noise by source at {estimate.carrier / 1e9:.2f} GHz"
+    if corner:
+        title += f", corner {corner}"
+    figure, axes = plt.subplots(figsize=(5.5, 4), dpi=100)
+    for name in estimate.sources:
+        axes.semilogx(estimate.offset, estimate.ssb_dbc(name), linewidth=1, label=name)
+    axes.semilogx(estimate.offset, estimate.ssb_dbc(), "k", linewidth=1.5,
+                  label=f"total, {estimate.jitter() * 1e12:.2f} ps rms")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(f"{title}\n(model estimate from .noise and impulse sensitivity)", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def divide_ratios(figures):
+    found = {int(match.group(1)) for name in figures if (match := re.fullmatch(r"bw_n(\d+)_mhz", name))}
+    if not found:
+        raise ValueError("no bandwidth figures")
+    return sorted(found)
+
+
+def bandwidth_and_margin(corners, output):
+    """Bandwidth and phase margin over N, one line a corner, from each corner's figures
+    (bw_n6_mhz, pm_n6_deg and so on)."""
+    if not corners:
+        raise ValueError("no corner figures")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), dpi=100, sharex=True)
+    for corner, figures in corners.items():
+        ratios = divide_ratios(figures)
+        try:
+            bandwidth = [figures[BANDWIDTH.format(n=n)] for n in ratios]
+            margin = [figures[MARGIN.format(n=n)] for n in ratios]
+        except KeyError as missing:
+            raise ValueError(f"corner {corner} lacks figure {missing}") from None
+        if not np.all(np.isfinite(bandwidth + margin)):
+            raise ValueError(f"corner {corner} holds a figure that is not finite")
+        top.plot(ratios, bandwidth, "o-", markersize=3, label=corner)
+        bottom.plot(ratios, margin, "o-", markersize=3, label=corner)
+    bottom.set_xticks(ratios)
+    top.axhspan(*BANDWIDTH_LIMITS, color="0.9", zorder=0)
+    bottom.axhline(MARGIN_LIMIT, color="0.5", linestyle=":")
+    top.set_ylabel("bandwidth (MHz)")
+    bottom.set_ylabel("phase margin (deg)")
+    bottom.set_xlabel("divide ratio N")
+    top.set_title("Loop bandwidth and margin after trim (model)", fontsize=9)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    top.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)

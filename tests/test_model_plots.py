@@ -1,0 +1,56 @@
+import math
+
+import pytest
+
+from bafra import model_plots
+from bafra.model import jitter, loop
+
+NOMINAL = loop.Loop(icp=18.75e-6, gain=1.152e9, n=8, loop_filter=loop.Filter.nominal())
+
+
+def corner_figures(bandwidth, margin):
+    figures = {}
+    for n in range(6, 11):
+        figures[model_plots.BANDWIDTH.format(n=n)] = bandwidth + 0.1 * n
+        figures[model_plots.MARGIN.format(n=n)] = margin - 0.2 * n
+    return figures
+
+
+def test_phase_noise_plot_is_written(tmp_path):
+    offset = jitter.offsets()
+    estimate = jitter.estimate(NOMINAL, jitter.isf_phase_noise(offset, 0.4, 4e-23, 2e-15, stages=4), 2e-24)
+    output = tmp_path / "noise.png"
+    model_plots.phase_noise(estimate, output)
+    assert output.stat().st_size > 10_000
+
+
+def test_phase_noise_plot_needs_a_source(tmp_path):
+    empty = jitter.NoiseEstimate(jitter.offsets(), {}, 3.2e9)
+    with pytest.raises(ValueError):
+        model_plots.phase_noise(empty, tmp_path / "noise.png")
+
+
+def test_bandwidth_plot_is_written(tmp_path):
+    corners = {"tt": corner_figures(10, 62), "ss": corner_figures(8, 58), "ff": corner_figures(12, 64)}
+    output = tmp_path / "bandwidth.png"
+    model_plots.bandwidth_and_margin(corners, output)
+    assert output.stat().st_size > 10_000
+
+
+def test_divide_ratios_are_read_from_the_names():
+    assert model_plots.divide_ratios({"bw_n10_mhz": 9.0, "bw_n6_mhz": 11.0, "pm_n6_deg": 60.0}) == [6, 10]
+
+
+@pytest.mark.parametrize("case", ["missing margin", "nan", "no corner", "no figures"])
+def test_bandwidth_plot_rejects_garbled_figures(tmp_path, case):
+    corners = {"tt": corner_figures(10, 62)}
+    if case == "missing margin":
+        del corners["tt"]["pm_n8_deg"]
+    elif case == "nan":
+        corners["tt"]["bw_n7_mhz"] = math.nan
+    elif case == "no corner":
+        corners = {}
+    else:
+        corners["ss"] = {"cpu_s": 3.0}
+    with pytest.raises(ValueError):
+        model_plots.bandwidth_and_margin(corners, tmp_path / "bandwidth.png")
