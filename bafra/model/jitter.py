@@ -93,9 +93,9 @@ def estimate(loop, oscillator_ssb, pump_psd, reference_dbc=REFERENCE_FLOOR, temp
     """Output phase noise of the locked loop by source.
 
     oscillator_ssb is the free-running L (1/Hz) and pump_psd the pump's differential noise current
-    (A^2/Hz, one-sided), each a number or an array on offset. The filter's two grounded halves each
-    carry half the differential resistance, so their 4kTR sum to 4kT times the differential R
-    through the same transfer."""
+    (A^2/Hz, one-sided, averaged over the reference cycle), each a number or an array on offset.
+    The filter's two grounded halves each carry half the differential resistance, so their 4kTR
+    sum to 4kT times the differential R through the same transfer."""
     if not isinstance(loop, Loop):
         raise TypeError("loop must be a Loop")
     offset = offsets() if offset is None else np.asarray(offset, dtype=float)
