@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bafra import behavioural, decks, measure, mismatch, model, offset, oscillator, trim  # noqa: E402
+from bafra.model import response  # noqa: E402
 
 N = 8
 FREF = 400e6
@@ -208,6 +209,35 @@ def settling_figures(folder, vdd, log):
     }, decision["mean_offset"]
 
 
+# MODEL AGAINST THE SETTLING RUN
+
+def step_traces(folder, vdd, settled):
+    """Detector offset at each reference edge from the first delayed one, the measured step, and the
+    pre-step offset less the settled one."""
+    waves, reference, feedback = read_run(folder, "settling", STOP)
+    source = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise")
+    step = measure.reference_step(source, 1 / FREF, SETTLE, SETTLE + 10 / FREF)
+    times, offsets = measure.phase_offsets(reference, feedback)
+    before = offsets[(times > SETTLE - RESIDUE_SPAN) & (times < SETTLE)]
+    return offsets[times > SETTLE], step, float(np.mean(before)) - settled
+
+
+def model_comparison(folder, vdd, part, icp, scales, settled, log):
+    """model_error_pct of the worst part's own model against its settling run, or nothing where the
+    comparison cannot be made (the reason is logged and the row reads no figure)."""
+    trace, step, initial = step_traces(folder, vdd, settled)
+    gain = part.tuning.gain(part.dv)
+    loop = model.Loop(icp, gain, N, model.Filter.nominal(*scales))
+    predicted = response.step_response(loop, step, len(trace), initial_error=initial)
+    log(f"model: icp {icp * 1e6:.3f} uA, gain {gain / 1e9:.4f} GHz/V, step {step * 1e12:.2f} ps, "
+        f"start {initial * 1e12:+.2f} ps, {len(trace)} edges")
+    try:
+        return {"model_error_pct": response.model_error_pct(trace, predicted)}
+    except ValueError as error:
+        log(f"model comparison not made: {error}")
+        return {}
+
+
 # TRANSISTOR RUN
 
 def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins):
@@ -290,6 +320,9 @@ def main():
     settling_run(includes, folder, vdd, part, code, expected_offset, loop_alters)
     results, settled = settling_figures(folder, vdd, log)
     settled = expected_offset if settled is None else settled
+    if results["locked"]:
+        icp = worst["icp_ua"] * 1e-6 * code / OFFSET_CODE
+        results |= model_comparison(folder, vdd, part, icp, decks.corner_scales(corner), settled, log)
     stop = transistor_run(includes, folder, vdd, part, code, settled, loop_alters, stand_ins)
     results |= transistor_figures(folder, vdd, stop, settled, log)
 
