@@ -1,0 +1,108 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from bafra import behavioural, model  # noqa: E402
+from bafra.model import response  # noqa: E402
+
+VDD = 0.7
+PERIOD = 1 / loop.FREF
+SETTLED = 8e-12
+ICP = 15e-6
+TUNING = behavioural.Tuning((3.2e9, 2.0e9, 0.0))
+PART = loop.Preset(12, 0.0, 2.0e9, 0.3e-9, 0.0, TUNING)
+REFERENCE = np.arange(PERIOD / 4, loop.STOP - PERIOD, PERIOD)
+EDGES = int(np.count_nonzero(REFERENCE > loop.SETTLE))
+
+
+# SYNTHETIC SETTLING RUN
+
+def square(edges, high, low):
+    """Samples of a clock that rises at each edge and falls half a period later, 1 ps edges."""
+    time, value = [0.0], [low]
+    for edge in edges:
+        time += [edge - 0.5e-12, edge + 0.5e-12, edge + PERIOD / 2 - 0.5e-12, edge + PERIOD / 2 + 0.5e-12]
+        value += [low, high, high, low]
+    return np.array(time), np.array(value)
+
+
+def write_run(folder, offsets_after, step=loop.STEP_DELAY, before=SETTLED):
+    """settling.txt with the reference delayed by step at SETTLE and the feedback at the given offsets."""
+    delayed = REFERENCE > loop.SETTLE
+    reference = REFERENCE + np.where(delayed, step, 0.0)
+    offsets = np.full(len(reference), before)
+    offsets[delayed] = offsets_after
+    feedback = reference + offsets
+
+    grid = np.union1d(square(reference, VDD, 0.0)[0], square(feedback, VDD, 0.0)[0])
+    grid = np.append(grid, loop.STOP)
+    ref = np.interp(grid, *square(reference, VDD, 0.0))
+    fb = np.interp(grid, *square(feedback, VDD, 0.0))
+    columns = {"time": grid, "v(ref)": ref, "refd": ref - VDD / 2, "fbd": fb - VDD / 2}
+    with open(Path(folder) / "settling.txt", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def model_trace(gain_factor, edges, initial=0.0):
+    own = model.Loop(ICP * gain_factor, TUNING.gain(0.0), loop.N, model.Filter.nominal())
+    return response.step_response(own, loop.STEP_DELAY, edges, initial_error=initial) + SETTLED
+
+
+def compare(folder):
+    notes = []
+    return loop.model_comparison(Path(folder), VDD, PART, ICP, (1.0, 1.0), SETTLED, notes.append), notes
+
+
+# TESTS
+
+def test_step_traces_read_the_step_and_the_offsets(tmp_path):
+    trace = model_trace(1.0, EDGES)
+    write_run(tmp_path, trace)
+    measured, step, initial = loop.step_traces(tmp_path, VDD, SETTLED)
+    assert step == pytest.approx(50e-12, abs=0.05e-12)
+    assert initial == pytest.approx(0.0, abs=0.01e-12)
+    assert len(measured) == EDGES
+    assert measured[0] == pytest.approx(SETTLED - 50e-12, abs=0.05e-12)
+    assert np.allclose(measured, trace[:len(measured)], atol=0.05e-12)
+
+
+def test_own_model_agrees_and_a_model_with_twice_or_half_the_gain_does_not(tmp_path):
+    write_run(tmp_path, model_trace(1.0, EDGES))
+    figures, _ = compare(tmp_path)
+    assert figures["model_error_pct"] < 1.0
+
+    for factor in (2.0, 0.5):
+        write_run(tmp_path, model_trace(factor, EDGES))
+        figures, _ = compare(tmp_path)
+        assert figures["model_error_pct"] > 20.0
+
+
+def test_a_later_feedback_is_a_later_offset(tmp_path):
+    # The trace the bench reads must carry the feedback's lag with its own sign
+    write_run(tmp_path, model_trace(1.0, EDGES) + 5e-12, before=SETTLED + 5e-12)
+    measured, _, initial = loop.step_traces(tmp_path, VDD, SETTLED)
+    assert initial == pytest.approx(5e-12, abs=0.05e-12)
+    assert measured[-1] == pytest.approx(SETTLED + 5e-12, abs=0.5e-12)
+
+
+def test_a_trace_still_moving_at_the_end_gives_no_figure(tmp_path):
+    drifting = model_trace(1.0, EDGES) + np.linspace(0.0, 10e-12, EDGES)
+    write_run(tmp_path, drifting)
+    figures, notes = compare(tmp_path)
+    assert figures == {}
+    assert any("not made" in note for note in notes)
+
+
+def test_a_run_that_ends_early_fails(tmp_path):
+    write_run(tmp_path, model_trace(1.0, EDGES))
+    text = (tmp_path / "settling.txt").read_text().splitlines()
+    (tmp_path / "settling.txt").write_text("\n".join(text[:len(text) // 2]) + "\n")
+    with pytest.raises(Exception, match="ended"):
+        loop.step_traces(tmp_path, VDD, SETTLED)
