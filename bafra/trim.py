@@ -1,5 +1,8 @@
 """Pump-current trim: the code that holds Icp*R*Kvco/N at its nominal over N and band."""
 
+import math
+from fractions import Fraction
+
 FREF = 400e6
 CODE_MAX = 63
 UNIT_A = 0.625e-6         # pump current a code step
@@ -27,3 +30,20 @@ def band_for(target, bands):
     if not reaching:
         return None
     return min(reaching, key=lambda entry: abs((entry[1] + entry[2]) / 2 - target))
+
+
+# COUNTED GAIN
+# The logic measures the gain as ckcnt (fvco/4) counts over GAIN_WINDOW reference cycles at
+# forced settings FORCE_SPAN apart, and rounds half up in integers.
+GAIN_WINDOW = 256
+FORCE_SPAN = 0.4          # V, +0.2 V less -0.2 V
+COUNTS_PER_HZ = Fraction(GAIN_WINDOW, 4 * int(FREF))
+NOMINAL_COUNTS = Fraction(NOMINAL_CODE * 36 * NOMINAL_N * int(FREF), 100) * COUNTS_PER_HZ * Fraction(2, 5)
+
+
+def counted_code(n, difference):
+    """The code the logic sets from the count at +0.2 V less the count at -0.2 V."""
+    if difference <= 0:
+        raise ValueError(f"count difference {difference} is not positive")
+    exact = NOMINAL_COUNTS * n / (NOMINAL_N * difference)
+    return max(1, min(CODE_MAX, math.floor(exact + Fraction(1, 2))))

@@ -1,0 +1,92 @@
+// Frequency counter: ckcnt edges over a window of reference cycles.
+module bafra_counter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ckcnt,
+    input  logic        start,
+    input  logic        abort,
+    input  logic [8:0]  settle_cycles,
+    input  logic [8:0]  window_cycles,
+    output logic        done,
+    output logic [11:0] count
+);
+
+    // FAST DOMAIN
+    // The counter runs free and only differences are used, so a first increment lost to the
+    // asynchronous release of reset costs nothing.
+    logic [11:0] fast_binary;
+    logic [11:0] fast_gray;
+    logic [11:0] fast_next;
+
+    assign fast_next = fast_binary + 12'd1;
+
+    always_ff @(posedge ckcnt or negedge rst_n) begin
+        if (!rst_n) begin
+            fast_binary <= '0;
+            fast_gray   <= '0;
+        end else begin
+            fast_binary <= fast_next;
+            fast_gray   <= fast_next ^ (fast_next >> 1);
+        end
+    end
+
+    // REFERENCE DOMAIN
+    // The gray code changes one bit per ckcnt edge, so a sample taken mid-change reads
+    // either neighbour and the count is good to one.
+    logic [11:0] synced_gray;
+    logic [11:0] sampled;
+
+    bafra_sync #(.WIDTH(12)) gray_sync (
+        .clk(clk), .rst_n(rst_n), .d(fast_gray), .q(synced_gray)
+    );
+
+    for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : decode
+        assign sampled[bit_index] = ^synced_gray[11:bit_index];
+    end
+
+    // WINDOW
+    localparam logic [1:0] IDLE = 2'd0, SETTLE = 2'd1, COUNT = 2'd2;
+
+    logic [1:0]  phase;
+    logic [8:0]  cycles;
+    logic [11:0] first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase  <= IDLE;
+            cycles <= '0;
+            first  <= '0;
+            count  <= '0;
+            done   <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (abort) phase <= IDLE;
+            else case (phase)
+                IDLE:
+                    if (start) begin
+                        phase  <= SETTLE;
+                        cycles <= settle_cycles;
+                    end
+                SETTLE:
+                    if (cycles <= 9'd1) begin
+                        phase  <= COUNT;
+                        cycles <= window_cycles;
+                        first  <= sampled;
+                    end else begin
+                        cycles <= cycles - 9'd1;
+                    end
+                COUNT:
+                    if (cycles <= 9'd1) begin
+                        phase <= IDLE;
+                        count <= sampled - first;
+                        done  <= 1'b1;
+                    end else begin
+                        cycles <= cycles - 9'd1;
+                    end
+                default:
+                    phase <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

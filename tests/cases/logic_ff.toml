@@ -1,0 +1,42 @@
+corner = "ff"
+rscale = 0.8
+cscale = 0.8
+
+# Band ends at dV = -0.25 and +0.25 V: vco bench, sign-off run of commit b1e4fd9, ff (schematic)
+band_low_ghz = [
+    2.06336, 2.25481, 2.45026, 2.65595, 2.86005, 3.07754, 3.29074, 3.51453,
+    3.72063, 3.94747, 4.16098, 4.39651, 4.60415, 4.83391, 5.05551, 5.28564,
+    5.48413, 5.71327, 5.9337, 6.16252, 6.37319, 6.60129, 6.8203, 7.04805,
+    7.24514, 7.4715, 7.6888, 7.91507, 8.12, 8.34538, 8.56086, 8.78612,
+]
+band_high_ghz = [
+    2.51987, 2.78469, 3.04096, 3.29769, 3.54414, 3.80095, 4.04808, 4.2965,
+    4.52574, 4.76238, 5.00033, 5.24094, 5.46724, 5.70464, 5.93537, 6.16997,
+    6.37132, 6.60225, 6.82659, 7.05529, 7.26641, 7.49285, 7.71201, 7.93636,
+    8.12989, 8.35199, 8.56659, 8.78717, 8.98741, 9.20633, 9.41737, 9.63505,
+]
+curvature = 0.0
+
+# Window trip points: detector bench, sign-off run of commit 948ca62, ff (schematic)
+trip_up_ps = 21.6
+trip_down_ps = 23.1
+
+# The window level changes 5 to 70 ps after the reference edge (detector bench)
+window_delay_ps = 5
+
+# Forced and preset lines within 2 mV: filter testbench, slowest figure at ff
+force_settle_ns = 84
+preset_settle_ns = 33
+
+# Pump gain against nominal: the extreme seed bandwidth of the offset run, 15.28 MHz against 9.9 MHz, ff
+pump_factor = 1.54
+
+# Static phase offset, at the specification's 15 ps limit or within the 8 ps budget
+offset_ps = 15.0
+
+# Ring drift at fixed dV: ring drift testbench, tt band 12 (second review, case S1)
+drift_hot = 0.0118
+drift_supply = -0.0065
+
+# Bias settling after pd falls, within the architecture's 0.1 us budget
+bias_settle_ns = 60

@@ -1,0 +1,42 @@
+corner = "ss"
+rscale = 1.2
+cscale = 1.2
+
+# Band ends at dV = -0.25 and +0.25 V: vco bench, sign-off run of commit b1e4fd9, ss (schematic)
+band_low_ghz = [
+    0.814185, 0.900301, 0.987741, 1.0796, 1.17028, 1.26724, 1.36431, 1.46543,
+    1.56042, 1.66407, 1.76622, 1.87178, 1.97192, 2.07855, 2.18262, 2.29012,
+    2.38351, 2.49103, 2.5953, 2.70319, 2.80295, 2.91099, 3.01514, 3.12348,
+    3.21699, 3.3252, 3.42898, 3.53738, 3.63518, 3.7436, 3.84706, 3.95573,
+]
+band_high_ghz = [
+    1.262, 1.41672, 1.56114, 1.70016, 1.82818, 1.95651, 2.07983, 2.20317,
+    2.31531, 2.43611, 2.55367, 2.67323, 2.78489, 2.90332, 3.01827, 3.13605,
+    3.23497, 3.35162, 3.4641, 3.58019, 3.686, 3.80149, 3.91234, 4.02752,
+    4.12489, 4.23957, 4.34942, 4.46391, 4.56596, 4.67998, 4.78871, 4.90252,
+]
+curvature = 0.0
+
+# Window trip points: detector bench, sign-off run of commit 948ca62, ss (schematic)
+trip_up_ps = 45.0
+trip_down_ps = 39.0
+
+# The window level changes 5 to 70 ps after the reference edge (detector bench)
+window_delay_ps = 70
+
+# Forced and preset lines within 2 mV: filter testbench, slowest figure at ss
+force_settle_ns = 194
+preset_settle_ns = 33
+
+# Pump gain against nominal: the extreme seed bandwidth of the offset run, 5.08 MHz against 9.9 MHz, ss
+pump_factor = 0.51
+
+# Static phase offset, at the specification's 15 ps limit or within the 8 ps budget
+offset_ps = -15.0
+
+# Ring drift at fixed dV: ring drift testbench, tt band 12 (second review, case S1)
+drift_hot = 0.0118
+drift_supply = -0.0065
+
+# Bias settling after pd falls, within the architecture's 0.1 us budget
+bias_settle_ns = 60
