@@ -2,8 +2,8 @@
 
 import json
 import math
-import os
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -167,9 +167,10 @@ class Case:
     cycles: int = 1600          # reference cycles after reset release
     expect_band: int | None = None
     extra: dict = field(default_factory=dict)
+    params: dict | None = None  # the corner's parameter set where not given
 
     def to_json(self):
-        return self.__dict__ | {"params": parameters(self.corner)}
+        return self.__dict__ | {"params": self.params or parameters(self.corner)}
 
 
 def sweep_scales(params, n):
@@ -244,8 +245,10 @@ def run(listed, folder, runner=None):
     case_file, result_file = folder / "cases.json", folder / "results.json"
     case_file.write_text(json.dumps([case.to_json() for case in listed]))
     result_file.unlink(missing_ok=True)
-    environment = {"BAFRA_LOGIC_CASES": str(case_file), "BAFRA_LOGIC_RESULTS": str(result_file),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    # The runner hands the simulator this process's sys.path as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    environment = {"BAFRA_LOGIC_CASES": str(case_file), "BAFRA_LOGIC_RESULTS": str(result_file)}
     runner.test(test_module="bafra.logic_cocotb", hdl_toplevel="harness", build_dir=folder, test_dir=folder,
                 extra_env=environment, seed=1, log_file=folder / "cocotb.log")
     if not result_file.exists():
@@ -258,22 +261,10 @@ def run(listed, folder, runner=None):
 
 def lock_time(params, n=8, scale=1.0, folder=None):
     """Seconds from reset release to locked, from the RTL's own sequence around one parameter set."""
-    folder = Path(folder or ROOT / "build" / "logic" / "lock_time")
-    case = Case("lock_time", params.get("corner", "tt"), n, scale)
-    case_json = case.to_json() | {"params": params}
-    folder.mkdir(parents=True, exist_ok=True)
-    case_file = folder / "cases.json"
-    case_file.write_text(json.dumps([case_json]))
-    result_file = folder / "results.json"
-    result_file.unlink(missing_ok=True)
-    runner = build(folder)
-    environment = {"BAFRA_LOGIC_CASES": str(case_file), "BAFRA_LOGIC_RESULTS": str(result_file),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
-    runner.test(test_module="bafra.logic_cocotb", hdl_toplevel="harness", build_dir=folder, test_dir=folder,
-                extra_env=environment, seed=1)
-    result = json.loads(result_file.read_text())[0]
+    case = Case("lock_time", params.get("corner", "tt"), n, scale, params=params)
+    result = run([case], folder or ROOT / "build" / "logic" / "lock_time")[0]
     if result["lock_time"] is None:
-        raise RuntimeError(f"the RTL did not lock: {result['misses']}")
+        raise RuntimeError(f"the RTL did not lock: {'; '.join(result['misses'])}")
     return result["lock_time"]
 
 
@@ -289,3 +280,20 @@ def reset_test(folder):
     if len(counts) != 1:
         raise RuntimeError(f"the reset bench printed no unknown_outputs line:\n{output}")
     return int(counts[0])
+
+
+def figures(results, unknown):
+    """The bench's figures from the case results and the reset test's count."""
+    if not results:
+        raise ValueError("no case results")
+    unreachable = [result for result in results if result["kind"] == "unreachable"]
+    locking = [result for result in results if result["kind"] in ("lock", "sweep")]
+    locks = [result["lock_time"] for result in locking if result["lock_time"] is not None]
+    return {
+        "failures": sum(not result["passed"] for result in results),
+        "unreachable_caught": int(bool(unreachable) and all(result["passed"] for result in unreachable)),
+        "unknown_outputs": unknown,
+        "cases": len(results),
+        "lock_us_max": max(locks) * 1e6 if locks else -1.0,
+        "locked_dv_max": max(abs(result["dv"]) for result in locking) if locking else -1.0,
+    }

@@ -13,6 +13,7 @@ RESET_VALUES = {"band": 16, "icp": 30, "nd": 8, "preset": 1, "forcep": 0, "force
                 "locked": 0, "cal_fail": 0}
 SETTLED_CYCLES = 100      # cycles held in lock before the checks
 TRIM_TOLERANCE = 0.06     # code against the model's own gain: counting and settling errors
+LOCK_CYCLES = 32
 DRIFT_CYCLES = 2000       # 5 us a drift ramp, far faster than any thermal drift
 
 
@@ -37,6 +38,7 @@ class Bench:
         self.first_lock = None
         self.was_locked = 0
         self.outputs = {}
+        self.windows = []
 
     def write(self, name, value):
         if self.written.get(name) != value:
@@ -63,6 +65,7 @@ class Bench:
 
         self.model.n = outputs["nd"]
         rises, window, half = self.model.step(outputs)
+        self.windows = self.windows[-LOCK_CYCLES - 1:] + [window]
         self.write("ckcnt_half", half)
         self.write("window_next", window)
         if rises:
@@ -83,6 +86,9 @@ class Bench:
             self.miss("locked while the detector is held")
         if outputs["locked"] and not self.was_locked:
             self.lock_rises += 1
+            # The two levels written last have not reached the lock rule yet, so the 32 before them must be clear
+            if len(self.windows) <= LOCK_CYCLES + 1 or any(self.windows[-LOCK_CYCLES - 2:-2]):
+                self.miss("lock asserted within 32 cycles of a window flag")
             if self.first_lock is None and self.release is not None:
                 self.first_lock = (self.cycle_count - self.release - 0.5) * logic.PERIOD
         if self.was_locked and not outputs["locked"]:
