@@ -221,8 +221,12 @@ def cases(sweep_ns=(6, 7, 8, 9, 10)):
         Case("relock_ff", "ff", 6, kind="relock", cycles=2400),
         Case("register_tt", "tt", 8, kind="register", cycles=2400),
         Case("override_tt", "tt", 8, kind="override", cycles=1600),
-        Case("rail_ss", "ss", 8, kind="rail", cycles=2600),
     ]
+    # Loops railed 0.05% short of their target after lock, fast and slow: one slip in 2000 cycles
+    for corner in CORNERS:
+        for side, name in ((-1, "fast"), (1, "slow")):
+            listed.append(Case(f"rail_{name}_{corner}", corner, 8, kind="rail", cycles=2600,
+                               extra={"beyond": UNREACHABLE_MARGIN, "side": side, "railed_cycles": 4800}))
     return listed
 
 

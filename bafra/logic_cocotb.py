@@ -256,11 +256,13 @@ async def run_case(bench, case):
             bench.miss("control railed over the drift")
     elif kind == "rail" and not bench.misses:
         falls = bench.lock_falls
-        model = bench.model
-        reach = model.tuning(bench.outputs["band"], -logic.RAIL) / model.drift
-        await ramp_drift(bench, 1.005 * case["n"] * logic.FREF / reach, 400)
+        # The ring drifts until the rail leaves it short of the target, fast or slow
+        beyond = case["extra"].get("beyond", 0.005)
+        side = case["extra"].get("side", -1)
+        reach = bench.model.tuning(bench.outputs["band"], side * logic.RAIL) / bench.model.drift
+        await ramp_drift(bench, (1 - side * beyond) * case["n"] * logic.FREF / reach, 400)
         rises = bench.lock_rises
-        await bench.cycles(400)
+        await bench.cycles(case["extra"].get("railed_cycles", 400))
         if bench.lock_falls == falls:
             bench.miss("a railed loop kept lock")
         if bench.lock_rises != rises or bench.outputs["locked"]:
