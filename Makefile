@@ -6,7 +6,7 @@ NETLISTS := $(patsubst schematic/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 SIM := build/signoff/bafra.sim
 
-.PHONY: all setup netlists unit signoff test main plots clean dev block-corners crossings quad-seeds
+.PHONY: all setup netlists unit signoff test main plots clean dev block-corners crossings quad-seeds logic
 
 all: netlists
 
@@ -46,6 +46,10 @@ RUN := build/signoff/bafra/spec
 plots: setup
 	$(PYTHON) -m bafra.plots tuning $(RUN)/vco/tt $(RUN)/vco/ss $(RUN)/vco/ff doc/plots/tuning.png
 	$(PYTHON) -m bafra.plots lock $(RUN)/loop/ff doc/plots/lock_ff.png
+
+# LOGIC: the cocotb cases around the behavioural analog side and the reset test, in Icarus
+logic: setup
+	$(PYTHON) benches/logic.py
 
 # BLOCK BENCHES AT ANY CORNER OR CROSSING
 # make dev BENCH=ring_tb CORNER=ss writes and runs build/dev/ring_tb/ss/

@@ -15,7 +15,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "benches" / "rtl" / "harness.sv"
 RESET_BENCH = ROOT / "benches" / "rtl" / "reset_tb.sv"
 CASES = ROOT / "tests" / "cases"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "stack")   # the last encloses the bandwidth stack and window limits
 
 FREF = trim.FREF
 PERIOD = 1.0 / FREF

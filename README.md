@@ -67,6 +67,115 @@ Every row that is not met, and every part not built yet, is listed with its reas
 
 Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run folders of the same sign-off run, the lock transient from the settling run at ff.
 
+## Logic
+
+The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on the 400 MHz reference clock. The reset (`rst_n`, active low) is asserted at once and released on the clock two cycles later. After reset the logic releases `pd`, waits 40 cycles for the bias, and calibrates with the detector held (`hold`) and the filter preset or forced. It then releases both and watches for lock. A write of N restarts the sequence from the bias wait.
+
+| State | Code | Controls | Cycles |
+|---|---|---|---|
+| bias | 0 | preset, hold | 40 |
+| search | 1 | preset, hold | 3 steps of 8 + 16, 2 steps of 8 + 32 |
+| neighbour | 2 | preset, hold | 8 + 32 |
+| force_high | 3 | forcep, hold | 64 + 256 |
+| force_low | 4 | forcen, hold | 64 + 256 |
+| check | 5 | preset, hold | 1 |
+| trim | 6 | preset, hold | 19 |
+| acquire | 7 | lock detection | until locked |
+| locked | 8 | locked | |
+| fail | 9 | preset, hold, cal_fail | until a write of N or a reset |
+
+- The band search counts ckcnt (fvco/4) over M cycles against N·M/4 and keeps a bit while its band counts below the target. It then counts the band above the result and keeps the nearer count. ckcnt drives a free-running gray-coded counter, which the reference domain samples through two flops.
+- The gain is the count at +0.2 V less the count at -0.2 V, each over 256 cycles. The lines need 64 cycles to settle, not 8 (`doc/notes/logic-force-settling.md`).
+- The forced counts are extrapolated to ±0.25 V. The target must lie inside that reach less 16/1024 at the low end (the +1.18% hot drift of the second review's case S1 and one count) and 10/1024 at the high end (the -0.65% of a low supply and one count). If it does not, the band steps once toward the target and the gain is measured again. If it still does not, calibration ends in `fail` with that band held.
+- The pump code is round(6912·N / (25·difference)), rounded half up and clamped to 1 to 63. It is the rule of `bafra/trim.py` (`counted_code`), 30·(N/8)·(G_nominal/G) with both gains in counts over the same window.
+- The window flag is sampled on the falling edge, 1.25 ns away from its changes 5 to 70 ps after each rising edge. Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge. After a slip in lock, relock needs 256 clear cycles (`doc/notes/logic-railed-loop-lock.md`).
+
+### Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 400 MHz reference |
+| rst_n | in | 1 | reset, active low |
+| ckcnt | in | 1 | fvco/4 from the divider, asynchronous |
+| fb | in | 1 | divider output |
+| window | in | 1 | detector window flag |
+| address | in | 3 | register address |
+| write_data | in | 16 | register write data |
+| write_enable | in | 1 | writes on the rising clock edge |
+| read_data | out | 16 | the addressed register, combinational |
+| band | out | 5 | ring band |
+| icp | out | 6 | pump code, 0.625 µA a step |
+| nd | out | 4 | divider code, N in binary with nd[0] the least significant bit |
+| preset | out | 1 | holds ΔV at 0 |
+| forcep, forcen | out | 1 each | force ΔV to +0.2 V or -0.2 V |
+| hold | out | 1 | holds the detector in reset, so the pump idles and the window flag clears |
+| pd | out | 1 | bias power-down, high in reset |
+| locked | out | 1 | lock detected |
+| cal_fail | out | 1 | calibration found no band that reaches the target with the drift reserve |
+
+### Registers
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | DIVIDE | read, write | [3:0] N, reset value 8. A write of a value outside 6 to 10 is refused, N keeps its value and n_refused is set until the next accepted write. An accepted write restarts calibration. |
+| 1 | BAND | read, write | [4:0] band override, [7] enable. The band output follows at once, and calibration skips the search. |
+| 2 | PUMP | read, write | [5:0] pump code override, [7] enable. icp follows at once. |
+| 3 | STATUS | read | [3:0] state, [4] locked, [5] cal_fail, [6] n_refused |
+| 4 | RESULT | read | [4:0] band, [13:8] pump code, as driven |
+| 5 | COUNT_HIGH | read | [11:0] ckcnt count over 256 cycles at +0.2 V |
+| 6 | COUNT_LOW | read | [11:0] ckcnt count over 256 cycles at -0.2 V |
+
+The register port ignores writes in the two cycles after reset is released.
+
+### Logic bench
+
+`benches/logic.py` (`make logic`) runs the reset test and then every cocotb case in one Icarus run. The harness (`benches/rtl/harness.sv`) drives the reference, and cocotb steps a behavioural analog side (`bafra/logic.py`) once a reference period. The ring's frequency is linear in ΔV between each band's measured ends. The filter is R and C with the pump's average current, and the preset and forced lines settle with one time constant. The detector's phase error wraps at one period either way, and the window flag is set beyond its trip points. ckcnt is a real clock of fvco/4 made in the harness, its period updated every reference cycle, so the counter counts asynchronous edges with their own quantisation. fb edges are placed from the model's phase. The C2 pole and noise are not modelled.
+
+| Cases | Count | Pass condition |
+|---|---|---|
+| every N, 6 to 10, with each set | 20 | lock within 3 µs of reset release and held for 100 cycles, \|ΔV\| at most 0.2 V, registers that agree with the outputs, icp equal to the counted-code rule and within 6% of the code from the model's own gain |
+| band-step sweep | 344 | as above, with the ring scaled in 0.25% steps across one band step about the target, at every N with each set |
+| target 0.05% beyond reach | 12 | above band 31's reach and below band 0's, at N = 6 and 10: no lock in 6 µs, cal_fail, the nearest band held |
+| drift after lock | 3 | at the sweep point with the least room, the ring drifts +1.18% then -0.65% over 5 µs each: lock holds, ΔV off the rail |
+| railed after lock | 6 | the ring drifts until the rail leaves it 0.05% fast or slow: lock lost and not declared again in 12 µs |
+| reset mid-calibration | 2 | reset in the band search (tt) and in the gain measurement (ss): reset values, then lock |
+| loss and relock | 2 | a 1 ns phase step in lock: lock lost within 12 cycles and back within 1 µs |
+| N out of range | 1 | 5, 11, 0, 15 and 0x107 refused and flagged, then N = 7 accepted, calibrated and locked |
+| overrides | 1 | band and pump overrides: no search, band and icp held, lock |
+
+Every case also checks, on every cycle, that hold is high whenever preset or a force is, that forcep and forcen are never high together, that lock is never declared while the detector is held, that no output is unknown after reset, and that lock rises only after the model left the window clear for the 32 cycles that reached the lock rule.
+
+The parameter sets are in `tests/cases/`, each with the source of every figure beside it.
+
+| Set | Bands | Window trips | Window delay | Pump gain | Offset | Force settling |
+|---|---|---|---|---|---|---|
+| tt | vco bench at tt, sign-off run of commit b1e4fd9 | 30.6 and 28.9 ps, detector bench, commit 948ca62 | 40 ps | 0.76 | +8 ps | 132 ns |
+| ss | vco bench at ss, the same run | 45.0 and 39.0 ps | 70 ps | 0.51 | -15 ps | 194 ns |
+| ff | vco bench at ff, the same run | 21.6 and 23.1 ps | 5 ps | 1.54 | +15 ps | 84 ns |
+| stack | tt, bowed so the gain at ΔV = 0 is 10% above the end-to-end gain | 40 and 20 ps, the window rows' limits | 70 ps | 1.28 | +15 ps | 194 ns |
+
+The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The force settling is the slowest figure of the filter testbench to 2 mV. Every set drifts by +1.18% and -0.65% (case S1) and lets the bias settle for 60 ns.
+
+Figures from one run of `python3 benches/logic.py` on commit 2d0b77f, outside signoff. Lock times are from reset release.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| unreachable_caught | 1 |
+| unknown_outputs | 0 |
+| cases | 386 |
+| lock_us_max | 2.71 µs (ss) |
+| locked_dv_max | 0.145 V (ff) |
+| cpu_s | 100 s |
+
+| Set | Lock over N and sweep | \|ΔV\| in lock, worst | icp |
+|---|---|---|---|
+| tt | 2.41 to 2.61 µs | 0.058 V | 15 to 21 |
+| ss | 2.36 to 2.71 µs | 0.044 V | 16 to 24 |
+| ff | 2.37 to 2.56 µs | 0.145 V | 24 to 29 |
+
+The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 373 of 386 cases. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning.
+
 ## Running it
 
 Every command installs what it needs (Python packages from `requirements.txt`) and builds every netlist from the schematics first.
@@ -79,11 +188,13 @@ Every command installs what it needs (Python packages from `requirements.txt`) a
 | `make dev BENCH=NAME CORNER=NAME` | One block testbench of `benches/dev` at a corner of the limits file or a crossing (`doc/crossings.md`) |
 | `make -j4 crossings` | Each block's shortest testbench, the start-up bench and the vco bench at every crossing, with a summary in `build/crossings/summary.md` |
 | `make quad-seeds` | The quad bench over 200 seeds at tt, outside CI |
+| `make logic` | The logic bench, its cocotb cases and the reset test in Icarus |
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with OSDI, xschem, and the ASAP7 kit under `$PDK_ROOT`.
+- Icarus Verilog and Yosys, for the logic.
 - Python 3.11 with pip.
 
 ## Layout
@@ -92,8 +203,9 @@ The project needs these tools on the machine:
 |---|---|
 | `schematic/` | xschem leaf cells, with the reason for each size beside the device |
 | `netlist/` | SPICE netlists above the leaf cells: ring, detector, divider, oscillator and top |
-| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `loop.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first |
-| `bafra/` | Deck writing, seeded mismatch, the offset run, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the loop's open-loop gain, the pump trim and plots |
-| `tests/` | Unit tests of the measurement code; `tests/faults/` holds the planted circuit fault |
+| `rtl/` | The calibration and lock logic in SystemVerilog |
+| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `loop.py`, `logic.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first, and `benches/rtl/` the logic's harness and reset test |
+| `bafra/` | Deck writing, seeded mismatch, the offset run, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the loop's open-loop gain, the pump trim, the logic bench's analog side and cases, and plots |
+| `tests/` | Unit tests of the measurement code; `tests/cases/` holds the logic bench's parameter sets and `tests/faults/` the planted circuit and logic faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review findings, bring-up record and design notes |
