@@ -110,6 +110,7 @@ class Analog:
 
         self.frequency = self.tuning(controls["band"], self.effective)
         advance = self.frequency * PERIOD / self.n
+        # fb counts only in acquisition, within a few percent of N * fref, so two rises a period do
         rises = []
         next_rise = math.floor(self.fb_phase) + 1
         while next_rise < self.fb_phase + advance and len(rises) < 2:
@@ -164,7 +165,7 @@ class Case:
     n: int = 8
     scale: float = 1.0
     kind: str = "lock"          # lock, sweep, unreachable, reset, relock, register, drift, rail, override
-    cycles: int = 1600          # reference cycles after reset release
+    cycles: int = 2400          # reference cycles an unreachable target is watched
     expect_band: int | None = None
     extra: dict = field(default_factory=dict)
     params: dict | None = None  # the corner's parameter set where not given
@@ -199,33 +200,33 @@ def worst_drift_scale(params, n):
     return min(sweep_scales(params, n), key=room)
 
 
-def cases(sweep_ns=(6, 7, 8, 9, 10)):
+def cases():
     """Every case of the bench."""
     listed = []
     for corner in CORNERS:
         params = parameters(corner)
         for n in range(6, 11):
             listed.append(Case(f"lock_{corner}_n{n}", corner, n))
-        for n in sweep_ns:
+        for n in range(6, 11):
             for index, scale in enumerate(sweep_scales(params, n)):
                 listed.append(Case(f"sweep_{corner}_n{n}_{index:02d}", corner, n, scale, "sweep"))
         for n in (6, 10):
             for side, scale in unreachable_scales(params, n).items():
-                listed.append(Case(f"unreachable_{side}_{corner}_n{n}", corner, n, scale, "unreachable", cycles=2400,
+                listed.append(Case(f"unreachable_{side}_{corner}_n{n}", corner, n, scale, "unreachable",
                                    expect_band=31 if side == "above" else 0))
-        listed.append(Case(f"drift_{corner}_n8", corner, 8, worst_drift_scale(params, 8), "drift", cycles=2600))
+        listed.append(Case(f"drift_{corner}_n8", corner, 8, worst_drift_scale(params, 8), "drift"))
     listed += [
         Case("reset_search_tt", "tt", 8, kind="reset", extra={"reset_at": 150}),
         Case("reset_gain_ss", "ss", 10, kind="reset", extra={"reset_at": 500}),
-        Case("relock_tt", "tt", 8, kind="relock", cycles=2400),
-        Case("relock_ff", "ff", 6, kind="relock", cycles=2400),
-        Case("register_tt", "tt", 8, kind="register", cycles=2400),
-        Case("override_tt", "tt", 8, kind="override", cycles=1600),
+        Case("relock_tt", "tt", 8, kind="relock"),
+        Case("relock_ff", "ff", 6, kind="relock"),
+        Case("register_tt", "tt", 8, kind="register"),
+        Case("override_tt", "tt", 8, kind="override"),
     ]
     # Loops railed 0.05% short of their target after lock, fast and slow: one slip in 2000 cycles
     for corner in CORNERS:
         for side, name in ((-1, "fast"), (1, "slow")):
-            listed.append(Case(f"rail_{name}_{corner}", corner, 8, kind="rail", cycles=2600,
+            listed.append(Case(f"rail_{name}_{corner}", corner, 8, kind="rail",
                                extra={"beyond": UNREACHABLE_MARGIN, "side": side, "railed_cycles": 4800}))
     return listed
 

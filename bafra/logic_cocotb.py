@@ -140,8 +140,9 @@ async def locked_checks(bench, case, pump_override=None):
     """Lock within the budget, then hold it, with the register readings and the trim rule."""
     limit = round(logic.LOCK_BUDGET / logic.PERIOD) - (bench.cycle_count - bench.release)
     if not await bench.until_locked(limit):
-        bench.miss(f"no lock within {logic.LOCK_BUDGET * 1e6:.1f} us (state {bench.model.frequency:.4g} Hz, "
-                   f"dV {bench.model.effective:.3f} V, cal_fail {bench.outputs['cal_fail']})")
+        state = (await bench.register_read(logic.STATUS)) & 0xF
+        bench.miss(f"no lock within {logic.LOCK_BUDGET * 1e6:.1f} us: state {logic.STATE_NAMES[state]}, "
+                   f"ring {bench.model.frequency / 1e9:.4f} GHz, dV {bench.model.effective:.3f} V")
         return
     falls = bench.lock_falls
     await bench.cycles(SETTLED_CYCLES)

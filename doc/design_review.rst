@@ -19,12 +19,12 @@ First review
      - A binary band search ends up to one band step below the target while a band reaches only about 9% either side, so at N = 8 the loop can need 0.264 V and rail.
      - blocks lock, lock_time, logic_bench
      - The search also counts the next band up and keeps the nearer one, and reachability is decided from the two forced counts extrapolated to 0.25 V. The loop bench's own preset search does the same.
-     - Logic bench sweep across one band step (*pending*, logic not built); model lock time (*pending*).
+     - Logic bench sweep across one band step in 0.25% steps at every N with each parameter set, every point locking with \|ΔV\| at most 0.2 V; model lock time (*pending*).
    * - R2
      - A lock rule built on cycle slips alone reads a railed loop that slips once in 250 cycles as locked most of the time.
      - blocks logic_bench, lock_time
      - The detector raises a window flag when UP and DN differ for over 25 ps, held in a sampler until the next comparison. Lock needs 32 clear cycles and no slip.
-     - Detector bench ``benches/dev/pfd_tb.sp`` (run at tt); logic bench case beyond reach (*pending*).
+     - Detector bench ``benches/dev/pfd_tb.sp`` (run at tt); logic bench cases 0.05% beyond reach at both ends of the range, and loops railed 0.05% short after lock (``doc/notes/logic-railed-loop-lock.md``).
    * - R3
      - The first quadrature budget failed its own row in 71% of 20-seed sets.
      - blocks quadrature
@@ -83,8 +83,8 @@ A second reading of the plan raised four more cases. Each was checked against th
    * - S1
      - The band is chosen once at power-up, so later temperature and supply drift must fit in what is left of the 0.25 V range. The ring's drift bench (``benches/dev/ring_drift.sp``, tt models, band 12, dV fixed) moves +1.18% from 25 to 125 C and -0.65% at 0.665 V, while 0.05 V of control covers about 1.8%. The case holds for a loop that locks near 0.2 V.
      - risks lock over temperature
-     - Still open. The band search in the logic must pick the band that leaves the measured drift in reserve. It is listed in ``signoff/pending`` under ``logic``.
-     - Logic bench and a drift run on the model (*pending*).
+     - The logic extrapolates the forced counts to 0.25 V and keeps 16/1024 of reserve at the low end and 10/1024 at the high end, the drift and one count. A band without it is stepped once toward the target, and calibration fails if the next one lacks it too.
+     - Logic bench drift cases, +1.18% then -0.65% after lock at the sweep point with the least room, with each parameter set; a drift run on the model (*pending*).
    * - S2
      - The loop bench runs matched devices, so the pump and detector mismatch that dominates the static phase error is never drawn.
      - risks static_phase_error
@@ -93,13 +93,13 @@ A second reading of the plan raised four more cases. Each was checked against th
    * - S3
      - During preset and force the detector keeps pumping, which pulls the forced lines by about 40 mV and skews the gain measurement.
      - risks bandwidth_high
-     - Fixed in the detector: a ``hold`` input holds both flip-flops in reset, so the pump is idle and the window flag is cleared. The sequencer must assert it through preset and force (logic, *pending*).
-     - Detector bench ``benches/dev/pfd_tb.sp`` with hold high.
+     - Fixed in the detector: a ``hold`` input holds both flip-flops in reset, so the pump is idle and the window flag is cleared. The sequencer holds it from reset through preset and force and releases it with preset when acquisition starts.
+     - Detector bench ``benches/dev/pfd_tb.sp`` with hold high; the logic bench checks hold on every cycle of every case.
    * - S4
      - The window flag had no defined hold time, so the logic could sample a short pulse as zero and miss loss of lock.
      - blocks logic_bench
-     - Fixed in the detector: a sampler, clocked when both detector flip-flops are set, reads whether the first edge led by more than about 25 ps. ``window`` is a static level that changes once per comparison, 5 to 70 ps after the reference edge near lock, and holds until the next. The logic must sample it with about 20 ps of hold margin after its reference edge.
-     - Detector bench ``benches/dev/pfd_tb.sp``, read in the middle of the next cycle: trip points +24.4 and -23.1 ps at tt, +30.6 and -28.1 ps at ss, +14.4 and -13.1 ps at ff. The spread over corners is wider than wanted and stays open with the logic.
+     - Fixed in the detector: a sampler, clocked when both detector flip-flops are set, reads whether the first edge led by more than about 25 ps. ``window`` is a static level that changes once per comparison, 5 to 70 ps after the reference edge near lock, and holds until the next. The logic samples it on the falling reference edge, 1.25 ns from either change.
+     - Detector bench ``benches/dev/pfd_tb.sp``, read in the middle of the next cycle: trip points +24.4 and -23.1 ps at tt, +30.6 and -28.1 ps at ss, +14.4 and -13.1 ps at ff. The spread over corners is wider than wanted. The logic bench places the change 5, 40 and 70 ps after the edge in its parameter sets.
 
 Review of the first loop
 ------------------------
