@@ -165,7 +165,7 @@ class Case:
     n: int = 8
     scale: float = 1.0
     kind: str = "lock"          # lock, sweep, unreachable, reset, relock, register, drift, rail, override
-    cycles: int = 2400          # reference cycles an unreachable target is watched
+    cycles: int = 2400          # reference cycles an unreachable target or band is watched
     expect_band: int | None = None
     extra: dict = field(default_factory=dict)
     params: dict | None = None  # the corner's parameter set where not given
@@ -222,6 +222,7 @@ def cases():
         Case("relock_ff", "ff", 6, kind="relock"),
         Case("register_tt", "tt", 8, kind="register"),
         Case("override_tt", "tt", 8, kind="override"),
+        Case("override_far_tt", "tt", 8, kind="override", extra={"band_offset": 5}),
     ]
     # Loops railed 0.05% short of their target after lock, fast and slow: one slip in 2000 cycles
     for corner in CORNERS:
@@ -265,7 +266,10 @@ def run(listed, folder, runner=None):
 
 
 def lock_time(params, n=8, scale=1.0, folder=None):
-    """Seconds from reset release to locked, from the RTL's own sequence around one parameter set."""
+    """Seconds from reset release to locked, from the RTL's own sequence around one parameter set.
+
+    params takes the keys of a set in tests/cases, with the band ends a corner's vco bench measured.
+    """
     case = Case("lock_time", params.get("corner", "tt"), n, scale, params=params)
     result = run([case], folder or ROOT / "build" / "logic" / "lock_time")[0]
     if result["lock_time"] is None:

@@ -149,7 +149,7 @@ async def locked_checks(bench, case, pump_override=None):
     if bench.lock_falls != falls:
         bench.miss("lock lost while settled")
     if abs(bench.model.effective) > logic.LOCK_SWING:
-        bench.miss(f"locked at dV = {bench.model.effective:.3f} V, beyond {logic.LOCK_SWING} V")
+        bench.miss(f"locked at dV {bench.model.effective:.3f} V, beyond {logic.LOCK_SWING} V")
     status = await bench.register_read(logic.STATUS)
     result = await bench.register_read(logic.RESULT)
     high = await bench.register_read(logic.COUNT_HIGH)
@@ -203,7 +203,7 @@ async def run_case(bench, case):
             status = await bench.register_read(logic.STATUS)
             divide = await bench.register_read(logic.DIVIDE)
             if not status & 0x40 or divide != 8 or bench.outputs["nd"] != 8:
-                bench.miss(f"N = {refused} not refused (status 0x{status:04x}, N {divide}, nd {bench.outputs['nd']})")
+                bench.miss(f"N of {refused} not refused (status 0x{status:04x}, N {divide}, nd {bench.outputs['nd']})")
         await bench.register_write(logic.DIVIDE, case["n"] - 1)
         case = case | {"n": case["n"] - 1}
         if (await bench.register_read(logic.STATUS)) & 0x40:
@@ -224,17 +224,22 @@ async def run_case(bench, case):
         if bench.outputs["band"] != case["expect_band"]:
             bench.miss(f"band {bench.outputs['band']} held, not the nearest {case['expect_band']}")
     elif kind == "override":
-        band = logic.nearest_band(params, case["n"], case["scale"])
+        # A band well away from the target must end in cal_fail with the override kept
+        band = logic.nearest_band(params, case["n"], case["scale"]) + case["extra"].get("band_offset", 0)
         await bench.register_write(logic.BAND, 0x80 | band)
         await bench.register_write(logic.PUMP, 0x80 | 25)
         await bench.register_write(logic.DIVIDE, case["n"])
         restart = bench.cycle_count
         bench.release = restart
-        while not bench.outputs["locked"] and bench.cycle_count - restart < 1200:
+        while not bench.outputs["locked"] and bench.cycle_count - restart < case["cycles"]:
             await bench.cycle()
             if bench.outputs["band"] != band:
                 bench.miss(f"band {bench.outputs['band']} moved off the override {band}")
-        await locked_checks(bench, case, pump_override=25)
+        if case["extra"].get("band_offset"):
+            if bench.lock_rises or not bench.outputs["cal_fail"]:
+                bench.miss(f"override band {band} out of reach without cal_fail, or locked")
+        else:
+            await locked_checks(bench, case, pump_override=25)
     else:
         await locked_checks(bench, case)
 

@@ -205,12 +205,13 @@ module bafra_sequencer #(
                     state_next     = CHECK;
                 end
 
-            // One step toward the target where the band lacks the reserve, then give up
+            // One step toward the target where the band lacks the reserve, then give up. An
+            // overridden band is never stepped.
             CHECK:
                 if (!rising) begin
                     state_next = FAIL;
                 end else if (too_high) begin
-                    if (!stepped && band != 5'd31) begin
+                    if (!stepped && !band_override_enable && band != 5'd31) begin
                         band_next    = band + 5'd1;
                         stepped_next = 1'b1;
                         state_next   = FORCE_HIGH;
@@ -218,7 +219,7 @@ module bafra_sequencer #(
                         state_next = FAIL;
                     end
                 end else if (too_low) begin
-                    if (!stepped && band != 5'd0) begin
+                    if (!stepped && !band_override_enable && band != 5'd0) begin
                         band_next    = band - 5'd1;
                         stepped_next = 1'b1;
                         state_next   = FORCE_HIGH;

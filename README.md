@@ -118,7 +118,7 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 | Address | Name | Access | Bits |
 |---|---|---|---|
 | 0 | DIVIDE | read, write | [3:0] N, reset value 8. A write of a value outside 6 to 10 is refused, N keeps its value and n_refused is set until the next accepted write. An accepted write restarts calibration. |
-| 1 | BAND | read, write | [4:0] band override, [7] enable. The band output follows at once, and calibration skips the search. |
+| 1 | BAND | read, write | [4:0] band override, [7] enable. The band output follows at once, and calibration skips the search and never steps the band. |
 | 2 | PUMP | read, write | [5:0] pump code override, [7] enable. icp follows at once. |
 | 3 | STATUS | read | [3:0] state, [4] locked, [5] cal_fail, [6] n_refused |
 | 4 | RESULT | read | [4:0] band, [13:8] pump code, as driven |
@@ -134,14 +134,14 @@ The register port ignores writes in the two cycles after reset is released.
 | Cases | Count | Pass condition |
 |---|---|---|
 | every N, 6 to 10, with each set | 20 | lock within 3 µs of reset release and held for 100 cycles, \|ΔV\| at most 0.2 V, registers that agree with the outputs, icp equal to the counted-code rule and within 6% of the code from the model's own gain |
-| band-step sweep | 344 | as above, with the ring scaled in 0.25% steps across one band step about the target, at every N with each set |
-| target 0.05% beyond reach | 12 | above band 31's reach and below band 0's, at N = 6 and 10: no lock in 6 µs, cal_fail, the nearest band held |
-| drift after lock | 3 | at the sweep point with the least room, the ring drifts +1.18% then -0.65% over 5 µs each: lock holds, ΔV off the rail |
-| railed after lock | 6 | the ring drifts until the rail leaves it 0.05% fast or slow: lock lost and not declared again in 12 µs |
+| band-step sweep | 455 | as above, with the ring scaled in 0.25% steps across one band step about the target, at every N with each set |
+| target 0.05% beyond reach | 16 | above band 31's reach and below band 0's, at N = 6 and 10: no lock in 6 µs, cal_fail, the nearest band held |
+| drift after lock | 4 | at the sweep point with the least room, the ring drifts +1.18% then -0.65% over 5 µs each: lock holds, ΔV off the rail |
+| railed after lock | 8 | the ring drifts until the rail leaves it 0.05% fast or slow: lock lost and not declared again in 12 µs |
 | reset mid-calibration | 2 | reset in the band search (tt) and in the gain measurement (ss): reset values, then lock |
 | loss and relock | 2 | a 1 ns phase step in lock: lock lost within 12 cycles and back within 1 µs |
 | N out of range | 1 | 5, 11, 0, 15 and 0x107 refused and flagged, then N = 7 accepted, calibrated and locked |
-| overrides | 1 | band and pump overrides: no search, band and icp held, lock |
+| overrides | 2 | band and pump overrides at the nearest band: no search, band and icp held, lock; at 5 bands above it: cal_fail with the band held |
 
 Every case also checks, on every cycle, that hold is high whenever preset or a force is, that forcep and forcen are never high together, that lock is never declared while the detector is held, that no output is unknown after reset, and that lock rises only after the model left the window clear for the 32 cycles that reached the lock rule.
 
@@ -156,25 +156,26 @@ The parameter sets are in `tests/cases/`, each with the source of every figure b
 
 The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The force settling is the slowest figure of the filter testbench to 2 mV. Every set drifts by +1.18% and -0.65% (case S1) and lets the bias settle for 60 ns.
 
-Figures from one run of `python3 benches/logic.py` on commit 2d0b77f, outside signoff. Lock times are from reset release.
+Figures from one run of `python3 benches/logic.py` on commit a897f0c, outside signoff. Lock times are from reset release.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | unreachable_caught | 1 |
 | unknown_outputs | 0 |
-| cases | 386 |
+| cases | 509 |
 | lock_us_max | 2.71 µs (ss) |
 | locked_dv_max | 0.145 V (ff) |
-| cpu_s | 100 s |
+| cpu_s | 155 s |
 
 | Set | Lock over N and sweep | \|ΔV\| in lock, worst | icp |
 |---|---|---|---|
 | tt | 2.41 to 2.61 µs | 0.058 V | 15 to 21 |
 | ss | 2.36 to 2.71 µs | 0.044 V | 16 to 24 |
 | ff | 2.37 to 2.56 µs | 0.145 V | 24 to 29 |
+| stack | 2.36 to 2.69 µs | 0.050 V | 15 to 20 |
 
-The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 373 of 386 cases. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning.
+The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 491 of 509 cases. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning.
 
 ## Running it
 
