@@ -9,8 +9,7 @@ module bafra_lock #(
     input  logic enable,
     input  logic window,
     input  logic fb,
-    output logic locked,
-    output logic slip
+    output logic locked
 );
 
     // WINDOW SAMPLE
@@ -57,6 +56,7 @@ module bafra_lock #(
     logic [2:0] reference_count;
     logic [2:0] difference;
     logic [2:0] difference_last;
+    logic       slip;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -109,11 +109,11 @@ module bafra_lock #(
     // LOCK RULE
     logic [8:0] clear_run;
     logic [8:0] clear_needed;
-    logic [7:0] history;
+    logic [6:0] history;
     logic [7:0] recent;
     logic [3:0] flagged;
 
-    assign recent       = {history[6:0], window_flag};
+    assign recent       = {history, window_flag};
     assign clear_needed = slipped ? 9'(SLIP_CYCLES - 1) : 9'(LOCK_CYCLES - 1);
 
     always_comb begin
@@ -145,7 +145,7 @@ module bafra_lock #(
             locked  <= 1'b0;
             history <= '0;
         end else begin
-            history <= recent;
+            history <= recent[6:0];
         end
     end
 

@@ -45,7 +45,7 @@ module bafra_logic (
     logic [5:0]  pump_override, pump_trimmed;
     logic [3:0]  state;
     logic [11:0] count_high, count_low, count;
-    logic        count_start, count_done, trim_start, trim_done, lock_enable, slip;
+    logic        count_start, count_done, trim_start, trim_done, lock_enable;
     logic [8:0]  settle_cycles, window_cycles;
 
     bafra_registers registers (
@@ -84,7 +84,7 @@ module bafra_logic (
 
     bafra_lock lock (
         .clk(clk), .rst_n(reset_n), .enable(lock_enable), .window(window), .fb(fb),
-        .locked(locked), .slip(slip)
+        .locked(locked)
     );
 
     // OUTPUTS

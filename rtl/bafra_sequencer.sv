@@ -74,7 +74,7 @@ module bafra_sequencer #(
     // REACH
     // The forced counts at +-0.2 V are extrapolated to the usable +-0.25 V, an eighth of
     // their difference beyond each, and the drift reserve is taken off both ends.
-    logic [11:0] difference;
+    logic [8:0]  eighth;
     logic [12:0] reach_high;
     logic [12:0] reach_low;
     logic [23:0] target_scaled;
@@ -82,9 +82,9 @@ module bafra_sequencer #(
     logic        rising, too_high, too_low;
 
     assign rising        = count_high > count_low;
-    assign difference    = count_high - count_low;
-    assign reach_high    = {1'b0, count_high} + {4'd0, difference[11:3]};
-    assign reach_low     = count_low > {3'd0, difference[11:3]} ? {1'b0, count_low - {3'd0, difference[11:3]}} : 13'd0;
+    assign eighth        = 9'((count_high - count_low) >> 3);
+    assign reach_high    = {1'b0, count_high} + {4'd0, eighth};
+    assign reach_low     = count_low > {3'd0, eighth} ? {1'b0, count_low - {3'd0, eighth}} : 13'd0;
     assign target_scaled = {14'd0, n, 6'd0} * 24'd1024;
     assign high_limit    = {11'd0, reach_high} * 24'(1024 - RESERVE_DOWN);
     assign low_limit     = {11'd0, reach_low} * 24'(1024 + RESERVE_UP);

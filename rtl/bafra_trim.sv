@@ -19,7 +19,7 @@ module bafra_trim (
     logic [WIDTH-1:0] numerator;
     logic [WIDTH-1:0] divisor;
     logic [WIDTH-1:0] quotient;
-    logic [WIDTH:0]   remainder;
+    logic [WIDTH-1:0] remainder;
     logic [WIDTH:0]   shifted;
     logic [4:0]       step;
     logic             busy;
@@ -27,7 +27,7 @@ module bafra_trim (
     logic             fits;
     logic [WIDTH-1:0] quotient_next;
 
-    assign shifted       = {remainder[WIDTH-1:0], numerator[step]};
+    assign shifted       = {remainder, numerator[step]};
     assign fits          = shifted >= {1'b0, divisor};
     assign quotient_next = quotient | (WIDTH'(fits) << step);
 
@@ -52,7 +52,7 @@ module bafra_trim (
                 busy      <= 1'b1;
             end else if (busy) begin
                 quotient  <= quotient_next;
-                remainder <= fits ? shifted - {1'b0, divisor} : shifted;
+                remainder <= fits ? WIDTH'(shifted - {1'b0, divisor}) : WIDTH'(shifted);
                 if (step == 5'd0) begin
                     busy <= 1'b0;
                     done <= 1'b1;

@@ -225,3 +225,8 @@ def test_rtl_synthesises_without_latches(tmp_path):
     text = log.read_text()
     assert "$_DLATCH" not in text and "Latch inferred" not in text
     assert not [line for line in text.splitlines() if line.startswith("Warning")]
+
+
+def test_rtl_lints_clean():
+    subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "bafra_logic", *map(str, logic.RTL)],
+                   check=True, capture_output=True)

@@ -175,7 +175,7 @@ Figures from one run of `python3 benches/logic.py` on commit a897f0c, outside si
 | ff | 2.37 to 2.56 µs | 0.145 V | 24 to 29 |
 | stack | 2.36 to 2.69 µs | 0.050 V | 15 to 20 |
 
-The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 491 of 509 cases. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning.
+The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 491 of 509 cases. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning, and `verilator --lint-only -Wall` finds nothing. The unit tests run both.
 
 ## Running it
 
