@@ -156,17 +156,17 @@ The parameter sets are in `tests/cases/`, each with the source of every figure b
 
 The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The force settling is the slowest figure of the filter testbench to 2 mV. Every set drifts by +1.18% and -0.65% (case S1) and lets the bias settle for 60 ns.
 
-Figures from one run of `python3 benches/logic.py` on commit a897f0c, outside signoff. Lock times are from reset release.
+Figures from one run of `python3 benches/logic.py` on commit 1f437bb, outside signoff. Lock times are from reset release.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | unreachable_caught | 1 |
 | unknown_outputs | 0 |
-| cases | 509 |
+| cases | 510 |
 | lock_us_max | 2.71 µs (ss) |
 | locked_dv_max | 0.145 V (ff) |
-| cpu_s | 155 s |
+| cpu_s | 157 s |
 
 | Set | Lock over N and sweep | \|ΔV\| in lock, worst | icp |
 |---|---|---|---|
@@ -175,7 +175,7 @@ Figures from one run of `python3 benches/logic.py` on commit a897f0c, outside si
 | ff | 2.37 to 2.56 µs | 0.145 V | 24 to 29 |
 | stack | 2.36 to 2.69 µs | 0.050 V | 15 to 20 |
 
-The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 491 of 509 cases. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning, and `verilator --lint-only -Wall` finds nothing. The unit tests run both.
+The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 491 of 510 cases (150 CPU s). `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning, and `verilator --lint-only -Wall` finds nothing. The unit tests run both.
 
 ## Running it
 
