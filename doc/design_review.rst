@@ -59,7 +59,7 @@ First review
      - The model agreement figure, as first planned, passes or fails for the wrong reason.
      - blocks model_agreement
      - The loop settles 200 ns from .ic states, then the bench's reference is delayed by 50 ps at an edge and the run goes on for 300 ns. The bench prints the measured step.
-     - loop bench ``step_ps``, 50.0 ps at tt and ss; the comparison and its unit tests come with the model (*pending*).
+     - loop bench ``step_ps`` (50.0 ps at every corner) and ``model_error_pct``, the worst part's own model (its pump current at the trim code and its fitted gain at the lock voltage) against the settling run, each trace less its settled mean over the response to 5% settling. Unit tests (``tests/test_model_response.py``, ``tests/test_loop_model.py``): twice and half the loop gain fail, 1.1 times passes, both orders agree, a trace still moving at its end gives no figure.
    * - R10
      - wire2x as first planned reran the loop for power.
      - risks the 30-minute CI aim
@@ -188,6 +188,11 @@ Review of the corners plan
      - blocks model_agreement, risks bandwidth rows
      - The pump reference's OTA, pass device and source, the ring's constant-gm core and its output sources, and the pump's code reference and legs are degenerated unit banks (``doc/notes/bias-pump-reference-offsets.md``, ``doc/notes/bias-ring-reference-offsets.md``, ``doc/notes/pump-mismatch-offset.md``). Over 20 seeds at tt ibring spreads 3.5% (50% before) and ibcp 5.1%, and the pump's own Icp 12% (40% before). The source and sink mirrors still carry most of the pump's share.
      - offset run prints the pump current of every seed; the project rows ``seed_bandwidth_low``, ``seed_bandwidth_high`` and ``seed_phase_margin``.
+   * - V4
+     - The logic bench has no corners and benches share no results, so it cannot take each corner's parameters from block runs.
+     - blocks logic_bench as first worded
+     - The logic bench takes stated parameter sets in ``tests/cases`` (``logic_tt``, ``logic_ss``, ``logic_ff`` from the vco and detector benches of named sign-off runs, and ``logic_stack`` at the bandwidth stack's and the window's limits). The model bench runs the same RTL around its own corner's measured bands for ``lock_us``.
+     - logic bench ``failures``, ``unreachable_caught`` and ``unknown_outputs``; model bench ``lock_us`` at every corner.
    * - V5
      - .ic applies only at time zero, so ring and divider states cannot be set after a supply ramp.
      - risks the start-up fix
