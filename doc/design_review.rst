@@ -159,7 +159,7 @@ The first loop was read as built, with its logs. Each case below names the run t
      - The reference step was read on top of the start-up tail.
      - blocks model_agreement
      - The loop starts with its reference edges placed where this part's feedback will sit, from a run of the same oscillator start and the offset run's zero-charge offset, and the step comes at 150 ns.
-     - loop bench ``prestep_residue_ps``, a project row of at most 1 ps, printed only for a part that locks: 0.18 ps at ff, where the worst part locks; open at tt and ss.
+     - loop bench ``prestep_residue_ps``, a project row of at most 1 ps, printed only for a part that locks: 2.33, 1.53 and 1.44 ps at tt, ss and ff in the sign-off run of commit 4e3853a (*pending*).
 
 Review of the corners plan
 --------------------------

@@ -18,7 +18,7 @@ BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 948ca62 with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`). Later commits change documents and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 4e3853a with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`), which ended `SIGNOFF OPEN`. Later commits change documents and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
 The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur and prestep_residue come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain.
 
@@ -31,33 +31,34 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 | trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.6 | 15.9 to 23.3 | 25.3 to 28.4 |
 | quadrature (quad.error_deg) | at most 3 degrees | 5.96 (unmet) | 6.95 (unmet) | 5.27 (unmet) |
 | quadrature_seeds (quad.seeds) | at least 20 | 20 | 20 | 20 |
-| window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 30.6 ps | 45.0 ps (unmet) | 21.6 ps |
-| window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 28.9 ps | 39.0 ps | 23.1 ps |
+| window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 30.6 ps | 45.0 ps (unmet) | 19.8 ps (unmet) |
+| window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 28.9 ps | 39.0 ps | 21.5 ps |
 | startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| offset_seeds (loop.seeds_failing) | 0 | 1 (unmet) | 5 (unmet) | 0 |
-| lock_typical, lock (loop.locked) | 1 | 0 (unmet, seed 19) | 0 (unmet, seed 10) | 1 (seed 3) |
-| static_phase_error (loop.phase_error_ps) | at most 15 ps | no figure | no figure | 25.8 ps (unmet) |
-| reference_spur (loop.spur_dbc) | at most -35 dBc | no figure | no figure | -49.9 dBc |
-| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | no figure | no figure | 0.18 ps |
+| offset_seeds (loop.seeds_failing) | 0 | 0 | 0 | 0 |
+| lock_typical, lock (loop.locked) | 1 | 1 (seed 4) | 1 (seed 4) | 1 (seed 4) |
+| static_phase_error (loop.phase_error_ps) | at most 15 ps | 9.34 ps | 14.56 ps | 7.47 ps |
+| reference_spur (loop.spur_dbc) | at most -35 dBc | -78.7 dBc | -79.6 dBc | -70.4 dBc |
+| model_agreement (loop.model_error_pct) | at most 20% | no figure (model not built) | no figure | no figure |
+| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 2.33 ps (unmet) | 1.53 ps (unmet) | 1.44 ps (unmet) |
 | transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
 | transistor_loop_correction (loop.transistor_correction_ok) | 1 | 1 | 0 (unmet) | 1 |
-| power (loop.power_mw) | at most 20 mW at tt | 2.28 mW | 1.84 mW | 3.60 mW |
-| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.55 to 13.14 | 5.08 (unmet) to 12.62 | 9.47 to 15.28 (unmet) |
-| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 60.9 | 58.6 | 60.3 |
+| power (loop.power_mw) | at most 20 mW at tt | 2.56 mW | 1.85 mW | 3.49 mW |
+| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.61 to 13.16 | 6.56 (unmet) to 12.57 | 9.29 to 15.39 (unmet) |
+| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 60.9 | 58.6 | 60.2 |
 
-The worst part at tt (seed 19) and at ss (seed 10) is one whose detector reset rests half way, so it has no zero-charge offset and its loop does not lock (`doc/notes/loop-worst-seed.md`, `doc/notes/pfd-latch-mismatch.md`). At ff every seed works and the worst part locks 25.8 ps from zero, against the 15 ps limit. The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds: ibring 3.5%, 4.7% and 2.3% and ibcp 5.1%, 4.8% and 4.5% at tt, ss and ff.
+Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +13.8 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The static phase error is the mean over the last 40 cycles of the settling run, whose offset still drifts by about 0.1 ps a cycle there at tt and ss. The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds: ibring 3.5%, 4.7% and 2.3% and ibcp 5.1%, 4.8% and 4.5% at tt, ss and ff.
 
 CPU time of each bench (`cpu_s`, seconds, in the same run with eight benches sharing the 8 cores):
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| vco | 1128 | 1501 | 1279 | 600 (unmet) |
-| quad | 437 | 437 | 507 | 600 |
-| detector | 309 | 327 | 310 | 600 |
-| startup | 283 | 258 | 325 | 600 |
-| loop | 1553 | 1687 | 1706 | 1800 |
+| vco | 1125 | 1559 | 1240 | 600 (unmet) |
+| quad | 397 | 372 | 431 | 600 |
+| detector | 437 | 433 | 413 | 600 |
+| startup | 305 | 304 | 364 | 600 |
+| loop | 1832 | 1979 | 1990 | 1800 (unmet) |
 
-The fault run (the window delay's capacitor at minimum length, on the detector bench) took 246 s. The run's last sign-off line was `SIGNOFF FAIL`, because the reason of the pending row for transistor_loop_correction was joined to its key, so signoff read the row under another name. With the row written apart from its reason, a second run of `.ci/run` on commit b1e4fd9 ended `SIGNOFF OPEN` with the same figures. Its CPU times were within 10% of those above: the loop bench took 1657, 1786 and 1778 s and the vco bench 1068, 1462 and 1227 s.
+The fault run (the window delay's capacitor at minimum length, on the detector bench) took 301 s, and the whole run about 225 CPU minutes against 300. The run shared the machine with other work, with a load of 12 to 16 on the 8 cores while the vco and loop benches ran together.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
