@@ -1,0 +1,833 @@
+#!/usr/bin/env python3
+"""Model bench: the oscillator gain and band at each N, the pump current per code, the divider and detector
+delays and the noise sources, measured on matched blocks, then the phase-domain model of the trimmed loop."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bafra import decks, measure, offset, oscillator, trim  # noqa: E402
+from bafra.model import Filter, Loop, jitter  # noqa: E402
+
+FREF = 400e6
+RATIOS = range(6, 11)
+JITTER_N = 8
+FORCE_DV = 0.2
+FORCED_SPAN = 0.15        # frequency change at the forced dV expected before one band is measured
+FIRST_BAND = 16           # the search's first step
+BAND_RATIO = 1.05         # band-to-band frequency step assumed while one band is known
+CODES = range(1, 64)
+CODE_BITS = 6
+
+# Detector run: zero-lag cycles, then two cycles without a feedback edge so UP stays set
+SETTLE_CYCLES = 2
+RAMP_SETTLE_CYCLES = 6
+HELD_CYCLES = 1
+
+# Impulse sensitivity run
+KICKS = 20
+KICK_CYCLES = 3           # cycles from one kick to the next
+SKIPPED_CYCLES = 2        # rising crossings left out after a kick while the swing recovers
+LEAD_CYCLES = 5
+KICK_WIDTH = 4e-12
+KICK_SHARE = 0.02         # kick charge against an estimate of qmax
+NODE_ESTIMATE = 100e-15   # F, only to size the kick; qmax uses the measured capacitance
+ISF_STEPS = 100           # largest step, per ring period
+STAGES = 4
+WIDEST_GAP = 0.15         # cycle share that the kick phases may leave uncovered
+
+# Noise runs
+NOISE_PHASES = 16
+WHITE_FROM = 100e6        # Hz, where the device noise is taken as white
+FLICKER_TO = 100e3        # Hz, below which the excess over white is taken as flicker
+
+
+class BenchError(measure.MeasureError):
+    pass
+
+
+# BAND SEARCH
+
+def rtl_band(frequencies, target):
+    """The band that the search finds, or None while the bracket around the target is not measured yet.
+
+    The search ends on the highest band below the target and keeps it or the next band up, whichever lies
+    nearer. Where the bands rise monotonically, that is the band nearest the target among those measured
+    either side of it.
+    """
+    bands = sorted(frequencies)
+    values = [frequencies[band] for band in bands]
+    if not bands:
+        return None
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise BenchError("a band frequency is not a finite positive number")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise BenchError(f"band frequencies do not rise with the band: {dict(zip(bands, values))}")
+    below = [band for band in bands if frequencies[band] < target]
+    if not below:
+        return 0 if 0 in frequencies else None
+    low = below[-1]
+    if low == oscillator.BANDS - 1:
+        return low
+    if low + 1 not in frequencies:
+        return None
+    return min((low, low + 1), key=lambda band: abs(frequencies[band] - target))
+
+
+def next_band(frequencies, target):
+    """Band to measure next for target: the first step, then an estimate from log frequency against band."""
+    if not frequencies:
+        return FIRST_BAND
+    bands = sorted(frequencies)
+    if len(bands) == 1:
+        estimate = bands[0] + math.log(target / frequencies[bands[0]]) / math.log(BAND_RATIO)
+    else:
+        logs = np.log([frequencies[band] for band in bands])
+        above = int(np.clip(np.searchsorted(logs, math.log(target)), 1, len(bands) - 1))
+        first, second = bands[above - 1], bands[above]
+        slope = (logs[above] - logs[above - 1]) / (second - first)
+        estimate = first + (math.log(target) - logs[above - 1]) / slope
+    below = [band for band in bands if frequencies[band] < target]
+    above = [band for band in bands if frequencies[band] >= target]
+
+    # Stay inside the bracket already known, and move at least one band past a measured one
+    lowest = below[-1] + 1 if below else 0
+    highest = above[0] - 1 if above else oscillator.BANDS - 1
+    band = int(np.clip(math.floor(estimate), lowest, highest))
+    if band in frequencies:
+        band = next(candidate for candidate in range(lowest, highest + 1) if candidate not in frequencies)
+    return band
+
+
+def gain(low, high, dv=FORCE_DV):
+    """Oscillator gain (Hz/V of differential control) from the frequencies at -dv and +dv."""
+    if not all(math.isfinite(value) and value > 0 for value in (low, high, dv)):
+        raise BenchError("the forced frequencies and dV must be finite and positive")
+    result = (high - low) / (2 * dv)
+    if result <= 0:
+        raise BenchError(f"the frequency falls with the control voltage ({result:.4g} Hz/V)")
+    return result
+
+
+# DELAYS
+
+def edge_delays(starts, ends, longest):
+    """For each start edge, the time to the first end edge after it; starts with none within longest are skipped."""
+    starts = measure._edges(starts, "start edges")
+    ends = measure._edges(ends, "end edges")
+    delays = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later) and later[0] - start <= longest:
+            delays.append(later[0] - start)
+    if not delays:
+        raise BenchError("no end edge follows a start edge within the time allowed")
+    return np.array(delays)
+
+
+def divider_delay(time, ring, feedback, vdd, after=0.0):
+    """Mean time from the ring's falling differential crossing that clocks the retiming flop to fb's rise.
+
+    The tap buffer passes stage 1 without inversion and the retiming flop takes its data on the clock's
+    falling edge, so each fb edge belongs to the last falling crossing of p1 - n1 before it.
+    """
+    falling = measure.crossings(time, ring, 0.0, "fall")
+    rising = measure.crossings(time, feedback, vdd / 2, "rise")
+    rising = rising[rising > after]
+    if len(falling) < 2:
+        raise BenchError("the ring holds fewer than two falling crossings")
+    if len(rising) == 0:
+        raise BenchError("fb never rises in the window")
+    period = float(np.median(np.diff(falling)))
+    delays = []
+    for edge in rising:
+        before = falling[falling < edge]
+        if len(before) == 0:
+            continue
+        delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no ring edge precedes an fb edge")
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.25 * period:
+        raise BenchError(f"the fb delays spread over {np.ptp(delays) * 1e12:.1f} ps, a quarter period or more")
+    return float(np.mean(delays))
+
+
+def high_time(time, value, start, stop):
+    """Time that value spends above zero between start and stop, from its interpolated zero crossings."""
+    time, value = measure._waveform(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError("the window lies outside the run")
+    edges = measure.crossings(time, value, 0.0, "both")
+    edges = [start, *edges[(edges > start) & (edges < stop)], stop]
+    high = np.interp(start, time, value) >= 0
+    total = 0.0
+    for first, second in zip(edges[:-1], edges[1:]):
+        total += (second - first) if high else 0.0
+        high = not high
+    return total
+
+
+# PUMP
+
+def code_currents(rows, codes):
+    """Differential pump current of each code from rows of (code, current into vcp's source, current into
+    vcn's source), which must hold exactly the codes asked for, in order.
+
+    The pump pushes its current into vcp and pulls it from vcn, so the source on vcp takes it in and the
+    source on vcn gives it out, and the differential current is half the difference.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) == 0:
+        raise BenchError("the pump rows must hold a code and two currents each")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError("a pump current is not finite")
+    found = rows[:, 0].astype(int).tolist()
+    if found != list(codes):
+        raise BenchError(f"the pump rows hold codes {found}, not {list(codes)}")
+    currents = (rows[:, 1] - rows[:, 2]) / 2
+    if np.any(currents <= 0):
+        raise BenchError(f"code {found[int(np.argmax(currents <= 0))]} gives no current into vcp")
+    return dict(zip(found, currents.tolist()))
+
+
+def pump_codes(trim_codes):
+    """The trim's codes and both ends of the range."""
+    return sorted(set(trim_codes) | {CODES[0], CODES[-1]})
+
+
+# IMPULSE SENSITIVITY
+
+def kick_shifts(crossings, kicks, period, skipped=SKIPPED_CYCLES):
+    """Time shift that each kick leaves on the ring's rising crossings, and the ring period.
+
+    Least-squares fit of every crossing to a straight line in its index plus one step a kick, leaving out
+    the crossings within skipped periods after each kick while the swing recovers. A positive shift is a
+    delay.
+    """
+    crossings = measure._edges(crossings, "ring crossings")
+    kicks = measure._edges(kicks, "kick times")
+    if len(kicks) == 0 or not math.isfinite(period) or period <= 0:
+        raise BenchError("the fit needs kicks and a positive period estimate")
+    if kicks[0] < crossings[0] + period or kicks[-1] > crossings[-1] - (skipped + 1) * period:
+        raise BenchError("every kick needs crossings before it and after its recovery")
+    kept = np.ones(len(crossings), dtype=bool)
+    for kick in kicks:
+        first = int(np.searchsorted(crossings, kick - KICK_WIDTH))
+        kept[first:first + skipped + int(crossings[first] <= kick)] = False
+    index = np.arange(len(crossings), dtype=float)
+    steps = (crossings[:, None] > kicks[None, :]).astype(float)
+    design = np.column_stack([np.ones(len(crossings)), index, steps])[kept]
+    if len(design) < design.shape[1] + 2:
+        raise BenchError("too few crossings for the fit")
+    between = np.diff(np.searchsorted(crossings[kept], kicks))
+    if np.any(between == 0):
+        raise BenchError("two kicks have no kept crossing between them")
+    solution, _, rank, _ = np.linalg.lstsq(design, crossings[kept], rcond=None)
+    if rank < design.shape[1]:
+        raise BenchError("the crossings do not determine every kick's shift")
+    return solution[2:], float(solution[1])
+
+
+def kick_phases(crossings, kicks, period):
+    """Phase of each kick as a share of the cycle, from the last rising crossing before it."""
+    crossings = measure._edges(crossings, "ring crossings")
+    phases = []
+    for kick in measure._edges(kicks, "kick times"):
+        before = crossings[crossings <= kick]
+        if len(before) == 0:
+            raise BenchError(f"no ring crossing before the kick at {kick:.4g} s")
+        phases.append(((kick - before[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def periodic_mean(phases, values):
+    """Mean over one cycle of values sampled at phases (shares of the cycle), by the trapezoid rule."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1 or len(phases) < 3:
+        raise BenchError("phases and values must be two lists of three or more")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise BenchError("a phase or value is not finite")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise BenchError("phases must lie in [0, 1)")
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    gaps = np.diff(np.append(phases, phases[0] + 1))
+    if gaps.max() > WIDEST_GAP:
+        raise BenchError(f"the phases leave {gaps.max():.2f} of the cycle uncovered")
+    return float(np.sum(gaps * (values + np.roll(values, -1)) / 2))
+
+
+def periodic_interp(phases, values, at):
+    phases = np.asarray(phases, dtype=float)
+    order = np.argsort(phases)
+    return np.interp(np.asarray(at, dtype=float) % 1.0, phases[order], np.asarray(values, dtype=float)[order],
+                     period=1.0)
+
+
+def node_capacitance(time, difference, kicks, charge, period):
+    """Capacitance of one node of the kicked pair, from the step each kick leaves on the differential voltage
+    against the cycle before it. The charge enters one node and leaves the other, so the step is 2q/C."""
+    time, difference = measure._waveform(time, difference)
+    after = np.asarray(kicks, dtype=float) + KICK_WIDTH / 2
+    if np.any(after - period < time[0]) or np.any(after > time[-1]):
+        raise BenchError("a kick lies too near either end of the run")
+    steps = np.interp(after, time, difference) - np.interp(after - period, time, difference)
+    if np.median(steps) <= 0:
+        raise BenchError("the kicks do not raise the differential voltage")
+    return float(2 * charge / np.median(steps))
+
+
+# NOISE
+
+def read_spectrum(path):
+    """Frequency and current PSD (A^2/Hz) from an ngspice wrdata file of inoise_spectrum (A/sqrt(Hz))."""
+    data = measure.read_wrdata(path)
+    if "frequency" not in data or "inoise_spectrum" not in data:
+        raise BenchError(f"{path} holds no frequency or inoise_spectrum")
+    frequency, density = data["frequency"], data["inoise_spectrum"]
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise BenchError(f"{path} holds no rising frequencies with positive noise")
+    return frequency, density ** 2
+
+
+def white_and_flicker(frequency, psd):
+    """White PSD (A^2/Hz, median at and above WHITE_FROM) and flicker coefficient K (A^2, PSD = K/f below
+    FLICKER_TO, from the excess over white)."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    high, low = frequency >= WHITE_FROM, frequency <= FLICKER_TO
+    if not high.any() or not low.any():
+        raise BenchError(f"the spectrum must reach below {FLICKER_TO:.3g} Hz and above {WHITE_FROM:.3g} Hz")
+    white = float(np.median(psd[high]))
+    excess = np.clip(psd[low] - white, 0.0, None) * frequency[low]
+    return white, float(np.mean(excess))
+
+
+def on_offsets(frequency, psd, offset):
+    """PSD interpolated in log-log onto the offsets."""
+    return np.exp(np.interp(np.log(offset), np.log(frequency), np.log(psd)))
+
+
+def oscillator_ssb(offset, isf_rms, isf_dc, white, flicker, qmax, stages=STAGES):
+    """Free-running L (1/Hz) of the ring: white noise through the ISF's rms, flicker through its mean."""
+    ssb = jitter.isf_phase_noise(offset, isf_rms, white, qmax, stages)
+    if flicker > 0 and abs(isf_dc) > 0:
+        ssb = ssb + jitter.isf_phase_noise(offset, abs(isf_dc), flicker, qmax, stages) / np.asarray(offset)
+    return ssb
+
+
+# LOCK
+
+def lock_parameters(bands, picks, gains, currents, ratios=tuple(RATIOS)):
+    """What the lock sequence needs from this corner: each measured band's ring frequency at dV = 0 (Hz),
+    the band picked at each N and its gain (Hz/V), and the pump current (A) of each measured code."""
+    for n in ratios:
+        if n not in picks or n not in gains:
+            raise BenchError(f"N = {n} has no band or gain")
+        if picks[n] not in bands:
+            raise BenchError(f"band {picks[n]} of N = {n} has no frequency")
+    return {"fref": FREF, "ratios": list(ratios), "force_dv": FORCE_DV,
+            "band_frequency": dict(sorted(bands.items())), "band": {n: picks[n] for n in ratios},
+            "gain": {n: gains[n] for n in ratios}, "pump_current": dict(sorted(currents.items()))}
+
+
+def lock_time_us(parameters):
+    """Lock time from the logic's own sequence, or None where the logic package is not there."""
+    try:
+        from bafra import logic
+    except ImportError:
+        return None
+    return logic.lock_time(parameters) * 1e6
+
+
+# DECKS
+
+def rails(value, width):
+    return " ".join(oscillator.rail(bit) for bit in oscillator.bits(value, width))
+
+
+def detector_deck(includes, vdd, code, ramp):
+    lags = [0.0] * (RAMP_SETTLE_CYCLES if ramp else SETTLE_CYCLES) + [None] * HELD_CYCLES
+    stop = len(lags) * offset.PERIOD
+    lines = ["* BAFRA detector delay and held UP levels",
+             *offset.bench_lines(includes, vdd, code, lags, stop, ramp),
+             ".options method=trap",
+             f".tran {offset.STEP:.3g} {stop:.5g} 0 {offset.MAX_STEP:.3g}" + (" uic" if ramp else ""),
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata detector.txt v(ref) v(fb) v(upp) v(upn) v(dnp) v(dnn)",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", lags
+
+
+def detector_figures(waves, vdd, lags):
+    """Reference-to-UP and feedback-to-DN delays and the UP width of the last zero-lag cycle, and the
+    held levels of the pump's inputs at the end of the run."""
+    time = waves["time"]
+    reference, _ = offset.edge_times(lags)
+    settled = sum(lag is not None for lag in lags)
+    if time[-1] < reference[-1] + offset.PERIOD / 2:
+        raise decks.SimulationError(f"the detector run ended at {time[-1] * 1e9:.2f} ns")
+    up = waves["v(upp)"] - waves["v(upn)"]
+    down = waves["v(dnp)"] - waves["v(dnn)"]
+    start, stop = reference[settled - 1] - offset.PERIOD / 4, reference[settled - 1] + offset.PERIOD / 2
+    window = (time >= start) & (time <= stop)
+    inside = {name: waves[name][window] for name in waves}
+    ref_up = edge_delays(measure.crossings(inside["time"], inside["v(ref)"], vdd / 2),
+                         measure.crossings(inside["time"], up[window]), offset.PERIOD / 4)
+    fb_down = edge_delays(measure.crossings(inside["time"], inside["v(fb)"], vdd / 2),
+                          measure.crossings(inside["time"], down[window]), offset.PERIOD / 4)
+    held = {name: float(waves[name][-1]) for name in ("v(upp)", "v(upn)", "v(dnp)", "v(dnn)")}
+    if held["v(upp)"] <= held["v(upn)"] or held["v(dnp)"] >= held["v(dnn)"]:
+        raise BenchError(f"UP is not held set and DN clear at the end of the run: {held}")
+    return {"ref_up": float(ref_up[0]), "fb_down": float(fb_down[0]),
+            "up_width": high_time(time, up, start, stop), "held": held}
+
+
+def pump_deck(includes, vdd, held, noise_code, codes):
+    """Pump and bias with the lines held at VDD/2: the noise with UP and DN both set at noise_code, as at
+    lock, then the current of each code with UP held.
+
+    Each code takes an operating point of its own. A sweep of the code stops where three bits change at
+    once (27 to 28 at tt), and each operating point costs about a CPU second, so only the codes asked for
+    are run."""
+    middle = vdd / 2
+    on_p, on_n = held["v(upp)"], held["v(upn)"]
+    lines = ["* BAFRA pump current per code and pump noise", *includes,
+             f"Vdd vdd 0 {vdd}",
+             f"Xpump upp upn dnp dnn vcp vcn {' '.join(f'c{bit}' for bit in range(CODE_BITS))} vcm ibcp vdd 0 pump",
+             "Xbias 0 vcm vbn ibcp ibring vdd 0 bias",
+             f"Vring ibring 0 {middle:.5f}",
+             f"Vupp upp 0 {on_p:.5f}", f"Vupn upn 0 {on_n:.5f}",
+             f"Vdnp dnp 0 {on_p:.5f}", f"Vdnn dnn 0 {on_n:.5f}",
+             *[f"Vc{bit} c{bit} 0 {vdd if level else 0}" for bit, level in enumerate(oscillator.bits(noise_code, CODE_BITS))],
+             f"Vlinep vcp 0 {middle:.5f}", f"Vlinen vcn 0 {middle:.5f}",
+             "Hlinep meterp 0 Vlinep 1", "Hlinen metern 0 Vlinen 1",
+             "Iinject vcn vcp dc 0 ac 1",
+             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
+               enumerate(["upp", "upn", "dnp", "dnn", "vcm", "vbn", "ibcp", "ibring"])],
+             *[line.replace(".ic", ".nodeset") for line in oscillator.bias_hint(vdd)],
+             ".control", "set wr_singlescale", "set wr_vecnames",
+
+             # The noise goes first, since ngspice numbers its plots on after the operating points
+             "noise v(meterp, metern) iinject dec 5 1k 1g",
+             "setplot noise1", "wrdata pump_noise.txt inoise_spectrum",
+             f"alter vdnp dc={held['v(dnp)']:.5f}", f"alter vdnn dc={held['v(dnn)']:.5f}"]
+    for code in codes:
+        lines += [f"alter vc{bit} dc={vdd if level else 0}" for bit, level in enumerate(oscillator.bits(code, CODE_BITS))]
+        lines += ["op", f'echo "{code} $&i(vlinep) $&i(vlinen)" >> pump_codes.txt']
+    lines += [f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_loads(vdd):
+    """The buffers and taps that load the ring in the oscillator, each tap ending in a clock-sized load."""
+    lines = []
+    for stage in range(1, 5):
+        lines += [f"Xq{stage} p{stage} n{stage} qp{stage} qn{stage} vbn vdd 0 quadbuf",
+                  f"Cqp{stage} qp{stage} 0 {{10f*cscale}}", f"Cqn{stage} qn{stage} 0 {{10f*cscale}}",
+                  f"Xt{stage} p{stage} n{stage} tap{stage} vbn vdd 0 tapbuf",
+                  f"Ct{stage} tap{stage} 0 {{2f*cscale}}"]
+    nets = [f"{kind}{stage}" for stage in range(1, 5) for kind in ("p", "n", "qp", "qn", "tap")]
+    lines += [f"Cw{index} {net} 0 {{0.15f*cscale*wscale}}" for index, net in enumerate(nets + ["vbn", *LINES])]
+    return lines
+
+
+def kick_schedule(period, charge):
+    """Kick times, spread over the cycle, and the PWL text of their triangular current pulses."""
+    times = [(LEAD_CYCLES + KICK_CYCLES * kick + (kick + 0.5) / KICKS) * period for kick in range(KICKS)]
+    peak = 2 * charge / KICK_WIDTH
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + KICK_WIDTH / 2:.6e} 0"]
+    stop = (LEAD_CYCLES + KICK_CYCLES * KICKS + SKIPPED_CYCLES + 0.5) * period
+    return np.array(times), " ".join(points), stop
+
+
+def isf_deck(includes, vdd, band, reference, period, charge, lines):
+    """The ring and its buffers with the kicks on stage 2. The bias cell is left out and its lines are held
+    at its operating point, which takes a fifth of the devices out of the longest run."""
+    middle = vdd / 2
+    times, points, stop = kick_schedule(period, charge)
+    step = period / ISF_STEPS
+    swing = 0.25
+    start = " ".join(f"v({node})={vdd - swing * (1.0 - high):.4f}" for node, high in oscillator.RING_START.items())
+    lines = ["* BAFRA ring impulse sensitivity: charge kicks on stage 2", *includes,
+             f"Vdd vdd 0 {vdd}", f"Vcp vcp 0 {middle:.5f}", f"Vcn vcn 0 {middle:.5f}",
+             f"Vbn vbn 0 {reference.vbn:.7g}",
+             *[f"V{line} {line} 0 {lines[line]:.6f}" for line in LINES],
+             *[f"Xcell{stage} {' '.join(ports)} {' '.join(LINES)} vdd 0 ring_cell" for stage, ports in
+               enumerate((("n4", "p4", "p1", "n1"), ("p1", "n1", "p2", "n2"), ("p2", "n2", "p3", "n3"),
+                          ("p3", "n3", "p4", "n4")), 1)],
+             *ring_loads(vdd),
+             f"Ikick n2 p2 PWL({points})",
+             f".ic {start}",
+             ".options method=trap rshunt=1e12",
+             f".tran {step:.3g} {stop:.5g} 0 {step:.3g}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata isf.txt v(p1) v(n1) v(p2) v(n2)",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", times, stop
+
+
+LINES = ["switch", "cross", "band0", "band1", "band2", "band3", "band4"]
+
+
+def ring_bias_deck(includes, vdd, band, reference):
+    """The ring's bias cell alone: its line voltages, and the noise voltage of the two tail lines."""
+    middle = vdd / 2
+    lines = ["* BAFRA ring bias lines and their noise", *includes,
+             f"Vdd vdd 0 {vdd}", f"Vcp vcp 0 dc {middle:.5f} ac 1", f"Vcn vcn 0 {middle:.5f}",
+             f"Iring 0 ibring {reference.ring_current:.7g}",
+             f"Xbias vcp vcn {rails(band, 5)} ibring {' '.join(LINES)} vdd 0 ring_bias",
+             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(["ibring", *LINES])],
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "noise v(switch) vcp dec 5 1k 1g", "setplot noise1", "wrdata switch_noise.txt onoise_spectrum",
+             "noise v(cross) vcp dec 5 1k 1g", "setplot noise3", "wrdata cross_noise.txt onoise_spectrum",
+             "op", 'echo "' + " ".join(f"$&v({line})" for line in LINES) + '" > bias_lines.txt',
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_noise_deck(includes, vdd, lines, levels):
+    """One ring cell with its inputs, outputs and bias lines held at one point of the cycle.
+
+    The noise is the cell's own, read as the differential current into the held outputs. An ac run then
+    gives the differential output current per volt on each tail line, the switching tail's as the real
+    part and the cross-coupled tail's as the imaginary part, through sources 90 degrees apart."""
+    phase = {"switch": " ac 1", "cross": " ac 1 90"}
+    sources = [f"V{line} {line} 0 dc {lines[line]:.6f}{phase.get(line, '')}" for line in LINES]
+    deck = ["* BAFRA ring cell noise at one point of the cycle", *includes,
+            f"Vdd vdd 0 {vdd}",
+            f"Xcell inp inn outp outn {' '.join(LINES)} vdd 0 ring_cell",
+            *sources,
+            f"Vinp inp 0 {levels['p1']:.5f}", f"Vinn inn 0 {levels['n1']:.5f}",
+            f"Voutp outp 0 {levels['p2']:.5f}", f"Voutn outn 0 {levels['n2']:.5f}",
+            "Houtp meterp 0 Voutp 1", "Houtn metern 0 Voutn 1",
+            "Iinject outn outp dc 0 ac 1",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            "noise v(meterp, metern) iinject dec 5 1k 1g",
+            "setplot noise1", "wrdata ring_noise.txt inoise_spectrum",
+            "alter @iinject[acmag]=0",
+            "ac lin 1 1k 1k",
+            "let gain = (v(meterp) - v(metern)) / 2",
+            "let switch_gain = real(gain)", "let cross_gain = imag(gain)",
+            'echo "$&switch_gain $&cross_gain" > ring_gain.txt',
+            f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def read_numbers(path, count):
+    words = Path(path).read_text().split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from error
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{path} holds {words}, not {count} numbers")
+    return values
+
+
+def stage_sum(grid, values):
+    """Sum over the four stages of a per-stage quantity on a uniform grid of the cycle, each stage an
+    eighth of a cycle behind the one before."""
+    points = len(grid)
+    if points % (2 * STAGES):
+        raise BenchError("the grid must split into eighths of a cycle")
+    return sum(np.roll(values, stage * points // (2 * STAGES)) for stage in range(STAGES))
+
+
+# RUNS
+
+def frequency_estimate(frequencies, band):
+    """Frequency of band from log frequency against band through the nearest measured bands."""
+    bands = sorted(frequencies)
+    if len(bands) == 1:
+        return frequencies[bands[0]] * BAND_RATIO ** (band - bands[0])
+    logs = np.log([frequencies[known] for known in bands])
+    right = int(np.clip(np.searchsorted(bands, band), 1, len(bands) - 1))
+    slope = (logs[right] - logs[right - 1]) / (bands[right] - bands[right - 1])
+    return float(np.exp(logs[right - 1] + slope * (band - bands[right - 1])))
+
+
+class Oscillator:
+    """Oscillator runs at this corner, each kept by band, control voltage and divide ratio."""
+
+    def __init__(self, includes, folder, vdd, reference, log):
+        self.includes, self.folder, self.vdd, self.reference, self.log = includes, folder, vdd, reference, log
+        self.points, self.delays, self.swings = {}, {}, {}
+        self.trip = None
+
+    def frequencies(self):
+        return {band: point.frequency for (band, dv, _), point in self.points.items() if dv == 0.0}
+
+    def at(self, band, dv=0.0, n=JITTER_N, period=None):
+        key = (band, dv, n)
+        if key in self.points:
+            return self.points[key]
+        known = self.frequencies()
+        if period is None and known:
+            period = 1 / frequency_estimate(known, band)
+        point = oscillator.measure_band(self.includes, self.folder, self.vdd, band, dv, n, period=period,
+                                        trip=self.trip, reference=self.reference)
+        if not point.oscillates:
+            raise decks.SimulationError(f"band {band} does not oscillate at dV = {dv:+.2f} V")
+        self.trip = point.trip if self.trip is None else self.trip
+        self.points[key] = point
+        self.read_waves(key, point)
+        self.log(f"band {band}, dV {dv:+.2f} V, N {n}: {point.frequency / 1e9:.4f} GHz, {point.cpu:.1f} CPU s")
+        return point
+
+    def read_waves(self, key, point):
+        """Divider delay and stage swing from the run just made, whose waves are still in the folder."""
+        waves = measure.read_wrdata(self.folder / "oscillator.txt")
+        time = waves["time"]
+        period = 1 / point.frequency
+        origin = oscillator.RAMP + oscillator.RAMP_SETTLE if point.ramped else 0.0
+        after = origin + oscillator.CLEAN_START_PERIODS * period
+        kept = time >= after
+        self.swings[key] = float(np.ptp(waves["v(xosc.p1)"][kept]))
+        try:
+            self.delays[key] = divider_delay(time, waves["v(xosc.p1)"] - waves["v(xosc.n1)"], waves["v(fb)"],
+                                             self.vdd, after)
+        except BenchError as error:
+            self.log(f"band {key[0]}, dV {key[1]:+.2f} V, N {key[2]}: no divider delay ({error})")
+
+    def search(self, target):
+        while (band := rtl_band(self.frequencies(), target)) is None:
+            self.at(next_band(self.frequencies(), target))
+        return band
+
+    def divider_delay(self, n):
+        own = [delay for (_, _, ratio), delay in self.delays.items() if ratio == n]
+        every = list(self.delays.values())
+        if not every:
+            raise BenchError("no oscillator run showed an fb edge")
+        return float(np.mean(own or every))
+
+
+def detector_run(includes, folder, vdd, code):
+    """The detector run from an operating point, or from a supply ramp where none is found."""
+    for ramp in (False, True):
+        text, lags = detector_deck(includes, vdd, code, ramp)
+        try:
+            decks.run(text, folder, "detector")
+            break
+        except decks.SimulationError:
+            if ramp:
+                raise
+    return detector_figures(measure.read_wrdata(folder / "detector.txt"), vdd, lags)
+
+
+def pump_run(includes, folder, vdd, held, noise_code, codes):
+    (folder / "pump_codes.txt").unlink(missing_ok=True)
+    decks.run(pump_deck(includes, vdd, held, noise_code, codes), folder, "pump")
+    rows = [line.split() for line in (folder / "pump_codes.txt").read_text().splitlines() if line.strip()]
+    try:
+        rows = [[float(word) for word in row] for row in rows]
+    except ValueError as error:
+        raise BenchError(f"pump_codes.txt: {error}") from error
+    return code_currents(rows, codes), read_spectrum(folder / "pump_noise.txt")
+
+
+def isf_run(includes, folder, vdd, band, reference, period, swing, lines, log):
+    """Impulse sensitivity over the cycle, the node capacitance and swing, and the waves of the run."""
+    charge = KICK_SHARE * NODE_ESTIMATE * swing
+    text, kicks, stop = isf_deck(includes, vdd, band, reference, period, charge, lines)
+    decks.run(text, folder, "isf")
+    waves = measure.read_wrdata(folder / "isf.txt")
+    time = waves["time"]
+    if time[-1] < stop * 0.999:
+        raise decks.SimulationError(f"the impulse sensitivity run ended at {time[-1] * 1e9:.2f} ns")
+    difference = waves["v(p2)"] - waves["v(n2)"]
+    crossings = measure.crossings(time, difference, 0.0, "rise")
+    crossings = crossings[crossings > 3 * period]
+    shifts, fitted = kick_shifts(crossings, kicks, period)
+    phases = kick_phases(crossings, kicks, fitted)
+    capacitance = node_capacitance(time, difference, kicks, charge, fitted)
+    lead = (time > 3 * period) & (time < kicks[0] - KICK_WIDTH)
+    stage_swing = float(np.ptp(waves["v(p2)"][lead]))
+    qmax = capacitance * stage_swing
+    sensitivity = -2 * math.pi * shifts / fitted * qmax / charge
+    log("kick phase, ISF: " + ", ".join(f"{phase:.3f} {value:+.3f}" for phase, value in
+                                        sorted(zip(phases, sensitivity))))
+    return {"phases": phases, "isf": sensitivity, "period": fitted, "capacitance": capacitance,
+            "swing": stage_swing, "qmax": qmax, "charge": charge, "waves": waves, "crossings": crossings,
+            "first_kick": kicks[0]}
+
+
+def cycle_levels(isf, count=NOISE_PHASES):
+    """Ring node voltages at count evenly spread points of the cycle before the first kick."""
+    waves, period = isf["waves"], isf["period"]
+    starts = isf["crossings"][isf["crossings"] < isf["first_kick"] - period]
+    if len(starts) == 0:
+        raise BenchError("no whole cycle before the first kick")
+    phases = np.arange(count) / count
+    times = starts[-1] + phases * period
+    return phases, [{node: float(np.interp(time, waves["time"], waves[f"v({node})"]))
+                     for node in ("p1", "n1", "p2", "n2")} for time in times]
+
+
+def ring_bias(includes, folder, vdd, band, reference):
+    """The ring bias cell's line voltages, and the noise voltage spectra (V^2/Hz) of its two tail lines."""
+    decks.run(ring_bias_deck(includes, vdd, band, reference), folder, "ring_bias")
+    lines = dict(zip(LINES, read_numbers(folder / "bias_lines.txt", len(LINES))))
+    spectra = {}
+    for line in ("switch", "cross"):
+        data = measure.read_wrdata(folder / f"{line}_noise.txt")
+        if "frequency" not in data or "onoise_spectrum" not in data:
+            raise BenchError(f"{line}_noise.txt holds no frequency or onoise_spectrum")
+        spectra[line] = (data["frequency"], data["onoise_spectrum"] ** 2)
+    return lines, spectra
+
+
+def ring_noise(includes, folder, vdd, lines, spectra, isf, log):
+    """The cell's own noise current (white PSD and flicker coefficient) and each tail line's gain to the
+    output current at points over the cycle."""
+    phases, levels = cycle_levels(isf)
+    white, flicker, gains = [], [], []
+    for phase, level in zip(phases, levels):
+        decks.run(ring_noise_deck(includes, vdd, lines, level), folder, "ring_noise")
+        point = white_and_flicker(*read_spectrum(folder / "ring_noise.txt"))
+        white.append(point[0])
+        flicker.append(point[1])
+        gains.append(read_numbers(folder / "ring_gain.txt", 2))
+        log(f"ring noise at phase {phase:.3f}: white {point[0]:.4g} A^2/Hz, flicker {point[1]:.4g} A^2, "
+            f"tail line gains {gains[-1][0]:.4g} and {gains[-1][1]:.4g} A/V")
+    return {"phases": phases, "white": np.array(white), "flicker": np.array(flicker),
+            "gains": np.array(gains), "spectra": spectra, "lines": lines}
+
+
+def ring_ssb(offset, isf, noise, grid_points=400):
+    """Free-running L (1/Hz) of the ring and its parts.
+
+    Each cell's own noise is taken as uncorrelated between cells: white through the rms of the ISF
+    weighted by the noise over the cycle, flicker through its mean. A tail line's noise reaches every
+    cell at once, so its effective ISF is the sum over the four stages of the ISF times the line's gain
+    at each stage's point of the cycle. Its baseband noise enters through that sum's mean, its white
+    noise also through the rest."""
+    periodic_mean(isf["phases"], isf["isf"])
+    grid = np.arange(grid_points) / grid_points
+    sensitivity = periodic_interp(isf["phases"], isf["isf"], grid)
+    white = periodic_interp(noise["phases"], noise["white"], grid)
+    flicker = periodic_interp(noise["phases"], noise["flicker"], grid)
+    white_mean, flicker_mean = float(np.mean(white)), float(np.mean(flicker))
+    own_rms = math.sqrt(np.mean(sensitivity ** 2 * white / white_mean))
+    own_dc = float(np.mean(sensitivity * np.sqrt(flicker / flicker_mean))) if flicker_mean > 0 else 0.0
+    parts = {"own": oscillator_ssb(offset, own_rms, own_dc, white_mean, flicker_mean, isf["qmax"])}
+    unit = jitter.isf_phase_noise(offset, 1.0, 1.0, isf["qmax"], 1)
+    figures = {"isf_rms_effective": own_rms, "isf_dc_effective": own_dc}
+    for column, line in enumerate(("switch", "cross")):
+        combined = stage_sum(grid, sensitivity * periodic_interp(noise["phases"], noise["gains"][:, column], grid))
+        frequency, psd = noise["spectra"][line]
+        line_white = float(np.median(psd[frequency >= WHITE_FROM]))
+        mean = float(np.mean(combined))
+        parts[line] = unit * (mean ** 2 * on_offsets(frequency, psd, offset) + float(np.var(combined)) * line_white)
+        figures[f"{line}_line_isf_mean"] = mean
+    return parts, figures | {"ring_white_a2_per_hz": white_mean, "ring_flicker_a2": flicker_mean}
+
+
+def corner_temperature(corner):
+    if corner:
+        return float(decks.corner_settings(corner)["temp"])
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+def main():
+    parser = decks.bench_arguments(__doc__)
+    corner = parser.parse_args().corner
+    folder, includes, vdd, stand_ins = decks.bench_setup(parser, "model")
+    if stand_ins:
+        parser.error("the model bench takes no stand-ins")
+    scales = decks.corner_scales(corner)
+    temperature = corner_temperature(corner)
+    notes = open(folder / "model_notes.txt", "w")
+
+    def log(text):
+        print(text, file=notes, flush=True)
+
+    figures = {}
+
+    # BANDS AND GAINS
+    reference = oscillator.reference(includes, folder, vdd)
+    ring = Oscillator(includes, folder, vdd, reference, log)
+    picks, gains = {}, {}
+    for n in RATIOS:
+        picks[n] = ring.search(n * FREF)
+    # The forced points are planned from the last band's ratios to its own dV = 0, since a period more
+    # than 20% off its estimate costs the run again
+    shares = {-FORCE_DV: 1 - FORCED_SPAN, FORCE_DV: 1 + FORCED_SPAN}
+    for n in RATIOS:
+        middle = ring.at(picks[n]).frequency
+        forced = {dv: ring.at(picks[n], dv, n, 1 / (middle * shares[dv])) for dv in shares}
+        shares = {dv: point.frequency / middle for dv, point in forced.items()}
+        gains[n] = gain(forced[-FORCE_DV].frequency, forced[FORCE_DV].frequency)
+
+    # DETECTOR AND PUMP
+    codes = {n: trim.code(n, gains[n]) for n in RATIOS}
+    detector = detector_run(includes, folder, vdd, codes[JITTER_N])
+    currents, (pump_frequency, pump_psd) = pump_run(includes, folder, vdd, detector["held"], codes[JITTER_N],
+                                                    pump_codes(codes.values()))
+
+    # RING NOISE
+    band = picks[JITTER_N]
+    lines, spectra = ring_bias(includes, folder, vdd, band, reference)
+    isf = isf_run(includes, folder, vdd, band, reference, 1 / ring.at(band).frequency,
+                  ring.swings[(band, 0.0, JITTER_N)], lines, log)
+    noise = ring_noise(includes, folder, vdd, lines, spectra, isf, log)
+
+    # MODEL
+    loop_filter = Filter.nominal(*scales)
+    loops = {}
+    for n in RATIOS:
+        delay = ring.divider_delay(n) + detector["ref_up"]
+        loops[n] = Loop(currents[codes[n]], gains[n], n, loop_filter, FREF, delay)
+        unity, margin = loops[n].crossover()
+        figures |= {f"band_n{n}": picks[n], f"f0_n{n}_ghz": ring.at(picks[n]).frequency / 1e9,
+                    f"gain_n{n}_ghz_per_v": gains[n] / 1e9, f"code_n{n}": codes[n],
+                    f"icp_n{n}_ua": currents[codes[n]] * 1e6, f"divider_delay_n{n}_ps": ring.divider_delay(n) * 1e12,
+                    f"bw_n{n}_mhz": unity / 1e6, f"pm_n{n}_deg": margin}
+    bandwidths = [figures[f"bw_n{n}_mhz"] for n in RATIOS]
+    figures |= {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths),
+                "pm_min_deg": min(figures[f"pm_n{n}_deg"] for n in RATIOS),
+                "detector_delay_ps": detector["ref_up"] * 1e12, "fb_dn_delay_ps": detector["fb_down"] * 1e12,
+                "icp_code1_ua": currents[1] * 1e6, "icp_code63_ua": currents[63] * 1e6}
+
+    # NOISE ESTIMATE
+    offsets = jitter.offsets()
+    parts, ring_figures = ring_ssb(offsets, isf, noise)
+    oscillator_total = sum(parts.values())
+    megahertz = int(np.argmin(np.abs(offsets - 1e6)))
+    isf_rms = math.sqrt(periodic_mean(isf["phases"], isf["isf"] ** 2))
+    isf_dc = periodic_mean(isf["phases"], isf["isf"])
+    duty = detector["up_width"] * FREF
+    pump_average = on_offsets(pump_frequency, pump_psd, offsets) * duty
+    estimate = jitter.estimate(loops[JITTER_N], oscillator_total, pump_average, temperature=temperature,
+                               offset=offsets)
+    figures |= ring_figures | {
+        "isf_rms": isf_rms, "isf_dc": isf_dc, "node_cap_ff": isf["capacitance"] * 1e15,
+        "stage_swing_v": isf["swing"], "qmax_fc": isf["qmax"] * 1e15,
+        "ring_l_1mhz_dbc": float(jitter.dbc(oscillator_total[megahertz])),
+        "pump_on_a2_per_hz": float(on_offsets(pump_frequency, pump_psd, np.array([1e6]))[0]),
+        "pump_duty": duty, "jitter_ps": estimate.jitter() * 1e12}
+    figures |= {f"ring_l_1mhz_{part}_dbc": float(jitter.dbc(ssb[megahertz])) for part, ssb in parts.items()}
+    figures |= {f"jitter_{source}_ps": estimate.jitter(source) * 1e12 for source in estimate.sources}
+
+    # LOCK TIME
+    parameters = lock_parameters(ring.frequencies(), picks, gains, currents)
+    lock = lock_time_us(parameters)
+    if lock is not None:
+        figures["lock_us"] = lock
+    figures["oscillator_runs"] = len(ring.points)
+    figures["cpu_s"] = decks.cpu_seconds()
+    decks.print_figures(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,339 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bafra import offset
+from bafra.measure import MeasureError
+from bafra.model import jitter
+
+SPEC = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+VDD = 0.7
+
+# Bands rising 6% a band from 1.2 GHz, like the ring at tt
+TABLE = {band: 1.2e9 * 1.06 ** band for band in range(32)}
+
+
+def binary_search(frequencies, target):
+    """The search as the logic runs it: highest band below the target, then the next band up if nearer."""
+    low, high = 0, len(frequencies) - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if frequencies[middle] < target:
+            low = middle
+        else:
+            high = middle - 1
+    if frequencies[low] >= target:
+        return low
+    if low + 1 < len(frequencies) and abs(frequencies[low + 1] - target) < abs(frequencies[low] - target):
+        return low + 1
+    return low
+
+
+# BAND SEARCH
+
+@pytest.mark.parametrize("target", [1.0e9, 2.4e9, 2.8e9, 3.2e9, 3.6e9, 4.0e9, 1.2e9 * 1.06 ** 12.4,
+                                    1.2e9 * 1.06 ** 12.6, 9e9])
+def test_search_matches_the_binary_search(target):
+    measured = {}
+    while (band := bench.rtl_band(measured, target)) is None:
+        probe = bench.next_band(measured, target)
+        assert probe not in measured
+        measured[probe] = TABLE[probe]
+    assert band == binary_search([TABLE[band] for band in range(32)], target)
+    assert len(measured) <= 6
+
+
+def test_search_keeps_the_nearer_band():
+    frequencies = {10: 3.0e9, 11: 3.3e9}
+    assert bench.rtl_band(frequencies, 3.1e9) == 10
+    assert bench.rtl_band(frequencies, 3.2e9) == 11
+
+
+def test_search_waits_for_the_band_above():
+    assert bench.rtl_band({10: 3.0e9, 12: 3.6e9}, 3.2e9) is None
+    assert bench.rtl_band({}, 3.2e9) is None
+
+
+def test_search_shares_runs_between_targets():
+    measured = {}
+    for target in (2.4e9, 2.8e9, 3.2e9, 3.6e9, 4.0e9):
+        while bench.rtl_band(measured, target) is None:
+            band = bench.next_band(measured, target)
+            measured[band] = TABLE[band]
+    assert len(measured) <= 15
+
+
+def test_search_refuses_falling_or_garbled_bands():
+    with pytest.raises(MeasureError):
+        bench.rtl_band({10: 3.3e9, 11: 3.0e9}, 3.1e9)
+    with pytest.raises(MeasureError):
+        bench.rtl_band({10: float("nan"), 11: 3.0e9}, 3.1e9)
+
+
+def test_frequency_estimate_follows_the_bands():
+    measured = {8: TABLE[8], 16: TABLE[16]}
+    assert bench.frequency_estimate(measured, 12) == pytest.approx(TABLE[12], rel=1e-9)
+    assert bench.frequency_estimate({16: TABLE[16]}, 17) == pytest.approx(TABLE[16] * bench.BAND_RATIO)
+
+
+def test_gain_from_forced_points():
+    assert bench.gain(3.0e9, 3.4e9, 0.2) == pytest.approx(1e9)
+    with pytest.raises(MeasureError):
+        bench.gain(3.4e9, 3.0e9, 0.2)
+    with pytest.raises(MeasureError):
+        bench.gain(float("nan"), 3.0e9, 0.2)
+
+
+# DELAYS
+
+def ring_and_feedback(delay, period=300e-12, n=8, cycles=40):
+    """Ring differential sine and an fb square wave rising delay after every n-th falling crossing."""
+    time = np.arange(0, cycles * period, period / 200)
+    ring = 0.25 * np.sin(2 * math.pi * time / period)
+    falls = (np.arange(cycles) + 0.5) * period
+    rises = falls[3::n] + delay
+    feedback = np.zeros_like(time)
+    for rise in rises:
+        feedback = np.where((time >= rise) & (time < rise + n * period / 2), VDD, feedback)
+    return time, ring, feedback
+
+
+def test_divider_delay_from_the_falling_crossing():
+    time, ring, feedback = ring_and_feedback(40e-12)
+    assert bench.divider_delay(time, ring, feedback, VDD) == pytest.approx(40e-12, abs=1.5e-12)
+
+
+def test_divider_delay_is_not_read_from_the_rising_crossing():
+    time, ring, feedback = ring_and_feedback(40e-12)
+    assert bench.divider_delay(time, -ring, feedback, VDD) == pytest.approx(190e-12, abs=1.5e-12)
+
+
+def test_divider_delay_needs_an_fb_edge():
+    time, ring, _ = ring_and_feedback(40e-12)
+    with pytest.raises(MeasureError):
+        bench.divider_delay(time, ring, np.zeros_like(time), VDD)
+
+
+def test_edge_delays():
+    starts = np.array([1e-9, 3.5e-9])
+    assert bench.edge_delays(starts, starts + 20e-12, 100e-12) == pytest.approx([20e-12, 20e-12])
+    with pytest.raises(MeasureError):
+        bench.edge_delays(starts, starts - 20e-12, 100e-12)
+
+
+def test_high_time():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.interp(time, np.array([0, 0.195, 0.205, 0.245, 0.255, 1]) * 1e-9, [-1, -1, 1, 1, -1, -1])
+    assert bench.high_time(time, value, 0.0, 1e-9) == pytest.approx(50e-12, abs=0.1e-12)
+    assert bench.high_time(time, -value, 0.0, 1e-9) == pytest.approx(950e-12, abs=0.1e-12)
+
+
+def detector_waves(ref_up, fb_down, width):
+    lags = [0.0] * bench.SETTLE_CYCLES + [None] * bench.HELD_CYCLES
+    reference, feedback = offset.edge_times(lags)
+    time = np.arange(0, len(lags) * offset.PERIOD, 1e-12)
+
+    def pulses(starts, length, high):
+        wave = np.zeros_like(time)
+        for start in starts:
+            wave = np.where((time >= start) & (time < start + length), high, wave)
+        return wave
+
+    settled = [edge for edge, lag in zip(reference, lags) if lag is not None]
+    up = pulses([edge + ref_up for edge in settled], width, 1.0) + pulses([reference[len(settled)] + ref_up], 1.0, 1.0)
+    down = pulses([edge + fb_down for edge in settled], width - (fb_down - ref_up), 1.0)
+    waves = {"time": time,
+             "v(ref)": pulses(reference, offset.PERIOD / 2, VDD),
+             "v(fb)": pulses([edge for edge in feedback if edge is not None], offset.PERIOD / 2, VDD),
+             "v(upp)": 0.45 + 0.25 * up, "v(upn)": 0.70 - 0.25 * up,
+             "v(dnp)": 0.45 + 0.25 * down, "v(dnn)": 0.70 - 0.25 * down}
+    return waves, lags
+
+
+def test_detector_figures():
+    waves, lags = detector_waves(20e-12, 25e-12, 40e-12)
+    figures = bench.detector_figures(waves, VDD, lags)
+    assert figures["ref_up"] == pytest.approx(20e-12, abs=1.5e-12)
+    assert figures["fb_down"] == pytest.approx(25e-12, abs=1.5e-12)
+    assert figures["up_width"] == pytest.approx(40e-12, abs=1.5e-12)
+    assert figures["held"]["v(upp)"] == pytest.approx(0.7)
+    assert figures["held"]["v(dnn)"] == pytest.approx(0.7)
+
+
+def test_detector_figures_need_up_held():
+    waves, lags = detector_waves(20e-12, 25e-12, 40e-12)
+    waves["v(upp)"], waves["v(upn)"] = waves["v(upn)"].copy(), waves["v(upp)"].copy()
+    with pytest.raises(MeasureError):
+        bench.detector_figures(waves, VDD, lags)
+
+
+# PUMP
+
+def test_code_currents_halve_the_difference():
+    rows = [[1, 0.7e-6, -0.6e-6], [30, 19e-6, -18e-6]]
+    currents = bench.code_currents(rows, [1, 30])
+    assert currents[1] == pytest.approx(0.65e-6)
+    assert currents[30] == pytest.approx(18.5e-6)
+
+
+def test_code_currents_refuse_a_wrong_sign_or_code():
+    with pytest.raises(MeasureError):
+        bench.code_currents([[1, -0.7e-6, 0.6e-6]], [1])
+    with pytest.raises(MeasureError):
+        bench.code_currents([[2, 0.7e-6, -0.6e-6]], [1])
+    with pytest.raises(MeasureError):
+        bench.code_currents([[1, 0.7e-6]], [1])
+
+
+def test_pump_codes_hold_the_trim_and_the_ends():
+    assert bench.pump_codes([30, 29, 30]) == [1, 29, 30, 63]
+
+
+# IMPULSE SENSITIVITY
+
+def kicked_crossings(period, kicks, shifts, count):
+    crossings = np.arange(count) * period + 0.3e-12
+    for kick, shift in zip(kicks, shifts):
+        crossings = np.where(crossings > kick, crossings + shift, crossings)
+    return crossings
+
+
+def test_kick_shifts_and_period():
+    period = 300e-12
+    kicks = np.array([5.3, 9.55, 13.8]) * period
+    shifts = np.array([-0.5e-12, 0.8e-12, 0.2e-12])
+    crossings = kicked_crossings(period, kicks, shifts, 20)
+    found, fitted = bench.kick_shifts(crossings, kicks, period * 1.02)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert fitted == pytest.approx(period, rel=1e-9)
+
+
+def test_kick_shifts_need_crossings_after_the_last_kick():
+    period = 300e-12
+    crossings = np.arange(10) * period
+    with pytest.raises(MeasureError):
+        bench.kick_shifts(crossings, [8.5 * period], period)
+
+
+def test_kick_phases():
+    period = 300e-12
+    crossings = np.arange(10) * period
+    assert bench.kick_phases(crossings, [2.25 * period, 5.75 * period], period) == pytest.approx([0.25, 0.75])
+
+
+def test_periodic_mean():
+    phases = np.arange(20) / 20
+    assert bench.periodic_mean(phases, np.sin(2 * math.pi * phases) ** 2) == pytest.approx(0.5)
+    assert bench.periodic_mean(phases, 1 + np.cos(2 * math.pi * phases)) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        bench.periodic_mean(np.linspace(0, 0.5, 10), np.ones(10))
+
+
+def test_node_capacitance_from_the_kick_step():
+    period, charge, capacitance = 300e-12, 0.5e-15, 90e-15
+    time = np.arange(0, 20 * period, 0.5e-12)
+    kicks = np.array([5.3, 11.6]) * period
+    difference = 0.25 * np.sin(2 * math.pi * time / period)
+    for kick in kicks:
+        difference = difference + np.where(time > kick, 2 * charge / capacitance, 0.0)
+    assert bench.node_capacitance(time, difference, kicks, charge, period) == pytest.approx(capacitance, rel=1e-3)
+
+
+# NOISE
+
+def test_white_and_flicker():
+    frequency = np.logspace(3, 9, 31)
+    psd = 1e-22 + 3e-17 / frequency
+    white, flicker = bench.white_and_flicker(frequency, psd)
+    assert white == pytest.approx(1e-22, rel=0.01)
+    assert flicker == pytest.approx(3e-17, rel=0.01)
+
+
+def test_white_and_flicker_need_both_ends():
+    with pytest.raises(MeasureError):
+        bench.white_and_flicker(np.logspace(6, 9, 10), np.ones(10))
+
+
+def test_read_spectrum_squares_the_density(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency inoise_spectrum\n 1e3 2e-12\n 1e4 1e-12\n")
+    frequency, psd = bench.read_spectrum(path)
+    assert psd == pytest.approx([4e-24, 1e-24])
+    (tmp_path / "bad.txt").write_text(" frequency onoise_spectrum\n 1e3 2e-12\n 1e4 1e-12\n")
+    with pytest.raises(MeasureError):
+        bench.read_spectrum(tmp_path / "bad.txt")
+
+
+def test_oscillator_ssb_adds_flicker_below_its_corner():
+    offset_grid = np.array([1e4, 1e6, 1e8])
+    white = bench.oscillator_ssb(offset_grid, 0.5, 0.0, 1e-22, 1e-16, 20e-15)
+    both = bench.oscillator_ssb(offset_grid, 0.5, 0.1, 1e-22, 1e-16, 20e-15)
+    assert white == pytest.approx(jitter.isf_phase_noise(offset_grid, 0.5, 1e-22, 20e-15, bench.STAGES))
+    corner = 1e-16 * 0.1 ** 2 / (1e-22 * 0.5 ** 2)
+    assert both[0] / white[0] == pytest.approx(1 + corner / 1e4)
+
+
+# LOCK
+
+def test_lock_parameters_refuse_a_missing_gain():
+    bands = {10: 3.0e9, 11: 3.3e9}
+    with pytest.raises(MeasureError):
+        bench.lock_parameters(bands, {8: 11}, {}, {30: 18e-6}, ratios=(8,))
+    parameters = bench.lock_parameters(bands, {8: 11}, {8: 1.1e9}, {30: 18e-6}, ratios=(8,))
+    assert parameters["band"][8] == 11 and parameters["gain"][8] == 1.1e9
+
+
+# RING NOISE
+
+def test_stage_sum_adds_each_stage_an_eighth_later():
+    grid = np.arange(16) / 16
+    single = np.zeros(16)
+    single[0] = 1.0
+    assert bench.stage_sum(grid, single) == pytest.approx([1, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0])
+    with pytest.raises(MeasureError):
+        bench.stage_sum(np.arange(10) / 10, np.ones(10))
+
+
+def test_read_numbers(tmp_path):
+    path = tmp_path / "numbers.txt"
+    path.write_text("0.26 0.22\n")
+    assert bench.read_numbers(path, 2) == pytest.approx([0.26, 0.22])
+    with pytest.raises(MeasureError):
+        bench.read_numbers(path, 3)
+    path.write_text("0.26 nan\n")
+    with pytest.raises(MeasureError):
+        bench.read_numbers(path, 2)
+
+
+def test_ring_ssb_counts_a_shared_line_once_for_all_stages():
+    phases = np.arange(20) / 20
+    isf = {"phases": phases, "isf": np.cos(2 * math.pi * phases), "qmax": 20e-15}
+    noise_phases = np.arange(16) / 16
+    gains = np.column_stack([np.cos(2 * math.pi * noise_phases), np.zeros(16)])
+    frequency = np.logspace(3, 9, 31)
+    noise = {"phases": noise_phases, "white": np.full(16, 1e-22), "flicker": np.zeros(16), "gains": gains,
+             "spectra": {"switch": (frequency, np.full(31, 1e-16)), "cross": (frequency, np.full(31, 1e-16))}}
+    offset_grid = np.array([1e6])
+    parts, figures = bench.ring_ssb(offset_grid, isf, noise)
+    assert figures["isf_rms_effective"] == pytest.approx(math.sqrt(0.5), rel=0.01)
+    assert parts["own"] == pytest.approx(jitter.isf_phase_noise(offset_grid, math.sqrt(0.5), 1e-22, 20e-15, 4),
+                                         rel=0.02)
+
+    # Each stage adds the mean of cos^2 at its own point of the cycle
+    assert figures["switch_line_isf_mean"] == pytest.approx(2.0, rel=0.03)
+    assert parts["cross"] == pytest.approx([0.0])
+
+
+def test_kick_shifts_with_one_kept_crossing_between_kicks():
+    period = 300e-12
+    kicks = (np.arange(6) * 3 + 2.4 + np.arange(6) / 6) * period
+    shifts = np.array([-0.5, 0.8, 0.2, -1.0, 0.3, 0.6]) * 1e-12
+    crossings = kicked_crossings(period, kicks, shifts, 24)
+    found, _ = bench.kick_shifts(crossings, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-16)

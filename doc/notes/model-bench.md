@@ -1,0 +1,71 @@
+# Model bench
+
+The model bench measures, at one corner and on matched devices, what the phase-domain model needs, and then runs the model of the trimmed loop at N = 6 to 10. Every block is the schematic. The bench runs under signoff as `signoff sim signoff/bafra.toml model --corner tt` and in development as `python3 benches/model.py --corner tt --folder DIR`.
+
+## Measurements
+
+### Band and oscillator gain
+
+Each run is one `measure_band` point of the oscillator with the bias block replaced by sources at its own ring current and vbn, as in the vco bench. For each target N x 400 MHz the bench finds the band that the logic's search ends on: the highest band below the target at dV = 0, kept or replaced by the next band up, whichever is nearer. With frequencies that rise with the band this is the nearer of the two bands either side of the target, so the bench measures only those brackets. It starts at band 16 and places each later point by interpolating log frequency against band between the bands already run. The five targets share their points. At tt the search took 10 runs for five targets (bands 7, 8, 10, 11, 12, 13, 15, 16, 18 and 19).
+
+The gain is (f(+0.2 V) - f(-0.2 V)) / 0.4 V in the chosen band, run with the divider at that N. The forced points are planned from the last band's own ratio to its dV = 0 frequency, since a period more than 20% off its estimate makes `measure_band` run the point again.
+
+### Pump current per code
+
+The pump and the bias block are solved at their operating point with the UP inputs held at the levels that the detector leaves when UP stays set, DN held clear and both lines held at VDD/2 by sources. The differential current is half the difference of the currents into the two line sources. Each code needs an operating point of its own, so the bench runs only the five trim codes and codes 1 and 63.
+
+### Delays
+
+| Delay | From | To | Run |
+|---|---|---|---|
+| Divider | falling zero crossing of p1 - n1 | fb rising through VDD/2 | every oscillator run at that N |
+| Detector | ref rising through VDD/2 at the receiver input | upp - upn rising through zero | short detector run |
+
+The tap buffer passes stage 1 without inversion and the retiming flop takes fb's data on the falling clock edge, so each fb edge belongs to the last falling ring crossing before it. The detector run holds the feedback at zero lag for two reference cycles and then drops one feedback edge, so UP stays set and its levels can be read for the pump run. The model's delay is the sum of the two. The feedback-to-DN delay is printed beside it (fb_dn_delay_ps) and differs by 0.2 ps at tt.
+
+### Noise
+
+All noise figures are estimates, because ngspice has no periodic noise analysis.
+
+- Impulse sensitivity: one transient of the four ring cells with their buffers and taps at the N = 8 band, dV = 0, with 20 triangular charge kicks of 4 ps between p2 and n2, three cycles apart and spread over the cycle. The rising crossings of p2 - n2 are fitted to a line in their index plus one step a kick, leaving out the two crossings after each kick while the swing recovers. Each step is a kick's phase shift.
+- Node capacitance: the step each kick leaves on p2 - n2 against the cycle before, which is 2q/C. qmax is that capacitance times the peak-to-peak swing of p2. The estimate depends only on phase shift per charge, so the choice of qmax cancels.
+- Cell noise: one cell with its inputs and outputs held by sources at 16 points of an unkicked cycle, and .noise of the differential current into the held outputs through a current source placed as the kick. White noise is the median PSD above 100 MHz and flicker the excess over it below 100 kHz, times frequency.
+- Tail bias lines: .noise of the ring bias cell's switch and cross lines, and an ac run of the held cell for the output current per volt on each line. A line feeds all four cells at once, so its effective ISF is the sum over the stages of the ISF times the line's gain at each stage's point of the cycle.
+- Pump: .noise of the differential line current with UP and DN both set at the N = 8 code, times the share of the reference period that the detector's reset pulse takes (up_width x 400 MHz).
+- Filter resistor and reference: inside the model's `jitter.estimate`, from 4kT times the differential resistance and the -150 dBc/Hz floor.
+
+The ring's L is the cells' own part (white through the rms of the ISF weighted by the noise over the cycle, flicker through its mean, four uncorrelated cells) plus each line's part. Jitter is integrated from 10 kHz to 200 MHz at 3.2 GHz with N = 8.
+
+### Model and trim
+
+The pump code is the logic's rule, round(30 x (N/8) x (1.152 GHz/V / gain)), clamped to 1 to 63. Each N gets `Loop(icp(code), gain, N, Filter.nominal(rscale, cscale), delay)` and its crossover gives bw_nN_mhz and pm_nN_deg. `lock_parameters` gathers the band frequencies at dV = 0, the band and gain at each N and the pump current per measured code, and lock_us is printed only when the logic package can be imported. It cannot yet, so no lock time is printed.
+
+## Results
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bw_min_mhz to bw_max_mhz | 9.81 to 10.18 | | |
+| pm_min_deg | 62.9 | | |
+| gain at N = 6 and N = 10 (GHz/V) | 1.83, 2.27 | | |
+| codes N = 6 to 10 | 14, 15, 16, 18, 19 | | |
+| divider delay (ps) | 64.6 to 66.1 | | |
+| detector delay (ps) | 19.4 | | |
+| ring L at 1 MHz (dBc/Hz) | -78.9 | | |
+| jitter_ps | 3.62 | | |
+| cpu_s | 578 | | |
+
+The tt column comes from `signoff sim signoff/bafra.toml model --corner tt` on the schematic, with the ring bias cell still in the impulse sensitivity run.
+
+## Problems met
+
+- A .dc sweep of the pump code through bit sources stopped at code 28 at tt ("Timestep too small; vcode = 28: trouble with node xpump.sum"), where three bits change at once. A separate operating point for every code ran, but cost 68 CPU s for 63 codes, since each needs gmin stepping. The bench now runs only the codes the trim uses and both ends (12.8 CPU s for 12 codes in the same test).
+- After 63 operating points the noise plot was not named noise1, so its spectrum was not found. The noise analyses now run before the operating points.
+- .noise stops with "Noise input source vcp has no AC value" when its input source has no ac term, even where only the output noise is read. The ring bias run gives vcp an ac term of 1.
+- The first noise runs kept the ring bias cell attached to the held cell. The cell then showed 6.1e-22 A^2/Hz of white noise against 4.0e-23 with its lines held, because the bias lines' noise was counted once a cell as if the four cells drew it apart. The lines are now held for the cell's own noise and their noise is carried as one source common to all cells.
+- The first kick schedule used a 3.2 GHz period estimate for a band running at 2.92 GHz, and the kick phases gathered in five clusters. The schedule now takes the period of the same band at dV = 0, and the bench refuses kick phases that leave more than 0.15 of the cycle uncovered.
+- With the forced points planned from the dV = 0 period, the +0.2 V points lay 25 to 33% above it and were run twice (32.6 and 41.9 CPU s against 15 to 20).
+
+## Findings
+
+- The ring's tail bias lines set most of its noise. At tt the switch line carries 1.0e-16 V^2/Hz at 1 MHz (10 nV/rtHz), and a fully steered cell turns it into 3.3 mA/V of differential output current. The two lines give L(1 MHz) of -83.1 and -84.3 dBc/Hz against -83.9 for the cells' own noise, so filtering the lines would gain up to 5 dB.
+- At tt the estimate gives 3.62 ps of jitter, 3.51 ps of it from the oscillator, against the budget's 1.5 ps for the ring.
