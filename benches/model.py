@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the oscillator gain and band at each N, the pump current per code, the divider and detector
-delays and the noise sources, measured on matched blocks, then the phase-domain model of the trimmed loop."""
+"""Model bench: each block measured at one corner on matched devices, then the model of the trimmed loop."""
 
 import math
 import os
@@ -24,7 +23,7 @@ BAND_RATIO = 1.05         # band-to-band frequency step assumed while one band i
 CODES = range(1, 64)
 CODE_BITS = 6
 
-# Detector run: zero-lag cycles, then two cycles without a feedback edge so UP stays set
+# Detector run: zero-lag cycles, then one without a feedback edge so UP stays set
 SETTLE_CYCLES = 2
 RAMP_SETTLE_CYCLES = 6
 HELD_CYCLES = 1
@@ -95,10 +94,11 @@ def next_band(frequencies, target):
     below = [band for band in bands if frequencies[band] < target]
     above = [band for band in bands if frequencies[band] >= target]
 
-    # Stay inside the bracket already known, and move at least one band past a measured one
+    # The nearest band to the estimate lies in the bracket for an error of up to one band either way,
+    # against half that for the band below it. Stay inside the bracket already known.
     lowest = below[-1] + 1 if below else 0
     highest = above[0] - 1 if above else oscillator.BANDS - 1
-    band = int(np.clip(math.floor(estimate), lowest, highest))
+    band = int(np.clip(round(estimate), lowest, highest))
     if band in frequencies:
         band = next(candidate for candidate in range(lowest, highest + 1) if candidate not in frequencies)
     return band
@@ -760,8 +760,8 @@ def main():
     picks, gains = {}, {}
     for n in RATIOS:
         picks[n] = ring.search(n * FREF)
-    # The forced points are planned from the last band's ratios to its own dV = 0, since a period more
-    # than 20% off its estimate costs the run again
+    # Plan the forced points from the last band's ratios to its dV = 0 frequency. A period more than 20%
+    # off its estimate costs the run again.
     shares = {-FORCE_DV: 1 - FORCED_SPAN, FORCE_DV: 1 + FORCED_SPAN}
     for n in RATIOS:
         middle = ring.at(picks[n]).frequency
