@@ -6,7 +6,7 @@ The model bench measures, at one corner and on matched devices, what the phase-d
 
 ### Band and oscillator gain
 
-Each run is one `measure_band` point of the oscillator with the bias block replaced by sources at its own ring current and vbn, as in the vco bench. For each target N x 400 MHz the bench finds the band that the logic's search ends on: the highest band below the target at dV = 0, kept or replaced by the next band up, whichever is nearer. With frequencies that rise with the band this is the nearer of the two bands either side of the target, so the bench measures only those brackets. It starts at band 16 and places each later point by interpolating log frequency against band between the bands already run. The five targets share their points. At tt the search took 10 runs for five targets (bands 7, 8, 10, 11, 12, 13, 15, 16, 18 and 19).
+Each run is one `measure_band` point of the oscillator with the bias block replaced by sources at its own ring current and vbn, as in the vco bench. For each target N x 400 MHz the bench finds the band that the logic's search ends on: the highest band below the target at dV = 0, kept or replaced by the next band up, whichever is nearer. With frequencies that rise with the band this is the nearer of the two bands either side of the target, so the bench measures only those brackets. It starts at band 16 and places each later point by interpolating log frequency against band between the bands already run. The five targets share their points. At tt the search took 10 runs for five targets (bands 7, 8, 10, 11, 12, 13, 15, 16, 18 and 19) and at ff 11.
 
 The gain is (f(+0.2 V) - f(-0.2 V)) / 0.4 V in the chosen band, run with the divider at that N. The forced points are planned from the last band's own ratio to its dV = 0 frequency, since a period more than 20% off its estimate makes `measure_band` run the point again.
 
@@ -21,13 +21,13 @@ The pump and the bias block are solved at their operating point with the UP inpu
 | Divider | falling zero crossing of p1 - n1 | fb rising through VDD/2 | every oscillator run at that N |
 | Detector | ref rising through VDD/2 at the receiver input | upp - upn rising through zero | short detector run |
 
-The tap buffer passes stage 1 without inversion and the retiming flop takes fb's data on the falling clock edge, so each fb edge belongs to the last falling ring crossing before it. The detector run holds the feedback at zero lag for two reference cycles and then drops one feedback edge, so UP stays set and its levels can be read for the pump run. The model's delay is the sum of the two. The feedback-to-DN delay is printed beside it (fb_dn_delay_ps) and differs by 0.2 ps at tt.
+The tap buffer passes stage 1 without inversion and the retiming flop takes fb's data on the falling clock edge, so each fb edge belongs to the last falling ring crossing before it. The detector run holds the feedback at zero lag for two reference cycles and then drops one feedback edge, so UP stays set and its levels can be read for the pump run. The model's delay is the sum of the two. The feedback-to-DN delay is printed beside it (fb_dn_delay_ps).
 
 ### Noise
 
 All noise figures are estimates, because ngspice has no periodic noise analysis.
 
-- Impulse sensitivity: one transient of the four ring cells with their buffers and taps at the N = 8 band, dV = 0, with 20 triangular charge kicks of 4 ps between p2 and n2, three cycles apart and spread over the cycle. The rising crossings of p2 - n2 are fitted to a line in their index plus one step a kick, leaving out the two crossings after each kick while the swing recovers. Each step is a kick's phase shift.
+- Impulse sensitivity: one transient of the four ring cells with their buffers and taps at the N = 8 band, dV = 0, the bias lines held at the bias cell's operating point, with 20 triangular charge kicks of 4 ps between p2 and n2, three cycles apart and spread over the cycle. The rising crossings of p2 - n2 are fitted to a line in their index plus one step a kick, leaving out the two crossings after each kick while the swing recovers. Each step is a kick's phase shift.
 - Node capacitance: the step each kick leaves on p2 - n2 against the cycle before, which is 2q/C. qmax is that capacitance times the peak-to-peak swing of p2. The estimate depends only on phase shift per charge, so the choice of qmax cancels.
 - Cell noise: one cell with its inputs and outputs held by sources at 16 points of an unkicked cycle, and .noise of the differential current into the held outputs through a current source placed as the kick. White noise is the median PSD above 100 MHz and flicker the excess over it below 100 kHz, times frequency.
 - Tail bias lines: .noise of the ring bias cell's switch and cross lines, and an ac run of the held cell for the output current per volt on each line. A line feeds all four cells at once, so its effective ISF is the sum over the stages of the ISF times the line's gain at each stage's point of the cycle.
@@ -44,21 +44,25 @@ The pump code is the logic's rule, round(30 x (N/8) x (1.152 GHz/V / gain)), cla
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bw_min_mhz to bw_max_mhz | 9.81 to 10.18 | | |
-| pm_min_deg | 62.9 | | |
-| gain at N = 6 and N = 10 (GHz/V) | 1.83, 2.27 | | |
-| codes N = 6 to 10 | 14, 15, 16, 18, 19 | | |
-| divider delay (ps) | 64.6 to 66.1 | | |
-| detector delay (ps) | 19.4 | | |
-| ring L at 1 MHz (dBc/Hz) | -78.9 | | |
-| jitter_ps | 3.62 | | |
-| cpu_s | 578 | | |
+| bands at N = 6 to 10 | 7, 10, 13, 16, 18 | 14, 18, 22, 26, 30 | 1, 3, 4, 6, 8 |
+| gain at N = 6 to 10 (GHz/V) | 1.83 to 2.27 | 1.98 to 2.27 | 1.08 to 1.63 |
+| codes at N = 6 to 10 | 14, 15, 16, 18, 19 | 13, 15, 16, 18, 19 | 24, 23, 25, 25, 26 |
+| Icp at codes 1 and 63 (µA) | 0.68, 37.3 | 0.50, 26.9 | 1.15, 51.5 |
+| divider delay (ps) | 64.5 to 66.1 | 86.5 to 89.7 | 49.8 to 51.8 |
+| detector delay (ps) | 19.4 | 21.6 | 17.1 |
+| bw_min_mhz to bw_max_mhz | 9.81 to 10.18 | 9.01 to 9.30 | 11.12 to 11.46 |
+| pm_min_deg | 62.9 | 62.6 | 61.1 |
+| ISF rms, node capacitance (fF), stage swing (V) | 0.97, 89.7, 0.237 | 0.97, 104.2, 0.165 | 0.97, 77.7, 0.344 |
+| ring L at 1 MHz (dBc/Hz) | -78.5 | -79.0 | -77.1 |
+| jitter_ps | 3.77 | 3.74 | 4.08 |
+| oscillator runs | 20 | 24 | 21 |
+| cpu_s | 310 | 525 | 539 |
 
-The tt column comes from `signoff sim signoff/bafra.toml model --corner tt` on the schematic, with the ring bias cell still in the impulse sensitivity run.
+All figures are from the schematic, from `signoff sim signoff/bafra.toml model --corner CORNER` run one corner at a time: tt and ff at commit 0c8918c, ss at commit 23a1ee6, whose search placed each step at the band below its estimate and took 14 search runs where the later rule takes 11 on the same bands (checked on the measured frequencies, not run). The band picks and every other figure are the same under either rule. An earlier tt run with the same 20 oscillator runs, which kept the ring bias cell in the impulse sensitivity run, took 578 CPU s while other simulations shared the machine, so cpu_s moves by up to a factor of 2 with the load. The pump's current per code is 28% low at ss and 38% high at ff against tt, because its reference is a voltage over a resistor, and the trim corrects only the oscillator gain. Icp times R therefore moves by -13% at ss and +10% at ff, which is why the bandwidth is lowest at ss and highest at ff.
 
 ## Problems met
 
-- A .dc sweep of the pump code through bit sources stopped at code 28 at tt ("Timestep too small; vcode = 28: trouble with node xpump.sum"), where three bits change at once. A separate operating point for every code ran, but cost 68 CPU s for 63 codes, since each needs gmin stepping. The bench now runs only the codes the trim uses and both ends (12.8 CPU s for 12 codes in the same test).
+- A .dc sweep of the pump code through bit sources stopped at code 28 at tt ("Timestep too small; vcode = 28: trouble with node xpump.sum"), where three bits change at once. A separate operating point for every code ran, but cost 68 CPU s for 63 codes, since each needs gmin stepping. The bench now runs only the codes the trim uses and both ends (12.8 CPU s for 12 codes and the noise run in the same test).
 - After 63 operating points the noise plot was not named noise1, so its spectrum was not found. The noise analyses now run before the operating points.
 - .noise stops with "Noise input source vcp has no AC value" when its input source has no ac term, even where only the output noise is read. The ring bias run gives vcp an ac term of 1.
 - The first noise runs kept the ring bias cell attached to the held cell. The cell then showed 6.1e-22 A^2/Hz of white noise against 4.0e-23 with its lines held, because the bias lines' noise was counted once a cell as if the four cells drew it apart. The lines are now held for the cell's own noise and their noise is carried as one source common to all cells.
@@ -67,5 +71,6 @@ The tt column comes from `signoff sim signoff/bafra.toml model --corner tt` on t
 
 ## Findings
 
-- The ring's tail bias lines set most of its noise. At tt the switch line carries 1.0e-16 V^2/Hz at 1 MHz (10 nV/rtHz), and a fully steered cell turns it into 3.3 mA/V of differential output current. The two lines give L(1 MHz) of -83.1 and -84.3 dBc/Hz against -83.9 for the cells' own noise, so filtering the lines would gain up to 5 dB.
-- At tt the estimate gives 3.62 ps of jitter, 3.51 ps of it from the oscillator, against the budget's 1.5 ps for the ring.
+- The ring's tail bias lines set most of its noise, and the jitter estimate misses 4 ps at ff (4.08 ps) and the 3 ps stretch row at every corner. Cause, figures and the proposed fix are in the note on ring bias line noise.
+- The oscillator makes 3.66 ps of the 3.77 ps at tt, against the 1.5 ps that the budget gives the ring.
+- The model's crossover takes the reference-to-UP delay as the detector's delay. The loop's own path runs from fb to DN, which is 0.2 ps longer at every corner.
