@@ -17,6 +17,7 @@ FREF = 400e6
 RATIOS = range(6, 11)
 JITTER_N = 8
 FORCE_DV = 0.2
+LOCK_REACH = 0.25         # V either side of dV = 0 at the band ends that the logic's analog side takes
 FORCED_SPAN = 0.15        # frequency change at the forced dV expected before one band is measured
 FIRST_BAND = 16           # the search's first step
 BAND_RATIO = 1.05         # band-to-band frequency step assumed while one band is known
@@ -338,13 +339,52 @@ def lock_parameters(bands, picks, gains, currents, ratios=tuple(RATIOS)):
             "gain": {n: gains[n] for n in ratios}, "pump_current": dict(sorted(currents.items()))}
 
 
-def lock_time_us(parameters):
-    """Lock time from the logic's own sequence, or None where the logic package is not there."""
-    try:
-        from bafra import logic
-    except ImportError:
-        return None
-    return logic.lock_time(parameters) * 1e6
+def logic_parameters(parameters, process, scales):
+    """The logic bench's parameter set for this corner with the bands, gains and pump gain measured here.
+
+    Every band's frequency at dV = 0 is interpolated over the measured bands, and its gain over the picked
+    bands as a share of its frequency, so the ends at -0.25 and +0.25 V are estimates away from the bands
+    that the search visits. Trip points, settling times, offset and drift come from the stated set of
+    this process in tests/cases.
+    """
+    from bafra import logic
+
+    params = dict(logic.parameters(process))
+    measured = sorted(parameters["band_frequency"].items())
+    if len(measured) < 2:
+        raise BenchError("the lock time needs two or more measured bands")
+    indices = np.array([band for band, _ in measured], dtype=float)
+    frequencies = np.array([frequency for _, frequency in measured])
+    everything = np.arange(oscillator.BANDS, dtype=float)
+    slope_low = (frequencies[1] - frequencies[0]) / (indices[1] - indices[0])
+    slope_high = (frequencies[-1] - frequencies[-2]) / (indices[-1] - indices[-2])
+    middle = np.interp(everything, indices, frequencies)
+    middle = np.where(everything < indices[0], frequencies[0] + slope_low * (everything - indices[0]), middle)
+    middle = np.where(everything > indices[-1], frequencies[-1] + slope_high * (everything - indices[-1]), middle)
+
+    picked = sorted((parameters["band"][n], parameters["gain"][n] / parameters["band_frequency"][parameters["band"][n]])
+                    for n in parameters["ratios"])
+    share = np.interp(everything, [band for band, _ in picked], [value for _, value in picked])
+    reach = LOCK_REACH * share * middle
+    nominal = [code * trim.UNIT_A for code in parameters["pump_current"]]
+    factors = [current / unit for current, unit in zip(parameters["pump_current"].values(), nominal) if unit > 0]
+    params |= {"rscale": scales[0], "cscale": scales[1], "curvature": 0.0,
+               "band_low_ghz": list((middle - reach) / 1e9), "band_high_ghz": list((middle + reach) / 1e9),
+               "pump_factor": float(np.median(factors)) * scales[0]}
+    return params
+
+
+def lock_time_us(parameters, process, scales, folder):
+    """Longest lock time over N from the logic's own sequence around this corner's measured blocks."""
+    from bafra import logic
+
+    params = logic_parameters(parameters, process, scales)
+    cases = [logic.Case(f"lock_time_n{n}", process, n, params=params) for n in parameters["ratios"]]
+    results = logic.run(cases, Path(folder) / "logic")
+    missing = [case.n for case, result in zip(cases, results) if result["lock_time"] is None]
+    if missing:
+        raise BenchError(f"the RTL did not lock at N = {missing}")
+    return max(result["lock_time"] for result in results) * 1e6
 
 
 # DECKS
@@ -733,6 +773,12 @@ def ring_ssb(offset, isf, noise, grid_points=400):
     return parts, figures | {"ring_white_a2_per_hz": white_mean, "ring_flicker_a2": flicker_mean}
 
 
+def corner_process(corner):
+    if corner:
+        return decks.corner_settings(corner)["process"]
+    return os.environ["SIGNOFF_PROCESS"]
+
+
 def corner_temperature(corner):
     if corner:
         return float(decks.corner_settings(corner)["temp"])
@@ -821,9 +867,7 @@ def main():
 
     # LOCK TIME
     parameters = lock_parameters(ring.frequencies(), picks, gains, currents)
-    lock = lock_time_us(parameters)
-    if lock is not None:
-        figures["lock_us"] = lock
+    figures["lock_us"] = lock_time_us(parameters, corner_process(corner), scales, folder)
     figures["oscillator_runs"] = len(ring.points)
     figures["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(figures)

@@ -16,4 +16,4 @@ The figures are estimates from the schematic, from `signoff sim signoff/bafra.to
 
 ## Fix
 
-A low-pass filter on each tail line inside the ring bias cell (a series resistor and a capacitor to ground, its corner well below the 10 MHz loop bandwidth) would remove the lines' share above that corner. Below the loop bandwidth the loop suppresses the oscillator's noise. A lower-noise bias cell would also help. With the lines' share removed, the ring's L above the filter corner would fall to the cells' own noise, 5.3 dB lower at tt and 7.6 dB lower at ff. Neither change has been made or run, because the ring bias cell belongs to the ring.
+Not made. The two lines also carry the tuning, because the bias cell steers the tail current between the switching and cross pairs with dV and sets both lines from it. A low-pass filter on them is therefore a pole inside the loop, and with its corner below the 10 MHz loop bandwidth it would cost most of the phase margin. A corner far enough above the bandwidth (100 MHz costs about 6 degrees at 10 MHz) leaves the lines' noise between the bandwidth and that corner, where most of the jitter is. The cure is a quieter bias cell, with less noise current into the diodes that set the lines. It has not been tried.
