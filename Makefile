@@ -46,6 +46,8 @@ RUN := build/signoff/bafra/spec
 plots: setup
 	$(PYTHON) -m bafra.plots tuning $(RUN)/vco/tt $(RUN)/vco/ss $(RUN)/vco/ff doc/plots/tuning.png
 	$(PYTHON) -m bafra.plots lock $(RUN)/loop/ff doc/plots/lock_ff.png
+	$(PYTHON) -m bafra.model_plots noise $(RUN)/model/tt doc/plots/phase_noise_tt.png
+	$(PYTHON) -m bafra.model_plots bandwidth $(RUN)/model/tt $(RUN)/model/ss $(RUN)/model/ff doc/plots/bandwidth.png
 
 # LOGIC: the cocotb cases around the behavioural analog side and the reset test, in Icarus
 logic: setup

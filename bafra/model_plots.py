@@ -1,10 +1,14 @@
 import re
+import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from bafra.model.jitter import NoiseEstimate  # noqa: E402
 
 BANDWIDTH = "bw_n{n}_mhz"
 MARGIN = "pm_n{n}_deg"
@@ -71,3 +75,50 @@ def bandwidth_and_margin(corners, output):
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
+
+
+# RUN FOLDERS
+
+def read_noise(path):
+    """A noise estimate from the model bench's noise.txt."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 4 or not lines[0].startswith("# carrier_hz "):
+        raise ValueError(f"{path} is not a model bench noise file")
+    carrier = float(lines[0].split()[2])
+    names = lines[1].split()
+    if names[0] != "offset_hz" or len(names) < 2:
+        raise ValueError(f"{path} names no offset and sources")
+    data = np.loadtxt(lines[2:], ndmin=2)
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds rows that do not match its header")
+    return NoiseEstimate(data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}, carrier)
+
+
+def read_figures(path):
+    """name = value figures printed in a bench's command.log."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w]*) = (\S+)\s*", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    if not figures:
+        raise ValueError(f"{path} holds no figures")
+    return figures
+
+
+def main(arguments):
+    """model_plots noise FOLDER OUTPUT, or model_plots bandwidth FOLDER... OUTPUT (folders named by corner)."""
+    if len(arguments) >= 3 and arguments[0] == "noise":
+        phase_noise(read_noise(Path(arguments[1]) / "noise.txt"), arguments[2], Path(arguments[1]).name)
+    elif len(arguments) >= 3 and arguments[0] == "bandwidth":
+        folders = [Path(folder) for folder in arguments[1:-1]]
+        bandwidth_and_margin({folder.name: read_figures(folder / "command.log") for folder in folders}, arguments[-1])
+    else:
+        raise SystemExit(main.__doc__)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -773,6 +773,16 @@ def ring_ssb(offset, isf, noise, grid_points=400):
     return parts, figures | {"ring_white_a2_per_hz": white_mean, "ring_flicker_a2": flicker_mean}
 
 
+def write_noise(path, estimate):
+    """The noise estimate's output phase PSD of every source (rad^2/Hz) against offset, for the plots."""
+    names = list(estimate.sources)
+    with open(path, "w") as handle:
+        handle.write(f"# carrier_hz {estimate.carrier:.9g}\n")
+        handle.write(" ".join(["offset_hz", *names]) + "\n")
+        for index, offset in enumerate(estimate.offset):
+            handle.write(" ".join(f"{value:.6e}" for value in [offset, *(estimate.sources[name][index] for name in names)]) + "\n")
+
+
 def corner_process(corner):
     if corner:
         return decks.corner_settings(corner)["process"]
@@ -864,6 +874,7 @@ def main():
         "pump_duty": duty, "jitter_ps": estimate.jitter() * 1e12}
     figures |= {f"ring_l_1mhz_{part}_dbc": float(jitter.dbc(ssb[megahertz])) for part, ssb in parts.items()}
     figures |= {f"jitter_{source}_ps": estimate.jitter(source) * 1e12 for source in estimate.sources}
+    write_noise(folder / "noise.txt", estimate)
 
     # LOCK TIME
     parameters = lock_parameters(ring.frequencies(), picks, gains, currents)

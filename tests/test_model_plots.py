@@ -1,4 +1,8 @@
 import math
+import sys
+from pathlib import Path
+
+import numpy as np
 
 import pytest
 
@@ -54,3 +58,30 @@ def test_bandwidth_plot_rejects_garbled_figures(tmp_path, case):
         corners["ss"] = {"cpu_s": 3.0}
     with pytest.raises(ValueError):
         model_plots.bandwidth_and_margin(corners, tmp_path / "bandwidth.png")
+
+
+def test_noise_file_round_trip_and_garbled_files_fail(tmp_path):
+    from bafra.model.jitter import NoiseEstimate
+    offset = np.logspace(4, 8, 20)
+    estimate = NoiseEstimate(offset, {"reference": 1e-15 / offset, "oscillator": 1e-9 / offset ** 2}, 3.2e9)
+    path = tmp_path / "noise.txt"
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import model as bench
+    bench.write_noise(path, estimate)
+    read = model_plots.read_noise(path)
+    assert read.carrier == pytest.approx(3.2e9)
+    assert read.jitter() == pytest.approx(estimate.jitter(), rel=1e-5)
+    assert read.jitter("oscillator") == pytest.approx(estimate.jitter("oscillator"), rel=1e-5)
+
+    path.write_text("offset_hz reference\n1 2\n")
+    with pytest.raises(ValueError):
+        model_plots.read_noise(path)
+
+
+def test_figures_are_read_from_a_command_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("note: something\nbw_n6_mhz = 9.5\npm_n6_deg = 62\n")
+    assert model_plots.read_figures(log) == {"bw_n6_mhz": 9.5, "pm_n6_deg": 62.0}
+    log.write_text("nothing here\n")
+    with pytest.raises(ValueError):
+        model_plots.read_figures(log)

@@ -82,3 +82,7 @@ The buffers' first and output stages carry 80% of the variance at tt and ss. We 
 | mean spacing sigma, 1-fin units | 2.10 | 2.69 | 2.35 |
 
 The same two runs of one session took 25.4 CPU seconds with the kept cell and 27.9 with the split one, 10% more, and the whole bench took 510, 488 and 493 CPU seconds at a similar load. The sigma fell by 5%, within the spread of one set of 20 seeds, and the row needs about 1 degree. The split was not kept, because it spends most of the margin to the 600 CPU seconds for a gain that does not change the row.
+
+## 200 seeds
+
+`make quad-seeds` ran the quad bench at tt with seeds 1 to 200 once, on commit 49070c7 (schematic, 2587 CPU s). The spacing sigmas are 2.30, 2.29, 1.96 and 2.17 degrees (means 89.9 to 90.3 degrees), against the 0.7 degrees a spacing of the quadrature budget, and the worst of the 200 seeds is 7.87 degrees. The group shares are those of seed 1 above, because the bench computes them on one seed.
