@@ -19,7 +19,7 @@ First review
      - A binary band search ends up to one band step below the target while a band reaches only about 9% either side, so at N = 8 the loop can need 0.264 V and rail.
      - blocks lock, lock_time, logic_bench
      - The search also counts the next band up and keeps the nearer one, and reachability is decided from the two forced counts extrapolated to 0.25 V. The loop bench's own preset search does the same.
-     - Logic bench sweep across one band step in 0.25% steps at every N with each parameter set, every point locking with \|ΔV\| at most 0.2 V; model lock time (*pending*).
+     - Logic bench sweep across one band step in 0.25% steps at every N with each parameter set, every point locking with \|ΔV\| at most 0.2 V; model bench ``lock_us`` from the RTL's own sequence around each corner's measured bands, 2.54, 2.66 and 2.51 us at tt, ss and ff (development runs of commit 04238a6).
    * - R2
      - A lock rule built on cycle slips alone reads a railed loop that slips once in 250 cycles as locked most of the time.
      - blocks logic_bench, lock_time
@@ -49,12 +49,12 @@ First review
      - The first filter crossed at 12.1 MHz with 49.6 degrees at ss once the sampling delay was counted.
      - blocks phase_margin
      - Filter refitted to 24 kOhm, 3.25 pF and 0.13 pF differential, built as two halves of 12 kOhm, 6.5 pF and 0.26 pF.
-     - Filter cell values; model bench pm_min_deg (*pending*, model not built).
+     - Filter cell values; model bench ``pm_min_deg`` with the sampling delay and the measured divider and detector delays: 62.9, 62.6 and 61.1 degrees at tt, ss and ff (development runs of commit 04238a6).
    * - R8
      - The bandwidth stack left out the RC spread and used the approximate crossover.
      - risks bandwidth_high, bandwidth_low
      - Trim from the exact crossover, 256-cycle gain windows and a 6-bit pump code of 0.625 uA steps.
-     - Pump cell code steps; trim unit test and model bench (*pending*).
+     - Pump cell code steps; trim unit test; model bench ``bw_min_mhz`` and ``bw_max_mhz`` over N = 6 to 10 after the RTL's trim rule with the measured pump current: 9.86 to 10.23, 9.05 to 9.35 and 11.20 to 11.46 MHz at tt, ss and ff (development runs of commit 04238a6).
    * - R9
      - The model agreement figure, as first planned, passes or fails for the wrong reason.
      - blocks model_agreement
@@ -84,7 +84,7 @@ A second reading of the plan raised four more cases. Each was checked against th
      - The band is chosen once at power-up, so later temperature and supply drift must fit in what is left of the 0.25 V range. The ring's drift bench (``benches/dev/ring_drift.sp``, tt models, band 12, dV fixed) moves +1.18% from 25 to 125 C and -0.65% at 0.665 V, while 0.05 V of control covers about 1.8%. The case holds for a loop that locks near 0.2 V.
      - risks lock over temperature
      - The logic extrapolates the forced counts to 0.25 V and keeps 16/1024 of reserve at the low end and 10/1024 at the high end, the drift and one count. A band without it is stepped once toward the target, and calibration fails if the next one lacks it too.
-     - Logic bench drift cases, +1.18% then -0.65% after lock at the sweep point with the least room, with each parameter set; a drift run on the model (*pending*).
+     - Logic bench drift cases, +1.18% then -0.65% after lock at the sweep point with the least room, with each parameter set; the model bench's lock time uses the same reserve.
    * - S2
      - The loop bench runs matched devices, so the pump and detector mismatch that dominates the static phase error is never drawn.
      - risks static_phase_error

@@ -68,6 +68,23 @@ Every row that is not met, and every part not built yet, is listed with its reas
 
 Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run folders of the same sign-off run, the lock transient from the settling run at ff.
 
+## Model, synthesis and logic
+
+The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from `signoff sim signoff/bafra.toml model --corner X` on commit 04238a6 (development runs on a shared machine), and the synthesis and logic figures from `signoff sim` of their benches on commits 2394b98 and 7885215.
+
+| Row (bench.figure) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.86 to 10.23 | 9.05 to 9.35 | 11.20 to 11.46 |
+| phase_margin (model.pm_min_deg) | at least 50 degrees | 62.9 | 62.6 | 61.1 |
+| jitter (model.jitter_ps, estimate) | at most 4 ps | 3.76 | 3.73 | 4.07 (unmet) |
+| jitter_stretch | at most 3 ps (stretch) | 3.76 (missed) | 3.73 (missed) | 4.07 (missed) |
+| lock_time (model.lock_us) | at most 3 us | 2.54 | 2.66 | 2.51 |
+| synthesis_bandwidth, synthesis_margin (synthesis) | at most 3% | 0.0%, 0.0% | | |
+| published_bandwidth, published_margin (synthesis) | 10%, 2 degrees | 4.92%, 0.81 degrees | | |
+| logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 510 cases failed, 1, 0 | | |
+
+The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). The model bench took 516, 542 and 812 CPU s at tt, ss and ff, the last with the machine fully loaded, against the 600 of its budget. model_error_pct in the loop bench compares the worst part's own model with its settling run: 12.5% at ss and 5.7% at ff (limit 20%) when computed outside CI on the settling runs of the sign-off run of commit 4e3853a, and no figure at tt, where the trace still drifts after the step.
+
 ## Logic
 
 The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on the 400 MHz reference clock. The reset (`rst_n`, active low) is asserted at once and released on the clock two cycles later. After reset the logic releases `pd`, waits 40 cycles for the bias, and calibrates with the detector held (`hold`) and the filter preset or forced. It then releases both and watches for lock. A write of N restarts the sequence from the bias wait.
