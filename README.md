@@ -203,7 +203,7 @@ Every command installs what it needs (Python packages from `requirements.txt`) a
 |---|---|
 | `make main` | The loop bench at the typical corner (`signoff sim signoff/bafra.toml loop --corner tt`) and the lock plot of its settling run, `doc/plots/lock_tt.png` |
 | `make test` | The unit tests, then `signoff run signoff/bafra.toml` whole; prints `signoff/pending` and fails on a failed sign-off |
-| `make plots` | The tuning curves of the three corners and the lock transient at ff, from the run folders of the last `make test` |
+| `make plots` | The tuning curves of the three corners, the lock transient at ff, the phase noise by source at tt and the bandwidth and margin over N at the three corners, from the run folders of the last `make test` |
 | `make dev BENCH=NAME CORNER=NAME` | One block testbench of `benches/dev` at a corner of the limits file or a crossing (`doc/crossings.md`) |
 | `make -j4 crossings` | Each block's shortest testbench, the start-up bench and the vco bench at every crossing, with a summary in `build/crossings/summary.md` |
 | `make quad-seeds` | The quad bench over 200 seeds at tt, outside CI |
@@ -213,7 +213,7 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with OSDI, xschem, and the ASAP7 kit under `$PDK_ROOT`.
-- Icarus Verilog and Yosys, for the logic.
+- Icarus Verilog, Verilator and Yosys, for the logic (cocotb comes from `requirements.txt`).
 - Python 3.11 with pip.
 
 ## Layout
@@ -223,8 +223,8 @@ The project needs these tools on the machine:
 | `schematic/` | xschem leaf cells, with the reason for each size beside the device |
 | `netlist/` | SPICE netlists above the leaf cells: ring, detector, divider, oscillator and top |
 | `rtl/` | The calibration and lock logic in SystemVerilog |
-| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `loop.py`, `logic.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first, and `benches/rtl/` the logic's harness and reset test |
-| `bafra/` | Deck writing, seeded mismatch, the offset run, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the loop's open-loop gain, the pump trim, the logic bench's analog side and cases, and plots |
+| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `loop.py`, `model.py`, `synthesis.py`, `logic.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first, and `benches/rtl/` the logic's harness and reset test |
+| `bafra/` | Deck writing, seeded mismatch, the offset run, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the phase-domain model package (`bafra/model`) and its plots, the pump trim, the logic bench's analog side and cases, and plots |
 | `tests/` | Unit tests of the measurement code; `tests/cases/` holds the logic bench's parameter sets and `tests/faults/` the planted circuit and logic faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review findings, bring-up record and design notes |
