@@ -18,7 +18,7 @@ BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 4e3853a with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`), which ended `SIGNOFF OPEN`. Later commits change documents and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 31a5528 with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`), whose spec rows ended open with every failure listed. Its faults check failed on one fault, which a later commit lists in `signoff/pending`; other later commits change documents, plots and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
 The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur and prestep_residue come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain.
 
@@ -38,7 +38,7 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 | lock_typical, lock (loop.locked) | 1 | 1 (seed 4) | 1 (seed 4) | 1 (seed 4) |
 | static_phase_error (loop.phase_error_ps) | at most 15 ps | 9.34 ps | 14.56 ps | 7.47 ps |
 | reference_spur (loop.spur_dbc) | at most -35 dBc | -78.7 dBc | -79.6 dBc | -70.4 dBc |
-| model_agreement (loop.model_error_pct) | at most 20% | no figure (model not built) | no figure | no figure |
+| model_agreement (loop.model_error_pct) | at most 20% | no figure (unmet, trace not settled) | 12.4% | 5.7% |
 | prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 2.33 ps (unmet) | 1.53 ps (unmet) | 1.44 ps (unmet) |
 | transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
 | transistor_loop_correction (loop.transistor_correction_ok) | 1 | 1 | 0 (unmet) | 1 |
@@ -52,13 +52,15 @@ CPU time of each bench (`cpu_s`, seconds, in the same run with eight benches sha
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| vco | 1125 | 1559 | 1240 | 600 (unmet) |
-| quad | 397 | 372 | 431 | 600 |
-| detector | 437 | 433 | 413 | 600 |
-| startup | 305 | 304 | 364 | 600 |
-| loop | 1832 | 1979 | 1990 | 1800 (unmet) |
+| vco | 1303 | 1740 | 1418 | 600 (unmet) |
+| quad | 505 | 484 | 545 | 600 |
+| detector | 442 | 423 | 421 | 600 |
+| startup | 350 | 330 | 379 | 600 |
+| loop | 2041 | 2240 | 2279 | 1800 (unmet) |
+| model | 608 | 673 | 985 | 600 (unmet) |
+| logic, synthesis (no corners) | 185, 1.4 | | | 600 |
 
-The fault run (the window delay's capacitor at minimum length, on the detector bench) took 301 s, and the whole run about 225 CPU minutes against 300. The run shared the machine with other work, with a load of 12 to 16 on the 8 cores while the vco and loop benches ran together.
+The fault runs took 969 s (the window delay's capacitor, detector bench at three corners), 131 s (the lock-count fault, logic bench) and 446 and 709 s at tt and ff for the pump code-leg fault on the model bench. At ss that fault stopped the model bench, whose pump operating point with the miswired leg was not found, so signoff did not count the fault as caught and the run ended `SIGNOFF FAIL`; the fault is now listed in `signoff/pending`. The whole run took about 320 CPU minutes against 300. It ran with a load of 8 to 16 on the 8 cores, and the CPU time of every bench grew with it: the loop bench took 1832, 1979 and 1990 s in the sign-off run of commit 4e3853a, which had no model bench beside it.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -70,7 +72,7 @@ Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run fold
 
 ## Model, synthesis and logic
 
-The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from `signoff sim signoff/bafra.toml model --corner X` on commit 04238a6 (development runs on a shared machine), and the synthesis and logic figures from `signoff sim` of their benches on commits 2394b98 and 7885215.
+The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit 31a5528.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -83,7 +85,13 @@ The model rows come from the model bench (`benches/model.py`), which measures th
 | published_bandwidth, published_margin (synthesis) | 10%, 2 degrees | 4.92%, 0.81 degrees | | |
 | logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 510 cases failed, 1, 0 | | |
 
-The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). The model bench took 516, 542 and 812 CPU s at tt, ss and ff, the last with the machine fully loaded, against the 600 of its budget. model_error_pct in the loop bench compares the worst part's own model with its settling run: 12.5% at ss and 5.7% at ff (limit 20%) when computed outside CI on the settling runs of the sign-off run of commit 4e3853a, and no figure at tt, where the trace still drifts after the step.
+The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code and its fitted gain) with its settling run. At tt it gives no figure, because the trace still drifts by about 2 ps over its last 20 edges after the step.
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+![Bandwidth and margin over N](doc/plots/bandwidth.png)
+
+Both are model estimates from the model bench's run folders of the same sign-off run (`make plots`).
 
 ## Logic
 
