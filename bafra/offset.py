@@ -23,9 +23,10 @@ WEAKEST = 4e-6      # a pump gain below this is a reset that never fully clears,
 BLOCKS = ["Xrxref ref refp refn vtail vdd 0 receiver",
           "Xrxfb fb fbp fbn vtail vdd 0 receiver",
           "Xpfd refp refn fbp fbn hold upp upn dnp dnn window vtail vbn vdd 0 pfd",
-          "Xpump upp upn dnp dnn vcp vcn {code} vcm ibcp vdd 0 pump",
+          "Xpump upp upn dnp dnn vcp vcn vcb {code} vcm ibcp vdd 0 pump",
           "Xbias 0 vcm vbn ibcp ibring vdd 0 bias"]
-WIRED = ["hold", "ref", "fb", "refp", "refn", "fbp", "fbn", "upp", "upn", "dnp", "dnn", "window", "vbn", "vcm", "ibcp", "ibring"]
+WIRED = ["hold", "ref", "fb", "refp", "refn", "fbp", "fbn", "upp", "upn", "dnp", "dnn", "window", "vbn", "vcm", "ibcp", "ibring",
+         "vcb"]
 
 
 class OffsetError(measure.MeasureError):
@@ -53,11 +54,11 @@ def clock_points(rises, vdd, stop):
     return " ".join(f"{time:.7e} {value:.4g}" for time, value in points)
 
 
-# One filter half, for the common mode
-LOAD_HALF = [".subckt load_half line vss",
+# One filter half on the common plate that the pump's common-mode amplifier drives
+LOAD_HALF = [".subckt load_half line plate",
              "Rzero line zero {12k*rscale}",
-             "Czero zero vss {6.5p*cscale}",
-             "Cpole line vss {0.26p*cscale}",
+             "Czero zero plate {6.5p*cscale}",
+             "Cpole line plate {0.26p*cscale}",
              ".ends load_half"]
 
 
@@ -78,23 +79,24 @@ def bench_lines(includes, vdd, code, lags, stop, ramp=False):
             "Rfb fbsource fb 200",
             *[line.format(code=code_nodes) for line in BLOCKS],
             "Vlines vcp vcn 0",
-            "Xloadp vcp vss load_half",
-            "Xloadn vcn vss load_half",
+            "Xloadp vcp vcb load_half",
+            "Xloadn vcn vcb load_half",
             f"Vring ibring 0 {vdd / 2}",
-            "Vss vss 0 0",
             "Cwindow window 0 {1f*cscale}",
             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(WIRED)],
             *start_lines(vdd, ramp)]
 
 
 def start_lines(vdd, ramp):
-    """Initial voltages: the lines at VDD/2, since the pump sets their common mode only while it switches.
+    """Initial voltages: the lines at VDD/2, where the common-mode amplifier holds them.
 
-    A run that ramps the supply from 0 V also starts vcm there, and one that does not hints the bias core.
+    From an operating point the amplifier sets the capacitors' common plate. A run that ramps the supply
+    from 0 V starts the plate and vcm at VDD/2 too, so the capacitors start uncharged, and one that does
+    not hints the bias core.
     """
     middle = f"{vdd / 2:.4f}"
     lines = f".ic v(vcp)={middle} v(vcn)={middle} v(xloadp.zero)={middle} v(xloadn.zero)={middle}"
-    return [lines + f" v(vcm)={middle}"] if ramp else [lines, *bias_hint(vdd)]
+    return [lines + f" v(vcm)={middle} v(vcb)={middle}"] if ramp else [lines, *bias_hint(vdd)]
 
 
 def device_names(includes):

@@ -11,10 +11,11 @@ Xrxfb fb fbp fbn vtail vdd vss receiver
 
 * DETECTOR AND PUMP
 Xpfd refp refn fbp fbn hold upp upn dnp dnn window vtail vbn vdd vss pfd
-Xpump upp upn dnp dnn vcp vcn icp0 icp1 icp2 icp3 icp4 icp5 vcm ibcp vdd vss pump
+Xpump upp upn dnp dnn vcp vcn vcb icp0 icp1 icp2 icp3 icp4 icp5 vcm ibcp vdd vss pump
 
 * FILTER
-Xfilter vcp vcn preset forcep forcen vdd vss filter
+* The pump's common-mode amplifier drives the capacitors' common plate vcb.
+Xfilter vcp vcn vcb preset forcep forcen vdd vss filter
 
 * OSCILLATOR
 Xosc vcp vcn b0 b1 b2 b3 b4 nd0 nd1 nd2 nd3 ck0 ck90 ck180 ck270 fb ckcnt vbn ibring vdd vss oscillator
@@ -39,4 +40,5 @@ Cw13 vcm vss {0.15f*cscale*wscale}
 Cw14 ibcp vss {0.15f*cscale*wscale}
 Cw15 ibring vss {0.15f*cscale*wscale}
 Cw16 vtail vss {0.15f*cscale*wscale}
+Cw17 vcb vss {0.15f*cscale*wscale}
 .ends bafra

@@ -8,35 +8,36 @@ T {The gates switch the capacitor nodes, so the settling is set by the ladder an
 T {and not by the 12 kohm zero resistors. The lines follow within 3 ns through C2.} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vcp}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vcn}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=preset}
-C {ipin.sym} -400 -310 0 0 {name=p4 lab=forcep}
-C {ipin.sym} -400 -280 0 0 {name=p5 lab=forcen}
-C {iopin.sym} -400 -250 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=vcb}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=preset}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=forcep}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=forcen}
+C {iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
 C {res.sym} 0 0 0 0 {name=Rvcp value="\{12k*rscale\}" m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vcp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=zerop}
 T {zero resistor, half of 24 kohm} 90 -40 0 0 0.2 0.2 {}
 C {capa.sym} 420 0 0 0 {name=Cvcp value="\{6.5p*cscale\}" m=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l3 lab=zerop}
-C {lab_pin.sym} 420 30 0 1 {name=l4 lab=vss}
-T {half of 3.25 pF, grounded} 510 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 30 0 1 {name=l4 lab=vcb}
+T {half of 3.25 pF, on the common plate vcb} 510 -40 0 0 0.2 0.2 {}
 C {capa.sym} 840 0 0 0 {name=C2vcp value="\{0.26p*cscale\}" m=1}
 C {lab_pin.sym} 840 -30 0 1 {name=l5 lab=vcp}
-C {lab_pin.sym} 840 30 0 1 {name=l6 lab=vss}
-T {half of 0.13 pF, grounded} 930 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 30 0 1 {name=l6 lab=vcb}
+T {half of 0.13 pF, on vcb} 930 -40 0 0 0.2 0.2 {}
 C {res.sym} 1260 0 0 0 {name=Rvcn value="\{12k*rscale\}" m=1}
 C {lab_pin.sym} 1260 -30 0 1 {name=l7 lab=vcn}
 C {lab_pin.sym} 1260 30 0 1 {name=l8 lab=zeron}
 T {zero resistor, half of 24 kohm} 1350 -40 0 0 0.2 0.2 {}
 C {capa.sym} 0 200 0 0 {name=Cvcn value="\{6.5p*cscale\}" m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l9 lab=zeron}
-C {lab_pin.sym} 0 230 0 1 {name=l10 lab=vss}
-T {half of 3.25 pF, grounded} 90 160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 230 0 1 {name=l10 lab=vcb}
+T {half of 3.25 pF, on the common plate vcb} 90 160 0 0 0.2 0.2 {}
 C {capa.sym} 420 200 0 0 {name=C2vcn value="\{0.26p*cscale\}" m=1}
 C {lab_pin.sym} 420 170 0 1 {name=l11 lab=vcn}
-C {lab_pin.sym} 420 230 0 1 {name=l12 lab=vss}
-T {half of 0.13 pF, grounded} 510 160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 230 0 1 {name=l12 lab=vcb}
+T {half of 0.13 pF, on vcb} 510 160 0 0 0.2 0.2 {}
 C {res.sym} 840 200 0 0 {name=Rladder_top value="\{12.5k*rscale\}" m=1}
 C {lab_pin.sym} 840 170 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 840 230 0 1 {name=l14 lab=tapup}
