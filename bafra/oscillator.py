@@ -142,13 +142,14 @@ class Reference:
 
 
 def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=None, alters=(), reference=None,
-         ramp=False):
+         ramp=False, common_mode=0.0):
     """The oscillator deck. With reference, bench sources at the bias block's ring current and vbn
     stand in for the bias block. With ramp, the supply and the control lines rise from 0 V over RAMP
-    and the run starts with uic, from a kick on the first ring stage alone."""
+    and the run starts with uic, from a kick on the first ring stage alone. common_mode moves both
+    control lines by the same voltage from vdd/2."""
     if stop is None or step is None:
         _, stop, step = plan(FIRST_PERIOD)
-    vcm = vdd / 2
+    vcm = vdd / 2 + common_mode
     band_nodes = " ".join(rail(bit) for bit in bits(band, 5))
     divide_nodes = " ".join(rail(bit) for bit in bits(n, 4))
     if reference is None:
@@ -275,7 +276,7 @@ class NoOperatingPoint(decks.SimulationError):
 
 
 def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, alters=(), reference=None,
-         ramp=False):
+         ramp=False, common_mode=0.0):
     """One run. A run stopped by a too small time step is made again at a shorter step, since where
     it stops depends on where the steps fall (at ff, band 0 stopped at 5 ps and ran at 3 ps).
 
@@ -287,7 +288,8 @@ def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, a
     for attempt in STEP_RETRIES:
         try:
             decks.run(deck(includes, vdd, band, dv, n, stop=origin + stop, step=step * attempt, stand_ins=stand_ins,
-                           trip=trip, alters=alters, reference=reference, ramp=ramp), folder, "oscillator")
+                           trip=trip, alters=alters, reference=reference, ramp=ramp, common_mode=common_mode),
+                     folder, "oscillator")
             break
         except decks.SimulationError as error:
             log = (Path(folder) / "oscillator.log").read_text(errors="replace").lower()
@@ -306,19 +308,22 @@ def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, a
     return waves, decks.cpu_seconds() - before
 
 
-def _started_run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp):
+def _started_run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp,
+                 common_mode=0.0):
     """A run from the .ic start, or from a supply ramp where ramp is set or no operating point is found.
     Returns the waves, the CPU time and whether the run was ramped."""
     if not ramp:
         before = decks.cpu_seconds()
         try:
-            waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference)
+            waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
+                              common_mode=common_mode)
             return waves, cpu, False
         except NoOperatingPoint:
             lost = decks.cpu_seconds() - before
     else:
         lost = 0.0
-    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp=True)
+    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp=True,
+                      common_mode=common_mode)
     return waves, cpu + lost, True
 
 
@@ -327,14 +332,14 @@ def ring_cycles(waves):
     return measure.crossings(waves["time"], waves["v(xosc.p1)"] - waves["v(xosc.n1)"], 0.0, "rise")
 
 
-def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=(), reference=None, ramp=False):
+def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=(), reference=None, ramp=False, common_mode=0.0):
     """A short run for a first estimate of the band's frequency, 0.0 where it does not oscillate.
 
     It also gives the buffers' trip point, the operating point of a coupled input, or its mean over
     the run where the run started from a ramp. The last value says whether it did.
     """
     waves, cpu, ramped = _started_run(includes, folder, vdd, band, dv, n, stand_ins, PROBE_STOP, STEP_MAX, None,
-                                      alters, reference, ramp)
+                                      alters, reference, ramp, common_mode)
     cycles = ring_cycles(waves)
     cycles = cycles[cycles >= PROBE_SETTLE]
     frequency = measure.frequency(cycles) if len(cycles) >= 2 else 0.0
@@ -344,7 +349,7 @@ def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=(), referen
 
 
 def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None, trip=None, alters=(),
-                 reference=None, ramp=False, first_edge=None):
+                 reference=None, ramp=False, first_edge=None, common_mode=0.0):
     """Frequency and division of one band at one control voltage.
 
     The window and step follow period, an estimate of the band's period, or a short probe run
@@ -353,11 +358,13 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     A run whose operating point is not found is made again from a supply ramp, as is every run
     with ramp. Times in the result then count from RAMP + RAMP_SETTLE. With first_edge the run is
     shortened to fit fb's first two edges, and a point that fails its count there is run again
-    at full length, so a late edge never reads as a divider fault.
+    at full length, so a late edge never reads as a divider fault. common_mode shifts both control
+    lines together.
     """
     cpu = 0.0
     if period is None:
-        frequency, found, cpu, ramp = probe(includes, folder, vdd, band, dv, n, stand_ins, alters, reference, ramp)
+        frequency, found, cpu, ramp = probe(includes, folder, vdd, band, dv, n, stand_ins, alters, reference, ramp,
+                                            common_mode)
         if frequency <= 0:
             return Oscillation(band, dv, 0.0, False, None, None, cpu, ramped=ramp)
         period = 1 / frequency
@@ -367,7 +374,8 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
             window, stop, step = plan(period, trip is not None, first_edge, n)
             before = decks.cpu_seconds()
             try:
-                waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference)
+                waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
+                                   common_mode=common_mode)
             except NoOperatingPoint:
                 cpu += decks.cpu_seconds() - before
                 ramp = True
@@ -375,7 +383,7 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
             # After a ramp fb has no known phase, so the run holds a whole fb period wherever it falls
             window, stop, step = plan(period)
             waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
-                               ramp=True)
+                               ramp=True, common_mode=common_mode)
         cpu += used
         time = waves["time"]
         cycles = ring_cycles(waves)
@@ -396,7 +404,8 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     result = Oscillation(band, dv, frequency, True, verdict(fb_spans, fb_judged, 0.0, stop),
                          verdict(count_spans, count_judged, 0.0, stop), cpu, trip, feedback, ramp)
     if first_edge is not None and not ramp and (result.divided is not True or result.counted is not True):
-        again = measure_band(includes, folder, vdd, band, dv, n, stand_ins, period, trip, alters, reference, ramp)
+        again = measure_band(includes, folder, vdd, band, dv, n, stand_ins, period, trip, alters, reference, ramp,
+                             common_mode=common_mode)
         again.cpu += cpu
         return again
     return result

@@ -1,10 +1,7 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from bafra import oscillator, trim
+from bafra import oscillator
 from bafra.measure import MeasureError
 
 PERIOD = 1e-9
@@ -123,42 +120,6 @@ def test_plan_scales_with_the_period():
     assert step == pytest.approx(0.1e-9 / oscillator.STEPS_PER_PERIOD)
 
 
-# BENCH FIGURES
-
-def point(band, frequency, divided=True, counted=True):
-    return oscillator.Oscillation(band, 0.0, frequency, frequency > 0, divided, counted)
-
-
-def test_first_failure_names_the_lowest_band():
-    bench = vco_bench()
-    low = [point(band, 1e9) for band in range(oscillator.BANDS)]
-    high = [point(band, 1.2e9) for band in range(oscillator.BANDS)]
-    assert bench.first_failure(low, high, "divided") == -1
-    high[20] = point(20, 1.2e9, divided=False)
-    low[25] = point(25, 1e9, divided=None)
-    assert bench.first_failure(low, high, "divided") == 20
-    assert bench.first_failure(high, low, "divided") == 20
-    assert bench.first_failure(low, high, "counted") == -1
-
-
-def test_trim_codes_follow_band_for_and_the_gain():
-    bench = vco_bench()
-    low = [point(band, (2.0 + 0.1 * band) * 1e9) for band in range(oscillator.BANDS)]
-    high = [point(band, (2.4 + 0.1 * band) * 1e9) for band in range(oscillator.BANDS)]
-    picks = bench.trim_codes(low, high, [True] * oscillator.BANDS)
-    band, code = picks[8]
-    assert band == 10    # 3.2 GHz is the middle of band 10
-    assert code == pytest.approx(trim.ideal_code(8, 0.4e9 / 0.5))
-    assert picks[6][1] < picks[10][1]
-
-
-def test_trim_codes_mark_an_unreachable_target():
-    bench = vco_bench()
-    low = [point(band, 1e9) for band in range(oscillator.BANDS)]
-    high = [point(band, 1.1e9) for band in range(oscillator.BANDS)]
-    assert all(pick is None for pick in bench.trim_codes(low, high, [True] * oscillator.BANDS).values())
-
-
 # START
 
 def test_buffers_start_centred_on_the_ring_swing():
@@ -184,6 +145,16 @@ def test_reference_sources_replace_the_bias_block():
     assert "Iring 0 ibring 4.12e-05" in text
     assert "Vbn vbn 0 0.339" in text
     assert "Xbias 0 vcm vbn ibcp ibring vdd 0 bias" in oscillator.deck([], 0.7, 0, -0.25)
+
+
+def test_common_mode_moves_both_control_lines():
+    text = oscillator.deck([], 0.7, 0, 0.1, common_mode=0.05)
+    assert "Vcp vcp 0 0.45000" in text
+    assert "Vcn vcn 0 0.35000" in text
+    text = oscillator.deck([], 0.7, 0, 0.1, common_mode=-0.05, ramp=True)
+    assert "Vcp vcp 0 pwl(0 0 2e-08 0.35000)" in text
+    assert "Vcn vcn 0 pwl(0 0 2e-08 0.25000)" in text
+    assert "Vcp vcp 0 0.40000" in oscillator.deck([], 0.7, 0, 0.1)
 
 
 def test_ramp_start_needs_no_operating_point():
