@@ -36,10 +36,9 @@ signoff: netlists
 
 test: setup netlists unit signoff
 
-# MAIN JOB: the typical-corner loop and its lock plot
+# MAIN JOB: the typical-corner loop, its progress and its lock plot
 main: setup netlists
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m bafra.plots lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m bafra.main
 
 # Plots from the run folders of the last whole sign-off run (make signoff or make test)
 RUN := build/signoff/bafra/spec

@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -28,6 +29,7 @@ BLOCK_CELLS = {
 }
 
 DONE = "BAFRA_RUN_DONE"
+PROGRESS = "BAFRA_PROGRESS"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|undefined parameter|too (few|many) parameters|no such (vector|command)")
 
@@ -104,23 +106,54 @@ def smooth_clock(frequency, vdd, first, delay_at=None, delay=0.0, width=0.03):
     return f"{vdd:.6g}*(0.5+0.5*tanh(sin(2*pi*({phase}))/{width:g}))"
 
 
-def run(deck_text, folder, name):
-    """Run one deck in folder. Raises SimulationError on any failure."""
+def run(deck_text, folder, name, progress=None):
+    """Run one deck in folder. Raises SimulationError on any failure.
+
+    progress, where given, is called with each line of the log that starts with PROGRESS, as the run
+    writes it.
+    """
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log.unlink(missing_ok=True)
+    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    reported = 0
+    while True:
+        try:
+            returncode = process.wait(timeout=5 if progress else None)
+        except subprocess.TimeoutExpired:
+            returncode = None
+        if progress and log.exists():
+            marks = [line for line in log.read_text(errors="replace").splitlines() if line.startswith(PROGRESS)]
+            for line in marks[reported:]:
+                progress(line[len(PROGRESS):].strip())
+            reported = len(marks)
+        if returncode is not None:
+            break
     text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {deck}")
     if match := ERRORS.search(text):
         raise SimulationError(f"{log}: {match.group(0).strip()}")
     if DONE not in text:
         raise SimulationError(f"{log} never reached the end of its run")
 
 
-def run_stepped(build, folder, name, step, factors=(1.0, 0.6, 0.36)):
+def progress_marks(stop, every):
+    """.control lines that pause a transient every so often, so its log shows how far it has run.
+
+    They go around the tran line: the stops before it, the resumes after it.
+    """
+    marks = [every * index for index in range(1, int(stop / every + 1e-9) + 1) if every * index < stop * (1 - 1e-9)]
+    before = [f"stop when time = {mark:.6g}" for mark in marks]
+    after = []
+    for mark in marks:
+        after += [f"echo {PROGRESS} {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "resume"]
+    return before, after
+
+
+def run_stepped(build, folder, name, step, factors=(1.0, 0.6, 0.36), progress=None):
     """Run the deck that build(step) writes, again at a shorter step where a too small time step stops it.
 
     Where such a run stops depends on where its steps fall, so a shorter step can run through. Returns
@@ -128,7 +161,7 @@ def run_stepped(build, folder, name, step, factors=(1.0, 0.6, 0.36)):
     """
     for factor in factors:
         try:
-            run(build(step * factor), folder, name)
+            run(build(step * factor), folder, name, progress)
             return step * factor
         except SimulationError:
             log = (Path(folder) / f"{name}.log").read_text(errors="replace")

@@ -1,5 +1,6 @@
 """Detector and pump runs with seeded mismatch: the offset that gives zero net pump charge, and the pump current."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,10 @@ BLOCKS = ["Xrxref ref refp refn vtail vdd 0 receiver",
           "Xbias 0 vcm vbn ibcp ibring vdd 0 bias"]
 WIRED = ["hold", "ref", "fb", "refp", "refn", "fbp", "fbn", "upp", "upn", "dnp", "dnn", "window", "vbn", "vcm", "ibcp", "ibring",
          "vcb"]
+
+
+# The pump's common-mode loop, by device name: the amplifier's input units and mirror, and the charge loop
+COMMON_MODE_DEVICES = re.compile(r"^(n(ip|in|rp|rn)\d+|npmd|npmo|npcd|npco|npct[01]|npcm|npcr)$")
 
 
 class OffsetError(measure.MeasureError):
@@ -81,6 +86,7 @@ def bench_lines(includes, vdd, code, lags, stop, ramp=False):
             "Vlines vcp vcn 0",
             "Xloadp vcp vcb load_half",
             "Xloadn vcn vcb load_half",
+            "Cplate vcb 0 {0.5p*cscale}",
             f"Vring ibring 0 {vdd / 2}",
             "Cwindow window 0 {1f*cscale}",
             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(WIRED)],
@@ -105,9 +111,18 @@ def device_names(includes):
     return mismatch.transistors(cells, [line.format(code="a b c d e f") for line in BLOCKS])
 
 
-def seed_lines(names, seed):
-    """alter lines for every device, zero included, so one seed never inherits the last one's draw."""
-    return [f"alter {name} delvtrand={value:.6g}" for name, value in mismatch.offsets(names, seed).items()]
+def seed_lines(names, seed, matched=()):
+    """alter lines for every device, zero included, so one seed never inherits the last one's draw.
+
+    Devices named in matched keep no offset, so a run can leave one part of the circuit matched.
+    """
+    values = mismatch.offsets(names, seed)
+    return [f"alter {name} delvtrand={0.0 if name in matched else value:.6g}" for name, value in values.items()]
+
+
+def common_mode_loop(names):
+    """The pump's common-mode devices: the amplifier on the common plate and the charge loop's pair."""
+    return [name for name in names if COMMON_MODE_DEVICES.match(name.split(".")[-1]) and ".xpump." in name]
 
 
 # MEASUREMENTS
@@ -192,7 +207,7 @@ def schedule(ramp=False):
     return [0.0] * (RAMP_CYCLES if ramp else SETTLE_CYCLES) + list(STEPS)
 
 
-def offset_deck(includes, vdd, seeds, code, names, ramp=False):
+def offset_deck(includes, vdd, seeds, code, names, ramp=False, matched=()):
     lags = schedule(ramp)
     stop = len(lags) * PERIOD + PERIOD / 8
     lines = ["* BAFRA offset run: receivers, detector, pump and bias with seeded mismatch",
@@ -200,7 +215,7 @@ def offset_deck(includes, vdd, seeds, code, names, ramp=False):
              ".options method=trap",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for seed in seeds:
-        lines += seed_lines(names, seed)
+        lines += seed_lines(names, seed, matched)
         lines += [f"tran {STEP:.3g} {stop:.5g} 0 {MAX_STEP:.3g}" + (" uic" if ramp else ""),
                   "let refd = v(refp) - v(refn)",
                   "let fbd = v(fbp) - v(fbn)",
@@ -210,7 +225,7 @@ def offset_deck(includes, vdd, seeds, code, names, ramp=False):
     return "\n".join(lines) + "\n", lags
 
 
-def offset_run(includes, folder, vdd, seeds, code=30, ramp=False):
+def offset_run(includes, folder, vdd, seeds, code=30, ramp=False, matched=()):
     """For each seed: the zero-charge detector input offset (feedback less reference) and the pump current.
 
     Returns a list of dict(seed, offset_ps, icp_ua, pin_offset_ps, works) in the order of seeds.
@@ -218,12 +233,12 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False):
     pin_offset_ps at the receiver inputs. A seed whose pump charge does not rise with the feedback lag
     has works False and NaN offsets. A seed whose zero crossing lies beyond FURTHEST, or whose pump gain is
     below WEAKEST, has works False too. ramp starts every run from a supply ramp instead of an operating
-    point. Seeds whose run from the operating point stops are run again from a supply ramp. Raises
-    decks.SimulationError or OffsetError on a failed run.
+    point. Seeds whose run from the operating point stops are run again from a supply ramp. Devices named
+    in matched draw no offset. Raises decks.SimulationError or OffsetError on a failed run.
     """
     seeds = list(seeds)
     names = device_names(includes)
-    text, lags = offset_deck(includes, vdd, seeds, code, names, ramp)
+    text, lags = offset_deck(includes, vdd, seeds, code, names, ramp, matched)
     try:
         decks.run(text, folder, "offset")
         return collect(folder, vdd, seeds, lags)
@@ -234,7 +249,7 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False):
     # Seeds that stopped, again from a supply ramp
     finished = [seed for seed in seeds if complete(folder, seed, lags)]
     stopped = [seed for seed in seeds if seed not in finished]
-    text, ramped = offset_deck(includes, vdd, stopped, code, names, ramp=True)
+    text, ramped = offset_deck(includes, vdd, stopped, code, names, ramp=True, matched=matched)
     decks.run(text, folder, "offset_ramp")
     results = collect(folder, vdd, finished, lags) + collect(folder, vdd, stopped, ramped)
     return sorted(results, key=lambda result: seeds.index(result["seed"]))

@@ -50,15 +50,19 @@ def lock(run, output):
     reference = measure.crossings(time, waves["refd"], 0.0, "rise")
     feedback = measure.crossings(time, waves["fbd"], 0.0, "rise")
     edges, offsets = measure.phase_offsets(reference, feedback)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), dpi=100, sharex=True)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 6), dpi=100, sharex=True)
     top.plot(time * 1e9, waves["dv"] * 1e3, linewidth=0.6)
     top.set_ylabel("dV (mV)")
+    if "cm" not in waves:
+        raise measure.MeasureError(f"{run}/settling.txt holds no common mode")
+    middle.plot(time * 1e9, waves["cm"] * 1e3, linewidth=0.6)
+    middle.set_ylabel("lines' mean - vcm (mV)")
     top.set_title(f"Lock transient, N = 8, corner {Path(run).name}\n(settling run: behavioural oscillator, other blocks schematic)",
                   fontsize=9)
     bottom.plot(edges * 1e9, offsets * 1e12, ".", markersize=2)
     bottom.set_ylabel("detector offset (ps)")
     bottom.set_xlabel("time (ns)")
-    for axes in (top, bottom):
+    for axes in (top, middle, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

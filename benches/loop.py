@@ -3,6 +3,8 @@
 and ten reference cycles of the whole transistor loop, all at N = 8 with that seed's mismatch."""
 
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,14 +12,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import behavioural, decks, measure, mismatch, model, offset, oscillator, trim  # noqa: E402
+from bafra import behavioural, commonmode, decks, measure, mismatch, model, offset, oscillator, trim  # noqa: E402
 from bafra.model import response  # noqa: E402
 
 N = 8
 FREF = 400e6
 TARGET = N * FREF
-SETTLE = 150e-9
-STOP = 400e-9
+SETTLE = 100e-9             # the start transient is within 1 ps of the settled end by then
+STOP = 500e-9               # 400 ns after the step, so the filter zero's tail has settled by the comparison's rule
 STEP_DELAY = 50e-12
 STEP = 5e-12                # steps of 7 ps or more into a receiver edge stop ngspice, even without the ring
 FIRST_FEEDBACK = 1e-9
@@ -29,6 +31,9 @@ LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
 SEEDS = range(1, 21)
+OFFSET_WORKERS = 2          # seed halves, each run with and without the common-mode loop's offsets
+PROGRESS_EVERY = 50e-9
+CM_SPAN = 200e-9            # settled end over which the lines' common-mode drift is read
 PROBE_BANDS = (8, 24)
 OFFSET_CODE = 30
 TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 hold 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
@@ -44,14 +49,23 @@ class Preset:
     tuning: behavioural.Tuning
 
 
+def worker_folders(folder, count):
+    """Folders of their own for oscillator runs made at once, since a run writes fixed file names."""
+    places = [folder / f"worker{index}" for index in range(count)]
+    for place in places:
+        place.mkdir(exist_ok=True)
+    return places
+
+
 def search_band(includes, folder, vdd, log, stand_ins, alters):
     """The band whose frequency at dV = 0 lies nearest the target, found from a straight line through
     two probe bands and a walk to the bands either side of the target."""
     results = {}
+    places = worker_folders(folder, 2)
 
-    def at(band, period=None, trip=None):
+    def at(band, period=None, trip=None, place=places[0]):
         if band not in results:
-            point = oscillator.measure_band(includes, folder, vdd, band, 0.0, N, stand_ins, period=period,
+            point = oscillator.measure_band(includes, place, vdd, band, 0.0, N, stand_ins, period=period,
                                             trip=trip, alters=alters)
             if not point.oscillates:
                 raise decks.SimulationError(f"band {band} does not oscillate at dV = 0")
@@ -59,7 +73,8 @@ def search_band(includes, folder, vdd, log, stand_ins, alters):
             log(f"band {band}: {point.frequency / 1e9:.4f} GHz at dV = 0")
         return results[band]
 
-    low, high = at(PROBE_BANDS[0]), at(PROBE_BANDS[1])
+    with ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda band, place: at(band, place=place), PROBE_BANDS, places)
     slope = (high.frequency - low.frequency) / (PROBE_BANDS[1] - PROBE_BANDS[0])
     if slope <= 0:
         raise decks.SimulationError(f"bands {PROBE_BANDS} do not rise in frequency")
@@ -83,8 +98,13 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
     """Band, tuning, lock voltage and divider phase of this part, measured with its own mismatch."""
     band, middle = search_band(includes, folder, vdd, log, stand_ins, alters)
     period = 1.0 / middle.frequency
-    low, high = (oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, period=period,
-                                         trip=middle.trip, alters=alters) for dv in (-FORCE_DV, FORCE_DV))
+
+    def forced(dv, place):
+        return oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins, period=period,
+                                       trip=middle.trip, alters=alters)
+
+    with ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(forced, (-FORCE_DV, FORCE_DV), worker_folders(folder, 2))
     for point in (low, middle, high):
         if not point.oscillates:
             raise decks.SimulationError(f"band {band} does not oscillate at dV = {point.dv:+.2f} V")
@@ -98,8 +118,8 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
     dv = tuning.voltage(TARGET)
 
     # The divider's first edge from the same start as the transistor run, at the lock voltage
-    locked = oscillator.measure_band(includes, folder, vdd, band, dv, N, stand_ins, period=1 / TARGET,
-                                     trip=middle.trip, alters=alters)
+    locked = oscillator.measure_band(includes, worker_folders(folder, 1)[0], vdd, band, dv, N, stand_ins,
+                                     period=1 / TARGET, trip=middle.trip, alters=alters)
     if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
     log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
@@ -114,7 +134,10 @@ def reference_start(fb_edge, offset):
 
 
 def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step, start, alters, vectors):
+    """The whole loop deck; the lines start at the part's lock voltage about VDD/2, and the operating point
+    sets the common plate vcb where the common-mode amplifier holds them there."""
     vcm, dv = vdd / 2, part.dv
+    pauses, resumes = decks.progress_marks(stop, PROGRESS_EVERY)
     rails = oscillator.rail
     top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(part.band, 5)),
                      codes=" ".join(rails(bit) for bit in oscillator.bits(code, 6)),
@@ -134,12 +157,13 @@ def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step,
              f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
              f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
              ".options method=trap rshunt=1e12",
-             ".control", *alters,
-             f"tran {max_step:.3g} {stop:.4g} 0 {max_step:.3g}",
+             ".control", *alters, *pauses,
+             f"tran {max_step:.3g} {stop:.4g} 0 {max_step:.3g}", *resumes,
              "set wr_singlescale", "set wr_vecnames",
              "let refd = v(xbafra.refp) - v(xbafra.refn)",
              "let fbd = v(xbafra.fbp) - v(xbafra.fbn)",
              "let dv = v(xbafra.vcp) - v(xbafra.vcn)",
+             "let cm = (v(xbafra.vcp) + v(xbafra.vcn))/2 - v(xbafra.vcm)",
              "let supply = -i(vdd)",
              f"wrdata {name}.txt {vectors}",
              f"echo {decks.DONE}", ".endc", ".end"]
@@ -148,7 +172,7 @@ def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step,
 
 # SETTLING RUN
 
-def settling_run(includes, folder, vdd, part, code, offset_guess, alters):
+def settling_run(includes, folder, vdd, part, code, offset_guess, alters, log):
     """The loop with a behavioural oscillator and divider fitted to this part, every other block on transistors."""
     own = [line for line in includes if not line.rstrip().endswith("oscillator.sp")]
     if len(own) != len(includes) - 1:
@@ -163,9 +187,9 @@ def settling_run(includes, folder, vdd, part, code, offset_guess, alters):
     def deck(step):
         return loop_deck("settling", "settling run, behavioural oscillator and divider", [*own, *model], vdd, part,
                          code, reference, STOP, step, start, kept,
-                         "v(ref) refd fbd v(xbafra.xosc.theta) dv v(window) supply")
+                         "v(ref) refd fbd v(xbafra.xosc.theta) dv cm v(xbafra.vcb) v(window) supply")
 
-    decks.run_stepped(deck, folder, "settling", STEP)
+    decks.run_stepped(deck, folder, "settling", STEP, progress=lambda text: log(f"settling run: {text}"))
 
 
 def read_run(folder, name, stop):
@@ -193,6 +217,9 @@ def settling_figures(folder, vdd, log):
         "step_ps": measure.reference_step(source, 1 / FREF, SETTLE, SETTLE + 10 / FREF) * 1e12,
         "frequency_error_ppm": decision["frequency_error_ppm"],
         "slips": decision["slips"],
+        "cm_drift_mv_per_us": commonmode.drift(time, waves["cm"], CM_SPAN) * 1e-3,
+        "cm_error_mv": commonmode.settled(time, waves["cm"], CM_SPAN / 2) * 1e3,
+        "plate_drift_mv_per_us": commonmode.drift(time, waves["v(xbafra.vcb)"], CM_SPAN) * 1e-3,
     }
 
     # A part that does not lock has no settled offset or spur, so those rows stay unmeasured
@@ -240,9 +267,12 @@ def model_comparison(folder, vdd, part, icp, scales, settled, log):
 
 # TRANSISTOR RUN
 
-def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins):
-    """Ten reference cycles of the whole transistor loop, started in lock with the feedback LAG late."""
-    first = reference_start(part.fb_edge, settled + LAG)
+def transistor_run(includes, folder, vdd, part, code, expected, alters, stand_ins, log):
+    """Ten reference cycles of the whole transistor loop, started in lock with the feedback LAG late.
+
+    Lock is taken at the offset run's zero-charge offset, so this run goes beside the settling run.
+    """
+    first = reference_start(part.fb_edge, expected + LAG)
     stop = first + (TRANSISTOR_CYCLES + 0.5) / FREF
     reference = decks.smooth_clock(FREF, vdd, first)
     start = [*oscillator.start(vdd, "xbafra.xosc", stand_ins, outputs=("xbafra.fb", "ckcnt"), trip=part.trip),
@@ -252,7 +282,7 @@ def transistor_run(includes, folder, vdd, part, code, settled, alters, stand_ins
         return loop_deck("transistor", "transistor run, ten reference cycles", includes, vdd, part, code, reference,
                          stop, step, start, alters, "v(ref) refd fbd v(ck0) dv supply")
 
-    decks.run_stepped(deck, folder, "transistor", STEP)
+    decks.run_stepped(deck, folder, "transistor", STEP, progress=lambda text: log(f"transistor run: {text}"))
     return stop
 
 
@@ -272,12 +302,17 @@ def transistor_figures(folder, vdd, stop, settled, log):
     falling = [abs(later) < abs(earlier) for earlier, later in zip(errors[-FALLING - 1:-1], errors[-FALLING:])]
     log(f"transistor run: counts {counts}, errors {[f'{error * 1e12:.1f}' for error in errors]} ps")
 
-    window = (reference[1], reference[-1]) if len(reference) >= 3 else (time[0], time[-1])
-    return {
+    results = {
         "transistor_count_ok": int(len(counts) >= TRANSISTOR_CYCLES - 3 and all(count == N for count in counts)),
         "transistor_correction_ok": int(len(errors) > FALLING and all(falling)),
-        "power_mw": measure.average_power(time, waves["supply"], vdd, *window) * 1e3,
     }
+
+    # Power over whole reference cycles in lock; a run with fewer edges has no power figure
+    if len(reference) >= 3:
+        results["power_mw"] = measure.average_power(time, waves["supply"], vdd, reference[1], reference[-1]) * 1e3
+    else:
+        log(f"transistor run: {len(reference)} reference edges, too few for a power figure")
+    return results
 
 
 def seed_bandwidths(runs, code, gain, scales):
@@ -288,23 +323,54 @@ def seed_bandwidths(runs, code, gain, scales):
     return [unity for unity, _ in results], [margin for _, margin in results]
 
 
+def offset_runs(includes, folder, vdd, log):
+    """The offset run over every seed, and again with the pump's common-mode loop matched, on parallel
+    workers that each take a share of the seeds in a folder of their own."""
+    seeds = list(SEEDS)
+    shares = [seeds[index::OFFSET_WORKERS] for index in range(OFFSET_WORKERS)]
+    matched = offset.common_mode_loop(offset.device_names(includes))
+    jobs = [(kind, index, share) for kind in ("drawn", "matched") for index, share in enumerate(shares)]
+
+    def work(job):
+        kind, index, share = job
+        place = folder / "offset" / f"{kind}{index}"
+        place.mkdir(parents=True, exist_ok=True)
+        runs = offset.offset_run(includes, place, vdd, share, code=OFFSET_CODE,
+                                 matched=matched if kind == "matched" else ())
+        log(f"offset run, {kind} common-mode loop, seeds {share[0]} to {share[-1]}: done")
+        return kind, runs
+
+    found = {"drawn": [], "matched": []}
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        for kind, runs in pool.map(work, jobs):
+            found[kind] += runs
+    return [sorted(found[kind], key=lambda run: run["seed"]) for kind in ("drawn", "matched")]
+
+
 def main():
     parser = decks.bench_arguments(__doc__)
     corner = parser.parse_args().corner
     folder, includes, vdd, stand_ins = decks.bench_setup(parser, "loop")
     notes = open(folder / "loop_notes.txt", "w")
+    begun = time.monotonic()
 
     def log(text):
-        print(text, file=notes, flush=True)
+        line = f"[{(time.monotonic() - begun) / 60:5.1f} min] {text}"
+        print(line, file=notes, flush=True)
+        print(line, file=sys.stderr, flush=True)
 
     # OFFSET RUN
-    (folder / "offset").mkdir(exist_ok=True)
-    runs = offset.offset_run(includes, folder / "offset", vdd, list(SEEDS), code=OFFSET_CODE)
+    runs, matched_runs = offset_runs(includes, folder, vdd, log)
     worst = offset.worst_seed(runs)
-    for run in runs:
-        log(f"seed {run['seed']}: works {run['works']}, offset {run['offset_ps']:+.2f} ps, pump {run['icp_ua']:.3f} uA")
+    costs = []
+    for run, matched in zip(runs, matched_runs):
+        log(f"seed {run['seed']}: works {run['works']}, offset {run['offset_ps']:+.2f} ps "
+            f"({matched['offset_ps']:+.2f} ps with the common-mode loop matched), pump {run['icp_ua']:.3f} uA")
+        if run["works"] and matched["works"]:
+            costs.append(run["offset_ps"] - matched["offset_ps"])
     working = [run for run in runs if run["works"]]
     expected_offset = worst["offset_ps"] * 1e-12 if worst["works"] else 0.0
+    worst_matched = next(run for run in matched_runs if run["seed"] == worst["seed"])
 
     # WORST PART
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
@@ -316,19 +382,30 @@ def main():
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))
     log(f"trim code {code}, {len(loop_alters)} offsets")
 
-    # SETTLING AND TRANSISTOR RUNS
-    settling_run(includes, folder, vdd, part, code, expected_offset, loop_alters)
+    # SETTLING AND TRANSISTOR RUNS, side by side
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, includes, folder, vdd, part, code, expected_offset, loop_alters, log)
+        transistor = pool.submit(transistor_run, includes, folder, vdd, part, code, expected_offset, loop_alters,
+                                 stand_ins, log)
+        settling.result()
+        stop = transistor.result()
     results, settled = settling_figures(folder, vdd, log)
     settled = expected_offset if settled is None else settled
     if results["locked"]:
         icp = worst["icp_ua"] * 1e-6 * code / OFFSET_CODE
         results |= model_comparison(folder, vdd, part, icp, decks.corner_scales(corner), settled, log)
-    stop = transistor_run(includes, folder, vdd, part, code, settled, loop_alters, stand_ins)
     results |= transistor_figures(folder, vdd, stop, settled, log)
 
     results |= {"band": part.band, "pump_code": code, "preset_dv_mv": part.dv * 1e3,
                 "gain_ghz_per_v": part.gain / 1e9, "seed": worst["seed"], "seed_works": int(worst["works"]),
                 "seeds_failing": len(runs) - len(working)}
+
+    # Cost of the common-mode loop's own offsets: the worst part, and the largest move over the seeds
+    if worst["works"] and worst_matched["works"]:
+        results["cm_loop_cost_ps"] = worst["offset_ps"] - worst_matched["offset_ps"]
+        results["offset_worst_matched_ps"] = worst_matched["offset_ps"]
+    if costs:
+        results["cm_loop_cost_max_ps"] = measure.worst(costs)
 
     # Spread over the seeds whose detector and pump work; with fewer than two there is none to print
     if len(working) >= 2:
@@ -339,6 +416,7 @@ def main():
         results |= {"seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
                     "seed_pm_min_deg": min(margins)}
     results["cpu_s"] = decks.cpu_seconds()
+    log(f"done, {results['cpu_s']:.0f} CPU s")
     decks.print_figures(results)
 
 

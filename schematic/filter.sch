@@ -186,3 +186,7 @@ C {lab_pin.sym} 1260 1530 0 1 {name=l106 lab=vss}
 C {capa.sym} 1470 1500 0 0 {name=Cw8 value="\{0.15f*cscale*wscale\}" m=1}
 C {lab_pin.sym} 1470 1470 0 1 {name=l107 lab=forcenb}
 C {lab_pin.sym} 1470 1530 0 1 {name=l108 lab=vss}
+C {capa.sym} 2400 200 0 0 {name=Cplate value="\{0.5p*cscale\}" m=1}
+C {lab_pin.sym} 2400 170 0 1 {name=lplatetop lab=vcb}
+C {lab_pin.sym} 2400 230 0 1 {name=lplatebottom lab=vss}
+T {0.5 pF: the pump's edges couple about 0.6 fC into the lines each cycle, which would move the floating plate 30 mV} 2490 160 0 0 0.2 0.2 {}

@@ -207,3 +207,16 @@ def test_seed_lines_reset_every_device():
     drawn = offset.seed_lines(names, 7)
     assert len(drawn) == 2 and drawn != matched
     assert drawn == offset.seed_lines(names[::-1], 7)[::-1]
+
+
+def test_common_mode_loop_devices():
+    names = ["n.xpump.nip0", "n.xpump.npcr", "n.xpump.nus0", "n.xpump.nrep", "n.xpfd.nip0", "n.xbafra.xpump.npmo"]
+    assert offset.common_mode_loop(names) == ["n.xpump.nip0", "n.xpump.npcr", "n.xbafra.xpump.npmo"]
+
+
+def test_matched_devices_draw_no_offset():
+    names = ["n.xpump.nip", "n.xpump.nus0"]
+    lines = offset.seed_lines(names, 4, matched={"n.xpump.nip"})
+    assert lines[0] == "alter n.xpump.nip delvtrand=0"
+    assert lines[1] != "alter n.xpump.nus0 delvtrand=0"
+    assert offset.seed_lines(names, 4)[0] != lines[0]
