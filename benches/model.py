@@ -41,6 +41,11 @@ ISF_STEPS = 100           # largest step, per ring period
 STAGES = 4
 WIDEST_GAP = 0.15         # cycle share that the kick phases may leave uncovered
 
+# Pump start from a supply ramp, where its operating point is not found
+PUMP_SETTLE = 40e-9       # after the ramp, so the run spans the 60 ns the pump reference takes at ss and -40 C
+PUMP_STEP = 0.1e-9
+PUMP_KEPT = 1e-9          # only the end of the run is written
+
 # Noise runs
 NOISE_PHASES = 16
 WHITE_FROM = 100e6        # Hz, where the device noise is taken as white
@@ -430,29 +435,43 @@ def detector_figures(waves, vdd, lags):
             "up_width": high_time(time, up, start, stop), "held": held}
 
 
-def pump_deck(includes, vdd, held, noise_code, codes):
-    """Pump and bias with the lines held at VDD/2: the noise with UP and DN both set at noise_code, as at
-    lock, then the current of each code with UP held.
+def pump_circuit(includes, vdd, held, noise_code, supply):
+    """Pump and bias with the lines held at VDD/2 and UP and DN both set at noise_code, as at lock.
+    The common-mode amplifier drives vcb, which carries no filter here."""
+    middle = vdd / 2
+    on_p, on_n = held["v(upp)"], held["v(upn)"]
+    return [*includes,
+            f"Vdd vdd 0 {supply}",
+            f"Xpump upp upn dnp dnn vcp vcn vcb {' '.join(f'c{bit}' for bit in range(CODE_BITS))} vcm ibcp vdd 0 pump",
+            "Xbias 0 vcm vbn ibcp ibring vdd 0 bias",
+            f"Vring ibring 0 {middle:.5f}",
+            f"Vupp upp 0 {on_p:.5f}", f"Vupn upn 0 {on_n:.5f}",
+            f"Vdnp dnp 0 {on_p:.5f}", f"Vdnn dnn 0 {on_n:.5f}",
+            *[f"Vc{bit} c{bit} 0 {vdd if level else 0}" for bit, level in enumerate(oscillator.bits(noise_code, CODE_BITS))],
+            f"Vlinep vcp 0 {middle:.5f}", f"Vlinen vcn 0 {middle:.5f}",
+            "Hlinep meterp 0 Vlinep 1", "Hlinen metern 0 Vlinen 1",
+            "Iinject vcn vcp dc 0 ac 1",
+            *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
+              enumerate(["upp", "upn", "dnp", "dnn", "vcm", "vbn", "ibcp", "ibring", "vcb"])]]
+
+
+def pump_deck(includes, vdd, held, noise_code, codes, start=None):
+    """The pump's noise at noise_code, then the current of each code with UP held.
 
     Each code takes an operating point of its own. A sweep of the code stops where three bits change at
     once (27 to 28 at tt), and each operating point costs about a CPU second, so only the codes asked for
-    are run."""
-    middle = vdd / 2
-    on_p, on_n = held["v(upp)"], held["v(upn)"]
-    lines = ["* BAFRA pump current per code and pump noise", *includes,
-             f"Vdd vdd 0 {vdd}",
-             f"Xpump upp upn dnp dnn vcp vcn {' '.join(f'c{bit}' for bit in range(CODE_BITS))} vcm ibcp vdd 0 pump",
-             "Xbias 0 vcm vbn ibcp ibring vdd 0 bias",
-             f"Vring ibring 0 {middle:.5f}",
-             f"Vupp upp 0 {on_p:.5f}", f"Vupn upn 0 {on_n:.5f}",
-             f"Vdnp dnp 0 {on_p:.5f}", f"Vdnn dnn 0 {on_n:.5f}",
-             *[f"Vc{bit} c{bit} 0 {vdd if level else 0}" for bit, level in enumerate(oscillator.bits(noise_code, CODE_BITS))],
-             f"Vlinep vcp 0 {middle:.5f}", f"Vlinen vcn 0 {middle:.5f}",
-             "Hlinep meterp 0 Vlinep 1", "Hlinen metern 0 Vlinen 1",
-             "Iinject vcn vcp dc 0 ac 1",
-             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
-               enumerate(["upp", "upn", "dnp", "dnn", "vcm", "vbn", "ibcp", "ibring"])],
-             *[line.replace(".ic", ".nodeset") for line in oscillator.bias_hint(vdd)],
+    are run. start holds node voltages from the end of a supply ramp, which then replace the bias hint
+    as the nodeset.
+
+    A deck started from a ramp also shunts every node by 1 Tohm. A node left floating behind an open
+    switch (x4 with the code-leg fault, at code 1 and ss) found no operating point from the ramp's
+    nodeset alone. The shunt carries under 1 pA."""
+    if start is None:
+        hints = [line.replace(".ic", ".nodeset") for line in oscillator.bias_hint(vdd)]
+    else:
+        hints = [f".nodeset v({node})={value:.6g}" for node, value in start.items()] + [".options rshunt=1e12"]
+    lines = ["* BAFRA pump current per code and pump noise", *pump_circuit(includes, vdd, held, noise_code, vdd),
+             *hints,
              ".control", "set wr_singlescale", "set wr_vecnames",
 
              # The noise goes first, since ngspice numbers its plots on after the operating points
@@ -464,6 +483,40 @@ def pump_deck(includes, vdd, held, noise_code, codes):
         lines += ["op", f'echo "{code} $&i(vlinep) $&i(vlinen)" >> pump_codes.txt']
     lines += [f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pump_ramp_deck(includes, vdd, held, noise_code):
+    """The pump deck's circuit from a supply ramp, every node voltage written at the end."""
+    stop = oscillator.RAMP + PUMP_SETTLE
+    lines = ["* BAFRA pump started from a supply ramp",
+             *pump_circuit(includes, vdd, held, noise_code, f"PWL(0 0 {oscillator.RAMP:.3g} {vdd})"),
+             ".options method=trap",
+             f".tran {PUMP_STEP:.3g} {stop:.5g} {stop - PUMP_KEPT:.5g} {PUMP_STEP:.3g} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata pump_ramp.txt all",
+             f"echo {decks.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_end(path):
+    """Every node voltage on the last row of a ramp run's wrdata file of all vectors.
+
+    The file holds the time twice, and branch currents and the devices' internal nodes carry a '#',
+    so those columns are left out."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()] if Path(path).exists() else []
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds no rows of node voltages")
+    names, last = rows[0], rows[-1]
+    if len(last) != len(names):
+        raise BenchError(f"{path}: the last row has {len(last)} columns, the header {len(names)}")
+    try:
+        values = [float(word) for word in last]
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from error
+    nodes = {name: value for name, value in zip(names, values) if name != "time" and "#" not in name}
+    if not nodes or not all(math.isfinite(value) for value in nodes.values()):
+        raise BenchError(f"{path} holds no finite node voltages")
+    return nodes
 
 
 def ring_loads(vdd):
@@ -645,11 +698,9 @@ class Oscillator:
         return band
 
     def divider_delay(self, n):
+        """Mean divider delay over the runs at ratio n, or None where none of them showed one."""
         own = [delay for (_, _, ratio), delay in self.delays.items() if ratio == n]
-        every = list(self.delays.values())
-        if not every:
-            raise BenchError("no oscillator run showed an fb edge")
-        return float(np.mean(own or every))
+        return float(np.mean(own)) if own else None
 
 
 def detector_run(includes, folder, vdd, code):
@@ -665,15 +716,46 @@ def detector_run(includes, folder, vdd, code):
     return detector_figures(measure.read_wrdata(folder / "detector.txt"), vdd, lags)
 
 
-def pump_run(includes, folder, vdd, held, noise_code, codes):
-    (folder / "pump_codes.txt").unlink(missing_ok=True)
-    decks.run(pump_deck(includes, vdd, held, noise_code, codes), folder, "pump")
+def operating_point_failure(log):
+    """The first line of a failed run's log that says ngspice found no operating point, or None."""
+    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
+    for line in text.splitlines():
+        if any(phrase in line.lower() for phrase in oscillator.NO_OPERATING_POINT):
+            return line.strip()
+    return None
+
+
+def pump_solve(includes, folder, vdd, held, noise_code, codes, start=None):
+    for name in ("pump_codes.txt", "pump_noise.txt"):
+        (folder / name).unlink(missing_ok=True)
+    decks.run(pump_deck(includes, vdd, held, noise_code, codes, start), folder, "pump")
+    if not (folder / "pump_codes.txt").exists():
+        raise BenchError("the pump run wrote no pump_codes.txt")
     rows = [line.split() for line in (folder / "pump_codes.txt").read_text().splitlines() if line.strip()]
     try:
         rows = [[float(word) for word in row] for row in rows]
     except ValueError as error:
         raise BenchError(f"pump_codes.txt: {error}") from error
     return code_currents(rows, codes), read_spectrum(folder / "pump_noise.txt")
+
+
+def pump_run(includes, folder, vdd, held, noise_code, codes, log):
+    """The pump's currents and noise from its operating point, solved again from the end of a supply ramp
+    where ngspice finds none."""
+    try:
+        return pump_solve(includes, folder, vdd, held, noise_code, codes)
+    except decks.SimulationError:
+        failure = operating_point_failure(folder / "pump.log")
+        if failure is None:
+            raise
+        log(f"pump: no operating point ({failure}), so it is solved again from a supply ramp")
+    decks.run(pump_ramp_deck(includes, vdd, held, noise_code), folder, "pump_ramp")
+    start = ramp_end(folder / "pump_ramp.txt")
+    try:
+        return pump_solve(includes, folder, vdd, held, noise_code, codes, start)
+    except decks.SimulationError as error:
+        reason = operating_point_failure(folder / "pump.log") or str(error)
+        raise decks.SimulationError(f"the pump has no operating point even from a supply ramp ({reason})") from error
 
 
 def isf_run(includes, folder, vdd, band, reference, period, swing, lines, log):
@@ -808,6 +890,10 @@ def main():
     def log(text):
         print(text, file=notes, flush=True)
 
+    def left_out(text):
+        log(text)
+        print(text, file=sys.stderr, flush=True)
+
     figures = {}
 
     # BANDS AND GAINS
@@ -829,7 +915,7 @@ def main():
     codes = {n: trim.code(n, gains[n]) for n in RATIOS}
     detector = detector_run(includes, folder, vdd, codes[JITTER_N])
     currents, (pump_frequency, pump_psd) = pump_run(includes, folder, vdd, detector["held"], codes[JITTER_N],
-                                                    pump_codes(codes.values()))
+                                                    pump_codes(codes.values()), log)
 
     # RING NOISE
     band = picks[JITTER_N]
@@ -842,17 +928,25 @@ def main():
     loop_filter = Filter.nominal(*scales)
     loops = {}
     for n in RATIOS:
-        delay = ring.divider_delay(n) + detector["ref_up"]
-        loops[n] = Loop(currents[codes[n]], gains[n], n, loop_filter, FREF, delay)
-        unity, margin = loops[n].crossover()
         figures |= {f"band_n{n}": picks[n], f"f0_n{n}_ghz": ring.at(picks[n]).frequency / 1e9,
                     f"gain_n{n}_ghz_per_v": gains[n] / 1e9, f"code_n{n}": codes[n],
-                    f"icp_n{n}_ua": currents[codes[n]] * 1e6, f"divider_delay_n{n}_ps": ring.divider_delay(n) * 1e12,
-                    f"bw_n{n}_mhz": unity / 1e6, f"pm_n{n}_deg": margin}
-    bandwidths = [figures[f"bw_n{n}_mhz"] for n in RATIOS]
-    figures |= {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths),
-                "pm_min_deg": min(figures[f"pm_n{n}_deg"] for n in RATIOS),
-                "detector_delay_ps": detector["ref_up"] * 1e12, "fb_dn_delay_ps": detector["fb_down"] * 1e12,
+                    f"icp_n{n}_ua": currents[codes[n]] * 1e6}
+        divider = ring.divider_delay(n)
+        if divider is None:
+            left_out(f"N = {n}: no run at this ratio showed a divider delay, so bw_n{n}_mhz and pm_n{n}_deg "
+                     "are not given")
+            continue
+        loops[n] = Loop(currents[codes[n]], gains[n], n, loop_filter, FREF, divider + detector["ref_up"])
+        unity, margin = loops[n].crossover()
+        figures |= {f"divider_delay_n{n}_ps": divider * 1e12, f"bw_n{n}_mhz": unity / 1e6, f"pm_n{n}_deg": margin}
+    if len(loops) == len(RATIOS):
+        bandwidths = [figures[f"bw_n{n}_mhz"] for n in RATIOS]
+        figures |= {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths),
+                    "pm_min_deg": min(figures[f"pm_n{n}_deg"] for n in RATIOS)}
+    else:
+        left_out("bw_min_mhz, bw_max_mhz and pm_min_deg are not given, since N = "
+                 + ", ".join(str(n) for n in RATIOS if n not in loops) + " has no loop")
+    figures |= {"detector_delay_ps": detector["ref_up"] * 1e12, "fb_dn_delay_ps": detector["fb_down"] * 1e12,
                 "icp_code1_ua": currents[1] * 1e6, "icp_code63_ua": currents[63] * 1e6}
 
     # NOISE ESTIMATE
@@ -864,17 +958,26 @@ def main():
     isf_dc = periodic_mean(isf["phases"], isf["isf"])
     duty = detector["up_width"] * FREF
     pump_average = on_offsets(pump_frequency, pump_psd, offsets) * duty
-    estimate = jitter.estimate(loops[JITTER_N], oscillator_total, pump_average, temperature=temperature,
-                               offset=offsets)
+    estimate = None
+    if JITTER_N in loops:
+        estimate = jitter.estimate(loops[JITTER_N], oscillator_total, pump_average, temperature=temperature,
+                                   offset=offsets)
+    else:
+        left_out(f"jitter_ps and its parts are not given, since N = {JITTER_N} has no loop")
     figures |= ring_figures | {
         "isf_rms": isf_rms, "isf_dc": isf_dc, "node_cap_ff": isf["capacitance"] * 1e15,
         "stage_swing_v": isf["swing"], "qmax_fc": isf["qmax"] * 1e15,
         "ring_l_1mhz_dbc": float(jitter.dbc(oscillator_total[megahertz])),
         "pump_on_a2_per_hz": float(on_offsets(pump_frequency, pump_psd, np.array([1e6]))[0]),
-        "pump_duty": duty, "jitter_ps": estimate.jitter() * 1e12}
+        "pump_duty": duty}
+    if estimate is not None:
+        figures["jitter_ps"] = estimate.jitter() * 1e12
     figures |= {f"ring_l_1mhz_{part}_dbc": float(jitter.dbc(ssb[megahertz])) for part, ssb in parts.items()}
-    figures |= {f"jitter_{source}_ps": estimate.jitter(source) * 1e12 for source in estimate.sources}
-    write_noise(folder / "noise.txt", estimate)
+    if estimate is not None:
+        figures |= {f"jitter_{source}_ps": estimate.jitter(source) * 1e12 for source in estimate.sources}
+        write_noise(folder / "noise.txt", estimate)
+    else:
+        (folder / "noise.txt").unlink(missing_ok=True)
 
     # LOCK TIME
     parameters = lock_parameters(ring.frequencies(), picks, gains, currents)
@@ -885,4 +988,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (decks.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"model bench stopped: {error}")

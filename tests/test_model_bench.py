@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bafra import offset
+from bafra import decks, offset, oscillator
 from bafra.measure import MeasureError
 from bafra.model import jitter
 
@@ -120,6 +120,14 @@ def test_divider_delay_needs_an_fb_edge():
         bench.divider_delay(time, ring, np.zeros_like(time), VDD)
 
 
+def test_a_ratio_without_a_divider_delay_has_none():
+    ring = bench.Oscillator([], None, VDD, None, print)
+    ring.delays = {(12, -0.2, 8): 40e-12, (12, 0.2, 8): 42e-12, (14, 0.2, 9): 50e-12}
+    assert ring.divider_delay(8) == pytest.approx(41e-12)
+    assert ring.divider_delay(9) == pytest.approx(50e-12)
+    assert ring.divider_delay(10) is None
+
+
 def test_edge_delays():
     starts = np.array([1e-9, 3.5e-9])
     assert bench.edge_delays(starts, starts + 20e-12, 100e-12) == pytest.approx([20e-12, 20e-12])
@@ -193,6 +201,87 @@ def test_code_currents_refuse_a_wrong_sign_or_code():
 
 def test_pump_codes_hold_the_trim_and_the_ends():
     assert bench.pump_codes([30, 29, 30]) == [1, 29, 30, 63]
+
+
+HELD = {"v(upp)": 0.70, "v(upn)": 0.39, "v(dnp)": 0.39, "v(dnn)": 0.70}
+PUMP_CODES = [1, 20, 63]
+
+
+class PumpRuns:
+    """Stands in for decks.run: writes each deck's outputs, or a log and a failure for the calls listed."""
+
+    def __init__(self, failures):
+        self.failures, self.calls = failures, []
+
+    def __call__(self, text, folder, name):
+        folder = Path(folder)
+        self.calls.append((name, text))
+        if len(self.calls) - 1 in self.failures:
+            (folder / f"{name}.log").write_text(self.failures[len(self.calls) - 1])
+            raise decks.SimulationError(f"{folder / name}.log: Error")
+        (folder / f"{name}.log").write_text(f"{decks.DONE}\n")
+        if name == "pump_ramp":
+            (folder / "pump_ramp.txt").write_text(" time xpump.md vcb#branch time\n"
+                                                  " 5.9e-08 0.42 1e-06 5.9e-08\n 6.0e-08 0.43 1e-06 6.0e-08\n")
+        else:
+            (folder / "pump_codes.txt").write_text("".join(f"{code} {code * 0.6e-6} {-code * 0.6e-6}\n"
+                                                           for code in PUMP_CODES))
+            (folder / "pump_noise.txt").write_text("frequency inoise_spectrum\n1e3 2e-11\n1e6 1e-12\n")
+
+    def names(self):
+        return [name for name, _ in self.calls]
+
+
+def pump_run(tmp_path, monkeypatch, failures):
+    runs = PumpRuns(failures)
+    monkeypatch.setattr(bench.decks, "run", runs)
+    notes = []
+    currents, _ = bench.pump_run([], tmp_path, VDD, HELD, 20, PUMP_CODES, notes.append)
+    return runs, currents, notes
+
+
+@pytest.mark.parametrize("phrase", oscillator.NO_OPERATING_POINT)
+def test_pump_without_an_operating_point_starts_from_a_ramp(tmp_path, monkeypatch, phrase):
+    log = f"Note: Starting dynamic gmin stepping\nWarning: {phrase.capitalize()}\nError: stopped\n"
+    runs, currents, notes = pump_run(tmp_path, monkeypatch, {0: log})
+    assert runs.names() == ["pump", "pump_ramp", "pump"]
+    assert currents[20] == pytest.approx(12e-6)
+    assert ".nodeset v(xpump.md)=0.43" in runs.calls[2][1]
+    assert "vcb#branch" not in runs.calls[2][1] and "v(time)" not in runs.calls[2][1]
+    assert ".nodeset v(xpump.md)" not in runs.calls[0][1]
+    assert len(notes) == 1 and phrase in notes[0].lower()
+
+
+@pytest.mark.parametrize("log", ["Error: unknown subckt: xpump upp upn\n", "doAnalyses: TRAN:  Timestep too small\n", ""])
+def test_pump_failing_otherwise_is_not_ramped(tmp_path, monkeypatch, log):
+    with pytest.raises(decks.SimulationError):
+        pump_run(tmp_path, monkeypatch, {0: log})
+    assert bench.decks.run.names() == ["pump"]
+
+
+def test_pump_without_an_operating_point_after_the_ramp_stops(tmp_path, monkeypatch):
+    log = "Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+    with pytest.raises(decks.SimulationError, match="even from a supply ramp"):
+        pump_run(tmp_path, monkeypatch, {0: log, 2: log})
+    assert bench.decks.run.names() == ["pump", "pump_ramp", "pump"]
+
+
+def test_pump_solved_at_once_takes_no_ramp(tmp_path, monkeypatch):
+    runs, currents, notes = pump_run(tmp_path, monkeypatch, {})
+    assert runs.names() == ["pump"] and notes == []
+    assert currents[1] == pytest.approx(0.6e-6)
+
+
+def test_ramp_end_keeps_the_last_node_voltages(tmp_path):
+    path = tmp_path / "pump_ramp.txt"
+    path.write_text(" time vcb xpump.md n.xpump.nsw0#di vdd#branch time\n"
+                    " 1e-9 0.10 0.40 0.3 -1e-6 1e-9\n 2e-9 0.14 0.43 0.3 -1e-6 2e-9\n")
+    assert bench.ramp_end(path) == {"vcb": 0.14, "xpump.md": 0.43}
+    path.write_text(" time vcb\n 1e-9 0.10\n 2e-9\n")
+    with pytest.raises(MeasureError):
+        bench.ramp_end(path)
+    with pytest.raises(MeasureError):
+        bench.ramp_end(tmp_path / "missing.txt")
 
 
 # IMPULSE SENSITIVITY
