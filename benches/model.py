@@ -42,8 +42,9 @@ STAGES = 4
 WIDEST_GAP = 0.15         # cycle share that the kick phases may leave uncovered
 
 # Pump start from a supply ramp, where its operating point is not found
-PUMP_SETTLE = 40e-9       # after the ramp, so the run spans the 60 ns the pump reference takes at ss and -40 C
+PUMP_SETTLE = 480e-9      # after the ramp; the bias and pump reference settle within 400 ns at ss and -40 C
 PUMP_STEP = 0.1e-9
+PUMP_MAX_STEP = 1e-9
 PUMP_KEPT = 1e-9          # only the end of the run is written
 
 # Noise runs
@@ -491,7 +492,7 @@ def pump_ramp_deck(includes, vdd, held, noise_code):
     lines = ["* BAFRA pump started from a supply ramp",
              *pump_circuit(includes, vdd, held, noise_code, f"PWL(0 0 {oscillator.RAMP:.3g} {vdd})"),
              ".options method=trap",
-             f".tran {PUMP_STEP:.3g} {stop:.5g} {stop - PUMP_KEPT:.5g} {PUMP_STEP:.3g} uic",
+             f".tran {PUMP_STEP:.3g} {stop:.5g} {stop - PUMP_KEPT:.5g} {PUMP_MAX_STEP:.3g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata pump_ramp.txt all",
              f"echo {decks.DONE}", ".endc", ".end"]
@@ -717,18 +718,27 @@ def detector_run(includes, folder, vdd, code):
 
 
 def operating_point_failure(log):
-    """The first line of a failed run's log that says ngspice found no operating point, or None."""
+    """The last line of a failed run's log that says ngspice found no operating point, or None."""
     text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
-    for line in text.splitlines():
-        if any(phrase in line.lower() for phrase in oscillator.NO_OPERATING_POINT):
-            return line.strip()
-    return None
+    found = [line.strip() for line in text.splitlines()
+             if any(phrase in line.lower() for phrase in oscillator.NO_OPERATING_POINT)]
+    return found[-1] if found else None
 
 
-def pump_solve(includes, folder, vdd, held, noise_code, codes, start=None):
-    for name in ("pump_codes.txt", "pump_noise.txt"):
-        (folder / name).unlink(missing_ok=True)
-    decks.run(pump_deck(includes, vdd, held, noise_code, codes, start), folder, "pump")
+def unsolved(folder):
+    """The codes that pump_codes.txt lists without currents, or the noise run where it lists none."""
+    path = Path(folder) / "pump_codes.txt"
+    rows = [line.split() for line in path.read_text().splitlines()] if path.exists() else []
+    codes = [row[0] for row in rows if len(row) == 1]
+    if not codes:
+        return "the noise run"
+    return ("code " if len(codes) == 1 else "codes ") + ", ".join(codes)
+
+
+def pump_solve(includes, folder, vdd, held, noise_code, codes, start=None, name="pump"):
+    for output in ("pump_codes.txt", "pump_noise.txt"):
+        (folder / output).unlink(missing_ok=True)
+    decks.run(pump_deck(includes, vdd, held, noise_code, codes, start), folder, name)
     if not (folder / "pump_codes.txt").exists():
         raise BenchError("the pump run wrote no pump_codes.txt")
     rows = [line.split() for line in (folder / "pump_codes.txt").read_text().splitlines() if line.strip()]
@@ -748,14 +758,15 @@ def pump_run(includes, folder, vdd, held, noise_code, codes, log):
         failure = operating_point_failure(folder / "pump.log")
         if failure is None:
             raise
-        log(f"pump: no operating point ({failure}), so it is solved again from a supply ramp")
+        log(f"pump: no operating point for {unsolved(folder)} ({failure}), so it is solved again from a supply ramp")
     decks.run(pump_ramp_deck(includes, vdd, held, noise_code), folder, "pump_ramp")
     start = ramp_end(folder / "pump_ramp.txt")
     try:
-        return pump_solve(includes, folder, vdd, held, noise_code, codes, start)
+        return pump_solve(includes, folder, vdd, held, noise_code, codes, start, "pump_ramped")
     except decks.SimulationError as error:
-        reason = operating_point_failure(folder / "pump.log") or str(error)
-        raise decks.SimulationError(f"the pump has no operating point even from a supply ramp ({reason})") from error
+        reason = operating_point_failure(folder / "pump_ramped.log") or str(error)
+        raise decks.SimulationError(f"the pump has no operating point for {unsolved(folder)} even from a supply "
+                                    f"ramp ({reason})") from error
 
 
 def isf_run(includes, folder, vdd, band, reference, period, swing, lines, log):

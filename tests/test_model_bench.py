@@ -218,6 +218,7 @@ class PumpRuns:
         self.calls.append((name, text))
         if len(self.calls) - 1 in self.failures:
             (folder / f"{name}.log").write_text(self.failures[len(self.calls) - 1])
+            (folder / "pump_codes.txt").write_text("1 6e-07 -6e-07\n20\n")
             raise decks.SimulationError(f"{folder / name}.log: Error")
         (folder / f"{name}.log").write_text(f"{decks.DONE}\n")
         if name == "pump_ramp":
@@ -244,12 +245,12 @@ def pump_run(tmp_path, monkeypatch, failures):
 def test_pump_without_an_operating_point_starts_from_a_ramp(tmp_path, monkeypatch, phrase):
     log = f"Note: Starting dynamic gmin stepping\nWarning: {phrase.capitalize()}\nError: stopped\n"
     runs, currents, notes = pump_run(tmp_path, monkeypatch, {0: log})
-    assert runs.names() == ["pump", "pump_ramp", "pump"]
+    assert runs.names() == ["pump", "pump_ramp", "pump_ramped"]
     assert currents[20] == pytest.approx(12e-6)
     assert ".nodeset v(xpump.md)=0.43" in runs.calls[2][1]
     assert "vcb#branch" not in runs.calls[2][1] and "v(time)" not in runs.calls[2][1]
     assert ".nodeset v(xpump.md)" not in runs.calls[0][1]
-    assert len(notes) == 1 and phrase in notes[0].lower()
+    assert len(notes) == 1 and phrase in notes[0].lower() and "for code 20 " in notes[0]
 
 
 @pytest.mark.parametrize("log", ["Error: unknown subckt: xpump upp upn\n", "doAnalyses: TRAN:  Timestep too small\n", ""])
@@ -261,9 +262,15 @@ def test_pump_failing_otherwise_is_not_ramped(tmp_path, monkeypatch, log):
 
 def test_pump_without_an_operating_point_after_the_ramp_stops(tmp_path, monkeypatch):
     log = "Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
-    with pytest.raises(decks.SimulationError, match="even from a supply ramp"):
+    with pytest.raises(decks.SimulationError, match="for code 20 even from a supply ramp .Error: Transient op failed"):
         pump_run(tmp_path, monkeypatch, {0: log, 2: log})
-    assert bench.decks.run.names() == ["pump", "pump_ramp", "pump"]
+    assert bench.decks.run.names() == ["pump", "pump_ramp", "pump_ramped"]
+
+
+def test_unsolved_names_the_codes_or_the_noise_run(tmp_path):
+    assert bench.unsolved(tmp_path) == "the noise run"
+    (tmp_path / "pump_codes.txt").write_text("1 6e-07 -6e-07\n15\n16 1e-10 -1e-10\n63\n")
+    assert bench.unsolved(tmp_path) == "codes 15, 63"
 
 
 def test_pump_solved_at_once_takes_no_ramp(tmp_path, monkeypatch):
