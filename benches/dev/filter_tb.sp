@@ -4,8 +4,11 @@
 .options method=trap
 .include {build}/filter.spice
 
-* SUPPLY
+* SUPPLY AND PLATE
+* The pump's amplifier drives the capacitors' common plate in the loop. Here a source holds it at VDD/2,
+* and the lines' differential settling does not depend on its level.
 Vdd vdd 0 {vdd}
+Vplate vcb 0 {vdd/2}
 
 * CONTROLS
 * preset 0-400 ns, forcep 401-800 ns, forcen 801-1200 ns, preset 1201-1600 ns, then hold
@@ -23,14 +26,17 @@ Cwvcn vcn 0 {0.15f*cscale*wscale}
 
 * FILTER UNDER TEST
 * The lines start from the end of the range, dV = +0.25 V, as after a lock at the top of a band.
-Xfilter vcp vcn preset forcep forcen vdd 0 filter
+* The run starts with uic, so the plate needs an .ic of its own. Without it the plate steps from 0 V
+* at the first time point and kicks both lines up, which the first preset does not remove in 400 ns.
+Xfilter vcp vcn vcb preset forcep forcen vdd 0 filter
 .ic v(vcp)={vdd/2+0.125} v(vcn)={vdd/2-0.125} v(xfilter.zerop)={vdd/2+0.125} v(xfilter.zeron)={vdd/2-0.125}
++ v(vcb)={vdd/2}
 
 * HOLD LEAKAGE
 * Lines held at dV = +0.25 V with every gate off, so the source currents are the leakage
 Vleakp leakp 0 {vdd/2+0.125}
 Vleakn leakn 0 {vdd/2-0.125}
-Xleak leakp leakn 0 0 0 vdd 0 filter
+Xleak leakp leakn vcb 0 0 0 vdd 0 filter
 
 .control
 op
@@ -85,6 +91,11 @@ let dv_forcep = forcep_vcp - forcep_vcn
 let dv_forcen = forcen_vcp - forcen_vcn
 let dv_hold = hold_vcp - hold_vcn
 print dv_preset dv_forcep dv_forcen dv_hold
+let cm_preset = (preset_vcp + preset_vcn)/2
+let cm_forcep = (forcep_vcp + forcep_vcn)/2
+let cm_forcen = (forcen_vcp + forcen_vcn)/2
+let cm_hold = (hold_vcp + hold_vcn)/2
+print cm_preset cm_forcep cm_forcen cm_hold
 echo filter_tb done
 .endc
 .end

@@ -37,17 +37,17 @@ i0 vdd b0 {iref}
 i1 vdd b1 {iref}
 i2 vdd b2 {iref}
 i3 vdd b3 {iref}
-Xidle clo chi clo chi p0 n0 icp0 icp1 icp2 icp3 icp4 icp5 vcm b0 vdd vss pump
-Xup chi clo clo chi p1 n1 icp0 icp1 icp2 icp3 icp4 icp5 vcm b1 vdd vss pump
-Xdn clo chi chi clo p2 n2 icp0 icp1 icp2 icp3 icp4 icp5 vcm b2 vdd vss pump
-Xboth chi clo chi clo p3 n3 icp0 icp1 icp2 icp3 icp4 icp5 vcm b3 vdd vss pump
+Xidle clo chi clo chi p0 n0 cbidle icp0 icp1 icp2 icp3 icp4 icp5 vcm b0 vdd vss pump
+Xup chi clo clo chi p1 n1 cbup icp0 icp1 icp2 icp3 icp4 icp5 vcm b1 vdd vss pump
+Xdn clo chi chi clo p2 n2 cbdn icp0 icp1 icp2 icp3 icp4 icp5 vcm b2 vdd vss pump
+Xboth chi clo chi clo p3 n3 cbboth icp0 icp1 icp2 icp3 icp4 icp5 vcm b3 vdd vss pump
 
 * DC: IDLE DIFFERENTIAL LEAKAGE, COMMON MODE LEFT TO THE CMFB
 vdv lkp lkn 0
 i4 vdd b4 {iref}
-Xleak clo chi clo chi lkp lkn icp0 icp1 icp2 icp3 icp4 icp5 vcm b4 vdd vss pump
-clkp lkp 0 {0.26p*cscale}
-clkn lkn 0 {0.26p*cscale}
+Xleak clo chi clo chi lkp lkn cbleak icp0 icp1 icp2 icp3 icp4 icp5 vcm b4 vdd vss pump
+clkp lkp cbleak {0.26p*cscale}
+clkn lkn cbleak {0.26p*cscale}
 
 * TRANSIENT STIMULUS
 * Widths are at half swing with 20 ps edges: up 50 ps at 2n, down 50 ps at 7n,
@@ -81,45 +81,54 @@ vlkn lkun 0 pwl(0 {hi} 1n {hi} 1.02n {lo} 1.05n {lo} 1.07n {hi}
 + 38.5n {hi} 38.52n {lo} 38.55n {lo} 38.57n {hi})
 
 * TRANSIENT: FILTER-LOADED COPIES AT dV = 0, +0.2 V, -0.2 V
-.subckt load_half line cap
-r1 line cap {12k*rscale}
-c1 cap 0 {6.5p*cscale}
-c2 line 0 {0.26p*cscale}
+* Each filter half sits on its copy's common plate, which that copy's amplifier drives, and each
+* plate has the filter's 0.5 pF to ground.
+.subckt load_half line zero plate
+r1 line zero {12k*rscale}
+c1 zero plate {6.5p*cscale}
+c2 line plate {0.26p*cscale}
 .ends
 i5 vdd b5 {iref}
 i6 vdd b6 {iref}
 i7 vdd b7 {iref}
-X0 upp upn dnp dnn t0p t0n icp0 icp1 icp2 icp3 icp4 icp5 vcm b5 vdd vss pump
-X1 upp upn dnp dnn t1p t1n icp0 icp1 icp2 icp3 icp4 icp5 vcm b6 vdd vss pump
-X2 upp upn dnp dnn t2p t2n icp0 icp1 icp2 icp3 icp4 icp5 vcm b7 vdd vss pump
+X0 upp upn dnp dnn t0p t0n cb0 icp0 icp1 icp2 icp3 icp4 icp5 vcm b5 vdd vss pump
+X1 upp upn dnp dnn t1p t1n cb1 icp0 icp1 icp2 icp3 icp4 icp5 vcm b6 vdd vss pump
+X2 upp upn dnp dnn t2p t2n cb2 icp0 icp1 icp2 icp3 icp4 icp5 vcm b7 vdd vss pump
 vs0p t0p f0p 0
 vs0n t0n f0n 0
 vs1p t1p f1p 0
 vs1n t1n f1n 0
 vs2p t2p f2p 0
 vs2n t2n f2n 0
-Xf0p f0p k0p load_half
-Xf0n f0n k0n load_half
-Xf1p f1p k1p load_half
-Xf1n f1n k1n load_half
-Xf2p f2p k2p load_half
-Xf2n f2n k2n load_half
+Xf0p f0p k0p cb0 load_half
+Xf0n f0n k0n cb0 load_half
+Xf1p f1p k1p cb1 load_half
+Xf1n f1n k1n cb1 load_half
+Xf2p f2p k2p cb2 load_half
+Xf2n f2n k2n cb2 load_half
+cplate0 cb0 0 {0.5p*cscale}
+cplate1 cb1 0 {0.5p*cscale}
+cplate2 cb2 0 {0.5p*cscale}
 .ic v(f1p)={mid+0.1} v(k1p)={mid+0.1} v(f1n)={mid-0.1} v(k1n)={mid-0.1}
 .ic v(f2p)={mid-0.1} v(k2p)={mid-0.1} v(f2n)={mid+0.1} v(k2n)={mid+0.1}
 
 * TRANSIENT: COMMON-MODE STEP AND LOCK-LIKE POWER
 i8 vddi b8 {iref}
 i9 vddl b9 {iref}
-* The common mode is corrected only while the sinks switch, so this copy gets a 50 ps overlap every 2.5 ns.
+* The amplifier moves the plate to hold the lines' mean at once, and the sinks bring the plate back
+* to mdx only while they switch, so this copy gets a 50 ps overlap every 2.5 ns. The plate starts
+* with the lines, so the capacitors start uncharged.
 vcm3p cm3p 0 pulse({lo} {hi} 1n 20p 20p 30p 2.5n)
 vcm3n cm3n 0 pulse({hi} {lo} 1n 20p 20p 30p 2.5n)
-X3 cm3p cm3n cm3p cm3n f3p f3n icp0 icp1 icp2 icp3 icp4 icp5 vcm b8 vddi vss pump
-Xf3p f3p k3p load_half
-Xf3n f3n k3n load_half
-.ic v(f3p)={mid-0.05} v(k3p)={mid-0.05} v(f3n)={mid-0.05} v(k3n)={mid-0.05}
-X4 lkup lkun lkup lkun f4p f4n icp0 icp1 icp2 icp3 icp4 icp5 vcm b9 vddl vss pump
-Xf4p f4p k4p load_half
-Xf4n f4n k4n load_half
+X3 cm3p cm3n cm3p cm3n f3p f3n cb3 icp0 icp1 icp2 icp3 icp4 icp5 vcm b8 vddi vss pump
+Xf3p f3p k3p cb3 load_half
+Xf3n f3n k3n cb3 load_half
+cplate3 cb3 0 {0.5p*cscale}
+.ic v(f3p)={mid-0.05} v(k3p)={mid-0.05} v(f3n)={mid-0.05} v(k3n)={mid-0.05} v(cb3)={mid-0.05}
+X4 lkup lkun lkup lkun f4p f4n cb4 icp0 icp1 icp2 icp3 icp4 icp5 vcm b9 vddl vss pump
+Xf4p f4p k4p cb4 load_half
+Xf4n f4n k4n cb4 load_half
+cplate4 cb4 0 {0.5p*cscale}
 
 .control
 set noaskquit
@@ -281,7 +290,12 @@ meas tran cmend find cm3 at=300n
 meas tran iidle avg i(vddi) from=200n to=300n
 let pidle = -1e6*iidle*$supply
 let cmendmv = 1e3*cmend
-echo "CM settling from -50 mV: 5 mV at $&t5mv s, 1 mV at $&t1mv s, error at 300 ns $&cmendmv mV"
+echo "CM step of -50 mV: crosses -5 mV at $&t5mv s and -1 mV at $&t1mv s, error at 300 ns $&cmendmv mV"
+let plate3 = 1e3*(v(cb3) - v(x3.mdx))
+meas tran platestart find plate3 at=1n
+meas tran plate100 find plate3 at=100n
+meas tran plateend find plate3 at=300n
+echo "CM plate vcb less mdx (mV): $&platestart at 1 ns, $&plate100 at 100 ns, $&plateend at 300 ns"
 echo "POWER idle, code 30 (uW): $&pidle"
 .endc
 .end
