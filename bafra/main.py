@@ -24,6 +24,7 @@ def follow(notes, shown):
 
 def main():
     notes = RUN / "loop_notes.txt"
+    notes.unlink(missing_ok=True)
     print("loop bench at tt through signoff: the offset run, the worst part's preset, then the settling and "
           "transistor runs side by side", flush=True)
     process = subprocess.Popen(["signoff", "sim", CONFIG, "loop", "--corner", "tt"], stdout=subprocess.PIPE,

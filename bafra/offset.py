@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bafra import decks, measure, mismatch
+from bafra import commonmode, decks, measure, mismatch
 from bafra.oscillator import bias_hint, bits, rail
 
 FREF = 400e6
@@ -31,7 +31,7 @@ WIRED = ["hold", "ref", "fb", "refp", "refn", "fbp", "fbn", "upp", "upn", "dnp",
 
 
 # The pump's common-mode loop, by device name: the amplifier's input units and mirror, and the charge loop
-COMMON_MODE_DEVICES = re.compile(r"^(n(ip|in|rp|rn)\d+|npmd|npmo|npcd|npco|npct[01]|npcm|npcr)$")
+COMMON_MODE_DEVICES = re.compile(r"^(n(ip|in|rp|rn|pmd|pmo)\d+|npcd|npco|npct[01]|npcm|npcr)$")
 
 
 class OffsetError(measure.MeasureError):
@@ -67,7 +67,7 @@ LOAD_HALF = [".subckt load_half line plate",
              ".ends load_half"]
 
 
-def bench_lines(includes, vdd, code, lags, stop, ramp=False):
+def bench_lines(includes, vdd, code, lags, stop, ramp=False, plate=None):
     """Receivers, detector, pump and bias, clocks through 200 ohm, and the pump lines tied together.
 
     The tie holds the differential line voltage at zero and carries half the differential pump current,
@@ -90,19 +90,25 @@ def bench_lines(includes, vdd, code, lags, stop, ramp=False):
             f"Vring ibring 0 {vdd / 2}",
             "Cwindow window 0 {1f*cscale}",
             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(WIRED)],
-            *start_lines(vdd, ramp)]
+            *start_lines(vdd, ramp, plate)]
 
 
-def start_lines(vdd, ramp):
+def start_lines(vdd, ramp, plate=None):
     """Initial voltages: the lines at VDD/2, where the common-mode amplifier holds them.
 
-    From an operating point the amplifier sets the capacitors' common plate. A run that ramps the supply
-    from 0 V starts the plate and vcm at VDD/2 too, so the capacitors start uncharged, and one that does
-    not hints the bias core.
+    A run from an operating point starts the capacitors' common plate at plate, the amplifier's balance
+    level, and hints the bias core. Left to the operating point, the plate would sit at a rail, since the
+    amplifier's gain turns the lines' few millivolts from its balance into a full swing while .ic holds
+    them. A run that ramps the supply from 0 V starts the plate and vcm at VDD/2 with the lines, so the
+    capacitors start uncharged.
     """
     middle = f"{vdd / 2:.4f}"
     lines = f".ic v(vcp)={middle} v(vcn)={middle} v(xloadp.zero)={middle} v(xloadn.zero)={middle}"
-    return [lines + f" v(vcm)={middle} v(vcb)={middle}"] if ramp else [lines, *bias_hint(vdd)]
+    if ramp:
+        return [lines + f" v(vcm)={middle} v(vcb)={middle}"]
+    if plate is None:
+        raise ValueError("a run from an operating point needs the common plate's start")
+    return [lines + f" v(vcb)={plate:.5f}", *bias_hint(vdd)]
 
 
 def device_names(includes):
@@ -207,11 +213,11 @@ def schedule(ramp=False):
     return [0.0] * (RAMP_CYCLES if ramp else SETTLE_CYCLES) + list(STEPS)
 
 
-def offset_deck(includes, vdd, seeds, code, names, ramp=False, matched=()):
+def offset_deck(includes, vdd, seeds, code, names, ramp=False, matched=(), plate=None):
     lags = schedule(ramp)
     stop = len(lags) * PERIOD + PERIOD / 8
     lines = ["* BAFRA offset run: receivers, detector, pump and bias with seeded mismatch",
-             *bench_lines(includes, vdd, code, lags, stop, ramp),
+             *bench_lines(includes, vdd, code, lags, stop, ramp, plate),
              ".options method=trap",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for seed in seeds:
@@ -238,7 +244,8 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False, matched=()):
     """
     seeds = list(seeds)
     names = device_names(includes)
-    text, lags = offset_deck(includes, vdd, seeds, code, names, ramp, matched)
+    plate = None if ramp else commonmode.balance_level(includes, folder, vdd, 0.0)
+    text, lags = offset_deck(includes, vdd, seeds, code, names, ramp, matched, plate)
     try:
         decks.run(text, folder, "offset")
         return collect(folder, vdd, seeds, lags)

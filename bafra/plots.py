@@ -27,13 +27,15 @@ def tuning(runs, output):
     figure, panels = plt.subplots(1, len(runs), figsize=(3.6 * len(runs), 3.8), dpi=100, sharey=True, squeeze=False)
     for run, axes in zip(runs, panels[0]):
         figures = printed_figures(run)
-        bands = sorted({int(name[1:3]) for name in figures if re.fullmatch(r"b\d\d_low_ghz", name)})
+        bands = sorted({int(name[1:3]) for name in figures if re.fullmatch(r"b\d\d_oscillates", name)})
         if not bands:
             raise measure.MeasureError(f"no band figures in {run}/command.log")
+        # A band that stops at either end has no line
         for band in bands:
-            low, high = figures[f"b{band:02d}_low_ghz"], figures[f"b{band:02d}_high_ghz"]
-            style = "-" if figures.get(f"b{band:02d}_oscillates") == 1 else ":"
-            axes.plot([-0.25, 0.25], [low, high], style, color=plt.cm.viridis(band / 31), linewidth=1)
+            low, high = figures.get(f"b{band:02d}_low_ghz"), figures.get(f"b{band:02d}_high_ghz")
+            if low is None or high is None:
+                continue
+            axes.plot([-0.25, 0.25], [low, high], "-", color=plt.cm.viridis(band / 31), linewidth=1)
         axes.axhspan(2.4, 4.0, color="0.9", zorder=0)
         axes.set_xlabel("differential control dV (V)")
         axes.set_title(f"corner {Path(run).name} (schematic)", fontsize=9)

@@ -47,6 +47,7 @@ class Preset:
     fb_edge: float
     trip: float
     tuning: behavioural.Tuning
+    lines: tuple
 
 
 def worker_folders(folder, count):
@@ -94,7 +95,7 @@ def search_band(includes, folder, vdd, log, stand_ins, alters):
     return band, results[band]
 
 
-def preset(includes, folder, vdd, log, stand_ins, alters):
+def preset(includes, folder, vdd, log, stand_ins, alters, seed):
     """Band, tuning, lock voltage and divider phase of this part, measured with its own mismatch."""
     band, middle = search_band(includes, folder, vdd, log, stand_ins, alters)
     period = 1.0 / middle.frequency
@@ -122,9 +123,15 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
                                      period=1 / TARGET, trip=middle.trip, alters=alters)
     if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
+    # Lines and plate where this part's pump and filter settle at the lock voltage
+    cells = mismatch.subcircuits(mismatch.netlist_files(includes))
+    names = mismatch.transistors(cells, ["Xpump pump", "Xbias bias"])
+    lines = commonmode.lock_start(includes, worker_folders(folder, 1)[0], vdd, dv,
+                                  mismatch.alter_lines(mismatch.offsets(names, seed)))
     log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
-        f"{locked.feedback[0] * 1e12:.1f} ps, f(dV) coefficients {tuning.coefficients}")
-    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning)
+        f"{locked.feedback[0] * 1e12:.1f} ps, lines {lines[0]:.4f} and {lines[1]:.4f} V, plate {lines[4]:.4f} V, "
+        f"f(dV) coefficients {tuning.coefficients}")
+    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, lines)
 
 
 def reference_start(fb_edge, offset):
@@ -134,10 +141,10 @@ def reference_start(fb_edge, offset):
 
 
 def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step, start, alters, vectors):
-    """The whole loop deck; the lines start at the part's lock voltage about VDD/2, and the operating point
-    sets the common plate vcb where the common-mode amplifier holds them there."""
-    vcm, dv = vdd / 2, part.dv
+    """The whole loop deck; the lines, filter zeros and common plate start where this part's pump and
+    filter settle at its lock voltage."""
     pauses, resumes = decks.progress_marks(stop, PROGRESS_EVERY)
+    line_p, line_n, zero_p, zero_n, plate = part.lines
     rails = oscillator.rail
     top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(part.band, 5)),
                      codes=" ".join(rails(bit) for bit in oscillator.bits(code, 6)),
@@ -154,8 +161,9 @@ def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step,
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
                enumerate(["ref", "ck0", "ck90", "ck180", "ck270", "ckcnt", "window"])],
              *start,
-             f".ic v(xbafra.vcp)={vcm + dv / 2:.5f} v(xbafra.vcn)={vcm - dv / 2:.5f}",
-             f".ic v(xbafra.xfilter.zerop)={vcm + dv / 2:.5f} v(xbafra.xfilter.zeron)={vcm - dv / 2:.5f}",
+             f".ic v(xbafra.vcp)={line_p:.5f} v(xbafra.vcn)={line_n:.5f}",
+             f".ic v(xbafra.xfilter.zerop)={zero_p:.5f} v(xbafra.xfilter.zeron)={zero_n:.5f}",
+             f".ic v(xbafra.vcb)={plate:.5f}",
              ".options method=trap rshunt=1e12",
              ".control", *alters, *pauses,
              f"tran {max_step:.3g} {stop:.4g} 0 {max_step:.3g}", *resumes,
@@ -376,7 +384,7 @@ def main():
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
     oscillator_names = mismatch.transistors(cells, ["Xosc oscillator", "Xbias bias"])
     alters = mismatch.alter_lines(mismatch.offsets(oscillator_names, worst["seed"]))
-    part = preset(includes, folder, vdd, log, stand_ins, alters)
+    part = preset(includes, folder, vdd, log, stand_ins, alters, worst["seed"])
     code = trim.code(N, part.gain)
     loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))

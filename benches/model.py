@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import decks, measure, offset, oscillator, trim  # noqa: E402
+from bafra import commonmode, decks, measure, offset, oscillator, trim  # noqa: E402
 from bafra.model import Filter, Loop, jitter  # noqa: E402
 
 FREF = 400e6
@@ -399,11 +399,11 @@ def rails(value, width):
     return " ".join(oscillator.rail(bit) for bit in oscillator.bits(value, width))
 
 
-def detector_deck(includes, vdd, code, ramp):
+def detector_deck(includes, vdd, code, ramp, plate=None):
     lags = [0.0] * (RAMP_SETTLE_CYCLES if ramp else SETTLE_CYCLES) + [None] * HELD_CYCLES
     stop = len(lags) * offset.PERIOD
     lines = ["* BAFRA detector delay and held UP levels",
-             *offset.bench_lines(includes, vdd, code, lags, stop, ramp),
+             *offset.bench_lines(includes, vdd, code, lags, stop, ramp, plate),
              ".options method=trap",
              f".tran {offset.STEP:.3g} {stop:.5g} 0 {offset.MAX_STEP:.3g}" + (" uic" if ramp else ""),
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -706,8 +706,9 @@ class Oscillator:
 
 def detector_run(includes, folder, vdd, code):
     """The detector run from an operating point, or from a supply ramp where none is found."""
+    plate = commonmode.balance_level(includes, folder, vdd, 0.0)
     for ramp in (False, True):
-        text, lags = detector_deck(includes, vdd, code, ramp)
+        text, lags = detector_deck(includes, vdd, code, ramp, plate)
         try:
             decks.run(text, folder, "detector")
             break

@@ -240,8 +240,10 @@ def main():
         figures["ring_current_ua"] = reference.ring_current * 1e6
         figures["vbn_v"] = reference.vbn
     for band in range(oscillator.BANDS):
-        figures[f"b{band:02d}_low_ghz"] = low[band].frequency / 1e9
-        figures[f"b{band:02d}_high_ghz"] = high[band].frequency / 1e9
+        if low[band].oscillates:
+            figures[f"b{band:02d}_low_ghz"] = low[band].frequency / 1e9
+        if high[band].oscillates:
+            figures[f"b{band:02d}_high_ghz"] = high[band].frequency / 1e9
         figures[f"b{band:02d}_oscillates"] = int(working[band])
         if working[band]:
             centre = (low[band].frequency + high[band].frequency) / 2

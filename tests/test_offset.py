@@ -210,8 +210,8 @@ def test_seed_lines_reset_every_device():
 
 
 def test_common_mode_loop_devices():
-    names = ["n.xpump.nip0", "n.xpump.npcr", "n.xpump.nus0", "n.xpump.nrep", "n.xpfd.nip0", "n.xbafra.xpump.npmo"]
-    assert offset.common_mode_loop(names) == ["n.xpump.nip0", "n.xpump.npcr", "n.xbafra.xpump.npmo"]
+    names = ["n.xpump.nip0", "n.xpump.npcr", "n.xpump.nus0", "n.xpump.nrep", "n.xpfd.nip0", "n.xbafra.xpump.npmo7"]
+    assert offset.common_mode_loop(names) == ["n.xpump.nip0", "n.xpump.npcr", "n.xbafra.xpump.npmo7"]
 
 
 def test_matched_devices_draw_no_offset():
@@ -220,3 +220,16 @@ def test_matched_devices_draw_no_offset():
     assert lines[0] == "alter n.xpump.nip delvtrand=0"
     assert lines[1] != "alter n.xpump.nus0 delvtrand=0"
     assert offset.seed_lines(names, 4)[0] != lines[0]
+
+
+def test_start_lines_put_the_plate_at_its_balance():
+    ramped = offset.start_lines(0.7, True)
+    assert ramped == [".ic v(vcp)=0.3500 v(vcn)=0.3500 v(xloadp.zero)=0.3500 v(xloadn.zero)=0.3500 "
+                      "v(vcm)=0.3500 v(vcb)=0.3500"]
+    held = offset.start_lines(0.7, False, plate=0.386)
+    assert held[0].endswith(" v(vcb)=0.38600")
+
+
+def test_start_lines_from_an_operating_point_need_the_plate():
+    with pytest.raises(ValueError):
+        offset.start_lines(0.7, False)

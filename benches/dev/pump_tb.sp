@@ -285,12 +285,13 @@ echo "POWER lock-like, code 30 (uW): $&plock"
 tran 0.1n 300n 0 0.5n
 let cm3 = (v(f3p) + v(f3n))/2 - v(vcm)
 meas tran t5mv when cm3=-5m cross=1
-meas tran t1mv when cm3=-1m cross=1
+meas tran cm100 find cm3 at=100n
 meas tran cmend find cm3 at=300n
 meas tran iidle avg i(vddi) from=200n to=300n
 let pidle = -1e6*iidle*$supply
 let cmendmv = 1e3*cmend
-echo "CM step of -50 mV: crosses -5 mV at $&t5mv s and -1 mV at $&t1mv s, error at 300 ns $&cmendmv mV"
+let cm100mv = 1e3*cm100
+echo "CM step of -50 mV: crosses -5 mV at $&t5mv s, error at 100 ns $&cm100mv mV and at 300 ns $&cmendmv mV"
 let plate3 = 1e3*(v(cb3) - v(x3.mdx))
 meas tran platestart find plate3 at=1n
 meas tran plate100 find plate3 at=100n

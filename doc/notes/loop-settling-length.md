@@ -1,0 +1,7 @@
+# Loop: the settling run stopped before it had settled
+
+The settling run stepped the reference by 50 ps at 150 ns and stopped at 400 ns. The filter zero's tail (24 kΩ and 3.25 pF, 78 ns) still moved the detector offset by 1 to 2 ps over the last 40 cycles, so the bench read its figures against an end that had not settled. Taken to 800 ns, the same tt deck settled at 7.47 ps. Against that end the pre-step residue was -0.47 ps where the bench read 2.33 ps, the static phase error 7.47 ps where it read 9.34, and model_error_pct 6.8% where the comparison found no settled mean and printed nothing. The pending reasons had blamed the start transient, which was within 1 ps well before the step.
+
+The step now comes at 100 ns, where the start transient is within 1 ps of the settled end, and the run goes on to 500 ns, 400 ns after it. The comparison's own rule (the last fifth of the trace within 5% of its largest excursion and flat) then holds, and the static phase error, spur and pre-step residue are read over a settled end.
+
+The longer run costs about a quarter more CPU time. The bench pays for it in wall time instead: the offset run's 20 seeds are shared between two workers, and run again with the common-mode loop matched on two more, the preset's probe bands and forced points run two at a time, and the transistor run starts from the offset run's zero-charge offset, so it runs beside the settling run instead of after it. The loop bench logs each step with its elapsed time, and the settling run's log marks every 50 ns of simulated time, which `make main` shows as it runs.
