@@ -78,10 +78,11 @@ LOCK_START = 200e-9   # the amplifier settles within 150 ns at ss
 
 
 def lock_start(includes, folder, vdd, dv, alters):
-    """Line, filter-zero and plate voltages where one part's pump and filter settle in lock-like pulsing.
+    """The lines' mean and the plate voltage where one part's pump and filter settle in lock-like pulsing.
 
     The part's offsets move the lines' mean by the amplifier's own offset, so a loop deck that starts
-    them at vcm would spend its first 150 ns getting there.
+    them at vcm would spend its first 150 ns getting there. The part's static offset also moves dV in
+    this run, which the loop's phase offset cancels, so only the mean is taken.
     """
     plate = balance_level(includes, folder, vdd, dv)
     decks.run(deck(includes, vdd, dv, 0.0, LOCK_START, plate, name="lockstart", alters=alters), folder, "lockstart")
@@ -90,8 +91,8 @@ def lock_start(includes, folder, vdd, dv, alters):
     if time[-1] < LOCK_START * 0.999:
         raise decks.SimulationError(f"the lock-start run ended at {time[-1] * 1e9:.1f} ns")
     last = time >= time[-1] - PERIOD
-    names = ("v(vcp)", "v(vcn)", "v(xfilter.zerop)", "v(xfilter.zeron)", "v(vcb)")
-    return tuple(float(np.mean(waves[name][last])) for name in names)
+    mean = (waves["v(vcp)"][last] + waves["v(vcn)"][last]) / 2
+    return float(np.mean(mean)), float(np.mean(waves["v(vcb)"][last]))
 
 
 # MEASUREMENTS

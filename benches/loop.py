@@ -47,7 +47,7 @@ class Preset:
     fb_edge: float
     trip: float
     tuning: behavioural.Tuning
-    lines: tuple
+    common_mode: tuple          # the lines' settled mean and the common plate, in V
 
 
 def worker_folders(folder, count):
@@ -123,15 +123,15 @@ def preset(includes, folder, vdd, log, stand_ins, alters, seed):
                                      period=1 / TARGET, trip=middle.trip, alters=alters)
     if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
-    # Lines and plate where this part's pump and filter settle at the lock voltage
+    # The lines' mean and the plate where this part's pump and filter settle at the lock voltage
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
     names = mismatch.transistors(cells, ["Xpump pump", "Xbias bias"])
-    lines = commonmode.lock_start(includes, worker_folders(folder, 1)[0], vdd, dv,
-                                  mismatch.alter_lines(mismatch.offsets(names, seed)))
+    common_mode = commonmode.lock_start(includes, worker_folders(folder, 1)[0], vdd, dv,
+                                        mismatch.alter_lines(mismatch.offsets(names, seed)))
     log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
-        f"{locked.feedback[0] * 1e12:.1f} ps, lines {lines[0]:.4f} and {lines[1]:.4f} V, plate {lines[4]:.4f} V, "
+        f"{locked.feedback[0] * 1e12:.1f} ps, lines' mean {common_mode[0]:.4f} V, plate {common_mode[1]:.4f} V, "
         f"f(dV) coefficients {tuning.coefficients}")
-    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, lines)
+    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, common_mode)
 
 
 def reference_start(fb_edge, offset):
@@ -141,10 +141,11 @@ def reference_start(fb_edge, offset):
 
 
 def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step, start, alters, vectors):
-    """The whole loop deck; the lines, filter zeros and common plate start where this part's pump and
-    filter settle at its lock voltage."""
+    """The whole loop deck; the lines start at the part's lock voltage about the mean where its pump and
+    filter settle, and the common plate where it settles with them."""
     pauses, resumes = decks.progress_marks(stop, PROGRESS_EVERY)
-    line_p, line_n, zero_p, zero_n, plate = part.lines
+    mean, plate = part.common_mode
+    line_p, line_n = mean + part.dv / 2, mean - part.dv / 2
     rails = oscillator.rail
     top = TOP.format(bands=" ".join(rails(bit) for bit in oscillator.bits(part.band, 5)),
                      codes=" ".join(rails(bit) for bit in oscillator.bits(code, 6)),
@@ -162,7 +163,7 @@ def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step,
                enumerate(["ref", "ck0", "ck90", "ck180", "ck270", "ckcnt", "window"])],
              *start,
              f".ic v(xbafra.vcp)={line_p:.5f} v(xbafra.vcn)={line_n:.5f}",
-             f".ic v(xbafra.xfilter.zerop)={zero_p:.5f} v(xbafra.xfilter.zeron)={zero_n:.5f}",
+             f".ic v(xbafra.xfilter.zerop)={line_p:.5f} v(xbafra.xfilter.zeron)={line_n:.5f}",
              f".ic v(xbafra.vcb)={plate:.5f}",
              ".options method=trap rshunt=1e12",
              ".control", *alters, *pauses,

@@ -15,7 +15,7 @@ PERIOD = 1 / loop.FREF
 SETTLED = 8e-12
 ICP = 15e-6
 TUNING = behavioural.Tuning((3.2e9, 2.0e9, 0.0))
-PART = loop.Preset(12, 0.0, 2.0e9, 0.3e-9, 0.0, TUNING, (0.35, 0.35, 0.35, 0.35, 0.4))
+PART = loop.Preset(12, 0.0, 2.0e9, 0.3e-9, 0.0, TUNING, (0.35, 0.4))
 REFERENCE = np.arange(PERIOD / 4, loop.STOP - PERIOD, PERIOD)
 EDGES = int(np.count_nonzero(REFERENCE > loop.SETTLE))
 
