@@ -25,7 +25,7 @@ def pulse(low, high):
     return f"PULSE({low:.4g} {high:.4g} {FIRST_PULSE:.3g} {EDGE:.3g} {EDGE:.3g} {OVERLAP:.3g} {PERIOD:.4g})"
 
 
-def deck(includes, vdd, dv, shift, stop, plate=None, name="commonmode", alters=()):
+def deck(includes, vdd, dv, shift, stop, plate=None, name="commonmode"):
     """Pump, filter and bias with UP and DN pulsing together every reference cycle, as in lock.
 
     The lines start at vcm + shift, dv apart. plate starts the capacitors' common plate there; without it
@@ -56,7 +56,7 @@ def deck(includes, vdd, dv, shift, stop, plate=None, name="commonmode", alters=(
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(nodes)],
              start, *bias_hint(vdd),
              ".options method=trap",
-             ".control", "set wr_singlescale", "set wr_vecnames", *alters, *analysis,
+             ".control", "set wr_singlescale", "set wr_vecnames", *analysis,
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -72,27 +72,6 @@ def balance_level(includes, folder, vdd, dv):
     if "v(xpump.mdx)" not in waves:
         raise measure.MeasureError(f"{folder / 'balance.txt'} holds no v(xpump.mdx)")
     return float(waves["v(xpump.mdx)"][0])
-
-
-LOCK_START = 200e-9   # the amplifier settles within 150 ns at ss
-
-
-def lock_start(includes, folder, vdd, dv, alters):
-    """The lines' mean and the plate voltage where one part's pump and filter settle in lock-like pulsing.
-
-    The part's offsets move the lines' mean by the amplifier's own offset, so a loop deck that starts
-    them at vcm would spend its first 150 ns getting there. The part's static offset also moves dV in
-    this run, which the loop's phase offset cancels, so only the mean is taken.
-    """
-    plate = balance_level(includes, folder, vdd, dv)
-    decks.run(deck(includes, vdd, dv, 0.0, LOCK_START, plate, name="lockstart", alters=alters), folder, "lockstart")
-    waves = measure.read_wrdata(folder / "lockstart.txt")
-    time = waves["time"]
-    if time[-1] < LOCK_START * 0.999:
-        raise decks.SimulationError(f"the lock-start run ended at {time[-1] * 1e9:.1f} ns")
-    last = time >= time[-1] - PERIOD
-    mean = (waves["v(vcp)"][last] + waves["v(vcn)"][last]) / 2
-    return float(np.mean(mean)), float(np.mean(waves["v(vcb)"][last]))
 
 
 # MEASUREMENTS

@@ -47,7 +47,7 @@ class Preset:
     fb_edge: float
     trip: float
     tuning: behavioural.Tuning
-    common_mode: tuple          # the lines' settled mean and the common plate, in V
+    common_mode: tuple          # the lines' mean and the common plate at the start, in V
 
 
 def worker_folders(folder, count):
@@ -95,7 +95,7 @@ def search_band(includes, folder, vdd, log, stand_ins, alters):
     return band, results[band]
 
 
-def preset(includes, folder, vdd, log, stand_ins, alters, seed):
+def preset(includes, folder, vdd, log, stand_ins, alters):
     """Band, tuning, lock voltage and divider phase of this part, measured with its own mismatch."""
     band, middle = search_band(includes, folder, vdd, log, stand_ins, alters)
     period = 1.0 / middle.frequency
@@ -123,14 +123,10 @@ def preset(includes, folder, vdd, log, stand_ins, alters, seed):
                                      period=1 / TARGET, trip=middle.trip, alters=alters)
     if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
-    # The lines' mean and the plate where this part's pump and filter settle at the lock voltage
-    cells = mismatch.subcircuits(mismatch.netlist_files(includes))
-    names = mismatch.transistors(cells, ["Xpump pump", "Xbias bias"])
-    common_mode = commonmode.lock_start(includes, worker_folders(folder, 1)[0], vdd, dv,
-                                        mismatch.alter_lines(mismatch.offsets(names, seed)))
+    # The lines start about vcm, where the common-mode amplifier holds them, and the plate at its balance
+    common_mode = (vdd / 2, commonmode.balance_level(includes, worker_folders(folder, 1)[0], vdd, dv))
     log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
-        f"{locked.feedback[0] * 1e12:.1f} ps, lines' mean {common_mode[0]:.4f} V, plate {common_mode[1]:.4f} V, "
-        f"f(dV) coefficients {tuning.coefficients}")
+        f"{locked.feedback[0] * 1e12:.1f} ps, plate {common_mode[1]:.4f} V, f(dV) coefficients {tuning.coefficients}")
     return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, common_mode)
 
 
@@ -141,8 +137,8 @@ def reference_start(fb_edge, offset):
 
 
 def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step, start, alters, vectors):
-    """The whole loop deck; the lines start at the part's lock voltage about the mean where its pump and
-    filter settle, and the common plate where it settles with them."""
+    """The whole loop deck; the lines start at the part's lock voltage about vcm, and the common plate at
+    the common-mode amplifier's balance level, where the charge loop holds it in lock."""
     pauses, resumes = decks.progress_marks(stop, PROGRESS_EVERY)
     mean, plate = part.common_mode
     line_p, line_n = mean + part.dv / 2, mean - part.dv / 2
@@ -385,7 +381,7 @@ def main():
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
     oscillator_names = mismatch.transistors(cells, ["Xosc oscillator", "Xbias bias"])
     alters = mismatch.alter_lines(mismatch.offsets(oscillator_names, worst["seed"]))
-    part = preset(includes, folder, vdd, log, stand_ins, alters, worst["seed"])
+    part = preset(includes, folder, vdd, log, stand_ins, alters)
     code = trim.code(N, part.gain)
     loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))

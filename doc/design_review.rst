@@ -198,3 +198,33 @@ Review of the corners plan
      - risks the start-up fix
      - The start-up bench ramps the supply with ``uic`` and starts the ring with one .ic kick of 50 mV at time zero.
      - ``startup`` bench at every corner and crossing.
+
+Review of the model and logic landing
+-------------------------------------
+
+The landing of the model, synthesis and logic benches was read as built, with the logs of a whole ``.ci/run``. The cases below are the ones taken up so far. M3 to M11 (the jitter estimate's bias noise, one model behind every model row, the logic's recovery paths and counter, the window trip and quadrature) are still open and are covered by the rows listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The lines' common mode was corrected only while the sinks switched, about 2% of each cycle, so in lock it ramped at +1.8 mV/us at tt and +4.4 mV/us at ff, and the pump testbench's common-mode step did not settle. Every loop deck started the lines at VDD/2, which hid it.
+     - S
+     - Both filter halves sit on a common plate vcb, which the pump's common-mode amplifier drives, so the lines' mean is held at every instant and no common-mode current flows into the lines. The sink loop balances the lines' charge by holding vcb at the amplifier's balance level. The budget, the attempts and the cost are in ``doc/notes/pump-common-mode-plate.md``.
+     - cm bench at every corner, the project rows ``common_mode_settled``, ``common_mode_recovery_high`` and ``common_mode_recovery_low``; loop bench ``cm_drift_mv_per_us`` over the settling run's end (``loop_common_mode_drift``) and the offset run with and without the loop's devices drawn (``common_mode_loop_cost``); vco bench ``cm_rejection_db``.
+   * - M2
+     - The settling run stepped the reference at 150 ns and stopped at 400 ns, before the filter zero's tail had settled, so the pre-step residue, the static phase error and the model comparison were read against an unsettled end.
+     - S
+     - The step comes at 100 ns and the run goes on to 500 ns, 400 ns after it, so the settled end is read over the last 40 cycles after the comparison's own settling rule holds (``doc/notes/loop-settling-length.md``). The offset run's seeds, the preset's oscillator points and the settling and transistor runs go on parallel workers to pay for it.
+     - loop bench ``model_error_pct``, ``prestep_residue_ps`` and ``phase_error_ps`` at every corner.
+   * - M12
+     - Figures that could not be measured fell back to stand-ins: sentinels in the vco bench, another ratio's divider delay in the model bench, and the whole run as the transistor run's power window. The pump code-leg fault stopped the model bench at ss because the faulted pump's operating point was not found.
+     - m
+     - A figure that cannot be measured is not printed, so its row fails as unmeasured. The model bench's pump run falls back to a supply ramp whose end seeds the operating point, as the detector and oscillator runs do, and a pump that still cannot be solved stops the bench with its reason.
+     - unit tests of the vco bench's figure helpers and of the pump run's fallback; the pump code-leg fault at every corner (``bandwidth_low``).

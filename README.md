@@ -3,13 +3,16 @@ BAFRA
 
 BAFRA is an integer-N clock synthesizer for a DRAM PHY. It multiplies a 400 MHz reference by N = 6 to 10 and delivers 2.4 to 4.0 GHz on four quadrature phases (CK and DQ take 0 degrees, DQS takes 90). The loop is a fully differential charge-pump PLL on the ASAP7 predictive FinFET models at 0.7 V: a three-state CML detector, a differential pump with common-mode feedback, a symmetric passive filter and a four-stage differential ring with 32 switched bands. Every analog block is drawn at transistor level as an xschem leaf cell, and the closed loop is simulated in ngspice.
 
+The two filter halves sit on a common plate (vcb) instead of ground. The pump's common-mode amplifier compares the lines' mean with vcm and drives that plate, so it holds the mean at every instant and puts no current on the lines, whose difference alone tunes the ring. The pump's sinks balance the lines' charge by holding the plate at the amplifier's balance level (`doc/notes/pump-common-mode-plate.md`).
+
 ## Block diagram
 
 ```
  ref ──► receiver ──► ┌─────┐ up±  ┌──────┐ vcp  ┌────────┐ vcp ┌──────────────┐ ck0 ck90
                       │ PFD │─────►│ pump │─────►│ filter │────►│ ring, 4 cells│──► ck180 ck270
            ┌────────► │ CML │ dn±  │ diff │ vcn  │ R C C2 │ vcn │ band[4:0]    │   (quadrature buffers)
-           │          └──┬──┘      └──────┘      └────────┘     └──────┬───────┘
+           │          └──┬──┘      └──┬───┘      └───┬────┘     └──────┬───────┘
+           │             │            └─── vcb ──────┘ (common plate)  │
            │             └─► window flag                               │ (a tap buffer on every stage)
            │  receiver ◄── fb ◄── divider 6..10 (TSPC) ◄── tap buffer ◄┘
            │                        └─► ckcnt = fvco/4
