@@ -21,9 +21,9 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 31a5528 with an empty HOME; each bench's `command.log` under `build/signoff/bafra/spec`), whose spec rows ended open with every failure listed. Its faults check failed on one fault, which a later commit lists in `signoff/pending`; other later commits change documents, plots and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 9b49c09 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Its spec rows ended open with every failure listed in `signoff/pending`. Later commits change documents, plots and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
-The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur and prestep_residue come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain.
+The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain. The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -31,39 +31,44 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 | range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.84 GHz | 4.90 GHz | 9.64 GHz |
 | band_overlap (vco.overlap_pct) | at least 5% | 16.4% | 19.1% | 6.9% |
 | divider_count, counter_count (vco.divider_ok, count_ok) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.6 | 15.9 to 23.3 | 25.3 to 28.4 |
+| trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.6 | 15.9 to 23.3 | 25.3 to 28.5 |
 | quadrature (quad.error_deg) | at most 3 degrees | 5.96 (unmet) | 6.95 (unmet) | 5.27 (unmet) |
 | quadrature_seeds (quad.seeds) | at least 20 | 20 | 20 | 20 |
 | window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 30.6 ps | 45.0 ps (unmet) | 19.8 ps (unmet) |
 | window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 28.9 ps | 39.0 ps | 21.5 ps |
 | startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| common_mode_settled (cm.settled_error_mv) | within 10 mV | -5.3 mV | -4.0 mV | +0.3 mV |
+| common_mode_recovery_high, low (cm.recovery_high_ns, low) | at most 1000 ns | 89, 81 ns | 137, 134 ns | 49, 51 ns |
 | offset_seeds (loop.seeds_failing) | 0 | 0 | 0 | 0 |
+| common_mode_loop_cost (loop.cm_loop_cost_ps) | within 1 ps | +0.01 ps | +0.29 ps | -0.01 ps |
 | lock_typical, lock (loop.locked) | 1 | 1 (seed 4) | 1 (seed 4) | 1 (seed 4) |
-| static_phase_error (loop.phase_error_ps) | at most 15 ps | 9.34 ps | 14.56 ps | 7.47 ps |
-| reference_spur (loop.spur_dbc) | at most -35 dBc | -78.7 dBc | -79.6 dBc | -70.4 dBc |
-| model_agreement (loop.model_error_pct) | at most 20% | no figure (unmet, trace not settled) | 12.4% | 5.7% |
-| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 2.33 ps (unmet) | 1.53 ps (unmet) | 1.44 ps (unmet) |
+| static_phase_error (loop.phase_error_ps) | at most 15 ps | 7.47 ps | 12.52 ps | 7.31 ps |
+| reference_spur (loop.spur_dbc) | at most -35 dBc | -87.6 dBc | -88.1 dBc | -70.9 dBc |
+| model_agreement (loop.model_error_pct) | at most 20% | 6.2% | 15.3% | 7.7% |
+| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.84 ps | 0.60 ps | 3.21 ps (unmet) |
+| loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | 0.94 (unmet) | 1.45 (unmet) | 0.27 |
 | transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
 | transistor_loop_correction (loop.transistor_correction_ok) | 1 | 1 | 0 (unmet) | 1 |
-| power (loop.power_mw) | at most 20 mW at tt | 2.56 mW | 1.85 mW | 3.49 mW |
-| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.61 to 13.16 | 6.56 (unmet) to 12.57 | 9.29 to 15.39 (unmet) |
-| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 60.9 | 58.6 | 60.2 |
+| power (loop.power_mw) | at most 20 mW at tt | 2.56 mW | 1.85 mW | 3.50 mW |
+| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.47 to 13.19 | 6.35 (unmet) to 12.84 | 9.18 to 15.44 (unmet) |
+| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 60.8 | 58.2 | 60.1 |
 
-Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +13.8 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The static phase error is the mean over the last 40 cycles of the settling run, whose offset still drifts by about 0.1 ps a cycle there at tt and ss. The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds: ibring 3.5%, 4.7% and 2.3% and ibcp 5.1%, 4.8% and 4.5% at tt, ss and ff.
+Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +14.0 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The offset run is run again with the pump's common-mode loop matched. Its own offsets move the worst part by the common_mode_loop_cost figures above and any seed by at most 0.71 ps (ss). In the settling run the worst part's lines settle 2.2, 2.5 and 0.7 mV below vcm. Their mean does not ramp, but it still follows the loop's settling tail after the step at 0.9 and 1.4 mV/µs at tt and ss (`doc/notes/pump-common-mode-plate.md`). The pre-step residue at ff comes from a start transient that decays with a time constant near 80 ns (`doc/notes/loop-settling-length.md`). The vco bench prints the ring's frequency change for 50 mV of common mode on both lines at its 3.2 GHz point, which is 17 to 19 dB below the differential gain (19.4, 17.6 and 17.4 dB at tt, ss and ff). The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
 
-CPU time of each bench (`cpu_s`, seconds, in the same run with eight benches sharing the 8 cores):
+CPU time of each bench (`cpu_s`, seconds, in the same run, with signoff running the benches and corners side by side on the 8 cores):
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| vco | 1303 | 1740 | 1418 | 600 (unmet) |
-| quad | 505 | 484 | 545 | 600 |
-| detector | 442 | 423 | 421 | 600 |
-| startup | 350 | 330 | 379 | 600 |
-| loop | 2041 | 2240 | 2279 | 1800 (unmet) |
-| model | 608 | 673 | 985 | 600 (unmet) |
-| logic, synthesis (no corners) | 185, 1.4 | | | 600 |
+| vco | 569 | 742 | 662 | 600 (unmet at ss and ff) |
+| quad | 202 | 194 | 225 | 600 |
+| detector | 201 | 212 | 208 | 600 |
+| startup | 134 | 129 | 158 | 600 |
+| cm | 248 | 270 | 254 | 600 |
+| loop | 1263 | 1384 | 1441 | 1800 |
+| model | 235 | 257 | 406 | 600 |
+| logic, synthesis (no corners) | 65, 0.5 | | | 600 |
 
-The fault runs took 969 s (the window delay's capacitor, detector bench at three corners), 131 s (the lock-count fault, logic bench) and 446 and 709 s at tt and ff for the pump code-leg fault on the model bench. At ss that fault stopped the model bench, whose pump operating point with the miswired leg was not found, so signoff did not count the fault as caught and the run ended `SIGNOFF FAIL`; the fault is now listed in `signoff/pending`. The whole run took about 320 CPU minutes against 300. It ran with a load of 8 to 16 on the 8 cores, and the CPU time of every bench grew with it: the loop bench took 1832, 1979 and 1990 s in the sign-off run of commit 4e3853a, which had no model bench beside it.
+The faults check took 743 s and caught all three faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 702 CPU s for the three corners), the lock-count fault fails 491 of the 510 logic cases (65 s), and the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.37 MHz (model bench, 303, 422 and 437 s; at ss the faulted pump's operating point is found from a supply ramp). The whole `.ci/run` took 35 minutes 27 seconds wall on this 8-core machine, and its benches and faults printed about 190 CPU minutes in all (158 for the spec rows).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -71,24 +76,24 @@ Every row that is not met, and every part not built yet, is listed with its reas
 
 ![Lock transient at ff](doc/plots/lock_ff.png)
 
-Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run folders of the same sign-off run, the lock transient from the settling run at ff.
+Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run folders of the same sign-off run, the lock transient from the settling run at ff, with the lines' mean less vcm in its middle panel.
 
 ## Model, synthesis and logic
 
-The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit 31a5528.
+The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit 9b49c09.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.86 to 10.23 | 9.05 to 9.35 | 11.20 to 11.46 |
-| phase_margin (model.pm_min_deg) | at least 50 degrees | 62.9 | 62.6 | 61.1 |
-| jitter (model.jitter_ps, estimate) | at most 4 ps | 3.76 | 3.73 | 4.07 (unmet) |
-| jitter_stretch | at most 3 ps (stretch) | 3.76 (missed) | 3.73 (missed) | 4.07 (missed) |
+| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.84 to 10.22 | 9.11 to 9.41 | 11.13 to 11.39 |
+| phase_margin (model.pm_min_deg) | at least 50 degrees | 62.9 | 62.5 | 61.1 |
+| jitter (model.jitter_ps, estimate) | at most 4 ps | 3.76 | 3.72 | 4.09 (unmet) |
+| jitter_stretch | at most 3 ps (stretch) | 3.76 (missed) | 3.72 (missed) | 4.09 (missed) |
 | lock_time (model.lock_us) | at most 3 us | 2.54 | 2.66 | 2.51 |
 | synthesis_bandwidth, synthesis_margin (synthesis) | at most 3% | 0.0%, 0.0% | | |
 | published_bandwidth, published_margin (synthesis) | 10%, 2 degrees | 4.92%, 0.81 degrees | | |
 | logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 510 cases failed, 1, 0 | | |
 
-The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code and its fitted gain) with its settling run. At tt it gives no figure, because the trace still drifts by about 2 ps over its last 20 edges after the step.
+The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code and its fitted gain) with its settling run, now read 400 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -212,7 +217,7 @@ Every command installs what it needs (Python packages from `requirements.txt`) a
 
 | Command | What it does |
 |---|---|
-| `make main` | The loop bench at the typical corner (`signoff sim signoff/bafra.toml loop --corner tt`) and the lock plot of its settling run, `doc/plots/lock_tt.png` |
+| `make main` | The loop bench at the typical corner (`signoff sim signoff/bafra.toml loop --corner tt`), showing each step of the bench and every 50 ns of the settling run as it goes, its rows, and the lock plot of its settling run, `doc/plots/lock_tt.png`. It takes about 12 minutes on an idle 8-core machine (11 minutes 43 seconds in a fresh clone of commit d363489 with an empty HOME). It fails only when the bench stops before its settling run; a missed row is printed and left to `make test`. |
 | `make test` | The unit tests, then `signoff run signoff/bafra.toml` whole; prints `signoff/pending` and fails on a failed sign-off |
 | `make plots` | The tuning curves of the three corners, the lock transient at ff, the phase noise by source at tt and the bandwidth and margin over N at the three corners, from the run folders of the last `make test` |
 | `make dev BENCH=NAME CORNER=NAME` | One block testbench of `benches/dev` at a corner of the limits file or a crossing (`doc/crossings.md`) |
@@ -234,8 +239,8 @@ The project needs these tools on the machine:
 | `schematic/` | xschem leaf cells, with the reason for each size beside the device |
 | `netlist/` | SPICE netlists above the leaf cells: ring, detector, divider, oscillator and top |
 | `rtl/` | The calibration and lock logic in SystemVerilog |
-| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `loop.py`, `model.py`, `synthesis.py`, `logic.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first, and `benches/rtl/` the logic's harness and reset test |
-| `bafra/` | Deck writing, seeded mismatch, the offset run, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the phase-domain model package (`bafra/model`) and its plots, the pump trim, the logic bench's analog side and cases, and plots |
+| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `cm.py`, `loop.py`, `model.py`, `synthesis.py`, `logic.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first, and `benches/rtl/` the logic's harness and reset test |
+| `bafra/` | Deck writing, seeded mismatch, the offset run, the common-mode runs, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the phase-domain model package (`bafra/model`) and its plots, the pump trim, the logic bench's analog side and cases, and plots |
 | `tests/` | Unit tests of the measurement code; `tests/cases/` holds the logic bench's parameter sets and `tests/faults/` the planted circuit and logic faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review findings, bring-up record and design notes |

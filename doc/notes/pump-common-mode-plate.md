@@ -15,7 +15,9 @@ We worked the budget out before drawing anything.
 
 ## Design
 
-The amplifier is in the pump cell. Each line drives four slvt NMOS units, each with 500 kΩ to ground and no tail, and vcm drives eight more as the reference. The line units' drains meet at vcb, the reference units' at a PMOS mirror, and both sides are cascoded on vcm, so vcb balances at the mirror's own level mdx. The sink loop's pair compares vcb with mdx. The filter's four capacitors sit on vcb, and 0.5 pF from vcb to ground absorbs the edges that the pump's switches couple into the lines (about 0.6 fC a cycle). The 100 MΩ resistors across the lines are gone. The amplifier draws about 5 µA.
+The amplifier is in the pump cell. Each line drives four slvt NMOS units, each with 500 kΩ to ground and no tail, and vcm drives eight more as the reference. The line units' drains meet at vcb, the reference units' at a PMOS mirror of eight one-fin units a side, and both sides are cascoded on vcm, so vcb balances at the mirror's own level mdx. The sink loop's pair compares vcb with mdx. The filter's four capacitors sit on vcb, and 0.5 pF from vcb to ground absorbs the edges that the pump's switches couple into the lines (about 0.6 fC a cycle). The 100 MΩ resistors across the lines are gone. The amplifier draws about 5 µA.
+
+Every run that starts from an operating point must set the plate itself. With the lines held by .ic, the amplifier turns their few millivolts from its balance into a full swing, so an operating point left to itself puts the plate at a rail. The offset run, the model bench's detector run, the cm bench and the loop decks start the plate at the balance level of a short run of the pump, filter and bias with matched devices.
 
 ## Attempts
 
@@ -27,6 +29,7 @@ Every figure here is from the schematic at tt, ss and ff on matched devices, fro
 | The same with 1 to 2 pF on the plate and twice the tail current | The ripple fell to 0.2 mV, but the voltage gain fell to 8 and the lines stayed 10 mV low after a 50 mV step. |
 | Single pseudo-differential units of 500 kΩ, cascoded mirror, 0.5 pF | Linear enough at dV = 0.2 V (-5.3, -8.5 and -3.5 mV of systematic error by DC sweep at tt, ss and ff), but the transconductance was only about 3 µS. The pump's common-mode current before the sink loop settles moved the lines by -6.3, +11.6 and +8 mV in 0.8 µs. |
 | Four units a line and eight reference units | Met at every corner (table below). |
+| The same in the loop with every device drawn | The worst part's lines sat 59 to 68 mV below vcm, because each side of the mirror was one 8-fin device and carried a single 15 mV offset, about 45% of its current in weak inversion. The mirror is now eight one-fin units a side, and the worst part's lines settle 2.2, 2.3 and 0.7 mV below vcm at tt, ss and ff. |
 
 Runs of the last attempt, 0.8 µs settling and 1.2 µs steps, commit 4087bd4's circuit:
 
@@ -42,4 +45,16 @@ After a 50 mV step the plate holds the lines within about 3 mV while the sink lo
 
 ## What it costs
 
-The offset run draws every device of the common-mode loop (16 amplifier units, the mirror and cascodes, and the sink loop's pair) and runs again with them matched. At tt the worst part (seed 4) moves from +7.95 to +8.06 ps, and the largest move over the 20 seeds is -1.14 ps (seed 18), from the sink loop's pair and the small change of the lines' level that the amplifier's offset makes. The loop bench prints both at every corner, and the worst part's move is the project row `common_mode_loop_cost`.
+The offset run draws every device of the common-mode loop (16 amplifier units, the mirror and cascodes, and the sink loop's pair) and runs again with them matched. The loop bench prints both at every corner, and the worst part's move is the project row `common_mode_loop_cost`. In development runs of commit 542a335:
+
+| Corner | Worst part (seed 4), drawn and matched | Its move | Largest move over 20 seeds |
+|---|---|---|---|
+| tt | +7.96 and +7.95 ps | +0.01 ps | -0.20 ps |
+| ss | +14.00 and +13.71 ps | +0.29 ps | +0.71 ps |
+| ff | +8.20 and +8.21 ps | -0.01 ps | -0.12 ps |
+
+## In the loop
+
+In the same runs the settling run's lines' mean settles 2.2, 2.3 and 0.7 mV below vcm. It does not ramp. It follows the loop's own settling tail instead: after the reference step the pump's UP and DN pulses differ for some hundreds of nanoseconds, their common-mode charge moves the mean by the amplifier's i/gm, and over the last 200 ns it still moves by 0.96, 2.22 and 0.27 mV/µs at tt, ss and ff, about 0.4 mV over the last 300 ns at ss. The project row `loop_common_mode_drift` asks for 0.5 mV/µs, so it stands in `signoff/pending` for tt and ss. Starting the lines from a 200 ns lock-like run of the part's own pump and filter put the mean further from where the loop settles than vcm does (-7.1, -18.6 and +9.4 mV against -2.2, -2.3 and -0.7 mV), so the loop starts the lines at vcm.
+
+The vco bench prints the ring's frequency change for 50 mV of common mode on both lines at the 3.2 GHz point: +17.9 and -14.7 MHz at tt against 3.34 GHz/V of differential gain, 19.4 dB of rejection (development run of commit c11163a).
