@@ -6,7 +6,6 @@ import os
 import re
 import resource
 import subprocess
-import time
 import tomllib
 from pathlib import Path
 

@@ -9,14 +9,6 @@ STOP = 60e-9
 CYCLES = np.arange(60) * PERIOD + 0.25e-9
 
 
-def vco_bench():
-    path = Path(__file__).resolve().parent.parent / "benches" / "vco.py"
-    spec = importlib.util.spec_from_file_location("vco_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def rises(gaps, first=0.5):
     """Edge times at first and then after each gap, in clock cycles."""
     return (first + np.concatenate(([0], np.cumsum(gaps)))) * PERIOD
