@@ -31,15 +31,15 @@ Every figure here is from the schematic at tt, ss and ff on matched devices, fro
 | Four units a line and eight reference units | Met at every corner (table below). |
 | The same in the loop with every device drawn | The worst part's lines sat 59 to 68 mV below vcm, because each side of the mirror was one 8-fin device and carried a single 15 mV offset, about 45% of its current in weak inversion. The mirror is now eight one-fin units a side, and the worst part's lines settle 2.2, 2.3 and 0.7 mV below vcm at tt, ss and ff. |
 
-Runs of the last attempt, 0.8 µs settling and 1.2 µs steps, commit 4087bd4's circuit:
+The cm bench in the sign-off run of commit 9b49c09 (0.6 µs settling and 0.7 µs step runs, matched devices):
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | settled mean less vcm at dV = 0.2 V | -5.3 mV | -4.0 mV | +0.3 mV | within 10 mV |
-| drift of the mean over the last 400 ns | -0.04 mV/µs | -0.01 mV/µs | -0.06 mV/µs | |
+| drift of the mean over the last 400 ns | -0.09 mV/µs | -0.48 mV/µs | -0.10 mV/µs | |
 | recovery within 5 mV, from 50 mV above | 89 ns | 137 ns | 49 ns | 1 µs |
 | recovery within 5 mV, from 50 mV below | 81 ns | 134 ns | 51 ns | 1 µs |
-| plate drift after a 50 mV step | +4.2, -3.3 mV/µs | 0.0, -4.4 mV/µs | +1.3, -8.7 mV/µs | |
+| plate drift after a 50 mV step, from above and below | +4.0, -3.6 mV/µs | -1.1, -3.3 mV/µs | +1.0, -9.4 mV/µs | |
 
 After a 50 mV step the plate holds the lines within about 3 mV while the sink loop returns the charge at a few mV a microsecond, so a step costs the plate about 50 mV of its range for tens of microseconds. The plate sits between 0.33 and 0.45 V and can move about 0.2 V either way.
 
