@@ -23,6 +23,7 @@ STOP = 500e-9               # 400 ns after the step, so the filter zero's tail h
 STEP_DELAY = 50e-12
 STEP = 5e-12                # steps of 7 ps or more into a receiver edge stop ngspice, even without the ring
 FIRST_FEEDBACK = 1e-9
+START_CYCLES = 2.5          # the run that measures the first cycle's offset
 TRANSISTOR_CYCLES = 10
 LAG = 40e-12                # feedback late against lock at the start of the transistor run
 FALLING = 5                 # last cycles over which the phase error must fall
@@ -178,23 +179,41 @@ def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step,
 # SETTLING RUN
 
 def settling_run(includes, folder, vdd, part, code, offset_guess, alters, log):
-    """The loop with a behavioural oscillator and divider fitted to this part, every other block on transistors."""
+    """The loop with a behavioural oscillator and divider fitted to this part, every other block on transistors.
+
+    The feedback path's first edge lands 10 to 25 ps off its planned time, differently at each corner, and
+    the loop takes some 200 ns to work that off through the filter zero. A run of three cycles first
+    measures the first cycle's detector offset, and the reference is moved so that the settling run
+    starts at the offset run's zero-charge offset.
+    """
     own = [line for line in includes if not line.rstrip().endswith("oscillator.sp")]
     if len(own) != len(includes) - 1:
         raise decks.SimulationError("the includes name no single oscillator netlist to replace")
     model = behavioural.oscillator(part.tuning, N)
     start = [*oscillator.bias_hint(vdd, "xbafra.xbias"),
              f".ic v(xbafra.xosc.theta)={behavioural.start_phase(part.tuning, N, FIRST_FEEDBACK):.9g}"]
-    reference = decks.smooth_clock(FREF, vdd, reference_start(FIRST_FEEDBACK, offset_guess), delay_at=SETTLE,
-                                   delay=STEP_DELAY)
     kept = [line for line in alters if not line.split()[1].startswith("n.xbafra.xosc.")]
 
-    def deck(step):
-        return loop_deck("settling", "settling run, behavioural oscillator and divider", [*own, *model], vdd, part,
-                         code, reference, STOP, step, start, kept,
-                         "v(ref) refd fbd v(xbafra.xosc.theta) dv cm v(xbafra.vcb) v(window) supply")
+    def deck(name, first, stop):
+        reference = decks.smooth_clock(FREF, vdd, first, delay_at=SETTLE, delay=STEP_DELAY)
+        return lambda step: loop_deck(name, "settling run, behavioural oscillator and divider", [*own, *model], vdd,
+                                      part, code, reference, stop, step, start, kept,
+                                      "v(ref) refd fbd v(xbafra.xosc.theta) dv cm v(xbafra.vcb) v(window) supply")
 
-    decks.run_stepped(deck, folder, "settling", STEP, progress=lambda text: log(f"settling run: {text}"))
+    # First cycle's offset, and the reference moved by its error
+    first = reference_start(FIRST_FEEDBACK, offset_guess)
+    probe = FIRST_FEEDBACK + START_CYCLES / FREF
+    decks.run_stepped(deck("settling_start", first, probe), folder, "settling_start", STEP)
+    _, reference, feedback = read_run(folder, "settling_start", probe)
+    _, offsets = measure.phase_offsets(reference, feedback)
+    if len(offsets) == 0:
+        raise decks.SimulationError("the settling run's first cycle shows no detector offset")
+    first += offsets[0] - offset_guess
+    log(f"settling run: first offset {offsets[0] * 1e12:+.2f} ps against {offset_guess * 1e12:+.2f} ps, "
+        f"reference moved by {(offsets[0] - offset_guess) * 1e12:+.2f} ps")
+
+    decks.run_stepped(deck("settling", first, STOP), folder, "settling", STEP,
+                      progress=lambda text: log(f"settling run: {text}"))
 
 
 def read_run(folder, name, stop):

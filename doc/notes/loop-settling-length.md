@@ -4,4 +4,8 @@ The settling run stepped the reference by 50 ps at 150 ns and stopped at 400 ns.
 
 The step now comes at 100 ns, where the start transient is within 1 ps of the settled end, and the run goes on to 500 ns, 400 ns after it. The comparison's own rule (the last fifth of the trace within 5% of its largest excursion and flat) then holds, and the static phase error, spur and pre-step residue are read over a settled end.
 
+The first run of this kind still missed the pre-step residue at ff (3.21 ps in the sign-off run of commit 9b49c09). The first detector offset of the settling run sat 10.6, -9.7 and +24.6 ps from the offset run's zero-charge offset at tt, ss and ff, because the behavioural divider's edge reaches the detector through another path than the reference's, and the loop needs some 200 ns to work that off through the filter zero. The settling run is now preceded by a run of two and a half cycles that measures the first offset, and the reference is moved by its error. In development runs of the change the residue fell to 0.37, 0.54 and 0.07 ps.
+
+The loop's static offset still creeps after that by about 2 ps/µs at tt at the end of the run, and it ended at 8.9 ps there where the run with the unmoved start ended at 7.5 ps. The offset depends on the lines' common mode and the charge loop's state, which settle over microseconds (`doc/notes/pump-common-mode-plate.md`), so the static phase error is only good to about 1.5 ps at tt.
+
 The longer run costs about a quarter more CPU time. The bench pays for it in wall time instead: the offset run's 20 seeds are shared between two workers, and run again with the common-mode loop matched on two more, the preset's probe bands and forced points run two at a time, and the transistor run starts from the offset run's zero-charge offset, so it runs beside the settling run instead of after it. The loop bench logs each step with its elapsed time, and the settling run's log marks every 50 ns of simulated time, which `make main` shows as it runs.
