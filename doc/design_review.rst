@@ -221,8 +221,8 @@ The landing of the model, synthesis and logic benches was read as built, with th
    * - M2
      - The settling run stepped the reference at 150 ns and stopped at 400 ns, before the filter zero's tail had settled, so the pre-step residue, the static phase error and the model comparison were read against an unsettled end.
      - S
-     - The step comes at 100 ns and the run goes on to 500 ns, 400 ns after it, so the settled end is read over the last 40 cycles after the comparison's own settling rule holds (``doc/notes/loop-settling-length.md``). The offset run's seeds, the preset's oscillator points and the settling and transistor runs go on parallel workers to pay for it.
-     - loop bench ``model_error_pct``, ``prestep_residue_ps`` and ``phase_error_ps`` at every corner.
+     - The step comes at 100 ns and the run goes on to 500 ns, 400 ns after it, so the settled end is read over the last 40 cycles after the comparison's own settling rule holds. A run of two and a half cycles first measures the first detector offset, and the reference moves so that the run starts at the offset run's zero-charge offset (``doc/notes/loop-settling-length.md``). The offset run's seeds, the preset's oscillator points and the settling and transistor runs go on parallel workers to pay for it.
+     - loop bench ``model_error_pct``, ``prestep_residue_ps`` and ``phase_error_ps`` at every corner: 5.3, 13.5 and 5.7%, 0.37, 0.54 and 0.07 ps, and 9.0, 12.9 and 7.3 ps at tt, ss and ff in the sign-off run of commit c97c128.
    * - M12
      - Figures that could not be measured fell back to stand-ins: sentinels in the vco bench, another ratio's divider delay in the model bench, and the whole run as the transistor run's power window. The pump code-leg fault stopped the model bench at ss because the faulted pump's operating point was not found.
      - m

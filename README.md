@@ -21,9 +21,9 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 9b49c09 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Its spec rows ended open with every failure listed in `signoff/pending`. Later commits change documents, plots and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit c97c128 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Its spec rows ended open with every failure listed in `signoff/pending`. Later commits change documents, plots and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
-The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain. The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
+The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain. The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -42,33 +42,33 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 | offset_seeds (loop.seeds_failing) | 0 | 0 | 0 | 0 |
 | common_mode_loop_cost (loop.cm_loop_cost_ps) | within 1 ps | +0.01 ps | +0.29 ps | -0.01 ps |
 | lock_typical, lock (loop.locked) | 1 | 1 (seed 4) | 1 (seed 4) | 1 (seed 4) |
-| static_phase_error (loop.phase_error_ps) | at most 15 ps | 7.47 ps | 12.52 ps | 7.31 ps |
-| reference_spur (loop.spur_dbc) | at most -35 dBc | -87.6 dBc | -88.1 dBc | -70.9 dBc |
-| model_agreement (loop.model_error_pct) | at most 20% | 6.2% | 15.3% | 7.7% |
-| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.84 ps | 0.60 ps | 3.21 ps (unmet) |
-| loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | 0.94 (unmet) | 1.45 (unmet) | 0.27 |
+| static_phase_error (loop.phase_error_ps) | at most 15 ps | 9.00 ps | 12.94 ps | 7.27 ps |
+| reference_spur (loop.spur_dbc) | at most -35 dBc | -85.8 dBc | -87.0 dBc | -70.9 dBc |
+| model_agreement (loop.model_error_pct) | at most 20% | 5.3% | 13.5% | 5.7% |
+| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.37 ps | 0.54 ps | 0.07 ps |
+| loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | 1.05 (unmet) | 1.03 (unmet) | 0.29 |
 | transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
 | transistor_loop_correction (loop.transistor_correction_ok) | 1 | 1 | 0 (unmet) | 1 |
 | power (loop.power_mw) | at most 20 mW at tt | 2.56 mW | 1.85 mW | 3.50 mW |
 | seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.47 to 13.19 | 6.35 (unmet) to 12.84 | 9.18 to 15.44 (unmet) |
 | seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 60.8 | 58.2 | 60.1 |
 
-Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +14.0 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The offset run is run again with the pump's common-mode loop matched. Its own offsets move the worst part by the common_mode_loop_cost figures above and any seed by at most 0.71 ps (ss). In the settling run the worst part's lines settle 2.2, 2.5 and 0.7 mV below vcm. Their mean does not ramp, but it still follows the loop's settling tail after the step at 0.9 and 1.4 mV/µs at tt and ss (`doc/notes/pump-common-mode-plate.md`). The pre-step residue at ff comes from a start transient that decays with a time constant near 80 ns (`doc/notes/loop-settling-length.md`). The vco bench prints the ring's frequency change for 50 mV of common mode on both lines at its 3.2 GHz point, which is 17 to 19 dB below the differential gain (19.4, 17.6 and 17.4 dB at tt, ss and ff). The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
+Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +14.0 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The offset run is run again with the pump's common-mode loop matched. Its own offsets move the worst part by the common_mode_loop_cost figures above and any seed by at most 0.71 ps (ss). In the settling run the worst part's lines settle 2.3, 2.5 and 0.6 mV below vcm. Their mean does not ramp, but it still follows the loop's settling tail after the step at 1.0 mV/µs at tt and ss (`doc/notes/pump-common-mode-plate.md`). The first detector offset sat 10.6, -9.7 and +24.6 ps from the zero-charge offset before the start was moved, and the static offset still creeps by about 2 ps/µs at tt at the end of the run (`doc/notes/loop-settling-length.md`). The vco bench prints the ring's frequency change for 50 mV of common mode on both lines at its 3.2 GHz point, which is 17 to 19 dB below the differential gain (19.4, 17.6 and 17.4 dB at tt, ss and ff). The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
 
 CPU time of each bench (`cpu_s`, seconds, in the same run, with signoff running the benches and corners side by side on the 8 cores):
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| vco | 569 | 742 | 662 | 600 (unmet at ss and ff) |
-| quad | 202 | 194 | 225 | 600 |
-| detector | 201 | 212 | 208 | 600 |
-| startup | 134 | 129 | 158 | 600 |
-| cm | 248 | 270 | 254 | 600 |
-| loop | 1263 | 1384 | 1441 | 1800 |
-| model | 235 | 257 | 406 | 600 |
-| logic, synthesis (no corners) | 65, 0.5 | | | 600 |
+| vco | 734 | 974 | 860 | 600 (unmet) |
+| quad | 257 | 243 | 282 | 600 |
+| detector | 290 | 305 | 292 | 600 |
+| startup | 186 | 177 | 211 | 600 |
+| cm | 368 | 371 | 351 | 600 |
+| loop | 1693 | 1878 | 1939 | 1800 (unmet at ss and ff) |
+| model | 306 | 348 | 570 | 600 |
+| logic, synthesis (no corners) | 90, 0.8 | | | 600 |
 
-The faults check took 743 s and caught all three faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 702 CPU s for the three corners), the lock-count fault fails 491 of the 510 logic cases (65 s), and the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.37 MHz (model bench, 303, 422 and 437 s; at ss the faulted pump's operating point is found from a supply ramp). The whole `.ci/run` took 35 minutes 27 seconds wall on this 8-core machine, and its benches and faults printed about 190 CPU minutes in all (158 for the spec rows).
+The faults check took 703 s and caught all three faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 684 CPU s for the three corners), the lock-count fault fails 491 of the 510 logic cases (80 s), and the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.37 MHz (model bench, 301, 388 and 400 s; at ss the faulted pump's operating point is found from a supply ramp). The whole `.ci/run` took 42 minutes 27 seconds wall on this 8-core machine, and its benches and faults printed about 243 CPU minutes in all (212 for the spec rows). CPU seconds grow with the load: the sign-off run of commit 9b49c09 on the same machine, with the same benches but for the settling run's short first run, took 35 minutes 27 seconds and about 190 CPU minutes, the loop bench 1263 to 1441 s and the vco bench 569 to 742 s.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -80,7 +80,7 @@ Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run fold
 
 ## Model, synthesis and logic
 
-The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit 9b49c09.
+The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit c97c128.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -217,7 +217,7 @@ Every command installs what it needs (Python packages from `requirements.txt`) a
 
 | Command | What it does |
 |---|---|
-| `make main` | The loop bench at the typical corner (`signoff sim signoff/bafra.toml loop --corner tt`), showing each step of the bench and every 50 ns of the settling run as it goes, its rows, and the lock plot of its settling run, `doc/plots/lock_tt.png`. It takes about 12 minutes on an idle 8-core machine (11 minutes 43 seconds in a fresh clone of commit d363489 with an empty HOME). It fails only when the bench stops before its settling run; a missed row is printed and left to `make test`. |
+| `make main` | The loop bench at the typical corner (`signoff sim signoff/bafra.toml loop --corner tt`), showing each step of the bench and every 50 ns of the settling run as it goes, its rows, and the lock plot of its settling run, `doc/plots/lock_tt.png`. It takes about 12 minutes on an idle 8-core machine (11 minutes 43 seconds in a fresh clone of commit d363489 with an empty HOME, and 19 minutes for commit bf4488b with three other loop benches running beside it). It fails only when the bench stops before its settling run; a missed row is printed and left to `make test`. |
 | `make test` | The unit tests, then `signoff run signoff/bafra.toml` whole; prints `signoff/pending` and fails on a failed sign-off |
 | `make plots` | The tuning curves of the three corners, the lock transient at ff, the phase noise by source at tt and the bandwidth and margin over N at the three corners, from the run folders of the last `make test` |
 | `make dev BENCH=NAME CORNER=NAME` | One block testbench of `benches/dev` at a corner of the limits file or a crossing (`doc/crossings.md`) |

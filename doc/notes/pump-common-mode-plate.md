@@ -55,13 +55,14 @@ The offset run draws every device of the common-mode loop (16 amplifier units, t
 
 ## In the loop
 
-In the settling run the worst part's lines settle 2.2, 2.5 and 0.7 mV below vcm at tt, ss and ff. Their mean does not ramp. It follows the loop's own settling tail instead: after the reference step the pump's UP and DN pulses differ for some hundreds of nanoseconds, their common-mode charge moves the mean by the amplifier's i/gm, and over the last 200 ns it still moves at the rates below. The project row `loop_common_mode_drift` asks for 0.5 mV/µs, so it stands in `signoff/pending` for tt and ss. Three starts were tried, each a whole loop bench at the three corners:
+In the settling run the worst part's lines settle 2.3, 2.5 and 0.6 mV below vcm at tt, ss and ff (sign-off run of commit c97c128). Their mean does not ramp. It follows the loop's own settling tail instead: after the reference step the pump's UP and DN pulses differ for some hundreds of nanoseconds, their common-mode charge moves the mean by the amplifier's i/gm, and over the last 200 ns it still moves at the rates below. The project row `loop_common_mode_drift` asks for 0.5 mV/µs, so it stands in `signoff/pending` for tt and ss. Four starts were tried, each a whole loop bench at the three corners:
 
 | Start of the loop decks | tt | ss | ff |
 |---|---|---|---|
 | lines at vcm, plate left to the operating point (at its rail), single-device mirror | +0.84 mV/µs, lines 68 mV low | -1.19 mV/µs, 59 mV low | +0.31 mV/µs, 67 mV low |
 | unit mirror, lines at the mean of a 200 ns lock-like run of the part's own pump and filter (commit 542a335) | 0.96 mV/µs | 2.22 mV/µs | 0.27 mV/µs |
 | unit mirror, lines at vcm and plate at the amplifier's balance (sign-off run of commit 9b49c09) | 0.94 mV/µs | 1.45 mV/µs | 0.27 mV/µs |
+| the same, with the reference moved so that the first detector offset is the zero-charge offset (sign-off run of commit c97c128) | 1.05 mV/µs | 1.03 mV/µs | 0.29 mV/µs |
 
 The lock-like run put the mean further from where the loop settles than vcm does (-7.1, -18.6 and +9.4 mV against -2.2, -2.3 and -0.7 mV), because its UP and DN pulses are not the detector's, so the loop starts the lines at vcm.
 
