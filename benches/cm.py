@@ -42,12 +42,12 @@ def main():
                "settled_error_mv": target * 1e3,
                "drift_mv_per_us": commonmode.drift(time, mean) * 1e-3,
                "plate_drift_mv_per_us": commonmode.drift(time, plate_wave) * 1e-3}
+    settled_plate = commonmode.settled(time, plate_wave)
     for name in ("high", "low"):
         time, mean, plate_wave = results[name]
         figures[f"recovery_{name}_ns"] = commonmode.recovery(time, mean, target) * 1e9
         figures[f"end_error_{name}_mv"] = (commonmode.settled(time, mean) - target) * 1e3
-        figures[f"plate_shift_{name}_mv"] = (commonmode.settled(time, plate_wave) -
-                                             commonmode.settled(*results["settle"][::2])) * 1e3
+        figures[f"plate_shift_{name}_mv"] = (commonmode.settled(time, plate_wave) - settled_plate) * 1e3
         figures[f"plate_drift_{name}_mv_per_us"] = commonmode.drift(time, plate_wave) * 1e-3
     figures["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(figures)

@@ -182,7 +182,7 @@ def settling_run(includes, folder, vdd, part, code, offset_guess, alters, log):
     """The loop with a behavioural oscillator and divider fitted to this part, every other block on transistors.
 
     The feedback path's first edge lands 10 to 25 ps off its planned time, differently at each corner, and
-    the loop takes some 200 ns to work that off through the filter zero. A run of three cycles first
+    the loop takes some 200 ns to work that off through the filter zero. A run of two and a half cycles first
     measures the first cycle's detector offset, and the reference is moved so that the settling run
     starts at the offset run's zero-charge offset.
     """
