@@ -6,10 +6,12 @@ import os
 import re
 import resource
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+STARTED = time.monotonic()     # a bench imports this module as it starts
 
 # Netlists above the leaf cells, each after the cells it instantiates
 HIERARCHY = ["ring", "pfd", "divider", "oscillator", "bafra"]
@@ -217,5 +219,8 @@ def cpu_seconds():
 
 
 def print_figures(figures):
+    """Each figure as name = value, and the bench's wall time after its CPU time."""
+    if "cpu_s" in figures:
+        figures = dict(figures) | {"wall_s": time.monotonic() - STARTED}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

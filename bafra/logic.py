@@ -30,6 +30,10 @@ LOCK_SWING = 0.2          # |dV| a locked loop may need, V
 SWEEP_STEP = 0.0025
 UNREACHABLE_MARGIN = 0.0005
 
+# Keys of a parameter set that a lock case reads; curvature is optional
+LOCK_KEYS = ("band_low_ghz", "band_high_ghz", "rscale", "cscale", "pump_factor", "offset_ps", "trip_up_ps",
+             "trip_down_ps", "window_delay_ps", "force_settle_ns", "preset_settle_ns", "bias_settle_ns")
+
 # Register map
 DIVIDE, BAND, PUMP, STATUS, RESULT, COUNT_HIGH, COUNT_LOW = range(7)
 STATE_NAMES = ["bias", "search", "neighbour", "force_high", "force_low", "check", "trim",
@@ -268,7 +272,7 @@ def run(listed, folder, runner=None):
 def lock_time(params, n=8, scale=1.0, folder=None):
     """Seconds from reset release to locked, from the RTL's own sequence around one parameter set.
 
-    params takes the keys of a set in tests/cases, with the band ends a corner's vco bench measured.
+    params holds every key of LOCK_KEYS, as a set in tests/cases does.
     """
     case = Case("lock_time", params.get("corner", "tt"), n, scale, params=params)
     result = run([case], folder or ROOT / "build" / "logic" / "lock_time")[0]

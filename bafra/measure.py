@@ -324,3 +324,47 @@ def reference_step(ref_edges, period, before, after):
         return np.mod(times - early[0] + period / 2, period) - period / 2
 
     return float(np.mean(residual(late)) - np.mean(residual(early)))
+
+
+# DELAYS
+
+def edge_delays(starts, ends, longest):
+    """For each start edge, the time to the first end edge after it; starts with none within longest are skipped."""
+    starts = _edges(starts, "start edges")
+    ends = _edges(ends, "end edges")
+    delays = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later) and later[0] - start <= longest:
+            delays.append(later[0] - start)
+    if not delays:
+        raise MeasureError("no end edge follows a start edge within the time allowed")
+    return np.array(delays)
+
+
+def divider_delay(t, ring, feedback, vdd, after=0.0):
+    """Mean time from the ring's falling differential crossing that clocks the retiming flop to fb's rise.
+
+    The tap buffer passes stage 1 without inversion and the retiming flop takes its data on the clock's
+    falling edge, so each fb edge belongs to the last falling crossing of p1 - n1 before it.
+    """
+    falling = crossings(t, ring, 0.0, "fall")
+    rising = crossings(t, feedback, vdd / 2, "rise")
+    rising = rising[rising > after]
+    if len(falling) < 2:
+        raise MeasureError("the ring holds fewer than two falling crossings")
+    if len(rising) == 0:
+        raise MeasureError("fb never rises in the window")
+    period = float(np.median(np.diff(falling)))
+    delays = []
+    for edge in rising:
+        before = falling[falling < edge]
+        if len(before) == 0:
+            continue
+        delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError("no ring edge precedes an fb edge")
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.25 * period:
+        raise MeasureError(f"the fb delays spread over {np.ptp(delays) * 1e12:.1f} ps, a quarter period or more")
+    return float(np.mean(delays))

@@ -77,6 +77,7 @@ class Oscillation:
     trip: float | None = None  # buffers' trip point the run started from, V
     feedback: np.ndarray | None = None  # fb's rising edges at vdd/2, s
     ramped: bool = False    # started from a supply ramp, times from RAMP + RAMP_SETTLE
+    step_cut: float | None = None  # step that ran where the planned one stopped on "timestep too small", s
 
 
 def bits(value, width):
@@ -119,7 +120,7 @@ def start(vdd, prefix="xosc", stand_ins=(), swing=0.25, outputs=(), trip=None):
 
 # DECK
 
-def plan(period, clean=False, first_edge=None, n=8):
+def plan(period, clean=False, first_edge=None, n=8, step_max=STEP_MAX):
     """Start of the frequency window, stop time and largest step for a band whose period is about period.
 
     The ring's frequency is right within a few cycles of the .ic start, but with the buffers started at
@@ -127,7 +128,7 @@ def plan(period, clean=False, first_edge=None, n=8):
     With a clean start and first_edge, an estimate of fb's first rising edge, the run stops once fb's
     second edge is due, so it holds one whole fb period and two ckcnt periods.
     """
-    step = min(period / STEPS_PER_PERIOD, STEP_MAX)
+    step = min(period / STEPS_PER_PERIOD, step_max)
     if clean and first_edge is not None:
         window = SHORT_START_PERIODS * period
         return window, max(window + SHORT_WINDOW_PERIODS * period, first_edge + (n + EDGE_MARGIN) * period), step
@@ -142,11 +143,13 @@ class Reference:
 
 
 def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=None, alters=(), reference=None,
-         ramp=False, common_mode=0.0):
+         ramp=False, common_mode=0.0, gmin_first=False):
     """The oscillator deck. With reference, bench sources at the bias block's ring current and vbn
     stand in for the bias block. With ramp, the supply and the control lines rise from 0 V over RAMP
     and the run starts with uic, from a kick on the first ring stage alone. common_mode moves both
-    control lines by the same voltage from vdd/2."""
+    control lines by the same voltage from vdd/2. With gmin_first, the operating point skips its
+    direct Newton attempt, which never converges from the .ic start, and goes straight to gmin
+    stepping."""
     if stop is None or step is None:
         _, stop, step = plan(FIRST_PERIOD)
     vcm = vdd / 2 + common_mode
@@ -178,7 +181,7 @@ def deck(includes, vdd, band, dv, n=8, stop=None, step=None, stand_ins=(), trip=
              *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(wired)],
              *initial,
              *hint,
-             ".options method=trap rshunt=1e12",
+             ".options method=trap rshunt=1e12" + (" noopiter" if gmin_first else ""),
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}{uic}",
              ".control", "set wr_singlescale", "set wr_vecnames", *alters, "run",
              "wrdata oscillator.txt v(ck0) v(fb) v(ckcnt) v(xosc.p1) v(xosc.n1) v(xosc.xt1.gate_p)",
@@ -276,19 +279,21 @@ class NoOperatingPoint(decks.SimulationError):
 
 
 def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, alters=(), reference=None,
-         ramp=False, common_mode=0.0):
+         ramp=False, common_mode=0.0, gmin_first=False):
     """One run. A run stopped by a too small time step is made again at a shorter step, since where
     it stops depends on where the steps fall (at ff, band 0 stopped at 5 ps and ran at 3 ps).
 
     A ramp run lasts RAMP + RAMP_SETTLE longer, and its waves are returned from there on, with that
-    time as their origin.
+    time as their origin. Returns the waves, the CPU time and the step that ran.
     """
     before = decks.cpu_seconds()
     origin = RAMP + RAMP_SETTLE if ramp else 0.0
     for attempt in STEP_RETRIES:
+        ran = step * attempt
         try:
-            decks.run(deck(includes, vdd, band, dv, n, stop=origin + stop, step=step * attempt, stand_ins=stand_ins,
-                           trip=trip, alters=alters, reference=reference, ramp=ramp, common_mode=common_mode),
+            decks.run(deck(includes, vdd, band, dv, n, stop=origin + stop, step=ran, stand_ins=stand_ins,
+                           trip=trip, alters=alters, reference=reference, ramp=ramp, common_mode=common_mode,
+                           gmin_first=gmin_first),
                      folder, "oscillator")
             break
         except decks.SimulationError as error:
@@ -305,25 +310,25 @@ def _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip=None, a
         kept = waves["time"] >= origin
         waves = {name: values[kept] for name, values in waves.items()}
         waves["time"] = waves["time"] - origin
-    return waves, decks.cpu_seconds() - before
+    return waves, decks.cpu_seconds() - before, ran
 
 
 def _started_run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp,
-                 common_mode=0.0):
+                 common_mode=0.0, gmin_first=False):
     """A run from the .ic start, or from a supply ramp where ramp is set or no operating point is found.
     Returns the waves, the CPU time and whether the run was ramped."""
     if not ramp:
         before = decks.cpu_seconds()
         try:
-            waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
-                              common_mode=common_mode)
+            waves, cpu, _ = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
+                                 common_mode=common_mode, gmin_first=gmin_first)
             return waves, cpu, False
         except NoOperatingPoint:
             lost = decks.cpu_seconds() - before
     else:
         lost = 0.0
-    waves, cpu = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference, ramp=True,
-                      common_mode=common_mode)
+    waves, cpu, _ = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
+                         ramp=True, common_mode=common_mode)
     return waves, cpu + lost, True
 
 
@@ -332,14 +337,15 @@ def ring_cycles(waves):
     return measure.crossings(waves["time"], waves["v(xosc.p1)"] - waves["v(xosc.n1)"], 0.0, "rise")
 
 
-def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=(), reference=None, ramp=False, common_mode=0.0):
+def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=(), reference=None, ramp=False, common_mode=0.0,
+          gmin_first=False):
     """A short run for a first estimate of the band's frequency, 0.0 where it does not oscillate.
 
     It also gives the buffers' trip point, the operating point of a coupled input, or its mean over
     the run where the run started from a ramp. The last value says whether it did.
     """
     waves, cpu, ramped = _started_run(includes, folder, vdd, band, dv, n, stand_ins, PROBE_STOP, STEP_MAX, None,
-                                      alters, reference, ramp, common_mode)
+                                      alters, reference, ramp, common_mode, gmin_first)
     cycles = ring_cycles(waves)
     cycles = cycles[cycles >= PROBE_SETTLE]
     frequency = measure.frequency(cycles) if len(cycles) >= 2 else 0.0
@@ -349,7 +355,8 @@ def probe(includes, folder, vdd, band, dv, n=8, stand_ins=(), alters=(), referen
 
 
 def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None, trip=None, alters=(),
-                 reference=None, ramp=False, first_edge=None, common_mode=0.0):
+                 reference=None, ramp=False, first_edge=None, common_mode=0.0, gmin_first=False,
+                 step_max=STEP_MAX):
     """Frequency and division of one band at one control voltage.
 
     The window and step follow period, an estimate of the band's period, or a short probe run
@@ -359,31 +366,32 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     with ramp. Times in the result then count from RAMP + RAMP_SETTLE. With first_edge the run is
     shortened to fit fb's first two edges, and a point that fails its count there is run again
     at full length, so a late edge never reads as a divider fault. common_mode shifts both control
-    lines together.
+    lines together. gmin_first is passed to the deck, and step_max caps the step of every run
+    after the probe.
     """
     cpu = 0.0
     if period is None:
         frequency, found, cpu, ramp = probe(includes, folder, vdd, band, dv, n, stand_ins, alters, reference, ramp,
-                                            common_mode)
+                                            common_mode, gmin_first)
         if frequency <= 0:
             return Oscillation(band, dv, 0.0, False, None, None, cpu, ramped=ramp)
         period = 1 / frequency
         trip = found if trip is None else trip
     for _ in range(2):
         if not ramp:
-            window, stop, step = plan(period, trip is not None, first_edge, n)
+            window, stop, step = plan(period, trip is not None, first_edge, n, step_max)
             before = decks.cpu_seconds()
             try:
-                waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
-                                   common_mode=common_mode)
+                waves, used, ran = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters,
+                                        reference, common_mode=common_mode, gmin_first=gmin_first)
             except NoOperatingPoint:
                 cpu += decks.cpu_seconds() - before
                 ramp = True
         if ramp:
             # After a ramp fb has no known phase, so the run holds a whole fb period wherever it falls
-            window, stop, step = plan(period)
-            waves, used = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
-                               ramp=True, common_mode=common_mode)
+            window, stop, step = plan(period, step_max=step_max)
+            waves, used, ran = _run(includes, folder, vdd, band, dv, n, stand_ins, stop, step, trip, alters, reference,
+                                    ramp=True, common_mode=common_mode)
         cpu += used
         time = waves["time"]
         cycles = ring_cycles(waves)
@@ -402,10 +410,11 @@ def measure_band(includes, folder, vdd, band, dv, n=8, stand_ins=(), period=None
     count_spans, count_judged = bad_spans(cycles, level_edges(time, waves["v(ckcnt)"], vdd), 4, stop)
     feedback = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
     result = Oscillation(band, dv, frequency, True, verdict(fb_spans, fb_judged, 0.0, stop),
-                         verdict(count_spans, count_judged, 0.0, stop), cpu, trip, feedback, ramp)
+                         verdict(count_spans, count_judged, 0.0, stop), cpu, trip, feedback, ramp,
+                         ran if ran < step else None)
     if first_edge is not None and not ramp and (result.divided is not True or result.counted is not True):
         again = measure_band(includes, folder, vdd, band, dv, n, stand_ins, period, trip, alters, reference, ramp,
-                             common_mode=common_mode)
+                             common_mode=common_mode, gmin_first=gmin_first, step_max=step_max)
         again.cpu += cpu
         return again
     return result

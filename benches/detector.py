@@ -4,16 +4,13 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bafra import decks, measure, offset  # noqa: E402
+from bafra.window import LAGS, cycle_flags, trip_point  # noqa: E402
 
 SETTLE_CYCLES = 2
-LAGS = np.arange(6e-12, 60.1e-12, 2e-12)
 START_CYCLES = 6  # the ramped supply leaves the bias and line common mode settling
-HIGH = 0.5  # window reads set above this share of VDD
 
 
 def schedule():
@@ -35,20 +32,6 @@ def detector_deck(includes, vdd, lags):
     return "\n".join(lines) + "\n"
 
 
-def trip_point(lags, flags):
-    """Midpoint between the largest lag that leaves the flag clear below the first that sets it."""
-    lags = np.asarray(lags, dtype=np.float64)
-    flags = np.asarray(flags, dtype=bool)
-    order = np.argsort(lags)
-    lags, flags = lags[order], flags[order]
-    if not flags.any():
-        raise measure.MeasureError(f"the window never set up to {lags[-1] * 1e12:.1f} ps")
-    first = int(np.argmax(flags))
-    if first == 0:
-        raise measure.MeasureError(f"the window was already set at {lags[0] * 1e12:.1f} ps")
-    return (lags[first - 1] + lags[first]) / 2
-
-
 def figures(folder, vdd, lags):
     waves = measure.read_wrdata(folder / "detector.txt")
     time = waves["time"]
@@ -56,12 +39,8 @@ def figures(folder, vdd, lags):
     if time[-1] < reference[-1]:
         raise decks.SimulationError(f"the detector run ended at {time[-1] * 1e9:.2f} ns")
 
-    # The flag is set at the reset of its own cycle and read half a period after the reference edge
     swept = [index for index, lag in enumerate(lags[:-1]) if lag != 0.0]
-    starts = [reference[index] for index in swept]
-    inputs = offset.cycle_offsets(measure.crossings(time, waves["refd"]), measure.crossings(time, waves["fbd"]), starts)
-    window = np.array([np.interp(reference[index] + offset.PERIOD / 2, time, waves["v(window)"]) for index in swept])
-    flags = window > HIGH * vdd
+    inputs, flags = cycle_flags(waves, vdd, lags, swept)
     late = inputs > 0
     zero = reference[START_CYCLES - 1]
     charge = offset.cycle_charges(time, waves["i(vlines)"], [zero])[0]

@@ -49,6 +49,7 @@ class Preset:
     trip: float
     tuning: behavioural.Tuning
     common_mode: tuple          # the lines' mean and the common plate at the start, in V
+    divider_delay: float        # ring edge to fb at the lock voltage, s
 
 
 def worker_folders(folder, count):
@@ -120,15 +121,22 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
     dv = tuning.voltage(TARGET)
 
     # The divider's first edge from the same start as the transistor run, at the lock voltage
-    locked = oscillator.measure_band(includes, worker_folders(folder, 1)[0], vdd, band, dv, N, stand_ins,
-                                     period=1 / TARGET, trip=middle.trip, alters=alters)
+    place = worker_folders(folder, 1)[0]
+    locked = oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins, period=1 / TARGET,
+                                     trip=middle.trip, alters=alters)
     if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
+    waves = measure.read_wrdata(place / "oscillator.txt")
+    origin = oscillator.RAMP + oscillator.RAMP_SETTLE if locked.ramped else 0.0
+    divider = measure.divider_delay(waves["time"], waves["v(xosc.p1)"] - waves["v(xosc.n1)"], waves["v(fb)"], vdd,
+                                    origin + oscillator.CLEAN_START_PERIODS / TARGET)
+
     # The lines start about vcm, where the common-mode amplifier holds them, and the plate at its balance
-    common_mode = (vdd / 2, commonmode.balance_level(includes, worker_folders(folder, 1)[0], vdd, dv))
+    common_mode = (vdd / 2, commonmode.balance_level(includes, place, vdd, dv))
     log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
-        f"{locked.feedback[0] * 1e12:.1f} ps, plate {common_mode[1]:.4f} V, f(dV) coefficients {tuning.coefficients}")
-    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, common_mode)
+        f"{locked.feedback[0] * 1e12:.1f} ps, divider delay {divider * 1e12:.1f} ps, plate {common_mode[1]:.4f} V, "
+        f"f(dV) coefficients {tuning.coefficients}")
+    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, common_mode, divider)
 
 
 def reference_start(fb_edge, offset):
@@ -168,6 +176,7 @@ def loop_deck(name, title, includes, vdd, part, code, reference, stop, max_step,
              "set wr_singlescale", "set wr_vecnames",
              "let refd = v(xbafra.refp) - v(xbafra.refn)",
              "let fbd = v(xbafra.fbp) - v(xbafra.fbn)",
+             "let up = v(xbafra.upp) - v(xbafra.upn)",
              "let dv = v(xbafra.vcp) - v(xbafra.vcn)",
              "let cm = (v(xbafra.vcp) + v(xbafra.vcn))/2 - v(xbafra.vcm)",
              "let supply = -i(vdd)",
@@ -198,7 +207,7 @@ def settling_run(includes, folder, vdd, part, code, offset_guess, alters, log):
         reference = decks.smooth_clock(FREF, vdd, first, delay_at=SETTLE, delay=STEP_DELAY)
         return lambda step: loop_deck(name, "settling run, behavioural oscillator and divider", [*own, *model], vdd,
                                       part, code, reference, stop, step, start, kept,
-                                      "v(ref) refd fbd v(xbafra.xosc.theta) dv cm v(xbafra.vcb) v(window) supply")
+                                      "v(ref) refd fbd up v(xbafra.xosc.theta) dv cm v(xbafra.vcb) v(window) supply")
 
     # First cycle's offset, and the reference moved by its error
     first = reference_start(FIRST_FEEDBACK, offset_guess)
@@ -227,8 +236,8 @@ def read_run(folder, name, stop):
     return waves, reference, feedback
 
 
-def settling_figures(folder, vdd, log):
-    waves, reference, feedback = read_run(folder, "settling", STOP)
+def settling_figures(run, vdd, log):
+    waves, reference, feedback = run
     time = waves["time"]
     output = behavioural.output_edges(time, waves["v(xbafra.xosc.theta)"], N)
     source = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise")
@@ -262,10 +271,21 @@ def settling_figures(folder, vdd, log):
 
 # MODEL AGAINST THE SETTLING RUN
 
-def step_traces(folder, vdd, settled):
+def detector_delay(run, vdd):
+    """Mean time from the reference's rise to UP's over the settled end of the settling run, the delay
+    from an edge to the pump's charge where the behavioural divider adds none."""
+    waves, _, _ = run
+    time = waves["time"]
+    end = time >= STOP - LOCK_CYCLES / FREF
+    source = measure.crossings(time[end], waves["v(ref)"][end], vdd / 2, "rise")
+    up = measure.crossings(time[end], waves["up"][end], 0.0, "rise")
+    return float(np.mean(measure.edge_delays(source, up, 0.25 / FREF)))
+
+
+def step_traces(run, vdd, settled):
     """Detector offset at each reference edge from the first delayed one, the measured step, and the
     pre-step offset less the settled one."""
-    waves, reference, feedback = read_run(folder, "settling", STOP)
+    waves, reference, feedback = run
     source = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise")
     step = measure.reference_step(source, 1 / FREF, SETTLE, SETTLE + 10 / FREF)
     times, offsets = measure.phase_offsets(reference, feedback)
@@ -273,15 +293,15 @@ def step_traces(folder, vdd, settled):
     return offsets[times > SETTLE], step, float(np.mean(before)) - settled
 
 
-def model_comparison(folder, vdd, part, icp, scales, settled, log):
-    """model_error_pct of the worst part's own model against its settling run, or nothing where the
-    comparison cannot be made (the reason is logged and the row reads no figure)."""
-    trace, step, initial = step_traces(folder, vdd, settled)
+def model_comparison(run, vdd, part, icp, scales, settled, delay, log):
+    """model_error_pct of the worst part's own model, with the settling run's own loop delay, against that
+    run, or nothing where the comparison cannot be made (the reason is logged and the row reads no figure)."""
+    trace, step, initial = step_traces(run, vdd, settled)
     gain = part.tuning.gain(part.dv)
-    loop = model.Loop(icp, gain, N, model.Filter.nominal(*scales))
+    loop = model.Loop(icp, gain, N, model.Filter.nominal(*scales), delay=delay, fref=FREF)
     predicted = response.step_response(loop, step, len(trace), initial_error=initial)
-    log(f"model: icp {icp * 1e6:.3f} uA, gain {gain / 1e9:.4f} GHz/V, step {step * 1e12:.2f} ps, "
-        f"start {initial * 1e12:+.2f} ps, {len(trace)} edges")
+    log(f"model: icp {icp * 1e6:.3f} uA, gain {gain / 1e9:.4f} GHz/V, delay {delay * 1e12:.1f} ps, "
+        f"step {step * 1e12:.2f} ps, start {initial * 1e12:+.2f} ps, {len(trace)} edges")
     try:
         return {"model_error_pct": response.model_error_pct(trace, predicted)}
     except ValueError as error:
@@ -339,10 +359,10 @@ def transistor_figures(folder, vdd, stop, settled, log):
     return results
 
 
-def seed_bandwidths(runs, code, gain, scales):
+def seed_bandwidths(runs, code, gain, scales, delay):
     """Loop bandwidth and phase margin of each working seed, its pump current scaled from the offset run's code."""
     loop_filter = model.Filter.nominal(*scales)
-    results = [model.crossover(run["icp_ua"] * 1e-6 * code / OFFSET_CODE, gain, N, loop_filter)
+    results = [model.crossover(run["icp_ua"] * 1e-6 * code / OFFSET_CODE, gain, N, loop_filter, delay, FREF)
                for run in runs if run["works"]]
     return [unity for unity, _ in results], [margin for _, margin in results]
 
@@ -413,11 +433,14 @@ def main():
                                  stand_ins, log)
         settling.result()
         stop = transistor.result()
-    results, settled = settling_figures(folder, vdd, log)
+    run = read_run(folder, "settling", STOP)
+    results, settled = settling_figures(run, vdd, log)
     settled = expected_offset if settled is None else settled
+    delay = detector_delay(run, vdd)
+    results |= {"detector_delay_ps": delay * 1e12, "divider_delay_ps": part.divider_delay * 1e12}
     if results["locked"]:
         icp = worst["icp_ua"] * 1e-6 * code / OFFSET_CODE
-        results |= model_comparison(folder, vdd, part, icp, decks.corner_scales(corner), settled, log)
+        results |= model_comparison(run, vdd, part, icp, decks.corner_scales(corner), settled, delay, log)
     results |= transistor_figures(folder, vdd, stop, settled, log)
 
     results |= {"band": part.band, "pump_code": code, "preset_dv_mv": part.dv * 1e3,
@@ -436,7 +459,8 @@ def main():
         spread = offset.summary(runs)
         results |= {name: spread[name] for name in ("offset_mean_ps", "offset_sigma_ps", "offset_worst_ps",
                                                      "icp_mean_ua", "icp_sigma_pct")}
-        bandwidths, margins = seed_bandwidths(runs, code, part.gain, decks.corner_scales(corner))
+        bandwidths, margins = seed_bandwidths(runs, code, part.gain, decks.corner_scales(corner),
+                                              part.divider_delay + delay)
         results |= {"seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
                     "seed_pm_min_deg": min(margins)}
     results["cpu_s"] = decks.cpu_seconds()

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import commonmode, decks, measure, offset, oscillator, trim  # noqa: E402
+from bafra import commonmode, decks, measure, offset, oscillator, settling, trim, window  # noqa: E402
 from bafra.model import Filter, Loop, jitter  # noqa: E402
 
 FREF = 400e6
@@ -19,12 +19,20 @@ JITTER_N = 8
 FORCE_DV = 0.2
 LOCK_REACH = 0.25         # V either side of dV = 0 at the band ends that the logic's analog side takes
 FORCED_SPAN = 0.15        # frequency change at the forced dV expected before one band is measured
-FIRST_BAND = 16           # the search's first step
+FIRST_BAND = 16           # the search's first probe
 BAND_RATIO = 1.05         # band-to-band frequency step assumed while one band is known
 CODES = range(1, 64)
 CODE_BITS = 6
 
-# Detector run: zero-lag cycles, then one without a feedback edge so UP stays set
+# The lock time's static offset, run at either sign: the specification's limit on the static phase error,
+# which every part that meets that row lies within
+LOCK_OFFSET_PS = 15.0
+LOCK_FIGURES = {"trip_up_ps": "lock_trip_up_ps", "trip_down_ps": "lock_trip_down_ps",
+                "window_delay_ps": "window_delay_ps", "force_settle_ns": "force_settle_ns",
+                "preset_settle_ns": "preset_settle_ns", "bias_settle_ns": "bias_settle_ns",
+                "offset_ps": "lock_offset_ps", "pump_factor": "lock_pump_factor"}   # parameter key: figure
+
+# Detector run: zero-lag cycles, the window sweep, then one without a feedback edge so UP stays set
 SETTLE_CYCLES = 2
 RAMP_SETTLE_CYCLES = 6
 HELD_CYCLES = 1
@@ -85,8 +93,11 @@ def rtl_band(frequencies, target):
     return min((low, low + 1), key=lambda band: abs(frequencies[band] - target))
 
 
-def next_band(frequencies, target):
-    """Band to measure next for target: the first step, then an estimate from log frequency against band."""
+def next_band(frequencies, target, estimated=()):
+    """Band to measure next for target: the first step, then an estimate from log frequency against band.
+
+    Bands in estimated carry only a probe's estimate, so they bound no bracket and may be measured next.
+    """
     if not frequencies:
         return FIRST_BAND
     bands = sorted(frequencies)
@@ -98,15 +109,15 @@ def next_band(frequencies, target):
         first, second = bands[above - 1], bands[above]
         slope = (logs[above] - logs[above - 1]) / (second - first)
         estimate = first + (math.log(target) - logs[above - 1]) / slope
-    below = [band for band in bands if frequencies[band] < target]
-    above = [band for band in bands if frequencies[band] >= target]
+    below = [band for band in bands if frequencies[band] < target and band not in estimated]
+    above = [band for band in bands if frequencies[band] >= target and band not in estimated]
 
     # The nearest band to the estimate lies in the bracket for an error of up to one band either way,
     # against half that for the band below it. Stay inside the bracket already known.
     lowest = below[-1] + 1 if below else 0
     highest = above[0] - 1 if above else oscillator.BANDS - 1
     band = int(np.clip(round(estimate), lowest, highest))
-    if band in frequencies:
+    if band in frequencies and band not in estimated:
         band = next(candidate for candidate in range(lowest, highest + 1) if candidate not in frequencies)
     return band
 
@@ -122,48 +133,6 @@ def gain(low, high, dv=FORCE_DV):
 
 
 # DELAYS
-
-def edge_delays(starts, ends, longest):
-    """For each start edge, the time to the first end edge after it; starts with none within longest are skipped."""
-    starts = measure._edges(starts, "start edges")
-    ends = measure._edges(ends, "end edges")
-    delays = []
-    for start in starts:
-        later = ends[ends > start]
-        if len(later) and later[0] - start <= longest:
-            delays.append(later[0] - start)
-    if not delays:
-        raise BenchError("no end edge follows a start edge within the time allowed")
-    return np.array(delays)
-
-
-def divider_delay(time, ring, feedback, vdd, after=0.0):
-    """Mean time from the ring's falling differential crossing that clocks the retiming flop to fb's rise.
-
-    The tap buffer passes stage 1 without inversion and the retiming flop takes its data on the clock's
-    falling edge, so each fb edge belongs to the last falling crossing of p1 - n1 before it.
-    """
-    falling = measure.crossings(time, ring, 0.0, "fall")
-    rising = measure.crossings(time, feedback, vdd / 2, "rise")
-    rising = rising[rising > after]
-    if len(falling) < 2:
-        raise BenchError("the ring holds fewer than two falling crossings")
-    if len(rising) == 0:
-        raise BenchError("fb never rises in the window")
-    period = float(np.median(np.diff(falling)))
-    delays = []
-    for edge in rising:
-        before = falling[falling < edge]
-        if len(before) == 0:
-            continue
-        delays.append(edge - before[-1])
-    if not delays:
-        raise BenchError("no ring edge precedes an fb edge")
-    delays = np.array(delays)
-    if np.ptp(delays) > 0.25 * period:
-        raise BenchError(f"the fb delays spread over {np.ptp(delays) * 1e12:.1f} ps, a quarter period or more")
-    return float(np.mean(delays))
-
 
 def high_time(time, value, start, stop):
     """Time that value spends above zero between start and stop, from its interpolated zero crossings."""
@@ -345,17 +314,30 @@ def lock_parameters(bands, picks, gains, currents, ratios=tuple(RATIOS)):
             "gain": {n: gains[n] for n in ratios}, "pump_current": dict(sorted(currents.items()))}
 
 
-def logic_parameters(parameters, process, scales):
-    """The logic bench's parameter set for this corner with the bands, gains and pump gain measured here.
+def lock_inputs(detector, filter_settling, bias_settling):
+    """The lock sequence's window, settling and offset figures measured here, by the parameter key of
+    the logic's analog side. A figure that was not measured is left out."""
+    inputs = {"offset_ps": LOCK_OFFSET_PS}
+    measured = {"trip_up_ps": detector.get("trip_up"), "trip_down_ps": detector.get("trip_down"),
+                "window_delay_ps": detector.get("window_delay")}
+    inputs |= {key: value * 1e12 for key, value in measured.items() if value is not None}
+    settled = {"force_settle_ns": filter_settling.get("force"), "preset_settle_ns": filter_settling.get("preset")}
+    inputs |= {key: value for key, value in settled.items() if value is not None}
+    if bias_settling is not None:
+        inputs["bias_settle_ns"] = bias_settling * 1e9
+    return inputs
+
+
+def logic_parameters(parameters, inputs, scales):
+    """The logic's parameter set for this corner, from the bands, gains, pump and lock inputs measured here.
+    Keys whose figure was not measured are left out.
 
     Every band's frequency at dV = 0 is interpolated over the measured bands, and its gain over the picked
     bands as a share of its frequency, so the ends at -0.25 and +0.25 V are estimates away from the bands
-    that the search visits. Trip points, settling times, offset and drift come from the stated set of
-    this process in tests/cases.
+    that the search visits.
     """
     from bafra import logic
 
-    params = dict(logic.parameters(process))
     measured = sorted(parameters["band_frequency"].items())
     if len(measured) < 2:
         raise BenchError("the lock time needs two or more measured bands")
@@ -374,22 +356,34 @@ def logic_parameters(parameters, process, scales):
     reach = LOCK_REACH * share * middle
     nominal = [code * trim.UNIT_A for code in parameters["pump_current"]]
     factors = [current / unit for current, unit in zip(parameters["pump_current"].values(), nominal) if unit > 0]
-    params |= {"rscale": scales[0], "cscale": scales[1], "curvature": 0.0,
-               "band_low_ghz": list((middle - reach) / 1e9), "band_high_ghz": list((middle + reach) / 1e9),
-               "pump_factor": float(np.median(factors)) * scales[0]}
+    params = dict(inputs) | {"rscale": scales[0], "cscale": scales[1], "curvature": 0.0,
+                             "band_low_ghz": list((middle - reach) / 1e9),
+                             "band_high_ghz": list((middle + reach) / 1e9),
+                             "pump_factor": float(np.median(factors)) * scales[0]}
     return params
 
 
-def lock_time_us(parameters, process, scales, folder):
-    """Longest lock time over N from the logic's own sequence around this corner's measured blocks."""
+def unmeasured(params):
+    """The keys of the logic's lock case that params lacks."""
     from bafra import logic
 
-    params = logic_parameters(parameters, process, scales)
-    cases = [logic.Case(f"lock_time_n{n}", process, n, params=params) for n in parameters["ratios"]]
+    return [key for key in logic.LOCK_KEYS if key not in params]
+
+
+def lock_time_us(params, ratios, process, folder):
+    """Longest lock time over N and both signs of the static offset, from the logic's own sequence around
+    this corner's parameter set."""
+    from bafra import logic
+
+    if missing := unmeasured(params):
+        raise BenchError(f"the lock time needs {', '.join(missing)}")
+    cases = [logic.Case(f"lock_time_n{n}_{'plus' if sign > 0 else 'minus'}", process, n,
+                        params=params | {"offset_ps": sign * params["offset_ps"]})
+             for n in ratios for sign in (1, -1)]
     results = logic.run(cases, Path(folder) / "logic")
-    missing = [case.n for case, result in zip(cases, results) if result["lock_time"] is None]
+    missing = [case.name for case, result in zip(cases, results) if result["lock_time"] is None]
     if missing:
-        raise BenchError(f"the RTL did not lock at N = {missing}")
+        raise BenchError(f"the RTL did not lock in {', '.join(missing)}")
     return max(result["lock_time"] for result in results) * 1e6
 
 
@@ -399,25 +393,28 @@ def rails(value, width):
     return " ".join(oscillator.rail(bit) for bit in oscillator.bits(value, width))
 
 
-def detector_deck(includes, vdd, code, ramp, plate=None):
-    lags = [0.0] * (RAMP_SETTLE_CYCLES if ramp else SETTLE_CYCLES) + [None] * HELD_CYCLES
+def detector_deck(includes, vdd, code, ramp, plate=None, sweep=(), held=True, name="detector"):
+    start = [0.0] * (RAMP_SETTLE_CYCLES if ramp else SETTLE_CYCLES)
+    lags = start + list(sweep) + [None] * (HELD_CYCLES if held else 0)
     stop = len(lags) * offset.PERIOD
-    lines = ["* BAFRA detector delay and held UP levels",
+    lines = ["* BAFRA detector delay, window trip points and held UP levels",
              *offset.bench_lines(includes, vdd, code, lags, stop, ramp, plate),
              ".options method=trap",
              f".tran {offset.STEP:.3g} {stop:.5g} 0 {offset.MAX_STEP:.3g}" + (" uic" if ramp else ""),
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata detector.txt v(ref) v(fb) v(upp) v(upn) v(dnp) v(dnn)",
+             "let refd = v(refp) - v(refn)",
+             "let fbd = v(fbp) - v(fbn)",
+             f"wrdata {name}.txt v(ref) v(fb) v(upp) v(upn) v(dnp) v(dnn) refd fbd v(window)",
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n", lags
 
 
 def detector_figures(waves, vdd, lags):
-    """Reference-to-UP and feedback-to-DN delays and the UP width of the last zero-lag cycle, and the
-    held levels of the pump's inputs at the end of the run."""
+    """Reference-to-UP and feedback-to-DN delays and the UP width of the last cycle of the zero-lag start,
+    and the held levels of the pump's inputs at the end of the run."""
     time = waves["time"]
     reference, _ = offset.edge_times(lags)
-    settled = sum(lag is not None for lag in lags)
+    settled = next(index for index, lag in enumerate(lags) if lag != 0.0)
     if time[-1] < reference[-1] + offset.PERIOD / 2:
         raise decks.SimulationError(f"the detector run ended at {time[-1] * 1e9:.2f} ns")
     up = waves["v(upp)"] - waves["v(upn)"]
@@ -425,9 +422,9 @@ def detector_figures(waves, vdd, lags):
     start, stop = reference[settled - 1] - offset.PERIOD / 4, reference[settled - 1] + offset.PERIOD / 2
     window = (time >= start) & (time <= stop)
     inside = {name: waves[name][window] for name in waves}
-    ref_up = edge_delays(measure.crossings(inside["time"], inside["v(ref)"], vdd / 2),
+    ref_up = measure.edge_delays(measure.crossings(inside["time"], inside["v(ref)"], vdd / 2),
                          measure.crossings(inside["time"], up[window]), offset.PERIOD / 4)
-    fb_down = edge_delays(measure.crossings(inside["time"], inside["v(fb)"], vdd / 2),
+    fb_down = measure.edge_delays(measure.crossings(inside["time"], inside["v(fb)"], vdd / 2),
                           measure.crossings(inside["time"], down[window]), offset.PERIOD / 4)
     held = {name: float(waves[name][-1]) for name in ("v(upp)", "v(upn)", "v(dnp)", "v(dnn)")}
     if held["v(upp)"] <= held["v(upn)"] or held["v(dnp)"] >= held["v(dnn)"]:
@@ -656,7 +653,9 @@ class Oscillator:
     def __init__(self, includes, folder, vdd, reference, log):
         self.includes, self.folder, self.vdd, self.reference, self.log = includes, folder, vdd, reference, log
         self.points, self.delays, self.swings = {}, {}, {}
+        self.estimates = {}
         self.trip = None
+        self.step_max = oscillator.STEP_MAX
 
     def frequencies(self):
         return {band: point.frequency for (band, dv, _), point in self.points.items() if dv == 0.0}
@@ -665,14 +664,19 @@ class Oscillator:
         key = (band, dv, n)
         if key in self.points:
             return self.points[key]
-        known = self.frequencies()
+        known = self.frequencies() or self.estimates
         if period is None and known:
             period = 1 / frequency_estimate(known, band)
         point = oscillator.measure_band(self.includes, self.folder, self.vdd, band, dv, n, period=period,
-                                        trip=self.trip, reference=self.reference)
+                                        trip=self.trip, reference=self.reference, step_max=self.step_max)
         if not point.oscillates:
             raise decks.SimulationError(f"band {band} does not oscillate at dV = {dv:+.2f} V")
         self.trip = point.trip if self.trip is None else self.trip
+
+        # A step that stops one run on "timestep too small" stops most later ones too (at ff, 18 of 21
+        # points stopped at 5 ps and ran at 3 ps), so the step that ran caps every later run
+        if point.step_cut is not None:
+            self.step_max = min(self.step_max, point.step_cut)
         self.points[key] = point
         self.read_waves(key, point)
         self.log(f"band {band}, dV {dv:+.2f} V, N {n}: {point.frequency / 1e9:.4f} GHz, {point.cpu:.1f} CPU s")
@@ -688,14 +692,30 @@ class Oscillator:
         kept = time >= after
         self.swings[key] = float(np.ptp(waves["v(xosc.p1)"][kept]))
         try:
-            self.delays[key] = divider_delay(time, waves["v(xosc.p1)"] - waves["v(xosc.n1)"], waves["v(fb)"],
-                                             self.vdd, after)
-        except BenchError as error:
+            self.delays[key] = measure.divider_delay(time, waves["v(xosc.p1)"] - waves["v(xosc.n1)"], waves["v(fb)"],
+                                                     self.vdd, after)
+        except measure.MeasureError as error:
             self.log(f"band {key[0]}, dV {key[1]:+.2f} V, N {key[2]}: no divider delay ({error})")
 
+    def probe(self, band):
+        """A first estimate of the band's frequency and the buffers' trip point from a short run.
+
+        The band is run in full only when a bracket needs it, so where the measured bands place it beyond
+        every target's bracket, as band 16 at ss and ff, the probe is all it costs.
+        """
+        frequency, self.trip, cpu, _ = oscillator.probe(self.includes, self.folder, self.vdd, band, 0.0, JITTER_N,
+                                                        reference=self.reference)
+        if frequency <= 0:
+            raise decks.SimulationError(f"band {band} does not oscillate in its probe run")
+        self.estimates[band] = frequency
+        self.log(f"band {band} probe: {frequency / 1e9:.4f} GHz, {cpu:.1f} CPU s")
+
     def search(self, target):
+        if self.trip is None:
+            self.probe(FIRST_BAND)
         while (band := rtl_band(self.frequencies(), target)) is None:
-            self.at(next_band(self.frequencies(), target))
+            measured = self.frequencies()
+            self.at(next_band(measured or self.estimates, target, () if measured else self.estimates))
         return band
 
     def divider_delay(self, n):
@@ -704,18 +724,82 @@ class Oscillator:
         return float(np.mean(own)) if own else None
 
 
-def detector_run(includes, folder, vdd, code):
-    """The detector run from an operating point, or from a supply ramp where none is found."""
+def detector_run(includes, folder, vdd, code, log):
+    """The detector's delays and held levels, and its window's trip points and delay, from an operating
+    point, or from supply ramps where none is found.
+
+    The first run sweeps every fourth lag of the detector bench's sweep and the second the lags left
+    between the last clear and the first set one of each sign, so each trip point is the middle of the
+    same 2 ps bracket as in the detector bench. A trip point that the sweep does not bracket is left out,
+    and the window delay with it.
+    """
     plate = commonmode.balance_level(includes, folder, vdd, 0.0)
+    coarse = window.coarse_lags()
     for ramp in (False, True):
-        text, lags = detector_deck(includes, vdd, code, ramp, plate)
+        text, lags = detector_deck(includes, vdd, code, ramp, plate, window.sweep(coarse))
         try:
             decks.run(text, folder, "detector")
             break
         except decks.SimulationError:
             if ramp:
                 raise
-    return detector_figures(measure.read_wrdata(folder / "detector.txt"), vdd, lags)
+    waves = measure.read_wrdata(folder / "detector.txt")
+    figures = detector_figures(waves, vdd, lags)
+    runs = [(waves, lags)]
+
+    # Fine sweep
+    swept = sweep_cycles(lags)
+    _, flags = window.cycle_flags(waves, vdd, lags, swept)
+    fine = {}
+    for sign in (1, -1):
+        probes = [(abs(lags[index]), flag) for index, flag in zip(swept, flags) if lags[index] * sign > 0]
+        fine[sign] = window.fine_lags(*zip(*probes))
+    if fine[1] or fine[-1]:
+        text, lags = detector_deck(includes, vdd, code, ramp, plate, window.sweep(fine[1], fine[-1], last=False),
+                                   held=False, name="detector_fine")
+        decks.run(text, folder, "detector_fine")
+        runs.append((measure.read_wrdata(folder / "detector_fine.txt"), lags))
+    return figures | window_figures(runs, vdd, log)
+
+
+def sweep_cycles(lags):
+    return [index for index, lag in enumerate(lags) if lag not in (0.0, None)]
+
+
+def window_figures(runs, vdd, log):
+    """Trip points of either sign and the window delay from the sweep runs, each given as (waves, lags).
+
+    The window delay is the latest change of the window level after its cycle's reference edge, of those
+    in the first cycle past either trip point and in every zero-lag cycle.
+    """
+    readings = []
+    for waves, lags in runs:
+        swept = sweep_cycles(lags)
+        inputs, flags = window.cycle_flags(waves, vdd, lags, swept)
+        readings += [(abs(lags[index]), math.copysign(1, lags[index]), abs(value), flag)
+                     for index, value, flag in zip(swept, inputs, flags)]
+    figures, first = {}, {}
+    for sign, name in ((1, "trip_up"), (-1, "trip_down")):
+        own = sorted((lag, value, flag) for lag, side, value, flag in readings if side == sign)
+        log(f"window, feedback {'late' if sign > 0 else 'early'}: "
+            + ", ".join(f"{value * 1e12:.1f} ps {'set' if flag else 'clear'}" for _, value, flag in own))
+        try:
+            figures[name] = window.trip_point([value for _, value, _ in own], [flag for _, _, flag in own])
+        except window.WindowError as error:
+            log(f"{name}: {error}")
+            continue
+        first[sign] = next(lag for lag, _, flag in own if flag)
+    if len(first) < 2:
+        return figures
+
+    delays = []
+    for waves, lags in runs:
+        changes = [index for index, lag in enumerate(lags) if index > 0 and lag is not None
+                   and (lag == 0.0 or math.isclose(abs(lag), first[math.copysign(1, lag)], abs_tol=1e-15))]
+        delays += window.change_delays(waves, vdd, lags, changes).values()
+    if delays:
+        figures["window_delay"] = max(delays)
+    return figures
 
 
 def operating_point_failure(log):
@@ -925,7 +1009,7 @@ def main():
 
     # DETECTOR AND PUMP
     codes = {n: trim.code(n, gains[n]) for n in RATIOS}
-    detector = detector_run(includes, folder, vdd, codes[JITTER_N])
+    detector = detector_run(includes, folder, vdd, codes[JITTER_N], log)
     currents, (pump_frequency, pump_psd) = pump_run(includes, folder, vdd, detector["held"], codes[JITTER_N],
                                                     pump_codes(codes.values()), log)
 
@@ -948,7 +1032,7 @@ def main():
             left_out(f"N = {n}: no run at this ratio showed a divider delay, so bw_n{n}_mhz and pm_n{n}_deg "
                      "are not given")
             continue
-        loops[n] = Loop(currents[codes[n]], gains[n], n, loop_filter, FREF, divider + detector["ref_up"])
+        loops[n] = Loop(currents[codes[n]], gains[n], n, loop_filter, delay=divider + detector["ref_up"], fref=FREF)
         unity, margin = loops[n].crossover()
         figures |= {f"divider_delay_n{n}_ps": divider * 1e12, f"bw_n{n}_mhz": unity / 1e6, f"pm_n{n}_deg": margin}
     if len(loops) == len(RATIOS):
@@ -969,11 +1053,11 @@ def main():
     isf_rms = math.sqrt(periodic_mean(isf["phases"], isf["isf"] ** 2))
     isf_dc = periodic_mean(isf["phases"], isf["isf"])
     duty = detector["up_width"] * FREF
-    pump_average = on_offsets(pump_frequency, pump_psd, offsets) * duty
     estimate = None
     if JITTER_N in loops:
-        estimate = jitter.estimate(loops[JITTER_N], oscillator_total, pump_average, temperature=temperature,
-                                   offset=offsets)
+        estimate = jitter.estimate(loops[JITTER_N], lambda offset: sum(ring_ssb(offset, isf, noise)[0].values()),
+                                   lambda offset: on_offsets(pump_frequency, pump_psd, offset) * duty,
+                                   temperature=temperature, offset=offsets)
     else:
         left_out(f"jitter_ps and its parts are not given, since N = {JITTER_N} has no loop")
     figures |= ring_figures | {
@@ -992,8 +1076,20 @@ def main():
         (folder / "noise.txt").unlink(missing_ok=True)
 
     # LOCK TIME
-    parameters = lock_parameters(ring.frequencies(), picks, gains, currents)
-    figures["lock_us"] = lock_time_us(parameters, corner_process(corner), scales, folder)
+    filter_settling = settling.filter_settling(includes, folder)
+    try:
+        bias_settling = settling.bias_run(includes, folder, vdd)
+    except settling.SettlingError as error:
+        left_out(f"bias_settle_ns is not given: {error}")
+        bias_settling = None
+    inputs = lock_inputs(detector, filter_settling, bias_settling)
+    params = logic_parameters(lock_parameters(ring.frequencies(), picks, gains, currents), inputs, scales)
+    figures |= {name: params[key] for key, name in LOCK_FIGURES.items() if key in params}
+    if missing := unmeasured(params):
+        left_out(f"lock_us is not given, since {', '.join(LOCK_FIGURES.get(key, key) for key in missing)} "
+                 "were not measured")
+    else:
+        figures["lock_us"] = lock_time_us(params, RATIOS, corner_process(corner), folder)
     figures["oscillator_runs"] = len(ring.points)
     figures["cpu_s"] = decks.cpu_seconds()
     decks.print_figures(figures)

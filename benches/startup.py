@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import decks, measure, mismatch, oscillator  # noqa: E402
+from bafra import decks, measure, mismatch, oscillator, settling  # noqa: E402
 
 RAMP = 20e-9
 BIAS_STOP = 400e-9
@@ -28,7 +28,6 @@ VOLTAGE_WINDOW = 5e-3
 # Start kick on the first stage alone, because .ic holds only at time zero
 KICK = {"p1": 0.05, "n1": 0.0}
 
-BIAS_LINE = "Xbias pd vcm vbn ibcp ibring vdd 0 bias"
 
 # Vectors of each run, with the bias figures' keys
 BIAS_VECTORS = {"i(vcp_meter)": "ibcp", "i(vring_meter)": "ibring", "v(vcm)": "vcm", "v(vbn)": "vbn"}
@@ -40,33 +39,7 @@ def supply(vdd, ramped):
 
 
 def bench_loads(ring):
-    """Power-down held low through a pin resistance, and the pump's reference input on ibcp.
-
-    ibring ends in the ring's own bias cell, or in the oscillator where the ring runs. There fb carries
-    the input of its receiver (0.36 fF at tt), because a bare fb edge can stop the run.
-    """
-    lines = ["Vpd pdsource 0 0", "Rpd pdsource pd 200",
-             BIAS_LINE,
-             "Vcp_meter ibcp cpload 0",
-             "Npump_bias cpload pumpgate 0 0 nmos_lvt l=20n nfin=16",
-             "Npump_lift vdd cpload pumpgate 0 nmos_lvt l=20n nfin=4",
-             "Npump_lift_load pumpgate pumpgate 0 0 nmos_lvt l=20n nfin=1",
-             "Ecp vcp 0 vdd 0 0.5", "Ecn vcn 0 vdd 0 0.5",
-             "Vring_meter ibring ringload 0"]
-    band_nodes = " ".join(oscillator.rail(bit) for bit in oscillator.bits(BAND, 5))
-    if ring:
-        divide_nodes = " ".join(oscillator.rail(bit) for bit in oscillator.bits(N, 4))
-        lines += [f"Xosc vcp vcn {band_nodes} {divide_nodes} ck0 ck90 ck180 ck270 fb ckcnt vbn ringload vdd 0 oscillator",
-                  *[f"Cload{index} {node} 0 {{10f*cscale}}" for index, node in enumerate(["ck0", "ck90", "ck180", "ck270"])],
-                  "Ccount ckcnt 0 {2f*cscale}",
-                  "Cfb fb 0 {0.36f*cscale}"]
-    else:
-        lines.append(f"Xring_bias vcp vcn {band_nodes} ringload switch cross bn0 bn1 bn2 bn3 bn4 vdd 0 ring_bias")
-    wires = ["pd", "vcm", "vbn", "ibcp", "ibring", "cpload", "pumpgate", "ringload"]
-    if ring:
-        wires += ["ck0", "ck90", "ck180", "ck270", "fb", "ckcnt"]
-    lines += [f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(wires)]
-    return lines
+    return settling.bias_loads("Vpd pdsource 0 0", ring, BAND, N)
 
 
 # DECKS
@@ -136,7 +109,7 @@ def ring_after_ramp(includes, folder, vdd):
 def offsets(includes, folder, vdd):
     """ibcp and ibring of the steady-supply operating point with each seed's threshold offsets."""
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
-    names = mismatch.transistors(cells, [BIAS_LINE])
+    names = mismatch.transistors(cells, [settling.BIAS_LINE])
     runs = [operating_point(includes, folder, vdd, mismatch.alter_lines(mismatch.offsets(names, seed)))
             for seed in SEEDS]
     return {key: np.array([run[key] for run in runs]) for key in ("ibcp", "ibring")}, len(names)

@@ -21,15 +21,13 @@ MARGIN = 60.0
 PUBLISHED = loop.Filter(r=6.8e3, c=303e-12, c2=22e-12)
 
 # The document's open-loop gain (section 3.6) has no sampling or circuit delay and its filter values come
-# from it, so both filters are checked on that loop. Half a reference period of delay would cost the
-# published filter another 2 degrees at 300 kHz.
-DELAYS = dict(delay=0.0, sampled=False)
+# from it, so both filters are checked on the model's forward gain without sampling or delay.
 
 
 def main():
-    designed = synthesis.synthesize(ICP, GAIN, N, FREF, BANDWIDTH, MARGIN, **DELAYS)
-    unity, margin = loop.crossover(ICP, GAIN, N, designed, FREF, **DELAYS)
-    published_unity, published_margin = loop.crossover(ICP, GAIN, N, PUBLISHED, FREF, **DELAYS)
+    designed = synthesis.synthesize(ICP, GAIN, N, FREF, BANDWIDTH, MARGIN)
+    unity, margin = loop.continuous_crossover(ICP, GAIN, N, designed, fref=FREF)
+    published_unity, published_margin = loop.continuous_crossover(ICP, GAIN, N, PUBLISHED, fref=FREF)
     print(f"synthesised filter: R {designed.r / 1e3:.3f} kOhm, C {designed.c * 1e12:.1f} pF, "
           f"C2 {designed.c2 * 1e12:.2f} pF; crossover {unity / 1e3:.2f} kHz, margin {margin:.2f} deg (model)")
     print(f"published filter: crossover {published_unity / 1e3:.2f} kHz, margin {published_margin:.2f} deg (model)")

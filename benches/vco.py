@@ -34,7 +34,7 @@ def sweep(includes, place, vdd, dv, stand_ins, reference=None):
     for band in range(oscillator.BANDS):
         point = oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins,
                                         period=period / ratio if period else None, trip=trip, reference=reference,
-                                        first_edge=first_edge)
+                                        first_edge=first_edge, gmin_first=True)
         trip = point.trip if point.trip is not None else trip
 
         # fb's first edge moves earlier as the bands speed up, so the band below gives a safe estimate
@@ -180,9 +180,13 @@ def common_mode(includes, places, vdd, stand_ins, reference, low, high, working)
     # the sweep's own trip point. Errors of the step then cancel in the differences.
     trip = low[band].trip if low[band].trip is not None else high[band].trip
 
+    # A step that stopped a sweep run at this band stops these runs too (at ff, all six at 5 ps), so
+    # they start from the shorter step that ran there
+    step_max = min([oscillator.STEP_MAX] + [end.step_cut for end in (low[band], high[band]) if end.step_cut])
+
     def run(place, dv, shift=0.0):
         return oscillator.measure_band(includes, place, vdd, band, dv, N, stand_ins, period=1 / TARGET, trip=trip,
-                                       reference=reference, common_mode=shift)
+                                       reference=reference, common_mode=shift, gmin_first=True, step_max=step_max)
 
     # These figures are for information, so a failed run leaves them out and the bench goes on
     try:

@@ -13,10 +13,10 @@ module bafra_lock #(
 );
 
     // WINDOW SAMPLE
-    // window changes 5 to 70 ps after a reference rising edge and then holds until the same
-    // time after the next one. A rising-edge flop would have only 5 ps of hold margin, so the
-    // flag is taken on the falling edge, 1.25 ns away from both changes, and moved to the
-    // rising edge over a half-cycle path.
+    // window changes 80 to 170 ps after a reference rising edge and then holds until the same
+    // time after the next one. A rising-edge flop would have less than 0.1 ns of hold margin, so
+    // the flag is taken on the falling edge, more than 1 ns away from both changes, and moved to
+    // the rising edge over a half-cycle path.
     logic window_falling;
     logic window_flag;
 

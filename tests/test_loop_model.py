@@ -15,7 +15,8 @@ PERIOD = 1 / loop.FREF
 SETTLED = 8e-12
 ICP = 15e-6
 TUNING = behavioural.Tuning((3.2e9, 2.0e9, 0.0))
-PART = loop.Preset(12, 0.0, 2.0e9, 0.3e-9, 0.0, TUNING, (0.35, 0.4))
+DELAY = 60e-12
+PART = loop.Preset(12, 0.0, 2.0e9, 0.3e-9, 0.0, TUNING, (0.35, 0.4), 30e-12)
 REFERENCE = np.arange(PERIOD / 4, loop.STOP - PERIOD, PERIOD)
 EDGES = int(np.count_nonzero(REFERENCE > loop.SETTLE))
 
@@ -40,10 +41,12 @@ def write_run(folder, offsets_after, step=loop.STEP_DELAY, before=SETTLED):
     feedback = reference + offsets
 
     grid = np.union1d(square(reference, VDD, 0.0)[0], square(feedback, VDD, 0.0)[0])
+    grid = np.union1d(grid, square(reference + DELAY, VDD, 0.0)[0])
     grid = np.append(grid, loop.STOP)
     ref = np.interp(grid, *square(reference, VDD, 0.0))
     fb = np.interp(grid, *square(feedback, VDD, 0.0))
-    columns = {"time": grid, "v(ref)": ref, "refd": ref - VDD / 2, "fbd": fb - VDD / 2}
+    up = np.interp(grid, *square(reference + DELAY, VDD / 2, -VDD / 2))
+    columns = {"time": grid, "v(ref)": ref, "refd": ref - VDD / 2, "fbd": fb - VDD / 2, "up": up}
     with open(Path(folder) / "settling.txt", "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):
@@ -51,13 +54,17 @@ def write_run(folder, offsets_after, step=loop.STEP_DELAY, before=SETTLED):
 
 
 def model_trace(gain_factor, edges, initial=0.0):
-    own = model.Loop(ICP * gain_factor, TUNING.gain(0.0), loop.N, model.Filter.nominal())
+    own = model.Loop(ICP * gain_factor, TUNING.gain(0.0), loop.N, model.Filter.nominal(), delay=DELAY)
     return response.step_response(own, loop.STEP_DELAY, edges, initial_error=initial) + SETTLED
 
 
-def compare(folder):
+def read(folder):
+    return loop.read_run(Path(folder), "settling", loop.STOP)
+
+
+def compare(folder, delay=DELAY):
     notes = []
-    return loop.model_comparison(Path(folder), VDD, PART, ICP, (1.0, 1.0), SETTLED, notes.append), notes
+    return loop.model_comparison(read(folder), VDD, PART, ICP, (1.0, 1.0), SETTLED, delay, notes.append), notes
 
 
 # TESTS
@@ -65,7 +72,7 @@ def compare(folder):
 def test_step_traces_read_the_step_and_the_offsets(tmp_path):
     trace = model_trace(1.0, EDGES)
     write_run(tmp_path, trace)
-    measured, step, initial = loop.step_traces(tmp_path, VDD, SETTLED)
+    measured, step, initial = loop.step_traces(read(tmp_path), VDD, SETTLED)
     assert step == pytest.approx(50e-12, abs=0.05e-12)
     assert initial == pytest.approx(0.0, abs=0.01e-12)
     assert len(measured) == EDGES
@@ -87,7 +94,7 @@ def test_own_model_agrees_and_a_model_with_twice_or_half_the_gain_does_not(tmp_p
 def test_a_later_feedback_is_a_later_offset(tmp_path):
     # The trace the bench reads must carry the feedback's lag with its own sign
     write_run(tmp_path, model_trace(1.0, EDGES) + 5e-12, before=SETTLED + 5e-12)
-    measured, _, initial = loop.step_traces(tmp_path, VDD, SETTLED)
+    measured, _, initial = loop.step_traces(read(tmp_path), VDD, SETTLED)
     assert initial == pytest.approx(5e-12, abs=0.05e-12)
     assert measured[-1] == pytest.approx(SETTLED + 5e-12, abs=0.5e-12)
 
@@ -105,4 +112,20 @@ def test_a_run_that_ends_early_fails(tmp_path):
     text = (tmp_path / "settling.txt").read_text().splitlines()
     (tmp_path / "settling.txt").write_text("\n".join(text[:len(text) // 2]) + "\n")
     with pytest.raises(Exception, match="ended"):
-        loop.step_traces(tmp_path, VDD, SETTLED)
+        read(tmp_path)
+
+
+def test_detector_delay_is_read_from_the_reference_to_up(tmp_path):
+    write_run(tmp_path, model_trace(1.0, EDGES))
+    assert loop.detector_delay(read(tmp_path), VDD) == pytest.approx(DELAY, abs=0.05e-12)
+
+
+def test_the_comparison_takes_the_delay_it_is_given(tmp_path):
+    # A model without the run's delay reads a different response from the same run
+    write_run(tmp_path, model_trace(1.0, EDGES))
+    own, _ = compare(tmp_path)
+    early, _ = compare(tmp_path, delay=0.0)
+    late, _ = compare(tmp_path, delay=1e-9)
+    assert own["model_error_pct"] < 0.01
+    assert early["model_error_pct"] > 0.2
+    assert late["model_error_pct"] > 5

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bafra import decks, offset, oscillator
+from bafra import decks, measure, offset, oscillator
 from bafra.measure import MeasureError
 from bafra.model import jitter
 
@@ -106,18 +106,18 @@ def ring_and_feedback(delay, period=300e-12, n=8, cycles=40):
 
 def test_divider_delay_from_the_falling_crossing():
     time, ring, feedback = ring_and_feedback(40e-12)
-    assert bench.divider_delay(time, ring, feedback, VDD) == pytest.approx(40e-12, abs=1.5e-12)
+    assert measure.divider_delay(time, ring, feedback, VDD) == pytest.approx(40e-12, abs=1.5e-12)
 
 
 def test_divider_delay_is_not_read_from_the_rising_crossing():
     time, ring, feedback = ring_and_feedback(40e-12)
-    assert bench.divider_delay(time, -ring, feedback, VDD) == pytest.approx(190e-12, abs=1.5e-12)
+    assert measure.divider_delay(time, -ring, feedback, VDD) == pytest.approx(190e-12, abs=1.5e-12)
 
 
 def test_divider_delay_needs_an_fb_edge():
     time, ring, _ = ring_and_feedback(40e-12)
     with pytest.raises(MeasureError):
-        bench.divider_delay(time, ring, np.zeros_like(time), VDD)
+        measure.divider_delay(time, ring, np.zeros_like(time), VDD)
 
 
 def test_a_ratio_without_a_divider_delay_has_none():
@@ -130,9 +130,9 @@ def test_a_ratio_without_a_divider_delay_has_none():
 
 def test_edge_delays():
     starts = np.array([1e-9, 3.5e-9])
-    assert bench.edge_delays(starts, starts + 20e-12, 100e-12) == pytest.approx([20e-12, 20e-12])
+    assert measure.edge_delays(starts, starts + 20e-12, 100e-12) == pytest.approx([20e-12, 20e-12])
     with pytest.raises(MeasureError):
-        bench.edge_delays(starts, starts - 20e-12, 100e-12)
+        measure.edge_delays(starts, starts - 20e-12, 100e-12)
 
 
 def test_high_time():

@@ -5,7 +5,7 @@ import pytest
 
 from bafra.model import jitter, loop
 
-NOMINAL = loop.Loop(icp=18.75e-6, gain=1.152e9, n=8, loop_filter=loop.Filter.nominal())
+NOMINAL = loop.Loop(icp=18.75e-6, gain=1.152e9, n=8, loop_filter=loop.Filter.nominal(), delay=60e-12)
 
 
 def test_isf_phase_noise_by_hand():
@@ -66,50 +66,53 @@ def test_reference_floor_is_multiplied_by_n_inside_the_loop():
     assert estimate.carrier == pytest.approx(3.2e9)
 
 
-def test_oscillator_passes_outside_the_loop_and_is_held_inside():
-    estimate = jitter.estimate(NOMINAL, oscillator_ssb=1e-12, pump_psd=0.0)
+def test_oscillator_passes_outside_the_loop_and_only_its_folded_part_inside():
+    # Inside the loop the output takes the images at the reference harmonics, 2 L(k fref) summed over k != 0
+    estimate = jitter.estimate(NOMINAL, oscillator_ssb=lambda offset: 1e-12 * (200e6 / offset) ** 2, pump_psd=0.0)
     oscillator = estimate.ssb_dbc("oscillator")
-    assert oscillator[-1] == pytest.approx(-120, abs=0.2)
-    assert oscillator[0] < -200
+    assert oscillator[-1] == pytest.approx(-120, abs=0.5)
+    images = sum(1e-12 * (200e6 / (harmonic * 400e6)) ** 2 for harmonic in range(1, loop.ALIASES + 1))
+    assert oscillator[0] == pytest.approx(10 * math.log10(2 * images), abs=0.1)
 
 
 def test_pump_noise_inside_the_loop():
     estimate = jitter.estimate(NOMINAL, oscillator_ssb=0.0, pump_psd=1e-24)
     expected = (2 * math.pi * 8 / 18.75e-6) ** 2 * 1e-24
-    assert estimate.sources["pump"][0] == pytest.approx(expected, rel=1e-3)
+    assert estimate.sources["pump"][0] == pytest.approx(expected, rel=0.04)
 
 
-def test_pump_noise_as_an_array():
-    offset = jitter.offsets()
+def test_pump_noise_as_a_function():
     flat = jitter.estimate(NOMINAL, 0.0, 1e-24)
-    shaped = jitter.estimate(NOMINAL, 0.0, 1e-24 * (1 + 1e6 / offset))
-    assert shaped.sources["pump"][0] / flat.sources["pump"][0] == pytest.approx(1 + 1e6 / 10e3, rel=1e-9)
-    assert shaped.sources["pump"][-1] / flat.sources["pump"][-1] == pytest.approx(1.005, rel=1e-6)
+    shaped = jitter.estimate(NOMINAL, 0.0, lambda offset: 1e-24 * (1 + 1e6 / offset))
+    assert shaped.sources["pump"][0] / flat.sources["pump"][0] == pytest.approx(1 + 1e6 / 10e3, rel=1e-3)
+    assert shaped.sources["pump"][-1] / flat.sources["pump"][-1] == pytest.approx(1.005, rel=1e-3)
 
 
 def test_resistor_noise_follows_absolute_temperature():
     warm = jitter.estimate(NOMINAL, 0.0, 0.0, temperature=25.0)
     hot = jitter.estimate(NOMINAL, 0.0, 0.0, temperature=2 * 298.15 - 273.15)
     np.testing.assert_allclose(hot.sources["resistor"], 2 * warm.sources["resistor"], rtol=1e-9)
-    offset = warm.offset[100]
-    by_hand = abs(NOMINAL.resistor_transfer(offset)) ** 2 * 4 * 1.380649e-23 * 298.15 * 24e3
-    assert warm.sources["resistor"][100] == pytest.approx(by_hand, rel=1e-9)
+    # Far inside the loop the output phase per volt is 2 pi N C s / Icp
+    offset = warm.offset[0]
+    by_hand = (2 * math.pi * 8 * 3.25e-12 * 2 * math.pi * offset / 18.75e-6) ** 2 * 4 * 1.380649e-23 * 298.15 * 24e3
+    assert warm.sources["resistor"][0] == pytest.approx(by_hand, rel=0.04)
 
 
 def test_sources_add_in_power():
-    offset = jitter.offsets()
-    ssb = jitter.isf_phase_noise(offset, 0.4, 4e-23, 2e-15, stages=4)
+    def ssb(offset):
+        return jitter.isf_phase_noise(offset, 0.4, 4e-23, 2e-15, stages=4)
+
     estimate = jitter.estimate(NOMINAL, ssb, 2e-24)
     parts = [estimate.jitter(name) for name in estimate.sources]
     assert estimate.jitter() == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-9)
     assert all(part > 0 for part in parts)
 
 
-@pytest.mark.parametrize("case", ["short array", "nan", "negative", "not a loop", "temperature"])
+@pytest.mark.parametrize("case", ["array", "nan", "negative", "not a loop", "temperature"])
 def test_estimate_rejects_garbled_input(case):
     arguments = {"loop": NOMINAL, "oscillator_ssb": 1e-12, "pump_psd": 1e-24}
-    if case == "short array":
-        arguments["pump_psd"] = np.full(10, 1e-24)
+    if case == "array":
+        arguments["pump_psd"] = np.full(len(jitter.offsets()), 1e-24)
     elif case == "nan":
         arguments["oscillator_ssb"] = math.nan
     elif case == "negative":

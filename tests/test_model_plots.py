@@ -9,7 +9,7 @@ import pytest
 from bafra import model_plots
 from bafra.model import jitter, loop
 
-NOMINAL = loop.Loop(icp=18.75e-6, gain=1.152e9, n=8, loop_filter=loop.Filter.nominal())
+NOMINAL = loop.Loop(icp=18.75e-6, gain=1.152e9, n=8, loop_filter=loop.Filter.nominal(), delay=60e-12)
 
 
 def corner_figures(bandwidth, margin):
@@ -21,8 +21,8 @@ def corner_figures(bandwidth, margin):
 
 
 def test_phase_noise_plot_is_written(tmp_path):
-    offset = jitter.offsets()
-    estimate = jitter.estimate(NOMINAL, jitter.isf_phase_noise(offset, 0.4, 4e-23, 2e-15, stages=4), 2e-24)
+    estimate = jitter.estimate(NOMINAL, lambda offset: jitter.isf_phase_noise(offset, 0.4, 4e-23, 2e-15, stages=4),
+                               2e-24)
     output = tmp_path / "noise.png"
     model_plots.phase_noise(estimate, output)
     assert output.stat().st_size > 10_000

@@ -7,13 +7,14 @@ from scipy import signal
 from bafra.model import loop, response, synthesis
 
 BASE = dict(gain=1.152e9, n=8, loop_filter=loop.Filter.nominal())
+DELAY = 60e-12
 ICP = 18.75e-6
 STEP = 50e-12
 CYCLES = 160
 
 
 def trace(scale=1.0, cycles=CYCLES, initial_error=0.0):
-    return response.step_response(loop.Loop(icp=ICP * scale, **BASE), STEP, cycles, initial_error)
+    return response.step_response(loop.Loop(icp=ICP * scale, delay=DELAY, **BASE), STEP, cycles, initial_error)
 
 
 def test_first_edge_sees_the_whole_step():
@@ -31,8 +32,8 @@ def test_step_is_taken_back_completely():
 def test_slow_loop_meets_the_continuous_model():
     # Far below the reference rate the sampled model must follow L/(1+L) without any delay term
     fref, icp, gain, n = 400e6, 20e-6, 1e9, 8
-    designed = synthesis.synthesize(icp, gain, n, fref, 2e6, 60, delay=0.0, sampled=False)
-    model = loop.Loop(icp, gain, n, designed, fref, delay=0.0, sampled=False)
+    designed = synthesis.synthesize(icp, gain, n, fref, 2e6, 60)
+    model = loop.Loop(icp, gain, n, designed, delay=0.0, fref=fref)
     cycles = 8000
     errors = response.step_response(model, 1.0, cycles)
 
@@ -47,10 +48,10 @@ def test_slow_loop_meets_the_continuous_model():
 
 def test_sampled_gain_meets_continuous_gain_in_a_slow_loop():
     fref, icp, gain, n = 400e6, 20e-6, 1e9, 8
-    designed = synthesis.synthesize(icp, gain, n, fref, 2e6, 60, delay=0.0, sampled=False)
-    model = loop.Loop(icp, gain, n, designed, fref, delay=0.0, sampled=False)
-    sampled = response.sampled_open_loop(model, [1e5, 2e6])
-    np.testing.assert_allclose(np.abs(sampled), np.abs(model.open_loop([1e5, 2e6])), rtol=1e-3)
+    designed = synthesis.synthesize(icp, gain, n, fref, 2e6, 60)
+    model = loop.Loop(icp, gain, n, designed, delay=0.0, fref=fref)
+    sampled = model.open_loop([1e5, 2e6])
+    np.testing.assert_allclose(np.abs(sampled), np.abs(model.continuous_gain([1e5, 2e6])), rtol=1e-3)
     assert math.degrees(np.angle(sampled[1])) == pytest.approx(-120, abs=0.1)
 
 
@@ -59,7 +60,7 @@ def test_circuit_delay_costs_sampled_phase():
     quick = loop.Loop(icp=ICP, delay=0.0, **BASE)
     late = loop.Loop(icp=ICP, delay=1e-9, **BASE)
     frequency = [1e5, 1e7]
-    lag = np.degrees(np.angle(response.sampled_open_loop(quick, frequency) / response.sampled_open_loop(late, frequency)))
+    lag = np.degrees(np.angle(quick.open_loop(frequency) / late.open_loop(frequency)))
     assert lag[0] == pytest.approx(math.degrees(2 * math.pi * 1e5 * 1e-9), rel=0.01)
     assert 0.5 * 3.6 < lag[1] < 3.6
 
@@ -128,11 +129,6 @@ def test_garbled_traces_fail(case):
 
 @pytest.mark.parametrize("change", [{"cycles": 0}, {"cycles": 2.5}, {"step": math.nan}, {"initial_error": math.inf}])
 def test_step_response_rejects_garbled_input(change):
-    arguments = {"loop": loop.Loop(icp=ICP, **BASE), "step": STEP, "cycles": 100} | change
+    arguments = {"loop": loop.Loop(icp=ICP, delay=DELAY, **BASE), "step": STEP, "cycles": 100} | change
     with pytest.raises(ValueError):
         response.step_response(**arguments)
-
-
-def test_delay_beyond_a_period_fails():
-    with pytest.raises(ValueError):
-        response.step_response(loop.Loop(icp=ICP, delay=3e-9, **BASE), STEP, 100)

@@ -6,12 +6,12 @@ from bafra.model import loop, synthesis
 
 # Worked example of "Design of Frequency Synthesizer for GPS Applications", section 3.7
 EXAMPLE = dict(icp=45e-6, gain=400e6, n=64, fref=25e6)
-CONTINUOUS = dict(delay=0.0, sampled=False)
+CONTINUOUS = dict(delay=0.0)
 
 
 def test_worked_example_meets_its_targets_exactly():
     designed = synthesis.synthesize(bandwidth=300e3, margin=60, **EXAMPLE, **CONTINUOUS)
-    unity, margin = loop.crossover(loop_filter=designed, **EXAMPLE, **CONTINUOUS)
+    unity, margin = loop.continuous_crossover(loop_filter=designed, **EXAMPLE, **CONTINUOUS)
     assert unity == pytest.approx(300e3, rel=1e-6)
     assert margin == pytest.approx(60, abs=1e-6)
 
@@ -26,16 +26,17 @@ def test_worked_example_lands_near_the_published_values():
 @pytest.mark.parametrize("bandwidth, margin", [(200e3, 50), (400e3, 65), (1e6, 45)])
 def test_delays_are_paid_for(bandwidth, margin):
     designed = synthesis.synthesize(bandwidth=bandwidth, margin=margin, delay=2e-9, **EXAMPLE)
-    unity, reached = loop.crossover(loop_filter=designed, delay=2e-9, **EXAMPLE)
+    unity, reached = loop.continuous_crossover(loop_filter=designed, delay=2e-9, **EXAMPLE)
     assert unity == pytest.approx(bandwidth, rel=1e-6)
     assert reached == pytest.approx(margin, abs=1e-6)
 
 
-def test_bafra_loop_with_default_delays():
-    designed = synthesis.synthesize(18.75e-6, 1.152e9, 8, loop.FREF, 10e6, 60)
-    unity, margin = loop.crossover(18.75e-6, 1.152e9, 8, designed)
-    assert unity == pytest.approx(10e6, rel=1e-6)
-    assert margin == pytest.approx(60, abs=1e-6)
+def test_bafra_loop_designed_with_its_delay_lands_near_its_targets_when_sampled():
+    # The sampling costs well under a degree at 10 MHz, so a design for the delay alone holds
+    designed = synthesis.synthesize(18.75e-6, 1.152e9, 8, loop.FREF, 10e6, 60, delay=60e-12)
+    unity, margin = loop.crossover(18.75e-6, 1.152e9, 8, designed, delay=60e-12)
+    assert unity == pytest.approx(10e6, rel=0.01)
+    assert margin == pytest.approx(60, abs=1.0)
 
 
 def test_capacitors_follow_pump_current_and_resistor_its_inverse():
@@ -55,7 +56,8 @@ def test_zero_and_pole_straddle_the_crossover():
 
 
 @pytest.mark.parametrize("change", [{"margin": 90}, {"margin": 0}, {"bandwidth": 25e6}, {"icp": -45e-6},
-                                    {"gain": math.nan}, {"n": 0}, {"delay": 1e-6}])
+                                    {"gain": math.nan}, {"n": 0}, {"delay": 1e-6},
+                                    {"delay": -1e-9}])
 def test_impossible_or_garbled_request_fails(change):
     request = EXAMPLE | CONTINUOUS | {"bandwidth": 300e3, "margin": 60} | change
     with pytest.raises(ValueError):

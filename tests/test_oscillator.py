@@ -112,6 +112,11 @@ def test_plan_scales_with_the_period():
     assert step == pytest.approx(0.1e-9 / oscillator.STEPS_PER_PERIOD)
 
 
+def test_plan_keeps_to_a_step_cap():
+    assert oscillator.plan(1e-9, step_max=3e-12)[2] == pytest.approx(3e-12)
+    assert oscillator.plan(0.1e-9, step_max=3e-12)[2] == pytest.approx(0.1e-9 / oscillator.STEPS_PER_PERIOD)
+
+
 # START
 
 def test_buffers_start_centred_on_the_ring_swing():
@@ -174,3 +179,58 @@ def test_missing_operating_point_falls_back_to_a_ramp(tmp_path, monkeypatch):
     assert len(decks_written) == 2 and " uic" in decks_written[1]
     assert waves["time"][0] == pytest.approx(0.0, abs=1e-11)
     assert waves["time"][-1] == pytest.approx(4e-9)
+
+
+# OPERATING POINT AND STEP
+
+def test_gmin_first_skips_the_direct_operating_point():
+    assert ".options method=trap rshunt=1e12 noopiter\n" in oscillator.deck([], 0.7, 0, 0.0, gmin_first=True)
+    assert ".options method=trap rshunt=1e12\n" in oscillator.deck([], 0.7, 0, 0.0)
+
+
+def ring_waves(end, period=250e-12, step=1e-12):
+    """Waves of a clean ring with fb at an eighth and ckcnt at a quarter of its frequency, up to end."""
+    time = np.arange(0.0, end, step)
+    phase = time / period - 0.4
+    ring = 0.1 * np.sin(2 * np.pi * phase)
+    cycle = np.floor(phase)
+    fb = np.where((cycle % 8 == 1) & (phase % 1 < 0.5), 0.7, 0.0)
+    ckcnt = np.where(cycle % 4 < 2, 0.7, 0.0)
+    ck0 = np.where(ring > 0, 0.7, 0.0)
+    gate = np.full_like(time, 0.33)
+    return {"time": time, "v(ck0)": ck0, "v(fb)": fb, "v(ckcnt)": ckcnt, "v(xosc.p1)": ring, "v(xosc.n1)": -ring,
+            "v(xosc.xt1.gate_p)": gate}
+
+
+def fake_runs(monkeypatch, stopping_step):
+    """decks.run stand-in: a deck at stopping_step stops on a too small time step, any other runs to its stop time."""
+    decks_written = []
+
+    def fake_run(text, folder, name):
+        decks_written.append(text)
+        step, stop = (float(value) for value in text.split(".tran ")[1].split()[:2])
+        if step == stopping_step:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
+            raise oscillator.decks.SimulationError("timestep too small")
+        waves = ring_waves(stop * 1.001)
+        names = list(waves)
+        rows = np.column_stack([waves[key] for key in names])
+        (folder / f"{name}.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row)
+                                                                           for row in rows))
+        (folder / f"{name}.log").write_text("")
+
+    monkeypatch.setattr(oscillator.decks, "run", fake_run)
+    return decks_written
+
+
+def test_step_cut_is_reported_and_a_cap_is_kept(tmp_path, monkeypatch):
+    written = fake_runs(monkeypatch, 5e-12)
+    point = oscillator.measure_band([], tmp_path, 0.7, 0, 0.25, period=250e-12, trip=0.33, first_edge=0.35e-9)
+    assert point.frequency == pytest.approx(4e9, rel=1e-4)
+    assert point.divided is True and point.counted is True
+    assert point.step_cut == pytest.approx(3e-12)
+    assert len(written) == 2 and ".tran 3e-12 " in written[-1]
+    point = oscillator.measure_band([], tmp_path, 0.7, 0, 0.25, period=250e-12, trip=0.33, first_edge=0.35e-9,
+                                    step_max=3e-12)
+    assert point.step_cut is None
+    assert len(written) == 3 and ".tran 3e-12 " in written[-1]

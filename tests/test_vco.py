@@ -160,3 +160,21 @@ def test_rejection_needs_a_common_mode_shift():
     figures = bench.rejection_figures(runs(up=3.2e9, down=3.2e9))
     assert figures["cm_shift_up_mhz"] == 0.0
     assert "cm_rejection_db" not in figures
+
+
+def test_common_mode_runs_start_from_a_step_cut_in_the_sweep(monkeypatch):
+    low, high = ladder(2.0, 2.4)
+    caps = []
+
+    def fake_measure(*args, step_max=oscillator.STEP_MAX, common_mode=0.0, **kwargs):
+        caps.append(step_max)
+        return point(args[3], 3.2e9 + 1e8 * common_mode, dv=args[4])
+
+    monkeypatch.setattr(bench.oscillator, "measure_band", fake_measure)
+    bench.common_mode([], [None, None], 0.7, (), None, low, high, [True] * oscillator.BANDS)
+    assert caps == [oscillator.STEP_MAX] * 6
+    caps.clear()
+    low[10].step_cut = 3e-12
+    figures = bench.common_mode([], [None, None], 0.7, (), None, low, high, [True] * oscillator.BANDS)
+    assert caps == [3e-12] * 6
+    assert figures["cm_band"] == 10

@@ -1,3 +1,3 @@
-from bafra.model.loop import CIRCUIT_DELAY, FREF, Filter, Loop, crossover, open_loop
+from bafra.model.loop import FREF, Filter, Loop, continuous_crossover, crossover, open_loop
 
-__all__ = ["CIRCUIT_DELAY", "FREF", "Filter", "Loop", "crossover", "open_loop"]
+__all__ = ["FREF", "Filter", "Loop", "continuous_crossover", "crossover", "open_loop"]

@@ -57,13 +57,21 @@ def rms_jitter(offset, phase_psd, carrier):
     return math.sqrt(variance) / (2 * math.pi * positive("carrier", carrier))
 
 
-def on_grid(name, value, offset):
+def spectrum(name, value):
+    """A PSD as a function of offset (Hz): a number is taken as white, a callable as it stands."""
+    if callable(value):
+        return lambda frequency: checked(name, value(frequency))
+    level = checked(name, value)
+    if level.ndim:
+        raise ValueError(f"{name} must be a number or a function of the offset")
+    return lambda frequency: np.full(np.shape(frequency), float(level))
+
+
+def checked(name, value):
     value = np.asarray(value, dtype=float)
-    if value.ndim > 1 or (value.ndim == 1 and value.shape != offset.shape):
-        raise ValueError(f"{name} must be a number or an array with one value an offset")
     if not np.all(np.isfinite(value)) or np.any(value < 0):
         raise ValueError(f"{name} must be finite and not negative")
-    return np.broadcast_to(value, offset.shape)
+    return value
 
 
 @dataclass(frozen=True)
@@ -93,26 +101,28 @@ def estimate(loop, oscillator_ssb, pump_psd, reference_dbc=REFERENCE_FLOOR, temp
     """Output phase noise of the locked loop by source.
 
     oscillator_ssb is the free-running L (1/Hz) and pump_psd the pump's differential noise current
-    (A^2/Hz, one-sided, averaged over the reference cycle), each a number or an array on offset.
-    The filter's two grounded halves each carry half the differential resistance, so their 4kTR
-    sum to 4kT times the differential R through the same transfer."""
+    (A^2/Hz, one-sided, averaged over the reference cycle), each a number or a function of the offset,
+    since the sampler folds each source's noise from the reference harmonics' sidebands onto the offset.
+    The reference floor is taken within half the reference rate. The filter's two grounded halves each
+    carry half the differential resistance, so their 4kTR sum to 4kT times the differential R through
+    the same transfer."""
     if not isinstance(loop, Loop):
         raise TypeError("loop must be a Loop")
     offset = offsets() if offset is None else np.asarray(offset, dtype=float)
     kelvin = float(temperature) + 273.15
     if not math.isfinite(kelvin) or kelvin <= 0:
         raise ValueError(f"temperature {temperature} C is not physical")
-    oscillator_ssb = on_grid("oscillator_ssb", oscillator_ssb, offset)
-    pump_psd = on_grid("pump_psd", pump_psd, offset)
+    oscillator = spectrum("oscillator_ssb", oscillator_ssb)
+    pump = spectrum("pump_psd", pump_psd)
     reference = 2 * from_dbc(reference_dbc)
     if not math.isfinite(reference):
         raise ValueError(f"reference floor {reference_dbc} dBc/Hz is not finite")
-    resistor = 4 * BOLTZMANN * kelvin * loop.loop_filter.r
+    resistor = spectrum("resistor", 4 * BOLTZMANN * kelvin * loop.loop_filter.r)
 
     sources = {
         "reference": np.abs(loop.reference_transfer(offset)) ** 2 * reference,
-        "pump": np.abs(loop.pump_transfer(offset)) ** 2 * pump_psd,
-        "resistor": np.abs(loop.resistor_transfer(offset)) ** 2 * resistor,
-        "oscillator": np.abs(loop.oscillator_transfer(offset)) ** 2 * 2 * oscillator_ssb,
+        "pump": loop.folded(offset, loop.pump_path, pump),
+        "resistor": loop.folded(offset, loop.resistor_path, resistor),
+        "oscillator": loop.folded(offset, loop.oscillator_path, lambda frequency: 2 * oscillator(frequency)),
     }
     return NoiseEstimate(offset, sources, loop.carrier)

@@ -2,10 +2,11 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import brentq
 
 FREF = 400e6
-CIRCUIT_DELAY = 0.1e-9    # divider and detector
+ALIASES = 32              # reference harmonics either side summed for the noise folded by the sampling
 
 
 def positive(name, value):
@@ -50,55 +51,83 @@ class Filter:
 
 @dataclass(frozen=True)
 class Loop:
-    """Phase-domain loop: pump current icp (A), oscillator gain (Hz/V of differential control), divide ratio n.
+    """The charge-pump loop as a sampled-data system.
 
-    With sampled set, the detector's sampling adds half a reference period to the circuit delay."""
+    At each reference edge the detector's offset e (feedback less reference, s) puts the charge icp * e
+    on the filter one loop delay later, and the filter and the oscillator (gain in Hz/V of differential
+    control) run freely between charges. The delay runs from the edge at which the oscillator's phase is
+    sampled to the charge: the divider's delay and the detector's reference-to-UP delay, as measured.
+    Bandwidth, margin, noise transfers and the step response all come from this one description."""
     icp: float
     gain: float
     n: float
     loop_filter: Filter
+    delay: float
     fref: float = FREF
-    delay: float = CIRCUIT_DELAY
-    sampled: bool = True
 
     def __post_init__(self):
         for name in ("icp", "gain", "n", "fref"):
             positive(name, getattr(self, name))
         if not isinstance(self.loop_filter, Filter):
             raise TypeError("loop_filter must be a Filter")
-        if not math.isfinite(self.delay) or self.loop_delay < 0:
-            raise ValueError(f"the loop delay must be finite and not negative, got {self.loop_delay}")
-
-    @property
-    def loop_delay(self):
-        return (0.5 / self.fref if self.sampled else 0.0) + self.delay
+        if not math.isfinite(self.delay) or not 0 <= self.delay < 1 / self.fref:
+            raise ValueError(f"the loop delay must lie within one reference period, got {self.delay}")
 
     @property
     def carrier(self):
         return self.n * self.fref
 
-    # OPEN AND CLOSED LOOP
+    # STATE BETWEEN EDGES
+
+    def transitions(self):
+        """State transitions from an edge to the pump's charge and from there to the next edge.
+
+        State: voltage on C2, voltage on C, feedback lead (s)."""
+        r, c, c2 = self.loop_filter.r, self.loop_filter.c, self.loop_filter.c2
+        system = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
+                           [1 / (r * c), -1 / (r * c), 0.0],
+                           [self.gain / (self.n * self.fref), 0.0, 0.0]])
+        return expm(system * self.delay), expm(system * (1 / self.fref - self.delay))
+
+    # OPEN LOOP
+
+    def continuous_gain(self, frequency):
+        """Forward gain per sample, L(j2pi f) = icp Z Kvco e^(-s delay) / (s N), as a loop without sampling
+        would have it. The sampled gain is its sum over the reference harmonics."""
+        s = laplace(frequency)
+        return (self.icp * self.loop_filter.impedance(s) * self.gain / (s * self.n)
+                * np.exp(-s * self.delay))
 
     def open_loop(self, frequency):
-        s = laplace(frequency)
-        detector = self.icp / (2 * math.pi)
-        oscillator = 2 * math.pi * self.gain / s
-        return detector * self.loop_filter.impedance(s) * oscillator / self.n * np.exp(-s * self.loop_delay)
+        """Gain from one edge's offset to the feedback lead at the following edges, at z = e^(j2pi f/fref)."""
+        frequency = np.asarray(frequency, dtype=float)
+        if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+            raise ValueError("frequencies must be finite and positive")
+        points = np.exp(2j * math.pi * np.atleast_1d(frequency) / self.fref)
+        if np.any(np.abs(points - 1) < 1e-9):
+            raise ValueError("the sampled gain has its poles at the reference harmonics")
+        to_charge, to_edge = self.transitions()
+        cycle = to_edge @ to_charge
+        charge = to_edge @ np.array([self.icp / self.loop_filter.c2, 0.0, 0.0])
+        gains = [np.linalg.solve(z * np.eye(3) - cycle, charge)[2] for z in points]
+        return np.array(gains).reshape(frequency.shape)
 
     def crossover(self):
-        """(unity-gain frequency in Hz, phase margin in degrees) of the exact open-loop gain."""
+        """(unity-gain frequency in Hz, phase margin in degrees) of the sampled gain."""
         def excess(log_f):
             return abs(self.open_loop(10 ** log_f)) - 1.0
 
-        low, high = 0.0, math.log10(self.fref)
+        low, high = 3.0, math.log10(self.fref / 2)
         if excess(low) < 0 or excess(high) > 0:
-            raise ValueError("the open-loop gain does not cross unity between 1 Hz and the reference frequency")
+            raise ValueError("the open-loop gain does not cross unity between 1 kHz and half the reference frequency")
         unity = 10 ** brentq(excess, low, high, xtol=1e-12)
 
-        # Phase summed term by term so that no branch cut wraps the margin
+        # The continuous part's phase is summed term by term so that no branch cut wraps the margin, and
+        # the sampling adds a lag well inside half a turn below half the reference frequency.
         s = laplace(unity)
-        phase = np.angle(self.loop_filter.impedance(s)) - math.pi / 2 - 2 * math.pi * unity * self.loop_delay
-        return unity, 180.0 + math.degrees(phase)
+        continuous = np.angle(self.loop_filter.impedance(s)) - math.pi / 2 - 2 * math.pi * unity * self.delay
+        sampling = np.angle(self.open_loop(unity) / self.continuous_gain(unity))
+        return unity, 180.0 + math.degrees(continuous + sampling)
 
     def closed_loop(self, frequency):
         gain = self.open_loop(frequency)
@@ -106,30 +135,69 @@ class Loop:
 
     # NOISE TRANSFERS TO THE OUTPUT PHASE
 
+    def correction(self, frequency):
+        """L(f) / (1 + Ls(f)): how the charges made from the sampled error reach the output at f."""
+        return self.continuous_gain(frequency) / (1 + self.open_loop(frequency))
+
+    def folded(self, frequency, path, psd):
+        """Time-averaged output phase PSD (rad^2/Hz) of a stationary source of PSD psd(f) that reaches the
+        output phase through path(f) with the loop open.
+
+        The sampler folds the source at f + k fref onto f, so the loop's correction carries those parts too:
+        S(f) = |path(f)|^2 |1 - L/(1 + Ls)|^2 psd(f) + |L/(1 + Ls)|^2 sum over k != 0 of
+        |path(f + k fref)|^2 psd(|f + k fref|), with k up to ALIASES either side."""
+        frequency = np.asarray(frequency, dtype=float)
+        correction = self.correction(frequency)
+        direct = np.abs(path(frequency) * (1 - correction)) ** 2 * psd(frequency)
+        aliases = np.zeros_like(direct)
+        for harmonic in range(-ALIASES, ALIASES + 1):
+            if harmonic:
+                image = np.abs(frequency + harmonic * self.fref)
+                aliases += np.abs(path(image)) ** 2 * psd(image)
+        return direct + np.abs(correction) ** 2 * aliases
+
     def reference_transfer(self, frequency):
-        """Output phase per radian of reference phase."""
-        return self.n * self.closed_loop(frequency)
+        """Output phase per radian of reference phase, the reference's noise taken within half its rate."""
+        return self.n * self.correction(frequency)
 
-    def pump_transfer(self, frequency):
-        """Output phase per ampere of pump noise current."""
-        return 2 * math.pi / self.icp * self.reference_transfer(frequency)
-
-    def resistor_transfer(self, frequency):
-        """Output phase per volt of noise in series with the filter resistor."""
+    def pump_path(self, frequency):
+        """Output phase per ampere of noise at the pump's output, with the loop open."""
         s = laplace(frequency)
-        oscillator = 2 * math.pi * self.gain / s
-        return self.loop_filter.resistor_gain(s) * oscillator / (1 + self.open_loop(frequency))
+        return 2 * math.pi * self.gain * self.loop_filter.impedance(s) / s
 
-    def oscillator_transfer(self, frequency):
-        """Output phase per radian of free-running oscillator phase."""
-        return 1 / (1 + self.open_loop(frequency))
+    def resistor_path(self, frequency):
+        """Output phase per volt of noise in series with the filter resistor, with the loop open."""
+        s = laplace(frequency)
+        return 2 * math.pi * self.gain * self.loop_filter.resistor_gain(s) / s
+
+    @staticmethod
+    def oscillator_path(frequency):
+        return np.ones_like(np.asarray(frequency, dtype=float))
 
 
-def open_loop(frequency, icp, gain, n, loop_filter, fref=FREF, delay=CIRCUIT_DELAY, sampled=True):
-    """L(j2pi f) for pump current icp (A), oscillator gain (Hz/V of differential control) and divide ratio n."""
-    return Loop(icp, gain, n, loop_filter, fref, delay, sampled).open_loop(frequency)
+def open_loop(frequency, icp, gain, n, loop_filter, delay, fref=FREF):
+    """Sampled open-loop gain for pump current icp (A), oscillator gain (Hz/V of differential control),
+    divide ratio n and loop delay (s)."""
+    return Loop(icp, gain, n, loop_filter, delay, fref).open_loop(frequency)
 
 
-def crossover(icp, gain, n, loop_filter, fref=FREF, delay=CIRCUIT_DELAY, sampled=True):
-    """(unity-gain frequency in Hz, phase margin in degrees) of the exact open-loop gain."""
-    return Loop(icp, gain, n, loop_filter, fref, delay, sampled).crossover()
+def crossover(icp, gain, n, loop_filter, delay, fref=FREF):
+    """(unity-gain frequency in Hz, phase margin in degrees) of the sampled open-loop gain."""
+    return Loop(icp, gain, n, loop_filter, delay, fref).crossover()
+
+
+def continuous_crossover(icp, gain, n, loop_filter, delay=0.0, fref=FREF):
+    """(unity-gain frequency in Hz, phase margin in degrees) of the forward gain without sampling, as a
+    continuous-time design states it."""
+    loop = Loop(icp, gain, n, loop_filter, delay, fref)
+
+    def excess(log_f):
+        return abs(loop.continuous_gain(10 ** log_f)) - 1.0
+
+    low, high = 0.0, math.log10(fref)
+    if excess(low) < 0 or excess(high) > 0:
+        raise ValueError("the forward gain does not cross unity between 1 Hz and the reference frequency")
+    unity = 10 ** brentq(excess, low, high, xtol=1e-12)
+    s = laplace(unity)
+    phase = np.angle(loop_filter.impedance(s)) - math.pi / 2 - 2 * math.pi * unity * delay
+    return unity, 180.0 + math.degrees(phase)

@@ -1,7 +1,6 @@
 import math
 
 import numpy as np
-from scipy.linalg import expm
 
 from bafra.model.loop import Loop
 
@@ -15,10 +14,8 @@ def step_response(loop, step, cycles, initial_error=0.0):
     """Detector offset (feedback less reference, s) at each reference edge after the reference is delayed
     by step (s) from edge 0 on.
 
-    Sampled-data model: the pump's charge icp * offset is placed on C2 as an impulse one circuit delay
-    after each edge, and the filter and oscillator run exactly in between, so the sampling needs no delay
-    term. The loop starts at rest with initial_error, which the transistor run sets to its pre-step
-    offset less its settled mean."""
+    The loop starts at rest with initial_error, which the settling run sets to its pre-step offset less
+    its settled mean."""
     if not isinstance(loop, Loop):
         raise TypeError("loop must be a Loop")
     step, initial_error = float(step), float(initial_error)
@@ -27,7 +24,7 @@ def step_response(loop, step, cycles, initial_error=0.0):
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive whole number, got {cycles}")
 
-    to_charge, to_edge = transitions(loop)
+    to_charge, to_edge = loop.transitions()
     state = np.array([0.0, 0.0, -initial_error])
     errors = np.empty(int(cycles))
     for edge in range(int(cycles)):
@@ -36,37 +33,6 @@ def step_response(loop, step, cycles, initial_error=0.0):
         state[0] += loop.icp * errors[edge] / loop.loop_filter.c2
         state = to_edge @ state
     return errors
-
-
-def transitions(loop):
-    """State transitions from an edge to the pump's charge and from there to the next edge."""
-    period = 1 / loop.fref
-    if not 0 <= loop.delay < period:
-        raise ValueError("the circuit delay must lie within one reference period")
-
-    # State: control voltage on C2, voltage on C, feedback lead (s)
-    r, c, c2 = loop.loop_filter.r, loop.loop_filter.c, loop.loop_filter.c2
-    system = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
-                       [1 / (r * c), -1 / (r * c), 0.0],
-                       [loop.gain / (loop.n * loop.fref), 0.0, 0.0]])
-    return expm(system * loop.delay), expm(system * (period - loop.delay))
-
-
-def sampled_open_loop(loop, frequency):
-    """Open-loop gain of the sampled-data model at frequency (Hz), from one edge's offset to the next edges'
-    feedback lead. Unlike the continuous form it needs no delay term for the sampling."""
-    if not isinstance(loop, Loop):
-        raise TypeError("loop must be a Loop")
-    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(frequency >= loop.fref / 2):
-        raise ValueError("frequencies must lie between zero and half the reference frequency")
-    to_charge, to_edge = transitions(loop)
-    charge = to_edge @ np.array([loop.icp / loop.loop_filter.c2, 0.0, 0.0])
-    result = []
-    for z in np.exp(2j * math.pi * frequency / loop.fref):
-        state = np.linalg.solve(z * np.eye(3) - to_edge @ to_charge, charge)
-        result.append(state[2])
-    return np.array(result)
 
 
 def checked_trace(trace, name):

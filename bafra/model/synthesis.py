@@ -1,25 +1,25 @@
 import math
 
-from bafra.model.loop import CIRCUIT_DELAY, Filter, positive
+from bafra.model.loop import Filter, positive
 
 
-def synthesize(icp, gain, n, fref, bandwidth, margin, delay=CIRCUIT_DELAY, sampled=True):
+def synthesize(icp, gain, n, fref, bandwidth, margin, delay=0.0):
     """Filter (R in series with C, shunted by C2) that puts the crossover at bandwidth (Hz) with margin (degrees),
     for pump current icp (A), oscillator gain (Hz/V) and divide ratio n, after "Design of Frequency Synthesizer
     for GPS Applications", section 3.6.
 
-    The filter's phase peak is placed at the crossover and raised by the phase that the loop delay takes there,
-    so the exact open-loop gain of the same loop meets both targets."""
+    The filter's phase peak is placed at the crossover and raised by the phase that the delay takes there,
+    so the forward gain of the same loop, as a continuous-time design states it, meets both targets."""
     icp, gain, n, fref = (positive(name, value) for name, value in
                           (("icp", icp), ("gain", gain), ("n", n), ("fref", fref)))
     bandwidth = positive("bandwidth", bandwidth)
     if bandwidth >= fref:
         raise ValueError(f"a crossover of {bandwidth:.4g} Hz is not below the reference frequency")
     omega = 2 * math.pi * bandwidth
-    loop_delay = (0.5 / fref if sampled else 0.0) + delay
-    if not math.isfinite(loop_delay) or loop_delay < 0:
-        raise ValueError(f"the loop delay must be finite and not negative, got {loop_delay}")
-    lead = math.radians(float(margin)) + omega * loop_delay
+    delay = float(delay)
+    if not math.isfinite(delay) or delay < 0:
+        raise ValueError(f"the delay must be finite and not negative, got {delay}")
+    lead = math.radians(float(margin)) + omega * delay
     if not 0 < lead < math.pi / 2:
         raise ValueError(f"the filter would need {math.degrees(lead):.1f} degrees of lead, outside 0 to 90")
 

@@ -122,7 +122,7 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 - The gain is the count at +0.2 V less the count at -0.2 V, each over 256 cycles. The lines need 64 cycles to settle, not 8 (`doc/notes/logic-force-settling.md`).
 - The forced counts are extrapolated to ±0.25 V. The target must lie inside that reach less 16/1024 at the low end (the +1.18% hot drift of the second review's case S1 and one count) and 10/1024 at the high end (the -0.65% of a low supply and one count). If it does not, the band steps once toward the target and the gain is measured again. If it still does not, calibration ends in `fail` with that band held.
 - The pump code is round(6912·N / (25·difference)), rounded half up and clamped to 1 to 63. It is the rule of `bafra/trim.py` (`counted_code`), 30·(N/8)·(G_nominal/G) with both gains in counts over the same window.
-- The window flag is sampled on the falling edge, 1.25 ns away from its changes 5 to 70 ps after each rising edge. Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge. After a slip in lock, relock needs 256 clear cycles (`doc/notes/logic-railed-loop-lock.md`).
+- The window flag is sampled on the falling edge, more than 1 ns away from its changes 82 to 166 ps after each rising edge (model bench, development runs at ff and ss, schematic). Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge. After a slip in lock, relock needs 256 clear cycles (`doc/notes/logic-railed-loop-lock.md`).
 
 ### Ports
 

@@ -6,7 +6,7 @@ The model bench measures, at one corner and on matched devices, what the phase-d
 
 ### Band and oscillator gain
 
-Each run is one `measure_band` point of the oscillator with the bias block replaced by sources at its own ring current and vbn, as in the vco bench. For each target N x 400 MHz the bench finds the band that the logic's search ends on: the highest band below the target at dV = 0, kept or replaced by the next band up, whichever is nearer. With frequencies that rise with the band this is the nearer of the two bands either side of the target, so the bench measures only those brackets. It starts at band 16 and places each later point by interpolating log frequency against band between the bands already run. The five targets share their points. At tt the search took 10 runs for five targets (bands 7, 8, 10, 11, 12, 13, 15, 16, 18 and 19) and at ff 11.
+Each run is one `measure_band` point of the oscillator with the bias block replaced by sources at its own ring current and vbn, as in the vco bench. For each target N x 400 MHz the bench finds the band that the logic's search ends on: the highest band below the target at dV = 0, kept or replaced by the next band up, whichever is nearer. With frequencies that rise with the band this is the nearer of the two bands either side of the target, so the bench measures only those brackets. A short probe of band 16 gives the first period estimate and the buffers' trip point, and the bench places each later point by interpolating log frequency against band between the bands already run. Band 16 is run in full only when a target's bracket needs it. The five targets share their points. At tt the search took 10 runs for five targets (bands 7, 8, 10, 11, 12, 13, 15, 16, 18 and 19) and at ff 11.
 
 The gain is (f(+0.2 V) - f(-0.2 V)) / 0.4 V in the chosen band, run with the divider at that N. The forced points are planned from the last band's own ratio to its dV = 0 frequency, since a period more than 20% off its estimate makes `measure_band` run the point again.
 
@@ -32,13 +32,13 @@ All noise figures are estimates, because ngspice has no periodic noise analysis.
 - Cell noise: one cell with its inputs and outputs held by sources at 16 points of an unkicked cycle, and .noise of the differential current into the held outputs through a current source placed as the kick. White noise is the median PSD above 100 MHz and flicker the excess over it below 100 kHz, times frequency.
 - Tail bias lines: .noise of the ring bias cell's switch and cross lines, and an ac run of the held cell for the output current per volt on each line. A line feeds all four cells at once, so its effective ISF is the sum over the stages of the ISF times the line's gain at each stage's point of the cycle.
 - Pump: .noise of the differential line current with UP and DN both set at the N = 8 code, times the share of the reference period that the detector's reset pulse takes (up_width x 400 MHz).
-- Filter resistor and reference: inside the model's `jitter.estimate`, from 4kT times the differential resistance and the -150 dBc/Hz floor.
+- Filter resistor and reference: inside the model's `jitter.estimate`, from 4kT times the differential resistance and the -150 dBc/Hz floor, taken within half the reference rate.
 
 The ring's L is the cells' own part (white through the rms of the ISF weighted by the noise over the cycle, flicker through its mean, four uncorrelated cells) plus each line's part. Jitter is integrated from 10 kHz to 200 MHz at 3.2 GHz with N = 8.
 
 ### Model and trim
 
-The pump code is the logic's rule, round(30 x (N/8) x (1.152 GHz/V / gain)), clamped to 1 to 63. Each N gets `Loop(icp(code), gain, N, Filter.nominal(rscale, cscale), delay)` and its crossover gives bw_nN_mhz and pm_nN_deg. `lock_parameters` gathers the band frequencies at dV = 0, the band and gain at each N and the pump current per measured code, and lock_us is printed only when the logic package can be imported. It cannot yet, so no lock time is printed.
+The pump code is the logic's rule, round(30 x (N/8) x (1.152 GHz/V / gain)), clamped to 1 to 63. Each N gets `Loop(icp(code), gain, N, Filter.nominal(rscale, cscale), delay)`, the sampled-data loop, with the divider delay at that N plus the detector delay. Its crossover gives bw_nN_mhz and pm_nN_deg, and the N = 8 loop gives the noise transfers, in which each source is also folded from the sidebands of the reference harmonics (`doc/notes/model-sampling-lag.md`). The loop bench's model_error_pct uses the same `Loop` with its settling run's own delay. The lock time runs the RTL's own sequence around this corner's measured bands, pump gain and lock inputs (`doc/notes/model-lock-inputs.md`).
 
 ## Results
 
