@@ -32,7 +32,7 @@ LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
 SEEDS = range(1, 21)
-OFFSET_WORKERS = 2          # seed halves, each run with and without the common-mode loop's offsets
+OFFSET_WORKERS = 2          # seed halves
 PROGRESS_EVERY = 50e-9
 CM_SPAN = 200e-9            # settled end over which the lines' common-mode drift is read
 PROBE_BANDS = (8, 24)
@@ -368,27 +368,31 @@ def seed_bandwidths(runs, code, gain, scales, delay):
 
 
 def offset_runs(includes, folder, vdd, log):
-    """The offset run over every seed, and again with the pump's common-mode loop matched, on parallel
-    workers that each take a share of the seeds in a folder of their own."""
+    """The offset run over every seed, on parallel workers that each take a share of the seeds in a folder
+    of their own."""
     seeds = list(SEEDS)
     shares = [seeds[index::OFFSET_WORKERS] for index in range(OFFSET_WORKERS)]
-    matched = offset.common_mode_loop(offset.device_names(includes))
-    jobs = [(kind, index, share) for kind in ("drawn", "matched") for index, share in enumerate(shares)]
 
-    def work(job):
-        kind, index, share = job
-        place = folder / "offset" / f"{kind}{index}"
+    def work(index):
+        place = folder / "offset" / f"drawn{index}"
         place.mkdir(parents=True, exist_ok=True)
-        runs = offset.offset_run(includes, place, vdd, share, code=OFFSET_CODE,
-                                 matched=matched if kind == "matched" else ())
-        log(f"offset run, {kind} common-mode loop, seeds {share[0]} to {share[-1]}: done")
-        return kind, runs
+        runs = offset.offset_run(includes, place, vdd, shares[index], code=OFFSET_CODE)
+        log(f"offset run, seeds {shares[index][0]} to {shares[index][-1]}: done")
+        return runs
 
-    found = {"drawn": [], "matched": []}
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        for kind, runs in pool.map(work, jobs):
-            found[kind] += runs
-    return [sorted(found[kind], key=lambda run: run["seed"]) for kind in ("drawn", "matched")]
+    with ThreadPoolExecutor(len(shares)) as pool:
+        found = [run for runs in pool.map(work, range(len(shares))) for run in runs]
+    return sorted(found, key=lambda run: run["seed"])
+
+
+def matched_offset(includes, folder, vdd, seed, log):
+    """The worst part's offset run again with the pump's common-mode loop matched."""
+    place = folder / "offset" / "matched"
+    place.mkdir(parents=True, exist_ok=True)
+    matched = offset.common_mode_loop(offset.device_names(includes))
+    run = offset.offset_run(includes, place, vdd, [seed], code=OFFSET_CODE, matched=matched)[0]
+    log(f"seed {seed} with the common-mode loop matched: works {run['works']}, offset {run['offset_ps']:+.2f} ps")
+    return run
 
 
 def main():
@@ -404,23 +408,21 @@ def main():
         print(line, file=sys.stderr, flush=True)
 
     # OFFSET RUN
-    runs, matched_runs = offset_runs(includes, folder, vdd, log)
+    runs = offset_runs(includes, folder, vdd, log)
     worst = offset.worst_seed(runs)
-    costs = []
-    for run, matched in zip(runs, matched_runs):
-        log(f"seed {run['seed']}: works {run['works']}, offset {run['offset_ps']:+.2f} ps "
-            f"({matched['offset_ps']:+.2f} ps with the common-mode loop matched), pump {run['icp_ua']:.3f} uA")
-        if run["works"] and matched["works"]:
-            costs.append(run["offset_ps"] - matched["offset_ps"])
+    for run in runs:
+        log(f"seed {run['seed']}: works {run['works']}, offset {run['offset_ps']:+.2f} ps, pump {run['icp_ua']:.3f} uA")
     working = [run for run in runs if run["works"]]
     expected_offset = worst["offset_ps"] * 1e-12 if worst["works"] else 0.0
-    worst_matched = next(run for run in matched_runs if run["seed"] == worst["seed"])
 
-    # WORST PART
+    # WORST PART, its preset beside its offset run with the common-mode loop matched
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
     oscillator_names = mismatch.transistors(cells, ["Xosc oscillator", "Xbias bias"])
     alters = mismatch.alter_lines(mismatch.offsets(oscillator_names, worst["seed"]))
-    part = preset(includes, folder, vdd, log, stand_ins, alters)
+    with ThreadPoolExecutor(1) as pool:
+        matched = pool.submit(matched_offset, includes, folder, vdd, worst["seed"], log)
+        part = preset(includes, folder, vdd, log, stand_ins, alters)
+        worst_matched = matched.result()
     code = trim.code(N, part.gain)
     loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))
@@ -447,12 +449,10 @@ def main():
                 "gain_ghz_per_v": part.gain / 1e9, "seed": worst["seed"], "seed_works": int(worst["works"]),
                 "seeds_failing": len(runs) - len(working)}
 
-    # Cost of the common-mode loop's own offsets: the worst part, and the largest move over the seeds
+    # Cost of the common-mode loop's own offsets on the worst part
     if worst["works"] and worst_matched["works"]:
         results["cm_loop_cost_ps"] = worst["offset_ps"] - worst_matched["offset_ps"]
         results["offset_worst_matched_ps"] = worst_matched["offset_ps"]
-    if costs:
-        results["cm_loop_cost_max_ps"] = measure.worst(costs)
 
     # Spread over the seeds whose detector and pump work; with fewer than two there is none to print
     if len(working) >= 2:

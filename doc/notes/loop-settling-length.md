@@ -8,4 +8,4 @@ The first run of this kind still missed the pre-step residue at ff (3.21 ps in t
 
 The loop's static offset still creeps after that by about 2 ps/µs at tt at the end of the run, and it ended at 8.9 ps there where the run with the unmoved start ended at 7.5 ps. The offset depends on the lines' common mode and the charge loop's state, which settle over microseconds (`doc/notes/pump-common-mode-plate.md`), so the static phase error is only good to about 1.5 ps at tt.
 
-The longer run costs about a quarter more CPU time. The bench pays for it in wall time instead: the offset run's 20 seeds are shared between two workers, and run again with the common-mode loop matched on two more, the preset's probe bands and forced points run two at a time, and the transistor run starts from the offset run's zero-charge offset, so it runs beside the settling run instead of after it. The loop bench logs each step with its elapsed time, and the settling run's log marks every 50 ns of simulated time, which `make main` shows as it runs.
+The longer run costs about a quarter more CPU time. The bench pays for it in wall time instead: the offset run's 20 seeds are shared between two workers, the worst part's run with the common-mode loop matched goes beside its preset, the preset's probe bands and forced points run two at a time, and the transistor run starts from the offset run's zero-charge offset, so it runs beside the settling run instead of after it. The loop bench logs each step with its elapsed time, and the settling run's log marks every 50 ns of simulated time, which `make main` shows as it runs.

@@ -45,7 +45,7 @@ After a 50 mV step the plate holds the lines within about 3 mV while the sink lo
 
 ## What it costs
 
-The offset run draws every device of the common-mode loop (16 amplifier units, the mirror and cascodes, and the sink loop's pair) and runs again with them matched. The loop bench prints both at every corner, and the worst part's move is the project row `common_mode_loop_cost`. In development runs of commit 542a335:
+The offset run draws every device of the common-mode loop (16 amplifier units, the mirror and cascodes, and the sink loop's pair), and the worst part runs again with them matched, beside its preset. The loop bench prints both at every corner, and the worst part's move is the project row `common_mode_loop_cost`. The largest move over 20 seeds below comes from development runs of commit 542a335, in which every seed ran again matched. The bench no longer runs the other 19 seeds matched, which saves half the offset run's CPU time.
 
 | Corner | Worst part (seed 4), drawn and matched | Its move | Largest move over 20 seeds |
 |---|---|---|---|
