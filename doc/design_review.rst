@@ -202,7 +202,7 @@ Review of the corners plan
 Review of the model and logic landing
 -------------------------------------
 
-The landing of the model, synthesis and logic benches was read as built, with the logs of a whole ``.ci/run``. The cases below are the ones taken up so far. M3 to M11 (the jitter estimate's bias noise, one model behind every model row, the logic's recovery paths and counter, the window trip and quadrature) are still open and are covered by the rows listed in ``signoff/pending``.
+The landing of the model, synthesis and logic benches was read as built, with the logs of a whole ``.ci/run``. The cases below are the ones taken up so far. M3 and M6 to M11 (the jitter estimate's bias noise, the logic's recovery paths and counter, the window trip and quadrature) are still open and are covered by the rows listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,16 @@ The landing of the model, synthesis and logic benches was read as built, with th
      - S
      - The step comes at 100 ns and the run goes on to 500 ns, 400 ns after it, so the settled end is read over the last 40 cycles after the comparison's own settling rule holds. A run of two and a half cycles first measures the first detector offset, and the reference moves so that the run starts at the offset run's zero-charge offset (``doc/notes/loop-settling-length.md``). The offset run's seeds, the preset's oscillator points and the settling and transistor runs go on parallel workers to pay for it.
      - loop bench ``model_error_pct``, ``prestep_residue_ps`` and ``phase_error_ps`` at every corner: 5.3, 13.5 and 5.7%, 0.37, 0.54 and 0.07 ps, and 9.0, 12.9 and 7.3 ps at tt, ss and ff in the sign-off run of commit c97c128.
+   * - M4
+     - model_error_pct compared a sampled-data step response with a fixed 0.1 ns delay, while the bandwidth, margin and jitter rows used a continuous gain with a half-period sampling lag, e^(-sTref/2). The two forms differed by about 12% on the same step, so model_agreement did not test the model behind the other rows.
+     - S
+     - One model, the sampled-data loop, gives the bandwidth and margin from its sampled gain, the jitter from the time-averaged noise transfers of a sampled loop with each source folded from the reference harmonics, and the step response. Each use takes its run's own measured delay: the model bench's divider and reference-to-UP delays at each N, the settling run's reference-to-UP delay for the comparison, and that delay plus the worst part's divider delay for the seed rows. The half-period lag had taken 4.5 degrees that an impulse of charge does not lose (``doc/notes/model-sampling-lag.md``).
+     - sign-off run of commit b60d3e5: model bench ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg`` and ``jitter_ps`` (67.0, 66.4 and 65.4 degrees, 3.57, 3.55 and 3.77 ps at tt, ss and ff) and loop bench ``model_error_pct`` (5.3, 13.6 and 5.8%) and seed rows; unit tests check the sampled gain against the forward gain summed over 8001 harmonics and the folded transfer against a run of the state equations with an oscillator tone at a reference sideband.
+   * - M5
+     - lock_us took its window trip points, window delay, offset, bias and force settling from the logic bench's stored parameter sets (stale at ff, 21.6 against 19.8 ps), so product code read tests/cases.
+     - m
+     - The model bench measures each at its corner and prints it: the trip points and window delay from a sweep in its detector runs, the forced and preset settling from the filter testbench, the bias settling from a restart run. The offset is the specification's 15 ps limit on the static phase error, run at both signs (``doc/notes/model-lock-inputs.md``). The window changes 82 to 166 ps after the reference edge, not 5 to 70 ps as the stored sets assumed, and still more than 1 ns from the edge that samples it.
+     - sign-off run of commit b60d3e5: model bench ``lock_us`` 2.61, 2.58 and 2.56 us with ``lock_trip_up_ps`` 30.6, 45.0 and 19.8 ps, equal to the detector bench's; unit tests of the lock inputs, and a parameter set of exactly the lock case's keys that locks in Icarus.
    * - M12
      - Figures that could not be measured fell back to stand-ins: sentinels in the vco bench, another ratio's divider delay in the model bench, and the whole run as the transistor run's power window. The pump code-leg fault stopped the model bench at ss because the faulted pump's operating point was not found.
      - m

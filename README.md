@@ -21,9 +21,9 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit c97c128 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Its spec rows ended open with every failure listed in `signoff/pending`. Later commits change documents, plots and the wording of `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit b60d3e5 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Every row it missed is listed in `signoff/pending`. The run itself ended in SIGNOFF FAIL only because it met the jitter row while that row still stood in `signoff/pending`, and the row was then taken out. Later commits change documents and `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
-The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the loop's open-loop gain computed from each working seed's measured pump gain and the measured oscillator gain. The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
+The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the crossover of the sampled-data loop model with each working seed's measured pump gain, the measured oscillator gain and the loop delay of the worst part's own runs (its divider delay at the lock voltage and the settling run's reference-to-UP delay). model_agreement compares the same model, with the settling run's own delay, against that run (`doc/notes/model-sampling-lag.md`). The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -44,31 +44,20 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 | lock_typical, lock (loop.locked) | 1 | 1 (seed 4) | 1 (seed 4) | 1 (seed 4) |
 | static_phase_error (loop.phase_error_ps) | at most 15 ps | 9.00 ps | 12.94 ps | 7.27 ps |
 | reference_spur (loop.spur_dbc) | at most -35 dBc | -85.8 dBc | -87.0 dBc | -70.9 dBc |
-| model_agreement (loop.model_error_pct) | at most 20% | 5.3% | 13.5% | 5.7% |
+| model_agreement (loop.model_error_pct) | at most 20% | 5.3% | 13.6% | 5.8% |
 | prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.37 ps | 0.54 ps | 0.07 ps |
 | loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | 1.05 (unmet) | 1.03 (unmet) | 0.29 |
 | transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
 | transistor_loop_correction (loop.transistor_correction_ok) | 1 | 1 | 0 (unmet) | 1 |
 | power (loop.power_mw) | at most 20 mW at tt | 2.56 mW | 1.85 mW | 3.50 mW |
-| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.47 to 13.19 | 6.35 (unmet) to 12.84 | 9.18 to 15.44 (unmet) |
-| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 60.8 | 58.2 | 60.1 |
+| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.49 to 13.25 | 6.36 (unmet) to 12.88 | 9.22 to 15.57 (unmet) |
+| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 66.2 | 63.6 | 63.7 |
 
-Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +14.0 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The offset run is run again with the pump's common-mode loop matched. Its own offsets move the worst part by the common_mode_loop_cost figures above and any seed by at most 0.71 ps (ss). In the settling run the worst part's lines settle 2.3, 2.5 and 0.6 mV below vcm. Their mean does not ramp, but it still follows the loop's settling tail after the step at 1.0 mV/µs at tt and ss (`doc/notes/pump-common-mode-plate.md`). The first detector offset sat 10.6, -9.7 and +24.6 ps from the zero-charge offset before the start was moved, and the static offset still creeps by about 2 ps/µs at tt at the end of the run (`doc/notes/loop-settling-length.md`). The vco bench prints the ring's frequency change for 50 mV of common mode on both lines at its 3.2 GHz point, which is 17 to 19 dB below the differential gain (19.4, 17.6 and 17.4 dB at tt, ss and ff). The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
+Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +14.0 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The worst part's offset run is run again with the pump's common-mode loop matched, and the loop's own offsets move it by the common_mode_loop_cost figures above. When every seed was run again (development runs of commit 542a335), none moved by more than 0.71 ps (ss). In the settling run the worst part's lines settle 2.3, 2.5 and 0.6 mV below vcm. Their mean does not ramp, but it still follows the loop's settling tail after the step at 1.0 mV/µs at tt and ss (`doc/notes/pump-common-mode-plate.md`). The first detector offset sat 10.6, -9.7 and +24.6 ps from the zero-charge offset before the start was moved, and the static offset still creeps by about 2 ps/µs at tt at the end of the run (`doc/notes/loop-settling-length.md`). The vco bench prints the ring's frequency change for 50 mV of common mode on both lines at its 3.2 GHz point, which is 17 to 19 dB below the differential gain (19.4, 17.6 and 17.4 dB at tt, ss and ff). The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
 
-CPU time of each bench (`cpu_s`, seconds, in the same run, with signoff running the benches and corners side by side on the 8 cores):
+CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 177 CPU minutes, and the whole `.ci/run` took 32 minutes 17 seconds wall on this 8-core machine. The vco bench is over its 600 CPU s at ss and ff (761 and 652 s).
 
-| Bench | tt | ss | ff | Budget |
-|---|---|---|---|---|
-| vco | 734 | 974 | 860 | 600 (unmet) |
-| quad | 257 | 243 | 282 | 600 |
-| detector | 290 | 305 | 292 | 600 |
-| startup | 186 | 177 | 211 | 600 |
-| cm | 368 | 371 | 351 | 600 |
-| loop | 1693 | 1878 | 1939 | 1800 (unmet at ss and ff) |
-| model | 306 | 348 | 570 | 600 |
-| logic, synthesis (no corners) | 90, 0.8 | | | 600 |
-
-The faults check took 703 s and caught all three faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 684 CPU s for the three corners), the lock-count fault fails 491 of the 510 logic cases (80 s), and the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.37 MHz (model bench, 301, 388 and 400 s; at ss the faulted pump's operating point is found from a supply ramp). The whole `.ci/run` took 42 minutes 27 seconds wall on this 8-core machine, and its benches and faults printed about 243 CPU minutes in all (212 for the spec rows). CPU seconds grow with the load: the sign-off run of commit 9b49c09 on the same machine, with the same benches but for the settling run's short first run, took 35 minutes 27 seconds and about 190 CPU minutes, the loop bench 1263 to 1441 s and the vco bench 569 to 742 s.
+The faults check took 670 s and caught all three faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 511 CPU s for the three corners), the lock-count fault fails 491 of the 510 logic cases (59 s), and the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.38 MHz (model bench, 294, 357 and 373 s; at ss the faulted pump's operating point is found from a supply ramp).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -80,20 +69,20 @@ Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run fold
 
 ## Model, synthesis and logic
 
-The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the phase-domain model (`bafra/model`), and it runs the RTL's own sequence around the measured bands for the lock time. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit c97c128.
+The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the loop model (`bafra/model`), a sampled-data loop in which each edge's offset puts its charge on the filter one measured loop delay later. Bandwidth, margin, the noise transfers and the loop bench's step comparison all come from that one model (`doc/notes/model-sampling-lag.md`). For the lock time it runs the RTL's own sequence around the measured bands and pump gain, the window trip points and delay from a sweep in its detector runs, the forced and preset settling from the filter testbench and the bias settling from a restart run, with the static offset at the specification's 15 ps of either sign (`doc/notes/model-lock-inputs.md`). It reads nothing from the logic bench's parameter sets. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit b60d3e5.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.84 to 10.22 | 9.11 to 9.41 | 11.13 to 11.39 |
-| phase_margin (model.pm_min_deg) | at least 50 degrees | 62.9 | 62.5 | 61.1 |
-| jitter (model.jitter_ps, estimate) | at most 4 ps | 3.76 | 3.72 | 4.09 (unmet) |
-| jitter_stretch | at most 3 ps (stretch) | 3.76 (missed) | 3.72 (missed) | 4.09 (missed) |
-| lock_time (model.lock_us) | at most 3 us | 2.54 | 2.66 | 2.51 |
+| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.87 to 10.25 | 9.13 to 9.43 | 11.28 to 11.56 |
+| phase_margin (model.pm_min_deg) | at least 50 degrees | 67.0 | 66.4 | 65.4 |
+| jitter (model.jitter_ps, estimate) | at most 4 ps | 3.57 | 3.55 | 3.77 |
+| jitter_stretch | at most 3 ps (stretch) | 3.57 (missed) | 3.55 (missed) | 3.77 (missed) |
+| lock_time (model.lock_us) | at most 3 us | 2.61 | 2.58 | 2.56 |
 | synthesis_bandwidth, synthesis_margin (synthesis) | at most 3% | 0.0%, 0.0% | | |
 | published_bandwidth, published_margin (synthesis) | 10%, 2 degrees | 4.92%, 0.81 degrees | | |
 | logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 510 cases failed, 1, 0 | | |
 
-The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code and its fitted gain) with its settling run, now read 400 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
+The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). The jitter row is met since the model became the sampled-data loop, which no longer takes the half-period lag that a held error would have and so peaks less near the crossover (4.09 ps at ff in the sign-off run of commit c97c128, 3.77 ps now). The estimate still leaves out the bias block's own noise on ibring, because the ring-bias noise deck feeds the bias cell from an ideal current source, and it adds the switch and cross lines as if uncorrelated. Both are listed in `signoff/pending` (jitter_bias_noise). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code, its fitted gain and the settling run's loop delay) with its settling run, now read 400 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 

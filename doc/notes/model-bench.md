@@ -71,6 +71,6 @@ All figures are from the schematic, from `signoff sim signoff/bafra.toml model -
 
 ## Findings
 
-- The ring's tail bias lines set most of its noise, and the jitter estimate misses 4 ps at ff (4.08 ps) and the 3 ps stretch row at every corner. Cause, figures and the proposed fix are in the note on ring bias line noise.
+- The ring's tail bias lines set most of its noise, and in these runs the jitter estimate missed 4 ps at ff (4.08 ps) and the 3 ps stretch row at every corner. With the sampled-data model the sign-off run of commit b60d3e5 gives 3.57, 3.55 and 3.77 ps, so only the stretch row is missed. Cause, figures and the proposed fix are in the note on ring bias line noise.
 - The oscillator makes 3.66 ps of the 3.77 ps at tt, against the 1.5 ps that the budget gives the ring.
 - The model's crossover takes the reference-to-UP delay as the detector's delay. The loop's own path runs from fb to DN, which is 0.2 ps longer at every corner.

@@ -1,0 +1,65 @@
+# CPU and wall-time ledger
+
+CI runs `.ci/run` on an 8-core machine and fails past 120 minutes. We hold the whole run within 75 minutes wall in a clean clone and within 300 CPU minutes summed over the benches and fault runs. signoff runs the benches and corners side by side, so a bench's CPU time grows with the load around it (the same vco work printed 1.4 times more CPU time in the sign-off run of commit c97c128 than in a quiet development run). The benches' budgets are 600 CPU s a corner, and 1800 for the loop bench.
+
+## Last whole run
+
+Sign-off run of commit b60d3e5 in a clean clone with an empty HOME. Every bench and fault ran in full. The run ended in SIGNOFF FAIL only because the jitter row, now met, still stood in `signoff/pending`, and signoff fails a pending row with nothing under it. Each cell is the bench's printed cpu_s and wall_s at that corner, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders.
+
+| Bench (CPU s / wall s) | tt | ss | ff | CPU sum | Budget a corner |
+|---|---|---|---|---|---|
+| cm | 234 / 117 | 233 / 117 | 212 / 94 | 679 | 600 |
+| detector | 191 / 218 | 189 / 246 | 187 / 236 | 567 | 600 |
+| logic | 72 / 90 | | | 72 | 600 |
+| loop | 1111 / 1122 | 1209 / 1207 | 1222 / 1017 | 3542 | 1800 |
+| model | 338 / 481 | 355 / 493 | 403 / 481 | 1096 | 600 |
+| quad | 215 / 240 | 205 / 233 | 239 / 258 | 659 | 600 |
+| startup | 143 / 163 | 136 / 154 | 153 / 173 | 432 | 600 |
+| synthesis | 1 / 1 | | | 1 | 600 |
+| vco | 573 / 532 | 761 / 675 | 652 / 599 | 1986 | 600 (over at ss and ff) |
+
+| Fault run (CPU s / wall s) | tt | ss | ff | CPU sum |
+|---|---|---|---|---|
+| logic_lock_count (logic bench) | 59 / 59 | | | 59 |
+| pump_leg_label (model bench) | 294 / 295 | 357 / 358 | 373 / 373 | 1025 |
+| window_busy_length (detector bench) | 167 / 167 | 168 / 168 | 175 / 175 | 511 |
+
+The spec check took 1252 s wall and the faults check 670 s. The benches and fault runs printed 177 CPU minutes, and the whole `.ci/run` took 32 minutes 17 seconds wall. The loop bench is the critical path at about 20 minutes a corner: its settling run alone takes 8 to 10 minutes of simulated 500 ns.
+
+## Changes in this run
+
+| Change | Bench | Effect |
+|---|---|---|
+| Only the worst part runs again with the common-mode loop matched, beside its preset | loop | half the offset run's CPU time (two of its four workers) |
+| Band 16 is a probe, and a step that stopped one oscillator run caps the later ones | model | one oscillator run at ss and ff, and about 90 CPU s of stopped runs at ff |
+| Window sweep, filter testbench and bias restart run for the lock inputs | model | about 75 CPU s a corner added |
+| Operating points by gmin stepping from the start; common-mode runs at the sweep's shorter step | vco | 3% of the work at tt and ss, 5% at ff (`doc/notes/vco-bench-cpu.md`) |
+
+The sign-off run of commit c97c128 printed 243 CPU minutes and took 42 minutes 27 seconds. Most of the drop to 177 minutes is the lighter load on the machine, not the changes above.
+
+## Planned additions
+
+| Addition | Estimate | Source of the estimate |
+|---|---|---|
+| The logic's OpenROAD flow bench | 13.6 CPU minutes, 11 of them in routing | a trial of the stock flow on one core |
+| The layout fault, a second run of the flow | 13.6 CPU minutes | the same trial |
+| The wire2x bench, every wire load doubled | up to 20 CPU minutes a corner, 60 in all | the model and vco benches it repeats |
+| New cocotb cases of the logic bench | a few CPU minutes | the 510 cases now take 72 s |
+
+Together they would add about 90 CPU minutes to the 177 of the last run, or about 267, and 27 minutes of wall time if the two flow runs follow each other. At the load of the c97c128 run the same work would print about 330 CPU minutes, so the cuts below are needed as well.
+
+## Cuts that pay for them
+
+- The flow's floorplan, utilisation and the router's iteration limit are the levers on its own time.
+- The wire2x bench should reuse the model and vco benches' searches, measuring only the bands and points its rows need.
+- The matched offset runs of the other 19 seeds were dropped in this run.
+- The faults check runs the model bench at every corner for the pump code-leg fault (17 CPU minutes), which is caught at all three.
+
+## What still costs in the vco bench
+
+The vco bench printed 573, 761 and 652 CPU s, over its 600 at ss and ff. Its time goes into 64 band-end runs that each hold a whole fb period, about 10 ring periods.
+
+- The 5 ps limit on the step holds 63 of the 72 runs at ss and carries 92% of their CPU time, while 50 points a period would need half the points. Longer steps stop these runs on "timestep too small", and at ff the runs at 5 ps already read about 0.1% off those at 3 ps, so a longer step costs accuracy.
+- A shorter run loses the last ring cycle of the frequency window or the divider's second edge, and moved figures by up to 0.29% in the attempts of `doc/notes/vco-bench-cpu.md`.
+- At ff 17 runs still stop at 4.3 to 5 ps and run again at 3 ps (92 CPU s).
+- The probe runs (2 to 5%) could be folded into band 0's first run.
