@@ -21,7 +21,7 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit b60d3e5 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Every row it missed is listed in `signoff/pending`. The run itself ended in SIGNOFF FAIL only because it met the jitter row while that row still stood in `signoff/pending`, and the row was then taken out. Later commits change documents and `signoff/pending` only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit b60d3e5 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Every row it missed is listed in `signoff/pending`. The run itself ended in SIGNOFF FAIL only because it met the jitter row while that row still stood in `signoff/pending`, and the row was then taken out. A whole run of commit 5fa03da, which changed documents and `signoff/pending` only, then ended in SIGNOFF OPEN with the same figures in 33 minutes 33 seconds. Later commits change documents only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
 The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the crossover of the sampled-data loop model with each working seed's measured pump gain, the measured oscillator gain and the loop delay of the worst part's own runs (its divider delay at the lock voltage and the settling run's reference-to-UP delay). model_agreement compares the same model, with the settling run's own delay, against that run (`doc/notes/model-sampling-lag.md`). The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
 
