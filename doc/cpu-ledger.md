@@ -24,7 +24,7 @@ Sign-off run of commit b60d3e5 in a clean clone with an empty HOME. Every bench 
 | pump_leg_label (model bench) | 294 / 295 | 357 / 358 | 373 / 373 | 1025 |
 | window_busy_length (detector bench) | 167 / 167 | 168 / 168 | 175 / 175 | 511 |
 
-The spec check took 1252 s wall and the faults check 670 s. The benches and fault runs printed 177 CPU minutes, and the whole `.ci/run` took 32 minutes 17 seconds wall. The next whole run, of commit 5fa03da with the pending row taken out, ended in SIGNOFF OPEN in 33 minutes 33 seconds and printed 179 CPU minutes, with every bench within 8% of the CPU times above (vco 549, 728 and 624 s). The loop bench is the critical path at about 20 minutes a corner: its settling run alone takes 8 to 10 minutes of simulated 500 ns.
+The spec check took 1252 s wall and the faults check 670 s. The benches and fault runs printed 177 CPU minutes, and the whole `.ci/run` took 32 minutes 17 seconds wall. The next whole run, of commit 5fa03da with the pending row taken out, ended in SIGNOFF OPEN in 33 minutes 33 seconds and printed 179 CPU minutes, with every bench within 11% of the CPU times above (vco 549, 728 and 624 s). The loop bench is the critical path at about 20 minutes a corner: its settling run alone takes 8 to 10 minutes of simulated 500 ns.
 
 ## Changes in this run
 
