@@ -120,6 +120,13 @@ def start(vdd, prefix="xosc", stand_ins=(), swing=0.25, outputs=(), trip=None):
 
 # DECK
 
+def clean_from(point, period):
+    """Time in a run's written waves from which they are past its start: a clean start's periods after
+    the .ic start, counted after the ramp and its settling in a ramped run."""
+    origin = RAMP + RAMP_SETTLE if point.ramped else 0.0
+    return origin + CLEAN_START_PERIODS * period
+
+
 def plan(period, clean=False, first_edge=None, n=8, step_max=STEP_MAX):
     """Start of the frequency window, stop time and largest step for a band whose period is about period.
 

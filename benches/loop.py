@@ -127,9 +127,8 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
     if locked.feedback is None or len(locked.feedback) == 0:
         raise decks.SimulationError(f"no divider edge at band {band} and dV = {dv:+.4f} V")
     waves = measure.read_wrdata(place / "oscillator.txt")
-    origin = oscillator.RAMP + oscillator.RAMP_SETTLE if locked.ramped else 0.0
     divider = measure.divider_delay(waves["time"], waves["v(xosc.p1)"] - waves["v(xosc.n1)"], waves["v(fb)"], vdd,
-                                    origin + oscillator.CLEAN_START_PERIODS / TARGET)
+                                    oscillator.clean_from(locked, 1 / TARGET))
 
     # The lines start about vcm, where the common-mode amplifier holds them, and the plate at its balance
     common_mode = (vdd / 2, commonmode.balance_level(includes, place, vdd, dv))

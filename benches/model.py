@@ -686,9 +686,7 @@ class Oscillator:
         """Divider delay and stage swing from the run just made, whose waves are still in the folder."""
         waves = measure.read_wrdata(self.folder / "oscillator.txt")
         time = waves["time"]
-        period = 1 / point.frequency
-        origin = oscillator.RAMP + oscillator.RAMP_SETTLE if point.ramped else 0.0
-        after = origin + oscillator.CLEAN_START_PERIODS * period
+        after = oscillator.clean_from(point, 1 / point.frequency)
         kept = time >= after
         self.swings[key] = float(np.ptp(waves["v(xosc.p1)"][kept]))
         try:

@@ -234,3 +234,12 @@ def test_step_cut_is_reported_and_a_cap_is_kept(tmp_path, monkeypatch):
                                     step_max=3e-12)
     assert point.step_cut is None
     assert len(written) == 3 and ".tran 3e-12 " in written[-1]
+
+
+def test_clean_start_counts_after_the_ramp_of_a_ramped_run():
+    period = 1 / 3.2e9
+    plain = oscillator.Oscillation(12, 0.0, 3.2e9, True, True, True, 1.0)
+    ramped = oscillator.Oscillation(12, 0.0, 3.2e9, True, True, True, 1.0, ramped=True)
+    assert oscillator.clean_from(plain, period) == pytest.approx(oscillator.CLEAN_START_PERIODS * period)
+    assert oscillator.clean_from(ramped, period) == pytest.approx(
+        oscillator.RAMP + oscillator.RAMP_SETTLE + oscillator.CLEAN_START_PERIODS * period)

@@ -16,6 +16,21 @@ def positive(name, value):
     return value
 
 
+def unity_crossing(magnitude, low, high, what):
+    """Frequency (Hz) between 10^low and 10^high at which magnitude(f) falls through one."""
+    def excess(log_f):
+        return abs(magnitude(10 ** log_f)) - 1.0
+
+    if excess(low) < 0 or excess(high) > 0:
+        raise ValueError(f"{what} does not cross unity between {10 ** low:.3g} Hz and {10 ** high:.3g} Hz")
+    return 10 ** brentq(excess, low, high, xtol=1e-12)
+
+
+def forward_phase(loop_filter, frequency, delay):
+    """Phase (rad) of the forward gain at frequency, summed term by term so that no branch cut wraps it."""
+    return np.angle(loop_filter.impedance(laplace(frequency))) - math.pi / 2 - 2 * math.pi * frequency * delay
+
+
 def laplace(frequency):
     frequency = np.asarray(frequency, dtype=float)
     if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
@@ -114,20 +129,11 @@ class Loop:
 
     def crossover(self):
         """(unity-gain frequency in Hz, phase margin in degrees) of the sampled gain."""
-        def excess(log_f):
-            return abs(self.open_loop(10 ** log_f)) - 1.0
+        unity = unity_crossing(self.open_loop, 3.0, math.log10(self.fref / 2), "the open-loop gain")
 
-        low, high = 3.0, math.log10(self.fref / 2)
-        if excess(low) < 0 or excess(high) > 0:
-            raise ValueError("the open-loop gain does not cross unity between 1 kHz and half the reference frequency")
-        unity = 10 ** brentq(excess, low, high, xtol=1e-12)
-
-        # The continuous part's phase is summed term by term so that no branch cut wraps the margin, and
-        # the sampling adds a lag well inside half a turn below half the reference frequency.
-        s = laplace(unity)
-        continuous = np.angle(self.loop_filter.impedance(s)) - math.pi / 2 - 2 * math.pi * unity * self.delay
+        # The sampling adds a lag well inside half a turn below half the reference frequency
         sampling = np.angle(self.open_loop(unity) / self.continuous_gain(unity))
-        return unity, 180.0 + math.degrees(continuous + sampling)
+        return unity, 180.0 + math.degrees(forward_phase(self.loop_filter, unity, self.delay) + sampling)
 
     def closed_loop(self, frequency):
         gain = self.open_loop(frequency)
@@ -190,14 +196,5 @@ def continuous_crossover(icp, gain, n, loop_filter, delay=0.0, fref=FREF):
     """(unity-gain frequency in Hz, phase margin in degrees) of the forward gain without sampling, as a
     continuous-time design states it."""
     loop = Loop(icp, gain, n, loop_filter, delay, fref)
-
-    def excess(log_f):
-        return abs(loop.continuous_gain(10 ** log_f)) - 1.0
-
-    low, high = 0.0, math.log10(fref)
-    if excess(low) < 0 or excess(high) > 0:
-        raise ValueError("the forward gain does not cross unity between 1 Hz and the reference frequency")
-    unity = 10 ** brentq(excess, low, high, xtol=1e-12)
-    s = laplace(unity)
-    phase = np.angle(loop_filter.impedance(s)) - math.pi / 2 - 2 * math.pi * unity * delay
-    return unity, 180.0 + math.degrees(phase)
+    unity = unity_crossing(loop.continuous_gain, 0.0, math.log10(fref), "the forward gain")
+    return unity, 180.0 + math.degrees(forward_phase(loop_filter, unity, delay))
