@@ -5,8 +5,10 @@ SCHEMATICS := $(wildcard schematic/*.sch)
 NETLISTS := $(patsubst schematic/%.sch,build/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile $(CURDIR)/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 SIM := build/signoff/bafra.sim
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
-.PHONY: all setup netlists unit signoff test main plots clean dev block-corners crossings quad-seeds logic
+.PHONY: all setup netlists unit signoff test main plots clean dev block-corners crossings quad-seeds logic flow
 
 all: netlists
 
@@ -51,6 +53,11 @@ plots: setup
 # LOGIC: the cocotb cases around the behavioural analog side and the reset test, in Icarus
 logic: setup
 	$(PYTHON) benches/logic.py
+
+# FLOW: the logic through the stock OpenROAD flow on ASAP7 in build/flow, its routed timing and the layout picture
+flow:
+	$(PYTHON) benches/flow.py
+	$(PYTHON) -m bafra.flow picture build/flow doc/plots/logic_layout.png
 
 # BLOCK BENCHES AT ANY CORNER OR CROSSING
 # make dev BENCH=ring_tb CORNER=ss writes and runs build/dev/ring_tb/ss/

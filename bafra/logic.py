@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "benches" / "rtl" / "harness.sv"
 RESET_BENCH = ROOT / "benches" / "rtl" / "reset_tb.sv"
+SEQUENCER = ROOT / "rtl" / "bafra_sequencer.sv"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff", "stack")   # the last encloses the bandwidth stack and window limits
 
@@ -27,8 +29,10 @@ FILTER_R = 24e3           # differential, scaled by rscale
 FILTER_C = 3.25e-12       # differential, scaled by cscale
 LOCK_BUDGET = 3e-6
 LOCK_SWING = 0.2          # |dV| a locked loop may need, V
+SHAPE_DV = (-0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25)   # V, a band's measured shape
 SWEEP_STEP = 0.0025
 UNREACHABLE_MARGIN = 0.0005
+EDGE_MARGIN = 0.001       # targets this far beyond the count's resolution, inside and outside the reach
 
 # Keys of a parameter set that a lock case reads; curvature is optional
 LOCK_KEYS = ("band_low_ghz", "band_high_ghz", "rscale", "cscale", "pump_factor", "offset_ps", "trip_up_ps",
@@ -38,6 +42,17 @@ LOCK_KEYS = ("band_low_ghz", "band_high_ghz", "rscale", "cscale", "pump_factor",
 DIVIDE, BAND, PUMP, STATUS, RESULT, COUNT_HIGH, COUNT_LOW = range(7)
 STATE_NAMES = ["bias", "search", "neighbour", "force_high", "force_low", "check", "trim",
                "acquire", "locked", "fail"]
+LOCKED_STATE = STATE_NAMES.index("locked")
+STATUS_LOCKED, STATUS_FAIL, STATUS_REFUSED, STATUS_RECALIBRATED, STATUS_CLAMPED = (1 << bit for bit in range(4, 9))
+
+
+def sequencer_parameters():
+    """Default parameters of the sequencer, read from its RTL."""
+    found = {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", SEQUENCER.read_text())}
+    for name in ("SPAN_UP", "SPAN_DOWN", "RESERVE_UP", "RESERVE_DOWN", "ACQUIRE_LIMIT", "RETRIES", "BIAS_CYCLES"):
+        if name not in found:
+            raise ValueError(f"{SEQUENCER.name} states no {name}")
+    return found
 
 
 # PARAMETER SETS
@@ -48,11 +63,28 @@ def parameters(corner):
 
 
 def band_centres(params):
-    return [(low + high) / 2 * 1e9 for low, high in zip(params["band_low_ghz"], params["band_high_ghz"])]
+    """Each band's frequency at dV = 0, where the search counts it."""
+    model = Analog(params)
+    return [model.tuning(band, 0.0) for band in range(len(params["band_low_ghz"]))]
+
+
+def shape(params, band):
+    """Shares of the band's span at the dV of SHAPE_DV, from the measured band nearest below and above; a
+    straight line where the set has none."""
+    if "shape" not in params:
+        return [(dv + RAIL) / (2 * RAIL) for dv in SHAPE_DV]
+    bands, shares = params["shape_bands"], params["shape"]
+    if band <= bands[0]:
+        return shares[0]
+    if band >= bands[-1]:
+        return shares[-1]
+    upper = next(index for index, entry in enumerate(bands) if entry >= band)
+    fraction = (band - bands[upper - 1]) / (bands[upper] - bands[upper - 1])
+    return [low + fraction * (high - low) for low, high in zip(shares[upper - 1], shares[upper])]
 
 
 def nearest_band(params, n, scale=1.0):
-    """Band whose middle frequency lies nearest N * fref."""
+    """Band whose frequency at dV = 0 lies nearest N * fref."""
     target = n * FREF
     centres = band_centres(params)
     return min(range(len(centres)), key=lambda band: abs(scale * centres[band] - target))
@@ -64,6 +96,54 @@ def band_step(params, band):
     upper = min(band + 1, len(centres) - 1)
     lower = upper - 1
     return centres[upper] / centres[lower] - 1
+
+
+def limits(params, band, scale=1.0):
+    """The band's forced counts less the drift reserves, with the lowest sixteenth of their span left out, as
+    frequencies: the sequencer's reach check."""
+    rtl = sequencer_parameters()
+    model = Analog(params, scale=scale)
+    low, high = model.tuning(band, -FORCED), model.tuning(band, FORCED)
+    return (low + (high - low) / 16) * (1 + rtl["RESERVE_UP"] / 1024), high * (1 - rtl["RESERVE_DOWN"] / 1024)
+
+
+def accepted(params, n, band, scale=1.0):
+    """True when N * fref lies inside the band's limits."""
+    low, high = limits(params, band, scale)
+    return low <= n * FREF <= high
+
+
+def calibrates(params, n, scale=1.0):
+    """True when N * fref lies inside the limits of the band the sequencer forces by more than one count."""
+    low, high = limits(params, room_band(params, n, scale), scale)
+    margin = reach_resolution(n)
+    return low * (1 + margin) <= n * FREF <= high * (1 - margin)
+
+
+def bracket(params, n, scale=1.0):
+    """The pair of neighbouring bands whose dV = 0 frequencies bracket N * fref."""
+    model = Analog(params, scale=scale)
+    target = n * FREF
+    below = [band for band in range(len(params["band_low_ghz"])) if model.tuning(band, 0.0) < target]
+    lower = min(max(below, default=0), len(params["band_low_ghz"]) - 2)
+    return lower, lower + 1
+
+
+def room_band(params, n, scale=1.0):
+    """Of the bracketing pair, the band the sequencer forces: the one with more room inside its
+    stated span less the drift reserves, counted exactly."""
+    rtl = sequencer_parameters()
+    model = Analog(params, scale=scale)
+    target = n * FREF
+    up = (1 + rtl["SPAN_UP"] / 1024) * (1 - rtl["RESERVE_DOWN"] / 1024)
+    down = (1 - rtl["SPAN_DOWN"] / 1024) * (1 + rtl["RESERVE_UP"] / 1024)
+
+    def room(band):
+        centre = model.tuning(band, 0.0)
+        return min(centre * up - target, target - centre * down)
+
+    lower, upper = bracket(params, n, scale)
+    return upper if room(upper) > room(lower) else lower
 
 
 # OSCILLATOR AND LOOP
@@ -79,6 +159,8 @@ class Analog:
     n: int = 8
     scale: float = 1.0
     drift: float = 1.0
+    drift_low: float = 0.0      # relative move of the band's low end, dV = -0.25 V
+    drift_high: float = 0.0     # relative move of its high end
     control: float = 0.0        # capacitor part of dV
     effective: float = 0.0      # dV seen by the ring, with the resistor's part
     phase_error: float = 0.0    # reference periods, fb late positive
@@ -89,11 +171,16 @@ class Analog:
     frequency: float = 0.0
 
     def tuning(self, band, dv):
-        low = self.params["band_low_ghz"][band] * 1e9
-        high = self.params["band_high_ghz"][band] * 1e9
-        unit = max(-1.0, min(1.0, dv / RAIL))
-        shape = unit * (1 + self.params.get("curvature", 0.0) * (1 - unit * unit))
-        return self.scale * self.drift * ((low + high) / 2 + (high - low) / 2 * shape)
+        low = self.params["band_low_ghz"][band] * 1e9 * (1 + self.drift_low)
+        high = self.params["band_high_ghz"][band] * 1e9 * (1 + self.drift_high)
+        # Straight between the measured points of the band's shape
+        dv = max(-RAIL, min(RAIL, dv))
+        shares = shape(self.params, band)
+        index = min(max(next((entry for entry, point in enumerate(SHAPE_DV) if point >= dv), 1), 1), len(SHAPE_DV) - 1)
+        fraction = (dv - SHAPE_DV[index - 1]) / (SHAPE_DV[index] - SHAPE_DV[index - 1])
+        unit = 2 * (shares[index - 1] + fraction * (shares[index] - shares[index - 1])) - 1
+        shape_bowed = unit * (1 + self.params.get("curvature", 0.0) * (1 - unit * unit))
+        return self.scale * self.drift * ((low + high) / 2 + (high - low) / 2 * shape_bowed)
 
     def gain(self, band):
         """Hz/V between the forced settings."""
@@ -168,7 +255,7 @@ class Case:
     corner: str
     n: int = 8
     scale: float = 1.0
-    kind: str = "lock"          # lock, sweep, unreachable, reset, relock, register, drift, rail, override
+    kind: str = "lock"          # how the bench drives the case; see logic_cocotb.run_case
     cycles: int = 2400          # reference cycles an unreachable target or band is watched
     expect_band: int | None = None
     extra: dict = field(default_factory=dict)
@@ -194,14 +281,76 @@ def unreachable_scales(params, n):
     return {"above": target / (top * (1 + UNREACHABLE_MARGIN)), "below": target / (bottom * (1 - UNREACHABLE_MARGIN))}
 
 
-def worst_drift_scale(params, n):
-    """Of the sweep, the scale whose nearest band leaves the least room for drift."""
-    def room(scale):
-        model = Analog(params, n=n, scale=scale)
-        band = nearest_band(params, n, scale)
-        needed = (n * FREF - model.tuning(band, 0.0)) / model.gain(band)
-        return RAIL - abs(needed)
-    return min(sweep_scales(params, n), key=room)
+def end_drifts(params, band, direction):
+    """Band-end moves over the temperature range at the measured band nearest the given one: the low and
+    high ends at the start and at the end of the drift, against the set; direction is cold_to_hot or hot_to_cold."""
+    measured = params["drift_bands"]
+    index = min(range(len(measured)), key=lambda entry: abs(measured[entry] - band))
+    low_start, low_end, high_start, high_end = params[f"drift_{direction}"][index]
+    return (low_start, high_start), (low_end, high_end)
+
+
+def drift_case(params, corner, n, direction):
+    """A drift case: the set moved to the start temperature, its worst sweep scale, and the end moves
+    that take it to the other extreme."""
+    (low_start, high_start), (low_end, high_end) = end_drifts(params, nearest_band(params, n), direction)
+    start = derived(params, corner,
+                    band_low_ghz=[low * (1 + low_start) for low in params["band_low_ghz"]],
+                    band_high_ghz=[high * (1 + high_start) for high in params["band_high_ghz"]])
+    drifts = ((1 + low_end) / (1 + low_start) - 1, (1 + high_end) / (1 + high_start) - 1)
+    return start, worst_drift_scale(start, n, drifts), drifts
+
+
+def worst_drift_scale(params, n, drifts):
+    """Of the sweep's scales that calibrate, the one whose band leaves the loop nearest its rail after the band
+    ends move."""
+    def needed(scale):
+        band = room_band(params, n, scale)
+        model = Analog(params, n=n, scale=scale, drift_low=drifts[0], drift_high=drifts[1])
+        return abs((n * FREF - model.tuning(band, 0.0)) / model.gain(band))
+    calibrating = [scale for scale in sweep_scales(params, n) if calibrates(params, n, scale)]
+    return max(calibrating, key=needed)
+
+
+def within_reserve(drifts):
+    """End drifts scaled down until the harmful move of each end fits the sequencer's reserve."""
+    rtl = sequencer_parameters()
+    low, high = drifts
+    harmful = max(low / (rtl["RESERVE_UP"] / 1024), -high / (rtl["RESERVE_DOWN"] / 1024), 1.0)
+    return low / harmful, high / harmful
+
+
+def reach_resolution(n):
+    """Largest relative error of a forced count: one count of the window."""
+    return 1 / (trim.GAIN_WINDOW * n / 4)
+
+
+def edge_scales(params, n):
+    """Scales that put N * fref inside and outside the reach with its reserve, at the top of the top band and
+    the bottom of the bottom band, by EDGE_MARGIN beyond the reach's count resolution."""
+    top = len(params["band_low_ghz"]) - 1
+    target = n * FREF
+    margin = EDGE_MARGIN + reach_resolution(n)
+    high = limits(params, top)[1]
+    low = limits(params, 0)[0]
+    return {("top", "inside"): target / (high * (1 - margin)), ("top", "outside"): target / (high * (1 + margin)),
+            ("bottom", "inside"): target / (low * (1 + margin)), ("bottom", "outside"): target / (low * (1 - margin))}
+
+
+def step_scales(params, n):
+    """Scales at which the band with the nearer count fails the reach check and its neighbour passes."""
+    found = []
+    for scale in sweep_scales(params, n):
+        nearest = nearest_band(params, n, scale)
+        chosen = room_band(params, n, scale)
+        if chosen != nearest and not accepted(params, n, nearest, scale) and accepted(params, n, chosen, scale):
+            found.append(scale)
+    return found
+
+
+def derived(params, corner, **changes):
+    """A parameter set made from another, with some keys changed."""
+    return params | {"corner": corner} | changes
 
 
 def cases():
@@ -218,7 +367,27 @@ def cases():
             for side, scale in unreachable_scales(params, n).items():
                 listed.append(Case(f"unreachable_{side}_{corner}_n{n}", corner, n, scale, "unreachable",
                                    expect_band=31 if side == "above" else 0))
-        listed.append(Case(f"drift_{corner}_n8", corner, 8, worst_drift_scale(params, 8), "drift"))
+        for n in (6, 10):
+            for direction in ("cold_to_hot", "hot_to_cold"):
+                start, scale, drifts = drift_case(params, corner, n, direction)
+                listed.append(Case(f"drift_{direction}_{corner}_n{n}", corner, n, scale, "drift",
+                                   extra={"drifts": drifts}, params=start))
+                listed.append(Case(f"drift_reserve_{direction}_{corner}_n{n}", corner, n, scale, "drift",
+                                   extra={"drifts": within_reserve(drifts), "hold": True}, params=start))
+        for n in range(6, 11):
+            for index, scale in enumerate(step_scales(params, n)):
+                listed.append(Case(f"step_{corner}_n{n}_{index:02d}", corner, n, scale, "step",
+                                   expect_band=room_band(params, n, scale)))
+        if corner != "stack":
+            for edge, n in (("top", 10), ("bottom", 6)):
+                for side in ("inside", "outside"):
+                    scale = edge_scales(params, n)[(edge, side)]
+                    listed.append(Case(f"edge_{edge}_{side}_{corner}_n{n}", corner, n, scale, f"edge_{side}",
+                                       expect_band=31 if edge == "top" else 0))
+    for corner in ("tt", "ss"):
+        for n in range(6, 11):
+            listed.append(Case(f"rewrite_{corner}_n{n}", corner, n, kind="rewrite",
+                               extra={"from_n": 8 if n != 8 else 10}))
     listed += [
         Case("reset_search_tt", "tt", 8, kind="reset", extra={"reset_at": 150}),
         Case("reset_gain_ss", "ss", 10, kind="reset", extra={"reset_at": 500}),
@@ -227,13 +396,35 @@ def cases():
         Case("register_tt", "tt", 8, kind="register"),
         Case("override_tt", "tt", 8, kind="override"),
         Case("override_far_tt", "tt", 8, kind="override", extra={"band_offset": 5}),
+        Case("override_search_tt", "tt", 8, kind="override_during", extra={"write_at": 80},
+             expect_band=room_band(parameters("tt"), 8)),
+        Case("override_force_ss", "ss", 8, kind="override_during", extra={"write_at": 400},
+             expect_band=room_band(parameters("ss"), 8)),
+        Case("stuck_window_tt", "tt", 8, kind="stuck", cycles=8000,
+             params=derived(parameters("tt"), "tt", offset_ps=60.0, trip_up_ps=1.0, trip_down_ps=1.0)),
+        Case("clamp_tt", "tt", 8, clamp_parameters(parameters("tt"))[1], "clamp",
+             params=clamp_parameters(parameters("tt"))[0]),
     ]
-    # Loops railed 0.05% short of their target after lock, fast and slow: one slip in 2000 cycles
+    # Loops railed 0.05% short of their target after lock, fast and slow: a slip, then calibration again
     for corner in CORNERS:
         for side, name in ((-1, "fast"), (1, "slow")):
             listed.append(Case(f"rail_{name}_{corner}", corner, 8, kind="rail",
                                extra={"beyond": UNREACHABLE_MARGIN, "side": side, "railed_cycles": 4800}))
     return listed
+
+
+def clamp_parameters(params, n=8, code=64.5):
+    """The set with every band's span narrowed about its middle until the trim would need the given code,
+    and the ring scale that puts N * fref in the middle of the nearest band's reach with its reserves."""
+    band = nearest_band(params, n)
+    factor = trim.ideal_code(n, Analog(params, n=n).gain(band)) / code
+    centres = [(low + high) / 2 * 1e9 for low, high in zip(params["band_low_ghz"], params["band_high_ghz"])]
+    halves = [(high - low) / 2 * factor for low, high in zip(params["band_low_ghz"], params["band_high_ghz"])]
+    narrowed = derived(params, params.get("corner", "tt"),
+                       band_low_ghz=[(centre - half * 1e9) / 1e9 for centre, half in zip(centres, halves)],
+                       band_high_ghz=[(centre + half * 1e9) / 1e9 for centre, half in zip(centres, halves)])
+    middle = sum(limits(narrowed, band)) / 2
+    return narrowed, n * FREF / middle
 
 
 # RUNS
@@ -300,13 +491,22 @@ def figures(results, unknown):
     if not results:
         raise ValueError("no case results")
     unreachable = [result for result in results if result["kind"] == "unreachable"]
-    locking = [result for result in results if result["kind"] in ("lock", "sweep")]
+    locking = [result for result in results if result["kind"] in ("lock", "sweep", "step", "edge_inside")]
     locks = [result["lock_time"] for result in locking if result["lock_time"] is not None]
-    return {
+    # Full-range drifts may end in a calibration; how many held lock is informational
+    drifted = [result for result in results if result["kind"] == "drift" and result.get("held") is not None
+               and not result["name"].startswith("drift_reserve")]
+    found = {
         "failures": sum(not result["passed"] for result in results),
         "unreachable_caught": int(bool(unreachable) and all(result["passed"] for result in unreachable)),
         "unknown_outputs": unknown,
         "cases": len(results),
-        "lock_us_max": max(locks) * 1e6 if locks else -1.0,
-        "locked_dv_max": max(abs(result["dv"]) for result in locking) if locking else -1.0,
+        "drift_cases": len(drifted),
+        "drift_held": sum(bool(result["held"]) for result in drifted),
     }
+    # A figure with no case behind it is left out rather than printed as a stand-in
+    if locks:
+        found["lock_us_max"] = max(locks) * 1e6
+    if locking:
+        found["locked_dv_max"] = max(abs(result["dv"]) for result in locking)
+    return found

@@ -2,6 +2,7 @@
 
 import json
 import os
+from fractions import Fraction
 
 import cocotb
 from cocotb.triggers import FallingEdge
@@ -14,7 +15,7 @@ RESET_VALUES = {"band": 16, "icp": 30, "nd": 8, "preset": 1, "forcep": 0, "force
 SETTLED_CYCLES = 100      # cycles held in lock before the checks
 TRIM_TOLERANCE = 0.06     # code against the model's own gain: counting and settling errors
 LOCK_CYCLES = 32
-DRIFT_CYCLES = 2000       # 5 us a drift ramp, far faster than any thermal drift
+DRIFT_CYCLES = 8000       # 20 us a drift ramp, far faster than any thermal drift
 
 
 def level(handle):
@@ -39,6 +40,7 @@ class Bench:
         self.was_locked = 0
         self.outputs = {}
         self.windows = []
+        self.previous = {}
 
     def write(self, name, value):
         if self.written.get(name) != value:
@@ -76,6 +78,11 @@ class Bench:
             self.write("fb_go", 1 - self.written.get("fb_go", 0))
 
     def monitor(self, outputs):
+        for name in ("nd", "band"):
+            if name in self.previous and outputs[name] != self.previous[name] \
+                    and not (outputs["hold"] and self.previous["hold"]):
+                self.miss(f"{name} changed from {self.previous[name]} to {outputs[name]} while the detector ran")
+        self.previous = outputs
         if (outputs["preset"] or outputs["forcep"] or outputs["forcen"]) and not outputs["hold"]:
             self.miss("hold low during preset or force")
         if outputs["forcep"] and outputs["forcen"]:
@@ -121,22 +128,27 @@ class Bench:
 
     async def reset(self, params, cycles=4):
         self.write("rst_n", 0)
+        self.previous = {}
         self.write("window_delay", round(params["window_delay_ps"] * 1000))
         await self.cycles(cycles)
         for name, expected in RESET_VALUES.items():
             if self.outputs.get(name) != expected:
                 self.miss(f"{name} is {self.outputs.get(name)} in reset, not {expected}")
         self.write("rst_n", 1)
+        self.restarted()
+        # the register port waits out the two cycles of the reset synchroniser
+        await self.cycles(3)
+
+    def restarted(self):
+        """Lock time and lock counts start again from this cycle."""
         self.release = self.cycle_count
         self.first_lock = None
         self.lock_rises = self.lock_falls = 0
-        # the register port waits out the two cycles of the reset synchroniser
-        await self.cycles(3)
 
 
 # CHECKS
 
-async def locked_checks(bench, case, pump_override=None):
+async def locked_checks(bench, case, pump_override=None, recalibrated=False, gain_check=True):
     """Lock within the budget, then hold it, with the register readings and the trim rule."""
     limit = round(logic.LOCK_BUDGET / logic.PERIOD) - (bench.cycle_count - bench.release)
     if not await bench.until_locked(limit):
@@ -154,8 +166,10 @@ async def locked_checks(bench, case, pump_override=None):
     result = await bench.register_read(logic.RESULT)
     high = await bench.register_read(logic.COUNT_HIGH)
     low = await bench.register_read(logic.COUNT_LOW)
-    if status & 0xF != 8 or not status & 0x10 or status & 0x20:
+    if status & 0xF != logic.LOCKED_STATE or not status & logic.STATUS_LOCKED or status & logic.STATUS_FAIL:
         bench.miss(f"status 0x{status:04x} does not read locked")
+    if bool(status & logic.STATUS_RECALIBRATED) != recalibrated:
+        bench.miss(f"status 0x{status:04x} does not read {'' if recalibrated else 'not '}recalibrated")
     if result & 0x1F != bench.outputs["band"] or (result >> 8) & 0x3F != bench.outputs["icp"]:
         bench.miss(f"result 0x{result:04x} does not match band {bench.outputs['band']} and icp {bench.outputs['icp']}")
     if bench.outputs["nd"] != case["n"]:
@@ -169,6 +183,12 @@ async def locked_checks(bench, case, pump_override=None):
         return
     if bench.outputs["icp"] != trim.counted_code(case["n"], high - low):
         bench.miss(f"icp {bench.outputs['icp']} against {trim.counted_code(case['n'], high - low)} from the counts")
+    exact = trim.NOMINAL_COUNTS * case["n"] / (trim.NOMINAL_N * (high - low))
+    if bool(status & logic.STATUS_CLAMPED) != (exact + Fraction(1, 2) >= trim.CODE_MAX + 1 or exact < Fraction(1, 2)):
+        bench.miss(f"status 0x{status:04x} misreports the clamp of the pump code {float(exact):.2f}")
+    # The ring's gain keeps moving after a calibration in the middle of a drift
+    if status & logic.STATUS_CLAMPED or not gain_check:
+        return
     ideal = trim.ideal_code(case["n"], bench.model.gain(bench.outputs["band"]))
     if abs(bench.outputs["icp"] - ideal) > max(1.0, TRIM_TOLERANCE * ideal):
         bench.miss(f"icp {bench.outputs['icp']} against {ideal:.2f} from the model's gain")
@@ -188,6 +208,26 @@ async def ramp_drift(bench, goal, cycles):
         await bench.cycle()
 
 
+async def write_in_lock(bench, address, data):
+    """A register write that restarts calibration: lock and the detector must let go at its own edge."""
+    was_locked = bench.outputs["locked"]
+    nd = bench.outputs["nd"]
+    bench.write("address", address)
+    bench.write("write_data", data)
+    bench.write("write_enable", 1)
+    await bench.cycle()
+    bench.write("write_enable", 0)
+    if was_locked and (bench.outputs["locked"] or not bench.outputs["hold"]):
+        bench.miss(f"locked {bench.outputs['locked']} and hold {bench.outputs['hold']} after the write's edge")
+    if bench.outputs["nd"] != nd:
+        bench.miss("nd changed at the write's own edge")
+    bench.restarted()
+
+
+async def status_read(bench):
+    return await bench.register_read(logic.STATUS)
+
+
 # CASES
 
 async def run_case(bench, case):
@@ -196,52 +236,80 @@ async def run_case(bench, case):
     bench.misses = []
     await bench.reset(params)
     kind = case["kind"]
+    extra = case["extra"]
 
     if kind == "register":
         for refused in (5, 11, 0, 15, 0x107):
             await bench.register_write(logic.DIVIDE, refused)
-            status = await bench.register_read(logic.STATUS)
+            status = await status_read(bench)
             divide = await bench.register_read(logic.DIVIDE)
-            if not status & 0x40 or divide != 8 or bench.outputs["nd"] != 8:
+            if not status & logic.STATUS_REFUSED or divide != 8 or bench.outputs["nd"] != 8:
                 bench.miss(f"N of {refused} not refused (status 0x{status:04x}, N {divide}, nd {bench.outputs['nd']})")
         await bench.register_write(logic.DIVIDE, case["n"] - 1)
         case = case | {"n": case["n"] - 1}
-        if (await bench.register_read(logic.STATUS)) & 0x40:
+        if (await status_read(bench)) & logic.STATUS_REFUSED:
             bench.miss("n_refused not cleared by an accepted N")
+    elif kind == "rewrite":
+        if extra["from_n"] != 8:
+            await bench.register_write(logic.DIVIDE, extra["from_n"])
     elif case["n"] != 8:
         await bench.register_write(logic.DIVIDE, case["n"])
 
     if kind == "reset":
-        await bench.cycles(case["extra"]["reset_at"])
+        await bench.cycles(extra["reset_at"])
         await bench.reset(params)
         if case["n"] != 8:
             await bench.register_write(logic.DIVIDE, case["n"])
         await locked_checks(bench, case)
-    elif kind == "unreachable":
+    elif kind in ("unreachable", "edge_outside"):
         await never_locks(bench, case["cycles"])
         if not bench.outputs["cal_fail"]:
             bench.miss("cal_fail not asserted")
         if bench.outputs["band"] != case["expect_band"]:
-            bench.miss(f"band {bench.outputs['band']} held, not the nearest {case['expect_band']}")
+            bench.miss(f"band {bench.outputs['band']} held, not {case['expect_band']}")
     elif kind == "override":
         # A band well away from the target must end in cal_fail with the override kept
-        band = logic.nearest_band(params, case["n"], case["scale"]) + case["extra"].get("band_offset", 0)
+        band = logic.nearest_band(params, case["n"], case["scale"]) + extra.get("band_offset", 0)
         await bench.register_write(logic.BAND, 0x80 | band)
         await bench.register_write(logic.PUMP, 0x80 | 25)
         await bench.register_write(logic.DIVIDE, case["n"])
+        bench.restarted()
         restart = bench.cycle_count
-        bench.release = restart
         while not bench.outputs["locked"] and bench.cycle_count - restart < case["cycles"]:
             await bench.cycle()
             if bench.outputs["band"] != band:
                 bench.miss(f"band {bench.outputs['band']} moved off the override {band}")
-        if case["extra"].get("band_offset"):
+        if extra.get("band_offset"):
             if bench.lock_rises or not bench.outputs["cal_fail"]:
                 bench.miss(f"override band {band} out of reach without cal_fail, or locked")
         else:
             await locked_checks(bench, case, pump_override=25)
+    elif kind == "override_during":
+        # Written part way through calibration, the override restarts it on the written band
+        await bench.cycles(extra["write_at"])
+        band = case["expect_band"]
+        await write_in_lock(bench, logic.BAND, 0x80 | band)
+        settled = bench.cycle_count + logic.sequencer_parameters()["BIAS_CYCLES"]
+        while not bench.outputs["locked"] and bench.cycle_count - bench.release < case["cycles"]:
+            await bench.cycle()
+            if bench.cycle_count > settled and bench.outputs["band"] != band:
+                bench.miss(f"band {bench.outputs['band']} moved off the override {band}")
+        await locked_checks(bench, case)
+    elif kind == "rewrite":
+        await locked_checks(bench, case | {"n": extra["from_n"]})
+        if not bench.misses:
+            await write_in_lock(bench, logic.DIVIDE, case["n"])
+            await locked_checks(bench, case)
+    elif kind == "stuck":
+        # A window flag that never clears: every calibration times out, then cal_fail
+        await never_locks(bench, case["cycles"])
+        status = await status_read(bench)
+        if not bench.outputs["cal_fail"] or not status & logic.STATUS_RECALIBRATED:
+            bench.miss(f"status 0x{status:04x}: no cal_fail or no recalibration after lock never came")
     else:
         await locked_checks(bench, case)
+        if case.get("expect_band") is not None and bench.outputs["band"] != case["expect_band"]:
+            bench.miss(f"locked on band {bench.outputs['band']}, not {case['expect_band']}")
 
     if kind == "relock" and not bench.misses:
         bench.model.fb_phase += 0.4
@@ -251,33 +319,61 @@ async def run_case(bench, case):
             bench.miss("no loss of lock after a 1 ns phase step")
         if not await bench.until_locked(400):
             bench.miss("no relock within 1 us of the phase step")
+        elif (await status_read(bench)) & logic.STATUS_RECALIBRATED:
+            bench.miss("a phase step within the detector's range started a calibration")
     elif kind == "drift" and not bench.misses:
+        # The band ends move as measured over the temperature range. Within the reserve lock must
+        # hold; beyond it the loop may slip once, calibrate again and lock.
+        # A calibration lasts microseconds and a thermal drift far longer, so the ramp waits while one runs.
         falls = bench.lock_falls
-        await ramp_drift(bench, 1 + params["drift_hot"], DRIFT_CYCLES)
-        await ramp_drift(bench, 1 + params["drift_supply"], DRIFT_CYCLES)
+        low, high = extra["drifts"]
+        index = 0
+        calibrated = False
+        while index < DRIFT_CYCLES and not bench.outputs["cal_fail"]:
+            if bench.outputs["hold"]:
+                calibrated = True
+            else:
+                index += 1
+                bench.model.drift_low, bench.model.drift_high = low * index / DRIFT_CYCLES, high * index / DRIFT_CYCLES
+            await bench.cycle()
         await bench.cycles(100)
-        if bench.lock_falls != falls:
-            bench.miss(f"lock lost over the drift (dV {bench.model.effective:.3f} V)")
-        if abs(bench.model.effective) >= logic.RAIL - 1e-3:
-            bench.miss("control railed over the drift")
+        held = bench.lock_falls == falls
+        if extra.get("hold"):
+            if not held:
+                bench.miss(f"lock lost over a drift within the reserve (dV {bench.model.effective:.3f} V)")
+            if abs(bench.model.effective) >= logic.RAIL - 1e-3:
+                bench.miss("control railed over a drift within the reserve")
+        elif not held:
+            bench.restarted()
+            await locked_checks(bench, case, recalibrated=calibrated, gain_check=False)
+        extra = extra | {"held": held}
     elif kind == "rail" and not bench.misses:
+        # The ring drifts until the rail leaves it short of the target, fast or slow. The loop must
+        # slip, calibrate again on another band and lock there.
         falls = bench.lock_falls
-        # The ring drifts until the rail leaves it short of the target, fast or slow
-        beyond = case["extra"].get("beyond", 0.005)
-        side = case["extra"].get("side", -1)
-        reach = bench.model.tuning(bench.outputs["band"], side * logic.RAIL) / bench.model.drift
-        await ramp_drift(bench, (1 - side * beyond) * case["n"] * logic.FREF / reach, 400)
-        rises = bench.lock_rises
-        await bench.cycles(case["extra"].get("railed_cycles", 400))
+        band = bench.outputs["band"]
+        side = extra["side"]
+        reach = bench.model.tuning(band, side * logic.RAIL) / bench.model.drift
+        await ramp_drift(bench, (1 - side * extra["beyond"]) * case["n"] * logic.FREF / reach, 400)
+        start = bench.cycle_count
+        while bench.cycle_count - start < extra["railed_cycles"]:
+            await bench.cycle()
+            if bench.lock_falls != falls and bench.outputs["hold"]:
+                break
         if bench.lock_falls == falls:
             bench.miss("a railed loop kept lock")
-        if bench.lock_rises != rises or bench.outputs["locked"]:
-            bench.miss("a railed loop asserted lock again")
+        elif not bench.outputs["hold"]:
+            bench.miss(f"no calibration within {extra['railed_cycles']} cycles of the rail")
+        else:
+            bench.restarted()
+            await locked_checks(bench, case, recalibrated=True)
+            if bench.outputs["band"] == band:
+                bench.miss(f"locked again on the railed band {band}")
 
     return {"name": case["name"], "kind": kind, "corner": case["corner"], "n": case["n"], "scale": case["scale"],
             "passed": not bench.misses, "misses": bench.misses, "lock_time": bench.first_lock,
             "dv": bench.model.effective, "band": bench.outputs.get("band"), "icp": bench.outputs.get("icp"),
-            "slips": bench.model.slips}
+            "slips": bench.model.slips, "held": extra.get("held")}
 
 
 @cocotb.test()

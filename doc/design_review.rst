@@ -233,6 +233,26 @@ The landing of the model, synthesis and logic benches was read as built, with th
      - m
      - The model bench measures each at its corner and prints it: the trip points and window delay from a sweep in its detector runs, the forced and preset settling from the filter testbench, the bias settling from a restart run. The offset is the specification's 15 ps limit on the static phase error, run at both signs (``doc/notes/model-lock-inputs.md``). The window changes 82 to 166 ps after the reference edge, not 5 to 70 ps as the stored sets assumed, and still more than 1 ns from the edge that samples it.
      - sign-off run of commit b60d3e5: model bench ``lock_us`` 2.61, 2.58 and 2.56 us with ``lock_trip_up_ps`` 30.6, 45.0 and 19.8 ps, equal to the detector bench's; unit tests of the lock inputs, and a parameter set of exactly the lock case's keys that locks in Icarus.
+   * - M6
+     - After a write of N in lock, nd changed at once while locked stayed high for two cycles, one of them with hold high. No case wrote N while locked.
+     - S
+     - The restart is decoded from the write itself, so the sequencer and the lock detector let go at the write's own edge. nd and band are the sequencer's registers and change only in the bias wait, one cycle after hold has risen (``doc/notes/logic-n-rewrite.md``).
+     - logic bench rewrite cases at every N with the tt and ss sets, and the per-cycle check that nd and band change only while hold is high; logic bench on the work tree of 2026-12-22, 542 of 542 cases passed.
+   * - M7
+     - The drift reserve came from one band between 25 and 125 C and the low supply, and a loop that railed after lock stayed in acquire for ever with cal_fail low.
+     - S
+     - The ring drift testbench on the bias block measures the band ends at each corner's lowest and highest bands over -40 to 125 C and the supply: they move by up to +19.8% and -11.9% from -40 to 125 C, more than a band can spare, so the reserve is the 15/1024 that ff bands 0 and 1 leave, and a drift beyond it is met by calibrating again. A slip after lock or 1024 cycles without lock starts calibration again and sets STATUS bit 7; three in a row without lock end in cal_fail; a clamped pump code sets STATUS bit 8 (``doc/notes/logic-drift-reserve.md``, ``doc/notes/logic-recalibration.md``, ``doc/ring-drift.md``). The ring's drift itself stays pending as ring_temperature_drift.
+     - logic bench drift cases from each extreme to the other with the measured band-end drifts (16 within the reserve, which must hold lock, and 16 over the whole range, which must end locked), rail cases that calibrate again and relock, the window-never-clear case and the clamp case; the same run.
+   * - M8
+     - The band step after the reach check was never exercised, and where it acted it repeated both gain windows and missed 3 us.
+     - S
+     - The band of the bracketing pair with more room, from the two counts at dV = 0 and the stated span up and down, is forced, and the check fails without a step. The ring's measured shape puts dV = 0 at 17 to 43% of a band's span, so the logic bench's analog side now follows it. The gain windows end on the target's side and the loop starts there when the target is nearer it (``doc/notes/logic-band-room.md``).
+     - logic bench step cases (the sweep points where the nearer band fails the check, two with the ss set's 194 ns force settling) and reach-edge cases at the top of band 31 and the bottom of band 0; every lock within 2.96 us in the same run.
+   * - M9
+     - The ckcnt counter's 12-bit increment was a ripple of half adders, with -362 ps of setup slack at the slow libraries with ckcnt at 400 ps, and the rate it must count at was stated nowhere.
+     - S
+     - The counter is three 4-bit stages, each stepping on a carry registered one edge ahead, and its gray code follows one edge late, so every edge is still counted. constraint.sdc states ckcnt at 400 ps, the ring's fastest (415 ps at ff, band 31 at dV = +0.25 V) with 4% in hand, and 585 and 816 ps at tt and ss.
+     - flow bench ``setup_slack_ns`` and ``hold_slack_ns`` at the slow and fast libraries with the 5% derate : +0.044 ns at the slow libraries, with its worst path in the counter's stages, and +0.022 ns of hold at the fast ones, no route violation (``signoff sim signoff/bafra.toml flow --corner tt`` on the work tree of 2026-12-22, routed layout).
    * - M12
      - Figures that could not be measured fell back to stand-ins: sentinels in the vco bench, another ratio's divider delay in the model bench, and the whole run as the transistor run's power window. The pump code-leg fault stopped the model bench at ss because the faulted pump's operating point was not found.
      - m

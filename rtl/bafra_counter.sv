@@ -12,22 +12,36 @@ module bafra_counter (
 );
 
     // FAST DOMAIN
-    // The counter runs free and only differences are used, so a first increment lost to the
-    // asynchronous release of reset costs nothing.
+    // ckcnt reaches 2.4 GHz on the top band at ff, too fast for a 12-bit carry in one period.
+    // The count is three 4-bit stages, each stepping on a carry registered one edge ahead, so
+    // no path crosses more than one stage and every edge is still counted.
+    logic [3:0]  stage_low, stage_middle, stage_high;
+    logic        carry_low, carry_middle;    // the stage below wraps at the next edge
     logic [11:0] fast_binary;
     logic [11:0] fast_gray;
-    logic [11:0] fast_next;
-
-    assign fast_next = fast_binary + 12'd1;
 
     always_ff @(posedge ckcnt or negedge rst_n) begin
         if (!rst_n) begin
-            fast_binary <= '0;
-            fast_gray   <= '0;
+            stage_low    <= '0;
+            stage_middle <= '0;
+            stage_high   <= '0;
+            carry_low    <= 1'b0;
+            carry_middle <= 1'b0;
         end else begin
-            fast_binary <= fast_next;
-            fast_gray   <= fast_next ^ (fast_next >> 1);
+            stage_low    <= stage_low + 4'd1;
+            stage_middle <= stage_middle + {3'd0, carry_low};
+            stage_high   <= stage_high + {3'd0, carry_middle};
+            carry_low    <= stage_low == 4'hE;
+            carry_middle <= stage_low == 4'hE && stage_middle == 4'hF;
         end
+    end
+
+    assign fast_binary = {stage_high, stage_middle, stage_low};
+
+    // The gray code follows the count one edge late, which every difference cancels.
+    always_ff @(posedge ckcnt or negedge rst_n) begin
+        if (!rst_n) fast_gray <= '0;
+        else        fast_gray <= fast_binary ^ (fast_binary >> 1);
     end
 
     // REFERENCE DOMAIN

@@ -1,15 +1,16 @@
 // Lock and loss-of-lock detection from the detector's window flag and a cycle-slip check.
 module bafra_lock #(
     parameter int LOCK_CYCLES = 32,    // consecutive clear cycles to declare lock
-    parameter int LOSS_COUNT  = 4,     // flagged cycles in the last 8 that lose it
-    parameter int SLIP_CYCLES = 256    // clear cycles to relock after a slip in lock
+    parameter int LOSS_COUNT  = 4      // flagged cycles in the last 8 that lose it
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
+    input  logic clear,
     input  logic window,
     input  logic fb,
-    output logic locked
+    output logic locked,
+    output logic slip
 );
 
     // WINDOW SAMPLE
@@ -56,7 +57,6 @@ module bafra_lock #(
     logic [2:0] reference_count;
     logic [2:0] difference;
     logic [2:0] difference_last;
-    logic       slip;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -83,38 +83,13 @@ module bafra_lock #(
 
     assign slip = enable && (difference != difference_last);
 
-    // CONFIRMATION AFTER A SLIP
-    // The slip check trips where fb passes the falling edge, half a period before the detector
-    // wraps. A loop that drifts onto its rail 0.05% slow after lock then sits inside a 45 ps
-    // window for 36 cycles, 1000 cycles after the slip, which would satisfy the 32-cycle rule.
-    // So once a locked acquisition has slipped, relock needs 256 clear cycles, which holds such a
-    // loop off down to 0.007%. Slips before the first lock are left out, because the sampled
-    // difference also steps when the free-running fb edge passes the falling edge in pull-in.
-    logic ever_locked;
-    logic slipped;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            ever_locked <= 1'b0;
-            slipped     <= 1'b0;
-        end else if (!enable) begin
-            ever_locked <= 1'b0;
-            slipped     <= 1'b0;
-        end else begin
-            if (locked) ever_locked <= 1'b1;
-            if (slip && ever_locked) slipped <= 1'b1;
-        end
-    end
-
     // LOCK RULE
-    logic [8:0] clear_run;
-    logic [8:0] clear_needed;
+    logic [5:0] clear_run;
     logic [6:0] history;
     logic [7:0] recent;
     logic [3:0] flagged;
 
-    assign recent       = {history, window_flag};
-    assign clear_needed = slipped ? 9'(SLIP_CYCLES - 1) : 9'(LOCK_CYCLES - 1);
+    assign recent = {history, window_flag};
 
     always_comb begin
         flagged = '0;
@@ -127,7 +102,7 @@ module bafra_lock #(
             locked    <= 1'b0;
             clear_run <= '0;
             history   <= '0;
-        end else if (!enable) begin
+        end else if (!enable || clear) begin
             locked    <= 1'b0;
             clear_run <= '0;
             history   <= '0;
@@ -135,11 +110,11 @@ module bafra_lock #(
             history <= '0;
             if (window_flag || slip) begin
                 clear_run <= '0;
-            end else if (clear_run >= clear_needed) begin
+            end else if (clear_run == 6'(LOCK_CYCLES - 1)) begin
                 locked    <= 1'b1;
                 clear_run <= '0;
             end else begin
-                clear_run <= clear_run + 9'd1;
+                clear_run <= clear_run + 6'd1;
             end
         end else if (slip || flagged >= 4'(LOSS_COUNT)) begin
             locked  <= 1'b0;

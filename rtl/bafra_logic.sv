@@ -41,9 +41,10 @@ module bafra_logic (
     logic [3:0]  n;
     logic        restart;
     logic        band_override_enable, pump_override_enable;
-    logic [4:0]  band_override, band_calibrated;
+    logic [4:0]  band_override;
     logic [5:0]  pump_override, pump_trimmed;
     logic [3:0]  state;
+    logic        slip, recalibrated, pump_clamped;
     logic [11:0] count_high, count_low, count;
     logic        count_start, count_done, trim_start, trim_done, lock_enable;
     logic [8:0]  settle_cycles, window_cycles;
@@ -51,7 +52,8 @@ module bafra_logic (
     bafra_registers registers (
         .clk(clk), .rst_n(reset_n),
         .address(address), .write_data(write_data), .write_enable(write_enable), .read_data(read_data),
-        .state(state), .locked(locked), .cal_fail(cal_fail), .band(band), .icp(icp),
+        .state(state), .locked(locked), .cal_fail(cal_fail), .recalibrated(recalibrated),
+        .pump_clamped(pump_clamped), .band(band), .icp(icp),
         .count_high(count_high), .count_low(count_low),
         .n(n), .restart(restart),
         .band_override_enable(band_override_enable), .band_override(band_override),
@@ -63,10 +65,10 @@ module bafra_logic (
         .band_override_enable(band_override_enable), .band_override(band_override),
         .count_start(count_start), .settle_cycles(settle_cycles), .window_cycles(window_cycles),
         .count_done(count_done), .count(count),
-        .trim_start(trim_start), .trim_done(trim_done), .locked(locked),
-        .state(state), .band(band_calibrated),
+        .trim_start(trim_start), .trim_done(trim_done), .locked(locked), .slip(slip),
+        .state(state), .band(band),
         .pd(pd), .preset(preset), .forcep(forcep), .forcen(forcen), .hold(hold),
-        .lock_enable(lock_enable), .cal_fail(cal_fail),
+        .lock_enable(lock_enable), .cal_fail(cal_fail), .recalibrated(recalibrated), .divide(nd),
         .count_high(count_high), .count_low(count_low)
     );
 
@@ -79,18 +81,17 @@ module bafra_logic (
 
     bafra_trim trim (
         .clk(clk), .rst_n(reset_n), .start(trim_start), .n(n), .difference(count_high - count_low),
-        .done(trim_done), .code(pump_trimmed)
+        .done(trim_done), .code(pump_trimmed), .clamped(pump_clamped)
     );
 
     bafra_lock lock (
-        .clk(clk), .rst_n(reset_n), .enable(lock_enable), .window(window), .fb(fb),
-        .locked(locked)
+        .clk(clk), .rst_n(reset_n), .enable(lock_enable), .clear(restart), .window(window), .fb(fb),
+        .locked(locked), .slip(slip)
     );
 
     // OUTPUTS
-    // The divider takes N itself as its code.
-    assign nd   = n;
-    assign band = band_override_enable ? band_override : band_calibrated;
-    assign icp  = pump_override_enable ? pump_override : pump_trimmed;
+    // The divider takes N itself as its code, from the sequencer. A band override reaches the
+    // ring through the sequencer too, and a pump override acts at once.
+    assign icp = pump_override_enable ? pump_override : pump_trimmed;
 
 endmodule

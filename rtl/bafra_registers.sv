@@ -10,6 +10,8 @@ module bafra_registers (
     input  logic [3:0]  state,
     input  logic        locked,
     input  logic        cal_fail,
+    input  logic        recalibrated,
+    input  logic        pump_clamped,
     input  logic [4:0]  band,
     input  logic [5:0]  icp,
     input  logic [11:0] count_high,
@@ -33,24 +35,25 @@ module bafra_registers (
 
     assign n_valid = write_data >= 16'd6 && write_data <= 16'd10;
 
+    // An accepted N or a band write restarts the calibration at the write's own edge, so the
+    // lock detector and the sequencer let go in the same cycle.
+    assign restart = write_enable && ((address == DIVIDE && n_valid) || address == BAND);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             n                    <= 4'd8;
             n_refused            <= 1'b0;
-            restart              <= 1'b0;
             band_override_enable <= 1'b0;
             band_override        <= '0;
             pump_override_enable <= 1'b0;
             pump_override        <= '0;
         end else begin
-            restart <= 1'b0;
             if (write_enable) begin
                 case (address)
                     DIVIDE:
                         if (n_valid) begin
                             n         <= write_data[3:0];
                             n_refused <= 1'b0;
-                            restart   <= 1'b1;
                         end else begin
                             n_refused <= 1'b1;
                         end
@@ -73,7 +76,7 @@ module bafra_registers (
             DIVIDE:     read_data = {12'd0, n};
             BAND:       read_data = {8'd0, band_override_enable, 2'd0, band_override};
             PUMP:       read_data = {8'd0, pump_override_enable, 1'd0, pump_override};
-            STATUS:     read_data = {9'd0, n_refused, cal_fail, locked, state};
+            STATUS:     read_data = {7'd0, pump_clamped, recalibrated, n_refused, cal_fail, locked, state};
             RESULT:     read_data = {2'd0, icp, 3'd0, band};
             COUNT_HIGH: read_data = {4'd0, count_high};
             COUNT_LOW:  read_data = {4'd0, count_low};

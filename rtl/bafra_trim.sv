@@ -6,7 +6,8 @@ module bafra_trim (
     input  logic [3:0]  n,
     input  logic [11:0] difference,
     output logic        done,
-    output logic [5:0]  code
+    output logic [5:0]  code,
+    output logic        clamped
 );
 
     // code = round(30 * (N / 8) * 184.32 / (difference / 0.4)), where 184.32 counts a volt over
@@ -41,6 +42,7 @@ module bafra_trim (
             busy      <= 1'b0;
             done      <= 1'b0;
             code      <= NOMINAL_CODE;
+            clamped   <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
@@ -56,6 +58,7 @@ module bafra_trim (
                 if (step == 5'd0) begin
                     busy <= 1'b0;
                     done <= 1'b1;
+                    clamped <= quotient_next == '0 || quotient_next > WIDTH'(63);
                     if (quotient_next == '0)
                         code <= 6'd1;
                     else if (quotient_next > WIDTH'(63))

@@ -80,7 +80,29 @@ def test_tuning_ends_are_the_measured_band_ends():
     assert model.tuning(11, -logic.RAIL) == pytest.approx(params["band_low_ghz"][11] * 1e9)
     assert model.tuning(11, logic.RAIL) == pytest.approx(params["band_high_ghz"][11] * 1e9)
     assert model.tuning(11, 0.1) > model.tuning(11, -0.1)
-    assert model.gain(11) == pytest.approx((params["band_high_ghz"][11] - params["band_low_ghz"][11]) * 1e9 / 0.5)
+    assert model.gain(11) == pytest.approx((model.tuning(11, logic.FORCED) - model.tuning(11, -logic.FORCED)) / 0.4)
+
+
+def test_tuning_passes_through_the_measured_shape():
+    first = [0.0, 0.01, 0.02, 0.04, 0.1, 0.2, 0.35, 0.55, 0.75, 0.95, 1.0]
+    second = [0.0, 0.03, 0.06, 0.1, 0.2, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0]
+    params = logic.parameters("ss") | {"shape_bands": [11, 13], "shape": [first, second]}
+    model = logic.Analog(params)
+    low, high = params["band_low_ghz"][11] * 1e9, params["band_high_ghz"][11] * 1e9
+    for dv, share in zip(logic.SHAPE_DV, first):
+        assert model.tuning(11, dv) == pytest.approx(low + share * (high - low))
+    assert model.tuning(11, 0.125) == pytest.approx(low + 0.65 * (high - low))
+    assert model.tuning(11, 0.4) == pytest.approx(high)
+    low, high = params["band_low_ghz"][12] * 1e9, params["band_high_ghz"][12] * 1e9
+    assert model.tuning(12, 0.0) == pytest.approx(low + 0.3 * (high - low))
+    assert logic.shape(params, 2) == first and logic.shape(params, 30) == second
+
+
+def test_tuning_without_a_shape_is_straight():
+    params = {key: value for key, value in logic.parameters("tt").items() if not key.startswith("shape")}
+    model = logic.Analog(params)
+    assert model.tuning(11, 0.0) == pytest.approx((model.tuning(11, -0.25) + model.tuning(11, 0.25)) / 2)
+    assert model.tuning(11, 0.1) - model.tuning(11, 0.0) == pytest.approx(model.tuning(11, 0.0) - model.tuning(11, -0.1))
 
 
 def test_ring_waits_for_the_bias():
@@ -168,6 +190,89 @@ def test_sweep_crosses_one_band_step_in_quarter_percent_steps():
     assert scales[0] < 1 < scales[-1]
 
 
+def test_sequencer_parameters_come_from_the_rtl(tmp_path, monkeypatch):
+    rtl = logic.sequencer_parameters()
+    assert rtl["GAIN_WINDOW"] == trim.GAIN_WINDOW
+    assert 0 < rtl["RESERVE_UP"] < 1024 and 0 < rtl["RESERVE_DOWN"] < 1024
+    broken = tmp_path / "sequencer.sv"
+    broken.write_text(logic.SEQUENCER.read_text().replace("RESERVE_UP", "RESERVE_ABOVE"))
+    monkeypatch.setattr(logic, "SEQUENCER", broken)
+    with pytest.raises(ValueError):
+        logic.sequencer_parameters()
+
+
+def test_limits_are_the_forced_settings_less_the_reserves():
+    params = logic.parameters("tt")
+    rtl = logic.sequencer_parameters()
+    model = logic.Analog(params)
+    low, high = logic.limits(params, 11)
+    forced_low, forced_high = model.tuning(11, -logic.FORCED), model.tuning(11, logic.FORCED)
+    assert high == pytest.approx(forced_high * (1 - rtl["RESERVE_DOWN"] / 1024))
+    assert low == pytest.approx((forced_low + (forced_high - forced_low) / 16) * (1 + rtl["RESERVE_UP"] / 1024))
+    assert low < model.tuning(11, 0.0) < high
+    assert logic.limits(params, 11, 1.01)[1] == pytest.approx(1.01 * high)
+
+
+def test_room_band_takes_the_band_with_more_room_either_side():
+    params = logic.parameters("tt")
+    rtl = logic.sequencer_parameters()
+    model = logic.Analog(params)
+    up = (1 + rtl["SPAN_UP"] / 1024) * (1 - rtl["RESERVE_DOWN"] / 1024)
+    down = (1 - rtl["SPAN_DOWN"] / 1024) * (1 + rtl["RESERVE_UP"] / 1024)
+    lower, upper = 11, 12
+    centre_low, centre_high = model.tuning(lower, 0.0), model.tuning(upper, 0.0)
+    for share in (0.02, 0.3, 0.5, 0.7, 0.98):
+        target = centre_low + share * (centre_high - centre_low)
+        scale = 8 * logic.FREF / target
+        assert logic.bracket(params, 8, scale) == (lower, upper)
+        room_low = min(centre_low * up - target, target - centre_low * down)
+        room_high = min(centre_high * up - target, target - centre_high * down)
+        assert logic.room_band(params, 8, scale) == (upper if room_high > room_low else lower)
+    # the nearer band is not always the one with more room
+    assert logic.room_band(params, 8, 8 * logic.FREF / (0.4 * centre_low + 0.6 * centre_high)) == lower
+
+
+def test_edge_targets_sit_beyond_the_count_resolution():
+    params = logic.parameters("ss")
+    scales = logic.edge_scales(params, 10)
+    margin = logic.EDGE_MARGIN + logic.reach_resolution(10)
+    assert logic.reach_resolution(10) == pytest.approx(1 / 640)
+    high = logic.limits(params, 31)[1]
+    assert 10 * logic.FREF / (high * scales[("top", "inside")]) == pytest.approx(1 - margin)
+    assert 10 * logic.FREF / (high * scales[("top", "outside")]) == pytest.approx(1 + margin)
+    assert logic.accepted(params, 10, 31, scales[("top", "inside")])
+    assert not logic.accepted(params, 10, 31, scales[("top", "outside")])
+
+
+def test_end_drifts_take_the_nearest_measured_band():
+    params = {"drift_bands": [5, 6, 16, 17], "drift_cold_to_hot": [[0.0, 0.1, 0.0, -0.1], [0.0, 0.2, 0.0, -0.2],
+                                                                   [0.0, 0.3, 0.0, -0.3], [0.01, 0.4, 0.02, -0.4]]}
+    assert logic.end_drifts(params, 0, "cold_to_hot") == ((0.0, 0.0), (0.1, -0.1))
+    assert logic.end_drifts(params, 15, "cold_to_hot") == ((0.0, 0.0), (0.3, -0.3))
+    assert logic.end_drifts(params, 31, "cold_to_hot") == ((0.01, 0.02), (0.4, -0.4))
+    with pytest.raises(KeyError):
+        logic.end_drifts(params, 5, "hot_to_cold")
+
+
+def test_drift_case_starts_at_one_extreme_and_moves_to_the_other():
+    params = logic.parameters("tt") | {"drift_bands": [11], "drift_cold_to_hot": [[-0.05, 0.10, 0.02, -0.04]]}
+    start, scale, drifts = logic.drift_case(params, "tt", 8, "cold_to_hot")
+    assert start["band_low_ghz"][3] == pytest.approx(params["band_low_ghz"][3] * 0.95)
+    assert start["band_high_ghz"][3] == pytest.approx(params["band_high_ghz"][3] * 1.02)
+    assert drifts == pytest.approx((1.10 / 0.95 - 1, 0.96 / 1.02 - 1))
+    assert scale in logic.sweep_scales(start, 8)
+
+
+def test_drift_within_the_reserve_scales_the_harmful_end_to_it():
+    rtl = logic.sequencer_parameters()
+    up, down = rtl["RESERVE_UP"] / 1024, rtl["RESERVE_DOWN"] / 1024
+    low, high = logic.within_reserve((4 * up, -2 * down))
+    assert low == pytest.approx(up) and high == pytest.approx(-down / 2)
+    low, high = logic.within_reserve((up / 2, -3 * down))
+    assert low == pytest.approx(up / 6) and high == pytest.approx(-down)
+    assert logic.within_reserve((-0.1, 0.1)) == (-0.1, 0.1)
+
+
 def test_unreachable_targets_sit_just_beyond_reach():
     params = logic.parameters("ff")
     scales = logic.unreachable_scales(params, 10)
@@ -179,20 +284,29 @@ def test_unreachable_targets_sit_just_beyond_reach():
 
 # FIGURES
 
-def result(kind="lock", passed=True, lock_time=2e-6, dv=0.1):
-    return {"kind": kind, "passed": passed, "lock_time": lock_time, "dv": dv}
+def result(kind="lock", passed=True, lock_time=2e-6, dv=0.1, name="case", held=None):
+    return {"kind": kind, "passed": passed, "lock_time": lock_time, "dv": dv, "name": name, "held": held}
 
 
 def test_figures_count_misses_and_pick_the_worst_in_either_order():
     results = [result(lock_time=2.1e-6, dv=-0.15), result(lock_time=2.6e-6, dv=0.05),
-               result("unreachable", lock_time=None, dv=0.0), result("relock", passed=False)]
+               result("unreachable", lock_time=None, dv=0.0), result("relock", passed=False),
+               result("drift", name="drift_cold_to_hot_tt_n6", held=False),
+               result("drift", name="drift_hot_to_cold_tt_n6", held=True),
+               result("drift", name="drift_reserve_cold_to_hot_tt_n6", held=True)]
     for ordered in (results, results[::-1]):
         figures = logic.figures(ordered, 0)
         assert figures["failures"] == 1
-        assert figures["cases"] == 4
+        assert figures["cases"] == 7
         assert figures["unreachable_caught"] == 1
         assert figures["lock_us_max"] == pytest.approx(2.6)
         assert figures["locked_dv_max"] == pytest.approx(0.15)
+        assert (figures["drift_cases"], figures["drift_held"]) == (2, 1)
+
+
+def test_figures_without_a_lock_leave_the_lock_figures_out():
+    figures = logic.figures([result("unreachable", lock_time=None)], 0)
+    assert "lock_us_max" not in figures and "locked_dv_max" not in figures
 
 
 def test_a_missed_unreachable_case_is_not_caught():

@@ -1,26 +1,40 @@
-* ring: band 12 frequency at fixed dV from -40 to 125 C and from 0.665 to 0.735 V, with the corner's models and passives
+* ring: frequency at fixed dV from -40 to 125 C and 0.665 to 0.735 V, at the end bands of the corner, on the bias block
 
 .include {header}
-.param supply={vdd} dv=0
-.csparam dv_v={dv}
-.options method=trap
+.param supply={vdd}
+.csparam rscale_v={rscale}
+.options method=trap rshunt=1e12
+.include {build}/bias.spice
 .include {build}/ring_cell.spice
 .include {build}/ring_bias.spice
+.include {build}/quadbuf.spice
+.include {build}/tapbuf.spice
 .include {netlist}/ring.sp
 
-* SUPPLY AND BIAS
+* SUPPLY
 Vdd vdd 0 {supply}
-Ibring vdd ibring {40u/rscale}
+
+* BIAS
+* The pump's reference input is a resistor, as in the vco bench, because ibcp does not feed the ring.
+Vpd pd 0 0
+Xbias pd vcm vbn ibcp ibias vdd 0 bias
+Vring_meter ibias ibring 0
+Rpump ibcp 0 30k
+Cw_vcm vcm 0 {0.15f*cscale*wscale}
+Cw_vbn vbn 0 {0.15f*cscale*wscale}
+Cw_ibcp ibcp 0 {0.15f*cscale*wscale}
 Cw_ibring ibring 0 {0.15f*cscale*wscale}
 
 * CONTROL
-* Band 12: b3 and b2 high
-Vcp vcp 0 {supply/2+dv/2}
-Vcn vcn 0 {supply/2-dv/2}
+* The pump holds the lines' mean at vcm, so both lines sit on vcm and dV/2 either side.
+Vhalf_p half_p 0 0
+Vhalf_n half_n 0 0
+Ecp vcp half_p vcm 0 1
+Ecn vcn half_n vcm 0 1
 Vb0 bsrc0 0 0
 Vb1 bsrc1 0 0
-Vb2 bsrc2 0 {supply}
-Vb3 bsrc3 0 {supply}
+Vb2 bsrc2 0 0
+Vb3 bsrc3 0 0
 Vb4 bsrc4 0 0
 Rb0 bsrc0 b0 200
 Rb1 bsrc1 b1 200
@@ -31,57 +45,149 @@ Rb4 bsrc4 b4 200
 * RING
 Xring vcp vcn b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ibring vdd 0 ring
 
-* LOAD
-Cp1 p1 0 {3.15f*cscale*wscale}
-Cn1 n1 0 {3.15f*cscale*wscale}
-Cp2 p2 0 {3.15f*cscale*wscale}
-Cn2 n2 0 {3.15f*cscale*wscale}
-Cp3 p3 0 {3.15f*cscale*wscale}
-Cn3 n3 0 {3.15f*cscale*wscale}
-Cp4 p4 0 {3.15f*cscale*wscale}
-Cn4 n4 0 {3.15f*cscale*wscale}
+* BUFFERS
+* The oscillator's taps less the divider, whose clock input is the 2 fF the other tap buffers drive.
+Xq1 p1 n1 ck0 ck180 vbn vdd 0 quadbuf
+Xq3 p3 n3 ck90 ck270 vbn vdd 0 quadbuf
+Xq2 p2 n2 dummy2p dummy2n vbn vdd 0 quadbuf
+Xq4 p4 n4 dummy4p dummy4n vbn vdd 0 quadbuf
+Xt1 p1 n1 clock vbn vdd 0 tapbuf
+Xt2 p2 n2 tap2 vbn vdd 0 tapbuf
+Xt3 p3 n3 tap3 vbn vdd 0 tapbuf
+Xt4 p4 n4 tap4 vbn vdd 0 tapbuf
 
-.ic v(p1)={supply} v(n1)={supply-0.25} v(p2)={supply} v(n2)={supply-0.25}
-+ v(p3)={supply-0.25} v(n3)={supply} v(p4)={supply-0.25} v(n4)={supply}
+* LOAD
+Cck0 ck0 0 {10f*cscale}
+Cck90 ck90 0 {10f*cscale}
+Cck180 ck180 0 {10f*cscale}
+Cck270 ck270 0 {10f*cscale}
+Cd2p dummy2p 0 {10f*cscale}
+Cd2n dummy2n 0 {10f*cscale}
+Cd4p dummy4p 0 {10f*cscale}
+Cd4n dummy4n 0 {10f*cscale}
+Cclock clock 0 {2f*cscale}
+Ct2 tap2 0 {2f*cscale}
+Ct3 tap3 0 {2f*cscale}
+Ct4 tap4 0 {2f*cscale}
+Cw1 p1 0 {0.15f*cscale*wscale}
+Cw2 n1 0 {0.15f*cscale*wscale}
+Cw3 p2 0 {0.15f*cscale*wscale}
+Cw4 n2 0 {0.15f*cscale*wscale}
+Cw5 p3 0 {0.15f*cscale*wscale}
+Cw6 n3 0 {0.15f*cscale*wscale}
+Cw7 p4 0 {0.15f*cscale*wscale}
+Cw8 n4 0 {0.15f*cscale*wscale}
+Cw9 clock 0 {0.15f*cscale*wscale}
+Cw10 dummy2p 0 {0.15f*cscale*wscale}
+Cw11 dummy2n 0 {0.15f*cscale*wscale}
+Cw12 dummy4p 0 {0.15f*cscale*wscale}
+Cw13 dummy4n 0 {0.15f*cscale*wscale}
+Cw14 tap2 0 {0.15f*cscale*wscale}
+Cw15 tap3 0 {0.15f*cscale*wscale}
+Cw16 tap4 0 {0.15f*cscale*wscale}
+Cw17 ck0 0 {0.15f*cscale*wscale}
+Cw18 ck90 0 {0.15f*cscale*wscale}
+Cw19 ck180 0 {0.15f*cscale*wscale}
+Cw20 ck270 0 {0.15f*cscale*wscale}
+
+* START
+* The bias core is only hinted, so every run starts from its true operating point and not from a settling bias.
+.nodeset v(xbias.vgn)={0.43*supply} v(xbias.vgp)={0.47*supply} v(xbias.degen)={0.22*supply}
+.ic v(p1)={supply-0.25} v(n1)={supply} v(p2)={supply-0.25} v(n2)={supply}
++ v(p3)={supply} v(n3)={supply-0.25} v(p4)={supply} v(n4)={supply-0.25}
 
 .control
 set nobreak
-let cases = 5
-let case = 0
-while case < cases
-  let supply_v = 0.7
-  let temp_c = 25
-  if case = 0
-    let temp_c = -40
+
+* BANDS
+* The corner is known here only by its passives: ss at 1.2, ff at 0.8. Each list holds the bands that the
+* search picks for N = 6 and N = 10 anywhere in the temperature and supply range, the band beyond each,
+* and the bands nearest those targets by the band ends of the logic's parameter sets.
+if rscale_v > 1.1
+  compose bands values 11 12 27 28 13 14 29 30 31
+else
+  if rscale_v < 0.9
+    compose bands values 0 7 8 1 9 10 11
+  else
+    compose bands values 5 6 16 17 7 18 19 20
   end
-  if case = 2
-    let temp_c = 125
+end
+compose dvs values -0.2 0 0.2
+compose temps values -40 25 125
+compose supplies values 0.665 0.7 0.735
+let settle = 3n
+let cycles = 6
+let last_rise = cycles + 1
+
+let band_index = 0
+while band_index < length(bands)
+  let band = bands[band_index]
+  let bit0 = band - 2*floor(band/2)
+  let bit1 = floor(band/2) - 2*floor(band/4)
+  let bit2 = floor(band/4) - 2*floor(band/8)
+  let bit3 = floor(band/8) - 2*floor(band/16)
+  let bit4 = floor(band/16)
+  let slowest = 0
+  let dv_index = 0
+  while dv_index < 3
+    let dv = dvs[dv_index]
+    let temp_index = 0
+    while temp_index < 3
+      let temp_c = temps[temp_index]
+      option temp = $&temp_c
+      let supply_index = 0
+      while supply_index < 3
+        let supply_v = supplies[supply_index]
+        let half = dv/2
+        let minus_half = -dv/2
+        let level0 = supply_v*bit0
+        let level1 = supply_v*bit1
+        let level2 = supply_v*bit2
+        let level3 = supply_v*bit3
+        let level4 = supply_v*bit4
+        alter vdd dc = $&supply_v
+        alter vhalf_p dc = $&half
+        alter vhalf_n dc = $&minus_half
+        alter vb0 dc = $&level0
+        alter vb1 dc = $&level1
+        alter vb2 dc = $&level2
+        alter vb3 dc = $&level3
+        alter vb4 dc = $&level4
+
+        * run length from the slowest frequency of the band so far, with a fifth to spare
+        let guess = slowest
+        if slowest = 0
+          let guess = 1.2e9
+        end
+        let stop = settle + (cycles + 2)/(0.8*guess)
+        tran 2p $&stop
+
+        let first = -1
+        let last = -1
+        let swing = 0
+        meas tran first when v(p1)=v(n1) rise=1 td=$&settle
+        meas tran last when v(p1)=v(n1) rise=$&last_rise td=$&settle
+        meas tran swing pp v(p1) from=$&settle to=$&stop
+        let ibring_ua = i(vring_meter)[0]*1e6
+        if first > 0 and last > first
+          let frequency = cycles/(last - first)
+          let f_ghz = frequency/1e9
+          if slowest = 0 or frequency < slowest
+            let slowest = frequency
+          end
+          echo "point band $&band dv $&dv temp $&temp_c supply $&supply_v f_ghz $&f_ghz ibring_ua $&ibring_ua swing_v $&swing"
+        else
+          echo "FAIL band $&band dv $&dv temp $&temp_c supply $&supply_v: no frequency"
+        end
+        destroy all
+        setplot const
+        let supply_index = supply_index + 1
+      end
+      let temp_index = temp_index + 1
+    end
+    let dv_index = dv_index + 1
   end
-  if case = 3
-    let supply_v = 0.665
-  end
-  if case = 4
-    let supply_v = 0.735
-  end
-  option temp = $&temp_c
-  let vp = supply_v/2 + dv_v/2
-  let vn = supply_v/2 - dv_v/2
-  alter vdd dc = $&supply_v
-  alter vcp dc = $&vp
-  alter vcn dc = $&vn
-  tran 2p 10n
-  let ta = 0
-  let tb = 0
-  meas tran ta when v(p1)=v(n1) rise=4
-  meas tran tb when v(p1)=v(n1) rise=10
-  let fghz = 0
-  if tb > ta
-    let fghz = 6/(tb - ta)/1e9
-  end
-  echo "temp_c $&temp_c supply_v $&supply_v f_ghz $&fghz"
-  destroy all
-  setplot const
-  let case = case + 1
+  let band_index = band_index + 1
 end
 .endc
 .end

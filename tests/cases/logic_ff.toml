@@ -34,9 +34,23 @@ pump_factor = 1.54
 # Static phase offset, at the specification's 15 ps limit or within the 8 ps budget
 offset_ps = 15.0
 
-# Ring drift at fixed dV: ring drift testbench, tt band 12 (second review, case S1)
-drift_hot = 0.0118
-drift_supply = -0.0065
+# Ring band ends at -40 and 125 C against this set, the low end at dV = -0.2 V and the high end at
+# +0.2 V, as [low at the start, low at the end, high at the start, high at the end] of each drift, each
+# end at the pair of supplies from 0.665 to 0.735 V that moves it most the wrong way: ring drift testbench
+# on the bias block at the lowest and highest band the corner uses and one beyond each (doc/ring-drift.md,
+# schematic)
+drift_bands = [0, 7, 8]
+drift_cold_to_hot = [[-0.1655, 0.0000, 0.0319, -0.0119], [-0.1240, 0.0000, 0.0896, -0.0154], [-0.1186, 0.0000, 0.0912, -0.0159]]
+drift_hot_to_cold = [[-0.0148, -0.1603, 0.0000, 0.0246], [-0.0131, -0.1181, 0.0000, 0.0892], [-0.0137, -0.1120, 0.0000, 0.0900]]
+
+# Band shape: shares of the span at dV = -0.25 to +0.25 V in 0.05 V steps, at the corner's own temperature
+# and supply, at the lowest and highest band the corner uses (ring shape and ring drift testbenches on the
+# bias block, doc/ring-drift.md, schematic); the set's band ends give the span
+shape_bands = [0, 7]
+shape = [
+    [0.0000, 0.0690, 0.1477, 0.2344, 0.3280, 0.4279, 0.5338, 0.6453, 0.7617, 0.8804, 1.0000],
+    [0.0000, 0.0337, 0.0850, 0.1520, 0.2328, 0.3272, 0.4359, 0.5597, 0.6981, 0.8472, 1.0000],
+]
 
 # Bias settling after pd falls, within the architecture's 0.1 us budget
 bias_settle_ns = 60

@@ -34,9 +34,23 @@ pump_factor = 0.51
 # Static phase offset, at the specification's 15 ps limit or within the 8 ps budget
 offset_ps = -15.0
 
-# Ring drift at fixed dV: ring drift testbench, tt band 12 (second review, case S1)
-drift_hot = 0.0118
-drift_supply = -0.0065
+# Ring band ends at -40 and 125 C against this set, the low end at dV = -0.2 V and the high end at
+# +0.2 V, as [low at the start, low at the end, high at the start, high at the end] of each drift, each
+# end at the pair of supplies from 0.665 to 0.735 V that moves it most the wrong way: ring drift testbench
+# on the bias block at the lowest and highest band the corner uses and one beyond each (doc/ring-drift.md,
+# schematic)
+drift_bands = [11, 12, 27, 28]
+drift_cold_to_hot = [[0.0000, 0.1043, 0.0046, -0.1076], [0.0000, 0.0997, 0.0053, -0.1076], [0.0000, 0.0573, 0.0114, -0.1093], [0.0000, 0.0554, 0.0115, -0.1090]]
+drift_hot_to_cold = [[0.0884, 0.0089, -0.0891, 0.0000], [0.0829, 0.0096, -0.0887, 0.0000], [0.0363, 0.0148, -0.0855, 0.0000], [0.0342, 0.0150, -0.0852, 0.0000]]
+
+# Band shape: shares of the span at dV = -0.25 to +0.25 V in 0.05 V steps, at the corner's own temperature
+# and supply, at the lowest and highest band the corner uses (ring shape and ring drift testbenches on the
+# bias block, doc/ring-drift.md, schematic); the set's band ends give the span
+shape_bands = [12, 27]
+shape = [
+    [0.0000, 0.0021, 0.0084, 0.0361, 0.1031, 0.2109, 0.3653, 0.5648, 0.7812, 0.9457, 1.0000],
+    [0.0000, 0.0009, 0.0042, 0.0227, 0.0762, 0.1665, 0.3059, 0.5296, 0.8044, 0.9647, 1.0000],
+]
 
 # Bias settling after pd falls, within the architecture's 0.1 us budget
 bias_settle_ns = 60

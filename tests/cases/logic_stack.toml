@@ -33,8 +33,22 @@ pump_factor = 1.28
 # Static phase offset at the specification's 15 ps limit
 offset_ps = 15.0
 
-# Ring drift at fixed dV: ring drift testbench, tt band 12 (second review, case S1)
-drift_hot = 0.0118
-drift_supply = -0.0065
+# Ring band ends at -40 and 125 C against this set, the low end at dV = -0.2 V and the high end at
+# +0.2 V, as [low at the start, low at the end, high at the start, high at the end] of each drift, each
+# end at the pair of supplies from 0.665 to 0.735 V that moves it most the wrong way: ring drift testbench
+# on the bias block at the lowest and highest band tt uses and one beyond each (doc/ring-drift.md,
+# schematic)
+drift_bands = [5, 6, 16, 17]
+drift_cold_to_hot = [[-0.0357, 0.1096, 0.0577, -0.0398], [-0.0351, 0.1031, 0.0565, -0.0436], [-0.0280, 0.0627, 0.0507, -0.0643], [-0.0273, 0.0602, 0.0502, -0.0658]]
+drift_hot_to_cold = [[0.0963, -0.0312, -0.0253, 0.0550], [0.0890, -0.0299, -0.0284, 0.0553], [0.0451, -0.0162, -0.0440, 0.0425], [0.0425, -0.0152, -0.0449, 0.0415]]
+
+# Band shape: shares of the span at dV = -0.25 to +0.25 V in 0.05 V steps, at tt's temperature
+# and supply, at the lowest and highest band tt uses (ring shape and ring drift testbenches on the
+# bias block, doc/ring-drift.md, schematic); the set's band ends give the span
+shape_bands = [6, 16]
+shape = [
+    [0.0000, 0.0103, 0.0396, 0.0945, 0.1724, 0.2714, 0.3910, 0.5297, 0.6837, 0.8462, 1.0000],
+    [0.0000, 0.0039, 0.0180, 0.0531, 0.1107, 0.1914, 0.3020, 0.4524, 0.6423, 0.8435, 1.0000],
+]
 
 bias_settle_ns = 60

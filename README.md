@@ -92,26 +92,27 @@ Both are model estimates from the model bench's run folders of the same sign-off
 
 ## Logic
 
-The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on the 400 MHz reference clock. The reset (`rst_n`, active low) is asserted at once and released on the clock two cycles later. After reset the logic releases `pd`, waits 40 cycles for the bias, and calibrates with the detector held (`hold`) and the filter preset or forced. It then releases both and watches for lock. A write of N restarts the sequence from the bias wait.
+The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on the 400 MHz reference clock. The reset (`rst_n`, active low) is asserted at once and released on the clock two cycles later. After reset the logic releases `pd`, waits 40 cycles for the bias, and calibrates with the detector held (`hold`) and the filter preset or forced. It then releases both and watches for lock. An accepted write of N or of the band register restarts the sequence from the bias wait at the write's own clock edge, where `hold` rises and `locked` falls together. The divider takes the new N one cycle later, so nd and band never change while the detector runs (`doc/notes/logic-n-rewrite.md`).
 
 | State | Code | Controls | Cycles |
 |---|---|---|---|
 | bias | 0 | preset, hold | 40 |
 | search | 1 | preset, hold | 3 steps of 8 + 16, 2 steps of 8 + 32 |
 | neighbour | 2 | preset, hold | 8 + 32 |
-| force_high | 3 | forcep, hold | 64 + 256 |
-| force_low | 4 | forcen, hold | 64 + 256 |
-| check | 5 | preset, hold | 1 |
-| trim | 6 | preset, hold | 19 |
-| acquire | 7 | lock detection | until locked |
+| force_high, force_low | 3, 4 | forcep or forcen, hold | 64 + 256 each, the target's side last |
+| check | 5 | the last force, hold | 1 |
+| trim | 6 | the last force or preset, hold | 19 |
+| acquire | 7 | lock detection | until locked, at most 1024 |
 | locked | 8 | locked | |
-| fail | 9 | preset, hold, cal_fail | until a write of N or a reset |
+| fail | 9 | preset, hold, cal_fail | until a write of N or of the band, or a reset |
 
-- The band search counts ckcnt (fvco/4) over M cycles against N·M/4 and keeps a bit while its band counts below the target. It then counts the band above the result and keeps the nearer count. ckcnt drives a free-running gray-coded counter, which the reference domain samples through two flops.
-- The gain is the count at +0.2 V less the count at -0.2 V, each over 256 cycles. The lines need 64 cycles to settle, not 8 (`doc/notes/logic-force-settling.md`).
-- The forced counts are extrapolated to ±0.25 V. The target must lie inside that reach less 16/1024 at the low end (the +1.18% hot drift of the second review's case S1 and one count) and 10/1024 at the high end (the -0.65% of a low supply and one count). If it does not, the band steps once toward the target and the gain is measured again. If it still does not, calibration ends in `fail` with that band held.
+- The band search counts ckcnt (fvco/4) over M cycles against N·M/4 and keeps a bit while its band counts below the target. It then counts the other band of the bracketing pair. ckcnt drives a free-running gray-coded counter of three 4-bit stages with registered carries, which the reference domain samples through two flops.
+- Of the pair, the band that leaves the target more room is forced. A band's room is the smaller of its count at dV = 0 times (1 + 93/1024)(1 - 15/1024) less the target and the target less its count times (1 - 50/1024)(1 + 15/1024). The ring's dV = 0 lies at 17 to 43% of a band's span, so the nearer band often has less room (`doc/notes/logic-band-room.md`).
+- The gain is the count at +0.2 V less the count at -0.2 V, each over 256 cycles after 64 cycles of settling (`doc/notes/logic-force-settling.md`). The window on the target's side comes last, and the loop starts from that forced setting where the target count lies nearer its count than the dV = 0 count.
+- The ring barely moves beyond ±0.2 V, so the forced counts bound the band's reach. The target must lie below the +0.2 V count less 15/1024 and above the -0.2 V count plus a sixteenth of the forced span, plus 15/1024. 15/1024 is the most drift reserve that ff bands 0 and 1 can spare, and it covers 12 to 30 C of the ring's measured drift (`doc/notes/logic-drift-reserve.md`, `doc/ring-drift.md`). Otherwise calibration ends in `fail` with that band held.
 - The pump code is round(6912·N / (25·difference)), rounded half up and clamped to 1 to 63. It is the rule of `bafra/trim.py` (`counted_code`), 30·(N/8)·(G_nominal/G) with both gains in counts over the same window.
-- The window flag is sampled on the falling edge, more than 1 ns away from its changes 82 to 166 ps after each rising edge (model bench, development runs at ff and ss, schematic). Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge. After a slip in lock, relock needs 256 clear cycles (`doc/notes/logic-railed-loop-lock.md`).
+- The window flag is sampled on the falling edge, more than 1 ns away from its changes 82 to 166 ps after each rising edge (model bench, development runs at ff and ss, schematic). Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge.
+- A slip after lock, or 1024 cycles of acquisition without lock, starts calibration again and sets STATUS bit 7. After three calibrations in a row without lock the sequence ends in `fail` (`doc/notes/logic-recalibration.md`).
 
 ### Ports
 
@@ -119,8 +120,8 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 |---|---|---|---|
 | clk | in | 1 | 400 MHz reference |
 | rst_n | in | 1 | reset, active low |
-| ckcnt | in | 1 | fvco/4 from the divider, asynchronous |
-| fb | in | 1 | divider output |
+| ckcnt | in | 1 | fvco/4 from the divider, asynchronous, up to 2.41 GHz (ff, band 31 at dV = +0.25 V) |
+| fb | in | 1 | divider output, asynchronous, up to 1.61 GHz |
 | window | in | 1 | detector window flag |
 | address | in | 3 | register address |
 | write_data | in | 16 | register write data |
@@ -134,16 +135,16 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 | hold | out | 1 | holds the detector in reset, so the pump idles and the window flag clears |
 | pd | out | 1 | bias power-down, high in reset |
 | locked | out | 1 | lock detected |
-| cal_fail | out | 1 | calibration found no band that reaches the target with the drift reserve |
+| cal_fail | out | 1 | calibration found no band that reaches the target with the drift reserve, or three calibrations in a row ended without lock |
 
 ### Registers
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
 | 0 | DIVIDE | read, write | [3:0] N, reset value 8. A write of a value outside 6 to 10 is refused, N keeps its value and n_refused is set until the next accepted write. An accepted write restarts calibration. |
-| 1 | BAND | read, write | [4:0] band override, [7] enable. The band output follows at once, and calibration skips the search and never steps the band. |
+| 1 | BAND | read, write | [4:0] band override, [7] enable. A write restarts calibration. With the override enabled the band takes the written value in the bias wait, the search is skipped and a band without room ends in `fail`. |
 | 2 | PUMP | read, write | [5:0] pump code override, [7] enable. icp follows at once. |
-| 3 | STATUS | read | [3:0] state, [4] locked, [5] cal_fail, [6] n_refused |
+| 3 | STATUS | read | [3:0] state, [4] locked, [5] cal_fail, [6] n_refused, [7] recalibrated (set when a slip or the acquisition limit started calibration again, cleared by a write of N or of the band), [8] pump code clamped at 1 or 63 by the last trim |
 | 4 | RESULT | read | [4:0] band, [13:8] pump code, as driven |
 | 5 | COUNT_HIGH | read | [11:0] ckcnt count over 256 cycles at +0.2 V |
 | 6 | COUNT_LOW | read | [11:0] ckcnt count over 256 cycles at -0.2 V |
@@ -152,21 +153,28 @@ The register port ignores writes in the two cycles after reset is released.
 
 ### Logic bench
 
-`benches/logic.py` (`make logic`) runs the reset test and then every cocotb case in one Icarus run. The harness (`benches/rtl/harness.sv`) drives the reference, and cocotb steps a behavioural analog side (`bafra/logic.py`) once a reference period. The ring's frequency is linear in ΔV between each band's measured ends. The filter is R and C with the pump's average current, and the preset and forced lines settle with one time constant. The detector's phase error wraps at one period either way, and the window flag is set beyond its trip points. ckcnt is a real clock of fvco/4 made in the harness, its period updated every reference cycle, so the counter counts asynchronous edges with their own quantisation. fb edges are placed from the model's phase. The C2 pole and noise are not modelled.
+`benches/logic.py` (`make logic`) runs the reset test and then every cocotb case in one Icarus run. The harness (`benches/rtl/harness.sv`) drives the reference, and cocotb steps a behavioural analog side (`bafra/logic.py`) once a reference period. The ring's frequency follows each corner's measured band shape in 0.05 V steps between each band's measured ends, and its ends can drift. The filter is R and C with the pump's average current, and the preset and forced lines settle with one time constant. The detector's phase error wraps at one period either way, and the window flag is set beyond its trip points. ckcnt is a real clock of fvco/4 made in the harness, its period updated every reference cycle, so the counter counts asynchronous edges with their own quantisation. fb edges are placed from the model's phase. The C2 pole and noise are not modelled.
 
 | Cases | Count | Pass condition |
 |---|---|---|
-| every N, 6 to 10, with each set | 20 | lock within 3 µs of reset release and held for 100 cycles, \|ΔV\| at most 0.2 V, registers that agree with the outputs, icp equal to the counted-code rule and within 6% of the code from the model's own gain |
-| band-step sweep | 455 | as above, with the ring scaled in 0.25% steps across one band step about the target, at every N with each set |
+| every N, 6 to 10, with each set | 20 | lock within 3 µs of reset release and held for 100 cycles, \|ΔV\| at most 0.2 V, registers that agree with the outputs, icp equal to the counted-code rule and within 6% of the code from the model's own gain, STATUS bits 7 and 8 as expected |
+| band-step sweep | 430 | as above, with the ring scaled in 0.25% steps across one band step about the target, at every N with each set |
+| band step needed | 3 | the sweep points where the band with the nearer count fails the reach check (ss at N = 9 and 10, with 194 ns force settling, and stack at N = 10): lock on the band with room within 3 µs |
+| reach edge | 12 | at the top of band 31 (N = 10) and the bottom of band 0 (N = 6) with the tt, ss and ff sets, the target 0.1% beyond one count of the forced window inside or outside the reach with its reserve: lock inside, cal_fail with the band held outside |
 | target 0.05% beyond reach | 16 | above band 31's reach and below band 0's, at N = 6 and 10: no lock in 6 µs, cal_fail, the nearest band held |
-| drift after lock | 4 | at the sweep point with the least room, the ring drifts +1.18% then -0.65% over 5 µs each: lock holds, ΔV off the rail |
-| railed after lock | 8 | the ring drifts until the rail leaves it 0.05% fast or slow: lock lost and not declared again in 12 µs |
+| drift within the reserve | 16 | each set moved to -40 or 125 C by the measured band-end drift, calibrated at its worst sweep point, then drifted toward the other extreme until the worse end has moved by the reserve: lock holds, ΔV off the rail |
+| drift over the range | 16 | the same, drifted the whole way: locked at the end, after a new calibration where one ran, with STATUS bit 7 set exactly then |
+| railed after lock | 8 | the ring drifts until the rail leaves it 0.05% fast or slow: lock lost, calibration again, lock on another band within 3 µs with STATUS bit 7 set |
+| N rewritten in lock | 10 | at every N with the tt and ss sets: locked low and hold high at the write's edge, nd unchanged at that edge, lock at the new N within 3 µs |
+| band override during calibration | 2 | written in the search (tt) and in the gain windows (ss): calibration restarts on the written band and locks |
+| window never clear | 1 | three calibrations, then cal_fail with STATUS bit 7 |
+| pump code clamped | 1 | bands narrowed until the trim needs 64.5: lock with icp 63 and STATUS bit 8 |
 | reset mid-calibration | 2 | reset in the band search (tt) and in the gain measurement (ss): reset values, then lock |
-| loss and relock | 2 | a 1 ns phase step in lock: lock lost within 12 cycles and back within 1 µs |
+| loss and relock | 2 | a 1 ns phase step in lock: lock lost within 12 cycles and back within 1 µs without a calibration |
 | N out of range | 1 | 5, 11, 0, 15 and 0x107 refused and flagged, then N = 7 accepted, calibrated and locked |
 | overrides | 2 | band and pump overrides at the nearest band: no search, band and icp held, lock; at 5 bands above it: cal_fail with the band held |
 
-Every case also checks, on every cycle, that hold is high whenever preset or a force is, that forcep and forcen are never high together, that lock is never declared while the detector is held, that no output is unknown after reset, and that lock rises only after the model left the window clear for the 32 cycles that reached the lock rule.
+Every case also checks, on every cycle, that hold is high whenever preset or a force is, that forcep and forcen are never high together, that lock is never declared while the detector is held, that nd and band change only while hold is high in that cycle and the one before, that no output is unknown after reset, and that lock rises only after the model left the window clear for the 32 cycles that reached the lock rule.
 
 The parameter sets are in `tests/cases/`, each with the source of every figure beside it.
 
@@ -177,28 +185,43 @@ The parameter sets are in `tests/cases/`, each with the source of every figure b
 | ff | vco bench at ff, the same run | 21.6 and 23.1 ps | 5 ps | 1.54 | +15 ps | 84 ns |
 | stack | tt, bowed so the gain at ΔV = 0 is 10% above the end-to-end gain | 40 and 20 ps, the window rows' limits | 70 ps | 1.28 | +15 ps | 194 ns |
 
-The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The force settling is the slowest figure of the filter testbench to 2 mV. Every set drifts by +1.18% and -0.65% (case S1) and lets the bias settle for 60 ns.
+The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The force settling is the slowest figure of the filter testbench to 2 mV. Every set lets the bias settle for 60 ns. The band shapes and the drift of the band ends between -40 and 125 C come from the ring shape and ring drift testbenches on the bias block at the corner's lowest and highest bands (`doc/ring-drift.md`); the stack set takes tt's.
 
-Figures from one run of `python3 benches/logic.py` on commit 1f437bb, outside signoff. Lock times are from reset release.
+Figures from one run of `python3 benches/logic.py` on the work tree of 2026-12-22, outside signoff. Lock times are from reset release.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | unreachable_caught | 1 |
 | unknown_outputs | 0 |
-| cases | 510 |
-| lock_us_max | 2.71 µs (ss) |
-| locked_dv_max | 0.145 V (ff) |
-| cpu_s | 157 s |
+| cases | 542 |
+| drift_cases, drift_held | 16, 10 |
+| lock_us_max | 2.96 µs (edge_bottom_inside_ss_n6) |
+| locked_dv_max | 0.176 V |
+| cpu_s | 136 s |
 
-| Set | Lock over N and sweep | \|ΔV\| in lock, worst | icp |
-|---|---|---|---|
-| tt | 2.41 to 2.61 µs | 0.058 V | 15 to 21 |
-| ss | 2.36 to 2.71 µs | 0.044 V | 16 to 24 |
-| ff | 2.37 to 2.56 µs | 0.145 V | 24 to 29 |
-| stack | 2.36 to 2.69 µs | 0.050 V | 15 to 20 |
+The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning, and `verilator --lint-only -Wall` finds nothing. The unit tests run both.
 
-The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. With it the same bench printed failures = 491 of 510 cases (150 CPU s). `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning, and `verilator --lint-only -Wall` finds nothing. The unit tests run both.
+### Flow
+
+`benches/flow.py` (`make flow`) takes the RTL through the stock OpenROAD-flow-scripts flow on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the slow libraries alone and at the fast libraries alone, each with the 5% derate and the routed parasitics (`flow/timing.tcl`). The constraints state the reference at 400 MHz, ckcnt at 400 ps (the ring's fastest, 415 ps at ff, with 4% in hand), fb at 600 ps, the gray-coded crossings bounded to one source period, and the window flag 82 to 166 ps after the reference edge. The run time and the constraints' choices are in `doc/notes/flow-run-time.md` and `doc/notes/flow-crossing-constraints.md`.
+
+Figures from `signoff sim signoff/bafra.toml flow --corner tt` on the work tree of 2026-12-22 (routed layout, with other benches running on the machine):
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_ns | +0.044 (slow libraries; +0.227 at the fast ones) |
+| hold_slack_ns | +0.022 (fast libraries; +0.050 at the slow ones) |
+| cells | 5138 |
+| utilisation_pct | 49.6 |
+| cpu_s, wall_s | 1233, 531 |
+
+The worst setup path is in the ckcnt counter's 4-bit stages at 400 ps.
+
+![Routed logic](doc/plots/logic_layout.png)
+
+The picture is drawn by `python3 -m bafra.flow picture` from the flow's GDS (`make flow`). The planted layout fault `tests/faults/flow_ckcnt_period_ns.patch` writes the ckcnt period in ns, as a kit whose SDC counts in ns would take it, and moves setup_slack_ns to -0.33 ns (`doc/notes/flow-layout-fault.md`).
 
 ## Running it
 
@@ -213,12 +236,14 @@ Every command installs what it needs (Python packages from `requirements.txt`) a
 | `make -j4 crossings` | Each block's shortest testbench, the start-up bench and the vco bench at every crossing, with a summary in `build/crossings/summary.md` |
 | `make quad-seeds` | The quad bench over 200 seeds at tt, outside CI |
 | `make logic` | The logic bench, its cocotb cases and the reset test in Icarus |
+| `make flow` | The logic through the stock OpenROAD flow on ASAP7 in `build/flow`, its timing at the slow and fast libraries, and the layout picture `doc/plots/logic_layout.png` |
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with OSDI, xschem, and the ASAP7 kit under `$PDK_ROOT`.
 - Icarus Verilog, Verilator and Yosys, for the logic (cocotb comes from `requirements.txt`).
+- OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD, Yosys and KLayout), for the logic's flow.
 - Python 3.11 with pip.
 
 ## Layout
@@ -228,8 +253,9 @@ The project needs these tools on the machine:
 | `schematic/` | xschem leaf cells, with the reason for each size beside the device |
 | `netlist/` | SPICE netlists above the leaf cells: ring, detector, divider, oscillator and top |
 | `rtl/` | The calibration and lock logic in SystemVerilog |
-| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `cm.py`, `loop.py`, `model.py`, `synthesis.py`, `logic.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first, and `benches/rtl/` the logic's harness and reset test |
+| `flow/` | The logic's OpenROAD flow configuration, constraints, timing script and layout picture script |
+| `benches/` | The sign-off command benches (`vco.py`, `quad.py`, `detector.py`, `startup.py`, `cm.py`, `loop.py`, `model.py`, `synthesis.py`, `logic.py`, `flow.py`); `benches/dev/` holds block testbenches and the behavioural stand-ins used to close the loop first, and `benches/rtl/` the logic's harness and reset test |
 | `bafra/` | Deck writing, seeded mismatch, the offset run, the common-mode runs, oscillator runs, the behavioural oscillator of the loop's settling run, waveform measurements, the phase-domain model package (`bafra/model`) and its plots, the pump trim, the logic bench's analog side and cases, and plots |
-| `tests/` | Unit tests of the measurement code; `tests/cases/` holds the logic bench's parameter sets and `tests/faults/` the planted circuit and logic faults |
+| `tests/` | Unit tests of the measurement code; `tests/cases/` holds the logic bench's parameter sets and `tests/faults/` the planted circuit, logic and layout faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review findings, bring-up record and design notes |

@@ -9,3 +9,5 @@ We ran the logic bench's railed case outside the bench at other shortfalls, with
 The lock detector now remembers a slip that comes after a lock in the same acquisition, and then asks for 256 clear cycles before it declares lock again. This holds a slow railed loop off down to 0.007% with a 45 ps trip. A first attempt refused lock for a fixed time after any slip, which did not help because of the half-period lag. A second one asked for 256 cycles after any slip in the acquisition, but the sampled count difference also steps when the free-running fb edge passes the falling edge during pull-in, and 16 of 370 lock and sweep cases then missed the 3 us budget. Counting only slips after the first lock kept every lock and sweep case within 2.71 us, and slow loops short by 0.015%, 0.03% and 0.05% stayed unlocked with every set. The bench keeps the 0.05% case, fast and slow, with each set.
 
 A target beyond reach at calibration is a separate case. The reach check with its drift reserve ends calibration with cal_fail before acquisition, so such a loop never reaches the lock rule (unreachable cases of the logic bench).
+
+The 256-cycle rule has since been replaced. A slip after lock now starts a new calibration, so a railed loop moves to another band instead of waiting in acquisition (note "Logic: calibration again after a slip or a timeout"). The bench's railed cases now expect that calibration and a lock on the new band.
