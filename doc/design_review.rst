@@ -241,7 +241,7 @@ The landing of the model, synthesis and logic benches was read as built, with th
    * - M7
      - The drift reserve came from one band between 25 and 125 C and the low supply, and a loop that railed after lock stayed in acquire for ever with cal_fail low.
      - S
-     - The ring drift testbench on the bias block measures the band ends at each corner's lowest and highest bands over -40 to 125 C and the supply: they move by up to +19.8% and -11.9% from -40 to 125 C, more than a band can spare, so the reserve is the 15/1024 that ff bands 0 and 1 leave, and a drift beyond it is met by calibrating again. A slip after lock or 1024 cycles without lock starts calibration again and sets STATUS bit 7; three in a row without lock end in cal_fail; a clamped pump code sets STATUS bit 8 (``doc/notes/logic-drift-reserve.md``, ``doc/notes/logic-recalibration.md``, ``doc/ring-drift.md``). The ring's drift itself stays pending as ring_temperature_drift.
+     - The ring drift testbench on the bias block measures the band ends at each corner's lowest and highest bands over -40 to 125 C and the supply: they move by up to +19.8% and -12.0% from -40 to 125 C, more than a band can spare, so the reserve is the 15/1024 that ff bands 0 and 1 leave, and a drift beyond it is met by calibrating again. A slip after lock or 1024 cycles without lock starts calibration again and sets STATUS bit 7; three in a row without lock end in cal_fail; a clamped pump code sets STATUS bit 8 (``doc/notes/logic-drift-reserve.md``, ``doc/notes/logic-recalibration.md``, ``doc/ring-drift.md``). The ring's drift itself stays pending as ring_temperature_drift.
      - logic bench drift cases from each extreme to the other with the measured band-end drifts (16 within the reserve, which must hold lock, and 16 over the whole range, which must end locked), rail cases that calibrate again and relock, the window-never-clear case and the clamp case; the same run.
    * - M8
      - The band step after the reach check was never exercised, and where it acted it repeated both gain windows and missed 3 us.

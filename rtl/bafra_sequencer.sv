@@ -80,9 +80,9 @@ module bafra_sequencer #(
 
     // BAND ROOM
     // Of the two bands that bracket the target at dV = 0, the one that leaves the target more
-    // room inside its reach, less the drift reserves, is forced. A band chosen by the nearer
-    // count alone can fail the reach check where the reserves differ, and a second pair of gain
-    // windows on the other band does not fit the lock time at ss.
+    // room inside its reach, less the drift reserves, is forced. A band reaches much further up
+    // than down from dV = 0, so the nearer count alone can pick a band that fails the reach check,
+    // and a second pair of gain windows on the other band does not fit the lock time at ss.
     localparam int ROOM_UP   = (1024 + SPAN_UP) * (1024 - RESERVE_DOWN) / 1024;
     localparam int ROOM_DOWN = (1024 - SPAN_DOWN) * (1024 + RESERVE_UP) / 1024;
 
@@ -121,10 +121,11 @@ module bafra_sequencer #(
                           && (ends_high ? target_twice > high_sum : target_twice < low_sum);
 
     // REACH
-    // The ring barely moves beyond the forced +-0.2 V, so the forced counts bound the band's
-    // reach, and the drift reserves are taken off both. The lowest sixteenth of that span is left
-    // out too, because there the ring's gain at ss falls below half its average and the loop would
-    // settle too slowly to hold lock. Both sides are scaled, so the comparison carries no rounding.
+    // The ring moves little beyond the forced +-0.2 V, so the forced counts bound the reach the
+    // loop may use, and the drift reserves are taken off both. The lowest sixteenth of that span is
+    // left out too, because there the ring's gain at ss falls below half its average and the loop
+    // would settle too slowly to hold lock. Both sides are scaled, so the comparison carries no
+    // rounding.
     logic [25:0] target_scaled;            // 16 x 1024 times the target count
     logic [25:0] high_limit, low_limit;
     logic [15:0] low_floor;                // 16 times the lowest count the loop may lock at
@@ -198,10 +199,10 @@ module bafra_sequencer #(
             BIAS: begin
                 band_next = band_override_enable ? band_override : 5'd16;
                 if (timer == 10'(BIAS_CYCLES - 1)) begin
-                    timer_next       = '0;
-                    locked_once_next = 1'b0;
-                    search_bit_next  = 3'd4;
-                    search_code_next = 5'd0;
+                    timer_next        = '0;
+                    locked_once_next  = 1'b0;
+                    search_bit_next   = 3'd4;
+                    search_code_next  = 5'd0;
                     ends_high_next    = 1'b0;
                     count_middle_next = '0;
                     state_next        = band_override_enable ? FORCE_HIGH : SEARCH;
@@ -241,10 +242,10 @@ module bafra_sequencer #(
             // The search ends a band step low or high, so the other band of the pair is counted
             NEIGHBOUR:
                 if (count_done) begin
-                    busy_next      = 1'b0;
+                    busy_next         = 1'b0;
                     ends_high_next    = fine_target > chosen_count;
                     count_middle_next = 10'(chosen_count);
-                    state_next     = fine_target > chosen_count ? FORCE_LOW : FORCE_HIGH;
+                    state_next        = fine_target > chosen_count ? FORCE_LOW : FORCE_HIGH;
                     if (neighbour_above) begin
                         count_above_next = count;
                         if (lower_room >= upper_room)

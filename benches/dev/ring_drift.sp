@@ -100,9 +100,9 @@ Cw20 ck270 0 {0.15f*cscale*wscale}
 set nobreak
 
 * BANDS
-* The corner is known here only by its passives: ss at 1.2, ff at 0.8. Each list holds the bands that the
-* search picks for N = 6 and N = 10 anywhere in the temperature and supply range, the band beyond each,
-* and the bands nearest those targets by the band ends of the logic's parameter sets.
+* The corner is known here only by its passives: ss at 1.2, ff at 0.8. Each list holds the lowest band the
+* search picks for N = 6 and the highest for N = 10 anywhere in the temperature and supply range, the band
+* beyond each, and the bands the logic's parameter sets pointed to before they followed the ring's shape.
 if rscale_v > 1.1
   compose bands values 11 12 27 28 13 14 29 30 31
 else

@@ -57,7 +57,7 @@ Every one of the 20 offset-run parts works at every corner, and the worst (seed 
 
 CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 177 CPU minutes, and the whole `.ci/run` took 32 minutes 17 seconds wall on this 8-core machine. The vco bench is over its 600 CPU s at ss and ff (761 and 652 s).
 
-The faults check took 670 s and caught all three faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 511 CPU s for the three corners), the lock-count fault fails 491 of the 510 logic cases (59 s), and the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.38 MHz (model bench, 294, 357 and 373 s; at ss the faulted pump's operating point is found from a supply ramp).
+The sign-off run of commit eb7574d (`.ci/run` in a clean clone with an empty HOME, 45 minutes 5 seconds wall, 236 CPU minutes printed) brought the logic's flow and the calibration changes of the Logic section below. It ended in SIGNOFF OPEN with 40 of 46 spec items passed and the same analog figures as above. Its faults check took 704 s and caught all four faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 568 CPU s for the three corners), the lock-count fault fails 518 of the 542 logic cases (73 s), the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.38 MHz (model bench, 1089 CPU s; at ss the faulted pump's operating point is found from a supply ramp), and the ckcnt period written in ns pulls flow.setup_slack_ns to -0.327 ns (flow bench, 1108 CPU s).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -77,10 +77,11 @@ The model rows come from the model bench (`benches/model.py`), which measures th
 | phase_margin (model.pm_min_deg) | at least 50 degrees | 67.0 | 66.4 | 65.4 |
 | jitter (model.jitter_ps, estimate) | at most 4 ps | 3.57 | 3.55 | 3.77 |
 | jitter_stretch | at most 3 ps (stretch) | 3.57 (missed) | 3.55 (missed) | 3.77 (missed) |
-| lock_time (model.lock_us) | at most 3 us | 2.61 | 2.58 | 2.56 |
+| lock_time (model.lock_us), sign-off run of commit eb7574d | at most 3 us | 2.58 | 2.71 | 2.55 |
 | synthesis_bandwidth, synthesis_margin (synthesis) | at most 3% | 0.0%, 0.0% | | |
 | published_bandwidth, published_margin (synthesis) | 10%, 2 degrees | 4.92%, 0.81 degrees | | |
-| logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 510 cases failed, 1, 0 | | |
+| logic_bench, logic_unreachable, logic_reset (logic), sign-off run of commit eb7574d | 0, 1, 0 | 0 of 542 cases failed, 1, 0 | | |
+| flow_routing, flow_setup, flow_hold (flow), the same run | 0, at least 0, at least 0 | 0, +0.044 ns, +0.022 ns | | |
 
 The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). The jitter row is met since the model became the sampled-data loop, which no longer takes the half-period lag that a held error would have and so peaks less near the crossover (4.09 ps at ff in the sign-off run of commit c97c128, 3.77 ps now). The estimate still leaves out the bias block's own noise on ibring, because the ring-bias noise deck feeds the bias cell from an ideal current source, and it adds the switch and cross lines as if uncorrelated. Both are listed in `signoff/pending` (jitter_bias_noise). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code, its fitted gain and the settling run's loop delay) with its settling run, now read 400 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
 
@@ -109,7 +110,7 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 - The band search counts ckcnt (fvco/4) over M cycles against N·M/4 and keeps a bit while its band counts below the target. It then counts the other band of the bracketing pair. ckcnt drives a free-running gray-coded counter of three 4-bit stages with registered carries, which the reference domain samples through two flops.
 - Of the pair, the band that leaves the target more room is forced. A band's room is the smaller of its count at dV = 0 times (1 + 93/1024)(1 - 15/1024) less the target and the target less its count times (1 - 50/1024)(1 + 15/1024). The ring's dV = 0 lies at 17 to 43% of a band's span, so the nearer band often has less room (`doc/notes/logic-band-room.md`).
 - The gain is the count at +0.2 V less the count at -0.2 V, each over 256 cycles after 64 cycles of settling (`doc/notes/logic-force-settling.md`). The window on the target's side comes last, and the loop starts from that forced setting where the target count lies nearer its count than the dV = 0 count.
-- The ring barely moves beyond ±0.2 V, so the forced counts bound the band's reach. The target must lie below the +0.2 V count less 15/1024 and above the -0.2 V count plus a sixteenth of the forced span, plus 15/1024. 15/1024 is the most drift reserve that ff bands 0 and 1 can spare, and it covers 12 to 30 C of the ring's measured drift (`doc/notes/logic-drift-reserve.md`, `doc/ring-drift.md`). Otherwise calibration ends in `fail` with that band held.
+- The ring moves little below -0.2 V and only a few percent above +0.2 V, so the forced counts bound the reach the loop may use. The target must lie below the +0.2 V count less 15/1024 and above the -0.2 V count plus a sixteenth of the forced span, plus 15/1024. 15/1024 is the most drift reserve that ff bands 0 and 1 can spare, and it covers 12 to 30 C of the ring's measured drift (`doc/notes/logic-drift-reserve.md`, `doc/ring-drift.md`). Otherwise calibration ends in `fail` with that band held.
 - The pump code is round(6912·N / (25·difference)), rounded half up and clamped to 1 to 63. It is the rule of `bafra/trim.py` (`counted_code`), 30·(N/8)·(G_nominal/G) with both gains in counts over the same window.
 - The window flag is sampled on the falling edge, more than 1 ns away from its changes 82 to 166 ps after each rising edge (model bench, development runs at ff and ss, schematic). Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge.
 - A slip after lock, or 1024 cycles of acquisition without lock, starts calibration again and sets STATUS bit 7. After three calibrations in a row without lock the sequence ends in `fail` (`doc/notes/logic-recalibration.md`).
@@ -206,7 +207,7 @@ The planted logic fault `tests/faults/logic_lock_count.patch` declares lock afte
 
 `benches/flow.py` (`make flow`) takes the RTL through the stock OpenROAD-flow-scripts flow on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the slow libraries alone and at the fast libraries alone, each with the 5% derate and the routed parasitics (`flow/timing.tcl`). The constraints state the reference at 400 MHz, ckcnt at 400 ps (the ring's fastest, 415 ps at ff, with 4% in hand), fb at 600 ps, the gray-coded crossings bounded to one source period, and the window flag 82 to 166 ps after the reference edge. The run time and the constraints' choices are in `doc/notes/flow-run-time.md` and `doc/notes/flow-crossing-constraints.md`.
 
-Figures from `signoff sim signoff/bafra.toml flow --corner tt` on the work tree of 2026-12-22 (routed layout, with other benches running on the machine):
+Figures from `signoff sim signoff/bafra.toml flow --corner tt` on the work tree of 2026-12-22 (routed layout, with other benches running on the machine); the sign-off run of commit eb7574d gave the same slacks, cells and utilisation in 1165 CPU s and 798 s wall:
 
 | Figure | Value |
 |---|---|

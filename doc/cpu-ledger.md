@@ -4,6 +4,32 @@ CI runs `.ci/run` on an 8-core machine and fails past 120 minutes. We hold the w
 
 ## Last whole run
 
+Sign-off run of commit eb7574d in a clean clone with an empty HOME, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders. It added the flow bench and its layout fault and the logic bench's new cases. The ring drift testbench ran three ngspice threads beside it until about two thirds of the way through, so the CPU times below run 5 to 15% above those of the b60d3e5 run for the same work.
+
+| Bench (CPU s / wall s) | tt | ss | ff | CPU sum | Budget a corner |
+|---|---|---|---|---|---|
+| cm | 246 / 142 | 257 / 137 | 245 / 134 | 748 | 600 |
+| detector | 198 / 253 | 198 / 259 | 197 / 268 | 594 | 600 |
+| flow | 1165 / 798 | | | 1165 | none stated; 25 minutes wall in signoff/bafra.toml |
+| logic | 116 / 220 | | | 116 | 600 |
+| loop | 1246 / 1754 | 1345 / 1916 | 1363 / 1548 | 3953 | 1800 |
+| model | 376 / 791 | 388 / 792 | 431 / 720 | 1194 | 600 |
+| quad | 254 / 437 | 246 / 432 | 282 / 473 | 783 | 600 |
+| startup | 151 / 270 | 143 / 256 | 162 / 268 | 457 | 600 |
+| synthesis | 1 / 1 | | | 1 | 600 |
+| vco | 672 / 929 | 867 / 1169 | 761 / 1035 | 2300 | 600 (over at every corner) |
+
+| Fault run (CPU s / wall s) | tt | ss | ff | CPU sum |
+|---|---|---|---|---|
+| flow_ckcnt_period_ns (flow bench) | 1108 / 446 | | | 1108 |
+| logic_lock_count (logic bench) | 73 / 74 | | | 73 |
+| pump_leg_label (model bench) | 321 / 321 | 388 / 389 | 380 / 380 | 1089 |
+| window_busy_length (detector bench) | 192 / 192 | 186 / 186 | 190 / 190 | 568 |
+
+The spec check took 1982 s wall and the faults check 704 s. The benches and fault runs printed 236 CPU minutes, and the whole `.ci/run` took 45 minutes 5 seconds wall. The flow bench runs four threads (`NUM_CORES = 4`, `doc/notes/flow-run-time.md`), so its wall time is well under its CPU time.
+
+## Run of commit b60d3e5
+
 Sign-off run of commit b60d3e5 in a clean clone with an empty HOME. Every bench and fault ran in full. The run ended in SIGNOFF FAIL only because the jitter row, now met, still stood in `signoff/pending`, and signoff fails a pending row with nothing under it. Each cell is the bench's printed cpu_s and wall_s at that corner, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders.
 
 | Bench (CPU s / wall s) | tt | ss | ff | CPU sum | Budget a corner |
@@ -26,7 +52,7 @@ Sign-off run of commit b60d3e5 in a clean clone with an empty HOME. Every bench 
 
 The spec check took 1252 s wall and the faults check 670 s. The benches and fault runs printed 177 CPU minutes, and the whole `.ci/run` took 32 minutes 17 seconds wall. The next whole run, of commit 5fa03da with the pending row taken out, ended in SIGNOFF OPEN in 33 minutes 33 seconds and printed 179 CPU minutes, with every bench within 11% of the CPU times above (vco 549, 728 and 624 s). The loop bench is the critical path at about 20 minutes a corner: its settling run alone takes 8 to 10 minutes of simulated 500 ns.
 
-## Changes in this run
+## Changes in the b60d3e5 run
 
 | Change | Bench | Effect |
 |---|---|---|
@@ -41,16 +67,12 @@ The sign-off run of commit c97c128 printed 243 CPU minutes and took 42 minutes 2
 
 | Addition | Estimate | Source of the estimate |
 |---|---|---|
-| The logic's OpenROAD flow bench | 13.6 CPU minutes, 11 of them in routing | a trial of the stock flow on one core |
-| The layout fault, a second run of the flow | 13.6 CPU minutes | the same trial |
 | The wire2x bench, every wire load doubled | up to 20 CPU minutes a corner, 60 in all | the model and vco benches it repeats |
-| New cocotb cases of the logic bench | a few CPU minutes | the 510 cases now take 72 s |
 
-Together they would add about 90 CPU minutes to the 177 of the last run, or about 267, and 27 minutes of wall time if the two flow runs follow each other. At the load of the c97c128 run the same work would print about 330 CPU minutes, so the cuts below are needed as well.
+With it the run would print about 300 CPU minutes at the load of the eb7574d run, so the cuts below are needed as well.
 
 ## Cuts that pay for them
 
-- The flow's floorplan, utilisation and the router's iteration limit are the levers on its own time.
 - The wire2x bench should reuse the model and vco benches' searches, measuring only the bands and points its rows need.
 - The matched offset runs of the other 19 seeds were dropped in this run.
 - The faults check runs the model bench at every corner for the pump code-leg fault (17 CPU minutes), which is caught at all three.

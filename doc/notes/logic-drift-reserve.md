@@ -19,7 +19,7 @@ Cooling from 125 to -40 C widens every band, so it never narrows the reach.
 
 ## Why no reserve covers it
 
-The ring also tunes far from straight. The ring shape testbench puts dV = 0 at 17 to 43% of a band's span, and the ring barely moves between +-0.2 V and +-0.25 V (`doc/ring-drift.md`). So the forced counts at +-0.2 V are the band's reach, and extrapolating them to +-0.25 V, as the check did, credited the band with 2 to 4% it does not have. The widest band steps are at ff near N = 6, where bands 0 and 1 lie 10% apart at dV = 0 and each reaches -7.2% and +9.1% about it. With the room choice of note "Logic: band chosen with room before the gain windows", every target of the logic bench's sweeps still calibrates with a reserve of 15/1024 (1.5%) at each end, and not with 2% at both. A 1.5% reserve covers the hot drift of the worst band end (+19.8% at ff band 0) for about 12 C, and of the typical ends for 20 to 30 C.
+The ring also tunes far from straight. The ring shape testbench puts dV = 0 at 17 to 43% of a band's span, and the ring moves by under 1.5% between -0.2 and -0.25 V and by 0.7 to 5.4% between +0.2 and +0.25 V (`doc/ring-drift.md`). So the forced counts at +-0.2 V bound the reach the loop may use, and extrapolating them to +-0.25 V, as the check did, credited the low end with 0.7 to 5.9% it does not have. The widest band steps are at ff near N = 6, where bands 0 and 1 lie 10% apart at dV = 0 and each reaches -7.2% and +9.1% about it. With the room choice of note "Logic: band chosen with room before the gain windows", every target of the logic bench's sweeps still calibrates with a reserve of 15/1024 (1.5%) at each end, and not with 2% at both. A 1.5% reserve covers the hot drift of the worst band end (+19.8% at ff band 0) for about 12 C, and of the typical ends for 20 to 30 C.
 
 ## Fix
 
