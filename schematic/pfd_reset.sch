@@ -76,16 +76,16 @@ C {res.sym} 520 600 0 0 {name=Rreset value="\{14k*rscale\}" m=1}
 C {lab_pin.sym} 520 570 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 520 630 0 1 {name=l38 lab=reset_n}
 T {14 kohm: twice the drop that 48 uA needs to reach the stack floor, so reset_n goes fully low with any tail offset} 480 650 0 0 0.2 0.2 {}
-C {res.sym} 1040 600 0 0 {name=Rbusy value="\{21k*rscale\}" m=1}
+C {res.sym} 1040 600 0 0 {name=Rbusy value="\{10k*rscale\}" m=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1040 630 0 1 {name=l41 lab=busy}
-T {21 kohm: busy charges as this resistor times a gate capacitance, so the trip follows rscale and not the product of the two passives; set for the falling trip point inside 20 to 40 ps at every corner} 1000 650 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 600 0 0 {name=Nbusycap model=nmos_lvt l=100n nfin=6}
-C {lab_pin.sym} 1580 570 0 1 {name=l43 lab=vss}
+T {10 kohm: busy charges as this resistor times a gate capacitance, so the trip follows rscale and not the product of two passives; sets both trip points near 30 ps at tt} 1000 650 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 600 0 0 {name=Nbusycap model=pmos_lvt l=100n nfin=24}
+C {lab_pin.sym} 1580 570 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1540 600 0 0 {name=l44 lab=busy}
-C {lab_pin.sym} 1580 630 0 1 {name=l44b lab=vss}
-C {lab_pin.sym} 1580 600 0 1 {name=l44c lab=vss}
-T {6 fins 100n: the busy capacitance is a gate, not the kit capacitor, so it does not follow cscale} 1520 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 630 0 1 {name=l44b lab=vdd}
+C {lab_pin.sym} 1580 600 0 1 {name=l44c lab=vdd}
+T {24 fins 100n lvt PMOS on vdd: a gate, so the busy capacitance does not follow cscale. It falls once busy passes VDD less the PMOS threshold, early in the ramp at ss and late at ff, which offsets the slow corner's longer decode and sampler delays} 1520 650 0 0 0.2 0.2 {}
 T {RESET DELAY AND DRIVER} -60 790 0 0 0.4 0.4 {}
 C {res.sym} 0 900 0 0 {name=Rdelay value="\{8k*rscale\}" m=1}
 C {lab_pin.sym} 0 870 0 1 {name=l45 lab=reset_n}
