@@ -17,12 +17,12 @@ band_high_ghz = [
 ]
 curvature = 0.0
 
-# Window trip points: detector bench, sign-off run of commit 948ca62, ff (schematic)
-trip_up_ps = 21.6
+# Window trip points: detector bench at ff on the work tree of 2026-12-22, busy gate on VDD (schematic)
+trip_up_ps = 23.1
 trip_down_ps = 23.1
 
-# The window level changes 5 to 70 ps after the reference edge (detector bench)
-window_delay_ps = 5
+# The window level changes 86 to 173 ps after the reference edge (model bench's detector runs, same work tree)
+window_delay_ps = 86
 
 # Forced and preset lines within 2 mV: filter testbench, slowest figure at ff
 force_settle_ns = 84

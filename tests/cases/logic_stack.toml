@@ -18,10 +18,10 @@ band_high_ghz = [
 ]
 curvature = 0.1
 
-# Window trip points at the limits of the window rows
+# Window trip points at the limits of the window rows, and the slowest window delay the model bench measures (ss)
 trip_up_ps = 40.0
 trip_down_ps = 20.0
-window_delay_ps = 70
+window_delay_ps = 173
 
 # Slowest force settling of the filter testbench (ss)
 force_settle_ns = 194
