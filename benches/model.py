@@ -183,8 +183,9 @@ def kick_shifts(crossings, kicks, period, skipped=SKIPPED_CYCLES):
     """Time shift that each kick leaves on the ring's rising crossings, and the ring period.
 
     Least-squares fit of every crossing to a straight line in its index plus one step a kick, leaving out
-    the crossings within skipped periods after each kick while the swing recovers. A positive shift is a
-    delay.
+    skipped crossings from each kick on while the swing recovers. A crossing under the kick's pulse is one
+    of them, since leaving out one more would leave none between that kick and the next. A positive shift
+    is a delay.
     """
     crossings = measure._edges(crossings, "ring crossings")
     kicks = measure._edges(kicks, "kick times")
@@ -195,7 +196,7 @@ def kick_shifts(crossings, kicks, period, skipped=SKIPPED_CYCLES):
     kept = np.ones(len(crossings), dtype=bool)
     for kick in kicks:
         first = int(np.searchsorted(crossings, kick - KICK_WIDTH))
-        kept[first:first + skipped + int(crossings[first] <= kick)] = False
+        kept[first:first + skipped] = False
     index = np.arange(len(crossings), dtype=float)
     steps = (crossings[:, None] > kicks[None, :]).astype(float)
     design = np.column_stack([np.ones(len(crossings)), index, steps])[kept]
@@ -208,6 +209,18 @@ def kick_shifts(crossings, kicks, period, skipped=SKIPPED_CYCLES):
     if rank < design.shape[1]:
         raise BenchError("the crossings do not determine every kick's shift")
     return solution[2:], float(solution[1])
+
+
+def impulse_sensitivity(shifts, period, qmax, charge):
+    """ISF at each kick from its time shift: the phase it takes, in radians, per charge in units of qmax.
+    A delay is a phase lag, so it gives a negative ISF."""
+    shifts = np.asarray(shifts, dtype=float)
+    if not np.all(np.isfinite(shifts)) or len(shifts) == 0:
+        raise BenchError("the kicks' shifts must be finite")
+    for name, value in (("period", period), ("qmax", qmax), ("charge", charge)):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"the {name} must be positive, got {value}")
+    return -2 * math.pi * shifts / period * qmax / charge
 
 
 def kick_phases(crossings, kicks, period):
@@ -570,17 +583,25 @@ def isf_deck(includes, vdd, band, reference, period, charge, lines):
 LINES = ["switch", "cross", "band0", "band1", "band2", "band3", "band4"]
 
 
-def ring_bias_deck(includes, vdd, band, reference):
-    """The ring's bias cell alone: its line voltages, and the noise voltage of the two tail lines."""
+def ring_bias_deck(includes, vdd, band):
+    """The bias block on the ring's bias cell: the line voltages, and the noise voltage of each tail line
+    and of their difference, so that the noise of ibring is in both lines and their correlation is kept.
+
+    Rpump stands for the pump's reference diode on ibcp, as in the oscillator reference run."""
     middle = vdd / 2
     lines = ["* BAFRA ring bias lines and their noise", *includes,
              f"Vdd vdd 0 {vdd}", f"Vcp vcp 0 dc {middle:.5f} ac 1", f"Vcn vcn 0 {middle:.5f}",
-             f"Iring 0 ibring {reference.ring_current:.7g}",
-             f"Xbias vcp vcn {rails(band, 5)} ibring {' '.join(LINES)} vdd 0 ring_bias",
-             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(["ibring", *LINES])],
+             "Xbias 0 vcm vbn ibcp ibring vdd 0 bias",
+             "Rpump ibcp 0 30k",
+             f"Xring_bias vcp vcn {rails(band, 5)} ibring {' '.join(LINES)} vdd 0 ring_bias",
+             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in
+               enumerate(["vcm", "vbn", "ibcp", "ibring", *LINES])],
+             *[line.replace(".ic", ".nodeset") for line in oscillator.bias_hint(vdd)],
+             ".options rshunt=1e12",
              ".control", "set wr_singlescale", "set wr_vecnames",
              "noise v(switch) vcp dec 5 1k 1g", "setplot noise1", "wrdata switch_noise.txt onoise_spectrum",
              "noise v(cross) vcp dec 5 1k 1g", "setplot noise3", "wrdata cross_noise.txt onoise_spectrum",
+             "noise v(switch, cross) vcp dec 5 1k 1g", "setplot noise5", "wrdata difference_noise.txt onoise_spectrum",
              "op", 'echo "' + " ".join(f"$&v({line})" for line in LINES) + '" > bias_lines.txt',
              f"echo {decks.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -870,7 +891,7 @@ def isf_run(includes, folder, vdd, band, reference, period, swing, lines, log):
     lead = (time > 3 * period) & (time < kicks[0] - KICK_WIDTH)
     stage_swing = float(np.ptp(waves["v(p2)"][lead]))
     qmax = capacitance * stage_swing
-    sensitivity = -2 * math.pi * shifts / fitted * qmax / charge
+    sensitivity = impulse_sensitivity(shifts, fitted, qmax, charge)
     log("kick phase, ISF: " + ", ".join(f"{phase:.3f} {value:+.3f}" for phase, value in
                                         sorted(zip(phases, sensitivity))))
     return {"phases": phases, "isf": sensitivity, "period": fitted, "capacitance": capacitance,
@@ -890,17 +911,70 @@ def cycle_levels(isf, count=NOISE_PHASES):
                      for node in ("p1", "n1", "p2", "n2")} for time in times]
 
 
-def ring_bias(includes, folder, vdd, band, reference):
-    """The ring bias cell's line voltages, and the noise voltage spectra (V^2/Hz) of its two tail lines."""
-    decks.run(ring_bias_deck(includes, vdd, band, reference), folder, "ring_bias")
+LINE_SPECTRA = ("switch", "cross", "difference")
+
+
+def ring_bias(includes, folder, vdd, band):
+    """The ring bias cell's line voltages, and the noise voltage spectra (V^2/Hz) of its two tail lines and
+    of their difference, with the bias block's own noise on ibring."""
+    for name in LINE_SPECTRA:
+        (folder / f"{name}_noise.txt").unlink(missing_ok=True)
+    decks.run(ring_bias_deck(includes, vdd, band), folder, "ring_bias")
     lines = dict(zip(LINES, read_numbers(folder / "bias_lines.txt", len(LINES))))
     spectra = {}
-    for line in ("switch", "cross"):
-        data = measure.read_wrdata(folder / f"{line}_noise.txt")
+    for name in LINE_SPECTRA:
+        data = measure.read_wrdata(folder / f"{name}_noise.txt")
         if "frequency" not in data or "onoise_spectrum" not in data:
-            raise BenchError(f"{line}_noise.txt holds no frequency or onoise_spectrum")
-        spectra[line] = (data["frequency"], data["onoise_spectrum"] ** 2)
+            raise BenchError(f"{name}_noise.txt holds no frequency or onoise_spectrum")
+        spectra[name] = (data["frequency"], data["onoise_spectrum"] ** 2)
+    line_correlation(spectra)
     return lines, spectra
+
+
+def line_correlation(spectra):
+    """Real part of the two lines' coherence, Re S_sc / sqrt(S_ss S_cc), at each frequency of the spectra.
+
+    Re S_sc = (S_ss + S_cc - S_diff) / 2. Every spectrum must share one frequency grid, and a coherence
+    beyond 1 by more than 1% shows a garbled run."""
+    if set(spectra) != set(LINE_SPECTRA):
+        raise BenchError(f"the line spectra must be {', '.join(LINE_SPECTRA)}, got {', '.join(spectra)}")
+    frequency = np.asarray(spectra["switch"][0], dtype=float)
+    switch, cross, difference = (np.asarray(spectra[name][1], dtype=float) for name in LINE_SPECTRA)
+    for name in LINE_SPECTRA:
+        other = np.asarray(spectra[name][0], dtype=float)
+        if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-6):
+            raise BenchError(f"the {name} spectrum is not on the switch line's frequencies")
+    values = np.concatenate([switch, cross, difference])
+    if len(frequency) < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("the line spectra must hold positive, finite noise")
+    coherence = (switch + cross - difference) / (2 * np.sqrt(switch * cross))
+    if np.any(np.abs(coherence) > 1.01):
+        raise BenchError(f"the lines' coherence reaches {np.abs(coherence).max():.3f}, beyond 1")
+    return np.clip(coherence, -1.0, 1.0)
+
+
+def line_psd(spectra, switch_weight, cross_weight, offset=None):
+    """Mean over the weights of the noise PSD of switch_weight x v(switch) + cross_weight x v(cross).
+
+    The weights are numbers or arrays over the cycle. With offset, each spectrum is interpolated onto
+    the offsets; without it the white levels (medians at and above WHITE_FROM) are used. The cross term
+    takes Re S_sc from the difference's spectrum, which is exact for real weights."""
+    levels = []
+    for name in LINE_SPECTRA:
+        frequency, psd = spectra[name]
+        if offset is None:
+            levels.append(float(np.median(psd[frequency >= WHITE_FROM])))
+        else:
+            levels.append(on_offsets(frequency, psd, offset))
+    switch, cross, difference = levels
+    switch_weight = np.atleast_1d(np.asarray(switch_weight, dtype=float))
+    cross_weight = np.atleast_1d(np.asarray(cross_weight, dtype=float))
+    if switch_weight.shape != cross_weight.shape:
+        raise BenchError("the two lines' weights must have one shape")
+    squares = [float(np.mean(switch_weight ** 2)), float(np.mean(cross_weight ** 2)),
+               float(np.mean(switch_weight * cross_weight))]
+    psd = squares[0] * switch + squares[1] * cross + squares[2] * (switch + cross - difference)
+    return np.clip(psd, 0.0, None)
 
 
 def ring_noise(includes, folder, vdd, lines, spectra, isf, log):
@@ -920,14 +994,36 @@ def ring_noise(includes, folder, vdd, lines, spectra, isf, log):
             "gains": np.array(gains), "spectra": spectra, "lines": lines}
 
 
+def line_sensitivities(isf, noise, grid):
+    """Effective ISF of each tail line on the grid: the sum over the four stages of the ISF times the
+    line's gain at each stage's point of the cycle, since one line feeds every cell at once."""
+    sensitivity = periodic_interp(isf["phases"], isf["isf"], grid)
+    return [stage_sum(grid, sensitivity * periodic_interp(noise["phases"], noise["gains"][:, column], grid))
+            for column in range(2)]
+
+
+def lines_ssb(offset, switch, cross, spectra, qmax):
+    """L (1/Hz) of the two tail lines together, from their effective ISFs over the cycle.
+
+    Both lines come from one cell, so their noise is correlated, and the ring weights each by an ISF of
+    its own that varies over the cycle. One .noise of a weighted sum would be exact for one pair of
+    weights only, while this sum needs one pair for the means and another at every phase. The spectra of
+    both lines and of their difference give Re S_sc, which is all that real weights need, so every pair
+    is exact. The means take the lines' baseband noise. What varies about them takes the white levels,
+    with the cross-spectrum there taken as real, as the white levels themselves are."""
+    unit = jitter.isf_phase_noise(offset, 1.0, 1.0, qmax, 1)
+    means = float(np.mean(switch)), float(np.mean(cross))
+    baseband = line_psd(spectra, means[0], means[1], offset)
+    upconverted = line_psd(spectra, switch - means[0], cross - means[1])
+    return unit * (baseband + upconverted)
+
+
 def ring_ssb(offset, isf, noise, grid_points=400):
-    """Free-running L (1/Hz) of the ring and its parts.
+    """Free-running L (1/Hz) of the ring in two parts, the cells' own noise and the two tail lines, and
+    each line's L as if it were alone.
 
     Each cell's own noise is taken as uncorrelated between cells: white through the rms of the ISF
-    weighted by the noise over the cycle, flicker through its mean. A tail line's noise reaches every
-    cell at once, so its effective ISF is the sum over the four stages of the ISF times the line's gain
-    at each stage's point of the cycle. Its baseband noise enters through that sum's mean, its white
-    noise also through the rest."""
+    weighted by the noise over the cycle, flicker through its mean."""
     periodic_mean(isf["phases"], isf["isf"])
     grid = np.arange(grid_points) / grid_points
     sensitivity = periodic_interp(isf["phases"], isf["isf"], grid)
@@ -936,17 +1032,16 @@ def ring_ssb(offset, isf, noise, grid_points=400):
     white_mean, flicker_mean = float(np.mean(white)), float(np.mean(flicker))
     own_rms = math.sqrt(np.mean(sensitivity ** 2 * white / white_mean))
     own_dc = float(np.mean(sensitivity * np.sqrt(flicker / flicker_mean))) if flicker_mean > 0 else 0.0
-    parts = {"own": oscillator_ssb(offset, own_rms, own_dc, white_mean, flicker_mean, isf["qmax"])}
-    unit = jitter.isf_phase_noise(offset, 1.0, 1.0, isf["qmax"], 1)
-    figures = {"isf_rms_effective": own_rms, "isf_dc_effective": own_dc}
-    for column, line in enumerate(("switch", "cross")):
-        combined = stage_sum(grid, sensitivity * periodic_interp(noise["phases"], noise["gains"][:, column], grid))
-        frequency, psd = noise["spectra"][line]
-        line_white = float(np.median(psd[frequency >= WHITE_FROM]))
-        mean = float(np.mean(combined))
-        parts[line] = unit * (mean ** 2 * on_offsets(frequency, psd, offset) + float(np.var(combined)) * line_white)
-        figures[f"{line}_line_isf_mean"] = mean
-    return parts, figures | {"ring_white_a2_per_hz": white_mean, "ring_flicker_a2": flicker_mean}
+    switch, cross = line_sensitivities(isf, noise, grid)
+    spectra, qmax = noise["spectra"], isf["qmax"]
+    parts = {"own": oscillator_ssb(offset, own_rms, own_dc, white_mean, flicker_mean, qmax),
+             "lines": lines_ssb(offset, switch, cross, spectra, qmax)}
+    alone = {"switch": lines_ssb(offset, switch, 0 * cross, spectra, qmax),
+             "cross": lines_ssb(offset, 0 * switch, cross, spectra, qmax)}
+    figures = {"isf_rms_effective": own_rms, "isf_dc_effective": own_dc,
+               "switch_line_isf_mean": float(np.mean(switch)), "cross_line_isf_mean": float(np.mean(cross)),
+               "ring_white_a2_per_hz": white_mean, "ring_flicker_a2": flicker_mean}
+    return parts, alone, figures
 
 
 def write_noise(path, estimate):
@@ -1013,7 +1108,7 @@ def main():
 
     # RING NOISE
     band = picks[JITTER_N]
-    lines, spectra = ring_bias(includes, folder, vdd, band, reference)
+    lines, spectra = ring_bias(includes, folder, vdd, band)
     isf = isf_run(includes, folder, vdd, band, reference, 1 / ring.at(band).frequency,
                   ring.swings[(band, 0.0, JITTER_N)], lines, log)
     noise = ring_noise(includes, folder, vdd, lines, spectra, isf, log)
@@ -1045,7 +1140,7 @@ def main():
 
     # NOISE ESTIMATE
     offsets = jitter.offsets()
-    parts, ring_figures = ring_ssb(offsets, isf, noise)
+    parts, alone, ring_figures = ring_ssb(offsets, isf, noise)
     oscillator_total = sum(parts.values())
     megahertz = int(np.argmin(np.abs(offsets - 1e6)))
     isf_rms = math.sqrt(periodic_mean(isf["phases"], isf["isf"] ** 2))
@@ -1066,7 +1161,9 @@ def main():
         "pump_duty": duty}
     if estimate is not None:
         figures["jitter_ps"] = estimate.jitter() * 1e12
-    figures |= {f"ring_l_1mhz_{part}_dbc": float(jitter.dbc(ssb[megahertz])) for part, ssb in parts.items()}
+    figures |= {f"ring_l_1mhz_{part}_dbc": float(jitter.dbc(ssb[megahertz])) for part, ssb in (parts | alone).items()}
+    coherence = line_correlation(spectra)
+    figures["line_coherence_1mhz"] = float(np.interp(6.0, np.log10(spectra["switch"][0]), coherence))
     if estimate is not None:
         figures |= {f"jitter_{source}_ps": estimate.jitter(source) * 1e12 for source in estimate.sources}
         write_noise(folder / "noise.txt", estimate)

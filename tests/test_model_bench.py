@@ -317,6 +317,47 @@ def test_kick_shifts_need_crossings_after_the_last_kick():
         bench.kick_shifts(crossings, [8.5 * period], period)
 
 
+def sine_ring_crossings(period, kicks, step):
+    """Rising zero crossings of A sin(theta) when each kick adds step x A to the voltage and the amplitude
+    returns at once, and the phase of each kick from the crossing before it."""
+    shifts, phases = [], []
+    for kick in kicks:
+        theta = 2 * math.pi * kick / period + sum(shifts)
+        phases.append((theta / (2 * math.pi)) % 1.0)
+        shifts.append(math.atan2(math.sin(theta) + step, math.cos(theta)) - math.atan2(math.sin(theta), math.cos(theta)))
+    crossings = []
+    for cycle in range(1, int(kicks[-1] / period) + 8):
+        time = cycle * period
+        for _ in range(3):
+            time = (cycle - sum(shift for kick, shift in zip(kicks, shifts) if kick < time) / (2 * math.pi)) * period
+        crossings.append(time)
+    return np.array(crossings), np.array(phases)
+
+
+def test_impulse_sensitivity_of_a_sine_ring():
+    # A charge q into p2 and out of n2 steps p2 - n2 by 2q/C. On a sine of amplitude A with qmax = C A
+    # that advances the phase by (2q/C) cos(theta) / A, so the ISF is 2 cos(theta).
+    period, capacitance, amplitude = 300e-12, 90e-15, 0.24
+    qmax = capacitance * amplitude
+    charge = 0.004 * qmax
+    kicks, _, _ = bench.kick_schedule(period, charge)
+    crossings, phases = sine_ring_crossings(period, kicks, 2 * charge / capacitance / amplitude)
+    shifts, fitted = bench.kick_shifts(crossings, kicks, period)
+    found = bench.impulse_sensitivity(shifts, fitted, qmax, charge)
+    measured = bench.kick_phases(crossings, kicks, fitted)
+    assert measured == pytest.approx(phases, abs=0.005)
+    assert found == pytest.approx(2 * np.cos(2 * math.pi * phases), abs=0.03)
+    assert bench.periodic_mean(measured, found ** 2) == pytest.approx(2.0, rel=0.03)
+
+
+def test_impulse_sensitivity_refuses_bad_inputs():
+    assert bench.impulse_sensitivity([1e-12], 300e-12, 2e-15, 1e-17) == pytest.approx([-2 * math.pi / 300 * 200])
+    for arguments in (([np.nan], 300e-12, 2e-15, 1e-17), ([], 300e-12, 2e-15, 1e-17),
+                      ([1e-12], 0.0, 2e-15, 1e-17), ([1e-12], 300e-12, 2e-15, -1e-17)):
+        with pytest.raises(MeasureError):
+            bench.impulse_sensitivity(*arguments)
+
+
 def test_kick_phases():
     period = 300e-12
     crossings = np.arange(10) * period
@@ -407,23 +448,80 @@ def test_read_numbers(tmp_path):
         bench.read_numbers(path, 2)
 
 
+def line_spectra(switch, cross, difference, points=31):
+    frequency = np.logspace(3, 9, points)
+    return {name: (frequency, np.full(points, level)) for name, level in
+            (("switch", switch), ("cross", cross), ("difference", difference))}
+
+
 def test_ring_ssb_counts_a_shared_line_once_for_all_stages():
     phases = np.arange(20) / 20
     isf = {"phases": phases, "isf": np.cos(2 * math.pi * phases), "qmax": 20e-15}
     noise_phases = np.arange(16) / 16
     gains = np.column_stack([np.cos(2 * math.pi * noise_phases), np.zeros(16)])
-    frequency = np.logspace(3, 9, 31)
     noise = {"phases": noise_phases, "white": np.full(16, 1e-22), "flicker": np.zeros(16), "gains": gains,
-             "spectra": {"switch": (frequency, np.full(31, 1e-16)), "cross": (frequency, np.full(31, 1e-16))}}
+             "spectra": line_spectra(1e-16, 1e-16, 2e-16)}
     offset_grid = np.array([1e6])
-    parts, figures = bench.ring_ssb(offset_grid, isf, noise)
+    parts, alone, figures = bench.ring_ssb(offset_grid, isf, noise)
     assert figures["isf_rms_effective"] == pytest.approx(math.sqrt(0.5), rel=0.01)
     assert parts["own"] == pytest.approx(jitter.isf_phase_noise(offset_grid, math.sqrt(0.5), 1e-22, 20e-15, 4),
                                          rel=0.02)
 
     # Each stage adds the mean of cos^2 at its own point of the cycle
     assert figures["switch_line_isf_mean"] == pytest.approx(2.0, rel=0.03)
-    assert parts["cross"] == pytest.approx([0.0])
+    assert alone["cross"] == pytest.approx([0.0])
+    assert parts["lines"] == pytest.approx(alone["switch"], rel=1e-9)
+
+
+# Weights 1.5 and 0.5 on lines of equal noise S: (1.5 + 0.5)^2 S correlated, (1.5 - 0.5)^2 S
+# anti-correlated and (1.5^2 + 0.5^2) S uncorrelated
+@pytest.mark.parametrize("difference, factor", [(1e-30, 4.0), (4e-16, 1.0), (2e-16, 2.5)])
+def test_lines_ssb_with_correlated_lines(difference, factor):
+    offset_grid = np.array([1e5, 1e6])
+    unit = jitter.isf_phase_noise(offset_grid, 1.0, 1e-16, 20e-15, 1)
+    switch, cross = np.full(40, 1.5), np.full(40, 0.5)
+    found = bench.lines_ssb(offset_grid, switch, cross, line_spectra(1e-16, 1e-16, difference), 20e-15)
+    assert found == pytest.approx(factor * unit, rel=1e-6)
+
+
+def test_lines_ssb_weights_each_phase_with_both_lines():
+    offset_grid = np.array([1e6])
+    unit = jitter.isf_phase_noise(offset_grid, 1.0, 1e-16, 20e-15, 1)
+    grid = np.arange(40) / 40
+    wave = np.cos(2 * math.pi * grid)
+
+    # The same wave on both lines: mean (2 cos)^2 = 2 when they move together, nothing when opposed
+    together = bench.lines_ssb(offset_grid, wave, wave, line_spectra(1e-16, 1e-16, 1e-30), 20e-15)
+    opposed = bench.lines_ssb(offset_grid, wave, wave, line_spectra(1e-16, 1e-16, 4e-16), 20e-15)
+    assert together == pytest.approx(2.0 * unit, rel=1e-6)
+    assert opposed == pytest.approx([0.0], abs=1e-9 * unit[0])
+
+    # Lines in quadrature over the cycle do not add a cross term, whatever the correlation
+    quadrature = bench.lines_ssb(offset_grid, wave, np.sin(2 * math.pi * grid), line_spectra(1e-16, 1e-16, 1e-30),
+                                 20e-15)
+    assert quadrature == pytest.approx(1.0 * unit, rel=1e-6)
+
+
+def test_ring_bias_deck_takes_ibring_from_the_bias_block():
+    deck = bench.ring_bias_deck([".include cells.spice"], 0.7, 13)
+    assert "Xbias 0 vcm vbn ibcp ibring vdd 0 bias" in deck
+    assert "Xring_bias vcp vcn vdd 0 vdd vdd 0 ibring " in deck
+    assert not any(line.split()[0].lower().startswith("i") for line in deck.splitlines() if line.strip())
+    for output in ("v(switch)", "v(cross)", "v(switch, cross)"):
+        assert f"noise {output} vcp" in deck
+
+
+def test_line_correlation_refuses_garbled_spectra():
+    assert bench.line_correlation(line_spectra(1e-16, 4e-16, 1e-16)) == pytest.approx(np.ones(31), abs=1e-9)
+    assert bench.line_correlation(line_spectra(1e-16, 4e-16, 9e-16)) == pytest.approx(-np.ones(31), abs=1e-9)
+    with pytest.raises(MeasureError):
+        bench.line_correlation(line_spectra(1e-16, 1e-16, 5e-16))
+    spectra = line_spectra(1e-16, 1e-16, 2e-16)
+    with pytest.raises(MeasureError):
+        bench.line_correlation({name: spectra[name] for name in ("switch", "cross")})
+    spectra["cross"] = (spectra["cross"][0], np.full(31, np.nan))
+    with pytest.raises(MeasureError):
+        bench.line_correlation(spectra)
 
 
 def test_kick_shifts_with_one_kept_crossing_between_kicks():
@@ -431,5 +529,18 @@ def test_kick_shifts_with_one_kept_crossing_between_kicks():
     kicks = (np.arange(6) * 3 + 2.4 + np.arange(6) / 6) * period
     shifts = np.array([-0.5, 0.8, 0.2, -1.0, 0.3, 0.6]) * 1e-12
     crossings = kicked_crossings(period, kicks, shifts, 24)
+    found, _ = bench.kick_shifts(crossings, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-16)
+
+
+def test_kick_shifts_with_a_kick_on_a_crossing():
+    # The bench's own schedule with the first kick 1 ps after a crossing, inside its own pulse. The run
+    # holds exactly two crossings more than the fit's unknowns.
+    period = 300e-12
+    kicks, _, stop = bench.kick_schedule(period, 1e-17)
+    shifts = np.linspace(-1.0, 1.0, len(kicks)) * 1e-12
+    offset = kicks[0] - 1e-12 - 5 * period
+    crossings = kicked_crossings(period, kicks, shifts, int(stop / period)) + offset - 0.3e-12
+    crossings = crossings[crossings > 3 * period]
     found, _ = bench.kick_shifts(crossings, kicks, period)
     assert found == pytest.approx(shifts, abs=1e-16)
