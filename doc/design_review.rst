@@ -133,7 +133,7 @@ The first loop was read as built, with its logs. Each case below names the run t
    * - L4
      - The pump's weak-inversion sources and sinks turned 15 mV into about 45% of their current, and the window flag tripped at 14 ps at one corner.
      - blocks static_phase_error, risks lock
-     - Sources, sinks, the code reference and the code legs are built from degenerated units, which brings the pump-only offset to 5.9 ps sigma and 15.9 ps worst over 20 seeds at tt and Icp to 12% sigma (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``). The detector flops have resistor loads alone, and the replica loop sets their unit tails for a 0.3 V swing. The master clear acts before the slave clear and a PMOS lifts the other master half during the reset, so the reset passes through the latch and cannot rest half way. The receivers and the reset decode take the same replica-set bias as unit devices (``doc/notes/pfd-latch-mismatch.md``, ``doc/notes/pfd-reset-through-latch.md``). With every device drawn, all 20 offset-run seeds work at tt, ss and ff, and the worst part (seed 4) locks at every corner with 9.3, 14.6 and 7.5 ps of static phase error (``doc/notes/loop-worst-seed.md``). The rising trip point still spreads more than the window allows from ff to ss (*pending*).
+     - Sources, sinks, the code reference and the code legs are built from degenerated units, which brings the pump-only offset to 5.9 ps sigma and 15.9 ps worst over 20 seeds at tt and Icp to 12% sigma (``doc/notes/pump-mismatch-offset.md``). The window's busy node charges through a resistor onto a gate, so its trip follows rscale and device speed only (``doc/notes/pfd-window-tracking.md``, ``doc/notes/pfd-window-busy-gate.md``). The detector flops have resistor loads alone, and the replica loop sets their unit tails for a 0.3 V swing. The master clear acts before the slave clear and a PMOS lifts the other master half during the reset, so the reset passes through the latch and cannot rest half way. The receivers and the reset decode take the same replica-set bias as unit devices (``doc/notes/pfd-latch-mismatch.md``, ``doc/notes/pfd-reset-through-latch.md``). With every device drawn, all 20 offset-run seeds work at tt, ss and ff, and the worst part (seed 4) locks at every corner with 9.3, 14.6 and 7.5 ps of static phase error (``doc/notes/loop-worst-seed.md``). The rising trip point spread more than the window allows from ff to ss until the busy gate became a PMOS on VDD (M10).
      - detector bench, trip points at every corner as the project rows ``window_trip_up`` and ``window_trip_down``; offset run of 20 seeds inside the loop bench, with ``offset_seeds`` as a project row.
    * - L5
      - fb dipped at every clock edge inside its high phase.
@@ -223,6 +223,11 @@ The landing of the model, synthesis and logic benches was read as built, with th
      - S
      - The step comes at 100 ns and the run goes on to 500 ns, 400 ns after it, so the settled end is read over the last 40 cycles after the comparison's own settling rule holds. A run of two and a half cycles first measures the first detector offset, and the reference moves so that the run starts at the offset run's zero-charge offset (``doc/notes/loop-settling-length.md``). The offset run's seeds, the preset's oscillator points and the settling and transistor runs go on parallel workers to pay for it.
      - loop bench ``model_error_pct``, ``prestep_residue_ps`` and ``phase_error_ps`` at every corner: 5.3, 13.5 and 5.7%, 0.37, 0.54 and 0.07 ps, and 9.0, 12.9 and 7.3 ps at tt, ss and ff in the sign-off run of commit c97c128.
+   * - M3
+     - The ring-bias noise deck fed the bias cell from an ideal current source, so the bias block's noise on ibring never reached the tail lines, and the switch and cross lines, which one cell makes, were added as if uncorrelated.
+     - S
+     - The deck runs the bias block on the ring bias cell. .noise of v(switch), v(cross) and v(switch, cross) gives the real cross-spectrum, and the ring's L weights both lines together at their effective ISFs' means and at every point of the cycle. The lines act with opposite signs, so the correlated part partly cancels: the first cell gave 3.60, 3.97 and 3.78 ps. The ring bias cell now runs at four times its current, and 10 pF on ibring filters the bias block's noise, which a mirror passes unchanged (``doc/notes/ring-bias-line-noise.md``). The 3 ps stretch row is still missed at ss.
+     - model bench ``jitter_ps`` at tt, ss and ff, 2.71, 3.05 and 2.53 ps (``signoff sim signoff/bafra.toml model`` on the work tree of 2026-12-22, schematic, estimate); unit tests of the ISF step on a sine ring whose ISF is known, and of the line arithmetic with correlated, anti-correlated and uncorrelated lines.
    * - M4
      - model_error_pct compared a sampled-data step response with a fixed 0.1 ns delay, while the bandwidth, margin and jitter rows used a continuous gain with a half-period sampling lag, e^(-sTref/2). The two forms differed by about 12% on the same step, so model_agreement did not test the model behind the other rows.
      - S
@@ -253,6 +258,11 @@ The landing of the model, synthesis and logic benches was read as built, with th
      - S
      - The counter is three 4-bit stages, each stepping on a carry registered one edge ahead, and its gray code follows one edge late, so every edge is still counted. constraint.sdc states ckcnt at 400 ps, the ring's fastest (415 ps at ff, band 31 at dV = +0.25 V) with 4% in hand, and 585 and 816 ps at tt and ss.
      - flow bench ``setup_slack_ns`` and ``hold_slack_ns`` at the slow and fast libraries with the 5% derate : +0.044 ns at the slow libraries, with its worst path in the counter's stages, and +0.022 ns of hold at the fast ones, no route violation (``signoff sim signoff/bafra.toml flow --corner tt`` on the work tree of 2026-12-22, routed layout).
+   * - M10
+     - The window's rising trip point spread 2.3 times from ff to ss (19.8 to 45.0 ps), because busy charged a near-threshold NMOS gate through a resistor, the slow sampler read it high on the RC curve, and busy started lowest and charged through the largest resistor at ss.
+     - m
+     - Busy charges through 10 kohm onto a 24-fin lvt PMOS gate on VDD. Its capacitance falls once busy passes VDD less the PMOS threshold, which comes early in the ramp at ss and late at ff, so the slow corner's longer decode and sampler delays are offset. Ramps from a capacitor switched at the reference were tried and not kept, because a diode-referenced current falls at ss, as the resistor's does, and the ramps settled over several cycles or oscillated (``doc/notes/pfd-window-busy-gate.md``). The two crossings that set the passives against the transistors fall outside 20 to 40 ps, since Rbusy still follows rscale (listed with the crossings).
+     - detector bench ``trip_up_ps`` and ``trip_down_ps`` at every corner, 30.6, 33.7 and 23.1 ps and 28.9, 31.3 and 23.1 ps at tt, ss and ff (``signoff sim`` on the work tree of 2026-12-22, schematic); the window_busy_length fault redrawn as an 8-fin gate, trip_down 12.8, 17.2 and 8.4 ps; the model bench's lock trip points.
    * - M12
      - Figures that could not be measured fell back to stand-ins: sentinels in the vco bench, another ratio's divider delay in the model bench, and the whole run as the transistor run's power window. The pump code-leg fault stopped the model bench at ss because the faulted pump's operating point was not found.
      - m

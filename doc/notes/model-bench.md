@@ -30,7 +30,7 @@ All noise figures are estimates, because ngspice has no periodic noise analysis.
 - Impulse sensitivity: one transient of the four ring cells with their buffers and taps at the N = 8 band, dV = 0, the bias lines held at the bias cell's operating point, with 20 triangular charge kicks of 4 ps between p2 and n2, three cycles apart and spread over the cycle. The rising crossings of p2 - n2 are fitted to a line in their index plus one step a kick, leaving out the two crossings after each kick while the swing recovers. Each step is a kick's phase shift.
 - Node capacitance: the step each kick leaves on p2 - n2 against the cycle before, which is 2q/C. qmax is that capacitance times the peak-to-peak swing of p2. The estimate depends only on phase shift per charge, so the choice of qmax cancels.
 - Cell noise: one cell with its inputs and outputs held by sources at 16 points of an unkicked cycle, and .noise of the differential current into the held outputs through a current source placed as the kick. White noise is the median PSD above 100 MHz and flicker the excess over it below 100 kHz, times frequency.
-- Tail bias lines: .noise of the ring bias cell's switch and cross lines, and an ac run of the held cell for the output current per volt on each line. A line feeds all four cells at once, so its effective ISF is the sum over the stages of the ISF times the line's gain at each stage's point of the cycle.
+- Tail bias lines: .noise of the switch and cross lines and of their difference, with the bias block driving the ring bias cell, so the noise of ibring is in both lines and their cross-spectrum is known. An ac run of the held cell gives the output current per volt on each line. A line feeds all four cells at once, so its effective ISF is the sum over the stages of the ISF times the line's gain at each stage's point of the cycle, and the two lines are weighted together at every point of the cycle.
 - Pump: .noise of the differential line current with UP and DN both set at the N = 8 code, times the share of the reference period that the detector's reset pulse takes (up_width x 400 MHz).
 - Filter resistor and reference: inside the model's `jitter.estimate`, from 4kT times the differential resistance and the -150 dBc/Hz floor, taken within half the reference rate.
 
@@ -71,6 +71,6 @@ All figures are from the schematic, from `signoff sim signoff/bafra.toml model -
 
 ## Findings
 
-- The ring's tail bias lines set most of its noise, and in these runs the jitter estimate missed 4 ps at ff (4.08 ps) and the 3 ps stretch row at every corner. With the sampled-data model the sign-off run of commit b60d3e5 gives 3.57, 3.55 and 3.77 ps, so only the stretch row is missed. Cause, figures and the proposed fix are in the note on ring bias line noise.
+- The ring's tail bias lines set most of its noise, and in these runs the jitter estimate missed 4 ps at ff (4.08 ps) and the 3 ps stretch row at every corner. With the sampled-data model the sign-off run of commit b60d3e5 gives 3.57, 3.55 and 3.77 ps, so only the stretch row is missed. Those runs fed the ring bias cell from an ideal current source and added the two lines as if uncorrelated. With the bias block and the lines' correlation in, the first cell gives 3.60, 3.97 and 3.78 ps, and the ring bias cell at four times its current with 10 pF on ibring gives 2.71, 3.05 and 2.53 ps (development runs on the work tree of 2026-12-22, the note on ring bias line noise).
 - The oscillator makes 3.66 ps of the 3.77 ps at tt, against the 1.5 ps that the budget gives the ring.
 - The model's crossover takes the reference-to-UP delay as the detector's delay. The loop's own path runs from fb to DN, which is 0.2 ps longer at every corner.
