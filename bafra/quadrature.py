@@ -84,6 +84,33 @@ def groups(names):
     return found
 
 
+def input_load(time, voltage, current, period):
+    """Capacitance (F) and conductance (S) of an input at the fundamental, over the whole periods at the end.
+
+    current flows into the input. The capacitance is the part of the fundamental current in quadrature
+    with the fundamental voltage, so it is the capacitor to ground that draws the same charge each cycle.
+    """
+    time, voltage, current = (np.asarray(values, dtype=float) for values in (time, voltage, current))
+    if not (len(time) == len(voltage) == len(current)) or len(time) < 2:
+        raise measure.MeasureError("time, voltage and current must be equal arrays of at least 2 points")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current)) and np.all(np.diff(time) > 0)):
+        raise measure.MeasureError("the waveform holds a non-finite value or a time that does not increase")
+    if not period > 0:
+        raise measure.MeasureError(f"period must be positive, got {period}")
+    cycles = int((time[-1] - time[0]) / period)
+    if cycles < 1:
+        raise measure.MeasureError("the waveform holds no whole period")
+    start = time[-1] - cycles * period
+    grid = np.linspace(start, time[-1], 64 * cycles, endpoint=False)
+    phasor = np.exp(-2j * np.pi * grid / period)
+    volts = np.mean(np.interp(grid, time, voltage) * phasor)
+    amps = np.mean(np.interp(grid, time, current) * phasor)
+    if abs(volts) < 1e-6 * np.ptp(voltage) or abs(volts) < 1e-9:
+        raise measure.MeasureError("the voltage has no fundamental")
+    admittance = amps / volts
+    return float(admittance.imag * period / (2 * np.pi)), float(admittance.real)
+
+
 # REFERENCE
 
 @dataclass

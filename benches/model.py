@@ -518,14 +518,19 @@ def ramp_end(path):
 
 
 def ring_loads(vdd):
-    """The buffers and taps that load the ring in the oscillator, each tap ending in a clock-sized load."""
+    """The buffers that load the ring in the oscillator, and the series R and C that stand for its dummy
+    buffers' inputs. The divider's tap ends in a clock-sized load."""
     lines = []
-    for stage in range(1, 5):
+    for stage in (1, 3):
         lines += [f"Xq{stage} p{stage} n{stage} qp{stage} qn{stage} vbn vdd 0 quadbuf",
-                  f"Cqp{stage} qp{stage} 0 {{10f*cscale}}", f"Cqn{stage} qn{stage} 0 {{10f*cscale}}",
-                  f"Xt{stage} p{stage} n{stage} tap{stage} vbn vdd 0 tapbuf",
-                  f"Ct{stage} tap{stage} 0 {{2f*cscale}}"]
-    nets = [f"{kind}{stage}" for stage in range(1, 5) for kind in ("p", "n", "qp", "qn", "tap")]
+                  f"Cqp{stage} qp{stage} 0 {{10f*cscale}}", f"Cqn{stage} qn{stage} 0 {{10f*cscale}}"]
+    lines += ["Xt1 p1 n1 tap1 vbn vdd 0 tapbuf", "Ct1 tap1 0 {2f*cscale}"]
+    for kind, stages, resistance, capacitance in (("q", (2, 4), "7.8k", "3.68f"), ("t", (2, 3, 4), "57.8k", "0.31f")):
+        for stage in stages:
+            for side in ("p", "n"):
+                node = f"l{kind}{stage}{side}"
+                lines += [f"R{node} {side}{stage} {node} {{{resistance}*rscale}}", f"C{node} {node} 0 {{{capacitance}*cscale}}"]
+    nets = [f"{kind}{stage}" for stage in range(1, 5) for kind in ("p", "n")] + ["qp1", "qn1", "qp3", "qn3", "tap1"]
     lines += [f"Cw{index} {net} 0 {{0.15f*cscale*wscale}}" for index, net in enumerate(nets + ["vbn", *LINES])]
     return lines
 

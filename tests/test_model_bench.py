@@ -433,3 +433,21 @@ def test_kick_shifts_with_one_kept_crossing_between_kicks():
     crossings = kicked_crossings(period, kicks, shifts, 24)
     found, _ = bench.kick_shifts(crossings, kicks, period)
     assert found == pytest.approx(shifts, abs=1e-16)
+
+
+# RING LOADS
+
+def test_ring_loads_match_the_oscillator():
+    netlist = (Path(__file__).resolve().parent.parent / "netlist" / "oscillator.sp").read_text().splitlines()
+    wanted = {words[0]: (words[1].replace("vss", "0").split(), words[-1]) for words in
+              ([line.split()[0], " ".join(line.split()[1:3]), line.split()[3]] for line in netlist
+               if line[:3] in ("Rlq", "Clq", "Rlt", "Clt"))}
+    lines = bench.ring_loads(VDD)
+    found = {line.split()[0]: (line.split()[1:3], line.split()[3]) for line in lines if line[:3] in ("Rlq", "Clq", "Rlt", "Clt")}
+    assert found == wanted
+    assert len(found) == 20
+
+
+def test_ring_loads_keep_the_driving_buffers_only():
+    cells = [line.split()[0] for line in bench.ring_loads(VDD) if line.startswith("X")]
+    assert cells == ["Xq1", "Xq3", "Xt1"]

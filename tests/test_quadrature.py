@@ -82,6 +82,56 @@ def test_unordered_edges_fail():
 
 # DEVICE GROUPS
 
+# INPUT LOAD
+
+def sine_input(capacitance, conductance, cycles=6.3, points=4000):
+    time = np.linspace(0.0, cycles * PERIOD, points)
+    omega = 2 * np.pi / PERIOD
+    voltage = 0.55 + 0.1 * np.sin(omega * time + 0.4)
+    current = 0.1 * (capacitance * omega * np.cos(omega * time + 0.4) + conductance * np.sin(omega * time + 0.4))
+    return time, voltage, current
+
+
+def test_input_load_of_a_capacitor_and_a_resistor():
+    capacitance, conductance = quadrature.input_load(*sine_input(1.4e-15, 3e-6), PERIOD)
+    assert capacitance == pytest.approx(1.4e-15, rel=0.01)
+    assert conductance == pytest.approx(3e-6, rel=0.01)
+
+
+def test_input_load_keeps_the_sign_of_the_current():
+    time, voltage, current = sine_input(1.4e-15, 0.0)
+    capacitance, _ = quadrature.input_load(time, voltage, -current, PERIOD)
+    assert capacitance == pytest.approx(-1.4e-15, rel=0.01)
+
+
+def test_input_load_ignores_a_harmonic():
+    time, voltage, current = sine_input(2e-15, 0.0)
+    current = current + 5e-6 * np.sin(6 * np.pi * time / PERIOD)
+    capacitance, _ = quadrature.input_load(time, voltage, current, PERIOD)
+    assert capacitance == pytest.approx(2e-15, rel=0.01)
+
+
+def test_input_load_needs_a_whole_period():
+    time, voltage, current = sine_input(1e-15, 0.0, cycles=0.8)
+    with pytest.raises(MeasureError):
+        quadrature.input_load(time, voltage, current, PERIOD)
+
+
+def test_input_load_refuses_a_garbled_waveform():
+    time, voltage, current = sine_input(1e-15, 0.0)
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        quadrature.input_load(time, voltage, current, PERIOD)
+    with pytest.raises(MeasureError):
+        quadrature.input_load(time, voltage[:-1], current, PERIOD)
+
+
+def test_input_load_needs_a_driven_input():
+    time, _, current = sine_input(1e-15, 0.0)
+    with pytest.raises(MeasureError):
+        quadrature.input_load(time, np.full_like(time, 0.55), current, PERIOD)
+
+
 def test_groups():
     names = ["n.xosc.xring.xcell2.nswitch_p", "n.xosc.xring.xcell4.ncross_n", "n.xosc.xring.xcell1.ntail_switch",
              "n.xosc.xq3.nfirst_n_p2", "n.xosc.xq1.nlatch_p_n1", "n.xosc.xq2.nsecond_n_p3",

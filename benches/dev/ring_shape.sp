@@ -47,29 +47,40 @@ Rb4 bsrc4 b4 200
 Xring vcp vcn b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 p4 n4 ibring vdd 0 ring
 
 * BUFFERS
-* The oscillator's taps less the divider, whose clock input is the 2 fF the other tap buffers drive.
+* The oscillator's buffers less the divider, whose clock input is taken as 2 fF.
 Xq1 p1 n1 ck0 ck180 vbn vdd 0 quadbuf
 Xq3 p3 n3 ck90 ck270 vbn vdd 0 quadbuf
-Xq2 p2 n2 dummy2p dummy2n vbn vdd 0 quadbuf
-Xq4 p4 n4 dummy4p dummy4n vbn vdd 0 quadbuf
 Xt1 p1 n1 clock vbn vdd 0 tapbuf
-Xt2 p2 n2 tap2 vbn vdd 0 tapbuf
-Xt3 p3 n3 tap3 vbn vdd 0 tapbuf
-Xt4 p4 n4 tap4 vbn vdd 0 tapbuf
+
+* BUFFER LOADS
+* Series R and C for the buffer inputs of stages 2 to 4, as in the oscillator netlist
+Rlq2p p2 lq2p {7.8k*rscale}
+Clq2p lq2p 0 {3.68f*cscale}
+Rlq2n n2 lq2n {7.8k*rscale}
+Clq2n lq2n 0 {3.68f*cscale}
+Rlq4p p4 lq4p {7.8k*rscale}
+Clq4p lq4p 0 {3.68f*cscale}
+Rlq4n n4 lq4n {7.8k*rscale}
+Clq4n lq4n 0 {3.68f*cscale}
+Rlt2p p2 lt2p {57.8k*rscale}
+Clt2p lt2p 0 {0.31f*cscale}
+Rlt2n n2 lt2n {57.8k*rscale}
+Clt2n lt2n 0 {0.31f*cscale}
+Rlt3p p3 lt3p {57.8k*rscale}
+Clt3p lt3p 0 {0.31f*cscale}
+Rlt3n n3 lt3n {57.8k*rscale}
+Clt3n lt3n 0 {0.31f*cscale}
+Rlt4p p4 lt4p {57.8k*rscale}
+Clt4p lt4p 0 {0.31f*cscale}
+Rlt4n n4 lt4n {57.8k*rscale}
+Clt4n lt4n 0 {0.31f*cscale}
 
 * LOAD
 Cck0 ck0 0 {10f*cscale}
 Cck90 ck90 0 {10f*cscale}
 Cck180 ck180 0 {10f*cscale}
 Cck270 ck270 0 {10f*cscale}
-Cd2p dummy2p 0 {10f*cscale}
-Cd2n dummy2n 0 {10f*cscale}
-Cd4p dummy4p 0 {10f*cscale}
-Cd4n dummy4n 0 {10f*cscale}
 Cclock clock 0 {2f*cscale}
-Ct2 tap2 0 {2f*cscale}
-Ct3 tap3 0 {2f*cscale}
-Ct4 tap4 0 {2f*cscale}
 Cw1 p1 0 {0.15f*cscale*wscale}
 Cw2 n1 0 {0.15f*cscale*wscale}
 Cw3 p2 0 {0.15f*cscale*wscale}
@@ -79,13 +90,6 @@ Cw6 n3 0 {0.15f*cscale*wscale}
 Cw7 p4 0 {0.15f*cscale*wscale}
 Cw8 n4 0 {0.15f*cscale*wscale}
 Cw9 clock 0 {0.15f*cscale*wscale}
-Cw10 dummy2p 0 {0.15f*cscale*wscale}
-Cw11 dummy2n 0 {0.15f*cscale*wscale}
-Cw12 dummy4p 0 {0.15f*cscale*wscale}
-Cw13 dummy4n 0 {0.15f*cscale*wscale}
-Cw14 tap2 0 {0.15f*cscale*wscale}
-Cw15 tap3 0 {0.15f*cscale*wscale}
-Cw16 tap4 0 {0.15f*cscale*wscale}
 Cw17 ck0 0 {0.15f*cscale*wscale}
 Cw18 ck90 0 {0.15f*cscale*wscale}
 Cw19 ck180 0 {0.15f*cscale*wscale}

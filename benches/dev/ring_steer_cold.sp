@@ -67,9 +67,9 @@ while step < 11
   let source_b = (v(vdd) - v(xring.xbias.source_b) - abs(@n.xring.xbias.nsource_b[vdssat]))*1e3
   let fixed = (v(vdd) - v(xring.bias_switch) - abs(@n.xring.xbias.nfixed0[vdssat]))*1e3
   let tail_switch = (v(xring.xcell1.tail_switch) - v(xring.xcell1.tail_source0) - @n.xring.xcell1.ntail_switch0[vdssat])*1e3
-  let tail_cross = (v(xring.xcell1.tail_cross) - @n.xring.xcell1.ntail_cross[vdssat])*1e3
-  let i_switch = 4*@n.xring.xcell1.ntail_switch0[ids]*1e6
-  let i_cross = @n.xring.xcell1.ntail_cross[ids]*1e6
+  let tail_cross = (v(xring.xcell1.tail_cross) - @n.xring.xcell1.ntail_cross0[vdssat])*1e3
+  let i_switch = 12*@n.xring.xcell1.ntail_switch0[ids]*1e6
+  let i_cross = 9*@n.xring.xcell1.ntail_cross0[ids]*1e6
   echo "$&dv $&vsg_a $&vsg_b $&steer_a $&steer_b $&source_a $&source_b $&fixed $&tail_switch $&tail_cross $&i_switch $&i_cross"
   destroy all
   setplot const

@@ -41,28 +41,37 @@ Xq1p p1 n1 ck0 vbn vdd 0 quadbuf
 Xq1n n1 p1 ck180 vbn vdd 0 quadbuf
 Xq3p p3 n3 ck90 vbn vdd 0 quadbuf
 Xq3n n3 p3 ck270 vbn vdd 0 quadbuf
-Xq2p p2 n2 dummy2p vbn vdd 0 quadbuf
-Xq2n n2 p2 dummy2n vbn vdd 0 quadbuf
-Xq4p p4 n4 dummy4p vbn vdd 0 quadbuf
-Xq4n n4 p4 dummy4n vbn vdd 0 quadbuf
 Xt1 p1 n1 tap1 vbn vdd 0 tapbuf
-Xt2 p2 n2 tap2 vbn vdd 0 tapbuf
-Xt3 p3 n3 tap3 vbn vdd 0 tapbuf
-Xt4 p4 n4 tap4 vbn vdd 0 tapbuf
+
+* BUFFER LOADS
+* Series R and C for the buffer inputs of stages 2 to 4, as in the oscillator netlist
+Rlq2p p2 lq2p {7.8k*rscale}
+Clq2p lq2p 0 {3.68f*cscale}
+Rlq2n n2 lq2n {7.8k*rscale}
+Clq2n lq2n 0 {3.68f*cscale}
+Rlq4p p4 lq4p {7.8k*rscale}
+Clq4p lq4p 0 {3.68f*cscale}
+Rlq4n n4 lq4n {7.8k*rscale}
+Clq4n lq4n 0 {3.68f*cscale}
+Rlt2p p2 lt2p {57.8k*rscale}
+Clt2p lt2p 0 {0.31f*cscale}
+Rlt2n n2 lt2n {57.8k*rscale}
+Clt2n lt2n 0 {0.31f*cscale}
+Rlt3p p3 lt3p {57.8k*rscale}
+Clt3p lt3p 0 {0.31f*cscale}
+Rlt3n n3 lt3n {57.8k*rscale}
+Clt3n lt3n 0 {0.31f*cscale}
+Rlt4p p4 lt4p {57.8k*rscale}
+Clt4p lt4p 0 {0.31f*cscale}
+Rlt4n n4 lt4n {57.8k*rscale}
+Clt4n lt4n 0 {0.31f*cscale}
 
 * LOAD
 Cck0 ck0 0 {10.15f*cscale*wscale}
 Cck90 ck90 0 {10.15f*cscale*wscale}
 Cck180 ck180 0 {10.15f*cscale*wscale}
 Cck270 ck270 0 {10.15f*cscale*wscale}
-Cd2p dummy2p 0 {10.15f*cscale}
-Cd2n dummy2n 0 {10.15f*cscale}
-Cd4p dummy4p 0 {10.15f*cscale}
-Cd4n dummy4n 0 {10.15f*cscale}
 Ct1 tap1 0 {2.15f*cscale}
-Ct2 tap2 0 {2.15f*cscale}
-Ct3 tap3 0 {2.15f*cscale}
-Ct4 tap4 0 {2.15f*cscale}
 Cp1 p1 0 {0.15f*cscale*wscale}
 Cn1 n1 0 {0.15f*cscale*wscale}
 Cp2 p2 0 {0.15f*cscale*wscale}
