@@ -36,10 +36,7 @@ RING_START = {"p1": 0.0, "n1": 1.0, "p2": 0.0, "n2": 1.0, "p3": 1.0, "n3": 0.0, 
 
 # Buffers on the ring and their coupled inputs (inp, inn), and the share of the swing that reaches a gate.
 # The gates self-bias, the taps through 2 Mohm (about 3 ns) and the quadrature buffers through 200 kohm.
-BUFFER_INPUTS = {
-    "xq1": ("p1", "n1"), "xq2": ("p2", "n2"), "xq3": ("p3", "n3"), "xq4": ("p4", "n4"),
-    "xt1": ("p1", "n1"), "xt2": ("p2", "n2"), "xt3": ("p3", "n3"), "xt4": ("p4", "n4"),
-}
+BUFFER_INPUTS = {"xq1": ("p1", "n1"), "xq3": ("p3", "n3"), "xt1": ("p1", "n1")}
 COUPLING = 0.85
 
 # Divider start: every held node of a state in the N = 8 cycle with clk low, the counter
