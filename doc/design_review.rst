@@ -263,6 +263,11 @@ The landing of the model, synthesis and logic benches was read as built, with th
      - m
      - Busy charges through 10 kohm onto a 24-fin lvt PMOS gate on VDD. Its capacitance falls once busy passes VDD less the PMOS threshold, which comes early in the ramp at ss and late at ff, so the slow corner's longer decode and sampler delays are offset. Ramps from a capacitor switched at the reference were tried and not kept, because a diode-referenced current falls at ss, as the resistor's does, and the ramps settled over several cycles or oscillated (``doc/notes/pfd-window-busy-gate.md``). The two crossings that set the passives against the transistors fall outside 20 to 40 ps, since Rbusy still follows rscale (listed with the crossings).
      - detector bench ``trip_up_ps`` and ``trip_down_ps`` at every corner, 30.6, 33.7 and 23.1 ps and 28.9, 31.3 and 23.1 ps at tt, ss and ff (``signoff sim`` on the work tree of 2026-12-22, schematic); the window_busy_length fault redrawn as an 8-fin gate, trip_down 12.8, 17.2 and 8.4 ps; the model bench's lock trip points.
+   * - M11
+     - The quad bench's group shares came from seed 1 alone (share_sum_over_whole 0.68 to 1.33) and pointed at the buffers, while over five seeds the ring tails carried half the variance at tt and ss (seed 1 had given them 2 to 3%).
+     - m
+     - Shares are taken over five group seeds outside CI. The ring cell's cross tail is nine 12-fin units, its switching pairs eight 20-fin units a side and its switching tail twelve degenerated 21-fin units. The quadrature buffers' first stage has 16 units, the latch 4 and the output stage 12 one-fin units a type. The dummy quadrature and tap buffers are replaced by a series R and C of their measured input load, which pays for part of the added instances (``doc/notes/quad-mismatch-run.md``, seven attempts). The spacing sigmas fall from 1.9 to 3.2 degrees to 1.1 to 1.5 degrees. tt is met, ss and ff still miss (*pending*), and the 200-seed run has 8 seeds above 3 degrees.
+     - quad bench at every corner with 20 seeds, 2.76, 3.99 and 3.47 degrees at tt, ss and ff (``signoff sim`` on the work tree of 2026-12-22, schematic, before the ring bias cell grew; 2.86 degrees at tt after it); ``make quad-seeds`` at tt, sigmas 1.07 to 1.17 degrees and 3.75 degrees worst of 200.
    * - M12
      - Figures that could not be measured fell back to stand-ins: sentinels in the vco bench, another ratio's divider delay in the model bench, and the whole run as the transistor run's power window. The pump code-leg fault stopped the model bench at ss because the faulted pump's operating point was not found.
      - m
