@@ -202,7 +202,7 @@ Review of the corners plan
 Review of the model and logic landing
 -------------------------------------
 
-The landing of the model, synthesis and logic benches was read as built, with the logs of a whole ``.ci/run``. The cases below are the ones taken up so far. M3 and M6 to M11 (the jitter estimate's bias noise, the logic's recovery paths and counter, the window trip and quadrature) are still open and are covered by the rows listed in ``signoff/pending``.
+The landing of the model, synthesis and logic benches was read as built, with the logs of a whole ``.ci/run``. Every case is taken up below. The quadrature row is still missed at ss and ff, and the jitter's 3 ps stretch row at ss, and both stand in ``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
