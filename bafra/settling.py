@@ -97,6 +97,12 @@ def filter_settling(includes, folder):
 
 # BIAS
 
+# The pump's reference input on ibcp: sixteen degenerated one-fin diodes
+PUMP_REFERENCE = [line for unit in range(16) for line in
+                  (f"Npump_bias{unit} cpload cpload pump_source{unit} 0 nmos_lvt l=20n nfin=1",
+                   f"Rpump_bias{unit} pump_source{unit} 0 {{160k*rscale}}")]
+
+
 def bias_loads(pd, ring=False, band=BAND, ratio=8):
     """The start-up bench's loads: power-down driven by the pd source line through a pin resistance, and
     the pump's reference input on ibcp.
@@ -107,9 +113,7 @@ def bias_loads(pd, ring=False, band=BAND, ratio=8):
     lines = [pd, "Rpd pdsource pd 200",
              BIAS_LINE,
              "Vcp_meter ibcp cpload 0",
-             "Npump_bias cpload pumpgate 0 0 nmos_lvt l=20n nfin=16",
-             "Npump_lift vdd cpload pumpgate 0 nmos_lvt l=20n nfin=4",
-             "Npump_lift_load pumpgate pumpgate 0 0 nmos_lvt l=20n nfin=1",
+             *PUMP_REFERENCE,
              "Ecp vcp 0 vdd 0 0.5", "Ecn vcn 0 vdd 0 0.5",
              "Vring_meter ibring ringload 0"]
     band_nodes = " ".join(oscillator.rail(bit) for bit in oscillator.bits(band, 5))
@@ -121,7 +125,7 @@ def bias_loads(pd, ring=False, band=BAND, ratio=8):
                   "Cfb fb 0 {0.36f*cscale}"]
     else:
         lines.append(f"Xring_bias vcp vcn {band_nodes} ringload switch cross bn0 bn1 bn2 bn3 bn4 vdd 0 ring_bias")
-    wires = ["pd", "vcm", "vbn", "ibcp", "ibring", "cpload", "pumpgate", "ringload"]
+    wires = ["pd", "vcm", "vbn", "ibcp", "ibring", "cpload", "ringload", *(f"pump_source{unit}" for unit in range(16))]
     if ring:
         wires += ["ck0", "ck90", "ck180", "ck270", "fb", "ckcnt"]
     lines += [f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(wires)]

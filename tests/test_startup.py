@@ -48,7 +48,8 @@ def test_transient_deck(startup):
 def test_bias_loads_unchanged_by_ring_nets(startup):
     lines = startup.bench_loads(ring=False)
     assert "Cfb fb 0 {0.36f*cscale}" not in lines
-    assert capacitor_nodes(lines) == {"pd", "vcm", "vbn", "ibcp", "ibring", "cpload", "pumpgate", "ringload"}
+    assert capacitor_nodes(lines) == {"pd", "vcm", "vbn", "ibcp", "ibring", "cpload", "ringload",
+                                      *(f"pump_source{unit}" for unit in range(16))}
 
 
 def test_every_oscillator_output_is_loaded(startup):
