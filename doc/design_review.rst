@@ -186,7 +186,7 @@ Review of the corners plan
    * - V3
      - The devices that set Icp run at weak-inversion density, so Icp moves by tens of percent a part while the trim measures only the oscillator gain.
      - blocks model_agreement, risks bandwidth rows
-     - The pump reference's OTA, pass device and source, the ring's constant-gm core and its output sources, and the pump's code reference and legs are degenerated unit banks (``doc/notes/bias-pump-reference-offsets.md``, ``doc/notes/bias-ring-reference-offsets.md``, ``doc/notes/pump-mismatch-offset.md``). Over 20 seeds at tt ibring spreads 3.5% (50% before) and ibcp 5.1%, and the pump's own Icp 12% (40% before). The source and sink mirrors still carry most of the pump's share.
+     - The pump reference's OTA, pass device and source, the ring's constant-gm core and its output sources, and the pump's code reference and legs are degenerated unit banks (``doc/notes/bias-pump-reference-offsets.md``, ``doc/notes/bias-ring-reference-offsets.md``, ``doc/notes/pump-mismatch-offset.md``). Over 20 seeds at tt ibring spreads 3.5% (50% before) and ibcp 5.1%, and the pump's own Icp 12% (40% before). The sources, sinks, reference and followers of the pump are now degenerated units too, with 32-fin sink switches, and ibcp's source banks carry 15 kohm, so Icp spreads 8.8, 10.1 and 8.7% at tt, ss and ff (14.0, 17.7 and 12.4% before; offset runs on the work tree of 2026-12-22, four recorded attempts in ``doc/notes/pump-mismatch-offset.md``).
      - offset run prints the pump current of every seed; the project rows ``seed_bandwidth_low``, ``seed_bandwidth_high`` and ``seed_phase_margin``.
    * - V4
      - The logic bench has no corners and benches share no results, so it cannot take each corner's parameters from block runs.
