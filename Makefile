@@ -106,7 +106,7 @@ $(BLOCK_RUNS): build/block-corners/%/status: $(DEV_INPUTS)
 clean:
 	rm -rf build
 
-# QUADRATURE OVER 200 SEEDS (outside CI; about 100 CPU minutes at tt)
+# QUADRATURE OVER 200 SEEDS (outside CI; about 21 CPU minutes at tt)
 quad-seeds: setup netlists
 	mkdir -p build/quad-seeds
 	set -o pipefail; $(PYTHON) benches/quad.py --corner tt --seeds 200 --folder build/quad-seeds/tt | tee build/quad-seeds/tt.txt

@@ -33,7 +33,7 @@ First review
    * - R4
      - A ring stage loaded 5% more than the others moves a spacing by about 1.1 degrees.
      - risks quadrature
-     - A tap buffer and a quadrature buffer pair hang on every stage, dummies on stages 2 and 4 and on three taps.
+     - Every stage carries the same load. Stages 1 and 3 drive the quadrature buffers and stage 1 the divider's tap buffer, and the other inputs are a series R and C of the buffers' measured input load (``doc/notes/quad-mismatch-run.md``).
      - vco bench carries the taps and divider, and checks the divider at the top of band 31, where it still miscounts (*pending*); quad bench at zero mismatch (*pending*).
    * - R5
      - Bands made by cross-coupled current put band 0 near latching.
@@ -128,7 +128,7 @@ The first loop was read as built, with its logs. Each case below names the run t
    * - L3
      - The quadrature buffer turned one device's 15 mV into up to 1.8 ps of edge shift.
      - blocks quadrature
-     - The buffer is an AC-coupled self-biased inverter of eight unit devices a side, joined by a weak cross-coupled pair (``doc/notes/quadbuf-differential-converter.md``), and the ring's switching tail is four degenerated units. The row is still unmet, and the ring tails and switching pairs carry most of the variance (``doc/notes/quad-mismatch-run.md``).
+     - The buffer is an AC-coupled self-biased inverter of 16 unit devices a side, joined by a cross-coupled pair of four units and followed by an output stage of twelve one-fin units a type (``doc/notes/quadbuf-differential-converter.md``). The ring cell's tails and switching pairs are unit instances (M11). The row is met at tt and still missed at ss and ff (``doc/notes/quad-mismatch-run.md``).
      - quad bench, 20 fixed seeds at every corner; *pending*.
    * - L4
      - The pump's weak-inversion sources and sinks turned 15 mV into about 45% of their current, and the window flag tripped at 14 ps at one corner.
@@ -181,7 +181,7 @@ Review of the corners plan
    * - V2
      - Splitting every device that matters for quadrature multiplies the cost of every deck with the ring.
      - blocks quadrature, risks the CPU budget
-     - Only the ring's switching tail (four units), the ring bias's current-setting devices and the buffers' edge-making devices were split. The quad bench prints each device group's share of the variance from extra single-group seeds.
+     - The ring cell's tails and switching pairs, the ring bias's current-setting devices and the buffers' edge-making devices are split, where the shares over five seeds showed them to matter, and the dummy buffers became their measured input load to pay for it. The oscillator went from 489 to 633 transistors. The quad bench prints each device group's share of the variance from extra single-group seeds.
      - quad bench shares; ``cpu_s``.
    * - V3
      - The devices that set Icp run at weak-inversion density, so Icp moves by tens of percent a part while the trim measures only the oscillator gain.

@@ -51,3 +51,5 @@ The middle stage was also tried in the whole oscillator (quad bench at tt, four 
 At 1.7 GHz the coupling leads the input by a little more than the buffer's delay, so the output edge comes 0.05 ps before the input crossing (the bench prints this as a delay of one period, 588 ps). The lead is the same for the four outputs.
 
 The four buffers draw 0.64 mA at tt from that bench, 0.45 mW against the 1.2 mW budget. The oscillator with bias and divider draws 2.27 mW at 3.19 GHz (band 11, tt, matched, from a single oscillator run).
+
+The dummy buffers on stages 2 and 4 and the dummy tap buffers on stages 2 to 4 were later replaced by a series R and C of their measured input load, and the buffer's first stage, latch and output stage were split into more units (Quad bench: quadrature over 20 mismatch seeds).

@@ -25,3 +25,5 @@ With four units each drawing 15 mV sigma, the switching tail gives about 0.13° 
 | after | 97 | 168 |
 
 One oscillator run of the vco bench (tt, 6 ns at 3 ps steps, buffers, taps, divider and bias block) took 28.6 s of CPU before (band 11, 3.21 GHz) and 26.3 s after (band 13, 3.23 GHz), so the added devices cost no measurable time there.
+
+The cell's tails and switching pairs were later split further: the cross tail into nine 12-fin units, the switching tail into twelve degenerated 21-fin units and each switching device into eight 20-fin units (Quad bench: quadrature over 20 mismatch seeds).
