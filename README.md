@@ -13,7 +13,7 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
            ┌────────► │ CML │ dn±  │ diff │ vcn  │ R C C2 │ vcn │ band[4:0]    │   (quadrature buffers)
            │          └──┬──┘      └──┬───┘      └───┬────┘     └──────┬───────┘
            │             │            └─── vcb ──────┘ (common plate)  │
-           │             └─► window flag                               │ (a tap buffer on every stage)
+           │             └─► window flag                               │ (one tap buffer, on stage 1)
            │  receiver ◄── fb ◄── divider 6..10 (TSPC) ◄── tap buffer ◄┘
            │                        └─► ckcnt = fvco/4
            └── bias (constant-gm ring current, V/R pump current, vbn, vcm) ──► every block
@@ -21,43 +21,43 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit b60d3e5 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). Every row it missed is listed in `signoff/pending`. The run itself ended in SIGNOFF FAIL only because it met the jitter row while that row still stood in `signoff/pending`, and the row was then taken out. A whole run of commit 5fa03da, which changed documents and `signoff/pending` only, then ended in SIGNOFF OPEN with the same figures in 33 minutes 33 seconds. Later commits change documents only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit f3b0409 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). It ended in SIGNOFF OPEN with 42 of 46 spec items passed and every failure listed in `signoff/pending`, and caught all four faults. Later commits change documents only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
 The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the crossover of the sampled-data loop model with each working seed's measured pump gain, the measured oscillator gain and the loop delay of the worst part's own runs (its divider delay at the lock voltage and the settling run's reference-to-UP delay). model_agreement compares the same model, with the settling run's own delay, against that run (`doc/notes/model-sampling-lag.md`). The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.19 GHz | 0.81 GHz | 2.06 GHz |
-| range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.84 GHz | 4.90 GHz | 9.64 GHz |
-| band_overlap (vco.overlap_pct) | at least 5% | 16.4% | 19.1% | 6.9% |
+| range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.17 GHz | 0.80 GHz | 2.07 GHz |
+| range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.86 GHz | 4.92 GHz | 9.64 GHz |
+| band_overlap (vco.overlap_pct) | at least 5% | 16.5% | 19.3% | 6.8% |
 | divider_count, counter_count (vco.divider_ok, count_ok) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.6 | 15.9 to 23.3 | 25.3 to 28.5 |
-| quadrature (quad.error_deg) | at most 3 degrees | 5.96 (unmet) | 6.95 (unmet) | 5.27 (unmet) |
+| trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.4 | 15.8 to 23.0 | 25.3 to 28.7 |
+| quadrature (quad.error_deg) | at most 3 degrees | 2.86 | 3.98 (unmet) | 4.11 (unmet) |
 | quadrature_seeds (quad.seeds) | at least 20 | 20 | 20 | 20 |
-| window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 30.6 ps | 45.0 ps (unmet) | 19.8 ps (unmet) |
-| window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 28.9 ps | 39.0 ps | 21.5 ps |
+| window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 30.6 ps | 33.7 ps | 23.1 ps |
+| window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 28.9 ps | 31.3 ps | 23.1 ps |
 | startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| common_mode_settled (cm.settled_error_mv) | within 10 mV | -5.3 mV | -4.0 mV | +0.3 mV |
-| common_mode_recovery_high, low (cm.recovery_high_ns, low) | at most 1000 ns | 89, 81 ns | 137, 134 ns | 49, 51 ns |
+| common_mode_settled (cm.settled_error_mv) | within 10 mV | -7.8 mV | -9.0 mV | +2.4 mV |
+| common_mode_recovery_high, low (cm.recovery_high_ns, low) | at most 1000 ns | 91, 79 ns | 146, 124 ns | 49, 46 ns |
 | offset_seeds (loop.seeds_failing) | 0 | 0 | 0 | 0 |
-| common_mode_loop_cost (loop.cm_loop_cost_ps) | within 1 ps | +0.01 ps | +0.29 ps | -0.01 ps |
-| lock_typical, lock (loop.locked) | 1 | 1 (seed 4) | 1 (seed 4) | 1 (seed 4) |
-| static_phase_error (loop.phase_error_ps) | at most 15 ps | 9.00 ps | 12.94 ps | 7.27 ps |
-| reference_spur (loop.spur_dbc) | at most -35 dBc | -85.8 dBc | -87.0 dBc | -70.9 dBc |
-| model_agreement (loop.model_error_pct) | at most 20% | 5.3% | 13.6% | 5.8% |
-| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.37 ps | 0.54 ps | 0.07 ps |
-| loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | 1.05 (unmet) | 1.03 (unmet) | 0.29 |
+| common_mode_loop_cost (loop.cm_loop_cost_ps) | within 1 ps | +0.01 ps | +0.02 ps | +0.00 ps |
+| lock_typical, lock (loop.locked) | 1 | 1 (seed 20) | 1 (seed 20) | 1 (seed 20) |
+| static_phase_error (loop.phase_error_ps) | at most 15 ps | 12.23 ps | 14.63 ps | 12.88 ps |
+| reference_spur (loop.spur_dbc) | at most -35 dBc | -84.5 dBc | -90.3 dBc | -63.6 dBc |
+| model_agreement (loop.model_error_pct) | at most 20% | 5.5% | 2.6% | 7.9% |
+| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.12 ps | 0.41 ps | 0.19 ps |
+| loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | -0.25 | +0.61 (unmet) | +0.25 |
 | transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
-| transistor_loop_correction (loop.transistor_correction_ok) | 1 | 1 | 0 (unmet) | 1 |
-| power (loop.power_mw) | at most 20 mW at tt | 2.56 mW | 1.85 mW | 3.50 mW |
-| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 7.49 to 13.25 | 6.36 (unmet) to 12.88 | 9.22 to 15.57 (unmet) |
-| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 66.2 | 63.6 | 63.7 |
+| transistor_loop_correction (loop.transistor_correction_ok) | 1 | 0 (unmet) | 0 (unmet) | 1 |
+| power (loop.power_mw) | at most 20 mW at tt | 3.22 mW | 2.47 mW | 3.97 mW |
+| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 9.27 to 12.41 | 7.43 to 10.81 | 10.99 to 14.60 (unmet) |
+| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 66.5 | 65.4 | 65.2 |
 
-Every one of the 20 offset-run parts works at every corner, and the worst (seed 4, +8.0, +14.0 and +8.2 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The worst part's offset run is run again with the pump's common-mode loop matched, and the loop's own offsets move it by the common_mode_loop_cost figures above. When every seed was run again (development runs of commit 542a335), none moved by more than 0.71 ps (ss). In the settling run the worst part's lines settle 2.3, 2.5 and 0.6 mV below vcm. Their mean does not ramp, but it still follows the loop's settling tail after the step at 1.0 mV/µs at tt and ss (`doc/notes/pump-common-mode-plate.md`). The first detector offset sat 10.6, -9.7 and +24.6 ps from the zero-charge offset before the start was moved, and the static offset still creeps by about 2 ps/µs at tt at the end of the run (`doc/notes/loop-settling-length.md`). The vco bench prints the ring's frequency change for 50 mV of common mode on both lines at its 3.2 GHz point, which is 17 to 19 dB below the differential gain (19.4, 17.6 and 17.4 dB at tt, ss and ff). The quad bench prints the mean and sigma of each spacing (sigmas 1.9 to 3.2 degrees) and the share of each device group: the buffers' first and output stages carry about 80% of the variance at tt and ss, and the ring tails 41% at ff. The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
+Every one of the 20 offset-run parts works at every corner, and the worst (seed 20, +11.0, +12.7 and +10.9 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The worst part's offset run is run again with the pump's common-mode loop matched, and the loop's own offsets move it by the common_mode_loop_cost figures above. Since the pump's sources, sinks and followers became degenerated units (`doc/notes/pump-mismatch-offset.md`), the worst part's lines settle 23.3, 26.3 and 22.3 mV from vcm in the settling run, against 2.3 to 2.5 mV before, and the static phase error at ss has 0.4 ps in hand. The cause has not been isolated, and it is listed in `signoff/pending` (loop_common_mode_offset). The transistor run now drifts off its preset at tt and ss (`doc/notes/loop-transistor-run-bias-start.md`). The quad bench prints the mean and sigma of each spacing (sigmas 1.1 to 1.8 degrees) and the share of each device group. Over five seeds, the ring's tails and switching pairs carried most of the variance before they were split, and every group now carries 0.3 to 0.6 degrees sigma (`doc/notes/quad-mismatch-run.md`). The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
 
-CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 177 CPU minutes, and the whole `.ci/run` took 32 minutes 17 seconds wall on this 8-core machine. The vco bench is over its 600 CPU s at ss and ff (761 and 652 s).
+CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 220 CPU minutes, and the whole `.ci/run` took 37 minutes 34 seconds wall on this 8-core machine. The vco bench is over its 600 CPU s at every corner (713, 897 and 805 s), since the oscillator now carries 633 transistors against 489.
 
-The sign-off run of commit eb7574d (`.ci/run` in a clean clone with an empty HOME, 45 minutes 5 seconds wall, 236 CPU minutes printed) brought the logic's flow and the calibration changes of the Logic section below. It ended in SIGNOFF OPEN with 40 of 46 spec items passed and the same analog figures as above. Its faults check took 704 s and caught all four faults. The window delay's capacitor at minimum length pulls window_trip_down to 17.2, 27.4 and 10.2 ps (detector bench, 568 CPU s for the three corners), the lock-count fault fails 518 of the 542 logic cases (73 s), the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.38 MHz (model bench, 1089 CPU s; at ss the faulted pump's operating point is found from a supply ramp), and the ckcnt period written in ns pulls flow.setup_slack_ns to -0.327 ns (flow bench, 1108 CPU s).
+The same run's faults check took 858 s and caught all four faults. The window delay's gate capacitor drawn with 8 fins instead of 24 pulls window_trip_down to 12.8, 17.2 and 8.4 ps (detector bench, 514 CPU s for the three corners), the lock-count fault fails 517 of the 542 logic cases (60 s), the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.27 MHz (model bench, 1264 CPU s), and the ckcnt period written in ns pulls flow.setup_slack_ns to -0.327 ns (flow bench, 887 CPU s).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -69,21 +69,21 @@ Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run fold
 
 ## Model, synthesis and logic
 
-The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the loop model (`bafra/model`), a sampled-data loop in which each edge's offset puts its charge on the filter one measured loop delay later. Bandwidth, margin, the noise transfers and the loop bench's step comparison all come from that one model (`doc/notes/model-sampling-lag.md`). For the lock time it runs the RTL's own sequence around the measured bands and pump gain, the window trip points and delay from a sweep in its detector runs, the forced and preset settling from the filter testbench and the bias settling from a restart run, with the static offset at the specification's 15 ps of either sign (`doc/notes/model-lock-inputs.md`). It reads nothing from the logic bench's parameter sets. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run of commit b60d3e5.
+The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the loop model (`bafra/model`), a sampled-data loop in which each edge's offset puts its charge on the filter one measured loop delay later. Bandwidth, margin, the noise transfers and the loop bench's step comparison all come from that one model (`doc/notes/model-sampling-lag.md`). For the lock time it runs the RTL's own sequence around the measured bands and pump gain, the window trip points and delay from a sweep in its detector runs, the forced and preset settling from the filter testbench and the bias settling from a restart run, with the static offset at the specification's 15 ps of either sign (`doc/notes/model-lock-inputs.md`). It reads nothing from the logic bench's parameter sets. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run as the table above.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.87 to 10.25 | 9.13 to 9.43 | 11.28 to 11.56 |
-| phase_margin (model.pm_min_deg) | at least 50 degrees | 67.0 | 66.4 | 65.4 |
-| jitter (model.jitter_ps, estimate) | at most 4 ps | 3.57 | 3.55 | 3.77 |
-| jitter_stretch | at most 3 ps (stretch) | 3.57 (missed) | 3.55 (missed) | 3.77 (missed) |
-| lock_time (model.lock_us), sign-off run of commit eb7574d | at most 3 us | 2.58 | 2.71 | 2.55 |
+| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.72 to 10.11 | 8.86 to 9.26 | 10.95 to 11.29 |
+| phase_margin (model.pm_min_deg) | at least 50 degrees | 67.0 | 66.5 | 65.2 |
+| jitter (model.jitter_ps, estimate) | at most 4 ps | 2.79 | 3.10 | 2.58 |
+| jitter_stretch | at most 3 ps (stretch) | 2.79 | 3.10 (missed) | 2.58 |
+| lock_time (model.lock_us) | at most 3 us | 2.60 | 2.70 | 2.52 |
 | synthesis_bandwidth, synthesis_margin (synthesis) | at most 3% | 0.0%, 0.0% | | |
 | published_bandwidth, published_margin (synthesis) | 10%, 2 degrees | 4.92%, 0.81 degrees | | |
-| logic_bench, logic_unreachable, logic_reset (logic), sign-off run of commit eb7574d | 0, 1, 0 | 0 of 542 cases failed, 1, 0 | | |
-| flow_routing, flow_setup, flow_hold (flow), the same run | 0, at least 0, at least 0 | 0, +0.044 ns, +0.022 ns | | |
+| logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 542 cases failed, 1, 0 | | |
+| flow_routing, flow_setup, flow_hold (flow) | 0, at least 0, at least 0 | 0, +0.044 ns, +0.022 ns | | |
 
-The ring's two tail bias lines carry the bias cell's noise into all four cells and set most of the ring's phase noise (`doc/notes/ring-bias-line-noise.md`). The jitter row is met since the model became the sampled-data loop, which no longer takes the half-period lag that a held error would have and so peaks less near the crossover (4.09 ps at ff in the sign-off run of commit c97c128, 3.77 ps now). The estimate still leaves out the bias block's own noise on ibring, because the ring-bias noise deck feeds the bias cell from an ideal current source, and it adds the switch and cross lines as if uncorrelated. Both are listed in `signoff/pending` (jitter_bias_noise). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code, its fitted gain and the settling run's loop delay) with its settling run, now read 400 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
+The ring's two tail bias lines carry the bias cell's noise, and the bias block's noise on ibring, into all four cells and set most of the ring's phase noise. The ring-bias noise deck runs the bias block on the ring bias cell, and .noise of both lines and of their difference gives their cross-spectrum, so the ring's L weights both lines together at every point of the cycle. The lines act on the ring with opposite signs and partly cancel. The ring bias cell runs at four times its first current and 10 pF on ibring filters the bias block's noise, which takes the jitter from 3.60, 3.97 and 3.78 ps to the figures above (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code, its fitted gain and the settling run's loop delay) with its settling run, read 400 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -112,7 +112,7 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 - The gain is the count at +0.2 V less the count at -0.2 V, each over 256 cycles after 64 cycles of settling (`doc/notes/logic-force-settling.md`). The window on the target's side comes last, and the loop starts from that forced setting where the target count lies nearer its count than the dV = 0 count.
 - The ring moves little below -0.2 V and only a few percent above +0.2 V, so the forced counts bound the reach the loop may use. The target must lie below the +0.2 V count less 15/1024 and above the -0.2 V count plus a sixteenth of the forced span, plus 15/1024. 15/1024 is the most drift reserve that ff bands 0 and 1 can spare, and it covers 12 to 30 C of the ring's measured drift (`doc/notes/logic-drift-reserve.md`, `doc/ring-drift.md`). Otherwise calibration ends in `fail` with that band held.
 - The pump code is round(6912·N / (25·difference)), rounded half up and clamped to 1 to 63. It is the rule of `bafra/trim.py` (`counted_code`), 30·(N/8)·(G_nominal/G) with both gains in counts over the same window.
-- The window flag is sampled on the falling edge, more than 1 ns away from its changes 82 to 166 ps after each rising edge (model bench, development runs at ff and ss, schematic). Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge.
+- The window flag is sampled on the falling edge, more than 1 ns away from its changes 86 to 173 ps after each rising edge (model bench's detector runs at ff and ss, schematic). Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge.
 - A slip after lock, or 1024 cycles of acquisition without lock, starts calibration again and sets STATUS bit 7. After three calibrations in a row without lock the sequence ends in `fail` (`doc/notes/logic-recalibration.md`).
 
 ### Ports
@@ -181,14 +181,14 @@ The parameter sets are in `tests/cases/`, each with the source of every figure b
 
 | Set | Bands | Window trips | Window delay | Pump gain | Offset | Force settling |
 |---|---|---|---|---|---|---|
-| tt | vco bench at tt, sign-off run of commit b1e4fd9 | 30.6 and 28.9 ps, detector bench, commit 948ca62 | 40 ps | 0.76 | +8 ps | 132 ns |
-| ss | vco bench at ss, the same run | 45.0 and 39.0 ps | 70 ps | 0.51 | -15 ps | 194 ns |
-| ff | vco bench at ff, the same run | 21.6 and 23.1 ps | 5 ps | 1.54 | +15 ps | 84 ns |
-| stack | tt, bowed so the gain at ΔV = 0 is 10% above the end-to-end gain | 40 and 20 ps, the window rows' limits | 70 ps | 1.28 | +15 ps | 194 ns |
+| tt | vco bench at tt, sign-off run of commit b1e4fd9 | 30.6 and 28.9 ps, detector bench on the work tree of 2026-12-22 | 102 ps | 0.76 | +8 ps | 132 ns |
+| ss | vco bench at ss, the same run | 33.7 and 31.3 ps | 173 ps | 0.51 | -15 ps | 194 ns |
+| ff | vco bench at ff, the same run | 23.1 and 23.1 ps | 86 ps | 1.54 | +15 ps | 84 ns |
+| stack | tt, bowed so the gain at ΔV = 0 is 10% above the end-to-end gain | 40 and 20 ps, the window rows' limits | 173 ps | 1.28 | +15 ps | 194 ns |
 
-The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The force settling is the slowest figure of the filter testbench to 2 mV. Every set lets the bias settle for 60 ns. The band shapes and the drift of the band ends between -40 and 125 C come from the ring shape and ring drift testbenches on the bias block at the corner's lowest and highest bands (`doc/ring-drift.md`); the stack set takes tt's.
+The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The window delays are those the model bench's detector runs measure, the stack set taking the slowest. The force settling is the slowest figure of the filter testbench to 2 mV. Every set lets the bias settle for 60 ns. The band shapes and the drift of the band ends between -40 and 125 C come from the ring shape and ring drift testbenches on the bias block at the corner's lowest and highest bands (`doc/ring-drift.md`); the stack set takes tt's.
 
-Figures from one run of `python3 benches/logic.py` on the work tree of 2026-12-22, outside signoff. Lock times are from reset release.
+Figures from the logic bench of the sign-off run of commit f3b0409. Lock times are from reset release.
 
 | Figure | Value |
 |---|---|
@@ -196,10 +196,10 @@ Figures from one run of `python3 benches/logic.py` on the work tree of 2026-12-2
 | unreachable_caught | 1 |
 | unknown_outputs | 0 |
 | cases | 542 |
-| drift_cases, drift_held | 16, 10 |
+| drift_cases, drift_held | 16, 11 |
 | lock_us_max | 2.96 µs (edge_bottom_inside_ss_n6) |
 | locked_dv_max | 0.176 V |
-| cpu_s | 136 s |
+| cpu_s | 99 s |
 
 The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning, and `verilator --lint-only -Wall` finds nothing. The unit tests run both.
 
@@ -207,7 +207,7 @@ The planted logic fault `tests/faults/logic_lock_count.patch` declares lock afte
 
 `benches/flow.py` (`make flow`) takes the RTL through the stock OpenROAD-flow-scripts flow on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the slow libraries alone and at the fast libraries alone, each with the 5% derate and the routed parasitics (`flow/timing.tcl`). The constraints state the reference at 400 MHz, ckcnt at 400 ps (the ring's fastest, 415 ps at ff, with 4% in hand), fb at 600 ps, the gray-coded crossings bounded to one source period, and the window flag 82 to 166 ps after the reference edge. The run time and the constraints' choices are in `doc/notes/flow-run-time.md` and `doc/notes/flow-crossing-constraints.md`.
 
-Figures from `signoff sim signoff/bafra.toml flow --corner tt` on the work tree of 2026-12-22 (routed layout, with other benches running on the machine); the sign-off run of commit eb7574d gave the same slacks, cells and utilisation in 1165 CPU s and 798 s wall:
+Figures from the flow bench of the sign-off run of commit f3b0409 (routed layout):
 
 | Figure | Value |
 |---|---|
@@ -216,7 +216,7 @@ Figures from `signoff sim signoff/bafra.toml flow --corner tt` on the work tree 
 | hold_slack_ns | +0.022 (fast libraries; +0.050 at the slow ones) |
 | cells | 5138 |
 | utilisation_pct | 49.6 |
-| cpu_s, wall_s | 1233, 531 |
+| cpu_s, wall_s | 862, 518 |
 
 The worst setup path is in the ckcnt counter's 4-bit stages at 400 ps.
 

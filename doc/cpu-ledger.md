@@ -4,6 +4,32 @@ CI runs `.ci/run` on an 8-core machine and fails past 120 minutes. We hold the w
 
 ## Last whole run
 
+Sign-off run of commit f3b0409 in a clean clone with an empty HOME, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders. It brought the split ring cells and quadrature buffers (the oscillator from 489 to 633 transistors, with the dummy buffers replaced by their input load), the ring bias cell at four times its current, the pump's new units and the window's new busy gate. Nothing else ran on the machine.
+
+| Bench (CPU s / wall s) | tt | ss | ff | CPU sum | Budget a corner |
+|---|---|---|---|---|---|
+| cm | 216 / 132 | 211 / 115 | 210 / 103 | 637 | 600 |
+| detector | 162 / 216 | 160 / 211 | 163 / 242 | 486 | 600 |
+| flow | 862 / 518 | | | 862 | none stated; 25 minutes wall in signoff/bafra.toml |
+| logic | 99 / 134 | | | 99 | 600 |
+| loop | 1255 / 1210 | 1118 / 1146 | 1154 / 1046 | 3527 | 1800 |
+| model | 352 / 496 | 371 / 514 | 413 / 507 | 1136 | 600 |
+| quad | 314 / 351 | 296 / 330 | 345 / 384 | 955 | 600 |
+| startup | 129 / 153 | 121 / 146 | 121 / 138 | 371 | 600 |
+| synthesis | 1 / 0 | | | 1 | 600 |
+| vco | 713 / 679 | 897 / 807 | 805 / 709 | 2415 | 600 (over at every corner) |
+
+| Fault run (CPU s / wall s) | tt | ss | ff | CPU sum |
+|---|---|---|---|---|
+| flow_ckcnt_period_ns (flow bench) | 887 / 368 | | | 887 |
+| logic_lock_count (logic bench) | 60 / 61 | | | 60 |
+| pump_leg_label (model bench) | 394 / 395 | 409 / 410 | 461 / 461 | 1264 |
+| window_busy_length (detector bench) | 172 / 172 | 166 / 166 | 176 / 176 | 514 |
+
+The spec check took 1377 s wall and the faults check 858 s. The benches and fault runs printed 220 CPU minutes, and the whole `.ci/run` took 37 minutes 34 seconds wall. The oscillator's added transistors raised the vco bench by about 5% and the quad bench by about 20% against the eb7574d run, while the loop bench fell, since its runs shared the machine with less other work.
+
+## Run of commit eb7574d
+
 Sign-off run of commit eb7574d in a clean clone with an empty HOME, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders. It added the flow bench and its layout fault and the logic bench's new cases. The ring drift testbench ran three ngspice threads beside it until about two thirds of the way through, so the CPU times below run 5 to 15% above those of the b60d3e5 run for the same work.
 
 | Bench (CPU s / wall s) | tt | ss | ff | CPU sum | Budget a corner |
@@ -69,7 +95,7 @@ The sign-off run of commit c97c128 printed 243 CPU minutes and took 42 minutes 2
 |---|---|---|
 | The wire2x bench, every wire load doubled | up to 20 CPU minutes a corner, 60 in all | the model and vco benches it repeats |
 
-With it the run would print about 300 CPU minutes at the load of the eb7574d run, so the cuts below are needed as well.
+With it the f3b0409 run would have printed about 280 CPU minutes, close to the 300, so the cuts below are needed as well.
 
 ## Cuts that pay for them
 
