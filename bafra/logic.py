@@ -28,11 +28,14 @@ FORCED = 0.2              # forced settings, V
 FILTER_R = 24e3           # differential, scaled by rscale
 FILTER_C = 3.25e-12       # differential, scaled by cscale
 LOCK_BUDGET = 3e-6
+START_BUDGET = 2.65e-6    # lock at the top of band 31's reach at ss, started from +0.2 V
+START_DEPTH = 0.0055      # that target's depth inside the reach, beyond the count's resolution
 LOCK_SWING = 0.2          # |dV| a locked loop may need, V
 SHAPE_DV = (-0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25)   # V, a band's measured shape
 SWEEP_STEP = 0.0025
 UNREACHABLE_MARGIN = 0.0005
 EDGE_MARGIN = 0.001       # targets this far beyond the count's resolution, inside and outside the reach
+SLIP_STEP = 0.6           # fb cycles, a phase step beyond the half period that the slip check sees
 
 # Keys of a parameter set that a lock case reads; curvature is optional
 LOCK_KEYS = ("band_low_ghz", "band_high_ghz", "rscale", "cscale", "pump_factor", "offset_ps", "trip_up_ps",
@@ -169,6 +172,7 @@ class Analog:
     bias_time: float = 0.0      # time with pd low
     slips: int = 0
     frequency: float = 0.0
+    jump: float = 0.0           # fb cycles to add over the next period, early positive
 
     def tuning(self, band, dv):
         low = self.params["band_low_ghz"][band] * 1e9 * (1 + self.drift_low)
@@ -189,6 +193,14 @@ class Analog:
     def running(self):
         return self.bias_time >= self.params["bias_settle_ns"] * 1e-9
 
+    def shift(self, cycles):
+        """Step fb's phase by the given fb cycles, early positive, over the next reference period.
+
+        Spreading the step over a period keeps every fb edge and pulse whole, so a step beyond half a
+        period moves the fb count as a real one would.
+        """
+        self.jump += cycles
+
     def step(self, controls):
         """One reference period; returns (fb rises as fs from now, window level at the next edge, ckcnt half period fs)."""
         if controls["pd"]:
@@ -200,7 +212,8 @@ class Analog:
             return [], 0, 0
 
         self.frequency = self.tuning(controls["band"], self.effective)
-        advance = self.frequency * PERIOD / self.n
+        advance = self.frequency * PERIOD / self.n + self.jump
+        self.jump = 0.0
         # fb counts only in acquisition, within a few percent of N * fref, so two rises a period do
         rises = []
         next_rise = math.floor(self.fb_phase) + 1
@@ -378,6 +391,11 @@ def cases():
             for index, scale in enumerate(step_scales(params, n)):
                 listed.append(Case(f"step_{corner}_n{n}_{index:02d}", corner, n, scale, "step",
                                    expect_band=room_band(params, n, scale)))
+        if corner == "ss":
+            for n in (6, 10):
+                scale = n * FREF / (limits(params, 31)[1] * (1 - reach_resolution(n) - START_DEPTH))
+                listed.append(Case(f"start_top_ss_n{n}", corner, n, scale, expect_band=31,
+                                   extra={"budget": START_BUDGET}))
         if corner != "stack":
             for edge, n in (("top", 10), ("bottom", 6)):
                 for side in ("inside", "outside"):
@@ -405,7 +423,12 @@ def cases():
         Case("clamp_tt", "tt", 8, clamp_parameters(parameters("tt"))[1], "clamp",
              params=clamp_parameters(parameters("tt"))[0]),
     ]
-    # Loops railed 0.05% short of their target after lock, fast and slow: a slip, then calibration again
+    # Recovery: slips in lock, late and early, and window flags forced in lock
+    for corner, n, first in (("tt", 8, -1), ("ss", 10, 1)):
+        listed.append(Case(f"slip_{corner}_n{n}", corner, n, kind="slip",
+                           extra={"steps": [first * SLIP_STEP, -first * SLIP_STEP, first * SLIP_STEP]}))
+        listed.append(Case(f"loss_{corner}_n{n}", corner, n, kind="loss"))
+    # Loops railed 0.05% short of their target after lock, fast and slow: lock lost, then calibration again
     for corner in CORNERS:
         for side, name in ((-1, "fast"), (1, "slow")):
             listed.append(Case(f"rail_{name}_{corner}", corner, 8, kind="rail",

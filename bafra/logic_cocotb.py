@@ -17,6 +17,12 @@ TRIM_TOLERANCE = 0.06     # code against the model's own gain: counting and sett
 LOCK_CYCLES = 32
 DRIFT_CYCLES = 8000       # 20 us a drift ramp, far faster than any thermal drift
 
+# Recovery rules, stated here and not read from the RTL
+CALIBRATIONS = 3          # in a row without lock before cal_fail
+ACQUIRE_CYCLES = 1024     # acquisition without lock before a new calibration
+SLIP_CYCLES = 3           # from the period whose fb count steps to the edge where lock falls and hold rises
+LOSS_CYCLES = 3           # from the period that sends the fourth flag in eight to the edge where lock falls
+
 
 def level(handle):
     value = handle.value
@@ -41,6 +47,12 @@ class Bench:
         self.outputs = {}
         self.windows = []
         self.previous = {}
+        self.flags = []           # window levels forced high on top of the model's, one a cycle
+        self.count_steps = []     # cycles whose period carries no fb rise or two while the detector runs
+        self.hold_rises = []
+        self.hold_falls = []
+        self.fail_rises = []
+        self.loss_cycles = []
 
     def write(self, name, value):
         if self.written.get(name) != value:
@@ -67,6 +79,10 @@ class Bench:
 
         self.model.n = outputs["nd"]
         rises, window, half = self.model.step(outputs)
+        if self.flags:
+            window |= self.flags.pop(0)
+        if len(rises) != 1 and self.model.frequency and not outputs["hold"]:
+            self.count_steps.append(self.cycle_count)
         self.windows = self.windows[-LOCK_CYCLES - 1:] + [window]
         self.write("ckcnt_half", half)
         self.write("window_next", window)
@@ -78,6 +94,10 @@ class Bench:
             self.write("fb_go", 1 - self.written.get("fb_go", 0))
 
     def monitor(self, outputs):
+        if self.previous and outputs["hold"] != self.previous["hold"]:
+            (self.hold_rises if outputs["hold"] else self.hold_falls).append(self.cycle_count)
+        if outputs["cal_fail"] and not self.previous.get("cal_fail", 1):
+            self.fail_rises.append(self.cycle_count)
         for name in ("nd", "band"):
             if name in self.previous and outputs[name] != self.previous[name] \
                     and not (outputs["hold"] and self.previous["hold"]):
@@ -100,6 +120,7 @@ class Bench:
                 self.first_lock = (self.cycle_count - self.release - 0.5) * logic.PERIOD
         if self.was_locked and not outputs["locked"]:
             self.lock_falls += 1
+            self.loss_cycles.append(self.cycle_count)
         self.was_locked = outputs["locked"]
 
     async def cycles(self, count):
@@ -129,6 +150,8 @@ class Bench:
     async def reset(self, params, cycles=4):
         self.write("rst_n", 0)
         self.previous = {}
+        self.flags, self.count_steps = [], []
+        self.hold_rises, self.hold_falls, self.fail_rises, self.loss_cycles = [], [], [], []
         self.write("window_delay", round(params["window_delay_ps"] * 1000))
         await self.cycles(cycles)
         for name, expected in RESET_VALUES.items():
@@ -150,10 +173,11 @@ class Bench:
 
 async def locked_checks(bench, case, pump_override=None, recalibrated=False, gain_check=True):
     """Lock within the budget, then hold it, with the register readings and the trim rule."""
-    limit = round(logic.LOCK_BUDGET / logic.PERIOD) - (bench.cycle_count - bench.release)
+    budget = case["extra"].get("budget", logic.LOCK_BUDGET)
+    limit = round(budget / logic.PERIOD) - (bench.cycle_count - bench.release)
     if not await bench.until_locked(limit):
         state = (await bench.register_read(logic.STATUS)) & 0xF
-        bench.miss(f"no lock within {logic.LOCK_BUDGET * 1e6:.1f} us: state {logic.STATE_NAMES[state]}, "
+        bench.miss(f"no lock within {budget * 1e6:.2f} us: state {logic.STATE_NAMES[state]}, "
                    f"ring {bench.model.frequency / 1e9:.4f} GHz, dV {bench.model.effective:.3f} V")
         return
     falls = bench.lock_falls
@@ -226,6 +250,28 @@ async def write_in_lock(bench, address, data):
 
 async def status_read(bench):
     return await bench.register_read(logic.STATUS)
+
+
+async def slip_in_lock(bench, case, step):
+    """A phase step beyond half a period in lock: the fb count steps, and lock must fall and calibration
+    start at one edge, SLIP_CYCLES after the period that carried the step, then lock again."""
+    bench.count_steps = []
+    bench.model.shift(step)
+    start = bench.cycle_count
+    while bench.outputs["locked"] and not bench.outputs["hold"] and bench.cycle_count - start < ACQUIRE_CYCLES + 8:
+        await bench.cycle()
+    if not bench.count_steps:
+        bench.miss(f"a phase step of {step} cycles moved no fb count")
+        return False
+    after = bench.cycle_count - bench.count_steps[0]
+    if bench.outputs["locked"] or not bench.outputs["hold"]:
+        bench.miss(f"locked {bench.outputs['locked']} and hold {bench.outputs['hold']} {after} cycles after a slip in lock")
+        return False
+    if after != SLIP_CYCLES:
+        bench.miss(f"lock fell and calibration started {after} cycles after a slip in lock, not {SLIP_CYCLES}")
+    bench.restarted()
+    await locked_checks(bench, case, recalibrated=True)
+    return not bench.misses
 
 
 # CASES
@@ -301,18 +347,23 @@ async def run_case(bench, case):
             await write_in_lock(bench, logic.DIVIDE, case["n"])
             await locked_checks(bench, case)
     elif kind == "stuck":
-        # A window flag that never clears: every calibration times out, then cal_fail
+        # A window flag that never clears: every acquisition times out, and the third ends in cal_fail
         await never_locks(bench, case["cycles"])
         status = await status_read(bench)
         if not bench.outputs["cal_fail"] or not status & logic.STATUS_RECALIBRATED:
             bench.miss(f"status 0x{status:04x}: no cal_fail or no recalibration after lock never came")
+        lengths = [rise - fall for fall, rise in zip(bench.hold_falls, bench.hold_rises)]
+        if len(bench.hold_falls) != CALIBRATIONS or lengths != [ACQUIRE_CYCLES] * CALIBRATIONS:
+            bench.miss(f"acquisitions of {lengths} cycles before cal_fail, not {CALIBRATIONS} of {ACQUIRE_CYCLES}")
+        if bench.fail_rises[:1] != bench.hold_rises[-1:]:
+            bench.miss(f"cal_fail rose at {bench.fail_rises}, not as the last acquisition ended")
     else:
         await locked_checks(bench, case)
         if case.get("expect_band") is not None and bench.outputs["band"] != case["expect_band"]:
             bench.miss(f"locked on band {bench.outputs['band']}, not {case['expect_band']}")
 
     if kind == "relock" and not bench.misses:
-        bench.model.fb_phase += 0.4
+        bench.model.shift(0.4)
         falls = bench.lock_falls
         await bench.cycles(12)
         if bench.lock_falls == falls:
@@ -321,6 +372,33 @@ async def run_case(bench, case):
             bench.miss("no relock within 1 us of the phase step")
         elif (await status_read(bench)) & logic.STATUS_RECALIBRATED:
             bench.miss("a phase step within the detector's range started a calibration")
+    elif kind == "slip" and not bench.misses:
+        # Late and early steps in turn. Each lock clears the count of calibrations, so a third slip must
+        # not end in cal_fail.
+        for step in extra["steps"]:
+            if not await slip_in_lock(bench, case, step):
+                break
+    elif kind == "loss" and not bench.misses:
+        # Window flags forced in lock. Three in every eight must keep lock, and a fourth within eight
+        # must lose it LOSS_CYCLES later. With the flag clear again the loop locks without a calibration.
+        falls, calibrations = bench.lock_falls, len(bench.hold_rises)
+        bench.flags = [1, 1, 1, 0, 0, 0, 0, 0] * 12
+        await bench.cycles(len(bench.flags))
+        if bench.lock_falls != falls:
+            bench.miss("lock lost with three flagged cycles in eight")
+        else:
+            bench.flags = [1, 1, 1, 0, 0, 0, 0, 1]
+            fourth = bench.cycle_count + len(bench.flags)
+            while bench.outputs["locked"] and bench.cycle_count - fourth < 2 * LOSS_CYCLES:
+                await bench.cycle()
+            if bench.outputs["locked"]:
+                bench.miss("lock kept with four flagged cycles in eight")
+            elif bench.cycle_count - fourth != LOSS_CYCLES:
+                bench.miss(f"lock fell {bench.cycle_count - fourth} cycles after the fourth flag, not {LOSS_CYCLES}")
+            elif not await bench.until_locked(LOCK_CYCLES + 8):
+                bench.miss("no lock again after the flags cleared")
+            elif len(bench.hold_rises) != calibrations or (await status_read(bench)) & logic.STATUS_RECALIBRATED:
+                bench.miss("a loss of lock by the window flag started a calibration")
     elif kind == "drift" and not bench.misses:
         # The band ends move as measured over the temperature range. Within the reserve lock must
         # hold; beyond it the loop may slip once, calibrate again and lock.
@@ -348,9 +426,11 @@ async def run_case(bench, case):
             await locked_checks(bench, case, recalibrated=calibrated, gain_check=False)
         extra = extra | {"held": held}
     elif kind == "rail" and not bench.misses:
-        # The ring drifts until the rail leaves it short of the target, fast or slow. The loop must
-        # slip, calibrate again on another band and lock there.
+        # The ring drifts until the rail leaves it short of the target, fast or slow. The loop must lose
+        # lock, calibrate again at its first slip or at the acquisition limit, whichever comes first, and
+        # lock on another band. The limit counts from the cycle after lock fell, when acquisition begins.
         falls = bench.lock_falls
+        bench.count_steps = []
         band = bench.outputs["band"]
         side = extra["side"]
         reach = bench.model.tuning(band, side * logic.RAIL) / bench.model.drift
@@ -364,6 +444,10 @@ async def run_case(bench, case):
             bench.miss("a railed loop kept lock")
         elif not bench.outputs["hold"]:
             bench.miss(f"no calibration within {extra['railed_cycles']} cycles of the rail")
+        elif bench.cycle_count != (due := min([bench.loss_cycles[-1] + ACQUIRE_CYCLES + 1]
+                                              + [step + SLIP_CYCLES for step in bench.count_steps[:1]])):
+            bench.miss(f"calibration started at cycle {bench.cycle_count}, not at {due}, the first of the slip "
+                       f"and the acquisition limit")
         else:
             bench.restarted()
             await locked_checks(bench, case, recalibrated=True)

@@ -157,6 +157,42 @@ def test_slow_ring_slips_once_a_hundred_periods():
     assert 0 < model.phase_error < 1
 
 
+def in_phase_model():
+    """An unpumped ring at exactly N * fref whose fb rises on the reference edges, half a period after each step."""
+    model = settled_model()
+    model.scale = 8 * logic.FREF / model.tuning(11, 0.0)
+    model.fb_phase, model.pairing = 0.5, 0
+    assert model.step(CONTROLS | {"icp": 0})[0] == [logic.PERIOD_FS // 2]
+    return model
+
+
+def test_late_step_beyond_half_a_period_leaves_one_period_without_fb():
+    model = in_phase_model()
+    model.shift(-0.6)
+    assert model.step(CONTROLS | {"icp": 0})[0] == []
+    assert model.step(CONTROLS | {"icp": 0})[0] == [logic.PERIOD_FS // 10]
+    assert model.phase_error == pytest.approx(0.6)
+    assert model.slips == 0
+
+
+def test_early_step_beyond_half_a_period_sends_two_whole_fb_pulses():
+    model = in_phase_model()
+    model.shift(0.6)
+    rises = model.step(CONTROLS | {"icp": 0})[0]
+    assert rises == [round(logic.PERIOD_FS * 0.5 / 1.6), round(logic.PERIOD_FS * 1.5 / 1.6)]
+    assert rises[1] - rises[0] > logic.PERIOD_FS / 2      # fb's high time
+    assert model.step(CONTROLS | {"icp": 0})[0] == [round(logic.PERIOD_FS * 0.9)]
+    assert model.phase_error == pytest.approx(-0.6)
+
+
+def test_step_within_half_a_period_keeps_one_fb_rise_a_period():
+    model = in_phase_model()
+    model.shift(0.4)
+    assert len(model.step(CONTROLS | {"icp": 0})[0]) == 1
+    assert len(model.step(CONTROLS | {"icp": 0})[0]) == 1
+    assert model.phase_error == pytest.approx(-0.4)
+
+
 def test_loop_settles_at_target_with_its_offset():
     params = logic.parameters("tt")
     band = logic.nearest_band(params, 8)
@@ -271,6 +307,26 @@ def test_drift_within_the_reserve_scales_the_harmful_end_to_it():
     low, high = logic.within_reserve((up / 2, -3 * down))
     assert low == pytest.approx(up / 6) and high == pytest.approx(-down)
     assert logic.within_reserve((-0.1, 0.1)) == (-0.1, 0.1)
+
+
+def test_recovery_cases_step_beyond_half_a_period_both_ways():
+    listed = {case.name: case for case in logic.cases()}
+    for name in ("slip_tt_n8", "slip_ss_n10"):
+        steps = listed[name].extra["steps"]
+        assert len(steps) == 3 and all(abs(step) > 0.5 for step in steps)
+        assert {math.copysign(1, step) for step in steps} == {-1, 1}
+    assert {"loss_tt_n8", "loss_ss_n10"} <= set(listed)
+
+
+def test_forced_start_cases_sit_at_the_top_of_band_31():
+    params = logic.parameters("ss")
+    for n in (6, 10):
+        case = next(case for case in logic.cases() if case.name == f"start_top_ss_n{n}")
+        assert case.extra["budget"] < logic.LOCK_BUDGET
+        assert logic.room_band(params, n, case.scale) == case.expect_band == 31
+        assert logic.calibrates(params, n, case.scale)
+        high = logic.limits(params, 31, case.scale)[1]
+        assert n * logic.FREF / high == pytest.approx(1 - logic.reach_resolution(n) - logic.START_DEPTH)
 
 
 def test_unreachable_targets_sit_just_beyond_reach():

@@ -14,3 +14,5 @@ The logic bench covers each path:
 - stuck_window_tt: a window flag that never clears. The sequencer must calibrate three times and end in fail with cal_fail and recalibrated set.
 - relock cases: a 1 ns phase step in lock must relock within 1 us without a calibration.
 - clamp_tt: bands narrowed until the trim needs code 64.5 must lock with the code clamped at 63 and STATUS bit 8 set. Every other locking case checks that the bit is clear where the counted code lies within 1 to 63.
+
+The note "Logic: cases that pin the recovery rules" adds slip and loss cases and timing checks that fail when any of these rules moves by one step.
