@@ -10,8 +10,9 @@ import numpy as np  # noqa: E402
 
 from bafra.model.jitter import NoiseEstimate  # noqa: E402
 
-BANDWIDTH = "bw_n{n}_mhz"
-MARGIN = "pm_n{n}_deg"
+BANDWIDTH = "bw_n{n}_{point}_mhz"
+MARGIN = "pm_n{n}_{point}_deg"
+POINTS = ("low", "lock", "high")  # the admitted reach's ends and the calibrated lock point
 BANDWIDTH_LIMITS = (7.0, 14.0)    # MHz
 MARGIN_LIMIT = 50.0               # degrees
 
@@ -39,36 +40,40 @@ def phase_noise(estimate, output, corner=None):
 
 
 def divide_ratios(figures):
-    found = {int(match.group(1)) for name in figures if (match := re.fullmatch(r"bw_n(\d+)_mhz", name))}
+    found = {int(match.group(1)) for name in figures if (match := re.fullmatch(r"bw_n(\d+)_lock_mhz", name))}
     if not found:
         raise ValueError("no bandwidth figures")
     return sorted(found)
 
 
 def bandwidth_and_margin(corners, output):
-    """Bandwidth and phase margin over N, one line a corner, from each corner's figures
-    (bw_n6_mhz, pm_n6_deg and so on)."""
+    """Bandwidth and phase margin over N, one line a corner at the calibrated lock point and a bar over the
+    admitted reach, from each corner's figures (bw_n6_lock_mhz, pm_n6_low_deg and so on)."""
     if not corners:
         raise ValueError("no corner figures")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), dpi=100, sharex=True)
-    for corner, figures in corners.items():
+    for index, (corner, figures) in enumerate(corners.items()):
         ratios = divide_ratios(figures)
         try:
-            bandwidth = [figures[BANDWIDTH.format(n=n)] for n in ratios]
-            margin = [figures[MARGIN.format(n=n)] for n in ratios]
+            bandwidth = np.array([[figures[BANDWIDTH.format(n=n, point=point)] for point in POINTS] for n in ratios])
+            margin = np.array([[figures[MARGIN.format(n=n, point=point)] for point in POINTS] for n in ratios])
         except KeyError as missing:
             raise ValueError(f"corner {corner} lacks figure {missing}") from None
-        if not np.all(np.isfinite(bandwidth + margin)):
+        if not (np.all(np.isfinite(bandwidth)) and np.all(np.isfinite(margin))):
             raise ValueError(f"corner {corner} holds a figure that is not finite")
-        top.plot(ratios, bandwidth, "o-", markersize=3, label=corner)
-        bottom.plot(ratios, margin, "o-", markersize=3, label=corner)
+        shifted = np.array(ratios) + 0.08 * (index - 1)
+        for axes, values in ((top, bandwidth), (bottom, margin)):
+            middle = values[:, 1]
+            line, = axes.plot(shifted, middle, "o-", markersize=3, label=corner)
+            axes.vlines(shifted, values.min(axis=1), values.max(axis=1), color=line.get_color(), linewidth=2, alpha=0.5)
     bottom.set_xticks(ratios)
     top.axhspan(*BANDWIDTH_LIMITS, color="0.9", zorder=0)
     bottom.axhline(MARGIN_LIMIT, color="0.5", linestyle=":")
     top.set_ylabel("bandwidth (MHz)")
     bottom.set_ylabel("phase margin (deg)")
     bottom.set_xlabel("divide ratio N")
-    top.set_title("Loop bandwidth and margin after trim (model)", fontsize=9)
+    top.set_title("Loop bandwidth and margin after trim (model)\n"
+                  "points at the calibrated lock voltage, bars over the admitted reach", fontsize=9)
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     top.legend(fontsize=8)

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Loop bench: the offset run, the worst seed's preset, the settling run with a fitted behavioural oscillator
-and ten reference cycles of the whole transistor loop, all at N = 8 with that seed's mismatch."""
+and ten reference cycles of the whole transistor loop, all at N = 8 with that seed's mismatch, and that seed's
+ring and offset over the lock voltages that the calibration admits at N = 6 to 10."""
 
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,14 +14,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import behavioural, commonmode, decks, measure, mismatch, model, offset, oscillator, trim  # noqa: E402
+from bafra import behavioural, commonmode, decks, measure, mismatch, model, offset, oscillator, reach, trim  # noqa: E402
 from bafra.model import response  # noqa: E402
 
 N = 8
 FREF = 400e6
 TARGET = N * FREF
 SETTLE = 100e-9             # the start transient is within 1 ps of the settled end by then
-STOP = 500e-9               # 400 ns after the step, so the filter zero's tail has settled by the comparison's rule
+STOP = 700e-9               # the lines' mean settles from the step's common-mode tail 400 ns after it
 STEP_DELAY = 50e-12
 STEP = 5e-12                # steps of 7 ps or more into a receiver edge stop ngspice, even without the ring
 FIRST_FEEDBACK = 1e-9
@@ -32,9 +34,11 @@ LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
 SEEDS = range(1, 21)
+RATIOS = range(6, 11)
+REACH_WORKERS = 2
 OFFSET_WORKERS = 2          # seed halves
 PROGRESS_EVERY = 50e-9
-CM_SPAN = 200e-9            # settled end over which the lines' common-mode drift is read
+CM_SPAN = 200e-9            # settled end, from 400 ns after the step, over which the lines' drift is read
 PROBE_BANDS = (8, 24)
 OFFSET_CODE = 30
 TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 hold 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
@@ -50,56 +54,85 @@ class Preset:
     tuning: behavioural.Tuning
     common_mode: tuple          # the lines' mean and the common plate at the start, in V
     divider_delay: float        # ring edge to fb at the lock voltage, s
+    points: dict                # the forced runs, by band and dV
 
 
 def worker_folders(folder, count):
     """Folders of their own for oscillator runs made at once, since a run writes fixed file names."""
     places = [folder / f"worker{index}" for index in range(count)]
     for place in places:
-        place.mkdir(exist_ok=True)
+        place.mkdir(parents=True, exist_ok=True)
     return places
 
 
-def search_band(includes, folder, vdd, log, stand_ins, alters):
+class Bands:
+    """The worst part's bands at dV = 0, each run once whichever search asks for it first."""
+
+    def __init__(self, includes, vdd, log, stand_ins, alters):
+        self.includes, self.vdd, self.log, self.stand_ins, self.alters = includes, vdd, log, stand_ins, alters
+        self.results = {}
+        self.lock = threading.Lock()
+
+    def at(self, band, place, period=None, trip=None):
+        with self.lock:
+            if band in self.results:
+                return self.results[band]
+        point = oscillator.measure_band(self.includes, place, self.vdd, band, 0.0, N, self.stand_ins, period=period,
+                                        trip=trip, alters=self.alters)
+        if not point.oscillates:
+            raise decks.SimulationError(f"band {band} does not oscillate at dV = 0")
+        self.log(f"band {band}: {point.frequency / 1e9:.4f} GHz at dV = 0")
+        with self.lock:
+            return self.results.setdefault(band, point)
+
+    def estimate(self, band):
+        """Period of band from a straight line through the two nearest measured bands."""
+        with self.lock:
+            known = sorted(self.results.items())
+        nearest = sorted(known, key=lambda item: abs(item[0] - band))[:2]
+        (first, low), (second, high) = sorted(nearest)
+        slope = (high.frequency - low.frequency) / (second - first)
+        return 1.0 / (low.frequency + slope * (band - first))
+
+    def search(self, target, place):
+        """The band whose frequency at dV = 0 lies nearest target, from the bands known and a walk."""
+        with self.lock:
+            known = sorted(self.results.items())
+        trip = known[0][1].trip
+        below = [band for band, point in known if point.frequency < target]
+        above = [band for band, point in known if point.frequency >= target]
+        if below and above and above[0] == below[-1] + 1:
+            band = below[-1]
+        else:
+            low, high = known[0], known[-1]
+            slope = (high[1].frequency - low[1].frequency) / (high[0] - low[0])
+            if slope <= 0:
+                raise decks.SimulationError(f"bands {low[0]} and {high[0]} do not rise in frequency")
+            band = int(np.clip(round(low[0] + (target - low[1].frequency) / slope), 0, oscillator.BANDS - 1))
+        step = 1 if self.at(band, place, self.estimate(band), trip).frequency < target else -1
+        while 0 <= band + step < oscillator.BANDS:
+            neighbour = self.at(band + step, place, self.estimate(band + step), trip)
+            if (neighbour.frequency - target) * step >= 0:
+                if abs(neighbour.frequency - target) < abs(self.results[band].frequency - target):
+                    band += step
+                break
+            band += step
+        return band
+
+
+def search_band(bands, folder):
     """The band whose frequency at dV = 0 lies nearest the target, found from a straight line through
     two probe bands and a walk to the bands either side of the target."""
-    results = {}
     places = worker_folders(folder, 2)
-
-    def at(band, period=None, trip=None, place=places[0]):
-        if band not in results:
-            point = oscillator.measure_band(includes, place, vdd, band, 0.0, N, stand_ins, period=period,
-                                            trip=trip, alters=alters)
-            if not point.oscillates:
-                raise decks.SimulationError(f"band {band} does not oscillate at dV = 0")
-            results[band] = point
-            log(f"band {band}: {point.frequency / 1e9:.4f} GHz at dV = 0")
-        return results[band]
-
     with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda band, place: at(band, place=place), PROBE_BANDS, places)
-    slope = (high.frequency - low.frequency) / (PROBE_BANDS[1] - PROBE_BANDS[0])
-    if slope <= 0:
-        raise decks.SimulationError(f"bands {PROBE_BANDS} do not rise in frequency")
-
-    def estimate(band):
-        return 1.0 / (low.frequency + slope * (band - PROBE_BANDS[0]))
-
-    band = int(np.clip(round(PROBE_BANDS[0] + (TARGET - low.frequency) / slope), 0, oscillator.BANDS - 1))
-    step = 1 if at(band, estimate(band), low.trip).frequency < TARGET else -1
-    while 0 <= band + step < oscillator.BANDS:
-        neighbour = at(band + step, estimate(band + step), low.trip)
-        if (neighbour.frequency - TARGET) * step >= 0:
-            if abs(neighbour.frequency - TARGET) < abs(results[band].frequency - TARGET):
-                band += step
-            break
-        band += step
-    return band, results[band]
+        list(pool.map(lambda band, place: bands.at(band, place), PROBE_BANDS, places))
+    band = bands.search(TARGET, places[0])
+    return band, bands.results[band]
 
 
-def preset(includes, folder, vdd, log, stand_ins, alters):
+def preset(includes, folder, vdd, log, stand_ins, alters, bands):
     """Band, tuning, lock voltage and divider phase of this part, measured with its own mismatch."""
-    band, middle = search_band(includes, folder, vdd, log, stand_ins, alters)
+    band, middle = search_band(bands, folder)
     period = 1.0 / middle.frequency
 
     def forced(dv, place):
@@ -135,7 +168,8 @@ def preset(includes, folder, vdd, log, stand_ins, alters):
     log(f"preset: band {band}, gain {gain / 1e9:.3f} GHz/V, dV {dv:+.4f} V, first fb edge "
         f"{locked.feedback[0] * 1e12:.1f} ps, divider delay {divider * 1e12:.1f} ps, plate {common_mode[1]:.4f} V, "
         f"f(dV) coefficients {tuning.coefficients}")
-    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, common_mode, divider)
+    return Preset(band, dv, gain, float(locked.feedback[0]), middle.trip, tuning, common_mode, divider,
+                  {(band, -FORCE_DV): low, (band, FORCE_DV): high})
 
 
 def reference_start(fb_edge, offset):
@@ -358,12 +392,105 @@ def transistor_figures(folder, vdd, stop, settled, log):
     return results
 
 
-def seed_bandwidths(runs, code, gain, scales, delay):
-    """Loop bandwidth and phase margin of each working seed, its pump current scaled from the offset run's code."""
+# LOCK RANGE
+
+@dataclass
+class Reach:
+    band: int
+    curve: reach.Curve
+    points: dict                # dV of the lowest admitted lock point, the calibrated one and the highest
+    code: int                   # the trim's code from the band's forced settings
+
+
+def ring_reach(includes, folder, vdd, part, bands, stand_ins, alters, log):
+    """The worst part's band at each N, its tuning over the grid and at the lock points that the reach check
+    admits, on workers of their own beside the settling and transistor runs."""
+    places = worker_folders(folder / "reach", REACH_WORKERS)
+    free = list(places)
+    guard = threading.Lock()
+
+    def survey(n):
+        with guard:
+            place = free.pop()
+        try:
+            target = n * FREF
+            band = part.band if n == N else bands.search(target, place)
+            middle = bands.at(band, place)
+
+            def measure(voltages):
+                found = []
+                for dv in voltages:
+                    if dv == 0.0:
+                        found.append(middle.frequency)
+                        continue
+                    point = part.points.get((band, dv)) or oscillator.measure_band(
+                        includes, place, vdd, band, dv, N, stand_ins, period=1 / middle.frequency, trip=part.trip,
+                        alters=alters)
+                    if not point.oscillates:
+                        raise decks.SimulationError(f"band {band} does not oscillate at dV = {dv:+.4f} V")
+                    found.append(point.frequency)
+                return found
+
+            try:
+                curve, points = reach.survey(measure, target)
+            except reach.ReachError as error:
+                # The sequencer forces the band with more room, which can be the one across the target
+                band += 1 if middle.frequency < target else -1
+                log(f"reach at N = {n}: {error}, so band {band} is taken")
+                middle = bands.at(band, place, bands.estimate(band), part.trip)
+                curve, points = reach.survey(measure, target)
+            gain = (curve.frequency(reach.FORCED) - curve.frequency(-reach.FORCED)) / (2 * reach.FORCED)
+            log(f"reach at N = {n}: band {band}, dV " + ", ".join(f"{name} {dv * 1e3:+.1f} mV ({curve.slope(dv) / 1e9:.3f} "
+                                                                 f"GHz/V)" for name, dv in points.items())
+                + f", forced gain {gain / 1e9:.3f} GHz/V")
+            return n, Reach(band, curve, points, trim.code(n, gain))
+        finally:
+            with guard:
+                free.append(place)
+
+    with ThreadPoolExecutor(REACH_WORKERS) as pool:
+        return dict(pool.map(survey, RATIOS))
+
+
+def seed_bandwidths(runs, reaches, scales, delay):
+    """Loop bandwidth and phase margin of each working seed at every N and admitted lock point, its pump current
+    scaled from the offset run's code to the trim's code at that N and the ring's gain the local one there."""
     loop_filter = model.Filter.nominal(*scales)
-    results = [model.crossover(run["icp_ua"] * 1e-6 * code / OFFSET_CODE, gain, N, loop_filter, delay, FREF)
-               for run in runs if run["works"]]
+    results = [model.crossover(run["icp_ua"] * 1e-6 * part.code / OFFSET_CODE, part.curve.slope(dv), n, loop_filter,
+                               delay, FREF)
+               for run in runs if run["works"] for n, part in reaches.items() for dv in part.points.values()]
     return [unity for unity, _ in results], [margin for _, margin in results]
+
+
+def reach_phase_errors(locked, zero, ends):
+    """Static phase error (ps) at the lock point and at both ends of the reach, and the worst of the three.
+
+    The settling run gives the lock point's offset. At each end it is moved by what the offset run of the same
+    part shows between dV = 0 and that end, since the settling run locks only at its own voltage.
+    """
+    figures = {"phase_error_lock_ps": abs(locked) * 1e12}
+    for name in ("low", "high"):
+        end = ends.get(name)
+        if end is None or not end["works"]:
+            raise decks.SimulationError(f"the offset run at the {name} end of the reach gives no offset")
+        figures |= {f"offset_{name}_end_ps": end["offset_ps"],
+                    f"phase_error_{name}_ps": abs(locked + end["offset_ps"] * 1e-12 - zero) * 1e12}
+    figures["phase_error_ps"] = max(figures[f"phase_error_{name}_ps"] for name in ("low", "lock", "high"))
+    return figures
+
+
+def end_offsets(includes, folder, vdd, seed, points, log):
+    """The worst part's offset run with the lines held at both ends of the admitted reach at N = 8."""
+    def work(name):
+        place = folder / "offset" / f"reach_{name}"
+        place.mkdir(parents=True, exist_ok=True)
+        run = offset.offset_run(includes, place, vdd, [seed], code=OFFSET_CODE, dv=points[name])[0]
+        log(f"seed {seed} at dV = {points[name] * 1e3:+.1f} mV ({name} end): works {run['works']}, "
+            f"offset {run['offset_ps']:+.2f} ps")
+        return name, run
+
+    with ThreadPoolExecutor(2) as pool:
+        return dict(pool.map(work, ("low", "high")))
 
 
 def offset_runs(includes, folder, vdd, log):
@@ -418,24 +545,33 @@ def main():
     cells = mismatch.subcircuits(mismatch.netlist_files(includes))
     oscillator_names = mismatch.transistors(cells, ["Xosc oscillator", "Xbias bias"])
     alters = mismatch.alter_lines(mismatch.offsets(oscillator_names, worst["seed"]))
+    bands = Bands(includes, vdd, log, stand_ins, alters)
     with ThreadPoolExecutor(1) as pool:
         matched = pool.submit(matched_offset, includes, folder, vdd, worst["seed"], log)
-        part = preset(includes, folder, vdd, log, stand_ins, alters)
+        part = preset(includes, folder, vdd, log, stand_ins, alters, bands)
         worst_matched = matched.result()
     code = trim.code(N, part.gain)
     loop_names = mismatch.transistors(cells, ["Xbafra bafra"])
     loop_alters = mismatch.alter_lines(mismatch.offsets(loop_names, worst["seed"], root="xbafra"))
     log(f"trim code {code}, {len(loop_alters)} offsets")
 
-    # SETTLING AND TRANSISTOR RUNS, side by side
-    with ThreadPoolExecutor(2) as pool:
+    # SETTLING AND TRANSISTOR RUNS, with the lock range beside them
+    def lock_range():
+        reaches = ring_reach(includes, folder, vdd, part, bands, stand_ins, alters, log)
+        ends = end_offsets(includes, folder, vdd, worst["seed"], reaches[N].points, log) if worst["works"] else {}
+        return reaches, ends
+
+    with ThreadPoolExecutor(3) as pool:
         settling = pool.submit(settling_run, includes, folder, vdd, part, code, expected_offset, loop_alters, log)
         transistor = pool.submit(transistor_run, includes, folder, vdd, part, code, expected_offset, loop_alters,
                                  stand_ins, log)
+        ranged = pool.submit(lock_range)
         settling.result()
         stop = transistor.result()
+        reaches, ends = ranged.result()
     run = read_run(folder, "settling", STOP)
     results, settled = settling_figures(run, vdd, log)
+    locked_offset = settled
     settled = expected_offset if settled is None else settled
     delay = detector_delay(run, vdd)
     results |= {"detector_delay_ps": delay * 1e12, "divider_delay_ps": part.divider_delay * 1e12}
@@ -447,6 +583,16 @@ def main():
     results |= {"band": part.band, "pump_code": code, "preset_dv_mv": part.dv * 1e3,
                 "gain_ghz_per_v": part.gain / 1e9, "seed": worst["seed"], "seed_works": int(worst["works"]),
                 "seeds_failing": len(runs) - len(working)}
+    for name, dv in reaches[N].points.items():
+        results |= {f"reach_{name}_mv": dv * 1e3, f"reach_{name}_gain_ghz_per_v": reaches[N].curve.slope(dv) / 1e9}
+
+    # Static phase error at the lock point and at both ends of the reach
+    if locked_offset is not None and "phase_error_ps" in results:
+        try:
+            results |= reach_phase_errors(locked_offset, worst["offset_ps"] * 1e-12, ends)
+        except decks.SimulationError as error:
+            log(f"phase_error_ps is not given: {error}")
+            del results["phase_error_ps"]
 
     # Cost of the common-mode loop's own offsets on the worst part
     if worst["works"] and worst_matched["works"]:
@@ -458,8 +604,7 @@ def main():
         spread = offset.summary(runs)
         results |= {name: spread[name] for name in ("offset_mean_ps", "offset_sigma_ps", "offset_worst_ps",
                                                      "icp_mean_ua", "icp_sigma_pct")}
-        bandwidths, margins = seed_bandwidths(runs, code, part.gain, decks.corner_scales(corner),
-                                              part.divider_delay + delay)
+        bandwidths, margins = seed_bandwidths(runs, reaches, decks.corner_scales(corner), part.divider_delay + delay)
         results |= {"seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
                     "seed_pm_min_deg": min(margins)}
     results["cpu_s"] = decks.cpu_seconds()

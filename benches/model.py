@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bafra import commonmode, decks, measure, offset, oscillator, settling, trim, window  # noqa: E402
+from bafra import commonmode, decks, measure, offset, oscillator, reach, settling, trim, window  # noqa: E402
 from bafra.model import Filter, Loop, jitter  # noqa: E402
 
 FREF = 400e6
@@ -1118,6 +1118,19 @@ def main():
                   ring.swings[(band, 0.0, JITTER_N)], lines, log)
     noise = ring_noise(includes, folder, vdd, lines, spectra, isf, log)
 
+    # LOCK RANGE
+    # The loop runs on the ring's local gain wherever it locks, and the reach check admits any lock voltage
+    # between the band's floor and ceiling, so every N is judged at both ends and at its calibrated point.
+    reaches = {}
+    for n in RATIOS:
+        middle = ring.at(picks[n]).frequency
+
+        def measure(voltages, n=n, middle=middle):
+            return [ring.at(picks[n]).frequency if dv == 0.0 else
+                    ring.at(picks[n], dv, n, 1 / (middle * (1 + dv * gains[n] / middle))).frequency for dv in voltages]
+
+        reaches[n] = reach.survey(measure, n * FREF)
+
     # MODEL
     loop_filter = Filter.nominal(*scales)
     loops = {}
@@ -1130,13 +1143,21 @@ def main():
             left_out(f"N = {n}: no run at this ratio showed a divider delay, so bw_n{n}_mhz and pm_n{n}_deg "
                      "are not given")
             continue
-        loops[n] = Loop(currents[codes[n]], gains[n], n, loop_filter, delay=divider + detector["ref_up"], fref=FREF)
-        unity, margin = loops[n].crossover()
-        figures |= {f"divider_delay_n{n}_ps": divider * 1e12, f"bw_n{n}_mhz": unity / 1e6, f"pm_n{n}_deg": margin}
+        curve, points = reaches[n]
+        figures[f"divider_delay_n{n}_ps"] = divider * 1e12
+        for name, dv in points.items():
+            local = curve.slope(dv)
+            point = Loop(currents[codes[n]], local, n, loop_filter, delay=divider + detector["ref_up"], fref=FREF)
+            unity, margin = point.crossover()
+            figures |= {f"dv_n{n}_{name}_mv": dv * 1e3, f"local_gain_n{n}_{name}_ghz_per_v": local / 1e9,
+                        f"bw_n{n}_{name}_mhz": unity / 1e6, f"pm_n{n}_{name}_deg": margin}
+            if name == "lock":
+                loops[n] = point
     if len(loops) == len(RATIOS):
-        bandwidths = [figures[f"bw_n{n}_mhz"] for n in RATIOS]
+        keys = [f"n{n}_{name}" for n in RATIOS for name in reach.POINTS]
+        bandwidths = [figures[f"bw_{key}_mhz"] for key in keys]
         figures |= {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths),
-                    "pm_min_deg": min(figures[f"pm_n{n}_deg"] for n in RATIOS)}
+                    "pm_min_deg": min(figures[f"pm_{key}_deg"] for key in keys)}
     else:
         left_out("bw_min_mhz, bw_max_mhz and pm_min_deg are not given, since N = "
                  + ", ".join(str(n) for n in RATIOS if n not in loops) + " has no loop")

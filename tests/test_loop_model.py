@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
-from bafra import behavioural, model  # noqa: E402
+from bafra import behavioural, decks, model, reach  # noqa: E402
 from bafra.model import response  # noqa: E402
 
 VDD = 0.7
@@ -16,7 +16,7 @@ SETTLED = 8e-12
 ICP = 15e-6
 TUNING = behavioural.Tuning((3.2e9, 2.0e9, 0.0))
 DELAY = 60e-12
-PART = loop.Preset(12, 0.0, 2.0e9, 0.3e-9, 0.0, TUNING, (0.35, 0.4), 30e-12)
+PART = loop.Preset(12, 0.0, 2.0e9, 0.3e-9, 0.0, TUNING, (0.35, 0.4), 30e-12, {})
 REFERENCE = np.arange(PERIOD / 4, loop.STOP - PERIOD, PERIOD)
 EDGES = int(np.count_nonzero(REFERENCE > loop.SETTLE))
 
@@ -129,3 +129,38 @@ def test_the_comparison_takes_the_delay_it_is_given(tmp_path):
     assert own["model_error_pct"] < 0.01
     assert early["model_error_pct"] > 0.2
     assert late["model_error_pct"] > 5
+
+
+def test_reach_phase_errors_move_the_lock_offset_by_the_offset_run():
+    ends = {"low": {"works": True, "offset_ps": 10.0}, "high": {"works": True, "offset_ps": 16.0}}
+    figures = loop.reach_phase_errors(12e-12, 11e-12, ends)
+    assert figures["phase_error_lock_ps"] == pytest.approx(12.0)
+    assert figures["phase_error_low_ps"] == pytest.approx(11.0)
+    assert figures["phase_error_high_ps"] == pytest.approx(17.0)
+    assert figures["phase_error_ps"] == pytest.approx(17.0)
+
+    # A negative offset counts by its size
+    assert loop.reach_phase_errors(-12e-12, -11e-12, {"low": {"works": True, "offset_ps": -20.0},
+                                                      "high": {"works": True, "offset_ps": -11.0}})[
+        "phase_error_ps"] == pytest.approx(21.0)
+
+
+def test_reach_phase_errors_fail_without_an_end():
+    with pytest.raises(decks.SimulationError):
+        loop.reach_phase_errors(12e-12, 11e-12, {"low": {"works": True, "offset_ps": 10.0}})
+    with pytest.raises(decks.SimulationError):
+        loop.reach_phase_errors(12e-12, 11e-12, {"low": {"works": True, "offset_ps": 10.0},
+                                                 "high": {"works": False, "offset_ps": float("nan")}})
+
+
+def test_seed_bandwidths_take_the_local_gain_at_every_point():
+    line = reach.Curve(reach.GRID, [3.2e9 + 2e9 * dv for dv in reach.GRID])
+    steep = reach.Curve(reach.GRID, [3.2e9 + 4e9 * dv for dv in reach.GRID])
+    runs = [{"works": True, "icp_ua": 20.0}, {"works": True, "icp_ua": 24.0}, {"works": False, "icp_ua": 1.0}]
+    flat = {8: loop.Reach(12, line, {"lock": 0.0}, 15)}
+    both = {8: loop.Reach(12, line, {"lock": 0.0}, 15), 9: loop.Reach(14, steep, {"high": 0.1}, 15)}
+    low, _ = loop.seed_bandwidths(runs, flat, (1.0, 1.0), 80e-12)
+    wide, _ = loop.seed_bandwidths(runs, both, (1.0, 1.0), 80e-12)
+    assert len(low) == 2 and len(wide) == 4
+    assert max(wide) > 1.5 * max(low)
+    assert min(wide) == pytest.approx(min(low))

@@ -15,8 +15,9 @@ NOMINAL = loop.Loop(icp=18.75e-6, gain=1.152e9, n=8, loop_filter=loop.Filter.nom
 def corner_figures(bandwidth, margin):
     figures = {}
     for n in range(6, 11):
-        figures[model_plots.BANDWIDTH.format(n=n)] = bandwidth + 0.1 * n
-        figures[model_plots.MARGIN.format(n=n)] = margin - 0.2 * n
+        for spread, point in zip((0.7, 1.0, 1.8), model_plots.POINTS):
+            figures[model_plots.BANDWIDTH.format(n=n, point=point)] = (bandwidth + 0.1 * n) * spread
+            figures[model_plots.MARGIN.format(n=n, point=point)] = margin - 0.2 * n - spread
     return figures
 
 
@@ -42,16 +43,17 @@ def test_bandwidth_plot_is_written(tmp_path):
 
 
 def test_divide_ratios_are_read_from_the_names():
-    assert model_plots.divide_ratios({"bw_n10_mhz": 9.0, "bw_n6_mhz": 11.0, "pm_n6_deg": 60.0}) == [6, 10]
+    assert model_plots.divide_ratios({"bw_n10_lock_mhz": 9.0, "bw_n6_lock_mhz": 11.0, "bw_n7_high_mhz": 14.0,
+                                       "pm_n6_lock_deg": 60.0}) == [6, 10]
 
 
 @pytest.mark.parametrize("case", ["missing margin", "nan", "no corner", "no figures"])
 def test_bandwidth_plot_rejects_garbled_figures(tmp_path, case):
     corners = {"tt": corner_figures(10, 62)}
     if case == "missing margin":
-        del corners["tt"]["pm_n8_deg"]
+        del corners["tt"]["pm_n8_high_deg"]
     elif case == "nan":
-        corners["tt"]["bw_n7_mhz"] = math.nan
+        corners["tt"]["bw_n7_low_mhz"] = math.nan
     elif case == "no corner":
         corners = {}
     else:

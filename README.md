@@ -154,7 +154,7 @@ The register port ignores writes in the two cycles after reset is released.
 
 ### Logic bench
 
-`benches/logic.py` (`make logic`) runs the reset test and then every cocotb case in one Icarus run. The harness (`benches/rtl/harness.sv`) drives the reference, and cocotb steps a behavioural analog side (`bafra/logic.py`) once a reference period. The ring's frequency follows each corner's measured band shape in 0.05 V steps between each band's measured ends, and its ends can drift. The filter is R and C with the pump's average current, and the preset and forced lines settle with one time constant. The detector's phase error wraps at one period either way, and the window flag is set beyond its trip points. ckcnt is a real clock of fvco/4 made in the harness, its period updated every reference cycle, so the counter counts asynchronous edges with their own quantisation. fb edges are placed from the model's phase. The C2 pole and noise are not modelled.
+`benches/logic.py` (`make logic`) runs the reset test and then every cocotb case in one Icarus run. The harness (`benches/rtl/harness.sv`) drives the reference, and cocotb steps a behavioural analog side (`bafra/logic.py`) once a reference period. The ring's frequency follows each corner's measured band shape in 0.05 V steps between each band's measured ends, and its ends can drift. The filter is R and C with the pump's average current, and the preset and forced lines settle with one time constant. The detector's phase error wraps at one period either way, and the window flag is set beyond its trip points. ckcnt is a real clock of fvco/4 made in the harness, its period updated every reference cycle, so the counter counts asynchronous edges with their own quantisation. fb edges are placed from the model's phase, and a phase step is spread over one reference period, so a step of more than half a period slips as a real one would. The C2 pole and noise are not modelled.
 
 | Cases | Count | Pass condition |
 |---|---|---|
@@ -165,13 +165,16 @@ The register port ignores writes in the two cycles after reset is released.
 | target 0.05% beyond reach | 16 | above band 31's reach and below band 0's, at N = 6 and 10: no lock in 6 µs, cal_fail, the nearest band held |
 | drift within the reserve | 16 | each set moved to -40 or 125 C by the measured band-end drift, calibrated at its worst sweep point, then drifted toward the other extreme until the worse end has moved by the reserve: lock holds, ΔV off the rail |
 | drift over the range | 16 | the same, drifted the whole way: locked at the end, after a new calibration where one ran, with STATUS bit 7 set exactly then |
-| railed after lock | 8 | the ring drifts until the rail leaves it 0.05% fast or slow: lock lost, calibration again, lock on another band within 3 µs with STATUS bit 7 set |
+| railed after lock | 8 | the ring drifts until the rail leaves it 0.05% fast or slow: lock lost, calibration again at the first slip or at the acquisition limit, whichever comes first, lock on another band within 3 µs with STATUS bit 7 set |
 | N rewritten in lock | 10 | at every N with the tt and ss sets: locked low and hold high at the write's edge, nd unchanged at that edge, lock at the new N within 3 µs |
 | band override during calibration | 2 | written in the search (tt) and in the gain windows (ss): calibration restarts on the written band and locks |
-| window never clear | 1 | three calibrations, then cal_fail with STATUS bit 7 |
+| window never clear | 1 | exactly three acquisitions of 1024 cycles, then cal_fail with STATUS bit 7 |
 | pump code clamped | 1 | bands narrowed until the trim needs 64.5: lock with icp 63 and STATUS bit 8 |
 | reset mid-calibration | 2 | reset in the band search (tt) and in the gain measurement (ss): reset values, then lock |
 | loss and relock | 2 | a 1 ns phase step in lock: lock lost within 12 cycles and back within 1 µs without a calibration |
+| slip in lock | 2 | three 1.5 ns phase steps in lock at tt (N = 8) and ss (N = 10), late and early in turn: lock falls and calibration starts at one edge 3 cycles after the fb count steps, lock again within 3 µs with STATUS bit 7, and no cal_fail after the third |
+| loss by the window flag | 2 | the flag forced in lock at tt and ss: lock held with 3 flagged cycles in every 8, lost 3 cycles after a fourth within 8, and regained without a calibration |
+| forced start | 2 | the target 0.55% and one count inside the top of band 31's reach at ss, N = 6 and 10: lock on band 31 within 2.65 µs, which the start from the preset misses |
 | N out of range | 1 | 5, 11, 0, 15 and 0x107 refused and flagged, then N = 7 accepted, calibrated and locked |
 | overrides | 2 | band and pump overrides at the nearest band: no search, band and icp held, lock; at 5 bands above it: cal_fail with the band held |
 
