@@ -67,11 +67,12 @@ LOAD_HALF = [".subckt load_half line plate",
              ".ends load_half"]
 
 
-def bench_lines(includes, vdd, code, lags, stop, ramp=False, plate=None):
+def bench_lines(includes, vdd, code, lags, stop, ramp=False, plate=None, dv=0.0):
     """Receivers, detector, pump and bias, clocks through 200 ohm, and the pump lines tied together.
 
-    The tie holds the differential line voltage at zero and carries half the differential pump current,
-    while the common-mode loop sets the lines' level against the filter's capacitors as in the loop.
+    The tie holds the differential line voltage at dv, where a loop locked at dv would sit, and carries
+    half the differential pump current, while the common-mode loop sets the lines' level against the
+    filter's capacitors as in the loop.
     """
     reference, feedback = edge_times(lags)
     code_nodes = " ".join(rail(bit) for bit in bits(code, 6))
@@ -83,18 +84,18 @@ def bench_lines(includes, vdd, code, lags, stop, ramp=False, plate=None):
             "Rref refsource ref 200",
             "Rfb fbsource fb 200",
             *[line.format(code=code_nodes) for line in BLOCKS],
-            "Vlines vcp vcn 0",
+            f"Vlines vcp vcn {dv:.6g}",
             "Xloadp vcp vcb load_half",
             "Xloadn vcn vcb load_half",
             "Cplate vcb 0 {0.5p*cscale}",
             f"Vring ibring 0 {vdd / 2}",
             "Cwindow window 0 {1f*cscale}",
             *[f"Cw{index} {node} 0 {{0.15f*cscale*wscale}}" for index, node in enumerate(WIRED)],
-            *start_lines(vdd, ramp, plate)]
+            *start_lines(vdd, ramp, plate, dv)]
 
 
-def start_lines(vdd, ramp, plate=None):
-    """Initial voltages: the lines at VDD/2, where the common-mode amplifier holds them.
+def start_lines(vdd, ramp, plate=None, dv=0.0):
+    """Initial voltages: the lines dv apart about VDD/2, where the common-mode amplifier holds them.
 
     A run from an operating point starts the capacitors' common plate at plate, the amplifier's balance
     level, and hints the bias core. Left to the operating point, the plate would sit at a rail, since the
@@ -102,8 +103,11 @@ def start_lines(vdd, ramp, plate=None):
     them. A run that ramps the supply from 0 V starts the plate and vcm at VDD/2 with the lines, so the
     capacitors start uncharged.
     """
+    if not np.isfinite(dv) or abs(dv) >= vdd:
+        raise ValueError(f"a line voltage of {dv} V does not fit in a {vdd} V supply")
     middle = f"{vdd / 2:.4f}"
-    lines = f".ic v(vcp)={middle} v(vcn)={middle} v(xloadp.zero)={middle} v(xloadn.zero)={middle}"
+    high, low = f"{vdd / 2 + dv / 2:.4f}", f"{vdd / 2 - dv / 2:.4f}"
+    lines = f".ic v(vcp)={high} v(vcn)={low} v(xloadp.zero)={high} v(xloadn.zero)={low}"
     if ramp:
         return [lines + f" v(vcm)={middle} v(vcb)={middle}"]
     if plate is None:
@@ -213,11 +217,11 @@ def schedule(ramp=False):
     return [0.0] * (RAMP_CYCLES if ramp else SETTLE_CYCLES) + list(STEPS)
 
 
-def offset_deck(includes, vdd, seeds, code, names, ramp=False, matched=(), plate=None):
+def offset_deck(includes, vdd, seeds, code, names, ramp=False, matched=(), plate=None, dv=0.0):
     lags = schedule(ramp)
     stop = len(lags) * PERIOD + PERIOD / 8
     lines = ["* BAFRA offset run: receivers, detector, pump and bias with seeded mismatch",
-             *bench_lines(includes, vdd, code, lags, stop, ramp, plate),
+             *bench_lines(includes, vdd, code, lags, stop, ramp, plate, dv),
              ".options method=trap",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for seed in seeds:
@@ -231,7 +235,7 @@ def offset_deck(includes, vdd, seeds, code, names, ramp=False, matched=(), plate
     return "\n".join(lines) + "\n", lags
 
 
-def offset_run(includes, folder, vdd, seeds, code=30, ramp=False, matched=()):
+def offset_run(includes, folder, vdd, seeds, code=30, ramp=False, matched=(), dv=0.0):
     """For each seed: the zero-charge detector input offset (feedback less reference) and the pump current.
 
     Returns a list of dict(seed, offset_ps, icp_ua, pin_offset_ps, works) in the order of seeds.
@@ -240,12 +244,13 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False, matched=()):
     has works False and NaN offsets. A seed whose zero crossing lies beyond FURTHEST, or whose pump gain is
     below WEAKEST, has works False too. ramp starts every run from a supply ramp instead of an operating
     point. Seeds whose run from the operating point stops are run again from a supply ramp. Devices named
-    in matched draw no offset. Raises decks.SimulationError or OffsetError on a failed run.
+    in matched draw no offset. dv holds the lines that far apart (vcp above vcn), so the offset is the static
+    offset of a loop locked there. Raises decks.SimulationError or OffsetError on a failed run.
     """
     seeds = list(seeds)
     names = device_names(includes)
-    plate = None if ramp else commonmode.balance_level(includes, folder, vdd, 0.0)
-    text, lags = offset_deck(includes, vdd, seeds, code, names, ramp, matched, plate)
+    plate = None if ramp else commonmode.balance_level(includes, folder, vdd, dv)
+    text, lags = offset_deck(includes, vdd, seeds, code, names, ramp, matched, plate, dv)
     try:
         decks.run(text, folder, "offset")
         return collect(folder, vdd, seeds, lags)
@@ -256,7 +261,7 @@ def offset_run(includes, folder, vdd, seeds, code=30, ramp=False, matched=()):
     # Seeds that stopped, again from a supply ramp
     finished = [seed for seed in seeds if complete(folder, seed, lags)]
     stopped = [seed for seed in seeds if seed not in finished]
-    text, ramped = offset_deck(includes, vdd, stopped, code, names, ramp=True, matched=matched)
+    text, ramped = offset_deck(includes, vdd, stopped, code, names, ramp=True, matched=matched, dv=dv)
     decks.run(text, folder, "offset_ramp")
     results = collect(folder, vdd, finished, lags) + collect(folder, vdd, stopped, ramped)
     return sorted(results, key=lambda result: seeds.index(result["seed"]))

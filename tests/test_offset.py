@@ -233,3 +233,38 @@ def test_start_lines_put_the_plate_at_its_balance():
 def test_start_lines_from_an_operating_point_need_the_plate():
     with pytest.raises(ValueError):
         offset.start_lines(0.7, False)
+
+
+# LINE VOLTAGE
+
+def deck_text(**options):
+    text, _ = offset.offset_deck(["* models"], VDD, [1], 30, ["n.xpump.nbias"], plate=0.386, **options)
+    return text
+
+
+def test_default_deck_ties_the_lines():
+    text = deck_text()
+    assert "\nVlines vcp vcn 0\n" in text
+    assert ".ic v(vcp)=0.3500 v(vcn)=0.3500 v(xloadp.zero)=0.3500 v(xloadn.zero)=0.3500 v(vcb)=0.38600" in text
+    assert deck_text(dv=0.0) == text
+
+
+def test_deck_holds_the_lines_apart():
+    text = deck_text(dv=0.2)
+    assert "\nVlines vcp vcn 0.2\n" in text
+    assert ".ic v(vcp)=0.4500 v(vcn)=0.2500 v(xloadp.zero)=0.4500 v(xloadn.zero)=0.2500 v(vcb)=0.38600" in text
+    below = deck_text(dv=-0.2)
+    assert "\nVlines vcp vcn -0.2\n" in below
+    assert ".ic v(vcp)=0.2500 v(vcn)=0.4500 v(xloadp.zero)=0.2500 v(xloadn.zero)=0.4500" in below
+
+
+def test_ramped_start_keeps_vcm_in_the_middle():
+    ramped = offset.start_lines(0.7, True, dv=0.1)
+    assert ramped == [".ic v(vcp)=0.4000 v(vcn)=0.3000 v(xloadp.zero)=0.4000 v(xloadn.zero)=0.3000 "
+                      "v(vcm)=0.3500 v(vcb)=0.3500"]
+
+
+@pytest.mark.parametrize("dv", [float("nan"), 0.7, -0.9])
+def test_line_voltage_outside_the_supply_fails(dv):
+    with pytest.raises(ValueError):
+        offset.start_lines(0.7, False, plate=0.386, dv=dv)
