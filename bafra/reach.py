@@ -88,17 +88,19 @@ def points(curve, target, rtl=None):
     return {"low": curve.voltage(low), "lock": curve.voltage(target), "high": curve.voltage(high)}
 
 
-def survey(measure, target, rtl=None, refine=True):
+def survey(measure, target, rtl=None, refine=POINTS):
     """A band's curve and its admitted lock points, from measure(voltages) -> frequencies (Hz).
 
-    The grid places the points first. With refine, each point is then measured where it fell, so the curve
-    passes through every point whose local gain is read and the spline only shapes the slope there.
+    The grid places the points first. Each point named in refine is then measured where it fell, so the
+    curve passes through it and the spline only shapes the slope there. The ends of the reach need it most,
+    since the S bends hardest there.
     """
     found = dict(zip(GRID, measure(list(GRID))))
     curve = Curve(list(found), list(found.values()))
     placed = points(curve, target, rtl)
     if refine:
-        extra = [round(dv, 4) for dv in placed.values() if min(abs(dv - known) for known in found) > 0.005]
+        extra = [round(dv, 4) for name, dv in placed.items()
+                 if name in refine and min(abs(dv - known) for known in found) > 0.005]
         found |= dict(zip(extra, measure(extra)))
         curve = Curve(list(found), list(found.values()))
         placed = points(curve, target, rtl)

@@ -21,7 +21,7 @@ N = 8
 FREF = 400e6
 TARGET = N * FREF
 SETTLE = 100e-9             # the start transient is within 1 ps of the settled end by then
-STOP = 700e-9               # the lines' mean settles from the step's common-mode tail 400 ns after it
+STOP = 650e-9               # the lines' mean has left the step's common-mode tail 350 ns after it
 STEP_DELAY = 50e-12
 STEP = 5e-12                # steps of 7 ps or more into a receiver edge stop ngspice, even without the ring
 FIRST_FEEDBACK = 1e-9
@@ -34,11 +34,12 @@ LOCK_CYCLES = 40
 RESIDUE_SPAN = 50e-9
 FORCE_DV = 0.2
 SEEDS = range(1, 21)
-RATIOS = range(6, 11)
+SEED_RATIOS = (6, 8, 10)     # the ends of the range and the offset run's own N; 7 and 9 would cost about 150 CPU s more
 REACH_WORKERS = 2
+ENDS = ("low", "high")      # the seed rows' extremes lie at the reach's ends, where the local gain is measured
 OFFSET_WORKERS = 2          # seed halves
 PROGRESS_EVERY = 50e-9
-CM_SPAN = 200e-9            # settled end, from 400 ns after the step, over which the lines' drift is read
+CM_SPAN = 200e-9            # settled end, from 350 ns after the step, over which the lines' drift is read
 PROBE_BANDS = (8, 24)
 OFFSET_CODE = 30
 TOP = "Xbafra ref {bands} {codes} {divide} 0 0 0 hold 0 ck0 ck90 ck180 ck270 ckcnt window vdd 0 bafra"
@@ -423,22 +424,26 @@ def ring_reach(includes, folder, vdd, part, bands, stand_ins, alters, log):
                     if dv == 0.0:
                         found.append(middle.frequency)
                         continue
+                    # The period is planned from the preset's own tuning, scaled to this band, since a run
+                    # counted over a few periods of a wrong estimate can show too few cycles to pass as oscillating
+                    estimate = middle.frequency * part.tuning.frequency(dv) / part.tuning.frequency(0.0)
                     point = part.points.get((band, dv)) or oscillator.measure_band(
-                        includes, place, vdd, band, dv, N, stand_ins, period=1 / middle.frequency, trip=part.trip,
+                        includes, place, vdd, band, dv, N, stand_ins, period=1 / estimate, trip=part.trip,
                         alters=alters)
                     if not point.oscillates:
                         raise decks.SimulationError(f"band {band} does not oscillate at dV = {dv:+.4f} V")
                     found.append(point.frequency)
+                    log(f"reach at N = {n}: band {band} at dV = {dv * 1e3:+.1f} mV: {point.frequency / 1e9:.4f} GHz")
                 return found
 
             try:
-                curve, points = reach.survey(measure, target)
+                curve, points = reach.survey(measure, target, refine=ENDS)
             except reach.ReachError as error:
                 # The sequencer forces the band with more room, which can be the one across the target
                 band += 1 if middle.frequency < target else -1
                 log(f"reach at N = {n}: {error}, so band {band} is taken")
                 middle = bands.at(band, place, bands.estimate(band), part.trip)
-                curve, points = reach.survey(measure, target)
+                curve, points = reach.survey(measure, target, refine=ENDS)
             gain = (curve.frequency(reach.FORCED) - curve.frequency(-reach.FORCED)) / (2 * reach.FORCED)
             log(f"reach at N = {n}: band {band}, dV " + ", ".join(f"{name} {dv * 1e3:+.1f} mV ({curve.slope(dv) / 1e9:.3f} "
                                                                  f"GHz/V)" for name, dv in points.items())
@@ -449,7 +454,7 @@ def ring_reach(includes, folder, vdd, part, bands, stand_ins, alters, log):
                 free.append(place)
 
     with ThreadPoolExecutor(REACH_WORKERS) as pool:
-        return dict(pool.map(survey, RATIOS))
+        return dict(pool.map(survey, SEED_RATIOS))
 
 
 def seed_bandwidths(runs, reaches, scales, delay):

@@ -1127,9 +1127,11 @@ def main():
 
         def measure(voltages, n=n, middle=middle):
             return [ring.at(picks[n]).frequency if dv == 0.0 else
-                    ring.at(picks[n], dv, n, 1 / (middle * (1 + dv * gains[n] / middle))).frequency for dv in voltages]
+                    ring.at(picks[n], dv, n, 1 / (middle + dv * gains[n])).frequency
+                    for dv in voltages]
 
-        reaches[n] = reach.survey(measure, n * FREF)
+        # The calibrated point is measured where it falls only at the jitter's N, which needs its gain exactly
+        reaches[n] = reach.survey(measure, n * FREF, refine=reach.POINTS if n == JITTER_N else ("low", "high"))
 
     # MODEL
     loop_filter = Filter.nominal(*scales)

@@ -109,3 +109,25 @@ def test_order_of_points_does_not_matter():
     assert curve.frequency(0.05) == pytest.approx(reach.Curve(reach.GRID, [frequency(dv) for dv in reach.GRID])
                                                   .frequency(0.05))
     assert np.all(np.diff(curve.voltages) > 0)
+
+
+def test_refine_only_the_ends():
+    frequency, slope = s_curve()
+    calls = []
+
+    def measure(voltages):
+        calls.append(list(voltages))
+        return [frequency(dv) for dv in voltages]
+
+    curve, points = reach.survey(measure, 3.3e9, RTL, refine=("low", "high"))
+    assert len(calls) == 2 and len(calls[1]) == 2
+    for name in ("low", "high"):
+        assert curve.slope(points[name]) == pytest.approx(slope(points[name]), rel=0.03)
+
+
+def test_no_refine_measures_the_grid_alone():
+    frequency, _ = s_curve()
+    calls = []
+    reach.survey(lambda voltages: calls.append(list(voltages)) or [frequency(dv) for dv in voltages], 3.3e9, RTL,
+                 refine=())
+    assert calls == [list(reach.GRID)]

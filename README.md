@@ -23,7 +23,7 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
 
 Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit f3b0409 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). It ended in SIGNOFF OPEN with 42 of 46 spec items passed and every failure listed in `signoff/pending`, and caught all four faults. Later commits change documents only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
-The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 500 ns. power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the crossover of the sampled-data loop model with each working seed's measured pump gain, the measured oscillator gain and the loop delay of the worst part's own runs (its divider delay at the lock voltage and the settling run's reference-to-UP delay). model_agreement compares the same model, with the settling run's own delay, against that run (`doc/notes/model-sampling-lag.md`). The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
+The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 650 ns, so the common-mode drift is read from 450 ns on, after the step's own common-mode tail (`doc/notes/loop-common-mode-drift-window.md`). power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the crossover of the sampled-data loop model with each working seed's measured pump gain at the trim's code, the worst part's own ring at its local gain and the loop delay of the worst part's own runs (its divider delay at the lock voltage and the settling run's reference-to-UP delay), the worst over N = 6, 8 and 10 and over three lock voltages at each N: the lowest and highest that the reach check admits and the calibrated one (`doc/notes/loop-bandwidth-local-gain.md`). N = 7 and 9 are left out of the seed rows for CPU time, and the model bench's rows cover every N on matched devices. static_phase_error is the worst of the settling run's lock point and both ends of the reach at N = 8, each end being the settling run's offset moved by what the worst part's offset run shows between dV = 0 and that end. model_agreement compares the same model, with the settling run's own delay, against that run (`doc/notes/model-sampling-lag.md`). The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ Both plots are made by `make plots` (`python3 -m bafra.plots`) from the run fold
 
 ## Model, synthesis and logic
 
-The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the loop model (`bafra/model`), a sampled-data loop in which each edge's offset puts its charge on the filter one measured loop delay later. Bandwidth, margin, the noise transfers and the loop bench's step comparison all come from that one model (`doc/notes/model-sampling-lag.md`). For the lock time it runs the RTL's own sequence around the measured bands and pump gain, the window trip points and delay from a sweep in its detector runs, the forced and preset settling from the filter testbench and the bias settling from a restart run, with the static offset at the specification's 15 ps of either sign (`doc/notes/model-lock-inputs.md`). It reads nothing from the logic bench's parameter sets. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run as the table above.
+The model rows come from the model bench (`benches/model.py`), which measures the blocks on matched devices at its corner: the band that the logic's search picks for each N, the oscillator gain between the two forced settings, the pump current at each trimmed code, the divider and detector delays, the ring's device and bias-line noise from .noise and its impulse sensitivity from charge kicks in one transient. It applies the RTL's trim rule and evaluates the loop model (`bafra/model`) at the ring's local gain at three lock voltages of every N, the lowest and highest that the reach check admits and the calibrated one, from the band's tuning measured at dV = -0.2, -0.1, 0, +0.1 and +0.2 V and at each of those voltages (`doc/notes/loop-bandwidth-local-gain.md`). The loop model is a sampled-data loop in which each edge's offset puts its charge on the filter one measured loop delay later. Bandwidth, margin, the noise transfers and the loop bench's step comparison all come from that one model (`doc/notes/model-sampling-lag.md`). For the lock time it runs the RTL's own sequence around the measured bands and pump gain, the window trip points and delay from a sweep in its detector runs, the forced and preset settling from the filter testbench and the bias settling from a restart run, with the static offset at the specification's 15 ps of either sign (`doc/notes/model-lock-inputs.md`). It reads nothing from the logic bench's parameter sets. The jitter is an estimate, not a measured random jitter. Figures below are from the same sign-off run as the table above.
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The model rows come from the model bench (`benches/model.py`), which measures th
 | logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 542 cases failed, 1, 0 | | |
 | flow_routing, flow_setup, flow_hold (flow) | 0, at least 0, at least 0 | 0, +0.044 ns, +0.022 ns | | |
 
-The ring's two tail bias lines carry the bias cell's noise, and the bias block's noise on ibring, into all four cells and set most of the ring's phase noise. The ring-bias noise deck runs the bias block on the ring bias cell, and .noise of both lines and of their difference gives their cross-spectrum, so the ring's L weights both lines together at every point of the cycle. The lines act on the ring with opposite signs and partly cancel. The ring bias cell runs at four times its first current and 10 pF on ibring filters the bias block's noise, which takes the jitter from 3.60, 3.97 and 3.78 ps to the figures above (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code, its fitted gain and the settling run's loop delay) with its settling run, read 400 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
+The ring's two tail bias lines carry the bias cell's noise, and the bias block's noise on ibring, into all four cells and set most of the ring's phase noise. The ring-bias noise deck runs the bias block on the ring bias cell, and .noise of both lines and of their difference gives their cross-spectrum, so the ring's L weights both lines together at every point of the cycle. The lines act on the ring with opposite signs and partly cancel. The ring bias cell runs at four times its first current and 10 pF on ibring filters the bias block's noise, which takes the jitter from 3.60, 3.97 and 3.78 ps to the figures above (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code, its fitted gain and the settling run's loop delay) with its settling run, read 550 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 

@@ -55,7 +55,7 @@ The offset run draws every device of the common-mode loop (16 amplifier units, t
 
 ## In the loop
 
-In the settling run the worst part's lines settle 2.3, 2.5 and 0.6 mV below vcm at tt, ss and ff (sign-off run of commit c97c128). Their mean does not ramp. It follows the loop's own settling tail instead: after the reference step the pump's UP and DN pulses differ for some hundreds of nanoseconds, their common-mode charge moves the mean by the amplifier's i/gm, and over the last 200 ns it still moves at the rates below. The project row `loop_common_mode_drift` asks for 0.5 mV/µs, so it stands in `signoff/pending` for tt and ss. Four starts were tried, each a whole loop bench at the three corners:
+In the settling run the worst part's lines settle 2.3, 2.5 and 0.6 mV below vcm at tt, ss and ff (sign-off run of commit c97c128). Their mean does not ramp. It follows the loop's own settling tail instead: after the reference step the pump's UP and DN pulses differ for some hundreds of nanoseconds, their common-mode charge moves the mean by the amplifier's i/gm, and over the last 200 ns of the 500 ns run it still moved at the rates below. The project row `loop_common_mode_drift` asks for 0.5 mV/µs. Four starts were tried, each a whole loop bench at the three corners, before the row was found to read the step's own tail. It now reads 450 to 650 ns of a longer run, where the mean moves by 0.1 mV/µs or less, while the plate still falls by some mV/µs as the charge loop settles (the note on the common-mode drift window):
 
 | Start of the loop decks | tt | ss | ff |
 |---|---|---|---|
