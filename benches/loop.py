@@ -449,12 +449,15 @@ def ring_reach(includes, folder, vdd, part, bands, stand_ins, alters, log):
                                                                  f"GHz/V)" for name, dv in points.items())
                 + f", forced gain {gain / 1e9:.3f} GHz/V")
             return n, Reach(band, curve, points, trim.code(n, gain))
+        except (reach.ReachError, decks.SimulationError) as error:
+            log(f"reach at N = {n}: none found ({error})")
+            return n, None
         finally:
             with guard:
                 free.append(place)
 
     with ThreadPoolExecutor(REACH_WORKERS) as pool:
-        return dict(pool.map(survey, SEED_RATIOS))
+        return {n: found for n, found in pool.map(survey, SEED_RATIOS) if found is not None}
 
 
 def seed_bandwidths(runs, reaches, scales, delay):
@@ -563,7 +566,9 @@ def main():
     # SETTLING AND TRANSISTOR RUNS, with the lock range beside them
     def lock_range():
         reaches = ring_reach(includes, folder, vdd, part, bands, stand_ins, alters, log)
-        ends = end_offsets(includes, folder, vdd, worst["seed"], reaches[N].points, log) if worst["works"] else {}
+        ends = {}
+        if worst["works"] and N in reaches:
+            ends = end_offsets(includes, folder, vdd, worst["seed"], reaches[N].points, log)
         return reaches, ends
 
     with ThreadPoolExecutor(3) as pool:
@@ -588,7 +593,7 @@ def main():
     results |= {"band": part.band, "pump_code": code, "preset_dv_mv": part.dv * 1e3,
                 "gain_ghz_per_v": part.gain / 1e9, "seed": worst["seed"], "seed_works": int(worst["works"]),
                 "seeds_failing": len(runs) - len(working)}
-    for name, dv in reaches[N].points.items():
+    for name, dv in (reaches[N].points.items() if N in reaches else ()):
         results |= {f"reach_{name}_mv": dv * 1e3, f"reach_{name}_gain_ghz_per_v": reaches[N].curve.slope(dv) / 1e9}
 
     # Static phase error at the lock point and at both ends of the reach
@@ -609,9 +614,15 @@ def main():
         spread = offset.summary(runs)
         results |= {name: spread[name] for name in ("offset_mean_ps", "offset_sigma_ps", "offset_worst_ps",
                                                      "icp_mean_ua", "icp_sigma_pct")}
-        bandwidths, margins = seed_bandwidths(runs, reaches, decks.corner_scales(corner), part.divider_delay + delay)
-        results |= {"seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
-                    "seed_pm_min_deg": min(margins)}
+        try:
+            if set(reaches) != set(SEED_RATIOS):
+                raise ValueError(f"N = {sorted(set(SEED_RATIOS) - set(reaches))} has no lock range")
+            bandwidths, margins = seed_bandwidths(runs, reaches, decks.corner_scales(corner),
+                                                  part.divider_delay + delay)
+            results |= {"seed_bw_min_mhz": min(bandwidths) / 1e6, "seed_bw_max_mhz": max(bandwidths) / 1e6,
+                        "seed_pm_min_deg": min(margins)}
+        except ValueError as error:
+            log(f"the seed rows are not given: {error}")
     results["cpu_s"] = decks.cpu_seconds()
     log(f"done, {results['cpu_s']:.0f} CPU s")
     decks.print_figures(results)

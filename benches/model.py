@@ -1131,7 +1131,10 @@ def main():
                     for dv in voltages]
 
         # The calibrated point is measured where it falls only at the jitter's N, which needs its gain exactly
-        reaches[n] = reach.survey(measure, n * FREF, refine=reach.POINTS if n == JITTER_N else ("low", "high"))
+        try:
+            reaches[n] = reach.survey(measure, n * FREF, refine=reach.POINTS if n == JITTER_N else ("low", "high"))
+        except reach.ReachError as error:
+            left_out(f"N = {n}: no lock range ({error})")
 
     # MODEL
     loop_filter = Filter.nominal(*scales)
@@ -1145,24 +1148,30 @@ def main():
             left_out(f"N = {n}: no run at this ratio showed a divider delay, so bw_n{n}_mhz and pm_n{n}_deg "
                      "are not given")
             continue
-        curve, points = reaches[n]
         figures[f"divider_delay_n{n}_ps"] = divider * 1e12
+        if n not in reaches:
+            continue
+        curve, points = reaches[n]
         for name, dv in points.items():
             local = curve.slope(dv)
             point = Loop(currents[codes[n]], local, n, loop_filter, delay=divider + detector["ref_up"], fref=FREF)
-            unity, margin = point.crossover()
+            try:
+                unity, margin = point.crossover()
+            except ValueError as error:
+                left_out(f"N = {n} at its {name} point: no crossover ({error})")
+                continue
             figures |= {f"dv_n{n}_{name}_mv": dv * 1e3, f"local_gain_n{n}_{name}_ghz_per_v": local / 1e9,
                         f"bw_n{n}_{name}_mhz": unity / 1e6, f"pm_n{n}_{name}_deg": margin}
             if name == "lock":
                 loops[n] = point
-    if len(loops) == len(RATIOS):
-        keys = [f"n{n}_{name}" for n in RATIOS for name in reach.POINTS]
+    keys = [f"n{n}_{name}" for n in RATIOS for name in reach.POINTS]
+    if len(loops) == len(RATIOS) and all(f"bw_{key}_mhz" in figures for key in keys):
         bandwidths = [figures[f"bw_{key}_mhz"] for key in keys]
         figures |= {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths),
                     "pm_min_deg": min(figures[f"pm_{key}_deg"] for key in keys)}
     else:
-        left_out("bw_min_mhz, bw_max_mhz and pm_min_deg are not given, since N = "
-                 + ", ".join(str(n) for n in RATIOS if n not in loops) + " has no loop")
+        left_out("bw_min_mhz, bw_max_mhz and pm_min_deg are not given, since "
+                 + ", ".join(key for key in keys if f"bw_{key}_mhz" not in figures) + " has no crossover")
     figures |= {"detector_delay_ps": detector["ref_up"] * 1e12, "fb_dn_delay_ps": detector["fb_down"] * 1e12,
                 "icp_code1_ua": currents[1] * 1e6, "icp_code63_ua": currents[63] * 1e6}
 

@@ -296,7 +296,7 @@ The pump, filter, netlist, bench, model and RTL changes were read as built at on
    * - P2
      - At ff and 125 C the pump's off line switches leak, and the switch at the far line leaves saturation, so the static offset moves with the lock voltage (matched -2.53 and +2.49 ps at dV = -0.2 and +0.2 V, up to 5 ps on seeds). The loop bench locked only near dV = 0, so no row saw it.
      - S
-     - The offset run takes a line voltage. The loop bench runs the worst part's offset run at both ends of the admitted reach at N = 8 and moves the settling run's offset by what that run shows between dV = 0 and each end; static_phase_error is the worst of the three. Ten recorded attempts on the line switches (threshold flavours, length, pull-downs, a wider NMOS gate swing, dummies) each cut the move at ff by at most 60% and cost the pump's source and sink balance or current, so the pump is unchanged (``doc/notes/pump-line-switch-leakage.md``). static_phase_error and the plan's 1 ps (pump_line_voltage_offset) stay *pending*.
+     - The offset run takes a line voltage. The loop bench runs the worst part's offset run at both ends of the admitted reach at N = 8 and moves the settling run's offset by what that run shows between dV = 0 and each end; static_phase_error is the worst of the three. Ten recorded attempts on the line switches (threshold flavours, length, pull-downs, a wider NMOS gate swing, dummies) either leave more than 1 ps of move or upset the pump's source and sink balance or its current, and ideal gate drives still leave about 1.7 ps at ff, so the pump is unchanged (``doc/notes/pump-line-switch-leakage.md``). static_phase_error and the plan's 1 ps (pump_line_voltage_offset) stay *pending*.
      - loop bench ``phase_error_ps`` with ``phase_error_low_ps``, ``phase_error_lock_ps`` and ``phase_error_high_ps`` at every corner; ``tests/test_offset.py`` and ``tests/test_loop_model.py``.
    * - P3
      - loop_common_mode_drift read the last 200 ns of a run that ended 400 ns after the step, inside the step's own common-mode tail, and a note claimed that the static offset crept by 2 ps/µs.
