@@ -291,20 +291,20 @@ The pump, filter, netlist, bench, model and RTL changes were read as built at on
    * - P1
      - The bandwidth, margin and seed rows took the oscillator gain as the average between the forced settings, while the loop runs on the ring's local slope wherever it locks, and the ring tunes in an S. Over the lock voltages that the reach check admits the bandwidth spans 6.4 to 18.7 MHz at tt.
      - S
-     - Both benches judge every N at the lowest, the calibrated and the highest lock voltage that the reach check admits, with the local gain from the band's tuning measured at five voltages and at the reach's ends (``bafra/reach.py``). Four attempts are recorded: a trim from the slope on the target's side, a trim from the parabola through the three counts, a narrower reach, and a steering that sets the cross diodes' source, which holds the local gain within 0.80 to 1.28 of the average at three bands but was not taken (``doc/notes/loop-bandwidth-local-gain.md``, ``doc/notes/ring-steering-linearity.md``). bandwidth_low, bandwidth_high and both seed bandwidth rows stay *pending* with their figures over the reach. Since bandwidth_low now fails without it, the pump code-leg fault is judged by phase_margin, which it pulls to 1.8 degrees at tt (model bench on a patched copy of the work tree of 2026-12-22).
-     - model bench ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` at every corner over N = 6 to 10, and loop bench ``seed_bw_min_mhz``, ``seed_bw_max_mhz`` and ``seed_pm_min_deg`` over N = 6, 8 and 10 (7 and 9 *pending*), each over the three lock voltages; ``tests/test_reach.py``, the local slope of an S-shaped curve with a known slope within 3%.
+     - Both benches judge every N at the lowest, the calibrated and the highest lock voltage that the reach check admits, with the local gain from the band's tuning measured at five voltages and at the reach's ends (``bafra/reach.py``). Four attempts are recorded: a trim from the slope on the target's side, a trim from the parabola through the three counts, a narrower reach, and a steering that sets the cross diodes' source, which holds the local gain within 0.80 to 1.28 of the average at three bands but was not taken (``doc/notes/loop-bandwidth-local-gain.md``, ``doc/notes/ring-steering-linearity.md``). bandwidth_low, bandwidth_high and both seed bandwidth rows stay *pending* with their figures over the reach. Since bandwidth_low now fails without it, the pump code-leg fault is judged by phase_margin, which it pulls to 0.5 to 45.4 degrees (faults check of the sign-off run of commit 2ff7fc2).
+     - model bench ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` at every corner over N = 6 to 10, and loop bench ``seed_bw_min_mhz``, ``seed_bw_max_mhz`` and ``seed_pm_min_deg`` over N = 6, 8 and 10 (7 and 9 *pending*), each over the three lock voltages: 6.34 to 19.06, 6.41 to 14.06 and 8.33 to 16.20 MHz with 62.4 to 62.6 degrees, and over the seeds 5.23 to 26.78, 4.10 to 18.20 and 8.38 to 50.82 MHz with 56.8, 58.0 and 49.7 degrees at tt, ss and ff (sign-off run of commit 2ff7fc2); ``tests/test_reach.py``, the local slope of an S-shaped curve with a known slope within 3%.
    * - P2
      - At ff and 125 C the pump's off line switches leak, and the switch at the far line leaves saturation, so the static offset moves with the lock voltage (matched -2.53 and +2.49 ps at dV = -0.2 and +0.2 V, up to 5 ps on seeds). The loop bench locked only near dV = 0, so no row saw it.
      - S
      - The offset run takes a line voltage. The loop bench runs the worst part's offset run at both ends of the admitted reach at N = 8 and moves the settling run's offset by what that run shows between dV = 0 and each end; static_phase_error is the worst of the three. Ten recorded attempts on the line switches (threshold flavours, length, pull-downs, a wider NMOS gate swing, dummies) either leave more than 1 ps of move or upset the pump's source and sink balance or its current, and ideal gate drives still leave about 1.7 ps at ff, so the pump is unchanged (``doc/notes/pump-line-switch-leakage.md``). static_phase_error and the plan's 1 ps (pump_line_voltage_offset) stay *pending*.
-     - loop bench ``phase_error_ps`` with ``phase_error_low_ps``, ``phase_error_lock_ps`` and ``phase_error_high_ps`` at every corner; ``tests/test_offset.py`` and ``tests/test_loop_model.py``.
+     - loop bench ``phase_error_ps`` with ``phase_error_low_ps``, ``phase_error_lock_ps`` and ``phase_error_high_ps`` at every corner, 12.75, 15.12 and 14.98 ps at tt, ss and ff, each at the reach's high end (sign-off run of commit 2ff7fc2); ``tests/test_offset.py`` and ``tests/test_loop_model.py``.
    * - P3
      - loop_common_mode_drift read the last 200 ns of a run that ended 400 ns after the step, inside the step's own common-mode tail, and a note claimed that the static offset crept by 2 ps/µs.
      - m
      - The settling run goes on to 650 ns and the row reads 450 to 650 ns. The lines' mean then moves by 0.1 mV/µs or less at tt and ss while the plate still settles, and the offset moves by less than 0.1 ps. The notes on the settling length and the common plate are corrected (``doc/notes/loop-common-mode-drift-window.md``).
-     - loop bench ``cm_drift_mv_per_us`` at every corner.
+     - loop bench ``cm_drift_mv_per_us`` at every corner, -0.02, -0.03 and +0.15 mV/µs at tt, ss and ff (sign-off run of commit 2ff7fc2).
    * - P4
      - The recovery rules were exercised but not pinned: four one-edit RTL changes passed all 542 cases, and no case showed what the start from the forced setting is for.
      - S
      - A phase step in the logic bench's analog side is spread over one reference period, so a step beyond half a period slips. Slip and loss cases, exact calibration and loss timing in the rail and window-never-clear cases, and two cases at the top of band 31's reach at ss where the forced start locks within 2.65 µs and the preset start does not (``doc/notes/logic-recovery-rules.md``, ``doc/notes/logic-forced-start.md``).
-     - logic bench, 548 cases; 13 one-edit RTL changes run outside CI on scratch copies, each failing at least one case.
+     - logic bench, 0 of 548 cases failed (sign-off run of commit 2ff7fc2); 13 one-edit RTL changes run outside CI on scratch copies, each failing at least one case.

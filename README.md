@@ -21,7 +21,7 @@ The two filter halves sit on a common plate (vcb) instead of ground. The pump's 
 
 ## Results
 
-Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit f3b0409 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). It ended in SIGNOFF OPEN with 42 of 46 spec items passed and every failure listed in `signoff/pending`, and caught all four faults. Later commits change documents only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
+Figures are from the schematic (leaf cells and netlists as committed, with wire loads), from one sign-off run of `make test` (`.ci/run` in a clean clone of commit 2ff7fc2 with an empty HOME and a copy of the shared folder beside it; each bench's `command.log` under `build/signoff/bafra/spec`). It ended in SIGNOFF OPEN with 38 of 46 spec items passed and every failure listed in `signoff/pending`, and caught all four faults. The bandwidth, margin, seed and static phase error rows are now judged over the lock voltages that the reach check admits, which is why four rows that passed at one lock voltage each now fail. Later commits change documents only. Corners: tt is 0.7 V and 25 C, ss is 0.665 V and -40 C with passives 20% high, ff is 0.735 V and 125 C with passives 20% low.
 
 The loop rows come from the loop bench's own runs, all with the worst of 20 offset-run parts drawn on every transistor. locked, static_phase_error, reference_spur, prestep_residue, model_agreement and the common-mode drift come from its settling run, in which the oscillator and divider are a phase integrator fitted to that part's own oscillator runs and every other block is on transistors. A run of two and a half cycles first measures the first detector offset and moves the reference so that the run starts at the offset run's zero-charge offset. The reference steps by 50 ps at 100 ns and the run goes on to 650 ns, so the common-mode drift is read from 450 ns on, after the step's own common-mode tail (`doc/notes/loop-common-mode-drift-window.md`). power and the two transistor-loop rows come from ten reference cycles of the whole transistor loop started in lock. The seed bandwidth rows are the crossover of the sampled-data loop model with each working seed's measured pump gain at the trim's code, the worst part's own ring at its local gain and the loop delay of the worst part's own runs (its divider delay at the lock voltage and the settling run's reference-to-UP delay), the worst over N = 6, 8 and 10 and over three lock voltages at each N: the lowest and highest that the reach check admits and the calibrated one (`doc/notes/loop-bandwidth-local-gain.md`). N = 7 and 9 are left out of the seed rows for CPU time, and the model bench's rows cover every N on matched devices. static_phase_error is the worst of the settling run's lock point and both ends of the reach at N = 8, each end being the settling run's offset moved by what the worst part's offset run shows between dV = 0 and that end. model_agreement compares the same model, with the settling run's own delay, against that run (`doc/notes/model-sampling-lag.md`). The common-mode rows of the cm bench pulse the pump and filter as in lock at dV = 0.2 V on matched devices.
 
@@ -42,22 +42,22 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 | offset_seeds (loop.seeds_failing) | 0 | 0 | 0 | 0 |
 | common_mode_loop_cost (loop.cm_loop_cost_ps) | within 1 ps | +0.01 ps | +0.02 ps | +0.00 ps |
 | lock_typical, lock (loop.locked) | 1 | 1 (seed 20) | 1 (seed 20) | 1 (seed 20) |
-| static_phase_error (loop.phase_error_ps) | at most 15 ps | 12.23 ps | 14.63 ps | 12.88 ps |
-| reference_spur (loop.spur_dbc) | at most -35 dBc | -84.5 dBc | -90.3 dBc | -63.6 dBc |
-| model_agreement (loop.model_error_pct) | at most 20% | 5.5% | 2.6% | 7.9% |
-| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.12 ps | 0.41 ps | 0.19 ps |
-| loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | -0.25 | +0.61 (unmet) | +0.25 |
+| static_phase_error (loop.phase_error_ps), worst of the lock point and both reach ends | at most 15 ps | 12.75 ps | 15.12 ps (unmet) | 14.98 ps |
+| reference_spur (loop.spur_dbc) | at most -35 dBc | -85.8 dBc | -92.3 dBc | -63.6 dBc |
+| model_agreement (loop.model_error_pct) | at most 20% | 5.5% | 2.8% | 7.9% |
+| prestep_residue (loop.prestep_residue_ps) | at most 1 ps | 0.06 ps | 0.02 ps | 0.20 ps |
+| loop_common_mode_drift (loop.cm_drift_mv_per_us) | within 0.5 mV/µs | -0.02 | -0.03 | +0.15 |
 | transistor_loop_count (loop.transistor_count_ok) | 1 | 1 | 1 | 1 |
 | transistor_loop_correction (loop.transistor_correction_ok) | 1 | 0 (unmet) | 0 (unmet) | 1 |
 | power (loop.power_mw) | at most 20 mW at tt | 3.22 mW | 2.47 mW | 3.97 mW |
-| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 9.27 to 12.41 | 7.43 to 10.81 | 10.99 to 14.60 (unmet) |
-| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 66.5 | 65.4 | 65.2 |
+| seed_bandwidth_low, seed_bandwidth_high (loop.seed_bw_min_mhz, max) | 7 to 14 MHz | 5.23 to 26.78 (unmet) | 4.10 to 18.20 (unmet) | 8.38 to 50.82 (high unmet) |
+| seed_phase_margin (loop.seed_pm_min_deg) | at least 50 degrees | 56.8 | 58.0 | 49.7 (unmet) |
 
-Every one of the 20 offset-run parts works at every corner, and the worst (seed 20, +11.0, +12.7 and +10.9 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The worst part's offset run is run again with the pump's common-mode loop matched, and the loop's own offsets move it by the common_mode_loop_cost figures above. Since the pump's sources, sinks and followers became degenerated units (`doc/notes/pump-mismatch-offset.md`), the worst part's lines settle 23.3, 26.3 and 22.3 mV from vcm in the settling run, against 2.3 to 2.5 mV before, and the static phase error at ss has 0.4 ps in hand. The cause has not been isolated, and it is listed in `signoff/pending` (loop_common_mode_offset). The transistor run now drifts off its preset at tt and ss (`doc/notes/loop-transistor-run-bias-start.md`). The quad bench prints the mean and sigma of each spacing (sigmas 1.1 to 1.8 degrees) and the share of each device group. Over five seeds, the ring's tails and switching pairs carried most of the variance before they were split, and every group now carries 0.3 to 0.6 degrees sigma (`doc/notes/quad-mismatch-run.md`). The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
+Every one of the 20 offset-run parts works at every corner, and the worst (seed 20, +11.0, +12.7 and +10.9 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The worst part's offset run is run again with the pump's common-mode loop matched, and the loop's own offsets move it by the common_mode_loop_cost figures above. Since the pump's sources, sinks and followers became degenerated units (`doc/notes/pump-mismatch-offset.md`), the worst part's lines settle 23.3, 26.3 and 22.3 mV from vcm in the settling run, against 2.3 to 2.5 mV before, and the static phase error at ss is 14.20 ps at the lock point. The cause has not been isolated, and it is listed in `signoff/pending` (loop_common_mode_offset). The transistor run now drifts off its preset at tt and ss (`doc/notes/loop-transistor-run-bias-start.md`). The quad bench prints the mean and sigma of each spacing (sigmas 1.1 to 1.8 degrees) and the share of each device group. Over five seeds, the ring's tails and switching pairs carried most of the variance before they were split, and every group now carries 0.3 to 0.6 degrees sigma (`doc/notes/quad-mismatch-run.md`). The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
 
-CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 220 CPU minutes, and the whole `.ci/run` took 37 minutes 34 seconds wall on this 8-core machine. The vco bench is over its 600 CPU s at every corner (713, 897 and 805 s), since the oscillator now carries 633 transistors against 489.
+CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 273 CPU minutes, and the whole `.ci/run` took 50 minutes 1 second wall on this 8-core machine. The vco bench is over its 600 CPU s at every corner (651, 835 and 741 s), the model bench now too (577, 629 and 724 s) with its survey of each band over the reach, and the loop bench over its 1800 at ff (1794, 1603 and 2125 s).
 
-The same run's faults check took 858 s and caught all four faults. The window delay's gate capacitor drawn with 8 fins instead of 24 pulls window_trip_down to 12.8, 17.2 and 8.4 ps (detector bench, 514 CPU s for the three corners), the lock-count fault fails 517 of the 542 logic cases (60 s), the pump code-leg fault pulls bandwidth_low to 0.08, 0.01 and 4.27 MHz (model bench, 1264 CPU s), and the ckcnt period written in ns pulls flow.setup_slack_ns to -0.327 ns (flow bench, 887 CPU s).
+The same run's faults check took 1254 s and caught all four faults. The window delay's gate capacitor drawn with 8 fins instead of 24 pulls window_trip_down to 8.4 to 17.2 ps (detector bench, 470 CPU s for the three corners), the lock-count fault fails 523 of the 548 logic cases (62 s), the pump code-leg fault pulls phase_margin to 0.5 to 45.4 degrees (model bench, 1848 CPU s; bandwidth_low now fails without it, so phase_margin judges it), and the ckcnt period written in ns pulls flow.setup_slack_ns to -0.327 ns (flow bench, 814 CPU s).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -73,14 +73,14 @@ The model rows come from the model bench (`benches/model.py`), which measures th
 
 | Row (bench.figure) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low, bandwidth_high (model.bw_min_mhz, max) | 7 to 14 MHz | 9.72 to 10.11 | 8.86 to 9.26 | 10.95 to 11.29 |
-| phase_margin (model.pm_min_deg) | at least 50 degrees | 67.0 | 66.5 | 65.2 |
-| jitter (model.jitter_ps, estimate) | at most 4 ps | 2.79 | 3.10 | 2.58 |
-| jitter_stretch | at most 3 ps (stretch) | 2.79 | 3.10 (missed) | 2.58 |
+| bandwidth_low, bandwidth_high (model.bw_min_mhz, max), over N and the admitted reach | 7 to 14 MHz | 6.34 to 19.06 (unmet) | 6.41 to 14.06 (unmet) | 8.33 to 16.20 (high unmet) |
+| phase_margin (model.pm_min_deg) | at least 50 degrees | 62.6 | 62.4 | 62.5 |
+| jitter (model.jitter_ps, estimate) | at most 4 ps | 2.82 | 2.99 | 2.42 |
+| jitter_stretch | at most 3 ps (stretch) | 2.82 | 2.99 | 2.42 |
 | lock_time (model.lock_us) | at most 3 us | 2.60 | 2.70 | 2.52 |
 | synthesis_bandwidth, synthesis_margin (synthesis) | at most 3% | 0.0%, 0.0% | | |
 | published_bandwidth, published_margin (synthesis) | 10%, 2 degrees | 4.92%, 0.81 degrees | | |
-| logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 542 cases failed, 1, 0 | | |
+| logic_bench, logic_unreachable, logic_reset (logic) | 0, 1, 0 | 0 of 548 cases failed, 1, 0 | | |
 | flow_routing, flow_setup, flow_hold (flow) | 0, at least 0, at least 0 | 0, +0.044 ns, +0.022 ns | | |
 
 The ring's two tail bias lines carry the bias cell's noise, and the bias block's noise on ibring, into all four cells and set most of the ring's phase noise. The ring-bias noise deck runs the bias block on the ring bias cell, and .noise of both lines and of their difference gives their cross-spectrum, so the ring's L weights both lines together at every point of the cycle. The lines act on the ring with opposite signs and partly cancel. The ring bias cell runs at four times its first current and 10 pF on ibring filters the bias block's noise, which takes the jitter from 3.60, 3.97 and 3.78 ps to the figures above (`doc/notes/ring-bias-line-noise.md`). model_error_pct in the loop bench compares the worst part's own model (its pump current at the trim code, its fitted gain and the settling run's loop delay) with its settling run, read 550 ns after the step from an end that has settled by the comparison's own rule (`doc/notes/loop-settling-length.md`). A ratio whose divider delay the model bench could not measure gets no bandwidth or margin, and the pump run falls back to a supply ramp where its operating point is not found (`doc/notes/bench-unmeasured-figures.md`).
@@ -191,18 +191,18 @@ The parameter sets are in `tests/cases/`, each with the source of every figure b
 
 The pump gain of the corner sets is the extreme seed bandwidth of the offset run against 9.9 MHz, and 1.28 is the top of the bandwidth stack. The window delays are those the model bench's detector runs measure, the stack set taking the slowest. The force settling is the slowest figure of the filter testbench to 2 mV. Every set lets the bias settle for 60 ns. The band shapes and the drift of the band ends between -40 and 125 C come from the ring shape and ring drift testbenches on the bias block at the corner's lowest and highest bands (`doc/ring-drift.md`); the stack set takes tt's.
 
-Figures from the logic bench of the sign-off run of commit f3b0409. Lock times are from reset release.
+Figures from the logic bench of the sign-off run of commit 2ff7fc2. Lock times are from reset release.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | unreachable_caught | 1 |
 | unknown_outputs | 0 |
-| cases | 542 |
+| cases | 548 |
 | drift_cases, drift_held | 16, 11 |
-| lock_us_max | 2.96 µs (edge_bottom_inside_ss_n6) |
+| lock_us_max | 2.97 µs (edge_bottom_inside_ss_n6) |
 | locked_dv_max | 0.176 V |
-| cpu_s | 99 s |
+| cpu_s | 96 s |
 
 The planted logic fault `tests/faults/logic_lock_count.patch` declares lock after 3 clear cycles. `bafra.logic.lock_time(parameters, n)` runs one case of the RTL's own sequence and returns the time from reset release to lock, for the model bench's lock_us. The RTL synthesises with `yosys -p "read_verilog -sv rtl/*.sv; synth -top bafra_logic"` with no latch and no warning, and `verilator --lint-only -Wall` finds nothing. The unit tests run both.
 
@@ -210,7 +210,7 @@ The planted logic fault `tests/faults/logic_lock_count.patch` declares lock afte
 
 `benches/flow.py` (`make flow`) takes the RTL through the stock OpenROAD-flow-scripts flow on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the slow libraries alone and at the fast libraries alone, each with the 5% derate and the routed parasitics (`flow/timing.tcl`). The constraints state the reference at 400 MHz, ckcnt at 400 ps (the ring's fastest, 415 ps at ff, with 4% in hand), fb at 600 ps, the gray-coded crossings bounded to one source period, and the window flag 82 to 166 ps after the reference edge. The run time and the constraints' choices are in `doc/notes/flow-run-time.md` and `doc/notes/flow-crossing-constraints.md`.
 
-Figures from the flow bench of the sign-off run of commit f3b0409 (routed layout):
+Figures from the flow bench of the sign-off run of commit 2ff7fc2 (routed layout):
 
 | Figure | Value |
 |---|---|

@@ -4,6 +4,32 @@ CI runs `.ci/run` on an 8-core machine and fails past 120 minutes. We hold the w
 
 ## Last whole run
 
+Sign-off run of commit 2ff7fc2 in a clean clone with an empty HOME, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders. It brought the bandwidth, margin and seed rows over the lock voltages that the reach check admits (about 25 more oscillator runs a corner in the model bench, and the worst part's ring surveyed at N = 6, 8 and 10 on two more workers in the loop bench), the worst part's offset run at both ends of the reach, and a settling run 150 ns longer. Nothing else ran on the machine.
+
+| Bench (CPU s / wall s) | tt | ss | ff | CPU sum | Budget a corner |
+|---|---|---|---|---|---|
+| cm | 216 / 109 | 213 / 109 | 210 / 108 | 639 | 600 |
+| detector | 202 / 258 | 192 / 238 | 167 / 215 | 561 | 600 |
+| flow | 1030 / 688 | | | 1030 | none stated; 25 minutes wall in signoff/bafra.toml |
+| logic | 96 / 142 | | | 96 | 600 |
+| loop | 1794 / 1602 | 1603 / 1530 | 2125 / 1481 | 5522 | 1800 (over at ff) |
+| model | 577 / 930 | 629 / 991 | 724 / 977 | 1929 | 600 (over at every corner) |
+| quad | 239 / 274 | 223 / 249 | 263 / 302 | 725 | 600 |
+| startup | 147 / 219 | 126 / 156 | 171 / 225 | 443 | 600 |
+| synthesis | 1 / 1 | | | 1 | 600 |
+| vco | 651 / 673 | 835 / 851 | 741 / 725 | 2227 | 600 (over at every corner) |
+
+| Fault run (CPU s / wall s) | tt | ss | ff | CPU sum |
+|---|---|---|---|---|
+| flow_ckcnt_period_ns (flow bench) | 814 / 339 | | | 814 |
+| logic_lock_count (logic bench) | 62 / 62 | | | 62 |
+| pump_leg_label (model bench) | 554 / 555 | 597 / 597 | 697 / 697 | 1848 |
+| window_busy_length (detector bench) | 157 / 157 | 159 / 160 | 154 / 154 | 470 |
+
+The spec check took 1731 s wall and the faults check 1254 s. The benches and fault runs printed 273 CPU minutes, and the whole `.ci/run` took 50 minutes 1 second wall. The model bench's survey costs it about 200 to 300 CPU s a corner, and its fault run as much again. The loop bench's survey, end offset runs and longer settling run cost about 500 to 1000 CPU s a corner, and its wall time rose from about 17 to 20 minutes to about 25 to 27, since the survey runs beside the settling run. Counting the added runs over 6 ring periods instead of 8 saved little and gave one wrong frequency at the bottom of ff band 0, so every run counts 8. The seed rows leave out N = 7 and 9, which would cost about 150 CPU s a corner more (seed_rows_every_n in `signoff/pending`).
+
+## Run of commit f3b0409
+
 Sign-off run of commit f3b0409 in a clean clone with an empty HOME, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders. It brought the split ring cells and quadrature buffers (the oscillator from 489 to 633 transistors, with the dummy buffers replaced by their input load), the ring bias cell at four times its current, the pump's new units and the window's new busy gate. Nothing else ran on the machine.
 
 | Bench (CPU s / wall s) | tt | ss | ff | CPU sum | Budget a corner |

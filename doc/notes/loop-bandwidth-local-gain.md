@@ -33,4 +33,4 @@ A pump current that follows the steering's own gain was not tried.
 
 ## Result
 
-bandwidth_low, bandwidth_high and the seed rows stay in `signoff/pending` with their figures over the reach. phase_margin and seed_pm_min hold.
+In the sign-off run of commit 2ff7fc2 (schematic) the model bench gives 6.34 to 19.06, 6.41 to 14.06 and 8.33 to 16.20 MHz at tt, ss and ff with 62.4 to 62.6 degrees, and the seed rows give 5.23 to 26.78, 4.10 to 18.20 and 8.38 to 50.82 MHz with 56.8, 58.0 and 49.7 degrees. At ff the worst part's band 0, which N = 6 uses, rises by 0.10 GHz between dV = -0.200 and -0.171 V, so the low end of its reach (-0.187 V) has a local gain of 3.5 GHz/V against a forced average of 0.90 GHz/V, which gives the 50.8 MHz and the 49.7 degrees. bandwidth_low, bandwidth_high, both seed bandwidth rows and seed_phase_margin stay in `signoff/pending` with these figures. phase_margin holds.
