@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: the offset run, the worst seed's preset, the settling run with a fitted behavioural oscillator
 and ten reference cycles of the whole transistor loop, all at N = 8 with that seed's mismatch, and that seed's
-ring and offset over the lock voltages that the calibration admits at N = 6 to 10."""
+ring and offset over the lock voltages that the calibration admits at N = 6, 8 and 10."""
 
 import sys
 import threading
@@ -36,7 +36,7 @@ FORCE_DV = 0.2
 SEEDS = range(1, 21)
 SEED_RATIOS = (6, 8, 10)     # the ends of the range and the offset run's own N; 7 and 9 would cost about 150 CPU s more
 REACH_WORKERS = 2
-ENDS = ("low", "high")      # the seed rows' extremes lie at the reach's ends, where the local gain is measured
+ENDS = ("low", "high")      # measured where they fall; the calibrated point is read off the spline
 OFFSET_WORKERS = 2          # seed halves
 PROGRESS_EVERY = 50e-9
 CM_SPAN = 200e-9            # settled end, from 350 ns after the step, over which the lines' drift is read
@@ -67,7 +67,7 @@ def worker_folders(folder, count):
 
 
 class Bands:
-    """The worst part's bands at dV = 0, each run once whichever search asks for it first."""
+    """The worst part's bands at dV = 0, kept once measured for every later search."""
 
     def __init__(self, includes, vdd, log, stand_ins, alters):
         self.includes, self.vdd, self.log, self.stand_ins, self.alters = includes, vdd, log, stand_ins, alters

@@ -1145,7 +1145,7 @@ def main():
                     f"icp_n{n}_ua": currents[codes[n]] * 1e6}
         divider = ring.divider_delay(n)
         if divider is None:
-            left_out(f"N = {n}: no run at this ratio showed a divider delay, so bw_n{n}_mhz and pm_n{n}_deg "
+            left_out(f"N = {n}: no run at this ratio showed a divider delay, so its bandwidths and margins "
                      "are not given")
             continue
         figures[f"divider_delay_n{n}_ps"] = divider * 1e12
@@ -1153,9 +1153,10 @@ def main():
             continue
         curve, points = reaches[n]
         for name, dv in points.items():
-            local = curve.slope(dv)
-            point = Loop(currents[codes[n]], local, n, loop_filter, delay=divider + detector["ref_up"], fref=FREF)
             try:
+                local = curve.slope(dv)
+                point = Loop(currents[codes[n]], local, n, loop_filter, delay=divider + detector["ref_up"],
+                             fref=FREF)
                 unity, margin = point.crossover()
             except ValueError as error:
                 left_out(f"N = {n} at its {name} point: no crossover ({error})")
@@ -1165,7 +1166,7 @@ def main():
             if name == "lock":
                 loops[n] = point
     keys = [f"n{n}_{name}" for n in RATIOS for name in reach.POINTS]
-    if len(loops) == len(RATIOS) and all(f"bw_{key}_mhz" in figures for key in keys):
+    if all(f"bw_{key}_mhz" in figures for key in keys):
         bandwidths = [figures[f"bw_{key}_mhz"] for key in keys]
         figures |= {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths),
                     "pm_min_deg": min(figures[f"pm_{key}_deg"] for key in keys)}
