@@ -55,7 +55,7 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 
 Every one of the 20 offset-run parts works at every corner, and the worst (seed 20, +11.0, +12.7 and +10.9 ps of zero-charge offset at tt, ss and ff) locks at every corner (`doc/notes/pfd-reset-through-latch.md`, `doc/notes/loop-worst-seed.md`). The worst part's offset run is run again with the pump's common-mode loop matched, and the loop's own offsets move it by the common_mode_loop_cost figures above. Since the pump's sources, sinks and followers became degenerated units (`doc/notes/pump-mismatch-offset.md`), the worst part's lines settle 23.3, 26.3 and 22.3 mV from vcm in the settling run, against 2.3 to 2.5 mV before, and the static phase error at ss is 14.20 ps at the lock point. The cause has not been isolated, and it is listed in `signoff/pending` (loop_common_mode_offset). The transistor run now drifts off its preset at tt and ss (`doc/notes/loop-transistor-run-bias-start.md`). The quad bench prints the mean and sigma of each spacing (sigmas 1.1 to 1.8 degrees) and the share of each device group. Over five seeds, the ring's tails and switching pairs carried most of the variance before they were split, and every group now carries 0.3 to 0.6 degrees sigma (`doc/notes/quad-mismatch-run.md`). The matched part is within 0.15 degrees at every corner. The start-up bench also prints the spread of the bias currents over 20 seeds.
 
-CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 273 CPU minutes, and the whole `.ci/run` took 50 minutes 1 second wall on this 8-core machine. The vco bench is over its 600 CPU s at every corner (651, 835 and 741 s), the model bench now too (577, 629 and 724 s) with its survey of each band over the reach, and the loop bench over its 1800 at ff (1794, 1603 and 2125 s).
+CPU and wall time of every bench and fault run, the planned additions and the cuts that pay for them are in `doc/cpu-ledger.md`. The benches and fault runs of this run printed 273 CPU minutes, and the whole `.ci/run` took 50 minutes 1 second wall on this 8-core machine. A second run of the same work (commit 3874f16) printed 299.8 CPU minutes and took 56 minutes 19 seconds, with the same figures, so the 300 CPU minutes hold only within the run-to-run spread. The vco bench is over its 600 CPU s at every corner (651, 835 and 741 s), the model bench now too (577, 629 and 724 s) with its survey of each band over the reach, and the loop bench over its 1800 at ff (1794, 1603 and 2125 s).
 
 The same run's faults check took 1254 s and caught all four faults. The window delay's gate capacitor drawn with 8 fins instead of 24 pulls window_trip_down to 8.4 to 17.2 ps (detector bench, 470 CPU s for the three corners), the lock-count fault fails 523 of the 548 logic cases (62 s), the pump code-leg fault pulls phase_margin to 0.5 to 45.4 degrees (model bench, 1848 CPU s; bandwidth_low now fails without it, so phase_margin judges it), and the ckcnt period written in ns pulls flow.setup_slack_ns to -0.327 ns (flow bench, 814 CPU s).
 

@@ -28,6 +28,8 @@ Sign-off run of commit 2ff7fc2 in a clean clone with an empty HOME, tabulated by
 
 The spec check took 1731 s wall and the faults check 1254 s. The benches and fault runs printed 273 CPU minutes, and the whole `.ci/run` took 50 minutes 1 second wall. The model bench's survey costs it about 200 to 300 CPU s a corner, and its fault run as much again. The loop bench's survey, end offset runs and longer settling run cost about 500 to 1000 CPU s a corner, and its wall time rose from about 17 to 20 minutes to about 25 to 27, since the survey runs beside the settling run. Counting the added runs over 6 ring periods instead of 8 saved little and gave one wrong frequency at the bottom of ff band 0, so every run counts 8. The seed rows leave out N = 7 and 9, which would cost about 150 CPU s a corner more (seed_rows_every_n in `signoff/pending`).
 
+A second whole run, of commit 3874f16 in a clean clone with an empty HOME, did the same work (it changes only a docstring, a message and the error path of one figure) and gave the same figures. It printed 299.8 CPU minutes and took 56 minutes 19 seconds wall: every bench ran 5 to 40% above the first run (cm 878 s, loop 5732 s, model 1966 s, vco 2372 s, the pump code-leg fault 2310 s), with nothing else on the machine. The 300 CPU minutes are therefore held only within the run-to-run spread, and the next change must cut CPU time before it adds any (cpu_budget in `signoff/pending`).
+
 ## Run of commit f3b0409
 
 Sign-off run of commit f3b0409 in a clean clone with an empty HOME, tabulated by `python3 -m bafra.ledger build/signoff/bafra` from the run's folders. It brought the split ring cells and quadrature buffers (the oscillator from 489 to 633 transistors, with the dummy buffers replaced by their input load), the ring bias cell at four times its current, the pump's new units and the window's new busy gate. Nothing else ran on the machine.
