@@ -29,16 +29,16 @@ The loop rows come from the loop bench's own runs, all with the worst of 20 offs
 |---|---|---|---|---|
 | range_low (vco.fmin_ghz) | at most 2.4 GHz | 1.17 GHz | 0.80 GHz | 2.07 GHz |
 | range_high (vco.fmax_ghz) | at least 4.0 GHz | 6.86 GHz | 4.92 GHz | 9.64 GHz |
-| band_overlap (vco.overlap_pct) | at least 5% | 16.5% | 19.3% | 6.8% |
+| band_overlap (vco.overlap_pct, every band at dV = ±0.25 V) | at least 5% | 16.5% | 19.3% | 6.8% |
 | divider_count, counter_count (vco.divider_ok, count_ok) | 1 | 1, 1 | 1, 1 | 1, 1 |
 | trim_code_low, trim_code_high (vco.trim_code_min, max) | 6.3 to 56.7 | 15.5 to 20.4 | 15.8 to 23.0 | 25.3 to 28.7 |
-| quadrature (quad.error_deg) | at most 3 degrees | 2.86 | 3.98 (unmet) | 4.11 (unmet) |
+| quadrature (quad.error_deg) | at most 3 degrees | 2.86 over the 20 sign-off seeds (fails with other draws: quad_200_seeds) | 3.98 (unmet) | 4.11 (unmet) |
 | quadrature_seeds (quad.seeds) | at least 20 | 20 | 20 | 20 |
 | window_trip_up (detector.trip_up_ps) | 20 to 40 ps | 30.6 ps | 33.7 ps | 23.1 ps |
 | window_trip_down (detector.trip_down_ps) | 20 to 40 ps | 28.9 ps | 31.3 ps | 23.1 ps |
 | startup_bias, startup_ring (startup.bias_started, ring_started) | 1 | 1, 1 | 1, 1 | 1, 1 |
 | common_mode_settled (cm.settled_error_mv) | within 10 mV | -7.8 mV | -9.0 mV | +2.4 mV |
-| common_mode_recovery_high, low (cm.recovery_high_ns, low) | at most 1000 ns | 91, 79 ns | 146, 124 ns | 49, 46 ns |
+| common_mode_recovery_high, low (cm.recovery_high_ns, low), from the lines' mean started 50 mV above or below vcm to within 5 mV of its settled level | at most 1000 ns | 91, 79 ns | 146, 124 ns | 49, 46 ns |
 | offset_seeds (loop.seeds_failing) | 0 | 0 | 0 | 0 |
 | common_mode_loop_cost (loop.cm_loop_cost_ps) | within 1 ps | +0.01 ps | +0.02 ps | +0.00 ps |
 | lock_typical, lock (loop.locked) | 1 | 1 (seed 20) | 1 (seed 20) | 1 (seed 20) |
@@ -110,7 +110,7 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 - The band search counts ckcnt (fvco/4) over M cycles against N·M/4 and keeps a bit while its band counts below the target. It then counts the other band of the bracketing pair. ckcnt drives a free-running gray-coded counter of three 4-bit stages with registered carries, which the reference domain samples through two flops.
 - Of the pair, the band that leaves the target more room is forced. A band's room is the smaller of its count at dV = 0 times (1 + 93/1024)(1 - 15/1024) less the target and the target less its count times (1 - 50/1024)(1 + 15/1024). The ring's dV = 0 lies at 17 to 43% of a band's span, so the nearer band often has less room (`doc/notes/logic-band-room.md`).
 - The gain is the count at +0.2 V less the count at -0.2 V, each over 256 cycles after 64 cycles of settling (`doc/notes/logic-force-settling.md`). The window on the target's side comes last, and the loop starts from that forced setting where the target count lies nearer its count than the dV = 0 count.
-- The ring moves little below -0.2 V and only a few percent above +0.2 V, so the forced counts bound the reach the loop may use. The target must lie below the +0.2 V count less 15/1024 and above the -0.2 V count plus a sixteenth of the forced span, plus 15/1024. 15/1024 is the most drift reserve that ff bands 0 and 1 can spare, and it covers 12 to 30 C of the ring's measured drift (`doc/notes/logic-drift-reserve.md`, `doc/ring-drift.md`). Otherwise calibration ends in `fail` with that band held.
+- The ring moves little below -0.2 V and only a few percent above +0.2 V, so the forced counts bound the reach the loop may use, and the overlap inside that reach is smaller than the band_overlap figure. The target must lie below the +0.2 V count less 15/1024 and above the -0.2 V count plus a sixteenth of the forced span, plus 15/1024. 15/1024 is the most drift reserve that ff bands 0 and 1 can spare, and it covers 12 to 30 C of the ring's measured drift (`doc/notes/logic-drift-reserve.md`, `doc/ring-drift.md`). Otherwise calibration ends in `fail` with that band held.
 - The pump code is round(6912·N / (25·difference)), rounded half up and clamped to 1 to 63. It is the rule of `bafra/trim.py` (`counted_code`), 30·(N/8)·(G_nominal/G) with both gains in counts over the same window.
 - The window flag is sampled on the falling edge, more than 1 ns away from its changes 86 to 173 ps after each rising edge (model bench's detector runs at ff and ss, schematic). Lock needs 32 consecutive clear cycles and no slip, and is lost after 4 flagged cycles in 8 or a slip. A slip is a step in the difference between a reference count and the fb count, both sampled on the falling edge.
 - A slip after lock, or 1024 cycles of acquisition without lock, starts calibration again and sets STATUS bit 7. After three calibrations in a row without lock the sequence ends in `fail` (`doc/notes/logic-recalibration.md`).
@@ -129,7 +129,7 @@ The calibration and lock logic is SystemVerilog in `rtl/`, one module a file, on
 | write_enable | in | 1 | writes on the rising clock edge |
 | read_data | out | 16 | the addressed register, combinational |
 | band | out | 5 | ring band |
-| icp | out | 6 | pump code, 0.625 µA a step |
+| icp | out | 6 | pump code, ibcp/16 a step (0.625 µA at tt) |
 | nd | out | 4 | divider code, N in binary with nd[0] the least significant bit |
 | preset | out | 1 | holds ΔV at 0 |
 | forcep, forcen | out | 1 each | force ΔV to +0.2 V or -0.2 V |
